@@ -40,7 +40,9 @@ rtl-test: setup
 	tests/rtl/run.sh
 
 signoff: setup
-	signoff run signoff/ragvane.toml; status=$$?; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+	signoff run signoff/ragvane.toml; status=$$?; \
+	echo "CPU minutes of each bench run:"; $(PYTHON) ragvane/cputable.py build/signoff/ragvane/spec || status=1; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 test: pytest rtl-test signoff
 
