@@ -1,18 +1,19 @@
 #!/bin/sh
-# Icarus testbenches of the logic: closed loop around the real-number model, and reset
+# Icarus testbenches of the logic: closed loop around the real-number models, and reset
 cd "$(dirname "$0")/../.."
 out=build/rtl
 mkdir -p "$out/logs"
 
 rtl="rtl/tdc_decode.sv rtl/tdc_normalise.sv rtl/phase_detector.sv
      rtl/loop_filter.sv rtl/bank_encoder.sv rtl/mode_sequencer.sv rtl/ragvane_logic.sv"
+models="model/oscillator_state.sv model/dco.sv model/counter.sv model/retimer.sv model/tdc.sv"
 
 passed=0
 failed=0
 missed=0
 
 # Build
-if ! iverilog -g2012 -Wall -Wno-timescale -s tb_loop -o "$out/tb_loop.vvp" tests/rtl/tb_loop.sv $rtl ||
+if ! iverilog -g2012 -Wall -Wno-timescale -s tb_loop -o "$out/tb_loop.vvp" $models tests/rtl/tb_loop.sv $rtl ||
    ! iverilog -g2012 -Wall -Wno-timescale -s tb_reset -o "$out/tb_reset.vvp" \
        tests/rtl/tb_reset.sv rtl/ragvane_cosim.sv $rtl; then
   echo "FAIL build"
@@ -20,9 +21,9 @@ if ! iverilog -g2012 -Wall -Wno-timescale -s tb_loop -o "$out/tb_loop.vvp" tests
   exit 1
 fi
 
-# Each case: name, bench, plusargs. Runs end on a cycle count.
+# Each case of tests/rtl/cases
 while read -r name bench args; do
-  [ -z "$name" ] && continue
+  case "$name" in ''|'#'*) continue ;; esac
   log="$out/logs/$name.log"
   vvp -n "$out/$bench.vvp" +name="$name" $args > "$log" 2>&1
   if grep -q "^PASS $name" "$log" && ! grep -q "^FAIL" "$log"; then
@@ -37,26 +38,7 @@ while read -r name bench args; do
     grep "^FAIL" "$log" || echo "FAIL $name: no verdict, see $log"
     failed=$((failed + 1))
   fi
-done <<CASES
-cold31        tb_loop  +fcw=31 +cycles=800 +lock_by=800
-cold32        tb_loop  +fcw=32 +cycles=800 +lock_by=800
-preset31      tb_loop  +fcw=31 +preset=1 +cycles=200 +lock_by=35
-preset32      tb_loop  +fcw=32 +preset=1 +cycles=200 +lock_by=35
-preset_slow   tb_loop  +fcw=31 +preset=1 +step_ps=11.5 +preset_error_ps=60 +cycles=200 +lock_by=35
-preset_fast   tb_loop  +fcw=32 +preset=1 +step_ps=6.1 +cycles=200 +lock_by=35
-steps28       tb_loop  +fcw=31 +step_ps=11.5 +cycles=800 +lock_by=800
-steps52       tb_loop  +fcw=32 +step_ps=6.1 +cycles=800 +lock_by=800
-kdco_low      tb_loop  +fcw=31 +kscale=0.8 +cycles=800 +lock_by=800
-kdco_high     tb_loop  +fcw=32 +kscale=1.2 +cycles=800 +lock_by=800
-band_low      tb_loop  +fcw=31 +fmid_mhz=3075 +cycles=800 +lock_by=800
-band_high     tb_loop  +fcw=32 +fmid_mhz=3290 +cycles=800 +lock_by=800
-bubbles       tb_loop  +fcw=31 +bubbles=1 +cycles=800 +lock_by=800
-fcw_change    tb_loop  +fcw=31 +fcw_change_at=900 +fcw_after=32 +cycles=1700 +lock_by=1700
-drift         tb_loop  +fcw=31 +preset=1 +acq_scale=1.1 +drift_hz_per_cycle=1000 +drift_from=100 +cycles=3000 +lock_by=35
-bad_target    tb_loop  +fcw=31 +fmid_mhz=3450 +cycles=400 +expect_cal_fail=1
-reset         tb_reset
-reset_preset  tb_reset +preset=1
-CASES
+done < tests/rtl/cases
 
 # A listed case that now passes must leave the list
 for name in $(cut -d' ' -f1 tests/rtl/misses); do

@@ -1,14 +1,15 @@
-// Closed-loop testbench: ragvane_logic around a real-number DCO, counter, retimer and TDC
+// Closed-loop testbench: ragvane_logic around the real-number models in model/
 `timescale 1ps/1fs
 
 module tb_loop;
+
+  import oscillator_state::*;
 
   // Case settings, overridden by plusargs
   string  name = "loop";
   integer cycles = 800;
   integer fcw_word = 31;
   real    step_ps = 8.0;
-  real    tdc_offset_ps = 12.0;
   real    fmid_mhz = 3120.0;
   real    kscale = 1.0;
   real    acq_scale = 1.0;
@@ -24,20 +25,16 @@ module tb_loop;
   integer seed = 1;
   integer verbose = 0;
   integer bubbles = 0;
-  integer ckr_cycles = 3;
 
-  localparam real TREF_PS     = 10000.0;
-  localparam real L_HENRY     = 1.0e-9;
-  localparam real PI          = 3.14159265358979;
-  localparam real APERTURE_PS = 2.0;
-  localparam real BANK_DELAY_PS = 150.0;
+  localparam real TREF_PS = 10000.0;
 
   // DUT
-  logic        ckr = 1'b0;
+  logic        fref = 1'b0;
+  logic        ckr;
   logic        rst_n;
-  logic [63:0] tdc_q = '0;
-  logic [4:0]  r = '0;
-  logic [4:0]  f = '0;
+  logic [63:0] tdc_q;
+  logic [4:0]  r;
+  logic [4:0]  f;
   logic [5:0]  fcw = 6'd31;
   logic        preset_en = 1'b0;
   logic [6:0]  preset_pvt = '0;
@@ -52,56 +49,54 @@ module tb_loop;
 
   ragvane_logic dut (.*);
 
-  // Tank: capacitance differences of each unit at its large setting
-  real c_pvt_unit, c_acq_unit, c_trk_unit, c_fixed;
-  real pvt_weight [7] = '{1.00, 1.03, 0.97, 1.02, 0.98, 1.04, 0.97};
+  // Models
+  real  phase_base, time_base, freq_hz;
+  real  drift_hz = 0.0;
+  real  ckr_rise_ps;
+  logic model_check = 1'b0;
+  logic counter_run = 1'b0;
+  logic counter_top;
+  logic bubbles_on = 1'b0;
 
-  function automatic real tank_c(logic [6:0] pvt_large, logic [31:0] acq_large,
-                                 logic [63:0] trk_large, logic td_large);
-    real c;
-    c = c_fixed;
-    for (int b = 0; b < 7; b++)
-      if (pvt_large[b]) c += c_pvt_unit * pvt_weight[b] * (2.0 ** b);
-    c += c_acq_unit * $countones(acq_large);
-    c += c_trk_unit * ($countones(trk_large) + td_large);
-    return c;
-  endfunction
+  dco_model dco (
+    .pvt_c      (pvt_c),
+    .acq_c      (acq_c),
+    .trk_c      (trk_c),
+    .trk_d      (trk_d),
+    .check      (model_check),
+    .drift_hz   (drift_hz),
+    .phase_base (phase_base),
+    .time_base  (time_base),
+    .freq_hz    (freq_hz)
+  );
 
-  function automatic real magnitude(real x);
-    return x < 0.0 ? -x : x;
-  endfunction
+  counter_model counter (
+    .run        (counter_run),
+    .phase_base (phase_base),
+    .time_base  (time_base),
+    .freq_hz    (freq_hz),
+    .top        (counter_top)
+  );
 
-  function automatic real tank_hz(real c);
-    return 1.0 / (2.0 * PI * $sqrt(L_HENRY * c));
-  endfunction
+  retimer_model retimer (
+    .fref        (fref),
+    .phase_base  (phase_base),
+    .time_base   (time_base),
+    .freq_hz     (freq_hz),
+    .ckr         (ckr),
+    .r           (r),
+    .f           (f),
+    .ckr_rise_ps (ckr_rise_ps)
+  );
 
-  function automatic logic [31:0] acq_ports(integer code);
-    for (int i = 0; i < 32; i++) acq_ports[i] = i >= code;
-  endfunction
-
-  function automatic logic [63:0] trk_ports(integer code);
-    for (int i = 0; i < 64; i++) trk_ports[i] = i >= code;
-  endfunction
-
-  // DCO phase in cycles, piecewise linear in time
-  real phase_base = 0.0;
-  real time_base = 0.0;
-  real freq_hz = 3.1e9;
-  real drift_hz = 0.0;
-
-  function automatic real phase_at(real t_ps);
-    return phase_base + freq_hz * 1.0e-12 * (t_ps - time_base);
-  endfunction
-
-  task automatic set_freq(real t_ps, real hz);
-    phase_base = phase_at(t_ps);
-    time_base  = t_ps;
-    freq_hz    = hz;
-  endtask
-
-  function automatic real bank_hz();
-    return tank_hz(tank_c(pvt_c, acq_c, trk_c, trk_d)) + drift_hz;
-  endfunction
+  tdc_model tdc (
+    .fref       (fref),
+    .bubbles    (bubbles_on),
+    .phase_base (phase_base),
+    .time_base  (time_base),
+    .freq_hz    (freq_hz),
+    .tdc_q      (tdc_q)
+  );
 
   // Results
   integer failures = 0;
@@ -116,22 +111,39 @@ module tb_loop;
     failures++;
   endtask
 
+  function automatic integer model_errors();
+    return dco.errors + counter.errors + retimer.errors + tdc.errors;
+  endfunction
+
+  // Banks must not move while the vernier converts
+  always @(posedge ckr)
+    if (ckr_rise_ps < tdc.delay_ps[63])
+      fail($sformatf("ckr at %.1f ps inside the TDC window", ckr_rise_ps));
+
+  // Time from fref to the next rising ckv edge, against the lock boundary
+  function automatic real lock_error_ps(real t_f);
+    real ph, period_ps, tau_edge, e;
+    integer p, lock_code;
+    ph        = phase_at(phase_base, time_base, freq_hz, t_f);
+    period_ps = 1.0e12 / freq_hz;
+    tau_edge  = ($floor(ph) + 1.0 - ph) * period_ps;
+    p         = dut.period;
+    lock_code = p - p / 2 - 1;
+    e         = tau_edge - tdc.delay_ps[lock_code];
+    if (e > period_ps / 2) e -= period_ps;
+    if (e < -period_ps / 2) e += period_ps;
+    return e;
+  endfunction
+
   initial begin
     integer n;
-    real t_f, ph, frac_true, period_ps, tau_edge, t_resolve, t_ckr;
-    integer k, count_k, count_rise, count_fall;
-    integer best_pvt, best_acq;
-    real best_err, c_mid;
-    integer dut_period, lock_code;
+    real t_f, period_ps, best_err, hz;
+    integer best_pvt, best_acq, dut_period;
 
     void'($value$plusargs("name=%s", name));
     void'($value$plusargs("cycles=%d", cycles));
     void'($value$plusargs("fcw=%d", fcw_word));
-    void'($value$plusargs("step_ps=%f", step_ps));
-    void'($value$plusargs("tdc_offset_ps=%f", tdc_offset_ps));
-    void'($value$plusargs("fmid_mhz=%f", fmid_mhz));
-    void'($value$plusargs("kscale=%f", kscale));
-    void'($value$plusargs("acq_scale=%f", acq_scale));
+    void'($value$plusargs("tdc_step_ps=%f", step_ps));
     void'($value$plusargs("preset=%d", preset));
     void'($value$plusargs("preset_error_ps=%f", preset_error_ps));
     void'($value$plusargs("lock_by=%d", lock_by));
@@ -144,51 +156,48 @@ module tb_loop;
     void'($value$plusargs("seed=%d", seed));
     void'($value$plusargs("verbose=%d", verbose));
     void'($value$plusargs("bubbles=%d", bubbles));
-    void'($value$plusargs("ckr_cycles=%d", ckr_cycles));
     void'($urandom(seed));
+    bubbles_on = bubbles != 0;
+    fcw = 6'(fcw_word);
+
     // Lock is one TDC step around the boundary unless a case asks otherwise
     if (lock_ps <= 0.0) lock_ps = step_ps;
+
     rst_n = 1'b0;
 
-    // Unit sizes from the bank gains at the mid code: 4 MHz, 0.5 MHz and 60 kHz
-    c_mid      = 1.0 / (L_HENRY * (2.0 * PI * fmid_mhz * 1.0e6) ** 2);
-    c_pvt_unit = 2.0 * c_mid * 4.0e6 / (fmid_mhz * 1.0e6);
-    c_acq_unit = 2.0 * c_mid * 0.5e6 / (fmid_mhz * 1.0e6) * acq_scale;
-    c_trk_unit = 2.0 * c_mid * 60.0e3 / (fmid_mhz * 1.0e6) * kscale;
-    c_fixed    = 0.0;
-    c_fixed    = c_mid - tank_c(~7'd64, acq_ports(16), trk_ports(32), 1'b1);
-
-    fcw = 6'(fcw_word);
-    time_base = 0.0;
-    phase_base = 0.25;
-
     // Preset codes: nearest bank setting to the target with the tracking bank at mid
+    #0.5;
     if (preset) begin
       best_err = 1.0e30;
       best_pvt = 0;
       best_acq = 0;
       for (int p = 0; p < 128; p++)
-        for (int a = 0; a < 32; a++)
-          if (magnitude(tank_hz(tank_c(~7'(p), acq_ports(a), trk_ports(32), 1'b1)) - fcw_word * 1.0e8) < best_err) begin
-            best_err = magnitude(tank_hz(tank_c(~7'(p), acq_ports(a), trk_ports(32), 1'b1)) - fcw_word * 1.0e8);
+        for (int a = 0; a < 32; a++) begin
+          hz = dco.hz_at(p, a, 32, 0);
+          if (magnitude(hz - fcw_word * 1.0e8) < best_err) begin
+            best_err = magnitude(hz - fcw_word * 1.0e8);
             best_pvt = p;
             best_acq = a;
           end
+        end
       preset_en  = 1'b1;
       preset_pvt = 7'(best_pvt);
       preset_acq = 5'(best_acq);
     end
 
     // Outputs at time zero set the starting frequency
-    #1;
-    freq_hz = bank_hz();
+    #0.5;
+    dco.set_freq(0.0, dco.bank_hz());
+    model_check = 1'b1;
+    counter_run = 1'b1;
     if (preset) begin
       // First fref sees the next rising edge preset_error_ps from the lock target
       period_ps  = 1.0e12 / freq_hz;
       dut_period = $rtoi(period_ps / step_ps + 0.5);
-      target_ps  = tdc_offset_ps + (dut_period - dut_period / 2 - 1) * step_ps;
-      phase_base = -(TREF_PS + target_ps + preset_error_ps) * freq_hz * 1.0e-12;
-      phase_base = phase_base - $floor(phase_base);
+      target_ps  = tdc.delay_ps[dut_period - dut_period / 2 - 1];
+      dco.phase_base = -(TREF_PS + target_ps + preset_error_ps) * freq_hz * 1.0e-12;
+      dco.phase_base = dco.phase_base - $floor(dco.phase_base);
+      dco.time_base  = 0.0;
     end
 
     for (n = 1; n <= cycles; n++) begin
@@ -197,59 +206,10 @@ module tb_loop;
 
       if (n == 3) rst_n = 1'b1;
       if (n == fcw_change_at) fcw = 6'(fcw_after);
-      if (drift_hz_per_cycle != 0.0 && n >= drift_from) begin
+      if (drift_hz_per_cycle != 0.0 && n >= drift_from)
         drift_hz += drift_hz_per_cycle;
-        set_freq(t_f, bank_hz());
-      end
 
-      // Phase at fref and the counts the retimer would deliver
-      ph        = phase_at(t_f);
-      k         = $rtoi($floor(ph));
-      period_ps = 1.0e12 / freq_hz;
-      frac_true = (k + 1) - ph;
-      tau_edge  = frac_true * period_ps;
-      count_k   = k % 32;
-      if (count_k < 0) count_k += 32;
-
-      // Path A resolves on the next rising edge, one later inside the aperture
-      if (tau_edge < APERTURE_PS && ($urandom % 2)) begin
-        count_rise = (count_k + 2) % 32;
-        t_resolve  = t_f + tau_edge + period_ps;
-      end else begin
-        count_rise = (count_k + 1) % 32;
-        t_resolve  = t_f + tau_edge;
-      end
-
-      // Path B resolves on the first falling edge after fref
-      if (magnitude(frac_true - 0.5) * period_ps < APERTURE_PS)
-        count_fall = ($urandom % 2) ? count_k : (count_k + 1) % 32;
-      else
-        count_fall = frac_true > 0.5 ? count_k : (count_k + 1) % 32;
-
-      // Vernier snapshot of the ckv level
-      for (int i = 0; i < 64; i++) begin
-        real p;
-        p = phase_at(t_f + tdc_offset_ps + i * step_ps);
-        tdc_q[i] = (p - $floor(p)) < 0.5;
-      end
-
-      // One arbiter bubble inside a run of equal stages
-      if (bubbles) begin
-        integer i;
-        i = 2 + $urandom % 60;
-        if (tdc_q[i-1] == tdc_q[i] && tdc_q[i] == tdc_q[i+1])
-          tdc_q[i] = ~tdc_q[i];
-      end
-
-      // Lock target: R_R's fraction (k + 1/2) / P with k = P / 2 makes the
-      // readings alternate between P - k - 1 and P - k, whose boundary is here
-      dut_period = dut.period;
-      lock_code  = dut_period - dut_period / 2 - 1;
-      target_ps  = tdc_offset_ps + lock_code * step_ps;
-      error_ps   = tau_edge - target_ps;
-      if (error_ps > period_ps / 2) error_ps -= period_ps;
-      if (error_ps < -period_ps / 2) error_ps += period_ps;
-
+      error_ps = lock_error_ps(t_f);
       if (magnitude(error_ps) <= lock_ps && mode == 2'd3) begin
         if (settled_at < 0) settled_at = n;
       end else begin
@@ -259,7 +219,7 @@ module tb_loop;
       if (verbose || n % 50 == 0)
         $display("%s n=%0d mode=%0d pvt=%0d acq=%0d trk=%0d f=%.4f MHz err=%.2f ps phe=%0d P=%0d",
                  name, n, mode, 7'(~pvt_c), 32 - $countones(acq_c), 64 - $countones(trk_c),
-                 freq_hz / 1.0e6, error_ps, $signed(phe), dut_period);
+                 freq_hz / 1.0e6, error_ps, $signed(phe), dut.period);
 
       // Bank bookkeeping
       if (mode == 2'd3 || mode == 2'd2) begin
@@ -268,26 +228,14 @@ module tb_loop;
       end
       if (cal_fail) cal_fail_seen = 1'b1;
 
-      // Drive the captured values before ckr rises
-      #300;
-      r = 5'(count_rise);
-      f = 5'(count_fall);
-
-      // ckr rises whole ckv cycles after path A resolves, and the banks follow
-      t_ckr = t_resolve + ckr_cycles * period_ps;
-      if (t_ckr < t_f + tdc_offset_ps + 64.0 * step_ps)
-        fail($sformatf("ckr at %.1f ps inside the TDC window", t_ckr - t_f));
-      #(t_ckr - $realtime);
-      ckr = 1'b1;
-      #(BANK_DELAY_PS);
-      set_freq($realtime, bank_hz());
-
-      // ckr falls after fref falls
-      #(t_f + 5500.0 - $realtime);
-      ckr = 1'b0;
+      fref = 1'b1;
+      #(TREF_PS / 2);
+      fref = 1'b0;
     end
 
     // Verdict
+    if (model_errors() != 0)
+      fail($sformatf("%0d model assertions failed", model_errors()));
     if (expect_cal_fail) begin
       if (!cal_fail_seen) fail("calibration-failure flag never raised");
     end else begin

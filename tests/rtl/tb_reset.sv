@@ -91,6 +91,7 @@ module tb_reset;
       #1 check("on ckr fall after release");
     end
 
+    $display("RESET %s: %0d of %0d checks saw an unknown output", name, unknown, checks);
     if (unknown == 0)
       $display("PASS %s: %0d checks, no unknown output", name, checks);
     $finish;

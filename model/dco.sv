@@ -1,0 +1,184 @@
+// Real-number LC DCO: the tank capacitance follows the port-level bank bits
+//
+// Each unit adds its capacitance at its large setting, and the phase is
+// integrated piecewise between code changes. The unit sizes come from the
+// bank gains at the mid code, or the PVT bank from a map of measured
+// frequencies, one per code, taken with the fine banks at mid. Every
+// parameter can be replaced at run time by the plusarg of the same name in
+// lower case with the dco_ prefix (+dco_trk_hz=58e3).
+`timescale 1ps/1fs
+
+module dco_model #(
+  parameter real   FMID_HZ       = 3.12e9,
+  parameter real   PVT_HZ        = 4.0e6,
+  parameter real   ACQ_HZ        = 0.5e6,
+  parameter real   TRK_HZ        = 60.0e3,
+  parameter real   L_HENRY       = 1.0e-9,
+  parameter real   BANK_DELAY_PS = 150.0,
+  parameter real   FMIN_HZ       = 2.6e9,
+  parameter real   FMAX_HZ       = 3.8e9,
+  parameter string PVT_MAP       = ""
+) (
+  input  logic [6:0]  pvt_c,
+  input  logic [31:0] acq_c,
+  input  logic [63:0] trk_c,
+  input  logic        trk_d,
+  input  logic        check,
+  input  real         drift_hz,
+  output real         phase_base,
+  output real         time_base,
+  output real         freq_hz
+);
+
+  import oscillator_state::*;
+
+  localparam real PI = 3.14159265358979;
+
+  real   fmid_hz, pvt_hz, acq_hz, trk_hz, l_henry, bank_delay_ps;
+  string pvt_map;
+  real   c_pvt [128];
+  real   c_acq_unit, c_trk_unit;
+  integer errors = 0;
+
+  // PVT bits are a few percent off their binary weights
+  real pvt_weight [7] = '{1.00, 1.03, 0.97, 1.02, 0.98, 1.04, 0.97};
+
+  function automatic real tank_hz(real c);
+    return 1.0 / (2.0 * PI * $sqrt(l_henry * c));
+  endfunction
+
+  function automatic real tank_c(real hz);
+    return 1.0 / (l_henry * (2.0 * PI * hz) ** 2);
+  endfunction
+
+  // Frequency at given codes (0 to 127, 0 to 32, 0 to 64, and the dither unit on)
+  function automatic real hz_at(integer pvt, integer acq, integer trk, integer dither);
+    return tank_hz(c_pvt[pvt] + c_acq_unit * (32 - acq) + c_trk_unit * (65 - trk - dither));
+  endfunction
+
+  function automatic integer units_small(logic [63:0] bits, integer width);
+    integer n;
+    n = 0;
+    for (int i = 0; i < width; i++) if (!bits[i]) n++;
+    return n;
+  endfunction
+
+  function automatic real bank_hz();
+    return hz_at(7'(~pvt_c), units_small({32'd0, acq_c}, 32), units_small(trk_c, 64), !trk_d) + drift_hz;
+  endfunction
+
+  // Tracking and acquisition gains where the banks stand now, Hz per unit
+  function automatic real trk_gain_hz();
+    return hz_at(7'(~pvt_c), units_small({32'd0, acq_c}, 32), 33, 0)
+         - hz_at(7'(~pvt_c), units_small({32'd0, acq_c}, 32), 31, 0);
+  endfunction
+
+  function automatic real acq_gain_hz();
+    return (hz_at(7'(~pvt_c), 17, 32, 0) - hz_at(7'(~pvt_c), 15, 32, 0)) / 2.0;
+  endfunction
+
+  // Thermometer code at bank polarity: units below the code small, the rest large
+  function automatic logic thermometer(logic [63:0] bits, integer width);
+    logic seen_large;
+    seen_large = 1'b0;
+    for (int i = 0; i < width; i++) begin
+      if (bits[i]) seen_large = 1'b1;
+      else if (seen_large) return 1'b0;
+    end
+    return 1'b1;
+  endfunction
+
+  // $isunknown of this concatenation reads 1 in Icarus 13 even when every bit is known
+  function automatic logic unknown_controls();
+    return (^{pvt_c, acq_c, trk_c, trk_d}) === 1'bx;
+  endfunction
+
+  task automatic assert_fail(string why);
+    errors++;
+    $display("ASSERT dco_model at %0t: %s", $realtime, why);
+  endtask
+
+  task automatic set_freq(real t_ps, real hz);
+    phase_base = phase_at(phase_base, time_base, freq_hz, t_ps);
+    time_base  = t_ps;
+    freq_hz    = hz;
+  endtask
+
+  // Unit sizes
+  initial begin
+    real c_mid, c_bank, f;
+    integer map, got;
+
+    fmid_hz       = FMID_HZ;
+    pvt_hz        = PVT_HZ;
+    acq_hz        = ACQ_HZ;
+    trk_hz        = TRK_HZ;
+    l_henry       = L_HENRY;
+    bank_delay_ps = BANK_DELAY_PS;
+    pvt_map       = PVT_MAP;
+    void'($value$plusargs("dco_fmid_hz=%f", fmid_hz));
+    void'($value$plusargs("dco_pvt_hz=%f", pvt_hz));
+    void'($value$plusargs("dco_acq_hz=%f", acq_hz));
+    void'($value$plusargs("dco_trk_hz=%f", trk_hz));
+    void'($value$plusargs("dco_bank_delay_ps=%f", bank_delay_ps));
+    void'($value$plusargs("dco_pvt_map=%s", pvt_map));
+
+    c_mid      = tank_c(fmid_hz);
+    c_acq_unit = 2.0 * c_mid * acq_hz / fmid_hz;
+    c_trk_unit = 2.0 * c_mid * trk_hz / fmid_hz;
+    c_bank     = c_acq_unit * 16 + c_trk_unit * 33;
+
+    if (pvt_map != "") begin
+      map = $fopen(pvt_map, "r");
+      if (map == 0) begin
+        assert_fail($sformatf("cannot open the PVT map %s", pvt_map));
+        $finish;
+      end
+      for (int code = 0; code < 128; code++) begin
+        got = $fscanf(map, "%f", f);
+        if (got != 1) begin
+          assert_fail($sformatf("the PVT map %s ends at code %0d", pvt_map, code));
+          $finish;
+        end
+        c_pvt[code] = tank_c(f) - c_bank;
+      end
+      $fclose(map);
+    end else begin
+      for (int code = 0; code < 128; code++) begin
+        c_pvt[code] = c_mid - c_bank;
+        for (int b = 0; b < 7; b++)
+          c_pvt[code] += 2.0 * c_mid * pvt_hz / fmid_hz * pvt_weight[b] * (2.0 ** b)
+                         * ((((~code) >> b) & 1) - ((~64 >> b) & 1));
+      end
+    end
+
+    for (int code = 0; code < 128; code++)
+      if (hz_at(code, 16, 32, 0) < FMIN_HZ || hz_at(code, 16, 32, 0) > FMAX_HZ)
+        assert_fail($sformatf("PVT code %0d at %.1f MHz is outside the tank's reach", code, hz_at(code, 16, 32, 0) / 1.0e6));
+
+    phase_base = 0.25;
+    time_base  = 0.0;
+    freq_hz    = fmid_hz;
+  end
+
+  // Banks move one driver delay after their controls
+  always @(pvt_c or acq_c or trk_c or trk_d) begin
+    #(bank_delay_ps);
+    if (check) begin
+      if (unknown_controls()) assert_fail($sformatf("unknown bank control %b %h %h %b", pvt_c, acq_c, trk_c, trk_d));
+      if (!thermometer({32'd0, acq_c}, 32)) assert_fail($sformatf("acquisition controls %h are no thermometer code", acq_c));
+      if (!thermometer(trk_c, 64)) assert_fail($sformatf("tracking controls %h are no thermometer code", trk_c));
+    end
+    if (!unknown_controls())
+      set_freq($realtime, bank_hz());
+  end
+
+  always @(drift_hz)
+    if (!unknown_controls())
+      set_freq($realtime, bank_hz());
+
+  always @(freq_hz)
+    if (check && (freq_hz < FMIN_HZ || freq_hz > FMAX_HZ))
+      assert_fail($sformatf("frequency %.1f MHz outside the tank's reach", freq_hz / 1.0e6));
+
+endmodule
