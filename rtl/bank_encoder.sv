@@ -22,6 +22,7 @@ module bank_encoder #(
   input  logic [4:0]         preset_acq,
   output logic               carry_up,
   output logic               carry_down,
+  output logic               acq_at_end,
   output logic [6:0]         pvt_c,
   output logic [31:0]        acq_c,
   output logic [63:0]        trk_c,
@@ -53,6 +54,10 @@ module bank_encoder #(
   logic [31:0] acq_large_q;
   logic [63:0] trk_large_q;
   logic        dither_large_q;
+
+  // Out of range: the integrator asks for a carry that the acquisition bank cannot give
+  assign acq_at_end = track_q && (trk_integ > LIMIT && acq_code == 6'(ACQ_UNITS) ||
+                                           trk_integ < -LIMIT && acq_code == 6'd0);
 
   // Tracking overflow, only once the integrator holds a tracking value
   assign carry_up   = track && track_q && trk_integ > LIMIT && acq_code < 6'(ACQ_UNITS);

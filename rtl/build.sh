@@ -13,4 +13,6 @@ iverilog -g2012 -Wall -Wno-timescale -s ragvane_cosim -o build/rtl/ragvane_cosim
   rtl/loop_filter.sv \
   rtl/bank_encoder.sv \
   rtl/mode_sequencer.sv \
+  rtl/reference_monitor.sv \
+  rtl/lock_detect.sv \
   rtl/ragvane_logic.sv

@@ -27,6 +27,9 @@ module mode_sequencer #(
   input  logic [4:0]         preset_acq,
   input  logic [8:0]         readings,
   input  logic signed [12:0] phe_raw,
+  input  logic               gap,
+  input  logic               loss,
+  input  logic               bank_at_end,
   output logic [1:0]         gear,
   output logic               realign,
   output logic signed [5:0]  start_level,
@@ -68,6 +71,8 @@ module mode_sequencer #(
   logic [6:0]  decided;
   logic        residual_high;
   logic        restart;
+  logic        realign_pending;
+  logic        loop_running;
 
   assign slot      = cycles[2:0];
   assign round     = cycles[6:3];
@@ -149,8 +154,15 @@ module mode_sequencer #(
       default: ;
     endcase
 
-    // An FCW change restarts the search from the mid code
-    restart = state != START && state != NORMALISE && fcw != fcw_shadow;
+    // After a reference gap or a loss with every bank in range the loop drops
+    // whole cycles and stays where it is. A loss with a bank at its end stop,
+    // a gap in the search or an FCW change restarts the search.
+    loop_running = state == ACQUIRE || state == TRACK1 || state == TRACK2;
+    if (loop_running && (realign_pending || loss && !bank_at_end))
+      realign = 1'b1;
+
+    restart = state != START && state != NORMALISE &&
+              (fcw != fcw_shadow || loop_running && loss && bank_at_end || state == SEARCH && realign_pending);
     if (restart) begin
       state_next      = SEARCH;
       fcw_next        = fcw;
@@ -179,13 +191,17 @@ module mode_sequencer #(
   always_ff @(posedge ckr or negedge rst_n)
     if (!rst_n) begin
       state      <= START;
+      realign_pending <= 1'b0;
       cycles     <= '0;
       preset_run <= 1'b0;
       pvt_q      <= 7'd64;
       fcw_shadow <= 6'd32;
       cal_fail   <= 1'b0;
       start_phe  <= '0;
+    end else if (gap) begin
+      realign_pending <= 1'b1;
     end else if (advance) begin
+      realign_pending <= 1'b0;
       state      <= state_next;
       cycles     <= state_next != state || restart ? 9'd1 : cycles == 9'd511 ? cycles : cycles + 9'd1;
       preset_run <= preset_run_next;

@@ -47,13 +47,16 @@ module ragvane_cosim (
     .preset_en  (preset_en),
     .preset_pvt (preset_pvt),
     .preset_acq (preset_acq),
+    .ckv_div    (1'b0),
     .pvt_c      (pvt_c),
     .acq_c      (acq_c),
     .trk_c      (trk_c),
     .trk_d      (trk_d),
     .mode       (mode),
     .phe        (phe),
-    .cal_fail   (cal_fail)
+    .cal_fail   (cal_fail),
+    .lock       (),
+    .ref_lost   ()
   );
 
   wire [119:0] dout = {~pvt_c, ~acq_c, ~trk_c, ~trk_d, mode, phe, cal_fail};

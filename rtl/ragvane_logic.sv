@@ -15,13 +15,16 @@ module ragvane_logic (
   input  logic        preset_en,
   input  logic [6:0]  preset_pvt,
   input  logic [4:0]  preset_acq,
+  input  logic        ckv_div,
   output logic [6:0]  pvt_c,
   output logic [31:0] acq_c,
   output logic [63:0] trk_c,
   output logic        trk_d,
   output logic [1:0]  mode,
   output logic [12:0] phe,
-  output logic        cal_fail
+  output logic        cal_fail,
+  output logic        lock,
+  output logic        ref_lost
 );
 
   // Reset release synchronised to ckr
@@ -86,6 +89,7 @@ module ragvane_logic (
   logic [6:0] decoded_edge;
   logic [4:0] decoded_r;
   logic [4:0] decoded_f;
+  logic       decoded;
   logic       advance;
 
   always_ff @(posedge ckr or negedge reset_n)
@@ -93,13 +97,27 @@ module ragvane_logic (
       decoded_edge <= 7'd64;
       decoded_r    <= '0;
       decoded_f    <= '0;
-      advance      <= 1'b0;
+      decoded      <= 1'b0;
     end else begin
       decoded_edge <= first_edge;
       decoded_r    <= captured_r;
       decoded_f    <= captured_f;
-      advance      <= captured;
+      decoded      <= captured;
     end
+
+  // Reference gaps. Samples wait while the gap flag is up, because R_R
+  // missed every cycle of the gap.
+  logic gap;
+
+  reference_monitor u_monitor (
+    .ckr      (ckr),
+    .ckv_div  (ckv_div),
+    .rst_n    (reset_n),
+    .ref_lost (ref_lost),
+    .gap      (gap)
+  );
+
+  assign advance = decoded && !gap;
 
   // Phase error
   logic signed [12:0] phe_raw;
@@ -122,6 +140,9 @@ module ragvane_logic (
   );
 
   // Sequence
+  logic              lock_held;
+  logic              loss;
+  logic              acq_at_end;
   logic [1:0]        gear;
   logic signed [5:0] start_level;
   logic              preset_start;
@@ -138,6 +159,9 @@ module ragvane_logic (
     .preset_acq     (preset_acq),
     .readings       (readings),
     .phe_raw        (phe_raw),
+    .gap            (gap),
+    .loss           (loss),
+    .bank_at_end    (acq_at_end),
     .gear           (gear),
     .realign        (realign),
     .start_level    (start_level),
@@ -188,11 +212,29 @@ module ragvane_logic (
     .preset_acq  (preset_acq),
     .carry_up    (carry_up),
     .carry_down  (carry_down),
+    .acq_at_end  (acq_at_end),
     .pvt_c       (pvt_c),
     .acq_c       (acq_c),
     .trk_c       (trk_c),
     .trk_d       (trk_d)
   );
+
+  // Lock detect. The flag drops as soon as the reference-loss detector fires,
+  // even while ckr is stopped.
+
+  lock_detect u_lock (
+    .ckr     (ckr),
+    .rst_n   (reset_n),
+    .advance (advance),
+    .track   (track),
+    .gap     (gap),
+    .period  (period),
+    .phe     (phe_loop),
+    .lock    (lock_held),
+    .loss    (loss)
+  );
+
+  assign lock = lock_held && !ref_lost;
 
   // Debug
   always_ff @(posedge ckr or negedge reset_n)

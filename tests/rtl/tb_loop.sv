@@ -25,6 +25,15 @@ module tb_loop;
   integer seed = 1;
   integer verbose = 0;
   integer bubbles = 0;
+  integer fcw_change_search = -1;
+  integer gap_at = -1;
+  integer gap_cycles = 0;
+  integer relock_by = 150;
+  real    gap_phase = 0.0;
+  integer step_at = -1;
+  real    step_hz = 0.0;
+  integer expect_loss = -1;
+  integer expect_restart = -1;
 
   localparam real TREF_PS = 10000.0;
 
@@ -46,8 +55,8 @@ module tb_loop;
   logic [1:0]  mode;
   logic [12:0] phe;
   logic        cal_fail;
-
-  ragvane_logic dut (.*);
+  logic        lock;
+  logic        ref_lost;
 
   // Models
   real  phase_base, time_base, freq_hz;
@@ -98,6 +107,8 @@ module tb_loop;
     .tdc_q      (tdc_q)
   );
 
+  ragvane_logic dut (.ckv_div(counter_top), .*);
+
   // Results
   integer failures = 0;
   integer settled_at = -1;
@@ -105,6 +116,29 @@ module tb_loop;
   real    error_ps;
   integer acq_seen_min = 99, acq_seen_max = -1;
   logic   cal_fail_seen = 1'b0;
+  integer lock_rise_cycle = -1;
+  integer losses = 0;
+  integer restarts = 0;
+  integer search_cycles = 0;
+  integer relock_at = -1;
+  real    lock_fell_ps = -1.0;
+  real    lock_rose_ps = -1.0;
+  real    relock_error_ps = 20.0;
+  logic   tracked = 1'b0;
+
+  // Lock flag, loss and restarts
+  always @(negedge lock) lock_fell_ps = $realtime;
+  always @(posedge lock) lock_rose_ps = $realtime;
+
+  always @(posedge ckr)
+    if (dut.advance) begin
+      if (dut.loss) losses++;
+      if (dut.gear[1]) tracked = 1'b1;
+      else if (tracked && dut.gear == 2'd0) begin
+        restarts++;
+        tracked = 1'b0;
+      end
+    end
 
   task automatic fail(string why);
     $display("FAIL %s: %s", name, why);
@@ -137,6 +171,7 @@ module tb_loop;
 
   initial begin
     integer n;
+    string  gap_text;
     real t_f, period_ps, best_err, hz;
     integer best_pvt, best_acq, dut_period;
 
@@ -156,6 +191,15 @@ module tb_loop;
     void'($value$plusargs("seed=%d", seed));
     void'($value$plusargs("verbose=%d", verbose));
     void'($value$plusargs("bubbles=%d", bubbles));
+    void'($value$plusargs("fcw_change_search=%d", fcw_change_search));
+    void'($value$plusargs("gap_at=%d", gap_at));
+    void'($value$plusargs("gap_cycles=%d", gap_cycles));
+    void'($value$plusargs("relock_by=%d", relock_by));
+    void'($value$plusargs("gap_phase=%f", gap_phase));
+    void'($value$plusargs("step_at=%d", step_at));
+    void'($value$plusargs("step_hz=%f", step_hz));
+    void'($value$plusargs("expect_loss=%d", expect_loss));
+    void'($value$plusargs("expect_restart=%d", expect_restart));
     void'($urandom(seed));
     bubbles_on = bubbles != 0;
     fcw = 6'(fcw_word);
@@ -208,12 +252,45 @@ module tb_loop;
       if (n == fcw_change_at) fcw = 6'(fcw_after);
       if (drift_hz_per_cycle != 0.0 && n >= drift_from)
         drift_hz += drift_hz_per_cycle;
+      if (n == step_at) drift_hz += step_hz;
+
+      // FCW write at a given cycle of the first search
+      if (dut.u_sequencer.state == 3'd2 && restarts == 0 && fcw_change_search >= 0) begin
+        if (search_cycles == fcw_change_search) fcw = 6'(fcw_after);
+        search_cycles++;
+      end
+
+      // Reference gap: fref stays low and the oscillator runs on
+      if (gap_at > 0 && n >= gap_at && n < gap_at + gap_cycles) begin
+        // The reference returns gap_phase cycles away from where it left
+        if (n == gap_at) begin
+          dco.set_freq($realtime, freq_hz);
+          dco.phase_base = dco.phase_base + gap_phase;
+        end
+        if (n == gap_at + gap_cycles - 1) begin
+          #(TREF_PS);
+          if (lock_fell_ps < gap_at * TREF_PS || lock_fell_ps > gap_at * TREF_PS + 100000.0)
+            fail($sformatf("lock flag did not fall within 100 ns of the gap (fell at %.1f ns)", lock_fell_ps / 1000.0));
+          if (lock !== 1'b0)
+            fail("lock flag high at the end of the gap");
+        end
+        continue;
+      end
 
       error_ps = lock_error_ps(t_f);
       if (magnitude(error_ps) <= lock_ps && mode == 2'd3) begin
         if (settled_at < 0) settled_at = n;
       end else begin
         settled_at = -1;
+      end
+      if (lock && lock_rise_cycle < 0) lock_rise_cycle = n;
+      if (!lock) lock_rise_cycle = -1;
+      if (gap_at > 0 && n >= gap_at + gap_cycles) begin
+        if (magnitude(error_ps) <= relock_error_ps) begin
+          if (relock_at < 0) relock_at = n;
+        end else begin
+          relock_at = -1;
+        end
       end
 
       if (verbose || n % 50 == 0)
@@ -247,12 +324,33 @@ module tb_loop;
     end
     if (drift_hz_per_cycle != 0.0 && acq_seen_max == acq_seen_min)
       fail("tracking overflow never moved the acquisition bank");
+    if (!expect_cal_fail && lock !== 1'b1)
+      fail("lock flag low at the end");
+    if (expect_loss == 1 && losses == 0) fail("no loss of lock declared");
+    if (expect_loss == 0 && losses != 0) fail($sformatf("%0d losses of lock declared", losses));
+    if (expect_restart == 1 && restarts == 0) fail("the search never restarted");
+    if (expect_restart == 0 && restarts != 0) fail($sformatf("the search restarted %0d times", restarts));
+    if (gap_at > 0) begin
+      if (lock_rose_ps < (gap_at + gap_cycles + 64) * TREF_PS)
+        fail($sformatf("lock flag rose %.0f ns after the reference returned, before 64 fresh cycles",
+                       lock_rose_ps / 1000.0 - (gap_at + gap_cycles) * TREF_PS / 1000.0));
+      if (relock_at < 0 || relock_at - (gap_at + gap_cycles) > relock_by)
+        fail($sformatf("no relock to %.0f ps within %0d cycles", relock_error_ps, relock_by));
+    end
 
     if (failures == 0 && expect_cal_fail)
       $display("PASS %s: calibration-failure flag raised, final PVT code %0d", name, 7'(~pvt_c));
-    else if (failures == 0)
-      $display("PASS %s: within %.1f ps from cycle %0d (bound %0d), final error %.2f ps, P=%0d, acq %0d..%0d",
-               name, lock_ps, settled_at, lock_by, error_ps, dut.period, acq_seen_min, acq_seen_max);
+    else if (failures == 0) begin
+      gap_text = "";
+      if (gap_at > 0)
+        gap_text = $sformatf(", lock flag fell %.1f ns into the gap and rose %0d cycles after it, relock to 20 ps in %0d cycles",
+                             lock_fell_ps / 1000.0 - gap_at * TREF_PS / 1000.0,
+                             $rtoi((lock_rose_ps - (gap_at + gap_cycles) * TREF_PS) / TREF_PS),
+                             relock_at - (gap_at + gap_cycles));
+      $display("PASS %s: within %.1f ps from cycle %0d (bound %0d), lock flag from %0d, final error %.2f ps, P=%0d, acq %0d..%0d, losses %0d, restarts %0d%s",
+               name, lock_ps, settled_at, lock_by, lock_rise_cycle, error_ps, dut.period, acq_seen_min, acq_seen_max,
+               losses, restarts, gap_text);
+    end
     $finish;
   end
 

@@ -12,6 +12,7 @@ module tb_reset;
   logic        preset_en;
   logic [6:0]  preset_pvt;
   logic [4:0]  preset_acq;
+  logic        ckv_div;
   logic [6:0]  pvt_c;
   logic [31:0] acq_c;
   logic [63:0] trk_c;
@@ -19,6 +20,8 @@ module tb_reset;
   logic [1:0]  mode;
   logic [12:0] phe;
   logic        cal_fail;
+  logic        lock;
+  logic        ref_lost;
 
   ragvane_logic dut (.*);
 
@@ -44,7 +47,7 @@ module tb_reset;
 
   task automatic check(string when);
     logic [255:0] all;
-    all = {pvt_c, acq_c, trk_c, trk_d, mode, phe, cal_fail, dout0, dout1, dout2, dout3};
+    all = {pvt_c, acq_c, trk_c, trk_d, mode, phe, cal_fail, lock, ref_lost, dout0, dout1, dout2, dout3};
     checks++;
     if ($isunknown(all)) begin
       unknown++;
@@ -52,6 +55,13 @@ module tb_reset;
                name, when, $time, pvt_c, acq_c, trk_c, trk_d, mode, phe, cal_fail);
     end
   endtask
+
+  // Counter's top bit, free-running once the oscillator starts
+  initial begin
+    #100;
+    ckv_div = 1'b0;
+    forever #5160 ckv_div = ~ckv_div;
+  end
 
   initial begin
     void'($value$plusargs("preset=%d", preset_case));
