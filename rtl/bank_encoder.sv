@@ -20,9 +20,14 @@ module bank_encoder #(
   input  logic               show_preset,
   input  logic [6:0]         preset_pvt,
   input  logic [4:0]         preset_acq,
+  // Overrides: enable in the top bit, then the code
+  input  logic [7:0]         pvt_override,
+  input  logic [6:0]         acq_override,
+  input  logic [7:0]         trk_override,
   output logic               carry_up,
   output logic               carry_down,
   output logic               acq_at_end,
+  output logic [5:0]         acq_code,
   output logic [6:0]         pvt_c,
   output logic [31:0]        acq_c,
   output logic [63:0]        trk_c,
@@ -45,7 +50,6 @@ module bank_encoder #(
       trk_large[i] = i >= code;
   endfunction
 
-  logic [5:0]  acq_code;
   logic [5:0]  acq_next;
   logic        track_q;
   logic [4:0]  dither_acc;
@@ -90,10 +94,10 @@ module bank_encoder #(
       acq_code       <= acq_next;
       track_q        <= track;
       dither_acc     <= track ? dither_sum[4:0] : 5'd0;
-      pvt_large_q    <= ~pvt_code;
-      acq_large_q    <= acq_large(acq_next);
-      trk_large_q    <= trk_large(trk_word[11:5]);
-      dither_large_q <= ~(track & dither_sum[5]);
+      pvt_large_q    <= pvt_override[7] ? ~pvt_override[6:0] : ~pvt_code;
+      acq_large_q    <= acq_large(acq_override[6] ? acq_override[5:0] : acq_next);
+      trk_large_q    <= trk_large(trk_override[7] ? trk_override[6:0] : trk_word[11:5]);
+      dither_large_q <= ~(track & dither_sum[5] & !trk_override[7]);
     end
 
   // Preset codes reach the banks straight from the inputs until the loop starts

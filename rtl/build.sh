@@ -15,4 +15,5 @@ iverilog -g2012 -Wall -Wno-timescale -s ragvane_cosim -o build/rtl/ragvane_cosim
   rtl/mode_sequencer.sv \
   rtl/reference_monitor.sv \
   rtl/lock_detect.sv \
+  rtl/registers.sv \
   rtl/ragvane_logic.sv

@@ -9,13 +9,6 @@
 // has no running loop to keep still, so its integrator takes the preset level
 // alone and the first sample already pulls the phase.
 module loop_filter #(
-  // alpha in sixteenths and rho in 256ths of an LSB per cycle of PHE
-  parameter int ALPHA_ACQ    = 349,
-  parameter int RHO_ACQ      = 122,
-  parameter int ALPHA_TRACK1 = 4026,
-  parameter int RHO_TRACK1   = 1946,
-  parameter int ALPHA_TRACK2 = 2174,
-  parameter int RHO_TRACK2   = 567,
   // Tracking LSB per acquisition unit, 16 fractional bits (500 kHz / 60 kHz)
   parameter int ACQ_UNIT_IN_TRK = 546133
 ) (
@@ -28,6 +21,9 @@ module loop_filter #(
   input  logic               carry_up,
   input  logic               carry_down,
   input  logic signed [12:0] phe,
+  // alpha in sixteenths and rho in 256ths of an LSB per cycle of PHE: acquisition,
+  // tracking gear 1 and gear 2, alpha first
+  input  logic [5:0][15:0]   gains,
   output logic signed [25:0] integ,
   output logic [5:0]         acq_word,
   output logic [11:0]        trk_word
@@ -50,21 +46,21 @@ module loop_filter #(
 
   logic [1:0] gear_q;
 
-  function automatic logic signed [15:0] alpha_of(logic [1:0] g);
+  function automatic logic signed [16:0] alpha_of(logic [1:0] g);
     case (g)
-      GEAR_ACQ:    return 16'(ALPHA_ACQ);
-      GEAR_TRACK1: return 16'(ALPHA_TRACK1);
-      GEAR_TRACK2: return 16'(ALPHA_TRACK2);
-      default:     return 16'd0;
+      GEAR_ACQ:    return {1'b0, gains[0]};
+      GEAR_TRACK1: return {1'b0, gains[2]};
+      GEAR_TRACK2: return {1'b0, gains[4]};
+      default:     return 17'd0;
     endcase
   endfunction
 
-  function automatic logic signed [15:0] rho_of(logic [1:0] g);
+  function automatic logic signed [16:0] rho_of(logic [1:0] g);
     case (g)
-      GEAR_ACQ:    return 16'(RHO_ACQ);
-      GEAR_TRACK1: return 16'(RHO_TRACK1);
-      GEAR_TRACK2: return 16'(RHO_TRACK2);
-      default:     return 16'd0;
+      GEAR_ACQ:    return {1'b0, gains[1]};
+      GEAR_TRACK1: return {1'b0, gains[3]};
+      GEAR_TRACK2: return {1'b0, gains[5]};
+      default:     return 17'd0;
     endcase
   endfunction
 

@@ -30,6 +30,9 @@ module mode_sequencer #(
   input  logic               gap,
   input  logic               loss,
   input  logic               bank_at_end,
+  input  logic               mode_force,
+  input  logic [1:0]         forced_gear,
+  input  logic [5:0]         acq_code,
   output logic [1:0]         gear,
   output logic               realign,
   output logic signed [5:0]  start_level,
@@ -96,8 +99,8 @@ module mode_sequencer #(
   logic acq_length_done;
   logic track1_length_done;
 
-  assign acq_length_done    = cycles == 9'(preset_run ? PRESET_ACQ_CYCLES : ACQ_CYCLES);
-  assign track1_length_done = cycles == 9'(preset_run ? PRESET_TRACK1_CYCLES : TRACK1_CYCLES);
+  assign acq_length_done    = cycles >= 9'(preset_run ? PRESET_ACQ_CYCLES : ACQ_CYCLES);
+  assign track1_length_done = cycles >= 9'(preset_run ? PRESET_TRACK1_CYCLES : TRACK1_CYCLES);
 
   always_comb begin
     state_next      = state;
@@ -153,6 +156,18 @@ module mode_sequencer #(
 
       default: ;
     endcase
+
+    // A forced gear holds the running loop in that gear
+    if (mode_force && forced_gear != GEAR_PVT && (state == ACQUIRE || state == TRACK1 || state == TRACK2))
+      case (forced_gear)
+        GEAR_ACQ:    state_next = ACQUIRE;
+        GEAR_TRACK1: state_next = TRACK1;
+        default:     state_next = TRACK2;
+      endcase
+
+    // Back from tracking, the acquisition bank goes on from its own code
+    if (state_next == ACQUIRE && (state == TRACK1 || state == TRACK2))
+      start_level = 6'(signed'({1'b0, acq_code}) - 7'sd16);
 
     // After a reference gap or a loss with every bank in range the loop drops
     // whole cycles and stays where it is. A loss with a bank at its end stop,

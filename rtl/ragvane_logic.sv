@@ -16,6 +16,12 @@ module ragvane_logic (
   input  logic [6:0]  preset_pvt,
   input  logic [4:0]  preset_acq,
   input  logic        ckv_div,
+  input  logic        reg_clk,
+  input  logic        reg_write,
+  input  logic [3:0]  reg_address,
+  input  logic [15:0] reg_wdata,
+  output logic [15:0] reg_rdata,
+  output logic        reg_busy,
   output logic [6:0]  pvt_c,
   output logic [31:0] acq_c,
   output logic [63:0] trk_c,
@@ -38,6 +44,50 @@ module ragvane_logic (
       reset_sync <= {reset_sync[0], 1'b1};
 
   assign reset_n = reset_sync[1];
+
+  // Registers
+  logic [5:0]        fcw_register;
+  logic              fcw_select;
+  logic              mode_force;
+  logic [1:0]        forced_gear;
+  logic [7:0]        pvt_override;
+  logic [6:0]        acq_override;
+  logic [7:0]        trk_override;
+  logic [5:0][15:0]  gains;
+  logic [3:0]        losses;
+  logic [15:0]       kdco_ratio;
+  logic [15:0]       kdco_track;
+  logic              lock_held;
+  logic [5:0]        fcw_in;
+
+  registers u_registers (
+    .reg_clk      (reg_clk),
+    .ckr          (ckr),
+    .rst_n        (rst_n),
+    .ckr_rst_n    (reset_n),
+    .reg_write    (reg_write),
+    .reg_address  (reg_address),
+    .reg_wdata    (reg_wdata),
+    .reg_rdata    (reg_rdata),
+    .reg_busy     (reg_busy),
+    .fcw_register (fcw_register),
+    .fcw_select   (fcw_select),
+    .mode_force   (mode_force),
+    .forced_gear  (forced_gear),
+    .pvt_override (pvt_override),
+    .acq_override (acq_override),
+    .trk_override (trk_override),
+    .gains        (gains),
+    .losses       (losses),
+    .cal_fail     (cal_fail),
+    .mode         (mode),
+    .kdco_ratio   (kdco_ratio),
+    .kdco_track   (kdco_track),
+    .lock_held    (lock_held),
+    .ref_lost     (ref_lost)
+  );
+
+  assign fcw_in = fcw_select ? fcw_register : fcw;
 
   // Capture on the falling edge. The decode and the period update behind
   // these flops have half a cycle to the next rising edge.
@@ -106,17 +156,20 @@ module ragvane_logic (
     end
 
   // Reference gaps. Samples wait while the gap flag is up, because R_R
-  // missed every cycle of the gap.
+  // missed every cycle of the gap. A forced PVT gear freezes the loop the
+  // same way.
   logic gap;
+  logic ref_gap;
 
   reference_monitor u_monitor (
     .ckr      (ckr),
     .ckv_div  (ckv_div),
     .rst_n    (reset_n),
     .ref_lost (ref_lost),
-    .gap      (gap)
+    .gap      (ref_gap)
   );
 
+  assign gap     = ref_gap || mode_force && forced_gear == 2'd0;
   assign advance = decoded && !gap;
 
   // Phase error
@@ -140,9 +193,9 @@ module ragvane_logic (
   );
 
   // Sequence
-  logic              lock_held;
   logic              loss;
   logic              acq_at_end;
+  logic [5:0]        acq_code;
   logic [1:0]        gear;
   logic signed [5:0] start_level;
   logic              preset_start;
@@ -153,7 +206,7 @@ module ragvane_logic (
     .ckr            (ckr),
     .rst_n          (reset_n),
     .advance        (advance),
-    .fcw            (fcw),
+    .fcw            (fcw_in),
     .preset_en      (preset_en),
     .preset_pvt     (preset_pvt),
     .preset_acq     (preset_acq),
@@ -162,6 +215,9 @@ module ragvane_logic (
     .gap            (gap),
     .loss           (loss),
     .bank_at_end    (acq_at_end),
+    .mode_force     (mode_force),
+    .forced_gear    (forced_gear),
+    .acq_code       (acq_code),
     .gear           (gear),
     .realign        (realign),
     .start_level    (start_level),
@@ -193,6 +249,7 @@ module ragvane_logic (
     .carry_up     (carry_up),
     .carry_down   (carry_down),
     .phe          (phe_loop),
+    .gains        (gains),
     .integ        (integ),
     .acq_word     (acq_word),
     .trk_word     (trk_word)
@@ -210,9 +267,13 @@ module ragvane_logic (
     .show_preset (show_preset),
     .preset_pvt  (preset_pvt),
     .preset_acq  (preset_acq),
+    .pvt_override (pvt_override),
+    .acq_override (acq_override),
+    .trk_override (trk_override),
     .carry_up    (carry_up),
     .carry_down  (carry_down),
     .acq_at_end  (acq_at_end),
+    .acq_code    (acq_code),
     .pvt_c       (pvt_c),
     .acq_c       (acq_c),
     .trk_c       (trk_c),
@@ -235,6 +296,16 @@ module ragvane_logic (
   );
 
   assign lock = lock_held && !ref_lost;
+
+  // Losses of lock since reset, for status
+  always_ff @(posedge ckr or negedge reset_n)
+    if (!reset_n)
+      losses <= '0;
+    else if (advance && loss && losses != 4'd15)
+      losses <= losses + 4'd1;
+
+  assign kdco_ratio = '0;
+  assign kdco_track = '0;
 
   // Debug
   always_ff @(posedge ckr or negedge reset_n)

@@ -34,6 +34,8 @@ module tb_loop;
   real    step_hz = 0.0;
   integer expect_loss = -1;
   integer expect_restart = -1;
+  integer register_script = 0;
+  integer cycle = 0;
 
   localparam real TREF_PS = 10000.0;
 
@@ -57,6 +59,12 @@ module tb_loop;
   logic        cal_fail;
   logic        lock;
   logic        ref_lost;
+  logic        reg_clk = 1'b0;
+  logic        reg_write = 1'b0;
+  logic [3:0]  reg_address = '0;
+  logic [15:0] reg_wdata = '0;
+  logic [15:0] reg_rdata;
+  logic        reg_busy;
 
   // Models
   real  phase_base, time_base, freq_hz;
@@ -169,6 +177,85 @@ module tb_loop;
     return e;
   endfunction
 
+  // Register port on its own clock, unrelated to the reference
+  always #12345 reg_clk = ~reg_clk;
+
+  task automatic write_register(logic [3:0] address, logic [15:0] data);
+    @(negedge reg_clk);
+    while (reg_busy) @(negedge reg_clk);
+    reg_address = address;
+    reg_wdata   = data;
+    reg_write   = 1'b1;
+    @(negedge reg_clk);
+    reg_write   = 1'b0;
+  endtask
+
+  task automatic read_register(logic [3:0] address, output logic [15:0] data);
+    @(negedge reg_clk);
+    reg_address = address;
+    @(negedge reg_clk);
+    data = reg_rdata;
+  endtask
+
+  // Status: lock, calibration failure, mode, reference lost
+  task automatic check_status(string when, logic lock_bit, logic [1:0] mode_bits, logic lost_bit);
+    logic [15:0] status;
+    read_register(4'd10, status);
+    if (status[0] !== lock_bit || status[3:2] !== mode_bits || status[4] !== lost_bit || status[1] !== 1'b0)
+      fail($sformatf("status %h %s, expected lock %b mode %0d reference lost %b", status, when, lock_bit, mode_bits, lost_bit));
+  endtask
+
+  // Mode force, bank overrides, gains and an FCW write, each checked at the ports
+  integer forced_wrong = 0;
+  integer script_checks = 0;
+
+  initial begin
+    logic [15:0] data;
+    wait (cycle == 1);
+    if (register_script) begin
+      wait (cycle == 200);
+      check_status("in lock", 1'b1, 2'd3, 1'b0);
+      write_register(4'd0, 16'(fcw_word) | 16'h0180);
+      repeat (20) @(posedge fref);
+      for (int k = 0; k < 80; k++) begin
+        @(posedge fref);
+        script_checks++;
+        if (mode != 2'd1) forced_wrong++;
+      end
+      if (forced_wrong != 0) fail($sformatf("mode left the forced acquisition gear in %0d of 80 cycles", forced_wrong));
+      write_register(4'd0, 16'(fcw_word));
+
+      wait (cycle == 450);
+      write_register(4'd1, 16'h8000 | 16'd10);
+      write_register(4'd2, 16'h8000 | 16'd3);
+      write_register(4'd3, 16'h8000 | 16'd50);
+      repeat (10) @(posedge fref);
+      script_checks++;
+      if (7'(~pvt_c) != 7'd10 || 32 - $countones(acq_c) != 3 || 64 - $countones(trk_c) != 50 || trk_d != 1'b1)
+        fail($sformatf("overrides not at the ports: pvt %0d acq %0d trk %0d td %b", 7'(~pvt_c),
+                       32 - $countones(acq_c), 64 - $countones(trk_c), trk_d));
+      write_register(4'd1, 16'd0);
+      write_register(4'd2, 16'd0);
+      write_register(4'd3, 16'd0);
+
+      // Gains read back, and FCW 32 from the register
+      wait (cycle == 700);
+      write_register(4'd8, 16'd2174);
+      read_register(4'd8, data);
+      script_checks++;
+      if (data != 16'd2174) fail($sformatf("gain register reads %0d", data));
+      write_register(4'd0, 16'd32 | 16'h0040);
+      wait (cycle == cycles);
+      check_status("at the end", 1'b1, 2'd3, 1'b0);
+      script_checks++;
+      if (dut.fcw_active != 6'd32) fail("FCW from the register not taken");
+    end
+    if (gap_at > 0) begin
+      wait (cycle == gap_at + 500);
+      check_status("in the gap", 1'b0, 2'd3, 1'b1);
+    end
+  end
+
   initial begin
     integer n;
     string  gap_text;
@@ -200,6 +287,7 @@ module tb_loop;
     void'($value$plusargs("step_hz=%f", step_hz));
     void'($value$plusargs("expect_loss=%d", expect_loss));
     void'($value$plusargs("expect_restart=%d", expect_restart));
+    void'($value$plusargs("register_script=%d", register_script));
     void'($urandom(seed));
     bubbles_on = bubbles != 0;
     fcw = 6'(fcw_word);
@@ -247,6 +335,7 @@ module tb_loop;
     for (n = 1; n <= cycles; n++) begin
       t_f = n * TREF_PS;
       #(t_f - $realtime);
+      cycle = n;
 
       if (n == 3) rst_n = 1'b1;
       if (n == fcw_change_at) fcw = 6'(fcw_after);

@@ -22,6 +22,12 @@ module tb_reset;
   logic        cal_fail;
   logic        lock;
   logic        ref_lost;
+  logic        reg_clk;
+  logic        reg_write;
+  logic [3:0]  reg_address;
+  logic [15:0] reg_wdata;
+  logic [15:0] reg_rdata;
+  logic        reg_busy;
 
   ragvane_logic dut (.*);
 
@@ -46,8 +52,8 @@ module tb_reset;
   integer preset_case = 0;
 
   task automatic check(string when);
-    logic [255:0] all;
-    all = {pvt_c, acq_c, trk_c, trk_d, mode, phe, cal_fail, lock, ref_lost, dout0, dout1, dout2, dout3};
+    logic [511:0] all;
+    all = {pvt_c, acq_c, trk_c, trk_d, mode, phe, cal_fail, lock, ref_lost, reg_rdata, reg_busy, dout0, dout1, dout2, dout3};
     checks++;
     if ($isunknown(all)) begin
       unknown++;
@@ -56,11 +62,20 @@ module tb_reset;
     end
   endtask
 
-  // Counter's top bit, free-running once the oscillator starts
+  // Counter's top bit and the register clock, free-running once started
   initial begin
     #100;
     ckv_div = 1'b0;
     forever #5160 ckv_div = ~ckv_div;
+  end
+
+  initial begin
+    #100;
+    reg_clk     = 1'b0;
+    reg_write   = 1'b0;
+    reg_address = 4'd10;
+    reg_wdata   = '0;
+    forever #12345 reg_clk = ~reg_clk;
   end
 
   initial begin
