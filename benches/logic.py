@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/rtl/cases"
 MISSES = ROOT / "tests/rtl/misses"
 RTL = ["tdc_decode", "tdc_normalise", "phase_detector", "loop_filter", "bank_encoder", "mode_sequencer",
-       "reference_monitor", "lock_detect", "registers", "ragvane_logic"]
+       "reference_monitor", "lock_detect", "registers", "divider", "kdco_estimate", "ragvane_logic"]
 MODELS = ["oscillator_state", "dco", "counter", "retimer", "tdc"]
 WORKERS = 2
 

@@ -69,8 +69,8 @@ module dco_model #(
 
   // Tracking and acquisition gains where the banks stand now, Hz per unit
   function automatic real trk_gain_hz();
-    return hz_at(7'(~pvt_c), units_small({32'd0, acq_c}, 32), 33, 0)
-         - hz_at(7'(~pvt_c), units_small({32'd0, acq_c}, 32), 31, 0);
+    return (hz_at(7'(~pvt_c), units_small({32'd0, acq_c}, 32), 33, 0)
+          - hz_at(7'(~pvt_c), units_small({32'd0, acq_c}, 32), 31, 0)) / 2.0;
   endfunction
 
   function automatic real acq_gain_hz();

@@ -24,6 +24,10 @@ module bank_encoder #(
   input  logic [7:0]         pvt_override,
   input  logic [6:0]         acq_override,
   input  logic [7:0]         trk_override,
+  // Codes of the DCO gain estimate, which runs in the PVT gear
+  input  logic               estimating,
+  input  logic [5:0]         estimate_acq,
+  input  logic [6:0]         estimate_trk,
   output logic               carry_up,
   output logic               carry_down,
   output logic               acq_at_end,
@@ -68,7 +72,9 @@ module bank_encoder #(
   assign carry_down = track && track_q && trk_integ < -LIMIT && acq_code > 6'd0;
 
   always_comb begin
-    if (!track)
+    if (estimating)
+      acq_next = estimate_acq;
+    else if (!track)
       acq_next = acq_word;
     else if (carry_up)
       acq_next = acq_code + 6'd1;
@@ -96,7 +102,7 @@ module bank_encoder #(
       dither_acc     <= track ? dither_sum[4:0] : 5'd0;
       pvt_large_q    <= pvt_override[7] ? ~pvt_override[6:0] : ~pvt_code;
       acq_large_q    <= acq_large(acq_override[6] ? acq_override[5:0] : acq_next);
-      trk_large_q    <= trk_large(trk_override[7] ? trk_override[6:0] : trk_word[11:5]);
+      trk_large_q    <= trk_large(trk_override[7] ? trk_override[6:0] : estimating ? estimate_trk : trk_word[11:5]);
       dither_large_q <= ~(track & dither_sum[5] & !trk_override[7]);
     end
 

@@ -16,4 +16,6 @@ iverilog -g2012 -Wall -Wno-timescale -s ragvane_cosim -o build/rtl/ragvane_cosim
   rtl/reference_monitor.sv \
   rtl/lock_detect.sv \
   rtl/registers.sv \
+  rtl/divider.sv \
+  rtl/kdco_estimate.sv \
   rtl/ragvane_logic.sv

@@ -8,10 +8,7 @@
 // change of the proportional term, so the output does not step. A preset start
 // has no running loop to keep still, so its integrator takes the preset level
 // alone and the first sample already pulls the phase.
-module loop_filter #(
-  // Tracking LSB per acquisition unit, 16 fractional bits (500 kHz / 60 kHz)
-  parameter int ACQ_UNIT_IN_TRK = 546133
-) (
+module loop_filter (
   input  logic               ckr,
   input  logic               rst_n,
   input  logic               advance,
@@ -24,6 +21,8 @@ module loop_filter #(
   // alpha in sixteenths and rho in 256ths of an LSB per cycle of PHE: acquisition,
   // tracking gear 1 and gear 2, alpha first
   input  logic [5:0][15:0]   gains,
+  // Tracking LSB per acquisition unit, 16 fractional bits
+  input  logic [23:0]        acq_unit_in_trk,
   output logic signed [25:0] integ,
   output logic [5:0]         acq_word,
   output logic [11:0]        trk_word
@@ -89,7 +88,7 @@ module loop_filter #(
   assign prop        = (32'(phe) * 32'(alpha_of(gear))) <<< 4;
   assign prop_before = (32'(phe) * 32'(alpha_of(gear_q))) <<< 4;
   assign increment   = 32'(phe) * 32'(rho_of(gear_shift ? gear_q : gear));
-  assign give_back   = carry_up ? -32'(ACQ_UNIT_IN_TRK) : carry_down ? 32'(ACQ_UNIT_IN_TRK) : 32'sd0;
+  assign give_back   = carry_up ? -32'(acq_unit_in_trk) : carry_down ? 32'(acq_unit_in_trk) : 32'sd0;
 
   always_comb begin
     if (gear == GEAR_PVT)

@@ -2,8 +2,8 @@
 //
 // A cold start waits for the period estimate, then finds the PVT code by a
 // binary search that counts phase over four cycles per bit, measures the
-// residual error at the final code, drops whole cycles from R_R and hands over
-// to acquisition and then tracking. A preset start takes its PVT and
+// residual error at the final code and the DCO gains, drops whole cycles from
+// R_R and hands over to acquisition and then tracking. A preset start takes its PVT and
 // acquisition codes from the inputs and goes straight to a short acquisition.
 // Every decision is made on a processed sample, and the sample that changes
 // the state already belongs to the new state.
@@ -33,6 +33,9 @@ module mode_sequencer #(
   input  logic               mode_force,
   input  logic [1:0]         forced_gear,
   input  logic [5:0]         acq_code,
+  input  logic               kdco_done,
+  output logic               kdco_start,
+  output logic               kdco_running,
   output logic [1:0]         gear,
   output logic               realign,
   output logic signed [5:0]  start_level,
@@ -45,7 +48,7 @@ module mode_sequencer #(
 );
 
   typedef enum logic [2:0] {
-    START, NORMALISE, SEARCH, ACQUIRE, TRACK1, TRACK2
+    START, NORMALISE, SEARCH, ACQUIRE, TRACK1, TRACK2, KDCO
   } state_t;
 
   // Gear codes: 0 PVT, 1 acquisition, 2 and 3 tracking gears 1 and 2
@@ -139,11 +142,16 @@ module mode_sequencer #(
 
       SEARCH:
         if (slot == 3'd0 && round == 4'd8) begin
-          state_next    = ACQUIRE;
+          state_next    = KDCO;
           cal_fail_next = residual_high;
-          realign       = 1'b1;
         end else if (slot == 3'd0 && round != 4'd0) begin
           pvt_code = decided;
+        end
+
+      KDCO:
+        if (kdco_done) begin
+          state_next = ACQUIRE;
+          realign    = 1'b1;
         end
 
       ACQUIRE:
@@ -177,7 +185,8 @@ module mode_sequencer #(
       realign = 1'b1;
 
     restart = state != START && state != NORMALISE &&
-              (fcw != fcw_shadow || loop_running && loss && bank_at_end || state == SEARCH && realign_pending);
+              (fcw != fcw_shadow || loop_running && loss && bank_at_end ||
+               (state == SEARCH || state == KDCO) && realign_pending);
     if (restart) begin
       state_next      = SEARCH;
       fcw_next        = fcw;
@@ -197,6 +206,9 @@ module mode_sequencer #(
       TRACK2:  gear = GEAR_TRACK2;
       default: gear = GEAR_PVT;
     endcase
+
+  assign kdco_start   = state_next == KDCO && state != KDCO;
+  assign kdco_running = state == KDCO;
 
   // R_R takes the new word from the sample that adopts it
   assign fcw_active     = fcw_next;

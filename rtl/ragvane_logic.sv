@@ -196,6 +196,9 @@ module ragvane_logic (
   logic              loss;
   logic              acq_at_end;
   logic [5:0]        acq_code;
+  logic              kdco_done;
+  logic              kdco_start;
+  logic              kdco_running;
   logic [1:0]        gear;
   logic signed [5:0] start_level;
   logic              preset_start;
@@ -218,6 +221,9 @@ module ragvane_logic (
     .mode_force     (mode_force),
     .forced_gear    (forced_gear),
     .acq_code       (acq_code),
+    .kdco_done      (kdco_done),
+    .kdco_start     (kdco_start),
+    .kdco_running   (kdco_running),
     .gear           (gear),
     .realign        (realign),
     .start_level    (start_level),
@@ -228,6 +234,46 @@ module ragvane_logic (
     .show_preset    (show_preset),
     .cal_fail       (cal_fail)
   );
+
+  // DCO gain estimate and the gains it scales
+  logic              estimating;
+  logic [5:0]        estimate_acq;
+  logic [6:0]        estimate_trk;
+  logic [9:0]        acq_scale;
+  logic [9:0]        trk_scale;
+  logic [23:0]       unit_ratio;
+  logic              kdco_valid;
+  logic [5:0][15:0]  scaled_gains;
+
+  kdco_estimate u_kdco (
+    .ckr        (ckr),
+    .rst_n      (reset_n),
+    .advance    (advance),
+    .start      (kdco_start),
+    .running    (kdco_running),
+    .phe_raw    (phe_raw),
+    .estimating (estimating),
+    .done       (kdco_done),
+    .acq_code   (estimate_acq),
+    .trk_code   (estimate_trk),
+    .acq_scale  (acq_scale),
+    .trk_scale  (trk_scale),
+    .unit_ratio (unit_ratio),
+    .valid      (kdco_valid)
+  );
+
+  function automatic logic [15:0] scaled(logic [15:0] gain, logic [9:0] scale);
+    logic [25:0] product;
+    product = (26'(gain) * 26'(scale) + 26'd128) >> 8;
+    return product > 26'hffff ? 16'hffff : 16'(product);
+  endfunction
+
+  for (genvar g = 0; g < 6; g++) begin : g_gain
+    assign scaled_gains[g] = scaled(gains[g], g < 2 ? acq_scale : trk_scale);
+  end
+
+  assign kdco_ratio = 16'(unit_ratio >> 8);
+  assign kdco_track = {6'd0, trk_scale};
 
   // Filter and banks
   logic signed [25:0] integ;
@@ -249,7 +295,8 @@ module ragvane_logic (
     .carry_up     (carry_up),
     .carry_down   (carry_down),
     .phe          (phe_loop),
-    .gains        (gains),
+    .gains           (scaled_gains),
+    .acq_unit_in_trk (unit_ratio),
     .integ        (integ),
     .acq_word     (acq_word),
     .trk_word     (trk_word)
@@ -270,6 +317,9 @@ module ragvane_logic (
     .pvt_override (pvt_override),
     .acq_override (acq_override),
     .trk_override (trk_override),
+    .estimating   (estimating),
+    .estimate_acq (estimate_acq),
+    .estimate_trk (estimate_trk),
     .carry_up    (carry_up),
     .carry_down  (carry_down),
     .acq_at_end  (acq_at_end),
@@ -304,8 +354,6 @@ module ragvane_logic (
     else if (advance && loss && losses != 4'd15)
       losses <= losses + 4'd1;
 
-  assign kdco_ratio = '0;
-  assign kdco_track = '0;
 
   // Debug
   always_ff @(posedge ckr or negedge reset_n)

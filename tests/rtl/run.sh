@@ -6,7 +6,8 @@ mkdir -p "$out/logs"
 
 rtl="rtl/tdc_decode.sv rtl/tdc_normalise.sv rtl/phase_detector.sv
      rtl/loop_filter.sv rtl/bank_encoder.sv rtl/mode_sequencer.sv rtl/reference_monitor.sv
-     rtl/lock_detect.sv rtl/registers.sv rtl/ragvane_logic.sv"
+     rtl/lock_detect.sv rtl/registers.sv rtl/divider.sv rtl/kdco_estimate.sv
+     rtl/ragvane_logic.sv"
 models="model/oscillator_state.sv model/dco.sv model/counter.sv model/retimer.sv model/tdc.sv"
 
 passed=0

@@ -259,6 +259,7 @@ module tb_loop;
   initial begin
     integer n;
     string  gap_text;
+    string  kdco_text;
     real t_f, period_ps, best_err, hz;
     integer best_pvt, best_acq, dut_period;
 
@@ -399,6 +400,28 @@ module tb_loop;
       fref = 1'b0;
     end
 
+    // DCO gain estimate against the model's gains at the final codes. The
+    // estimate counts 64 reference cycles of phase in 1/256 cycle.
+    kdco_text = "";
+    if (dut.kdco_valid) begin
+      real trk_est, acq_est, trk_true, acq_true, trk_error, acq_error, trk_effective, acq_effective;
+      trk_est  = dut.u_kdco.trk_delta / (64.0 * 64.0 * TREF_PS * 1.0e-12 * 256.0);
+      acq_est  = dut.u_kdco.acq_delta / (16.0 * 64.0 * TREF_PS * 1.0e-12 * 256.0);
+      trk_true = dco.trk_gain_hz();
+      acq_true = dco.acq_gain_hz();
+      trk_error = 100.0 * (trk_est / trk_true - 1.0);
+      acq_error = 100.0 * (acq_est / acq_true - 1.0);
+      trk_effective = 100.0 * (trk_true * dut.trk_scale / 256.0 / 60.0e3 - 1.0);
+      acq_effective = 100.0 * (acq_true * dut.acq_scale / 256.0 / 0.5e6 - 1.0);
+      kdco_text = $sformatf(", K_DCO tracking %.1f kHz against %.1f kHz (%+.1f%%, effective %+.1f%%), acquisition %.0f kHz against %.0f kHz (%+.1f%%, effective %+.1f%%), unit ratio %.3f",
+                            trk_est / 1.0e3, trk_true / 1.0e3, trk_error, trk_effective,
+                            acq_est / 1.0e3, acq_true / 1.0e3, acq_error, acq_effective, dut.unit_ratio / 65536.0);
+      if (magnitude(trk_error) > 10.0 || magnitude(acq_error) > 10.0)
+        fail($sformatf("K_DCO estimate off by more than 10%%%s", kdco_text));
+      if (magnitude(trk_effective) > 15.0 || magnitude(acq_effective) > 15.0)
+        fail($sformatf("effective K_DCO more than 15%% from nominal%s", kdco_text));
+    end
+
     // Verdict
     if (model_errors() != 0)
       fail($sformatf("%0d model assertions failed", model_errors()));
@@ -436,9 +459,9 @@ module tb_loop;
                              lock_fell_ps / 1000.0 - gap_at * TREF_PS / 1000.0,
                              $rtoi((lock_rose_ps - (gap_at + gap_cycles) * TREF_PS) / TREF_PS),
                              relock_at - (gap_at + gap_cycles));
-      $display("PASS %s: within %.1f ps from cycle %0d (bound %0d), lock flag from %0d, final error %.2f ps, P=%0d, acq %0d..%0d, losses %0d, restarts %0d%s",
+      $display("PASS %s: within %.1f ps from cycle %0d (bound %0d), lock flag from %0d, final error %.2f ps, P=%0d, acq %0d..%0d, losses %0d, restarts %0d%s%s",
                name, lock_ps, settled_at, lock_by, lock_rise_cycle, error_ps, dut.period, acq_seen_min, acq_seen_max,
-               losses, restarts, gap_text);
+               losses, restarts, gap_text, kdco_text);
     end
     $finish;
   end
