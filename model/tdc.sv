@@ -64,6 +64,12 @@ module tdc_model #(
         assert_fail($sformatf("code %0d is not positive (%.2f ps)", i, delay_ps[i] - delay_ps[i - 1]));
   end
 
+  // A new uniform step, as when the supply moves
+  task automatic set_step(real new_step_ps);
+    step_ps = new_step_ps;
+    for (int i = 0; i < 64; i++) delay_ps[i] = offset_ps + i * step_ps;
+  endtask
+
   // Width of the code that ends at stage i, for the testbench's lock window
   function automatic real code_ps(integer i);
     return i <= 0 ? delay_ps[0] : delay_ps[i] - delay_ps[i - 1];

@@ -11,6 +11,9 @@ module mode_sequencer #(
   parameter int START_CYCLES         = 2,
   parameter int NORMALISE_READINGS   = 64,
   parameter int NORMALISE_TIMEOUT    = 256,
+  // PVT sweep while no two-edge reading comes: 8 codes (about 32 MHz) after 16 quiet samples
+  parameter int SWEEP_CODES          = 8,
+  parameter int SWEEP_QUIET          = 16,
   parameter int ACQ_CYCLES           = 64,
   parameter int TRACK1_CYCLES        = 64,
   parameter int PRESET_ACQ_CYCLES    = 8,
@@ -42,7 +45,6 @@ module mode_sequencer #(
   output logic               preset_start,
   output logic [6:0]         pvt_code,
   output logic [5:0]         fcw_active,
-  output logic               normalise_hold,
   output logic               show_preset,
   output logic               cal_fail
 );
@@ -78,6 +80,9 @@ module mode_sequencer #(
   logic        residual_high;
   logic        restart;
   logic        realign_pending;
+  logic        sweep;
+  logic [4:0]  quiet;
+  logic [8:0]  readings_seen;
   logic        loop_running;
 
   assign slot      = cycles[2:0];
@@ -133,6 +138,7 @@ module mode_sequencer #(
 
       NORMALISE: begin
         fcw_next = fcw;
+        pvt_code = sweep ? 7'(64 + SWEEP_CODES) : 7'd64;
         if (readings >= 9'(NORMALISE_READINGS) || cycles >= 9'(NORMALISE_TIMEOUT)) begin
           state_next    = SEARCH;
           pvt_code      = 7'd64;
@@ -212,13 +218,15 @@ module mode_sequencer #(
 
   // R_R takes the new word from the sample that adopts it
   assign fcw_active     = fcw_next;
-  assign normalise_hold = state_next == TRACK1 || state_next == TRACK2;
   assign show_preset    = state == START && preset_en;
 
   always_ff @(posedge ckr or negedge rst_n)
     if (!rst_n) begin
       state      <= START;
       realign_pending <= 1'b0;
+      sweep           <= 1'b0;
+      quiet           <= '0;
+      readings_seen   <= '0;
       cycles     <= '0;
       preset_run <= 1'b0;
       pvt_q      <= 7'd64;
@@ -229,6 +237,18 @@ module mode_sequencer #(
       realign_pending <= 1'b1;
     end else if (advance) begin
       realign_pending <= 1'b0;
+
+      // A DCO whose edges sit far from fref gives no two-edge reading, so
+      // the PVT code moves to make the phase sweep past fref
+      readings_seen <= readings;
+      if (state_next != NORMALISE || readings != readings_seen)
+        quiet <= '0;
+      else if (quiet == 5'(SWEEP_QUIET - 1)) begin
+        quiet <= '0;
+        sweep <= ~sweep;
+      end else
+        quiet <= quiet + 5'd1;
+
       state      <= state_next;
       cycles     <= state_next != state || restart ? 9'd1 : cycles == 9'd511 ? cycles : cycles + 9'd1;
       preset_run <= preset_run_next;

@@ -116,7 +116,7 @@ module ragvane_logic (
   logic [6:0] second_edge;
   logic [6:0] period;
   logic [8:0] readings;
-  logic       normalise_hold;
+  logic       track;
 
   tdc_decode u_decode (
     .tdc_q        (captured_q),
@@ -129,7 +129,7 @@ module ragvane_logic (
   tdc_normalise u_normalise (
     .ckr           (ckr),
     .rst_n         (reset_n),
-    .hold          (normalise_hold),
+    .track         (track),
     .reading_valid (captured && second_found),
     .reading       (second_edge - first_edge),
     .period        (period),
@@ -230,7 +230,6 @@ module ragvane_logic (
     .preset_start   (preset_start),
     .pvt_code       (pvt_code),
     .fcw_active     (fcw_active),
-    .normalise_hold (normalise_hold),
     .show_preset    (show_preset),
     .cal_fail       (cal_fail)
   );
@@ -281,8 +280,6 @@ module ragvane_logic (
   logic [11:0]        trk_word;
   logic               carry_up;
   logic               carry_down;
-  logic               track;
-
   assign track = gear[1];
 
   loop_filter u_filter (

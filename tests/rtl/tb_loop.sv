@@ -35,6 +35,11 @@ module tb_loop;
   integer expect_loss = -1;
   integer expect_restart = -1;
   integer register_script = 0;
+  real    first_edge_ps = -1.0;
+  integer step_change_at = -1;
+  real    step_after_ps = 0.0;
+  real    static_bound_ps = -1.0;
+  integer expect_period = 0;
   integer cycle = 0;
 
   localparam real TREF_PS = 10000.0;
@@ -132,6 +137,7 @@ module tb_loop;
   real    lock_fell_ps = -1.0;
   real    lock_rose_ps = -1.0;
   real    relock_error_ps = 20.0;
+  integer readings_at_search = -1;
   logic   tracked = 1'b0;
 
   // Lock flag, loss and restarts
@@ -289,6 +295,11 @@ module tb_loop;
     void'($value$plusargs("expect_loss=%d", expect_loss));
     void'($value$plusargs("expect_restart=%d", expect_restart));
     void'($value$plusargs("register_script=%d", register_script));
+    void'($value$plusargs("first_edge_ps=%f", first_edge_ps));
+    void'($value$plusargs("step_change_at=%d", step_change_at));
+    void'($value$plusargs("step_after_ps=%f", step_after_ps));
+    void'($value$plusargs("static_bound_ps=%f", static_bound_ps));
+    void'($value$plusargs("expect_period=%d", expect_period));
     void'($urandom(seed));
     bubbles_on = bubbles != 0;
     fcw = 6'(fcw_word);
@@ -331,6 +342,11 @@ module tb_loop;
       dco.phase_base = -(TREF_PS + target_ps + preset_error_ps) * freq_hz * 1.0e-12;
       dco.phase_base = dco.phase_base - $floor(dco.phase_base);
       dco.time_base  = 0.0;
+    end else if (first_edge_ps >= 0.0) begin
+      // First fref sees the next rising edge first_edge_ps after it
+      dco.phase_base = -(TREF_PS + first_edge_ps) * freq_hz * 1.0e-12;
+      dco.phase_base = dco.phase_base - $floor(dco.phase_base);
+      dco.time_base  = 0.0;
     end
 
     for (n = 1; n <= cycles; n++) begin
@@ -343,6 +359,13 @@ module tb_loop;
       if (drift_hz_per_cycle != 0.0 && n >= drift_from)
         drift_hz += drift_hz_per_cycle;
       if (n == step_at) drift_hz += step_hz;
+      if (n == step_change_at) begin
+        tdc.set_step(step_after_ps);
+        step_ps = step_after_ps;
+        if (lock_ps < step_ps) lock_ps = step_ps;
+      end
+      if (dut.u_sequencer.state == 3'd2 && readings_at_search < 0)
+        readings_at_search = dut.readings;
 
       // FCW write at a given cycle of the first search
       if (dut.u_sequencer.state == 3'd2 && restarts == 0 && fcw_change_search >= 0) begin
@@ -420,6 +443,27 @@ module tb_loop;
         fail($sformatf("K_DCO estimate off by more than 10%%%s", kdco_text));
       if (magnitude(trk_effective) > 15.0 || magnitude(acq_effective) > 15.0)
         fail($sformatf("effective K_DCO more than 15%% from nominal%s", kdco_text));
+    end
+
+    // Static shift: the locked edge against the boundary that the true period would give
+    begin
+      real ph, tau_edge, shift;
+      integer p_true;
+      period_ps = 1.0e12 / freq_hz;
+      ph        = phase_at(phase_base, time_base, freq_hz, $realtime);
+      p_true    = $rtoi(period_ps / step_ps + 0.5);
+      shift     = lock_error_ps(cycles * TREF_PS) + tdc.delay_ps[dut.period - dut.period / 2 - 1]
+                  - tdc.delay_ps[p_true - p_true / 2 - 1];
+      if (static_bound_ps > 0.0) begin
+        kdco_text = {kdco_text, $sformatf(", period estimate %0d against %0d steps, static shift %.1f ps",
+                                          dut.period, p_true, shift)};
+        if (magnitude(shift) > static_bound_ps)
+          fail($sformatf("static shift %.1f ps beyond %.0f ps", shift, static_bound_ps));
+      end
+      if (expect_period && (dut.period > p_true + 1 || dut.period < p_true - 1))
+        fail($sformatf("period estimate %0d, true %0d steps", dut.period, p_true));
+      if (readings_at_search >= 0)
+        kdco_text = {kdco_text, $sformatf(", %0d two-edge readings before the search", readings_at_search)};
     end
 
     // Verdict
