@@ -8,7 +8,9 @@ and the two count samples ``r`` and ``f`` from the retimer. From these we
 build the oscillator phase in cycles, compare it with the reference
 accumulator R_R, filter the error with a PI filter, and drive the PVT,
 acquisition and tracking banks. A sequencer walks the loop through a PVT
-search, acquisition and two tracking gears.
+search, a DCO gain estimate, acquisition and two tracking gears. Lock
+detection, a reference-loss detector that runs on the oscillator side, and a
+small register block on its own clock complete the logic.
 
 The RTL is in ``rtl/``, one module per file, and is plain synthesisable
 SystemVerilog (Yosys with ``read_slang`` reads it without a warning).
@@ -66,10 +68,32 @@ only when it holds two rising edges. The readings are summed from reset and
 the estimate is refreshed when the number of valid readings reaches 1, 2, 4
 and so on up to 256, so the first reading replaces the seed of 64 steps at
 once and later ones average without a divider. The estimate is rounded to
-whole steps, clamped to 16 to 64, and held from the first tracking sample on.
+whole steps and clamped to 16 to 64. Only reset clears it, so it is held
+across reference gaps, restarts and preset starts.
 At 8 ps and 3.1 GHz a snapshot holds two rising edges only when the first
 one lies within 24 steps of fref, so a sweeping phase gives a valid reading
 about 60% of the time.
+
+A DCO that sits close to a multiple of the reference hardly sweeps, and if
+its first edge lies far from fref no snapshot ever holds two edges. For
+example, a DCO at 3.1002 GHz with its first edge 250 ps after fref drifts
+0.2 ps per cycle, and its second edge stays beyond the last stage for about
+5 us. While it waits, the sequencer therefore moves the PVT code by 8 (about
+32 MHz) whenever 16 samples pass without a new reading, and back again after
+16 more, which makes the phase sweep about a third of a cycle per reference
+cycle.
+
+In tracking the estimate is refreshed from fresh readings, because the TDC
+step moves about 10% for 5% of supply. Every 64 readings we compare their
+sum with the estimate and move the estimate by one step when the mean lies a
+whole step or more away. The margin is needed because in lock the first edge
+dithers across one stage boundary while the second edge stands still, which
+biases the mean by up to half a step. Without it the estimate toggled
+between 40 and 41 in lock (see the note on the period refresh). Where two
+edges cannot fit in lock (the first edge near half a period and the period
+over 32 steps, as at the fast corner with 6 ps steps) the estimate stays,
+and the lock point moves with the step instead. The shift is half the
+period error in time, and the logic bench measures it (``supply_step_fast``).
 
 Fraction and oscillator phase
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -109,9 +133,10 @@ Whole-cycle realignment
 
 On request only R_R's integer part moves. We pick it so that PHE lands in
 [-1/2, 1/2) cycle and leave the fraction at the lock point. The sequencer asks
-for this at the end of the PVT search and on the first loop sample of a
-preset start. The realigned PHE is already used in the sample that asks for
-it.
+for this at the end of the DCO gain estimate, on the first loop sample of a
+preset start, on the first sample after a reference gap, and on a loss of
+lock with every bank in range. The realigned PHE is already used in the
+sample that asks for it.
 
 Loop filter
 -----------
@@ -120,8 +145,9 @@ Loop filter
 integrator that takes ``rho * PHE`` each cycle, counted in LSB of the bank
 that the current mode tunes. The proportional term is held with 12
 fractional bits of an LSB and the integrator with 16, so no integrator input
-is lost. The gains come from ``model/gains.py`` and are stored as alpha in
-sixteenths and rho in 256ths:
+is lost. The nominal gains come from ``model/gains.py``. They are held in
+the registers as alpha in sixteenths and rho in 256ths, and the filter uses
+them scaled by the K_DCO estimate (see below):
 
 ===================  =========  ==========  ===============  ===========  ============
 Gear                 Bank       K_DCO       alpha            rho          Bandwidth
@@ -169,9 +195,15 @@ A first-order modulator at the reference rate adds the 5 fractional bits of
 the tracking word into an accumulator, and its carry turns the extra unit
 on. In tracking, when the integrator (registered, so one sample late) is
 beyond 16 LSB either way, the acquisition bank moves one unit that way and
-the integrator gives back 546133/65536 = 8.33 LSB in the same sample, so the
-frequency stays put. The give-back is the nominal ratio of 500 kHz to 60 kHz,
-since the measured ratio needs the K_DCO estimate, which is not built.
+the integrator gives back the acquisition unit in tracking LSB in the same
+sample, so the frequency stays put. The give-back is the unit ratio that the
+K_DCO estimate measured, with 16 fractional bits, and 546133/65536 = 8.33
+(500 kHz over 60 kHz) until the first estimate. A preset start runs no
+estimate and keeps the nominal ratio.
+
+Registers can override each bank's code at the ports (PVT, acquisition and
+tracking). The loop keeps running behind an override, and the modulator unit
+stays large while the tracking override is on.
 
 Sequence
 --------
@@ -183,8 +215,9 @@ changes the state already belongs to the new state.
 State        mode    What happens                               Leaves after
 ===========  ======  =========================================  ==============================
 start        0       banks at mid (or at the preset codes)      2 samples
-normalise    0       period readings accumulate                 64 valid readings or 256 cycles
+normalise    0       period readings accumulate, PVT sweep      64 valid readings or 256 cycles
 search       0       binary PVT search, residual check          64 cycles
+K_DCO        0       three slope counts at fixed bank codes     205 cycles
 acquire      1       acquisition gear on the acquisition bank   64 cycles (preset start: 8)
 track 1      2       tracking gear 1                            64 cycles (preset start: 10)
 track 2      3       tracking gear 2                            stays
@@ -224,34 +257,166 @@ tracking and takes its first valid reading at once.
 FCW change
 ~~~~~~~~~~
 
-The FCW is sampled when the sequence starts. A different FCW at any time
-after normalisation restarts the search from code 64, and R_R takes the new
-word from that sample on.
+The FCW comes from the ``fcw`` input, or from the control register when its
+select bit is set. The sequencer keeps its own copy, taken when the sequence
+starts, and R_R runs on that copy. A different FCW at any time after
+normalisation (during the search, the estimate or tracking) restarts the
+search from code 64, and the copy and R_R take the new word from that sample
+on. A write during the search therefore never leaves the old search's code
+in place, and the bench writes FCW at the first, 29th and 61st search
+sample.
+
+K_DCO estimate
+--------------
+
+``kdco_estimate`` measures both fine banks right after the search, at the
+final PVT code. It runs three segments of 68 samples. Each segment sets the
+banks on its first sample, waits four samples for the latency and the tank,
+and counts the change of PHE over the next 64 reference cycles:
+
+=========  ===========================  ==============================
+Segment    Banks                        Slope
+=========  ===========================  ==============================
+1          acquisition 24, tracking 32  S1 = residual + 8 acq units
+2          acquisition 8, tracking 32   S2 = residual - 8 acq units
+3          acquisition 16, tracking 64  S3 = residual + 32 trk LSB
+=========  ===========================  ==============================
+
+A slope is minus the change of PHE, in 1/256 cycle, so a faster DCO gives a
+larger one. ``S1 - S2`` is 16 acquisition units over 64 cycles (1311 at
+500 kHz) and ``2 S3 - S1 - S2`` is 64 tracking LSB over 64 cycles (629 at
+60 kHz), with the residual frequency error taken out. Three sequential
+dividers then give the scale of each bank's gains, nominal over measured
+with 8 fractional bits and clamped to 0.5 to 2, and the unit ratio
+``4 (S1 - S2) / (2 S3 - S1 - S2)`` with 16 fractional bits. The acquisition
+scale is ready 32 clocks after segment 2, before acquisition starts, and the
+tracking scale and the ratio 32 clocks into acquisition. The filter uses
+each register gain times its bank's scale, so the product of gain and K_DCO
+stays at its nominal value. Until the first estimate, and after a preset
+start, every scale is 1.
+
+With PHE quantised to one TDC step, each slope carries up to about one step
+of error at each end, which is 1 to 2% of the tracking count at 8 to 11.5 ps
+steps. The estimate takes 205 cycles of the cold-lock budget.
+
+Lock detect
+-----------
+
+``lock_detect`` watches PHE in tracking. Lock is declared after 64
+consecutive samples with PHE inside three TDC steps (``3 * 256 / P`` in
+1/256 cycle, 19 at P = 40), and lost after 16 consecutive samples beyond a
+quarter cycle. Leaving tracking clears lock. A loss is a one-sample pulse to
+the sequencer, and the status register counts losses up to 15.
+
+On a loss the sequencer looks at the banks. If every bank is inside its
+range, the loop realigns whole cycles and stays in tracking, because a
+supply step can throw the phase beyond a quarter cycle for tens of cycles
+without the loop having run out of range. If the acquisition bank is at its
+end with the tracking integrator asking for one more carry that way, the
+loop has run out and the search restarts from code 64.
+
+Reference loss
+--------------
+
+ckr stops with the reference, so nothing clocked by ckr can see a gap.
+``reference_monitor`` therefore runs on ``ckv_div``, the counter's top bit
+(ckv / 32, about 97 to 101 MHz). ckr toggles a beat every second cycle, and
+the monitor declares the reference lost (``ref_lost``) when the beat has not
+moved for four ``ckv_div`` cycles, about 40 to 60 ns into the gap. The
+``lock`` output is ``lock_held && !ref_lost``, so it falls at once, while ckr
+is stopped, and the status register reads it through its own synchroniser.
+
+``ref_lost`` enters the ckr domain through a two-flop synchroniser that it
+sets asynchronously, so the logic sees the gap (``gap``) from the first ckr
+edge after it. While ``gap`` is high no sample is processed, lock and both
+lock counts are cleared, and the loss timer is loaded with 150 samples. The
+codes stay where they were. The first sample after the gap realigns whole
+cycles, and lock rises only after a fresh 64 samples inside the window. The
+150-sample suspension lets a gap that ends near half a cycle pull in without
+the 16-cycle loss timer restarting the search. A gap during the search or
+the estimate restarts the search, because their phase counts are broken.
+
+Mode force
+----------
+
+The control register can force a gear. Gears 1 to 3 move a running loop
+(acquisition or tracking) into that gear and hold it there, with the usual
+hand-over rules. Going back from tracking to acquisition, the acquisition
+bank starts at its own code rather than at mid, and the tracking bank moves
+to mid. Gear 0 freezes the loop exactly as a reference gap does, and on
+release the loop realigns whole cycles.
+
+Registers
+---------
+
+``registers`` runs on its own clock ``reg_clk``. A write lands in the
+register-clock copy at once. Whenever that copy differs from what ckr last
+took, it is frozen in a holding register and a request toggle goes to ckr,
+which takes the whole holding register when it sees the toggle move and
+sends the toggle back. ``reg_busy`` is high while a transfer is in flight or
+a write has not been sent yet, and every field crosses together. Status
+comes back to ``reg_clk`` the same way, and lock and reference loss cross as
+single bits, so the status register stays readable and current while ckr is
+stopped. Reads are combinational from the register-clock copies.
+
+Every register is 16 bits:
+
+=======  ===============  ===  ===============================================  =========
+Address  Name             R/W  Fields                                           Reset
+=======  ===============  ===  ===============================================  =========
+0        control          RW   [5:0] FCW, [6] FCW from this register, [7]       32
+                                force gear, [9:8] forced gear
+1        pvt_override     RW   [6:0] PVT code, [15] enable                      0
+2        acq_override     RW   [5:0] acquisition code (0 to 32), [15] enable    0
+3        trk_override     RW   [6:0] tracking code (0 to 64), [15] enable       0
+4        alpha_acq        RW   acquisition alpha, sixteenths                    349
+5        rho_acq          RW   acquisition rho, 256ths                          122
+6        alpha_track1     RW   tracking gear 1 alpha                            4026
+7        rho_track1       RW   tracking gear 1 rho                              1946
+8        alpha_track2     RW   tracking gear 2 alpha                            2174
+9        rho_track2       RW   tracking gear 2 rho                              567
+10       status           R    [0] lock, [1] calibration failure, [3:2] mode,   0
+                                [4] reference lost, [8:5] losses of lock
+11       kdco_ratio       R    measured acquisition unit in tracking LSB,       0
+                                8 fractional bits
+12       kdco_track       R    tracking gain scale, 8 fractional bits           0
+=======  ===============  ===  ===============================================  =========
+
+A write to a read-only address is ignored, and an unused address reads 0.
 
 Ports
 -----
 
 ``ragvane_logic`` has these ports:
 
-==============  ===  =====  =================================================
-Port            Dir  Bits   Meaning
-==============  ===  =====  =================================================
-``ckr``         in   1      retimed reference
-``rst_n``       in   1      asynchronous reset, released on ckr
-``tdc_q``       in   64     vernier snapshot
-``r``, ``f``    in   5, 5   count samples of retimer paths A and B
-``fcw``         in   6      31 or 32
-``preset_en``   in   1      preset start
-``preset_pvt``  in   7      PVT code of the preset start
-``preset_acq``  in   5      acquisition code of the preset start
-``pvt_c``       out  7      PVT bank, 1 = large capacitance
-``acq_c``       out  32     acquisition bank, 1 = large capacitance
-``trk_c``       out  64     tracking bank, 1 = large capacitance
-``trk_d``       out  1      modulated tracking unit, 1 = large capacitance
-``mode``        out  2      0 PVT, 1 acquisition, 2 and 3 tracking gears
-``phe``         out  13     phase error of the last sample, 1/256 cycle
-``cal_fail``    out  1      calibration-failure flag
-==============  ===  =====  =================================================
+===============  ===  =====  =================================================
+Port             Dir  Bits   Meaning
+===============  ===  =====  =================================================
+``ckr``          in   1      retimed reference
+``rst_n``        in   1      asynchronous reset, released on ckr
+``tdc_q``        in   64     vernier snapshot
+``r``, ``f``     in   5, 5   count samples of retimer paths A and B
+``fcw``          in   6      31 or 32
+``preset_en``    in   1      preset start
+``preset_pvt``   in   7      PVT code of the preset start
+``preset_acq``   in   5      acquisition code of the preset start
+``ckv_div``      in   1      counter's top bit, clock of the reference monitor
+``reg_clk``      in   1      register clock
+``reg_write``    in   1      write strobe, sampled on ``reg_clk``
+``reg_address``  in   4      register address
+``reg_wdata``    in   16     write data
+``reg_rdata``    out  16     read data of ``reg_address``
+``reg_busy``     out  1      a register transfer to ckr is pending
+``pvt_c``        out  7      PVT bank, 1 = large capacitance
+``acq_c``        out  32     acquisition bank, 1 = large capacitance
+``trk_c``        out  64     tracking bank, 1 = large capacitance
+``trk_d``        out  1      modulated tracking unit, 1 = large capacitance
+``mode``         out  2      0 PVT, 1 acquisition, 2 and 3 tracking gears
+``phe``          out  13     phase error of the last sample, 1/256 cycle
+``cal_fail``     out  1      calibration-failure flag
+``lock``         out  1      lock, cleared at once by a reference loss
+``ref_lost``     out  1      reference loss, from the ``ckv_div`` domain
+===============  ===  =====  =================================================
 
 d_cosim wrapper
 ---------------
@@ -268,6 +433,15 @@ significant bit, so the element numbers below are simply the positions on
 the A-device line. The bank bits leave inverted, because kit inverters drive
 the banks in the loop deck.
 
+The vectors carry the first loop's ports only. ``ckv_div``, ``reg_clk`` and
+the register inputs are tied low inside the wrapper, and ``lock``,
+``ref_lost``, ``reg_rdata`` and ``reg_busy`` are left open. The reference
+monitor and the register block then stay at their reset values, the gains
+and scales stay nominal, and a preset start behaves as before: a preset run
+of 200 cycles in Icarus gave the same mode, codes, PHE and period estimate
+on every cycle as the logic of the first loop, at FCW 31 and 32 with 8 ps
+steps and at FCW 31 with 11.5 ps steps.
+
 The wrapper is compiled with ``rtl/build.sh`` into
 ``build/rtl/ragvane_cosim.vvp``:
 
@@ -275,7 +449,8 @@ The wrapper is compiled with ``rtl/build.sh`` into
 
    iverilog -g2012 -Wall -Wno-timescale -s ragvane_cosim -o build/rtl/ragvane_cosim.vvp \
      rtl/ragvane_cosim.sv rtl/tdc_decode.sv rtl/tdc_normalise.sv rtl/phase_detector.sv \
-     rtl/loop_filter.sv rtl/bank_encoder.sv rtl/mode_sequencer.sv rtl/ragvane_logic.sv
+     rtl/loop_filter.sv rtl/bank_encoder.sv rtl/mode_sequencer.sv rtl/reference_monitor.sv \
+     rtl/lock_detect.sv rtl/registers.sv rtl/divider.sv rtl/kdco_estimate.sv rtl/ragvane_logic.sv
 
 The RTL files can be read in any order. Only the wrapper carries a
 ```timescale`` (1 ps), which d_cosim needs, and putting it first spares the
@@ -342,96 +517,155 @@ about 70 inputs at once.
 Verification
 ------------
 
-``tests/rtl/run.sh`` builds two Icarus testbenches and runs every case for a
-fixed number of reference cycles. It prints one line per case and
-``N passed, N failed``, and exits non-zero on any failure.
+Real-number models
+~~~~~~~~~~~~~~~~~~
 
-``tb_loop`` closes the loop around ``ragvane_logic`` with a real-number model:
+``model/`` holds one SystemVerilog model per block, for Icarus. Every
+parameter can also be set at run time by a plusarg of the same name, so a
+later model bench can load block measurements without a rebuild:
 
-* The DCO is an LC tank (1 nH) whose capacitance follows the port-level bank
-  bits, with units sized for 4 MHz, 0.5 MHz and 60 kHz at the mid code and a
-  few percent of mismatch on the PVT bits. Its phase is integrated piecewise
-  between code changes.
-* The counter is the phase's whole part modulo 32. The retimer returns ``r``
-  and ``f`` exactly as the retimer's equations give them, with a random choice
-  inside a 2 ps aperture around the edge that decides.
-* The TDC is a 64-stage vernier with a given step and a 12 ps offset. Stage i
-  reads the ckv level at fref + 12 ps + i steps.
-* ckr rises three ckv cycles after the resolving edge and falls 5.5 ns after
-  fref, and the banks follow ckr by 150 ps. The bench fails a run if a bank
-  change falls inside a TDC window.
+===========================  ==============================================  ===============================================
+Model                        Behaviour                                       Parameters (plusarg)
+===========================  ==============================================  ===============================================
+``dco_model``                LC tank (1 nH) whose capacitance follows the    mid frequency (``dco_fmid_hz``), gains at mid
+                             port-level bank bits, phase integrated          (``dco_pvt_hz``, ``dco_acq_hz``, ``dco_trk_hz``),
+                             piecewise, banks 150 ps after their controls    PVT code map file of 128 frequencies
+                                                                             (``dco_pvt_map``), driver delay
+``counter_model``            top bit of the count as a clock, from the       settling time (``counter_settle_ps``)
+                             phase, for the reference monitor
+``retimer_model``            ``r`` and ``f`` by the retimer's equations,     aperture (``retimer_aperture_ps``), ckr delay in
+                             seeded coin toss inside the aperture, ckr       ckv cycles (``ckr_cycles``), ckr fall
+                             three ckv cycles after path A resolves          (``ckr_fall_ps``)
+``tdc_model``                64 stages, each reading the ckv level at its    offset and step (``tdc_offset_ps``,
+                             own delay after fref, optional bubbles          ``tdc_step_ps``) or a file of 64 code edges
+                                                                             (``tdc_edges``)
+===========================  ==============================================  ===============================================
 
-A run counts as locked when, in tracking gear 2, the true time from fref to
-the next rising ckv edge stays within one TDC step of the lock boundary
-(``12 ps + (P - k - 1)`` steps) until the end. One step is what the TDC can
-resolve. Inside it the PHE reading does not change and only the integrator
-moves the phase.
+The models check their inputs and ranges and print an ``ASSERT`` line, which
+fails the case: unknown bank controls, acquisition and tracking controls that
+are no thermometer code, a frequency outside 2.6 to 3.8 GHz, a PVT map or
+code-edge file that is missing or short, a code edge that is not later than
+the one before, a TDC range shorter than the period, and a ckr that would
+rise after its own fall. The testbench adds that no bank may move while the
+vernier converts. The default PVT bits are a few percent off their binary
+weights, so the map is not monotonic at the major carries, as on the
+schematic.
 
-``tb_reset`` holds reset with unknown inputs on the snapshot, releases it
-and runs 400 cycles, and fails on any unknown or floating output of
-``ragvane_logic`` or of the wrapper.
+Testbenches and the logic bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Results of ``tests/rtl/run.sh`` (Icarus, RTL with the real-number model):
+``tb_loop`` closes the loop around ``ragvane_logic`` with these models and
+an asynchronous register clock. A run counts as locked when, in tracking
+gear 2, the true time from fref to the next rising ckv edge stays within one
+TDC step of the lock boundary (``12 ps + (P - k - 1)`` steps) until the end.
+One step is what the TDC can resolve. Inside it the PHE reading does not
+change and only the integrator moves the phase. Each case also checks its
+own outcome (the lock flag, losses, restarts, relock, the K_DCO estimate, the
+period estimate or the register effects), and every run ends on a cycle
+count. ``tb_reset`` holds reset with unknown inputs on the snapshot,
+releases it, runs 400 cycles with every clock running, and counts the checks
+that saw an unknown or floating output of ``ragvane_logic`` or of the
+wrapper.
 
-============  ===========================================  ==========================================
-Case          Setting                                      Result
-============  ===========================================  ==========================================
-cold31        FCW 31, 8 ps step, mid code at 3.12 GHz      locked from cycle 308 (bound 800)
-cold32        FCW 32                                       locked from cycle 306 (bound 800)
-preset31      preset codes, DCO 60 ps early, FCW 31        locked from cycle 27 (bound 35)
-preset32      preset codes, DCO 60 ps early, FCW 32        locked from cycle 27 (bound 35)
-preset_slow   11.5 ps step (P = 28), DCO 60 ps late        locked from cycle 27 (bound 35)
-preset_fast   6.1 ps step (true P 53), DCO 60 ps early     **miss**: locked from cycle 107 (bound 35)
-steps28       cold, 11.5 ps step                           locked from cycle 262
-steps52       cold, 6.1 ps step                            locked from cycle 457
-kdco_low      cold, tracking K_DCO at 0.8                  locked from cycle 306
-kdco_high     cold, tracking K_DCO at 1.2                  locked from cycle 306
-band_low      cold, mid code at 3.075 GHz                  locked from cycle 326
-band_high     cold, mid code at 3.29 GHz, FCW 32           locked from cycle 289
-bubbles       cold, a one-stage bubble in most snapshots   locked from cycle 306
-fcw_change    FCW 31 to 32 at cycle 900                    locked again from cycle 1093 (bound 1700)
-drift         preset, +1 kHz per cycle, acq units 10% big  locked from cycle 27 to 3000, acq 7 to 4
-bad_target    mid code at 3.45 GHz, FCW 31                 ``cal_fail`` raised, search ended at 0
-reset         cold inputs                                  805 checks, no unknown output
-reset_preset  preset inputs                                805 checks, no unknown output
-============  ===========================================  ==========================================
+The cases are listed once, in ``tests/rtl/cases``. ``tests/rtl/run.sh``
+(``make rtl-test``) runs them and exits non-zero on a failure. The signoff
+bench ``logic`` (``benches/logic.py``) builds the same testbenches from
+source in its run folder, runs the cases on two workers, and prints one line
+per case and four figures: ``failures``, ``cases``, ``bad_target_flagged``
+and ``unknown_outputs``. A case that fails counts only if it is not listed
+in ``tests/rtl/misses``, and a listed case that passes counts as a failure,
+so that it leaves the list. A build failure, a crash or a run without a
+verdict stops the bench with a non-zero exit. The bench runs once, because
+no corner of the kit bears on the RTL and its models.
 
-The run ends with ``17 passed, 1 failed``. Cold lock is 2.9 to 4.6 us against
-the specification's 8 us, and most of it is the sequence itself.
+Results
+~~~~~~~
+
+Results of ``signoff sim signoff/ragvane.toml logic`` (Icarus, RTL with the
+real-number models at their default parameters, so these are model figures).
+Cycle counts are reference cycles of 10 ns from the first fref, and "locked
+from" is the start of the final run within one TDC step of the lock
+boundary:
+
+================  ===================================================  =====================================================
+Case              Setting                                              Result
+================  ===================================================  =====================================================
+cold31            FCW 31, 8 ps step, mid code at 3.12 GHz              locked from cycle 510 (5.1 us), lock flag from 520
+cold32            FCW 32                                               locked from cycle 510 (5.1 us), lock flag from 509
+preset31          preset codes, DCO 60 ps early, FCW 31                locked from cycle 27 (bound 35), lock flag from 81
+preset32          preset codes, DCO 60 ps early, FCW 32                locked from cycle 27, lock flag from 80
+preset_slow       11.5 ps step (P = 28), DCO 60 ps late                locked from cycle 27, lock flag from 80
+preset_fast       6.1 ps step (true P 53), DCO 60 ps early             **miss**: locked from cycle 107 (bound 35)
+steps28           cold, 11.5 ps step                                   locked from cycle 466 (4.7 us)
+steps52           cold, 6.1 ps step                                    locked from cycle 697 (7.0 us)
+kdco_low          cold, tracking K_DCO at 0.8                          locked from 510, estimate -1.5%, effective +1.4%
+kdco_high         cold, tracking K_DCO at 1.2                          locked from 510, estimate +0.5%, effective -0.9%
+band_low          cold, mid code at 3.075 GHz                          locked from cycle 530 (5.3 us)
+band_high         cold, mid code at 3.29 GHz, FCW 32                   locked from cycle 493 (4.9 us)
+bubbles           cold, a one-stage bubble in most snapshots           locked from cycle 510
+fcw_change        FCW 31 to 32 at cycle 900 (in tracking)              one restart, locked again from cycle 1297
+fcw_search        FCW 31 to 32 at the first search sample              no second search, locked from cycle 517
+fcw_search29      the same at the 29th search sample                   locked from cycle 540
+fcw_search61      FCW 32 to 31 at the 61st search sample               locked from cycle 572
+drift             preset, +1 kHz per cycle, acq units 10% big          locked from cycle 27 to 3000, acquisition 7 to 4
+bad_target        mid code at 3.45 GHz, FCW 31                         ``cal_fail`` raised, search ended at code 0
+gap               preset, 10 us gap, reference back 0.45 cycle off     flag fell 60 ns into the gap, rose 86 cycles after
+                                                                       it, 20 ps reached in 21 cycles, no restart
+gap_negative      the same at FCW 32, 0.45 cycle the other way         flag fell after 55 ns, rose after 121 cycles, 20 ps
+                                                                       reached in 81 cycles, no restart
+loss_in_range     preset, +4 MHz step in lock                          4 losses, each realigned, no restart, locked again
+                                                                       from cycle 565
+loss_at_end       preset, +30 MHz step in lock                         acquisition bank at 32, search restarted once,
+                                                                       locked again from cycle 752
+registers         force acquisition, overrides, gain read-back,        mode held at 1 for 80 cycles, overrides at the ports,
+                  FCW 32 from the register, status reads               one restart, locked from cycle 1115, status as expected
+start_3100        cold, DCO at 3.1002 GHz, first edge 250 ps after     64 readings before the search, locked from cycle 518
+                  fref
+start_3100_fast   the same with 6.1 ps steps                           64 readings, P = 52, locked from cycle 614
+supply_step       preset, TDC step 8 to 8.94 ps at cycle 200           estimate 40 to 37 (true 36), static shift 9.4 ps
+supply_step_fast  cold, TDC step 6.1 to 6.82 ps at cycle 900           no refresh possible, estimate stays 53 (true 46),
+                                                                       static shift 26.8 ps against the 30 ps bound
+reset             cold inputs                                          805 checks, no unknown output
+reset_preset      preset inputs                                        805 checks, no unknown output
+================  ===================================================  =====================================================
+
+The bench prints ``failures = 0``, ``cases = 30``, ``bad_target_flagged = 1``
+and ``unknown_outputs = 0``. Over the cold cases the K_DCO estimate lies
+within 3.1% of the model's gain at the final codes for tracking and 1.0% for
+acquisition, and the effective tracking gain within 2.8% of nominal. Cold
+lock is 4.7 to 7.0 us against the specification's 8 us. The longest is the
+fast step, where only about one snapshot in five holds two rising edges and
+the normaliser leaves on its 256-cycle timeout with 52 readings.
 
 Not built
 ---------
 
-These parts of the logic are not built yet:
-
-* the register block (FCW, gains, mode force, bank overrides, status)
-* the K_DCO estimate, which scales the gains after the search and measures
-  the acquisition-to-tracking ratio for the overflow give-back
-* lock and loss-of-lock detection, and with it the restart on a sustained
-  loss of lock
-* the reference-gap detector. The phase detector realigns on request, but
-  nothing raises the request after a gap yet, so relock is not covered.
+The register port reaches no pin of the d_cosim wrapper, so register-driven
+mode changes run only in Icarus. Timing has not been run.
 
 Open items
 ----------
 
-* Preset start at the fast corner. A snapshot holds two rising edges only
-  when the first one lies within 64 - P steps of fref, which is 72 ps at 6 ps
-  steps. Near the lock point (about 160 ps) no reading is ever valid, so a preset
-  start runs on the seed of 64 steps. The phase detector gain is then 0.81 of
-  nominal, the lock point sits 6 steps later, and ``preset_fast`` locks only
-  from cycle 107. At 8 ps steps the same happens when the DCO starts more
-  than 40 ps late. A preset period input (7 bits) would give the transistor
-  run its estimate from the first cycle.
-* Few valid readings near 3.1 and 3.2 GHz. When the DCO at the mid PVT code
-  sits close to a multiple of the reference, the phase hardly sweeps during
-  normalisation and few snapshots hold two rising edges. The normaliser then
-  leaves on its 256-cycle timeout with whatever readings it has, or with the
-  seed. Sweeping the PVT code during normalisation would fix it.
+* Preset start at the fast corner (``preset_fast``, listed). A snapshot holds
+  two rising edges only when the first one lies within 64 - P steps of fref,
+  which is 72 ps at 6 ps steps. Near the lock point (about 160 ps) no
+  reading is ever valid, and a preset start from reset has no estimate to
+  hold and runs no normalisation in which to sweep, so it runs on the seed of
+  64 steps. The phase detector gain is then 0.81 of nominal and the lock
+  point sits 6 steps later. A preset period input (7 bits) would give the
+  transistor run its estimate from the first cycle, but the wrapper's vectors
+  are fixed.
+* Static shift at the fast corner. Where two edges never fit in lock, a 12%
+  rise of the TDC step (the supply falling from 1.26 to 1.14 V) leaves the
+  lock point 26.8 ps away in the model, which uses most of the 30 ps
+  static-phase bound on its own.
 * Carry at the hand-over. The tracking integrator starts at minus the
   proportional term, so a phase error above about 1/16 cycle at the end of
   acquisition makes the first tracking sample carry into the acquisition
-  bank. The frequency stays put, but each carry adds the mismatch between the
-  nominal 8.33 LSB and the real unit ratio.
+  bank. The give-back now uses the measured unit ratio, so the frequency
+  error of each carry is the ratio's error (1 to 3% in the bench) of one
+  acquisition unit.
+* Area. The three dividers and six gain multipliers of the estimate took the
+  Yosys generic cell count of the logic from about 10,600 to about 17,500.
 * Timing has not been run. The path into the bank registers and the
   half-cycle decode path are the ones to watch.
