@@ -103,7 +103,7 @@ def build(folder):
 def run_case(folder, case):
     name, bench, plusargs = case
     done = subprocess.run(["vvp", "-n", str(folder / f"{bench}.vvp"), f"+name={name}"] + plusargs,
-                          capture_output=True, text=True, cwd=folder, stdin=subprocess.DEVNULL)
+                          capture_output=True, text=True, cwd=ROOT, stdin=subprocess.DEVNULL)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     return log, done.returncode

@@ -549,7 +549,9 @@ the one before, a TDC range shorter than the period, and a ckr that would
 rise after its own fall. The testbench adds that no bank may move while the
 vernier converts. The default PVT bits are a few percent off their binary
 weights, so the map is not monotonic at the major carries, as on the
-schematic.
+schematic. The bench's ``edges_sawtooth`` and ``pvt_map`` cases read a
+code-edge file and a PVT map from ``tests/cases``, so the file paths of the
+models are exercised too.
 
 Testbenches and the logic bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -625,11 +627,15 @@ start_3100_fast   the same with 6.1 ps steps                           64 readin
 supply_step       preset, TDC step 8 to 8.94 ps at cycle 200           estimate 40 to 37 (true 36), static shift 9.4 ps
 supply_step_fast  cold, TDC step 6.1 to 6.82 ps at cycle 900           no refresh possible, estimate stays 53 (true 46),
                                                                        static shift 26.8 ps against the 30 ps bound
+edges_sawtooth    cold, code edges from ``tests/cases``: 8 ps mean     locked from cycle 510
+                  with a 4 ps sawtooth every 8 stages
+pvt_map           cold, FCW 32, PVT map from ``tests/cases``: bits     locked from cycle 510, tracking estimate +1.3%
+                  6 to 8% off their weights, code 63 above code 64
 reset             cold inputs                                          805 checks, no unknown output
 reset_preset      preset inputs                                        805 checks, no unknown output
 ================  ===================================================  =====================================================
 
-The bench prints ``failures = 0``, ``cases = 30``, ``bad_target_flagged = 1``
+The bench prints ``failures = 0``, ``cases = 32``, ``bad_target_flagged = 1``
 and ``unknown_outputs = 0``. Over the cold cases the K_DCO estimate lies
 within 3.1% of the model's gain at the final codes for tracking and 1.0% for
 acquisition, and the effective tracking gain within 2.8% of nominal. Cold
