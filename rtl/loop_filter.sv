@@ -8,7 +8,15 @@
 // change of the proportional term, so the output does not step. A preset start
 // has no running loop to keep still, so its integrator takes the preset level
 // alone and the first sample already pulls the phase.
-module loop_filter (
+module loop_filter #(
+  // Nominal gains: alpha in sixteenths and rho in 256ths of an LSB per cycle of PHE
+  parameter int ALPHA_ACQ    = 349,
+  parameter int RHO_ACQ      = 122,
+  parameter int ALPHA_TRACK1 = 4026,
+  parameter int RHO_TRACK1   = 1946,
+  parameter int ALPHA_TRACK2 = 2174,
+  parameter int RHO_TRACK2   = 567
+) (
   input  logic               ckr,
   input  logic               rst_n,
   input  logic               advance,
@@ -18,9 +26,9 @@ module loop_filter (
   input  logic               carry_up,
   input  logic               carry_down,
   input  logic signed [12:0] phe,
-  // alpha in sixteenths and rho in 256ths of an LSB per cycle of PHE: acquisition,
-  // tracking gear 1 and gear 2, alpha first
-  input  logic [5:0][15:0]   gains,
+  // Scale of each nominal gain, 8 fractional bits: acquisition, tracking gear 1
+  // and gear 2, alpha first
+  input  logic [5:0][11:0]   scales,
   // Tracking LSB per acquisition unit, 16 fractional bits
   input  logic [23:0]        acq_unit_in_trk,
   output logic signed [25:0] integ,
@@ -45,20 +53,26 @@ module loop_filter (
 
   logic [1:0] gear_q;
 
+  function automatic logic signed [16:0] scaled(int nominal, logic [11:0] scale);
+    logic [27:0] product;
+    product = (28'(nominal) * 28'(scale) + 28'd128) >> 8;
+    return product > 28'hffff ? 17'hffff : 17'(product);
+  endfunction
+
   function automatic logic signed [16:0] alpha_of(logic [1:0] g);
     case (g)
-      GEAR_ACQ:    return {1'b0, gains[0]};
-      GEAR_TRACK1: return {1'b0, gains[2]};
-      GEAR_TRACK2: return {1'b0, gains[4]};
+      GEAR_ACQ:    return scaled(ALPHA_ACQ, scales[0]);
+      GEAR_TRACK1: return scaled(ALPHA_TRACK1, scales[2]);
+      GEAR_TRACK2: return scaled(ALPHA_TRACK2, scales[4]);
       default:     return 17'd0;
     endcase
   endfunction
 
   function automatic logic signed [16:0] rho_of(logic [1:0] g);
     case (g)
-      GEAR_ACQ:    return {1'b0, gains[1]};
-      GEAR_TRACK1: return {1'b0, gains[3]};
-      GEAR_TRACK2: return {1'b0, gains[5]};
+      GEAR_ACQ:    return scaled(RHO_ACQ, scales[1]);
+      GEAR_TRACK1: return scaled(RHO_TRACK1, scales[3]);
+      GEAR_TRACK2: return scaled(RHO_TRACK2, scales[5]);
       default:     return 17'd0;
     endcase
   endfunction

@@ -53,7 +53,7 @@ module ragvane_logic (
   logic [7:0]        pvt_override;
   logic [6:0]        acq_override;
   logic [7:0]        trk_override;
-  logic [5:0][15:0]  gains;
+  logic [5:0][11:0]  trims;
   logic [3:0]        losses;
   logic [15:0]       kdco_ratio;
   logic [15:0]       kdco_track;
@@ -77,7 +77,7 @@ module ragvane_logic (
     .pvt_override (pvt_override),
     .acq_override (acq_override),
     .trk_override (trk_override),
-    .gains        (gains),
+    .trims        (trims),
     .losses       (losses),
     .cal_fail     (cal_fail),
     .mode         (mode),
@@ -242,7 +242,7 @@ module ragvane_logic (
   logic [9:0]        trk_scale;
   logic [23:0]       unit_ratio;
   logic              kdco_valid;
-  logic [5:0][15:0]  scaled_gains;
+  logic [5:0][11:0]  gain_scales;
 
   kdco_estimate u_kdco (
     .ckr        (ckr),
@@ -261,14 +261,15 @@ module ragvane_logic (
     .valid      (kdco_valid)
   );
 
-  function automatic logic [15:0] scaled(logic [15:0] gain, logic [9:0] scale);
-    logic [25:0] product;
-    product = (26'(gain) * 26'(scale) + 26'd128) >> 8;
-    return product > 26'hffff ? 16'hffff : 16'(product);
+  // Each gain is the nominal one times its register trim times its bank's scale
+  function automatic logic [11:0] combined(logic [11:0] trim, logic [9:0] scale);
+    logic [21:0] product;
+    product = (22'(trim) * 22'(scale) + 22'd128) >> 8;
+    return product > 22'hfff ? 12'hfff : 12'(product);
   endfunction
 
   for (genvar g = 0; g < 6; g++) begin : g_gain
-    assign scaled_gains[g] = scaled(gains[g], g < 2 ? acq_scale : trk_scale);
+    assign gain_scales[g] = combined(trims[g], g < 2 ? acq_scale : trk_scale);
   end
 
   assign kdco_ratio = 16'(unit_ratio >> 8);
@@ -292,7 +293,7 @@ module ragvane_logic (
     .carry_up     (carry_up),
     .carry_down   (carry_down),
     .phe          (phe_loop),
-    .gains           (scaled_gains),
+    .scales          (gain_scales),
     .acq_unit_in_trk (unit_ratio),
     .integ        (integ),
     .acq_word     (acq_word),

@@ -6,14 +6,7 @@
 // toggle change, so every field crosses together. Status comes back the same
 // way. Lock and reference loss cross as single bits, so they stay current
 // while ckr is stopped.
-module registers #(
-  parameter logic [15:0] ALPHA_ACQ    = 16'd349,
-  parameter logic [15:0] RHO_ACQ      = 16'd122,
-  parameter logic [15:0] ALPHA_TRACK1 = 16'd4026,
-  parameter logic [15:0] RHO_TRACK1   = 16'd1946,
-  parameter logic [15:0] ALPHA_TRACK2 = 16'd2174,
-  parameter logic [15:0] RHO_TRACK2   = 16'd567
-) (
+module registers (
   input  logic         reg_clk,
   input  logic         ckr,
   input  logic         rst_n,
@@ -32,7 +25,7 @@ module registers #(
   output logic [7:0]   pvt_override,
   output logic [6:0]   acq_override,
   output logic [7:0]   trk_override,
-  output logic [5:0][15:0] gains,
+  output logic [5:0][11:0] trims,
   input  logic [3:0]   losses,
   input  logic         cal_fail,
   input  logic [1:0]   mode,
@@ -44,10 +37,10 @@ module registers #(
   input  logic         ref_lost
 );
 
-  localparam int CONFIG_BITS = 6 + 1 + 1 + 2 + 8 + 7 + 8 + 6 * 16;
+  localparam int CONFIG_BITS = 6 + 1 + 1 + 2 + 8 + 7 + 8 + 6 * 12;
   localparam int STATUS_BITS = 4 + 1 + 2 + 16 + 16;
-  localparam logic [CONFIG_BITS-1:0] DEFAULTS = {6'd32, 1'b0, 1'b0, 2'd0, 8'd0, 7'd0, 8'd0, ALPHA_ACQ, RHO_ACQ,
-                                                 ALPHA_TRACK1, RHO_TRACK1, ALPHA_TRACK2, RHO_TRACK2};
+  localparam logic [11:0] ONE = 12'd256;
+  localparam logic [CONFIG_BITS-1:0] DEFAULTS = {6'd32, 1'b0, 1'b0, 2'd0, 8'd0, 7'd0, 8'd0, {6{ONE}}};
 
   // Register addresses
   localparam logic [3:0] CONTROL      = 4'd0;
@@ -74,14 +67,14 @@ module registers #(
   // Register-clock copy
   logic [15:0] control;
   logic [15:0] pvt_field, acq_field, trk_field;
-  logic [5:0][15:0] gain_field;
+  logic [5:0][11:0] trim_field;
   logic [CONFIG_BITS-1:0] live, hold;
   logic [2:0]  request_sync;
   logic        request_seen;
 
   assign live = {control[5:0], control[6], control[7], control[9:8], pvt_field[15], pvt_field[6:0],
                  acq_field[15], acq_field[5:0], trk_field[15], trk_field[6:0],
-                 gain_field[0], gain_field[1], gain_field[2], gain_field[3], gain_field[4], gain_field[5]};
+                 trim_field};
 
   always_ff @(posedge reg_clk or negedge reset_n)
     if (!reset_n) begin
@@ -89,12 +82,7 @@ module registers #(
       pvt_field     <= '0;
       acq_field     <= '0;
       trk_field     <= '0;
-      gain_field[0] <= ALPHA_ACQ;
-      gain_field[1] <= RHO_ACQ;
-      gain_field[2] <= ALPHA_TRACK1;
-      gain_field[3] <= RHO_TRACK1;
-      gain_field[4] <= ALPHA_TRACK2;
-      gain_field[5] <= RHO_TRACK2;
+      trim_field    <= {6{ONE}};
     end else if (reg_write) begin
       case (reg_address)
         CONTROL:      control   <= reg_wdata;
@@ -103,7 +91,7 @@ module registers #(
         TRK_OVERRIDE: trk_field <= reg_wdata;
         default:
           if (reg_address >= GAIN_FIRST && reg_address < GAIN_FIRST + 4'd6)
-            gain_field[3'(reg_address - GAIN_FIRST)] <= reg_wdata;
+            trim_field[3'(reg_address - GAIN_FIRST)] <= reg_wdata[11:0];
       endcase
     end
 
@@ -142,7 +130,7 @@ module registers #(
     end
 
   assign {fcw_register, fcw_select, mode_force, forced_gear, pvt_override, acq_override, trk_override,
-          gains[0], gains[1], gains[2], gains[3], gains[4], gains[5]} = taken;
+          trims} = taken;
 
   // Status crossing, ckr side
   logic [STATUS_BITS-1:0] status_live, status_hold;
@@ -211,7 +199,7 @@ module registers #(
       KDCO_TRACK:   reg_rdata = track_read;
       default:
         if (reg_address >= GAIN_FIRST && reg_address < GAIN_FIRST + 4'd6)
-          reg_rdata = gain_field[3'(reg_address - GAIN_FIRST)];
+          reg_rdata = {4'd0, trim_field[3'(reg_address - GAIN_FIRST)]};
     endcase
   end
 

@@ -246,10 +246,13 @@ module tb_loop;
 
       // Gains read back, and FCW 32 from the register
       wait (cycle == 700);
-      write_register(4'd8, 16'd2174);
+      write_register(4'd8, 16'd257);
       read_register(4'd8, data);
       script_checks++;
-      if (data != 16'd2174) fail($sformatf("gain register reads %0d", data));
+      if (data != 16'd257) fail($sformatf("gain trim register reads %0d", data));
+      repeat (10) @(posedge fref);
+      if (dut.gain_scales[4] != 12'(($rtoi(257.0 * dut.trk_scale / 256.0 + 0.5))))
+        fail($sformatf("gain scale %0d after a trim of 257", dut.gain_scales[4]));
       write_register(4'd0, 16'd32 | 16'h0040);
       wait (cycle == cycles);
       check_status("at the end", 1'b1, 2'd3, 1'b0);
