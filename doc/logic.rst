@@ -145,9 +145,10 @@ Loop filter
 integrator that takes ``rho * PHE`` each cycle, counted in LSB of the bank
 that the current mode tunes. The proportional term is held with 12
 fractional bits of an LSB and the integrator with 16, so no integrator input
-is lost. The nominal gains come from ``model/gains.py``. They are held in
-the registers as alpha in sixteenths and rho in 256ths, and the filter uses
-them scaled by the K_DCO estimate (see below):
+is lost. The nominal gains come from ``model/gains.py`` and are parameters of
+the filter, alpha in sixteenths and rho in 256ths. The filter uses each one
+times its register trim (1 at reset) times its bank's K_DCO scale (see
+below), rounded to whole sixteenths or 256ths:
 
 ===================  =========  ==========  ===============  ===========  ============
 Gear                 Bank       K_DCO       alpha            rho          Bandwidth
@@ -291,8 +292,8 @@ with 8 fractional bits and clamped to 0.5 to 2, and the unit ratio
 ``4 (S1 - S2) / (2 S3 - S1 - S2)`` with 16 fractional bits. The acquisition
 scale is ready 32 clocks after segment 2, before acquisition starts, and the
 tracking scale and the ratio 32 clocks into acquisition. The filter uses
-each register gain times its bank's scale, so the product of gain and K_DCO
-stays at its nominal value. Until the first estimate, and after a preset
+each nominal gain times its trim and its bank's scale, so the product of
+gain and K_DCO stays at its nominal value. Until the first estimate, and after a preset
 start, every scale is 1.
 
 With PHE quantised to one TDC step, each slope carries up to about one step
@@ -369,12 +370,12 @@ Address  Name             R/W  Fields                                           
 1        pvt_override     RW   [6:0] PVT code, [15] enable                      0
 2        acq_override     RW   [5:0] acquisition code (0 to 32), [15] enable    0
 3        trk_override     RW   [6:0] tracking code (0 to 64), [15] enable       0
-4        alpha_acq        RW   acquisition alpha, sixteenths                    349
-5        rho_acq          RW   acquisition rho, 256ths                          122
-6        alpha_track1     RW   tracking gear 1 alpha                            4026
-7        rho_track1       RW   tracking gear 1 rho                              1946
-8        alpha_track2     RW   tracking gear 2 alpha                            2174
-9        rho_track2       RW   tracking gear 2 rho                              567
+4        alpha_acq        RW   [11:0] trim of acquisition alpha, 256ths         256
+5        rho_acq          RW   [11:0] trim of acquisition rho                   256
+6        alpha_track1     RW   [11:0] trim of tracking gear 1 alpha             256
+7        rho_track1       RW   [11:0] trim of tracking gear 1 rho               256
+8        alpha_track2     RW   [11:0] trim of tracking gear 2 alpha             256
+9        rho_track2       RW   [11:0] trim of tracking gear 2 rho               256
 10       status           R    [0] lock, [1] calibration failure, [3:2] mode,   0
                                 [4] reference lost, [8:5] losses of lock
 11       kdco_ratio       R    measured acquisition unit in tracking LSB,       0
@@ -619,7 +620,7 @@ loss_in_range     preset, +4 MHz step in lock                          4 losses,
                                                                        from cycle 565
 loss_at_end       preset, +30 MHz step in lock                         acquisition bank at 32, search restarted once,
                                                                        locked again from cycle 752
-registers         force acquisition, overrides, gain read-back,        mode held at 1 for 80 cycles, overrides at the ports,
+registers         force acquisition, overrides, trim read-back,        mode held at 1 for 80 cycles, overrides at the ports,
                   FCW 32 from the register, status reads               one restart, locked from cycle 1115, status as expected
 start_3100        cold, DCO at 3.1002 GHz, first edge 250 ps after     64 readings before the search, locked from cycle 518
                   fref
@@ -671,7 +672,8 @@ Open items
   bank. The give-back now uses the measured unit ratio, so the frequency
   error of each carry is the ratio's error (1 to 3% in the bench) of one
   acquisition unit.
-* Area. The three dividers and six gain multipliers of the estimate took the
-  Yosys generic cell count of the logic from about 10,600 to about 17,500.
+* Area. The three dividers and the gain multipliers of the estimate and the
+  trims took the Yosys generic cell count of the logic from about 10,600 to
+  about 18,300.
 * Timing has not been run. The path into the bank registers and the
   half-cycle decode path are the ones to watch.
