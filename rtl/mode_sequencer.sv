@@ -3,8 +3,9 @@
 // A cold start waits for the period estimate, then finds the PVT code by a
 // binary search that counts phase over four cycles per bit, measures the
 // residual error at the final code and the DCO gains, drops whole cycles from
-// R_R and hands over to acquisition and then tracking. A preset start takes its PVT and
-// acquisition codes from the inputs and goes straight to a short acquisition.
+// R_R and hands over to acquisition and then tracking. A preset start takes
+// its PVT and acquisition codes from the inputs and goes straight to a short
+// acquisition.
 // Every decision is made on a processed sample, and the sample that changes
 // the state already belongs to the new state.
 module mode_sequencer #(
@@ -217,22 +218,22 @@ module mode_sequencer #(
   assign kdco_running = state == KDCO;
 
   // R_R takes the new word from the sample that adopts it
-  assign fcw_active     = fcw_next;
-  assign show_preset    = state == START && preset_en;
+  assign fcw_active  = fcw_next;
+  assign show_preset = state == START && preset_en;
 
   always_ff @(posedge ckr or negedge rst_n)
     if (!rst_n) begin
-      state      <= START;
+      state           <= START;
       realign_pending <= 1'b0;
       sweep           <= 1'b0;
       quiet           <= '0;
       readings_seen   <= '0;
-      cycles     <= '0;
-      preset_run <= 1'b0;
-      pvt_q      <= 7'd64;
-      fcw_shadow <= 6'd32;
-      cal_fail   <= 1'b0;
-      start_phe  <= '0;
+      cycles          <= '0;
+      preset_run      <= 1'b0;
+      pvt_q           <= 7'd64;
+      fcw_shadow      <= 6'd32;
+      cal_fail        <= 1'b0;
+      start_phe       <= '0;
     end else if (gap) begin
       realign_pending <= 1'b1;
     end else if (advance) begin

@@ -4,7 +4,9 @@
 // ckr, when the vernier has resolved. The next rising edge decodes the
 // snapshot and updates the period estimate, and the one after computes PHE,
 // runs the filter and registers the bank controls, so the banks follow a
-// reference edge two cycles later.
+// reference edge two cycles later. The register block runs on reg_clk and
+// the reference-loss detector on the counter's top bit, so both keep working
+// while ckr is stopped.
 module ragvane_logic (
   input  logic        ckr,
   input  logic        rst_n,
