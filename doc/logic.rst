@@ -590,53 +590,58 @@ Cycle counts are reference cycles of 10 ns from the first fref, and "locked
 from" is the start of the final run within one TDC step of the lock
 boundary:
 
-================  ===================================================  =====================================================
-Case              Setting                                              Result
-================  ===================================================  =====================================================
-cold31            FCW 31, 8 ps step, mid code at 3.12 GHz              locked from cycle 510 (5.1 us), lock flag from 520
-cold32            FCW 32                                               locked from cycle 510 (5.1 us), lock flag from 509
-preset31          preset codes, DCO 60 ps early, FCW 31                locked from cycle 27 (bound 35), lock flag from 81
-preset32          preset codes, DCO 60 ps early, FCW 32                locked from cycle 27, lock flag from 80
-preset_slow       11.5 ps step (P = 28), DCO 60 ps late                locked from cycle 27, lock flag from 80
-preset_fast       6.1 ps step (true P 53), DCO 60 ps early             **miss**: locked from cycle 107 (bound 35)
-steps28           cold, 11.5 ps step                                   locked from cycle 466 (4.7 us)
-steps52           cold, 6.1 ps step                                    locked from cycle 697 (7.0 us)
-kdco_low          cold, tracking K_DCO at 0.8                          locked from 510, estimate -1.5%, effective +1.4%
-kdco_high         cold, tracking K_DCO at 1.2                          locked from 510, estimate +0.5%, effective -0.9%
-band_low          cold, mid code at 3.075 GHz                          locked from cycle 530 (5.3 us)
-band_high         cold, mid code at 3.29 GHz, FCW 32                   locked from cycle 493 (4.9 us)
-bubbles           cold, a one-stage bubble in most snapshots           locked from cycle 510
-fcw_change        FCW 31 to 32 at cycle 900 (in tracking)              one restart, locked again from cycle 1297
-fcw_search        FCW 31 to 32 at the first search sample              no second search, locked from cycle 517
-fcw_search29      the same at the 29th search sample                   locked from cycle 540
-fcw_search61      FCW 32 to 31 at the 61st search sample               locked from cycle 572
-drift             preset, +1 kHz per cycle, acq units 10% big          locked from cycle 27 to 3000, acquisition 7 to 4
-bad_target        mid code at 3.45 GHz, FCW 31                         ``cal_fail`` raised, search ended at code 0
-gap               preset, 10 us gap, reference back 0.45 cycle off     flag fell 60 ns into the gap, rose 86 cycles after
-                                                                       it, 20 ps reached in 21 cycles, no restart
-gap_negative      the same at FCW 32, 0.45 cycle the other way         flag fell after 55 ns, rose after 121 cycles, 20 ps
-                                                                       reached in 81 cycles, no restart
-loss_in_range     preset, +4 MHz step in lock                          4 losses, each realigned, no restart, locked again
-                                                                       from cycle 565
-loss_at_end       preset, +30 MHz step in lock                         acquisition bank at 32, search restarted once,
-                                                                       locked again from cycle 752
-registers         force acquisition, overrides, trim read-back,        mode held at 1 for 80 cycles, overrides at the ports,
-                  FCW 32 from the register, status reads               one restart, locked from cycle 1115, status as expected
-start_3100        cold, DCO at 3.1002 GHz, first edge 250 ps after     64 readings before the search, locked from cycle 518
-                  fref
-start_3100_fast   the same with 6.1 ps steps                           64 readings, P = 52, locked from cycle 614
-supply_step       preset, TDC step 8 to 8.94 ps at cycle 200           estimate 40 to 37 (true 36), static shift 9.4 ps
-supply_step_fast  cold, TDC step 6.1 to 6.82 ps at cycle 900           no refresh possible, estimate stays 53 (true 46),
-                                                                       static shift 26.8 ps against the 30 ps bound
-edges_sawtooth    cold, code edges from ``tests/cases``: 8 ps mean     locked from cycle 510
-                  with a 4 ps sawtooth every 8 stages
-pvt_map           cold, FCW 32, PVT map from ``tests/cases``: bits     locked from cycle 510, tracking estimate +1.3%
-                  6 to 8% off their weights, code 63 above code 64
-reset             cold inputs                                          805 checks, no unknown output
-reset_preset      preset inputs                                        805 checks, no unknown output
-================  ===================================================  =====================================================
+==========================  ===================================================  =====================================================
+Case                        Setting                                              Result
+==========================  ===================================================  =====================================================
+cold31                      FCW 31, 8 ps step, mid code at 3.12 GHz              locked from cycle 510 (5.1 us), lock flag from 520
+cold32                      FCW 32                                               locked from cycle 510 (5.1 us), lock flag from 509
+preset31                    preset codes, DCO 60 ps early, FCW 31                locked from cycle 27 (bound 35), lock flag from 81
+preset32                    preset codes, DCO 60 ps early, FCW 32                locked from cycle 27, lock flag from 80
+preset_slow                 11.5 ps step (P = 28), DCO 60 ps late                locked from cycle 27, lock flag from 80
+preset_fast                 6.1 ps step (true P 53), DCO 60 ps early             **miss**: locked from cycle 107 (bound 35)
+steps28                     cold, 11.5 ps step                                   locked from cycle 466 (4.7 us)
+steps52                     cold, 6.1 ps step                                    locked from cycle 697 (7.0 us)
+kdco_low                    cold, tracking K_DCO at 0.8                          locked from 510, estimate -1.5%, effective +1.4%
+kdco_high                   cold, tracking K_DCO at 1.2                          locked from 510, estimate +0.5%, effective -0.9%
+band_low                    cold, mid code at 3.075 GHz                          locked from cycle 530 (5.3 us)
+band_high                   cold, mid code at 3.29 GHz, FCW 32                   locked from cycle 493 (4.9 us)
+bubbles                     cold, a one-stage bubble in most snapshots           locked from cycle 510
+fcw_change                  FCW 31 to 32 at cycle 900 (in tracking)              one restart, locked again from cycle 1297
+fcw_search                  FCW 31 to 32 at the first search sample              no second search, locked from cycle 517
+fcw_search29                the same at the 29th search sample                   locked from cycle 540
+fcw_search61                FCW 32 to 31 at the 61st search sample               locked from cycle 572
+drift                       preset, +1 kHz per cycle, acq units 10% big          locked from cycle 27 to 3000, acquisition 7 to 4
+bad_target                  mid code at 3.45 GHz, FCW 31                         ``cal_fail`` raised, search ended at code 0
+gap                         preset, 10 us gap, reference back 0.45 cycle off     flag fell 60 ns into the gap, rose 86 cycles after
+                                                                                 it, 20 ps reached in 21 cycles, no restart
+gap_negative                the same at FCW 32, 0.45 cycle the other way         flag fell after 55 ns, rose after 121 cycles, 20 ps
+                                                                                 reached in 81 cycles, no restart
+gap_worst                   preset, 0.9 MHz step (15 tracking LSB) before a      flag rose 123 cycles after the gap, 20 ps reached
+                            10 us gap, reference back 0.49 cycle off             in 82 cycles, no loss, no restart
+gap_worst_negative          the same with the step and the phase the other way   flag rose 81 cycles after, 20 ps in 17 cycles
+gap_worst_mixed             step -0.9 MHz, phase +0.49 cycle                     flag rose 81 cycles after, 20 ps in 17 cycles
+gap_worst_mixed_negative    step +0.9 MHz, phase -0.49 cycle                     flag rose 132 cycles after, 20 ps in 85 cycles
+loss_in_range               preset, +4 MHz step in lock                          4 losses, each realigned, no restart, locked again
+                                                                                 from cycle 565
+loss_at_end                 preset, +30 MHz step in lock                         acquisition bank at 32, search restarted once,
+                                                                                 locked again from cycle 752
+registers                   force acquisition, overrides, trim read-back,        mode held at 1 for 80 cycles, overrides at the ports,
+                            FCW 32 from the register, status reads               one restart, locked from cycle 1115, status as expected
+start_3100                  cold, DCO at 3.1002 GHz, first edge 250 ps after     64 readings before the search, locked from cycle 518
+                            fref
+start_3100_fast             the same with 6.1 ps steps                           64 readings, P = 52, locked from cycle 614
+supply_step                 preset, TDC step 8 to 8.94 ps at cycle 200           estimate 40 to 37 (true 36), static shift 9.4 ps
+supply_step_fast            cold, TDC step 6.1 to 6.82 ps at cycle 900           no refresh possible, estimate stays 53 (true 46),
+                                                                                 static shift 26.8 ps against the 30 ps bound
+edges_sawtooth              cold, code edges from ``tests/cases``: 8 ps mean     locked from cycle 510
+                            with a 4 ps sawtooth every 8 stages
+pvt_map                     cold, FCW 32, PVT map from ``tests/cases``: bits     locked from cycle 510, tracking estimate +1.3%
+                            6 to 8% off their weights, code 63 above code 64
+reset                       cold inputs                                          805 checks, no unknown output
+reset_preset                preset inputs                                        805 checks, no unknown output
+==========================  ===================================================  =====================================================
 
-The bench prints ``failures = 0``, ``cases = 32``, ``bad_target_flagged = 1``
+The bench prints ``failures = 0``, ``cases = 36``, ``bad_target_flagged = 1``
 and ``unknown_outputs = 0``. Over the cold cases the K_DCO estimate lies
 within 3.1% of the model's gain at the final codes for tracking and 1.0% for
 acquisition, and the effective tracking gain within 2.8% of nominal. Cold
