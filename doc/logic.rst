@@ -603,6 +603,8 @@ steps28                     cold, 11.5 ps step                                  
 steps52                     cold, 6.1 ps step                                    locked from cycle 697 (7.0 us)
 kdco_low                    cold, tracking K_DCO at 0.8                          locked from 510, estimate -1.5%, effective +1.4%
 kdco_high                   cold, tracking K_DCO at 1.2                          locked from 510, estimate +0.5%, effective -0.9%
+kdco_low_slow               K_DCO at 0.8, 11.5 ps step, first edge 60 ps         locked from 466, estimate -0.3%, effective +0.2%
+kdco_high_slow              K_DCO at 1.2, FCW 32, 11.5 ps, first edge 200 ps     locked from 466, estimate +2.1%, effective -2.4%
 band_low                    cold, mid code at 3.075 GHz                          locked from cycle 530 (5.3 us)
 band_high                   cold, mid code at 3.29 GHz, FCW 32                   locked from cycle 493 (4.9 us)
 bubbles                     cold, a one-stage bubble in most snapshots           locked from cycle 510
@@ -641,7 +643,7 @@ reset                       cold inputs                                         
 reset_preset                preset inputs                                        805 checks, no unknown output
 ==========================  ===================================================  =====================================================
 
-The bench prints ``failures = 0``, ``cases = 36``, ``bad_target_flagged = 1``
+The bench prints ``failures = 0``, ``cases = 38``, ``bad_target_flagged = 1``
 and ``unknown_outputs = 0``. Over the cold cases the K_DCO estimate lies
 within 3.1% of the model's gain at the final codes for tracking and 1.0% for
 acquisition, and the effective tracking gain within 2.8% of nominal. Cold
