@@ -89,11 +89,22 @@ sum with the estimate and move the estimate by one step when the mean lies a
 whole step or more away. The margin is needed because in lock the first edge
 dithers across one stage boundary while the second edge stands still, which
 biases the mean by up to half a step. Without it the estimate toggled
-between 40 and 41 in lock (see the note on the period refresh). Where two
-edges cannot fit in lock (the first edge near half a period and the period
-over 32 steps, as at the fast corner with 6 ps steps) the estimate stays,
-and the lock point moves with the step instead. The shift is half the
-period error in time, and the logic bench measures it (``supply_step_fast``).
+between 40 and 41 in lock (see the note on the period refresh).
+
+Two rising edges cannot fit in lock when the period is over 32 steps (the
+first edge sits near half a period), as at the fast corner with 6 ps steps.
+There the high time stands in. ``tdc_decode`` also reports the first falling
+edge after the first rising one, and before tracking the normaliser learns
+the duty-cycle correction, the mean of ``P - 2 H`` over snapshots that hold
+both readings (P the two-edge reading, H the rise-to-fall one), with 4
+fractional bits. In tracking, a window of 64 high-time readings in which no
+two-edge reading came moves the estimate by one step when ``2 H`` plus the
+correction lies a step and a half or more away. The margin is larger
+because the half-step bias of lock is doubled in ``2 H``. The correction
+follows the duty cycle as it was when learnt, which is why the two-edge
+reading is used wherever it exists. Without this path a 12% rise of the TDC
+step at 6.1 ps left the lock point 26.8 ps away (see the note on the static
+shift at fast).
 
 Fraction and oscillator phase
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -600,7 +611,7 @@ preset32                    preset codes, DCO 60 ps early, FCW 32               
 preset_slow                 11.5 ps step (P = 28), DCO 60 ps late                locked from cycle 27, lock flag from 80
 preset_fast                 6.1 ps step (true P 53), DCO 60 ps early             **miss**: locked from cycle 107 (bound 35)
 steps28                     cold, 11.5 ps step                                   locked from cycle 466 (4.7 us)
-steps52                     cold, 6.1 ps step                                    locked from cycle 697 (7.0 us)
+steps52                     cold, 6.1 ps step                                    locked from cycle 676 (6.8 us), estimate 53 to 51
 kdco_low                    cold, tracking K_DCO at 0.8                          locked from 510, estimate -1.5%, effective +1.4%
 kdco_high                   cold, tracking K_DCO at 1.2                          locked from 510, estimate +0.5%, effective -0.9%
 kdco_low_slow               K_DCO at 0.8, 11.5 ps step, first edge 60 ps         locked from 466, estimate -0.3%, effective +0.2%
@@ -628,13 +639,13 @@ loss_in_range               preset, +4 MHz step in lock                         
 loss_at_end                 preset, +30 MHz step in lock                         acquisition bank at 32, search restarted once,
                                                                                  locked again from cycle 752
 registers                   force acquisition, overrides, trim read-back,        mode held at 1 for 80 cycles, overrides at the ports,
-                            FCW 32 from the register, status reads               one restart, locked from cycle 1115, status as expected
+                            FCW 32 from the register, status reads               one restart, locked from cycle 1123, status as expected
 start_3100                  cold, DCO at 3.1002 GHz, first edge 250 ps after     64 readings before the search, locked from cycle 518
                             fref
 start_3100_fast             the same with 6.1 ps steps                           64 readings, P = 52, locked from cycle 614
 supply_step                 preset, TDC step 8 to 8.94 ps at cycle 200           estimate 40 to 37 (true 36), static shift 9.4 ps
-supply_step_fast            cold, TDC step 6.1 to 6.82 ps at cycle 900           no refresh possible, estimate stays 53 (true 46),
-                                                                                 static shift 26.8 ps against the 30 ps bound
+supply_step_fast            cold, TDC step 6.1 to 6.82 ps at cycle 900           high-time refresh, estimate 51 to 45 (true 46),
+                                                                                 static shift 0.1 ps
 edges_sawtooth              cold, code edges from ``tests/cases``: 8 ps mean     locked from cycle 510
                             with a 4 ps sawtooth every 8 stages
 pvt_map                     cold, FCW 32, PVT map from ``tests/cases``: bits     locked from cycle 510, tracking estimate +1.3%
@@ -647,9 +658,12 @@ The bench prints ``failures = 0``, ``cases = 38``, ``bad_target_flagged = 1``
 and ``unknown_outputs = 0``. Over the cold cases the K_DCO estimate lies
 within 3.1% of the model's gain at the final codes for tracking and 1.0% for
 acquisition, and the effective tracking gain within 2.8% of nominal. Cold
-lock is 4.7 to 7.0 us against the specification's 8 us. The longest is the
+lock is 4.7 to 6.8 us against the specification's 8 us. The longest is the
 fast step, where only about one snapshot in five holds two rising edges and
-the normaliser leaves on its 256-cycle timeout with 52 readings.
+the normaliser leaves on its 256-cycle timeout with 52 readings. Note that
+the normaliser measures the period at the mid PVT code, so at FCW 32 it is
+about 2.5% long, and the refresh in tracking brings it back (53 to 51 at
+6.1 ps).
 
 Not built
 ---------
@@ -669,10 +683,11 @@ Open items
   point sits 6 steps later. A preset period input (7 bits) would give the
   transistor run its estimate from the first cycle, but the wrapper's vectors
   are fixed.
-* Static shift at the fast corner. Where two edges never fit in lock, a 12%
-  rise of the TDC step (the supply falling from 1.26 to 1.14 V) leaves the
-  lock point 26.8 ps away in the model, which uses most of the 30 ps
-  static-phase bound on its own.
+* Residual of the period refresh. The one-step margin (a step and a half on
+  the high-time path) leaves the estimate up to one step from the true
+  period, so the lock point can sit up to half a step (3 to 6 ps) from where
+  the true period would put it (``supply_step``: 9.4 ps with the estimate at
+  37 against 36 at 8.94 ps). This counts against the static-phase bound.
 * Carry at the hand-over. The tracking integrator starts at minus the
   proportional term, so a phase error above about 1/16 cycle at the end of
   acquisition makes the first tracking sample carry into the acquisition
@@ -680,7 +695,7 @@ Open items
   error of each carry is the ratio's error (1 to 3% in the bench) of one
   acquisition unit.
 * Area. The three dividers and the gain multipliers of the estimate and the
-  trims took the Yosys generic cell count of the logic from about 10,600 to
-  about 18,300.
+  trims, and the high-time refresh, took the Yosys generic cell count of the
+  logic from about 10,600 to about 19,600.
 * Timing has not been run. The path into the bank registers and the
   half-cycle decode path are the ones to watch.

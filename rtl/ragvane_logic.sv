@@ -116,6 +116,8 @@ module ragvane_logic (
   logic       second_found;
   logic [6:0] first_edge;
   logic [6:0] second_edge;
+  logic       fall_found;
+  logic [6:0] fall_edge;
   logic [6:0] period;
   logic [8:0] readings;
   logic       track;
@@ -125,7 +127,9 @@ module ragvane_logic (
     .first_found  (first_found),
     .first_edge   (first_edge),
     .second_found (second_found),
-    .second_edge  (second_edge)
+    .second_edge  (second_edge),
+    .fall_found   (fall_found),
+    .fall_edge    (fall_edge)
   );
 
   tdc_normalise u_normalise (
@@ -134,6 +138,8 @@ module ragvane_logic (
     .track         (track),
     .reading_valid (captured && second_found),
     .reading       (second_edge - first_edge),
+    .high_valid    (captured && fall_found),
+    .high          (fall_edge - first_edge),
     .period        (period),
     .readings      (readings)
   );

@@ -8,7 +8,11 @@
 // the mean of 64 fresh readings lies a whole step or more away. The margin is
 // needed because in lock the first edge dithers across one stage boundary
 // while the second stands still, which biases the mean by up to half a step.
-// Only reset clears the estimate.
+// Where two rising edges never fit in lock, the high time stands in: twice
+// the rise-to-fall distance plus the duty-cycle correction that was learnt
+// from snapshots holding both, before tracking. It moves the estimate only
+// when 64 such readings lie a step and a half away, because the bias of lock
+// is doubled in it. Only reset clears the estimate.
 module tdc_normalise #(
   parameter int SEED    = 64,
   parameter int REFRESH = 64
@@ -18,6 +22,8 @@ module tdc_normalise #(
   input  logic       track,
   input  logic       reading_valid,
   input  logic [6:0] reading,
+  input  logic       high_valid,
+  input  logic [6:0] high,
   output logic [6:0] period,
   output logic [8:0] readings
 );
@@ -42,6 +48,39 @@ module tdc_normalise #(
   // Rounded mean of the readings so far
   assign average = (sum_next + 15'(count_next >> 1)) >> shift;
 
+  // Duty-cycle correction, period minus twice the high time, 4 fractional bits
+  logic signed [15:0] duty_sum;
+  logic signed [15:0] duty_sum_next;
+  logic [8:0]         duty_count;
+  logic [8:0]         duty_count_next;
+  logic [3:0]         duty_shift;
+  logic signed [11:0] correction;
+  logic               duty_valid;
+
+  assign duty_valid      = reading_valid && high_valid;
+  assign duty_count_next = duty_count + 9'd1;
+  assign duty_sum_next   = duty_sum + 16'(reading) - 16'({high, 1'b0});
+
+  always_comb begin
+    duty_shift = 4'd0;
+    for (int b = 0; b < 9; b++)
+      if (duty_count_next[b]) duty_shift = 4'(b);
+  end
+
+  // High-time refresh in tracking, in sixteenths of a step times 64 readings
+  logic [12:0]        high_sum;
+  logic [12:0]        high_next;
+  logic [6:0]         high_count;
+  logic               rise_seen;
+  logic signed [20:0] high_total;
+  logic signed [20:0] high_limit_up;
+  logic signed [20:0] high_limit_down;
+
+  assign high_next       = high_sum + 13'({high, 1'b0});
+  assign high_total      = 21'(signed'({1'b0, high_next, 4'd0})) + 21'(correction) * 21'sd64;
+  assign high_limit_up   = 21'(signed'({1'b0, period, 10'd0})) + 21'sd1536;
+  assign high_limit_down = 21'(signed'({1'b0, period, 10'd0})) - 21'sd1536;
+
   // Refresh in tracking
   logic [12:0] refresh_sum;
   logic [6:0]  refresh_count;
@@ -60,26 +99,62 @@ module tdc_normalise #(
       period        <= 7'(SEED);
       refresh_sum   <= '0;
       refresh_count <= '0;
+      duty_sum      <= '0;
+      duty_count    <= '0;
+      correction    <= '0;
+      high_sum      <= '0;
+      high_count    <= '0;
+      rise_seen     <= 1'b0;
     end else if (!track) begin
       refresh_sum   <= '0;
       refresh_count <= '0;
+      high_sum      <= '0;
+      high_count    <= '0;
+      rise_seen     <= 1'b0;
+      if (duty_valid && duty_count != 9'd256) begin
+        duty_sum   <= duty_sum_next;
+        duty_count <= duty_count_next;
+        if ((duty_count_next & (duty_count_next - 9'd1)) == 9'd0)
+          correction <= 12'((32'(duty_sum_next) <<< 4) >>> duty_shift);
+      end
       if (reading_valid && readings != 9'd256) begin
         sum      <= sum_next;
         readings <= count_next;
         if (power_of_two)
           period <= average > 15'd64 ? 7'd64 : average < 15'd16 ? 7'd16 : 7'(average);
       end
-    end else if (reading_valid) begin
-      if (refresh_count == 7'(REFRESH - 1)) begin
-        refresh_sum   <= '0;
-        refresh_count <= '0;
-        if (14'(refresh_next) >= refresh_high && period != 7'd64)
-          period <= period + 7'd1;
-        else if (14'(refresh_next) <= refresh_low && period != 7'd16)
-          period <= period - 7'd1;
-      end else begin
-        refresh_sum   <= refresh_next;
-        refresh_count <= refresh_count + 7'd1;
+    end else begin
+      if (reading_valid) begin
+        rise_seen <= 1'b1;
+        if (refresh_count == 7'(REFRESH - 1)) begin
+          refresh_sum   <= '0;
+          refresh_count <= '0;
+          if (14'(refresh_next) >= refresh_high && period != 7'd64)
+            period <= period + 7'd1;
+          else if (14'(refresh_next) <= refresh_low && period != 7'd16)
+            period <= period - 7'd1;
+        end else begin
+          refresh_sum   <= refresh_next;
+          refresh_count <= refresh_count + 7'd1;
+        end
+      end
+
+      // Only where no two-edge reading came in the whole window
+      if (high_valid) begin
+        if (high_count == 7'(REFRESH - 1)) begin
+          high_sum   <= '0;
+          high_count <= '0;
+          rise_seen  <= reading_valid;
+          if (!rise_seen && !reading_valid && duty_count != 9'd0) begin
+            if (high_total >= high_limit_up && period != 7'd64)
+              period <= period + 7'd1;
+            else if (high_total <= high_limit_down && period != 7'd16)
+              period <= period - 7'd1;
+          end
+        end else begin
+          high_sum   <= high_next;
+          high_count <= high_count + 7'd1;
+        end
       end
     end
 
