@@ -262,9 +262,10 @@ With ``preset_en`` high the bank outputs show ``preset_pvt`` and
 ``preset_acq`` straight from the inputs from the moment of reset, so the
 oscillator can start at those codes. Two samples after reset the sequencer
 loads the preset codes, realigns whole cycles and enters acquisition. It
-skips the normaliser wait and the search, moves to tracking gear 1 after 8
-samples and to gear 2 after 10 more. The period estimate keeps running until
-tracking and takes its first valid reading at once.
+skips the normaliser wait, the search and the K_DCO estimate, moves to
+tracking gear 1 after 8 samples and to gear 2 after 10 more. The period
+estimate takes its first valid reading at once, and is refreshed in
+tracking as described above.
 
 FCW change
 ~~~~~~~~~~
@@ -307,9 +308,13 @@ each nominal gain times its trim and its bank's scale, so the product of
 gain and K_DCO stays at its nominal value. Until the first estimate, and after a preset
 start, every scale is 1.
 
-With PHE quantised to one TDC step, each slope carries up to about one step
-of error at each end, which is 1 to 2% of the tracking count at 8 to 11.5 ps
-steps. The estimate takes 205 cycles of the cold-lock budget.
+PHE is quantised to one TDC step (6.4/256 cycle at P = 40), so each slope
+end carries up to a step of error against a tracking count of 629. The
+tracking count combines three slopes, and its worst case is several steps,
+but the ends fall on unrelated phases of the TDC grid. Over the bench's cold
+cases the tracking estimate lies within 3.1% of the model's gain, which
+leaves room against the 10% that the plan asks at slow. The estimate takes
+205 cycles of the cold-lock budget.
 
 Lock detect
 -----------
