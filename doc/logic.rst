@@ -313,8 +313,12 @@ end carries up to a step of error against a tracking count of 629. The
 tracking count combines three slopes, and its worst case is several steps,
 but the ends fall on unrelated phases of the TDC grid. Over the bench's cold
 cases the tracking estimate lies within 3.1% of the model's gain, which
-leaves room against the 10% that the plan asks at slow. The estimate takes
-205 cycles of the cold-lock budget.
+leaves room against the 10% that the plan asks at slow. A sweep outside the
+bench, cold starts at FCW 31 with 11.5 ps steps, the first edge 0 to 330 ps
+after fref in 30 ps steps (seed equal to that delay) and the tracking gain
+at 0.8 and 1.2 of nominal (24 runs of ``tb_loop``), locked every time, with
+the tracking estimate between -4.0% and +3.7%. The estimate takes 205
+cycles of the cold-lock budget.
 
 Lock detect
 -----------
