@@ -461,7 +461,10 @@ monitor and the register block then stay at their reset values, the gains
 and scales stay nominal, and a preset start behaves as before: a preset run
 of 200 cycles in Icarus gave the same mode, codes, PHE and period estimate
 on every cycle as the logic of the first loop, at FCW 31 and 32 with 8 ps
-steps and at FCW 31 with 11.5 ps steps.
+steps and at FCW 31 with 11.5 ps steps. The compiled wrapper was also loaded
+once by hand in ngspice's d_cosim, with constant inputs, the preset codes
+and a 100 MHz ckr: the PVT drives showed the preset code during reset and
+the mode reached 3 by 390 ns. The whole loop deck has not been run with it.
 
 The wrapper is compiled with ``rtl/build.sh`` into
 ``build/rtl/ragvane_cosim.vvp``:
