@@ -636,6 +636,10 @@ fcw_search                  FCW 31 to 32 at the first search sample             
 fcw_search29                the same at the 29th search sample                   locked from cycle 540
 fcw_search61                FCW 32 to 31 at the 61st search sample               locked from cycle 572
 drift                       preset, +1 kHz per cycle, acq units 10% big          locked from cycle 27 to 3000, acquisition 7 to 4
+drift_cold                  cold, acq units 10% big, +1 kHz per cycle from       within one step from cycle 510 to 3600, acquisition
+                            cycle 600                                            23 to 20, measured unit ratio 9.11
+drift_cold_down             cold, FCW 32, acq units 10% small, -1 kHz per        within one step from cycle 510 to 3600, acquisition
+                            cycle from cycle 600                                 21 to 25, measured unit ratio 7.69
 bad_target                  mid code at 3.45 GHz, FCW 31                         ``cal_fail`` raised, search ended at code 0
 gap                         preset, 10 us gap, reference back 0.45 cycle off     flag fell 60 ns into the gap, rose 86 cycles after
                                                                                  it, 20 ps reached in 21 cycles, no restart
@@ -666,7 +670,7 @@ reset                       cold inputs                                         
 reset_preset                preset inputs                                        805 checks, no unknown output
 ==========================  ===================================================  =====================================================
 
-The bench prints ``failures = 0``, ``cases = 38``, ``bad_target_flagged = 1``
+The bench prints ``failures = 0``, ``cases = 40``, ``bad_target_flagged = 1``
 and ``unknown_outputs = 0``. Over the cold cases the K_DCO estimate lies
 within 3.1% of the model's gain at the final codes for tracking and 1.0% for
 acquisition, and the effective tracking gain within 2.8% of nominal. Cold
