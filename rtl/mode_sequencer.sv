@@ -2,15 +2,19 @@
 //
 // A cold start waits for the period estimate, then finds the PVT code by a
 // binary search that counts phase over four cycles per bit, measures the
-// residual error at the final code, drops whole cycles from R_R and hands over
-// to acquisition and then tracking. A preset start takes its PVT and
-// acquisition codes from the inputs and goes straight to a short acquisition.
+// residual error at the final code and the DCO gains, drops whole cycles from
+// R_R and hands over to acquisition and then tracking. A preset start takes
+// its PVT and acquisition codes from the inputs and goes straight to a short
+// acquisition.
 // Every decision is made on a processed sample, and the sample that changes
 // the state already belongs to the new state.
 module mode_sequencer #(
   parameter int START_CYCLES         = 2,
   parameter int NORMALISE_READINGS   = 64,
   parameter int NORMALISE_TIMEOUT    = 256,
+  // PVT sweep while no two-edge reading comes: 8 codes (about 32 MHz) after 16 quiet samples
+  parameter int SWEEP_CODES          = 8,
+  parameter int SWEEP_QUIET          = 16,
   parameter int ACQ_CYCLES           = 64,
   parameter int TRACK1_CYCLES        = 64,
   parameter int PRESET_ACQ_CYCLES    = 8,
@@ -27,19 +31,27 @@ module mode_sequencer #(
   input  logic [4:0]         preset_acq,
   input  logic [8:0]         readings,
   input  logic signed [12:0] phe_raw,
+  input  logic               gap,
+  input  logic               loss,
+  input  logic               bank_at_end,
+  input  logic               mode_force,
+  input  logic [1:0]         forced_gear,
+  input  logic [5:0]         acq_code,
+  input  logic               kdco_done,
+  output logic               kdco_start,
+  output logic               kdco_running,
   output logic [1:0]         gear,
   output logic               realign,
   output logic signed [5:0]  start_level,
   output logic               preset_start,
   output logic [6:0]         pvt_code,
   output logic [5:0]         fcw_active,
-  output logic               normalise_hold,
   output logic               show_preset,
   output logic               cal_fail
 );
 
   typedef enum logic [2:0] {
-    START, NORMALISE, SEARCH, ACQUIRE, TRACK1, TRACK2
+    START, NORMALISE, SEARCH, ACQUIRE, TRACK1, TRACK2, KDCO
   } state_t;
 
   // Gear codes: 0 PVT, 1 acquisition, 2 and 3 tracking gears 1 and 2
@@ -68,6 +80,11 @@ module mode_sequencer #(
   logic [6:0]  decided;
   logic        residual_high;
   logic        restart;
+  logic        realign_pending;
+  logic        sweep;
+  logic [4:0]  quiet;
+  logic [8:0]  readings_seen;
+  logic        loop_running;
 
   assign slot      = cycles[2:0];
   assign round     = cycles[6:3];
@@ -91,8 +108,8 @@ module mode_sequencer #(
   logic acq_length_done;
   logic track1_length_done;
 
-  assign acq_length_done    = cycles == 9'(preset_run ? PRESET_ACQ_CYCLES : ACQ_CYCLES);
-  assign track1_length_done = cycles == 9'(preset_run ? PRESET_TRACK1_CYCLES : TRACK1_CYCLES);
+  assign acq_length_done    = cycles >= 9'(preset_run ? PRESET_ACQ_CYCLES : ACQ_CYCLES);
+  assign track1_length_done = cycles >= 9'(preset_run ? PRESET_TRACK1_CYCLES : TRACK1_CYCLES);
 
   always_comb begin
     state_next      = state;
@@ -122,6 +139,7 @@ module mode_sequencer #(
 
       NORMALISE: begin
         fcw_next = fcw;
+        pvt_code = sweep ? 7'(64 + SWEEP_CODES) : 7'd64;
         if (readings >= 9'(NORMALISE_READINGS) || cycles >= 9'(NORMALISE_TIMEOUT)) begin
           state_next    = SEARCH;
           pvt_code      = 7'd64;
@@ -131,11 +149,16 @@ module mode_sequencer #(
 
       SEARCH:
         if (slot == 3'd0 && round == 4'd8) begin
-          state_next    = ACQUIRE;
+          state_next    = KDCO;
           cal_fail_next = residual_high;
-          realign       = 1'b1;
         end else if (slot == 3'd0 && round != 4'd0) begin
           pvt_code = decided;
+        end
+
+      KDCO:
+        if (kdco_done) begin
+          state_next = ACQUIRE;
+          realign    = 1'b1;
         end
 
       ACQUIRE:
@@ -149,8 +172,28 @@ module mode_sequencer #(
       default: ;
     endcase
 
-    // An FCW change restarts the search from the mid code
-    restart = state != START && state != NORMALISE && fcw != fcw_shadow;
+    // A forced gear holds the running loop in that gear
+    if (mode_force && forced_gear != GEAR_PVT && (state == ACQUIRE || state == TRACK1 || state == TRACK2))
+      case (forced_gear)
+        GEAR_ACQ:    state_next = ACQUIRE;
+        GEAR_TRACK1: state_next = TRACK1;
+        default:     state_next = TRACK2;
+      endcase
+
+    // Back from tracking, the acquisition bank goes on from its own code
+    if (state_next == ACQUIRE && (state == TRACK1 || state == TRACK2))
+      start_level = 6'(signed'({1'b0, acq_code}) - 7'sd16);
+
+    // After a reference gap or a loss with every bank in range the loop drops
+    // whole cycles and stays where it is. A loss with a bank at its end stop,
+    // a gap in the search or an FCW change restarts the search.
+    loop_running = state == ACQUIRE || state == TRACK1 || state == TRACK2;
+    if (loop_running && (realign_pending || loss && !bank_at_end))
+      realign = 1'b1;
+
+    restart = state != START && state != NORMALISE &&
+              (fcw != fcw_shadow || loop_running && loss && bank_at_end ||
+               (state == SEARCH || state == KDCO) && realign_pending);
     if (restart) begin
       state_next      = SEARCH;
       fcw_next        = fcw;
@@ -171,21 +214,42 @@ module mode_sequencer #(
       default: gear = GEAR_PVT;
     endcase
 
+  assign kdco_start   = state_next == KDCO && state != KDCO;
+  assign kdco_running = state == KDCO;
+
   // R_R takes the new word from the sample that adopts it
-  assign fcw_active     = fcw_next;
-  assign normalise_hold = state_next == TRACK1 || state_next == TRACK2;
-  assign show_preset    = state == START && preset_en;
+  assign fcw_active  = fcw_next;
+  assign show_preset = state == START && preset_en;
 
   always_ff @(posedge ckr or negedge rst_n)
     if (!rst_n) begin
-      state      <= START;
-      cycles     <= '0;
-      preset_run <= 1'b0;
-      pvt_q      <= 7'd64;
-      fcw_shadow <= 6'd32;
-      cal_fail   <= 1'b0;
-      start_phe  <= '0;
+      state           <= START;
+      realign_pending <= 1'b0;
+      sweep           <= 1'b0;
+      quiet           <= '0;
+      readings_seen   <= '0;
+      cycles          <= '0;
+      preset_run      <= 1'b0;
+      pvt_q           <= 7'd64;
+      fcw_shadow      <= 6'd32;
+      cal_fail        <= 1'b0;
+      start_phe       <= '0;
+    end else if (gap) begin
+      realign_pending <= 1'b1;
     end else if (advance) begin
+      realign_pending <= 1'b0;
+
+      // A DCO whose edges sit far from fref gives no two-edge reading, so
+      // the PVT code moves to make the phase sweep past fref
+      readings_seen <= readings;
+      if (state_next != NORMALISE || readings != readings_seen)
+        quiet <= '0;
+      else if (quiet == 5'(SWEEP_QUIET - 1)) begin
+        quiet <= '0;
+        sweep <= ~sweep;
+      end else
+        quiet <= quiet + 5'd1;
+
       state      <= state_next;
       cycles     <= state_next != state || restart ? 9'd1 : cycles == 9'd511 ? cycles : cycles + 9'd1;
       preset_run <= preset_run_next;

@@ -4,7 +4,9 @@
 // ckr, when the vernier has resolved. The next rising edge decodes the
 // snapshot and updates the period estimate, and the one after computes PHE,
 // runs the filter and registers the bank controls, so the banks follow a
-// reference edge two cycles later.
+// reference edge two cycles later. The register block runs on reg_clk and
+// the reference-loss detector on the counter's top bit, so both keep working
+// while ckr is stopped.
 module ragvane_logic (
   input  logic        ckr,
   input  logic        rst_n,
@@ -15,13 +17,22 @@ module ragvane_logic (
   input  logic        preset_en,
   input  logic [6:0]  preset_pvt,
   input  logic [4:0]  preset_acq,
+  input  logic        ckv_div,
+  input  logic        reg_clk,
+  input  logic        reg_write,
+  input  logic [3:0]  reg_address,
+  input  logic [15:0] reg_wdata,
+  output logic [15:0] reg_rdata,
+  output logic        reg_busy,
   output logic [6:0]  pvt_c,
   output logic [31:0] acq_c,
   output logic [63:0] trk_c,
   output logic        trk_d,
   output logic [1:0]  mode,
   output logic [12:0] phe,
-  output logic        cal_fail
+  output logic        cal_fail,
+  output logic        lock,
+  output logic        ref_lost
 );
 
   // Reset release synchronised to ckr
@@ -35,6 +46,50 @@ module ragvane_logic (
       reset_sync <= {reset_sync[0], 1'b1};
 
   assign reset_n = reset_sync[1];
+
+  // Registers
+  logic [5:0]        fcw_register;
+  logic              fcw_select;
+  logic              mode_force;
+  logic [1:0]        forced_gear;
+  logic [7:0]        pvt_override;
+  logic [6:0]        acq_override;
+  logic [7:0]        trk_override;
+  logic [5:0][11:0]  trims;
+  logic [3:0]        losses;
+  logic [15:0]       kdco_ratio;
+  logic [15:0]       kdco_track;
+  logic              lock_held;
+  logic [5:0]        fcw_in;
+
+  registers u_registers (
+    .reg_clk      (reg_clk),
+    .ckr          (ckr),
+    .rst_n        (rst_n),
+    .ckr_rst_n    (reset_n),
+    .reg_write    (reg_write),
+    .reg_address  (reg_address),
+    .reg_wdata    (reg_wdata),
+    .reg_rdata    (reg_rdata),
+    .reg_busy     (reg_busy),
+    .fcw_register (fcw_register),
+    .fcw_select   (fcw_select),
+    .mode_force   (mode_force),
+    .forced_gear  (forced_gear),
+    .pvt_override (pvt_override),
+    .acq_override (acq_override),
+    .trk_override (trk_override),
+    .trims        (trims),
+    .losses       (losses),
+    .cal_fail     (cal_fail),
+    .mode         (mode),
+    .kdco_ratio   (kdco_ratio),
+    .kdco_track   (kdco_track),
+    .lock_held    (lock_held),
+    .ref_lost     (ref_lost)
+  );
+
+  assign fcw_in = fcw_select ? fcw_register : fcw;
 
   // Capture on the falling edge. The decode and the period update behind
   // these flops have half a cycle to the next rising edge.
@@ -61,24 +116,30 @@ module ragvane_logic (
   logic       second_found;
   logic [6:0] first_edge;
   logic [6:0] second_edge;
+  logic       fall_found;
+  logic [6:0] fall_edge;
   logic [6:0] period;
   logic [8:0] readings;
-  logic       normalise_hold;
+  logic       track;
 
   tdc_decode u_decode (
     .tdc_q        (captured_q),
     .first_found  (first_found),
     .first_edge   (first_edge),
     .second_found (second_found),
-    .second_edge  (second_edge)
+    .second_edge  (second_edge),
+    .fall_found   (fall_found),
+    .fall_edge    (fall_edge)
   );
 
   tdc_normalise u_normalise (
     .ckr           (ckr),
     .rst_n         (reset_n),
-    .hold          (normalise_hold),
+    .track         (track),
     .reading_valid (captured && second_found),
     .reading       (second_edge - first_edge),
+    .high_valid    (captured && fall_found),
+    .high          (fall_edge - first_edge),
     .period        (period),
     .readings      (readings)
   );
@@ -86,6 +147,7 @@ module ragvane_logic (
   logic [6:0] decoded_edge;
   logic [4:0] decoded_r;
   logic [4:0] decoded_f;
+  logic       decoded;
   logic       advance;
 
   always_ff @(posedge ckr or negedge reset_n)
@@ -93,13 +155,30 @@ module ragvane_logic (
       decoded_edge <= 7'd64;
       decoded_r    <= '0;
       decoded_f    <= '0;
-      advance      <= 1'b0;
+      decoded      <= 1'b0;
     end else begin
       decoded_edge <= first_edge;
       decoded_r    <= captured_r;
       decoded_f    <= captured_f;
-      advance      <= captured;
+      decoded      <= captured;
     end
+
+  // Reference gaps. Samples wait while the gap flag is up, because R_R
+  // missed every cycle of the gap. A forced PVT gear freezes the loop the
+  // same way.
+  logic gap;
+  logic ref_gap;
+
+  reference_monitor u_monitor (
+    .ckr      (ckr),
+    .ckv_div  (ckv_div),
+    .rst_n    (reset_n),
+    .ref_lost (ref_lost),
+    .gap      (ref_gap)
+  );
+
+  assign gap     = ref_gap || mode_force && forced_gear == 2'd0;
+  assign advance = decoded && !gap;
 
   // Phase error
   logic signed [12:0] phe_raw;
@@ -122,6 +201,12 @@ module ragvane_logic (
   );
 
   // Sequence
+  logic              loss;
+  logic              acq_at_end;
+  logic [5:0]        acq_code;
+  logic              kdco_done;
+  logic              kdco_start;
+  logic              kdco_running;
   logic [1:0]        gear;
   logic signed [5:0] start_level;
   logic              preset_start;
@@ -132,22 +217,71 @@ module ragvane_logic (
     .ckr            (ckr),
     .rst_n          (reset_n),
     .advance        (advance),
-    .fcw            (fcw),
+    .fcw            (fcw_in),
     .preset_en      (preset_en),
     .preset_pvt     (preset_pvt),
     .preset_acq     (preset_acq),
     .readings       (readings),
     .phe_raw        (phe_raw),
+    .gap            (gap),
+    .loss           (loss),
+    .bank_at_end    (acq_at_end),
+    .mode_force     (mode_force),
+    .forced_gear    (forced_gear),
+    .acq_code       (acq_code),
+    .kdco_done      (kdco_done),
+    .kdco_start     (kdco_start),
+    .kdco_running   (kdco_running),
     .gear           (gear),
     .realign        (realign),
     .start_level    (start_level),
     .preset_start   (preset_start),
     .pvt_code       (pvt_code),
     .fcw_active     (fcw_active),
-    .normalise_hold (normalise_hold),
     .show_preset    (show_preset),
     .cal_fail       (cal_fail)
   );
+
+  // DCO gain estimate and the gains it scales
+  logic              estimating;
+  logic [5:0]        estimate_acq;
+  logic [6:0]        estimate_trk;
+  logic [9:0]        acq_scale;
+  logic [9:0]        trk_scale;
+  logic [23:0]       unit_ratio;
+  logic              kdco_valid;
+  logic [5:0][11:0]  gain_scales;
+
+  kdco_estimate u_kdco (
+    .ckr        (ckr),
+    .rst_n      (reset_n),
+    .advance    (advance),
+    .start      (kdco_start),
+    .running    (kdco_running),
+    .phe_raw    (phe_raw),
+    .estimating (estimating),
+    .done       (kdco_done),
+    .acq_code   (estimate_acq),
+    .trk_code   (estimate_trk),
+    .acq_scale  (acq_scale),
+    .trk_scale  (trk_scale),
+    .unit_ratio (unit_ratio),
+    .valid      (kdco_valid)
+  );
+
+  // Each gain is the nominal one times its register trim times its bank's scale
+  function automatic logic [11:0] combined(logic [11:0] trim, logic [9:0] scale);
+    logic [21:0] product;
+    product = (22'(trim) * 22'(scale) + 22'd128) >> 8;
+    return product > 22'hfff ? 12'hfff : 12'(product);
+  endfunction
+
+  for (genvar g = 0; g < 6; g++) begin : g_gain
+    assign gain_scales[g] = combined(trims[g], g < 2 ? acq_scale : trk_scale);
+  end
+
+  assign kdco_ratio = 16'(unit_ratio >> 8);
+  assign kdco_track = {6'd0, trk_scale};
 
   // Filter and banks
   logic signed [25:0] integ;
@@ -155,8 +289,6 @@ module ragvane_logic (
   logic [11:0]        trk_word;
   logic               carry_up;
   logic               carry_down;
-  logic               track;
-
   assign track = gear[1];
 
   loop_filter u_filter (
@@ -169,6 +301,8 @@ module ragvane_logic (
     .carry_up     (carry_up),
     .carry_down   (carry_down),
     .phe          (phe_loop),
+    .scales          (gain_scales),
+    .acq_unit_in_trk (unit_ratio),
     .integ        (integ),
     .acq_word     (acq_word),
     .trk_word     (trk_word)
@@ -186,13 +320,46 @@ module ragvane_logic (
     .show_preset (show_preset),
     .preset_pvt  (preset_pvt),
     .preset_acq  (preset_acq),
+    .pvt_override (pvt_override),
+    .acq_override (acq_override),
+    .trk_override (trk_override),
+    .estimating   (estimating),
+    .estimate_acq (estimate_acq),
+    .estimate_trk (estimate_trk),
     .carry_up    (carry_up),
     .carry_down  (carry_down),
+    .acq_at_end  (acq_at_end),
+    .acq_code    (acq_code),
     .pvt_c       (pvt_c),
     .acq_c       (acq_c),
     .trk_c       (trk_c),
     .trk_d       (trk_d)
   );
+
+  // Lock detect. The flag drops as soon as the reference-loss detector fires,
+  // even while ckr is stopped.
+
+  lock_detect u_lock (
+    .ckr     (ckr),
+    .rst_n   (reset_n),
+    .advance (advance),
+    .track   (track),
+    .gap     (gap),
+    .period  (period),
+    .phe     (phe_loop),
+    .lock    (lock_held),
+    .loss    (loss)
+  );
+
+  assign lock = lock_held && !ref_lost;
+
+  // Losses of lock since reset, for status
+  always_ff @(posedge ckr or negedge reset_n)
+    if (!reset_n)
+      losses <= '0;
+    else if (advance && loss && losses != 4'd15)
+      losses <= losses + 4'd1;
+
 
   // Debug
   always_ff @(posedge ckr or negedge reset_n)

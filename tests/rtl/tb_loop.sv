@@ -1,14 +1,15 @@
-// Closed-loop testbench: ragvane_logic around a real-number DCO, counter, retimer and TDC
+// Closed-loop testbench: ragvane_logic around the real-number models in model/
 `timescale 1ps/1fs
 
 module tb_loop;
+
+  import oscillator_state::*;
 
   // Case settings, overridden by plusargs
   string  name = "loop";
   integer cycles = 800;
   integer fcw_word = 31;
   real    step_ps = 8.0;
-  real    tdc_offset_ps = 12.0;
   real    fmid_mhz = 3120.0;
   real    kscale = 1.0;
   real    acq_scale = 1.0;
@@ -24,20 +25,32 @@ module tb_loop;
   integer seed = 1;
   integer verbose = 0;
   integer bubbles = 0;
-  integer ckr_cycles = 3;
+  integer fcw_change_search = -1;
+  integer gap_at = -1;
+  integer gap_cycles = 0;
+  integer relock_by = 150;
+  real    gap_phase = 0.0;
+  integer step_at = -1;
+  real    step_hz = 0.0;
+  integer expect_loss = -1;
+  integer expect_restart = -1;
+  integer register_script = 0;
+  real    first_edge_ps = -1.0;
+  integer step_change_at = -1;
+  real    step_after_ps = 0.0;
+  real    static_bound_ps = -1.0;
+  integer expect_period = 0;
+  integer cycle = 0;
 
-  localparam real TREF_PS     = 10000.0;
-  localparam real L_HENRY     = 1.0e-9;
-  localparam real PI          = 3.14159265358979;
-  localparam real APERTURE_PS = 2.0;
-  localparam real BANK_DELAY_PS = 150.0;
+  localparam real TREF_PS = 10000.0;
 
   // DUT
-  logic        ckr = 1'b0;
+  logic        fref = 1'b0;
+  logic        ckr;
   logic        rst_n;
-  logic [63:0] tdc_q = '0;
-  logic [4:0]  r = '0;
-  logic [4:0]  f = '0;
+  logic [63:0] tdc_q;
+  logic [4:0]  r;
+  logic [4:0]  f;
   logic [5:0]  fcw = 6'd31;
   logic        preset_en = 1'b0;
   logic [6:0]  preset_pvt = '0;
@@ -49,59 +62,65 @@ module tb_loop;
   logic [1:0]  mode;
   logic [12:0] phe;
   logic        cal_fail;
+  logic        lock;
+  logic        ref_lost;
+  logic        reg_clk = 1'b0;
+  logic        reg_write = 1'b0;
+  logic [3:0]  reg_address = '0;
+  logic [15:0] reg_wdata = '0;
+  logic [15:0] reg_rdata;
+  logic        reg_busy;
 
-  ragvane_logic dut (.*);
+  // Models
+  real  phase_base, time_base, freq_hz;
+  real  drift_hz = 0.0;
+  real  ckr_rise_ps;
+  logic model_check = 1'b0;
+  logic counter_run = 1'b0;
+  logic counter_top;
+  logic bubbles_on = 1'b0;
 
-  // Tank: capacitance differences of each unit at its large setting
-  real c_pvt_unit, c_acq_unit, c_trk_unit, c_fixed;
-  real pvt_weight [7] = '{1.00, 1.03, 0.97, 1.02, 0.98, 1.04, 0.97};
+  dco_model dco (
+    .pvt_c      (pvt_c),
+    .acq_c      (acq_c),
+    .trk_c      (trk_c),
+    .trk_d      (trk_d),
+    .check      (model_check),
+    .drift_hz   (drift_hz),
+    .phase_base (phase_base),
+    .time_base  (time_base),
+    .freq_hz    (freq_hz)
+  );
 
-  function automatic real tank_c(logic [6:0] pvt_large, logic [31:0] acq_large,
-                                 logic [63:0] trk_large, logic td_large);
-    real c;
-    c = c_fixed;
-    for (int b = 0; b < 7; b++)
-      if (pvt_large[b]) c += c_pvt_unit * pvt_weight[b] * (2.0 ** b);
-    c += c_acq_unit * $countones(acq_large);
-    c += c_trk_unit * ($countones(trk_large) + td_large);
-    return c;
-  endfunction
+  counter_model counter (
+    .run        (counter_run),
+    .phase_base (phase_base),
+    .time_base  (time_base),
+    .freq_hz    (freq_hz),
+    .top        (counter_top)
+  );
 
-  function automatic real magnitude(real x);
-    return x < 0.0 ? -x : x;
-  endfunction
+  retimer_model retimer (
+    .fref        (fref),
+    .phase_base  (phase_base),
+    .time_base   (time_base),
+    .freq_hz     (freq_hz),
+    .ckr         (ckr),
+    .r           (r),
+    .f           (f),
+    .ckr_rise_ps (ckr_rise_ps)
+  );
 
-  function automatic real tank_hz(real c);
-    return 1.0 / (2.0 * PI * $sqrt(L_HENRY * c));
-  endfunction
+  tdc_model tdc (
+    .fref       (fref),
+    .bubbles    (bubbles_on),
+    .phase_base (phase_base),
+    .time_base  (time_base),
+    .freq_hz    (freq_hz),
+    .tdc_q      (tdc_q)
+  );
 
-  function automatic logic [31:0] acq_ports(integer code);
-    for (int i = 0; i < 32; i++) acq_ports[i] = i >= code;
-  endfunction
-
-  function automatic logic [63:0] trk_ports(integer code);
-    for (int i = 0; i < 64; i++) trk_ports[i] = i >= code;
-  endfunction
-
-  // DCO phase in cycles, piecewise linear in time
-  real phase_base = 0.0;
-  real time_base = 0.0;
-  real freq_hz = 3.1e9;
-  real drift_hz = 0.0;
-
-  function automatic real phase_at(real t_ps);
-    return phase_base + freq_hz * 1.0e-12 * (t_ps - time_base);
-  endfunction
-
-  task automatic set_freq(real t_ps, real hz);
-    phase_base = phase_at(t_ps);
-    time_base  = t_ps;
-    freq_hz    = hz;
-  endtask
-
-  function automatic real bank_hz();
-    return tank_hz(tank_c(pvt_c, acq_c, trk_c, trk_d)) + drift_hz;
-  endfunction
+  ragvane_logic dut (.ckv_div(counter_top), .*);
 
   // Results
   integer failures = 0;
@@ -110,28 +129,153 @@ module tb_loop;
   real    error_ps;
   integer acq_seen_min = 99, acq_seen_max = -1;
   logic   cal_fail_seen = 1'b0;
+  integer lock_rise_cycle = -1;
+  integer losses = 0;
+  integer restarts = 0;
+  integer search_cycles = 0;
+  integer relock_at = -1;
+  real    lock_fell_ps = -1.0;
+  real    lock_rose_ps = -1.0;
+  real    relock_error_ps = 20.0;
+  integer readings_at_search = -1;
+  logic   tracked = 1'b0;
+
+  // Lock flag, loss and restarts
+  always @(negedge lock) lock_fell_ps = $realtime;
+  always @(posedge lock) lock_rose_ps = $realtime;
+
+  always @(posedge ckr)
+    if (dut.advance) begin
+      if (dut.loss) losses++;
+      if (dut.gear[1]) tracked = 1'b1;
+      else if (tracked && dut.gear == 2'd0) begin
+        restarts++;
+        tracked = 1'b0;
+      end
+    end
 
   task automatic fail(string why);
     $display("FAIL %s: %s", name, why);
     failures++;
   endtask
 
+  function automatic integer model_errors();
+    return dco.errors + counter.errors + retimer.errors + tdc.errors;
+  endfunction
+
+  // Banks must not move while the vernier converts
+  always @(posedge ckr)
+    if (ckr_rise_ps < tdc.delay_ps[63])
+      fail($sformatf("ckr at %.1f ps inside the TDC window", ckr_rise_ps));
+
+  // Time from fref to the next rising ckv edge, against the lock boundary
+  function automatic real lock_error_ps(real t_f);
+    real ph, period_ps, tau_edge, e;
+    integer p, lock_code;
+    ph        = phase_at(phase_base, time_base, freq_hz, t_f);
+    period_ps = 1.0e12 / freq_hz;
+    tau_edge  = ($floor(ph) + 1.0 - ph) * period_ps;
+    p         = dut.period;
+    lock_code = p - p / 2 - 1;
+    e         = tau_edge - tdc.delay_ps[lock_code];
+    if (e > period_ps / 2) e -= period_ps;
+    if (e < -period_ps / 2) e += period_ps;
+    return e;
+  endfunction
+
+  // Register port on its own clock, unrelated to the reference
+  always #12345 reg_clk = ~reg_clk;
+
+  task automatic write_register(logic [3:0] address, logic [15:0] data);
+    @(negedge reg_clk);
+    while (reg_busy) @(negedge reg_clk);
+    reg_address = address;
+    reg_wdata   = data;
+    reg_write   = 1'b1;
+    @(negedge reg_clk);
+    reg_write   = 1'b0;
+  endtask
+
+  task automatic read_register(logic [3:0] address, output logic [15:0] data);
+    @(negedge reg_clk);
+    reg_address = address;
+    @(negedge reg_clk);
+    data = reg_rdata;
+  endtask
+
+  // Status: lock, calibration failure, mode, reference lost
+  task automatic check_status(string when, logic lock_bit, logic [1:0] mode_bits, logic lost_bit);
+    logic [15:0] status;
+    read_register(4'd10, status);
+    if (status[0] !== lock_bit || status[3:2] !== mode_bits || status[4] !== lost_bit || status[1] !== 1'b0)
+      fail($sformatf("status %h %s, expected lock %b mode %0d reference lost %b", status, when, lock_bit, mode_bits, lost_bit));
+  endtask
+
+  // Mode force, bank overrides, gains and an FCW write, each checked at the ports
+  integer forced_wrong = 0;
+  integer script_checks = 0;
+
+  initial begin
+    logic [15:0] data;
+    wait (cycle == 1);
+    if (register_script) begin
+      wait (cycle == 200);
+      check_status("in lock", 1'b1, 2'd3, 1'b0);
+      write_register(4'd0, 16'(fcw_word) | 16'h0180);
+      repeat (20) @(posedge fref);
+      for (int k = 0; k < 80; k++) begin
+        @(posedge fref);
+        script_checks++;
+        if (mode != 2'd1) forced_wrong++;
+      end
+      if (forced_wrong != 0) fail($sformatf("mode left the forced acquisition gear in %0d of 80 cycles", forced_wrong));
+      write_register(4'd0, 16'(fcw_word));
+
+      wait (cycle == 450);
+      write_register(4'd1, 16'h8000 | 16'd10);
+      write_register(4'd2, 16'h8000 | 16'd3);
+      write_register(4'd3, 16'h8000 | 16'd50);
+      repeat (10) @(posedge fref);
+      script_checks++;
+      if (7'(~pvt_c) != 7'd10 || 32 - $countones(acq_c) != 3 || 64 - $countones(trk_c) != 50 || trk_d != 1'b1)
+        fail($sformatf("overrides not at the ports: pvt %0d acq %0d trk %0d td %b", 7'(~pvt_c),
+                       32 - $countones(acq_c), 64 - $countones(trk_c), trk_d));
+      write_register(4'd1, 16'd0);
+      write_register(4'd2, 16'd0);
+      write_register(4'd3, 16'd0);
+
+      // Gains read back, and FCW 32 from the register
+      wait (cycle == 700);
+      write_register(4'd8, 16'd257);
+      read_register(4'd8, data);
+      script_checks++;
+      if (data != 16'd257) fail($sformatf("gain trim register reads %0d", data));
+      repeat (10) @(posedge fref);
+      if (dut.gain_scales[4] != 12'(($rtoi(257.0 * dut.trk_scale / 256.0 + 0.5))))
+        fail($sformatf("gain scale %0d after a trim of 257", dut.gain_scales[4]));
+      write_register(4'd0, 16'd32 | 16'h0040);
+      wait (cycle == cycles);
+      check_status("at the end", 1'b1, 2'd3, 1'b0);
+      script_checks++;
+      if (dut.fcw_active != 6'd32) fail("FCW from the register not taken");
+    end
+    if (gap_at > 0) begin
+      wait (cycle == gap_at + 500);
+      check_status("in the gap", 1'b0, 2'd3, 1'b1);
+    end
+  end
+
   initial begin
     integer n;
-    real t_f, ph, frac_true, period_ps, tau_edge, t_resolve, t_ckr;
-    integer k, count_k, count_rise, count_fall;
-    integer best_pvt, best_acq;
-    real best_err, c_mid;
-    integer dut_period, lock_code;
+    string  gap_text;
+    string  kdco_text;
+    real t_f, period_ps, best_err, hz;
+    integer best_pvt, best_acq, dut_period;
 
     void'($value$plusargs("name=%s", name));
     void'($value$plusargs("cycles=%d", cycles));
     void'($value$plusargs("fcw=%d", fcw_word));
-    void'($value$plusargs("step_ps=%f", step_ps));
-    void'($value$plusargs("tdc_offset_ps=%f", tdc_offset_ps));
-    void'($value$plusargs("fmid_mhz=%f", fmid_mhz));
-    void'($value$plusargs("kscale=%f", kscale));
-    void'($value$plusargs("acq_scale=%f", acq_scale));
+    void'($value$plusargs("tdc_step_ps=%f", step_ps));
     void'($value$plusargs("preset=%d", preset));
     void'($value$plusargs("preset_error_ps=%f", preset_error_ps));
     void'($value$plusargs("lock_by=%d", lock_by));
@@ -144,122 +288,131 @@ module tb_loop;
     void'($value$plusargs("seed=%d", seed));
     void'($value$plusargs("verbose=%d", verbose));
     void'($value$plusargs("bubbles=%d", bubbles));
-    void'($value$plusargs("ckr_cycles=%d", ckr_cycles));
+    void'($value$plusargs("fcw_change_search=%d", fcw_change_search));
+    void'($value$plusargs("gap_at=%d", gap_at));
+    void'($value$plusargs("gap_cycles=%d", gap_cycles));
+    void'($value$plusargs("relock_by=%d", relock_by));
+    void'($value$plusargs("gap_phase=%f", gap_phase));
+    void'($value$plusargs("step_at=%d", step_at));
+    void'($value$plusargs("step_hz=%f", step_hz));
+    void'($value$plusargs("expect_loss=%d", expect_loss));
+    void'($value$plusargs("expect_restart=%d", expect_restart));
+    void'($value$plusargs("register_script=%d", register_script));
+    void'($value$plusargs("first_edge_ps=%f", first_edge_ps));
+    void'($value$plusargs("step_change_at=%d", step_change_at));
+    void'($value$plusargs("step_after_ps=%f", step_after_ps));
+    void'($value$plusargs("static_bound_ps=%f", static_bound_ps));
+    void'($value$plusargs("expect_period=%d", expect_period));
     void'($urandom(seed));
+    bubbles_on = bubbles != 0;
+    fcw = 6'(fcw_word);
+
     // Lock is one TDC step around the boundary unless a case asks otherwise
     if (lock_ps <= 0.0) lock_ps = step_ps;
+
     rst_n = 1'b0;
 
-    // Unit sizes from the bank gains at the mid code: 4 MHz, 0.5 MHz and 60 kHz
-    c_mid      = 1.0 / (L_HENRY * (2.0 * PI * fmid_mhz * 1.0e6) ** 2);
-    c_pvt_unit = 2.0 * c_mid * 4.0e6 / (fmid_mhz * 1.0e6);
-    c_acq_unit = 2.0 * c_mid * 0.5e6 / (fmid_mhz * 1.0e6) * acq_scale;
-    c_trk_unit = 2.0 * c_mid * 60.0e3 / (fmid_mhz * 1.0e6) * kscale;
-    c_fixed    = 0.0;
-    c_fixed    = c_mid - tank_c(~7'd64, acq_ports(16), trk_ports(32), 1'b1);
-
-    fcw = 6'(fcw_word);
-    time_base = 0.0;
-    phase_base = 0.25;
-
     // Preset codes: nearest bank setting to the target with the tracking bank at mid
+    #0.5;
     if (preset) begin
       best_err = 1.0e30;
       best_pvt = 0;
       best_acq = 0;
       for (int p = 0; p < 128; p++)
-        for (int a = 0; a < 32; a++)
-          if (magnitude(tank_hz(tank_c(~7'(p), acq_ports(a), trk_ports(32), 1'b1)) - fcw_word * 1.0e8) < best_err) begin
-            best_err = magnitude(tank_hz(tank_c(~7'(p), acq_ports(a), trk_ports(32), 1'b1)) - fcw_word * 1.0e8);
+        for (int a = 0; a < 32; a++) begin
+          hz = dco.hz_at(p, a, 32, 0);
+          if (magnitude(hz - fcw_word * 1.0e8) < best_err) begin
+            best_err = magnitude(hz - fcw_word * 1.0e8);
             best_pvt = p;
             best_acq = a;
           end
+        end
       preset_en  = 1'b1;
       preset_pvt = 7'(best_pvt);
       preset_acq = 5'(best_acq);
     end
 
     // Outputs at time zero set the starting frequency
-    #1;
-    freq_hz = bank_hz();
+    #0.5;
+    dco.set_freq(0.0, dco.bank_hz());
+    model_check = 1'b1;
+    counter_run = 1'b1;
     if (preset) begin
       // First fref sees the next rising edge preset_error_ps from the lock target
       period_ps  = 1.0e12 / freq_hz;
       dut_period = $rtoi(period_ps / step_ps + 0.5);
-      target_ps  = tdc_offset_ps + (dut_period - dut_period / 2 - 1) * step_ps;
-      phase_base = -(TREF_PS + target_ps + preset_error_ps) * freq_hz * 1.0e-12;
-      phase_base = phase_base - $floor(phase_base);
+      target_ps  = tdc.delay_ps[dut_period - dut_period / 2 - 1];
+      dco.phase_base = -(TREF_PS + target_ps + preset_error_ps) * freq_hz * 1.0e-12;
+      dco.phase_base = dco.phase_base - $floor(dco.phase_base);
+      dco.time_base  = 0.0;
+    end else if (first_edge_ps >= 0.0) begin
+      // First fref sees the next rising edge first_edge_ps after it
+      dco.phase_base = -(TREF_PS + first_edge_ps) * freq_hz * 1.0e-12;
+      dco.phase_base = dco.phase_base - $floor(dco.phase_base);
+      dco.time_base  = 0.0;
     end
 
     for (n = 1; n <= cycles; n++) begin
       t_f = n * TREF_PS;
       #(t_f - $realtime);
+      cycle = n;
 
       if (n == 3) rst_n = 1'b1;
       if (n == fcw_change_at) fcw = 6'(fcw_after);
-      if (drift_hz_per_cycle != 0.0 && n >= drift_from) begin
+      if (drift_hz_per_cycle != 0.0 && n >= drift_from)
         drift_hz += drift_hz_per_cycle;
-        set_freq(t_f, bank_hz());
+      if (n == step_at) drift_hz += step_hz;
+      if (n == step_change_at) begin
+        tdc.set_step(step_after_ps);
+        step_ps = step_after_ps;
+        if (lock_ps < step_ps) lock_ps = step_ps;
+      end
+      if (dut.u_sequencer.state == 3'd2 && readings_at_search < 0)
+        readings_at_search = dut.readings;
+
+      // FCW write at a given cycle of the first search
+      if (dut.u_sequencer.state == 3'd2 && restarts == 0 && fcw_change_search >= 0) begin
+        if (search_cycles == fcw_change_search) fcw = 6'(fcw_after);
+        search_cycles++;
       end
 
-      // Phase at fref and the counts the retimer would deliver
-      ph        = phase_at(t_f);
-      k         = $rtoi($floor(ph));
-      period_ps = 1.0e12 / freq_hz;
-      frac_true = (k + 1) - ph;
-      tau_edge  = frac_true * period_ps;
-      count_k   = k % 32;
-      if (count_k < 0) count_k += 32;
-
-      // Path A resolves on the next rising edge, one later inside the aperture
-      if (tau_edge < APERTURE_PS && ($urandom % 2)) begin
-        count_rise = (count_k + 2) % 32;
-        t_resolve  = t_f + tau_edge + period_ps;
-      end else begin
-        count_rise = (count_k + 1) % 32;
-        t_resolve  = t_f + tau_edge;
+      // Reference gap: fref stays low and the oscillator runs on
+      if (gap_at > 0 && n >= gap_at && n < gap_at + gap_cycles) begin
+        // The reference returns gap_phase cycles away from where it left
+        if (n == gap_at) begin
+          dco.set_freq($realtime, freq_hz);
+          dco.phase_base = dco.phase_base + gap_phase;
+        end
+        if (n == gap_at + gap_cycles - 1) begin
+          #(TREF_PS);
+          if (lock_fell_ps < gap_at * TREF_PS || lock_fell_ps > gap_at * TREF_PS + 100000.0)
+            fail($sformatf("lock flag did not fall within 100 ns of the gap (fell at %.1f ns)", lock_fell_ps / 1000.0));
+          if (lock !== 1'b0)
+            fail("lock flag high at the end of the gap");
+        end
+        continue;
       end
 
-      // Path B resolves on the first falling edge after fref
-      if (magnitude(frac_true - 0.5) * period_ps < APERTURE_PS)
-        count_fall = ($urandom % 2) ? count_k : (count_k + 1) % 32;
-      else
-        count_fall = frac_true > 0.5 ? count_k : (count_k + 1) % 32;
-
-      // Vernier snapshot of the ckv level
-      for (int i = 0; i < 64; i++) begin
-        real p;
-        p = phase_at(t_f + tdc_offset_ps + i * step_ps);
-        tdc_q[i] = (p - $floor(p)) < 0.5;
-      end
-
-      // One arbiter bubble inside a run of equal stages
-      if (bubbles) begin
-        integer i;
-        i = 2 + $urandom % 60;
-        if (tdc_q[i-1] == tdc_q[i] && tdc_q[i] == tdc_q[i+1])
-          tdc_q[i] = ~tdc_q[i];
-      end
-
-      // Lock target: R_R's fraction (k + 1/2) / P with k = P / 2 makes the
-      // readings alternate between P - k - 1 and P - k, whose boundary is here
-      dut_period = dut.period;
-      lock_code  = dut_period - dut_period / 2 - 1;
-      target_ps  = tdc_offset_ps + lock_code * step_ps;
-      error_ps   = tau_edge - target_ps;
-      if (error_ps > period_ps / 2) error_ps -= period_ps;
-      if (error_ps < -period_ps / 2) error_ps += period_ps;
-
+      error_ps = lock_error_ps(t_f);
       if (magnitude(error_ps) <= lock_ps && mode == 2'd3) begin
         if (settled_at < 0) settled_at = n;
       end else begin
         settled_at = -1;
       end
+      if (lock && lock_rise_cycle < 0) lock_rise_cycle = n;
+      if (!lock) lock_rise_cycle = -1;
+      if (gap_at > 0 && n >= gap_at + gap_cycles) begin
+        if (magnitude(error_ps) <= relock_error_ps) begin
+          if (relock_at < 0) relock_at = n;
+        end else begin
+          relock_at = -1;
+        end
+      end
 
       if (verbose || n % 50 == 0)
         $display("%s n=%0d mode=%0d pvt=%0d acq=%0d trk=%0d f=%.4f MHz err=%.2f ps phe=%0d P=%0d",
                  name, n, mode, 7'(~pvt_c), 32 - $countones(acq_c), 64 - $countones(trk_c),
-                 freq_hz / 1.0e6, error_ps, $signed(phe), dut_period);
+                 freq_hz / 1.0e6, error_ps, $signed(phe), dut.period);
 
       // Bank bookkeeping
       if (mode == 2'd3 || mode == 2'd2) begin
@@ -268,26 +421,57 @@ module tb_loop;
       end
       if (cal_fail) cal_fail_seen = 1'b1;
 
-      // Drive the captured values before ckr rises
-      #300;
-      r = 5'(count_rise);
-      f = 5'(count_fall);
+      fref = 1'b1;
+      #(TREF_PS / 2);
+      fref = 1'b0;
+    end
 
-      // ckr rises whole ckv cycles after path A resolves, and the banks follow
-      t_ckr = t_resolve + ckr_cycles * period_ps;
-      if (t_ckr < t_f + tdc_offset_ps + 64.0 * step_ps)
-        fail($sformatf("ckr at %.1f ps inside the TDC window", t_ckr - t_f));
-      #(t_ckr - $realtime);
-      ckr = 1'b1;
-      #(BANK_DELAY_PS);
-      set_freq($realtime, bank_hz());
+    // DCO gain estimate against the model's gains at the final codes. The
+    // estimate counts 64 reference cycles of phase in 1/256 cycle.
+    kdco_text = "";
+    if (dut.kdco_valid) begin
+      real trk_est, acq_est, trk_true, acq_true, trk_error, acq_error, trk_effective, acq_effective;
+      trk_est  = dut.u_kdco.trk_delta / (64.0 * 64.0 * TREF_PS * 1.0e-12 * 256.0);
+      acq_est  = dut.u_kdco.acq_delta / (16.0 * 64.0 * TREF_PS * 1.0e-12 * 256.0);
+      trk_true = dco.trk_gain_hz();
+      acq_true = dco.acq_gain_hz();
+      trk_error = 100.0 * (trk_est / trk_true - 1.0);
+      acq_error = 100.0 * (acq_est / acq_true - 1.0);
+      trk_effective = 100.0 * (trk_true * dut.trk_scale / 256.0 / 60.0e3 - 1.0);
+      acq_effective = 100.0 * (acq_true * dut.acq_scale / 256.0 / 0.5e6 - 1.0);
+      kdco_text = $sformatf(", K_DCO tracking %.1f kHz against %.1f kHz (%+.1f%%, effective %+.1f%%), acquisition %.0f kHz against %.0f kHz (%+.1f%%, effective %+.1f%%), unit ratio %.3f",
+                            trk_est / 1.0e3, trk_true / 1.0e3, trk_error, trk_effective,
+                            acq_est / 1.0e3, acq_true / 1.0e3, acq_error, acq_effective, dut.unit_ratio / 65536.0);
+      if (magnitude(trk_error) > 10.0 || magnitude(acq_error) > 10.0)
+        fail($sformatf("K_DCO estimate off by more than 10%%%s", kdco_text));
+      if (magnitude(trk_effective) > 15.0 || magnitude(acq_effective) > 15.0)
+        fail($sformatf("effective K_DCO more than 15%% from nominal%s", kdco_text));
+    end
 
-      // ckr falls after fref falls
-      #(t_f + 5500.0 - $realtime);
-      ckr = 1'b0;
+    // Static shift: the locked edge against the boundary that the true period would give
+    begin
+      real ph, tau_edge, shift;
+      integer p_true;
+      period_ps = 1.0e12 / freq_hz;
+      ph        = phase_at(phase_base, time_base, freq_hz, $realtime);
+      p_true    = $rtoi(period_ps / step_ps + 0.5);
+      shift     = lock_error_ps(cycles * TREF_PS) + tdc.delay_ps[dut.period - dut.period / 2 - 1]
+                  - tdc.delay_ps[p_true - p_true / 2 - 1];
+      if (static_bound_ps > 0.0) begin
+        kdco_text = {kdco_text, $sformatf(", period estimate %0d against %0d steps, static shift %.1f ps",
+                                          dut.period, p_true, shift)};
+        if (magnitude(shift) > static_bound_ps)
+          fail($sformatf("static shift %.1f ps beyond %.0f ps", shift, static_bound_ps));
+      end
+      if (expect_period && (dut.period > p_true + 1 || dut.period < p_true - 1))
+        fail($sformatf("period estimate %0d, true %0d steps", dut.period, p_true));
+      if (readings_at_search >= 0)
+        kdco_text = {kdco_text, $sformatf(", %0d two-edge readings before the search", readings_at_search)};
     end
 
     // Verdict
+    if (model_errors() != 0)
+      fail($sformatf("%0d model assertions failed", model_errors()));
     if (expect_cal_fail) begin
       if (!cal_fail_seen) fail("calibration-failure flag never raised");
     end else begin
@@ -299,12 +483,33 @@ module tb_loop;
     end
     if (drift_hz_per_cycle != 0.0 && acq_seen_max == acq_seen_min)
       fail("tracking overflow never moved the acquisition bank");
+    if (!expect_cal_fail && lock !== 1'b1)
+      fail("lock flag low at the end");
+    if (expect_loss == 1 && losses == 0) fail("no loss of lock declared");
+    if (expect_loss == 0 && losses != 0) fail($sformatf("%0d losses of lock declared", losses));
+    if (expect_restart == 1 && restarts == 0) fail("the search never restarted");
+    if (expect_restart == 0 && restarts != 0) fail($sformatf("the search restarted %0d times", restarts));
+    if (gap_at > 0) begin
+      if (lock_rose_ps < (gap_at + gap_cycles + 64) * TREF_PS)
+        fail($sformatf("lock flag rose %.0f ns after the reference returned, before 64 fresh cycles",
+                       lock_rose_ps / 1000.0 - (gap_at + gap_cycles) * TREF_PS / 1000.0));
+      if (relock_at < 0 || relock_at - (gap_at + gap_cycles) > relock_by)
+        fail($sformatf("no relock to %.0f ps within %0d cycles", relock_error_ps, relock_by));
+    end
 
     if (failures == 0 && expect_cal_fail)
       $display("PASS %s: calibration-failure flag raised, final PVT code %0d", name, 7'(~pvt_c));
-    else if (failures == 0)
-      $display("PASS %s: within %.1f ps from cycle %0d (bound %0d), final error %.2f ps, P=%0d, acq %0d..%0d",
-               name, lock_ps, settled_at, lock_by, error_ps, dut.period, acq_seen_min, acq_seen_max);
+    else if (failures == 0) begin
+      gap_text = "";
+      if (gap_at > 0)
+        gap_text = $sformatf(", lock flag fell %.1f ns into the gap and rose %0d cycles after it, relock to 20 ps in %0d cycles",
+                             lock_fell_ps / 1000.0 - gap_at * TREF_PS / 1000.0,
+                             $rtoi((lock_rose_ps - (gap_at + gap_cycles) * TREF_PS) / TREF_PS),
+                             relock_at - (gap_at + gap_cycles));
+      $display("PASS %s: within %.1f ps from cycle %0d (bound %0d), lock flag from %0d, final error %.2f ps, P=%0d, acq %0d..%0d, losses %0d, restarts %0d%s%s",
+               name, lock_ps, settled_at, lock_by, lock_rise_cycle, error_ps, dut.period, acq_seen_min, acq_seen_max,
+               losses, restarts, gap_text, kdco_text);
+    end
     $finish;
   end
 

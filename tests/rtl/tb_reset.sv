@@ -12,6 +12,7 @@ module tb_reset;
   logic        preset_en;
   logic [6:0]  preset_pvt;
   logic [4:0]  preset_acq;
+  logic        ckv_div;
   logic [6:0]  pvt_c;
   logic [31:0] acq_c;
   logic [63:0] trk_c;
@@ -19,6 +20,14 @@ module tb_reset;
   logic [1:0]  mode;
   logic [12:0] phe;
   logic        cal_fail;
+  logic        lock;
+  logic        ref_lost;
+  logic        reg_clk;
+  logic        reg_write;
+  logic [3:0]  reg_address;
+  logic [15:0] reg_wdata;
+  logic [15:0] reg_rdata;
+  logic        reg_busy;
 
   ragvane_logic dut (.*);
 
@@ -43,8 +52,8 @@ module tb_reset;
   integer preset_case = 0;
 
   task automatic check(string when);
-    logic [255:0] all;
-    all = {pvt_c, acq_c, trk_c, trk_d, mode, phe, cal_fail, dout0, dout1, dout2, dout3};
+    logic [511:0] all;
+    all = {pvt_c, acq_c, trk_c, trk_d, mode, phe, cal_fail, lock, ref_lost, reg_rdata, reg_busy, dout0, dout1, dout2, dout3};
     checks++;
     if ($isunknown(all)) begin
       unknown++;
@@ -52,6 +61,22 @@ module tb_reset;
                name, when, $time, pvt_c, acq_c, trk_c, trk_d, mode, phe, cal_fail);
     end
   endtask
+
+  // Counter's top bit and the register clock, free-running once started
+  initial begin
+    #100;
+    ckv_div = 1'b0;
+    forever #5160 ckv_div = ~ckv_div;
+  end
+
+  initial begin
+    #100;
+    reg_clk     = 1'b0;
+    reg_write   = 1'b0;
+    reg_address = 4'd10;
+    reg_wdata   = '0;
+    forever #12345 reg_clk = ~reg_clk;
+  end
 
   initial begin
     void'($value$plusargs("preset=%d", preset_case));
@@ -91,6 +116,7 @@ module tb_reset;
       #1 check("on ckr fall after release");
     end
 
+    $display("RESET %s: %0d of %0d checks saw an unknown output", name, unknown, checks);
     if (unknown == 0)
       $display("PASS %s: %0d checks, no unknown output", name, checks);
     $finish;
