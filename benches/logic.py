@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -135,7 +136,9 @@ def main():
         shown = "miss (listed)" if outcome == "fail" and name in misses else outcome
         print(f"case {name}: {shown}, {detail}")
 
-    figures = summary(results, misses) | {"unknown_outputs": unknown}
+    used = sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime
+               for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
+    figures = summary(results, misses) | {"unknown_outputs": unknown, "cpu_minutes": round(used / 60, 2)}
     for name, value in figures.items():
         print(f"{name} = {value}")
 
