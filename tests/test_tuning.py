@@ -69,3 +69,91 @@ def test_codes_map_to_inverter_inputs():
     assert (levels["t0"], levels["t1"], levels["td"]) == (1, 0, 1)
     with pytest.raises(ValueError):
         tuning.Codes(128)
+
+
+def lc_frequencies(capacitance, extra, inductance=1.0e-9):
+    return 1 / (2 * np.pi * np.sqrt(inductance * (np.asarray(capacitance) + extra)))
+
+
+def test_fit_recovers_an_lc_tank_between_its_pins():
+    capacitance = np.linspace(1.0e-12, 0.1e-12, 128)
+    truth = {"large": lc_frequencies(capacitance, 1.6e-12), "small": lc_frequencies(capacitance, 1.5e-12)}
+    pinned = {end: {code: truth[end][code] for code in (0, 40, 90, 127)} for end in truth}
+    result = tuning.fit(capacitance, pinned)
+    for end in truth:
+        assert result.frequency(end, capacitance) == pytest.approx(truth[end], abs=1e3)
+    assert tuning.fit_error(result, capacitance, pinned) < 1e3
+    assert tuning.holdout_error(capacitance, pinned) < 1e3
+
+
+def test_fit_error_and_holdout_see_a_bad_pin():
+    capacitance = np.linspace(1.0e-12, 0.1e-12, 128)
+    truth = lc_frequencies(capacitance, 1.6e-12)
+    pinned = {"large": {code: truth[code] for code in (0, 32, 64, 96, 127)}}
+    pinned["large"][64] += 5e6
+    result = tuning.fit(capacitance, pinned)
+    assert 1e6 < tuning.fit_error(result, capacitance, pinned) < 5e6
+    assert tuning.holdout_error(capacitance, pinned) == pytest.approx(5e6, rel=0.1)
+
+
+def test_fit_keeps_the_ends_apart():
+    capacitance = np.linspace(1.0e-12, 0.1e-12, 128)
+    pinned = {"large": {code: lc_frequencies(capacitance, 1.6e-12)[code] for code in (0, 64, 127)},
+              "small": {code: lc_frequencies(capacitance, 1.5e-12)[code] for code in (0, 64, 127)}}
+    result = tuning.fit(capacitance, pinned)
+    assert result.frequency("small", capacitance[64]) - result.frequency("large", capacitance[64]) > 50e6
+    assert tuning.overlap(result.frequency("large", capacitance), result.frequency("small", capacitance)) > 0
+
+
+def test_fit_refuses_too_few_pins():
+    capacitance = np.linspace(1.0e-12, 0.1e-12, 128)
+    with pytest.raises(ValueError):
+        tuning.fit(capacitance, {"large": {0: 3.0e9, 127: 3.4e9}})
+    with pytest.raises(ValueError):
+        tuning.holdout_error(capacitance, {"large": {0: 3.0e9, 127: 3.4e9}})
+
+
+def test_capacitances_are_read_in_order_and_garbage_fails():
+    text = "Circuit\ncapacitance 1 -2.5E-13\ncapacitance 0 4.5E-13\nNote: done\n"
+    assert list(tuning.read_capacitances(text, 2)) == pytest.approx([4.5e-13, -2.5e-13])
+    for bad in ("capacitance 0 4.5E-13\n", "capacitance 0 4.5E-13\ncapacitance 0 1e-13\n",
+                "capacitance 0 4.5E-13\ncapacitance 1 nan\n", "capacitance 0 x\ncapacitance 1 1e-13\n",
+                "capacitance 0 1e-13\ncapacitance 2 1e-13\n"):
+        with pytest.raises(MeasurementError):
+            tuning.read_capacitances(bad, 2)
+
+
+def test_capacitance_deck_steps_only_the_changed_pins(monkeypatch):
+    monkeypatch.setattr(tuning.spice, "corner", lambda: {"vdd": 1.2})
+    body = tuning.capacitance_body([tuning.Codes(0), tuning.Codes(1), tuning.Codes(2)])
+    assert body.count("ac lin 1 3.15e+09") == 3
+    assert "alter Vp0 dc=1.2" in body and "alter Vp1 dc=1.2" in body and "alter Vp0 dc=0" in body
+    assert "Iac tank_n tank_p" in body
+    with pytest.raises(ValueError):
+        tuning.capacitance_body([])
+
+
+def test_conditions_set_parameters_before_the_reset_and_temperature_after():
+    lines = tuning.condition_commands({"temp": 125, "coil_q": 8, "vdd": 1.14})
+    assert lines == ["alterparam vdd=1.14", "alterparam coil_q=8", "reset", "option temp=125"]
+    assert tuning.condition_commands({"temp": -40}) == ["option temp=-40"]
+    assert tuning.condition_commands(None) == []
+    with pytest.raises(ValueError):
+        tuning.condition_commands({"tmep": 27})
+
+
+def test_drift_conditions_follow_the_corners_coil_q():
+    found = tuning.drift_conditions()
+    assert (found["cold"]["coil_q"], found["room"]["coil_q"], found["hot"]["coil_q"]) == (10, 10, 8)
+    assert found["low"]["vdd"] == pytest.approx(1.14) and found["high"]["vdd"] == pytest.approx(1.26)
+    assert tuning.coil_q_at(76) == pytest.approx(9.0)
+
+
+def test_pushing_has_the_sign_of_the_change():
+    found = {"low": tuning.Window(tuning.Codes(64), 3.142e9, 1.0, 5e-3),
+             "high": tuning.Window(tuning.Codes(64), 3.121e9, 1.0, 5e-3)}
+    assert tuning.pushing(found, 0.06) == pytest.approx(-175e6)
+    swapped = {"low": found["high"], "high": found["low"]}
+    assert tuning.pushing(swapped, 0.06) == pytest.approx(175e6)
+    with pytest.raises(ValueError):
+        tuning.pushing(found, 0)
