@@ -14,9 +14,6 @@ XMt tail vbn vss vss sg13_lv_nmos w=320u l=0.26u ng=40 ad=60.8p as=63.2p pd=335.
 * 1 pF on the tail gate, with the bias diode's 0.7 kohm, filters the bias above 200 MHz
 XCg vbn vss cap_cmim w=26u l=26u
 
-* 0.6 pF holds the tail node against the second harmonic
-XCt tail vss cap_cmim w=20u l=20u
-
 * fixed part of the tank, sized to put the mid code near 3.12 GHz at typical
 XCfix tank_p tank_n cap_cmim w=28.95u l=28.95u
 
