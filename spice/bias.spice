@@ -10,7 +10,8 @@ XR1 source vss vss rppd w=1u l=10u
 XM3 mirror mirror vdd vdd sg13_lv_pmos w=48u l=2u ng=4 ad=9.12p as=12.72p pd=49.52u ps=74.12u
 XM4 core mirror vdd vdd sg13_lv_pmos w=48u l=2u ng=4 ad=9.12p as=12.72p pd=49.52u ps=74.12u
 
-* output branch, three times the core current into a 1/40 copy of the tail
+* output branch, 2.9 times the core current into a 1/40 copy of the tail
+* 140 um rather than 144 um keeps the top code's swing under 1.1 V at fast
 XM5 vbn mirror vdd vdd sg13_lv_pmos w=140u l=2u ng=12 ad=26.6p as=30.1p pd=144.56u ps=168.49u
 XM6 vbn vbn vss vss sg13_lv_nmos w=8u l=0.26u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 

@@ -9,12 +9,14 @@ XMp1 tank_p tank_n vdd vdd sg13_lv_pmos w=320u l=0.13u ng=40 ad=60.8p as=63.2p p
 XMp2 tank_n tank_p vdd vdd sg13_lv_pmos w=320u l=0.13u ng=40 ad=60.8p as=63.2p pd=335.2u ps=351.8u
 
 * tail, 40 times the 8 um reference in bias
+* The tail node has no capacitor of its own: 0.6 pF there turned swing into frequency and raised the
+* supply pushing by a third.
 XMt tail vbn vss vss sg13_lv_nmos w=320u l=0.26u ng=40 ad=60.8p as=63.2p pd=335.2u ps=351.8u
 
 * 1 pF on the tail gate, with the bias diode's 0.7 kohm, filters the bias above 200 MHz
 XCg vbn vss cap_cmim w=26u l=26u
 
-* fixed part of the tank, sized to put the mid code near 3.12 GHz at typical
+* fixed part of the tank, puts PVT code 64 near 3.13 GHz at typical with the fine banks large
 XCfix tank_p tank_n cap_cmim w=28.95u l=28.95u
 
 * wiring
