@@ -56,21 +56,23 @@ The NMOS pair is 128 um and the PMOS pair 320 um, both at 0.13 um. At
 only, and the pairs must pass 5 mA with that tail at ss, 125 C and 1.14 V.
 The PMOS pair is 2.5 times the NMOS pair, which puts the tank common mode
 near 0.7 V (0.64 V at slow, 0.77 V at fast). The tail is 320 um at 0.26 um,
-40 times the reference device in bias, and holds 0.6 pF on its drain against
-the second harmonic. Its gate sits on vbn with 1 pF.
+40 times the reference device in bias. Its gate sits on vbn with 1 pF. The
+tail node carries no capacitor of its own, because one there raised the
+supply pushing by a third (see Supply pushing below).
 
 The swing is held by the bias and the tank together. The bias is a beta
-multiplier with 1 um channels, a 4:1 NMOS ratio and a 2.6 kohm rppd
+multiplier with 2 um channels, a 4:1 NMOS ratio and a 2.6 kohm rppd
 resistor. Its current goes as one over mobility and the square of the
 resistor. At slow the hot mobility loss offsets the high resistor, and at
-fast the low resistor offsets the cold mobility gain, so the tail stays
-between 4.9 and 5.4 mA at every corner and code. At that current the low
-codes are current limited and the top codes run into the supply, and the PVT
-bank's pull-ups load the top codes (see below). The differential peak then
-stays within 0.8 to 1.1 V over every code at every corner, so no tail trim
-was needed. A third PMOS branch feeds three times the multiplier current into an
-8 um, 0.26 um diode, and vbn goes straight to the tail. The bias draws
-0.26 mA (0.31 mW) at typical.
+fast the low resistor offsets the cold mobility gain, so the mean tail
+current over the bench's windows is 4.86, 5.16 and 4.86 mA at typical, slow
+and fast. At that current the low codes are current limited and the top
+codes run into the supply, and the PVT bank's pull-ups load the top codes
+(see below). The differential peak then stays within 0.8 to 1.1 V over every
+code that the bench runs at every corner, so no tail trim was needed. A third
+PMOS branch feeds 2.9 times the multiplier current into an 8 um, 0.26 um
+diode, and vbn goes straight to the tail. The bias draws 0.25 mA (0.30 mW)
+at typical (DC operating point, schematic).
 
 PVT bank
 --------
@@ -184,36 +186,85 @@ in bank_trk.
 Bench
 -----
 
-``benches/dco.py`` runs two decks side by side, one with both fine banks at
-their largest capacitance and one with both at their smallest (td included).
-Each deck steps the PVT code from 0 to 127, one code every 6 ns, after a
-4 ns lead-in, and reads the frequency from the rising zero crossings of
-tank_p - tank_n over the last 3 ns of every step. The tank starts from a
+``benches/dco.py`` takes the frequency of every PVT code from a small-signal
+fit and pins it with transients at a few codes. The steps are as follows.
+
+1. One AC deck holds the whole DCO, its buffer and the bank drivers at their
+   own DC operating point, which puts the tank at its common mode. A
+   differential test current at 3.15 GHz gives the tank's admittance, and its
+   imaginary part over omega the differential capacitance, at each of the 128
+   PVT codes in turn (``alter`` on the driver inputs).
+2. Transients pin the frequency at PVT codes 0, 32, 64, 96 and 127, each deck
+   with both fine banks at their largest capacitance for one 6 ns window and
+   at their smallest (td included) for the next, after a 4 ns lead-in.
+3. For each fine-bank end, 1/f^2 is fitted as a quadratic in the
+   small-signal capacitance, with the slope and curvature shared by both
+   ends. The fit gives the frequency of every code at both ends.
+
+The transients read the frequency from the rising zero crossings of
+tank_p - tank_n over the last 3 ns of every window. The tank starts from a
 preset amplitude: the two tank nodes start a small offset apart, chosen from
 coil_q so that the coil's series resistance carries about 50 mA, the coil
-current at 1 V of swing. A third deck at PVT code 64 takes each fine bank
-from end to end with the other at mid-code for the gains. The buffer loads
-the tank, with 150 fF of cparasitic on ckv for clk_out, the counter, the TDC
-and the retimer.
+current at 1 V of swing. The buffer loads the tank, with 150 fF of
+cparasitic on ckv for clk_out, the counter, the TDC and the retimer. Two
+ngspice runs go at a time.
 
-fmin_ghz is code 0 with the fine banks large and fmax_ghz code 127 with them
-small. overlap_mhz is the least of ``high[k] - low[k + 1]`` over adjacent
-codes. swing_min_v and swing_max_v are the differential peak over all 256
-steps, core_current_ma the mean tail current, pvt_lsb_mhz the mean PVT step,
-and run_minutes the CPU time of the bench and its ngspice runs.
+The figures are listed below.
 
-The bench takes 28 to 30 CPU minutes a corner (about 15 minutes of wall
-time on two processes), against the 13 minutes planned for it. With the
-buffer and the 104 kit inverters on the bank pins a deck holds 459 MOSFETs,
-and one 6 ns step costs about 7 CPU seconds at the 6 ps maximum time step.
+.. list-table::
+   :header-rows: 1
 
-``ragvane/tuning.py`` holds the deck builder and the window measurement that
-the bench uses. Its ``tune(target)`` gives the loop bench its preset codes at
-the corner it runs at: it surveys four PVT codes, fits 1/f^2 against the
-code, measures the three nearest codes and the gains there, picks the
-acquisition code from the gain, and measures the result. It also returns the
-swing there. At typical, ``tune(3.1e9)`` returned PVT 56 and acquisition 19
-(tracking 32) at 3.0998 GHz in 88 CPU seconds (schematic).
+   * - Figure
+     - Source
+   * - fmin_ghz, fmax_ghz
+     - transients at code 0 with the fine banks large and code 127 with them small
+   * - overlap_mhz
+     - fit, the least ``high[k] - low[k + 1]`` over adjacent codes
+   * - fit_error_mhz
+     - largest gap between the fit and the ten pinned transients
+   * - holdout_error_mhz
+     - largest gap at codes 32, 64 and 96 when each is left out of the fit in turn
+   * - swing_min_v, swing_max_v
+     - differential peak over the pinned and gain windows at the corner's own supply
+   * - core_current_ma
+     - mean tail current over the same windows
+   * - acq_mhz_per_unit, trk_khz_per_unit
+     - one deck at PVT code 64 taking each fine bank from end to end with the other at mid-code
+   * - pvt_lsb_mhz
+     - transients at codes 0 and 127 with the fine banks large, over 127 steps
+   * - pushing_mhz_per_v
+     - codes PVT 64, acquisition 16, tracking 32, at the corner's supply plus and minus 5%
+   * - drift_cold_mhz, drift_hot_mhz, drift_low_mhz, drift_high_mhz
+     - the same codes at the corner's process and passives, against 27 C and 1.2 V (see Drift at fixed codes)
+   * - run_minutes
+     - CPU time of the bench and all its ngspice runs
+
+The fit was checked at typical against transients at 18 codes (0, 7, 8, 15,
+16, 31, 32, 47, 48, 63, 64, 80, 95, 96, 111, 112, 120 and 127, both fine-bank
+ends, one deck per code, run by hand on the bench's decks with the first
+core, before the change described under Supply pushing). Pinned at the five
+bench codes it stayed within 0.30 MHz of
+every one of them, and the largest gaps sit where bits 0 to 2 switch
+together, whose floating switch nodes the small-signal point does not see.
+A fit linear in the capacitance was off by up to 0.40 MHz. The overlap from
+the fit was 11.36 MHz, against 11.49 MHz from the old bench that stepped all
+128 codes by transient.
+
+The old bench stepped the PVT code every 6 ns through all 128 codes in two
+decks and took 28 to 30 CPU minutes a corner. The new one takes about
+4.5 CPU minutes a corner on an otherwise quiet machine, of which the AC deck
+is about 15 CPU seconds and each pinned deck about 20.
+
+``ragvane/tuning.py`` holds the deck builders, the window measurement, the
+capacitance fit and the drift runs that the bench uses. Its
+``tune(target)`` gives the loop bench its preset codes at the corner it runs
+at: it surveys four PVT codes, fits 1/f^2 against the code, measures the
+three nearest codes and the gains there, picks the acquisition code from the
+gain, and measures the result. It also returns the swing there. At typical,
+``tune(3.1e9)`` returned PVT 53 and acquisition 19 (tracking 32) at
+3099.70 MHz, with 0.513 MHz and 63.4 kHz per unit at PVT 53 and a 1.02 V
+peak, in 106 CPU seconds (schematic, run by hand with the typical corner's
+header and the final cells).
 
 Results
 -------
@@ -230,115 +281,207 @@ Schematic, from ``signoff sim signoff/ragvane.toml dco --corner typical``
      - fast
      - Target
    * - fmin_ghz
-     - 2.8868
-     - 2.8079
-     - 2.9651
+     - 2.8948
+     - 2.8054
+     - 2.9838
      - at most 3.08
    * - fmax_ghz
-     - 3.4423
-     - 3.3891
-     - 3.5021
+     - 3.4642
+     - 3.3943
+     - 3.5395
      - at least 3.22
    * - overlap_mhz
-     - 11.49
-     - 9.66
-     - 14.43
+     - 12.97
+     - 10.31
+     - 16.90
      - at least 0
+   * - fit_error_mhz
+     - 0.12
+     - 0.09
+     - 0.42
+     -
+   * - holdout_error_mhz
+     - 0.19
+     - 0.12
+     - 0.63
+     -
    * - swing_min_v
-     - 0.989
-     - 0.857
-     - 1.022
+     - 0.975
+     - 0.839
+     - 0.999
      - at least 0.8
    * - swing_max_v
+     - 1.092
+     - 1.002
      - 1.088
-     - 1.000
-     - 1.093
      - at most 1.1
    * - core_current_ma
-     - 5.04
-     - 5.20
-     - 5.20
+     - 4.86
+     - 5.16
+     - 4.86
      - about 5.5
    * - acq_mhz_per_unit
-     - 0.487
-     - 0.448
-     - 0.575
+     - 0.540
+     - 0.475
+     - 0.649
      - about 0.5
    * - trk_khz_per_unit
-     - 59.0
-     - 51.1
-     - 72.6
+     - 66.5
+     - 55.1
+     - 81.9
      - about 60
    * - pvt_lsb_mhz
-     - 4.17
-     - 4.39
-     - 4.00
+     - 4.26
+     - 4.44
+     - 4.11
      - about 4
+   * - pushing_mhz_per_v
+     - -116
+     - -121
+     - -100
+     -
    * - run_minutes
-     - 28.5
-     - 27.8
-     - 29.5
-     - 13 planned
+     - 4.5
+     - 4.3
+     - 4.0
+     - at most 8
 
-The PVT steps run from about 3 MHz at code 0 to 6 MHz at the top, because
-the frequency goes as one over the square root of the capacitance. The
-widest steps (7.4 MHz at fast) come where bits 0 to 2 switch on together as
-bit 3 switches off. The fine range is never under 13.9 MHz, so adjacent PVT
-codes always overlap. The codes whose fine range reaches 3.08 to 3.22 GHz
-are 50 to 87 at typical, 67 to 99 at slow and 29 to 71 at fast.
+The PVT steps run from about 3 MHz at code 0 to 7 MHz near the top, because
+the frequency goes as one over the square root of the capacitance. The AC
+deck gives 0.900 pF between codes 0 and 127 at typical, 6.52 fF for the LSB
+and 9.95 fF for the step from code 63 to 64. At typical the fit puts the
+fine range between 17.0 MHz (code 0) and 28.5 MHz (code 127), and the least
+overlap at the step from code 7 to 8, where bits 0 to 2 switch on as bit 3
+switches off. The codes whose fine range reaches 3.08 to 3.22 GHz are 46 to
+83 at typical.
 
-The bank takes a few nanoseconds to settle after the 1 pF bit switches off,
-because the swing and the pull-ups then move the switch nodes. In the bench's
-measurement window, 3 to 6 ns after the change, the frequency is within
-1 MHz of its settled value at typical and 2 MHz at fast.
+The run minutes were measured on a machine shared with other simulations,
+not under the load of a whole CI run.
+
+Supply pushing
+--------------
+
+The first core moved -173 MHz/V with the supply at typical (PVT 64,
+acquisition 16, tracking 32, transients at 1.14 and 1.26 V). Moving one
+supply at a time gave -123 MHz/V from the core, -44 MHz/V from the bias,
+-28 MHz/V from the bank drivers and +21 MHz/V from the bank wells and
+pull-ups. Nearly all of it comes through the swing. With 5% more supply the
+tail current rose by 7% and the differential peak by 4%, and the frequency
+fell by about 240 MHz per volt of peak. The pushing grows as
+f^3 (-139 MHz/V at code 0, -228 MHz/V at code 127), as a fixed capacitance
+change does. The tail cannot hold its current, because its drain sits at
+0.17 to 0.23 V. Even in saturation a 0.26 um device changes its current by
+7.7% for 60 mV of drain voltage.
+
+We tried the following at typical, code 64 (hand runs of the bench's own
+transient decks, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Pushing
+     - Effect
+   * - first core
+     - -173 MHz/V
+     -
+   * - tail twice as wide, reference likewise
+     - -167 MHz/V
+     - the tail still follows its drain
+   * - tail 0.52 um long and 640 um wide
+     - -186 MHz/V
+     - worse, and 0.3 mA more current
+   * - bias devices 2 um long (beta multiplier and output mirror)
+     - -159 MHz/V
+     - the bias part falls
+   * - reference device drain held at the tank common mode less a replica pair device's gate-source drop
+     - -187 to -195 MHz/V
+     - the tail goes into the linear region and the current rises
+   * - tail capacitor 0.6 pF raised to 2 pF
+     - -181 MHz/V
+     - worse
+   * - tail capacitor cut to 37 fF
+     - -133 MHz/V
+     -
+   * - tail capacitor removed
+     - -129 MHz/V
+     -
+   * - tail capacitor removed and bias devices 2 um long
+     - -120 MHz/V
+     - kept, with the output mirror trimmed from 144 to 140 um for the swing at fast
+
+The design keeps the last line. The dco bench gives -116, -121 and
+-100 MHz/V at typical, slow and fast. Without the capacitor the tail node
+follows the second harmonic of the common mode, and tail noise near twice
+the oscillation frequency is no longer shorted. The noise budget at slow
+must show that cost. A cascode tail or an amplitude loop would cut the
+pushing further, but the tail has no headroom for a cascode at 1.14 V, and
+an amplitude loop is a new block.
 
 Drift at fixed codes
 --------------------
 
-With the codes held at PVT 64, acquisition 16 and tracking 32, we moved the
-temperature and the supply one at a time from the typical point (tt models,
-typical passives, coil_q 10 throughout so that only the devices move). Each
-value is one 6 ns window after a 4 ns lead-in (schematic, ``tuning.measure``
-run by hand outside signoff). The acquisition span is 32 units at the
-gain measured at 27 C and 1.2 V, 15.5 MHz.
+``tuning.drift()`` runs the DCO at fixed codes (PVT 64, acquisition 16,
+tracking 32 by default) at -40, 27 and 125 C at 1.2 V, and at 1.14 and 1.26 V
+at 27 C, with the process and passives of the corner it is called at. The
+coil Q follows the temperature as the corners do: 10 at -40 and 27 C and 8
+at 125 C. Each condition is one 6 ns window after a 4 ns lead-in, with the
+temperature set by ``option temp`` and the supply and Q by ``alterparam``.
+The dco bench calls the same runs and prints the drift against 27 C and
+1.2 V.
+
+Each value is the drift against 27 C and 1.20 V at the same process, from
+the dco bench runs above (schematic).
 
 .. list-table::
    :header-rows: 1
 
    * - Condition
-     - Frequency
-     - Drift
-     - Share of the acquisition span
-     - Swing
-   * - 27 C, 1.20 V
-     - 3131.11 MHz
-     - 0
-     - 0
-     - 1.04 V
-   * - -40 C, 1.20 V
-     - 3166.90 MHz
-     - +35.8 MHz
-     - +2.31
-     - 0.94 V
-   * - 125 C, 1.20 V
-     - 3102.78 MHz
-     - -28.3 MHz
-     - -1.82
-     - 1.12 V
-   * - 27 C, 1.14 V
-     - 3142.00 MHz
-     - +10.9 MHz
-     - +0.70
-     - 1.00 V
-   * - 27 C, 1.26 V
-     - 3121.24 MHz
-     - -9.9 MHz
-     - -0.63
-     - 1.08 V
+     - typical (tt)
+     - slow (ss, wcs passives)
+     - fast (ff, bcs passives)
+   * - -40 C, 1.20 V, Q 10
+     - +34.1 MHz
+     - +28.9 MHz
+     - +29.5 MHz
+   * - 125 C, 1.20 V, Q 8
+     - -26.7 MHz
+     - -30.5 MHz
+     - -23.1 MHz
+   * - 27 C, 1.14 V, Q 10
+     - +7.3 MHz
+     - +5.3 MHz
+     - +9.2 MHz
+   * - 27 C, 1.26 V, Q 10
+     - -6.6 MHz
+     - -5.1 MHz
+     - -8.2 MHz
+   * - temperature span, -40 to 125 C
+     - 60.8 MHz
+     - 59.3 MHz
+     - 52.7 MHz
+   * - supply span, 1.14 to 1.26 V
+     - 13.9 MHz
+     - 10.3 MHz
+     - 17.5 MHz
 
-The devices alone move the tank by -0.53 MHz/K below 27 C and -0.29 MHz/K
-above, and by -173 MHz/V with the supply. Locked
-at mid-code, the acquisition and tracking banks have about 9.7 MHz left
-either way (7.8 and 1.9 MHz). That holds for about 18 K of cooling, 34 K of
-warming or 56 mV of supply change. A larger drift after lock runs the
-acquisition bank to its end, and only a new PVT search brings the loop back.
+The temperature span is 53 to 61 MHz, and the supply adds 10 to 17 MHz more
+across 5% either way. Taken together (cold at 1.14 V against hot at
+1.26 V, summed from the separate runs and not simulated as one) that is
+about 70 to 75 MHz. The design review of the first loop estimated 73 MHz
+over temperature and 94 MHz with the supply.
+
+The lower Q when hot does not pull the frequency down at fixed codes. At
+typical and 125 C, Q 8 runs 1.1 MHz above Q 10, because the swing falls from
+1.12 to 1.06 V, and the smaller swing raises the frequency by more than the
+coil's series resistance lowers it. At 27 C, Q 8 runs 11.9 MHz above Q 10 (hand runs at
+typical, final cells).
+
+Before the core change, with the same conditions at typical, the drift was
++35.8 MHz cold, -23.9 MHz hot, +10.9 MHz at 1.14 V and -9.9 MHz at 1.26 V.
+With Q held at 10 the first loop measured -28.3 MHz hot.
+
+Locked at mid-code, the acquisition and tracking banks hold about 10.8 MHz
+either way at typical (16 units of 0.54 MHz and 32 of 66 kHz), far less
+than the drift, so the banks must still be sized for it or the PVT code must
+follow in lock.

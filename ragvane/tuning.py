@@ -317,6 +317,8 @@ def fit(capacitance, pinned, degree=FIT_DEGREE):
     rows, targets = [], []
     for end in ends:
         for code, frequency in pinned[end].items():
+            if not 0 <= code < len(capacitance) or not np.isfinite(frequency) or frequency <= 0:
+                raise ValueError(f"pinned frequency {frequency} at code {code} is out of place")
             picofarads = capacitance[code] * 1e12
             rows.append([float(end == other) for other in ends] + [picofarads ** power for power in range(1, degree + 1)])
             targets.append((frequency / 1e9) ** -2)

@@ -157,3 +157,27 @@ def test_pushing_has_the_sign_of_the_change():
     assert tuning.pushing(swapped, 0.06) == pytest.approx(175e6)
     with pytest.raises(ValueError):
         tuning.pushing(found, 0)
+
+
+def test_fit_refuses_a_garbled_pin():
+    capacitance = np.linspace(1.0e-12, 0.1e-12, 128)
+    good = {0: 3.0e9, 64: 3.2e9, 127: 3.4e9}
+    for bad in ({**good, 64: float("nan")}, {**good, 64: -3.2e9}, {**good, 128: 3.4e9}):
+        with pytest.raises(ValueError):
+            tuning.fit(capacitance, {"large": bad})
+
+
+def test_drift_runs_each_condition_once_and_names_the_results(monkeypatch):
+    calls = {}
+
+    def fake(schedules, minutes, conditions):
+        calls.update(conditions)
+        return {name: [tuning.Window(schedule[0], 3.1e9 + conditions[name]["temp"] * 1e5, 1.0, 5e-3)]
+                for name, schedule in schedules.items()}
+
+    monkeypatch.setattr(tuning, "measure_all", fake)
+    found = tuning.drift()
+    assert sorted(found) == ["cold", "high", "hot", "low", "room"]
+    assert found["cold"].frequency < found["room"].frequency < found["hot"].frequency
+    assert found["hot"].codes == tuning.Codes(tuning.PVT_MID)
+    assert calls["drift_hot"] == {"temp": 125, "vdd": 1.2, "coil_q": 8.0}
