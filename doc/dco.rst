@@ -61,18 +61,19 @@ tail node carries no capacitor of its own, because one there raised the
 supply pushing by a third (see Supply pushing below).
 
 The swing is held by the bias and the tank together. The bias is a beta
-multiplier with 2 um channels, a 4:1 NMOS ratio and a 2.6 kohm rppd
+multiplier with 4 um channels, a 4:1 NMOS ratio and a 2.6 kohm rppd
 resistor. Its current goes as one over mobility and the square of the
 resistor. At slow the hot mobility loss offsets the high resistor, and at
 fast the low resistor offsets the cold mobility gain, so the mean tail
-current over the bench's windows is 4.86, 5.16 and 4.86 mA at typical, slow
+current over the bench's windows is 4.82, 5.19 and 4.72 mA at typical, slow
 and fast. At that current the low codes are current limited and the top
 codes run into the supply, and the PVT bank's pull-ups load the top codes
 (see below). The differential peak then stays within 0.8 to 1.1 V over every
 code that the bench runs at every corner, so no tail trim was needed. A third
 PMOS branch feeds 2.9 times the multiplier current into an 8 um, 0.26 um
 diode, and vbn goes straight to the tail. The bias draws 0.25 mA (0.30 mW)
-at typical (DC operating point, schematic).
+at typical, and every device in it stays in saturation at slow (DC operating
+point, schematic).
 
 PVT bank
 --------
@@ -251,8 +252,8 @@ the fit was 11.36 MHz, against 11.49 MHz from the old bench that stepped all
 128 codes by transient.
 
 The old bench stepped the PVT code every 6 ns through all 128 codes in two
-decks and took 28 to 30 CPU minutes a corner. The new one takes about
-4.5 CPU minutes a corner on an otherwise quiet machine, of which the AC deck
+decks and took 28 to 30 CPU minutes a corner. The new one takes 4.2 to
+5.1 CPU minutes a corner and under 3 minutes of wall time, of which the AC deck
 is about 15 CPU seconds and each pinned deck about 20.
 
 ``ragvane/tuning.py`` holds the deck builders, the window measurement, the
@@ -261,9 +262,9 @@ capacitance fit and the drift runs that the bench uses. Its
 at: it surveys four PVT codes, fits 1/f^2 against the code, measures the
 three nearest codes and the gains there, picks the acquisition code from the
 gain, and measures the result. It also returns the swing there. At typical,
-``tune(3.1e9)`` returned PVT 53 and acquisition 19 (tracking 32) at
-3099.70 MHz, with 0.513 MHz and 63.4 kHz per unit at PVT 53 and a 1.02 V
-peak, in 106 CPU seconds (schematic, run by hand with the typical corner's
+``tune(3.1e9)`` returned PVT 53 and acquisition 17 (tracking 32) at
+3099.67 MHz, with 0.510 MHz and 62.9 kHz per unit at PVT 53 and a 1.02 V
+peak, in 126 CPU seconds (schematic, run by hand with the typical corner's
 header and the final cells).
 
 Results
@@ -281,76 +282,76 @@ Schematic, from ``signoff sim signoff/ragvane.toml dco --corner typical``
      - fast
      - Target
    * - fmin_ghz
-     - 2.8948
-     - 2.8054
-     - 2.9838
+     - 2.8958
+     - 2.8049
+     - 2.9875
      - at most 3.08
    * - fmax_ghz
-     - 3.4642
-     - 3.3943
-     - 3.5395
+     - 3.4650
+     - 3.3937
+     - 3.5445
      - at least 3.22
    * - overlap_mhz
-     - 12.97
-     - 10.31
-     - 16.90
+     - 12.88
+     - 10.35
+     - 16.55
      - at least 0
    * - fit_error_mhz
-     - 0.12
-     - 0.09
-     - 0.42
+     - 0.11
+     - 0.10
+     - 0.47
      -
    * - holdout_error_mhz
-     - 0.19
-     - 0.12
-     - 0.63
+     - 0.17
+     - 0.11
+     - 0.71
      -
    * - swing_min_v
-     - 0.975
-     - 0.839
-     - 0.999
+     - 0.969
+     - 0.844
+     - 0.980
      - at least 0.8
    * - swing_max_v
-     - 1.092
-     - 1.002
      - 1.088
+     - 1.004
+     - 1.069
      - at most 1.1
    * - core_current_ma
-     - 4.86
-     - 5.16
-     - 4.86
+     - 4.82
+     - 5.19
+     - 4.72
      - about 5.5
    * - acq_mhz_per_unit
-     - 0.540
+     - 0.537
      - 0.475
-     - 0.649
+     - 0.640
      - about 0.5
    * - trk_khz_per_unit
      - 66.5
-     - 55.1
-     - 81.9
+     - 55.3
+     - 80.5
      - about 60
    * - pvt_lsb_mhz
      - 4.26
      - 4.44
-     - 4.11
+     - 4.13
      - about 4
    * - pushing_mhz_per_v
-     - -116
-     - -121
-     - -100
+     - -108
+     - -118
+     - -90
      -
    * - run_minutes
-     - 4.5
-     - 4.3
-     - 4.0
+     - 5.0
+     - 4.2
+     - 5.1
      - at most 8
 
 The PVT steps run from about 3 MHz at code 0 to 7 MHz near the top, because
 the frequency goes as one over the square root of the capacitance. The AC
 deck gives 0.900 pF between codes 0 and 127 at typical, 6.52 fF for the LSB
 and 9.95 fF for the step from code 63 to 64. At typical the fit puts the
-fine range between 17.0 MHz (code 0) and 28.5 MHz (code 127), and the least
+fine range between 16.9 MHz (code 0) and 28.4 MHz (code 127), and the least
 overlap at the step from code 7 to 8, where bits 0 to 2 switch on as bit 3
 switches off. The codes whose fine range reaches 3.08 to 3.22 GHz are 46 to
 83 at typical.
@@ -408,10 +409,28 @@ transient decks, schematic).
      -
    * - tail capacitor removed and bias devices 2 um long
      - -120 MHz/V
-     - kept, with the output mirror trimmed from 144 to 140 um for the swing at fast
+     -
+   * - the same, with the output mirror trimmed from 144 to 140 um for the swing at fast
+     - -116 MHz/V
+     -
+   * - the same, with the tail half as wide
+     - -130 MHz/V
+     - worse
+   * - the same, with the PMOS pair at 260 or 380 um
+     - -112 or -118 MHz/V
+     - the frequency moves by 50 MHz, and the pushing follows it as f^3
+   * - the same, with the bias devices 4 um long and the output mirror at 280 um
+     - -108 MHz/V
+     - kept
 
-The design keeps the last line. The dco bench gives -116, -121 and
--100 MHz/V at typical, slow and fast. Without the capacitor the tail node
+The design keeps the last line. The dco bench gives -108, -118 and
+-90 MHz/V at typical, slow and fast. Moving one supply at a time now gives
+-77 MHz/V from the core, -23 MHz/V from the bias, -28 MHz/V from the bank
+drivers and +19 MHz/V from the bank wells and pull-ups (typical, code 64,
+hand runs). The 4 um bias costs some temperature
+drift. Against the 2 um bias it widens the fixed-code span from -40 to 125 C at typical from
+60.8 to 63.9 MHz, and narrows the span from 1.14 to 1.26 V from 13.9 to
+13.0 MHz (dco bench, schematic). Without the capacitor the tail node
 follows the second harmonic of the common mode, and tail noise near twice
 the oscillation frequency is no longer shorted. The noise budget at slow
 must show that cost. A cascode tail or an amplitude loop would cut the
@@ -441,47 +460,47 @@ the dco bench runs above (schematic).
      - slow (ss, wcs passives)
      - fast (ff, bcs passives)
    * - -40 C, 1.20 V, Q 10
-     - +34.1 MHz
-     - +28.9 MHz
-     - +29.5 MHz
+     - +36.0 MHz
+     - +29.7 MHz
+     - +32.4 MHz
    * - 125 C, 1.20 V, Q 8
-     - -26.7 MHz
-     - -30.5 MHz
-     - -23.1 MHz
+     - -27.9 MHz
+     - -31.5 MHz
+     - -24.2 MHz
    * - 27 C, 1.14 V, Q 10
-     - +7.3 MHz
-     - +5.3 MHz
-     - +9.2 MHz
+     - +6.9 MHz
+     - +4.8 MHz
+     - +8.8 MHz
    * - 27 C, 1.26 V, Q 10
-     - -6.6 MHz
-     - -5.1 MHz
-     - -8.2 MHz
+     - -6.1 MHz
+     - -4.6 MHz
+     - -7.9 MHz
    * - temperature span, -40 to 125 C
-     - 60.8 MHz
-     - 59.3 MHz
-     - 52.7 MHz
+     - 63.9 MHz
+     - 61.2 MHz
+     - 56.5 MHz
    * - supply span, 1.14 to 1.26 V
-     - 13.9 MHz
-     - 10.3 MHz
-     - 17.5 MHz
+     - 13.0 MHz
+     - 9.4 MHz
+     - 16.8 MHz
 
-The temperature span is 53 to 61 MHz, and the supply adds 10 to 17 MHz more
+The temperature span is 57 to 64 MHz, and the supply adds 9 to 17 MHz more
 across 5% either way. Taken together (cold at 1.14 V against hot at
 1.26 V, summed from the separate runs and not simulated as one) that is
-about 70 to 75 MHz. The design review of the first loop estimated 73 MHz
+about 71 to 77 MHz. The design review of the first loop estimated 73 MHz
 over temperature and 94 MHz with the supply.
 
 The lower Q when hot does not pull the frequency down at fixed codes. At
 typical and 125 C, Q 8 runs 1.1 MHz above Q 10, because the swing falls from
 1.12 to 1.06 V, and the smaller swing raises the frequency by more than the
-coil's series resistance lowers it. At 27 C, Q 8 runs 11.9 MHz above Q 10 (hand runs at
+coil's series resistance lowers it. At 27 C, Q 8 runs 12.3 MHz above Q 10 (hand runs at
 typical, final cells).
 
 Before the core change, with the same conditions at typical, the drift was
 +35.8 MHz cold, -23.9 MHz hot, +10.9 MHz at 1.14 V and -9.9 MHz at 1.26 V.
 With Q held at 10 the first loop measured -28.3 MHz hot.
 
-Locked at mid-code, the acquisition and tracking banks hold about 10.8 MHz
+Locked at mid-code, the acquisition and tracking banks hold about 10.7 MHz
 either way at typical (16 units of 0.54 MHz and 32 of 66 kHz), far less
 than the drift, so the banks must still be sized for it or the PVT code must
 follow in lock.

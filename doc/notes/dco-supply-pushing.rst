@@ -14,10 +14,10 @@ swing's effect on the frequency larger.
 
 A wider tail, a longer tail and a reference device held at a replica of the
 tail's drain voltage did not help (-167 to -195 MHz/V). Removing the tail
-capacitor and lengthening the bias devices to 2 um brought the pushing to
--116 MHz/V at typical, -121 at slow and -100 at fast (dco bench, schematic).
-The output mirror went from 144 to 140 um to keep the top code's swing at
-fast under 1.1 V.
+capacitor and lengthening the bias devices from 1 to 4 um brought the
+pushing to -108 MHz/V at typical, -118 at slow and -90 at fast (dco bench,
+schematic). The output mirror is 280 um rather than 288 um to keep the top
+code's swing at fast under 1.1 V.
 
 That is a third less, not a cure. A cascode tail has no headroom at 1.14 V,
 and an amplitude loop is a new block, so the loop must still carry the rest.
