@@ -72,8 +72,8 @@ codes run into the supply, and the PVT bank's pull-ups load the top codes
 code that the bench runs at every corner, so no tail trim was needed. A third
 PMOS branch feeds 2.9 times the multiplier current into an 8 um, 0.26 um
 diode, and vbn goes straight to the tail. The bias draws 0.25 mA (0.30 mW)
-at typical, and every device in it stays in saturation at slow (DC operating
-point, schematic).
+at typical, and M2 and the output mirror stay in saturation at slow (DC
+operating point, schematic).
 
 PVT bank
 --------
