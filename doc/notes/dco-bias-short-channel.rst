@@ -13,3 +13,6 @@ multiplier now uses 1 um channels, where the square law holds, and feeds the
 0.26 um tail reference through a third PMOS branch. The start-up pull-up is
 now 10 um long and its sense transistor 4 um wide, so the start-up node sits
 within a few millivolts of ground in operation.
+
+The channels were later lengthened to 4 um to cut the supply pushing (see
+the note "Supply pushing through the swing").
