@@ -65,7 +65,7 @@ def main():
         "pushing_mhz_per_v": tuning.pushing(supply, step) / 1e6,
     }
     figures |= {f"drift_{name}_mhz": (drift[name] - drift["room"]) / 1e6 for name in ("cold", "hot", "low", "high")}
-    figures["run_minutes"] = cpu_minutes()
+    figures["cpu_minutes"] = cpu_minutes()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

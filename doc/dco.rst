@@ -237,7 +237,7 @@ The figures are listed below.
      - codes PVT 64, acquisition 16, tracking 32, at the corner's supply plus and minus 5%
    * - drift_cold_mhz, drift_hot_mhz, drift_low_mhz, drift_high_mhz
      - the same codes at the corner's process and passives, against 27 C and 1.2 V (see Drift at fixed codes)
-   * - run_minutes
+   * - cpu_minutes
      - CPU time of the bench and all its ngspice runs
 
 The fit was checked at typical against transients at 18 codes (0, 7, 8, 15,
@@ -341,7 +341,7 @@ Schematic, from ``signoff sim signoff/ragvane.toml dco --corner typical``
      - -118
      - -90
      -
-   * - run_minutes
+   * - cpu_minutes
      - 5.0
      - 4.2
      - 5.1
