@@ -3,6 +3,8 @@
 import os
 import re
 import subprocess
+import threading
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -10,7 +12,8 @@ STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.sp
 
 # ngspice prints these when a run is worthless, even where it exits 0
 FATAL = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|doAnalyses: |"
-                   r"no such vector|unable to open|could not find a valid modelname|singular matrix", re.I | re.M)
+                   r"no such vector|unable to open|could not find a valid modelname|singular matrix|"
+                   r"too few parameters for subcircuit", re.I | re.M)
 
 
 class SimulationError(RuntimeError):
@@ -41,21 +44,38 @@ def deck(title, body, stdcells=False):
 
 def run(text, name, minutes=60):
     """Run one deck in the bench's folder and return its log. A failed run raises."""
+    return run_timed(text, name, minutes)[0]
+
+
+def run_timed(text, name, minutes=60):
+    """run, also giving the CPU seconds and the wall seconds that ngspice took."""
     folder = Path(corner()["dir"])
     path = folder / f"{name}.cir"
     log = folder / f"{name}.log"
     path.write_text(text)
+    began = time.monotonic()
     with open(log, "w") as stream:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+                                   stdin=subprocess.DEVNULL)
+
+        # Reap the child with wait4 for its own CPU time, since two runs can share this process.
+        expired = threading.Event()
+        timer = threading.Timer(minutes * 60, lambda: (expired.set(), process.kill()))
+        timer.start()
         try:
-            done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
-                                  stdin=subprocess.DEVNULL, timeout=minutes * 60)
-        except subprocess.TimeoutExpired:
-            raise SimulationError(f"{name}: ngspice had not finished after {minutes} minutes") from None
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+        process.returncode = code = os.waitstatus_to_exitcode(status)
+    wall = time.monotonic() - began
+    if expired.is_set():
+        raise SimulationError(f"{name}: ngspice had not finished after {minutes} minutes")
     output = log.read_text(errors="replace")
-    if done.returncode != 0 or (bad := FATAL.search(output)):
-        where = bad.group(0).strip() if done.returncode == 0 else f"exit code {done.returncode}"
+    bad = FATAL.search(output)
+    if code != 0 or bad:
+        where = bad.group(0).strip() if bad else f"exit code {code}"
         raise SimulationError(f"{name}: ngspice failed ({where}); see {log}")
-    return output
+    return output, usage.ru_utime + usage.ru_stime, wall
 
 
 def measures(text, names):
