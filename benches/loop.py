@@ -1,14 +1,8 @@
-"""Closed loop at one corner, with the logic running in d_cosim.
-
-The whole transistor loop takes about 37 minutes for 35 reference cycles at the typical corner, over the
-30 minutes that a corner may take, so the bench runs the specification's two runs in its place: a settling run
-with the oscillator and counter behavioural, fitted to their measurements at this corner, and ten reference
-cycles on transistors alone, started near lock. Each figure names its run.
-"""
+"""Closed loop at one corner with the logic in d_cosim: the settling and transistor runs, or the whole loop."""
 
 import concurrent.futures
+import resource
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -19,7 +13,7 @@ from ragvane import clockpath, spice, tuning, waveform  # noqa: E402
 
 REFERENCE_HZ = 100e6
 FCW = 31
-CYCLES = 35
+CYCLES = 25
 JUDGED = 10
 
 # ten reference cycles between eleven edges
@@ -212,10 +206,11 @@ def loop_body(presets, stop, fref_delay, results, blocks=BLOCKS, start=0.0, extr
 
 # Measurement
 
-def read(path, vdd):
+def read(path, vdd, snapshots=False):
     rails = [f"vdd_{name}" for name in SUPPLIES] + [f"i(v{name})" for name in SUPPLIES]
     phe = [f"drive_phe{bit}" for bit in range(13)]
-    time, columns = waveform.read_wrdata(path, ["ckv", "fref", "ckr", *COUNT, *EARLY, *LATE, *phe, *rails])
+    names = ["ckv", "fref", "ckr", *COUNT, *EARLY, *LATE, *phe, *rails] + TDC * snapshots
+    time, columns = waveform.read_wrdata(path, names)
     band = vdd / 5
     return time, columns, {
         "ckv": waveform.edges(time, columns["ckv"], vdd / 2, band),
@@ -230,6 +225,10 @@ def start_delay(path, vdd, guess, fraction):
     The probe ran the same deck with fref's first edge at guess, so ckv is the same up to that edge.
     """
     time, columns, edges = read(path, vdd)
+    return placement(edges, guess, fraction)
+
+
+def placement(edges, guess, fraction):
     if edges["fref"].size == 0:
         raise waveform.MeasurementError("the probe saw no fref edge")
     seen = edges["fref"][0]
@@ -271,31 +270,73 @@ def samples(time, columns, edges, vdd):
     return np.array(instants), np.array(values)
 
 
+def captures(edges):
+    """The falling ckr edge after each fref edge, where the logic takes its inputs."""
+    found = []
+    for edge in edges["fref"]:
+        later = edges["capture"][edges["capture"] > edge]
+        if later.size == 0:
+            raise waveform.MeasurementError(f"no capture after the fref edge at {edge:.4e} s")
+        found.append(later[0])
+    return found
+
+
 def logic_phe(time, columns, edges, vdd):
     """PHE in cycles as the logic showed it at the capture after each fref edge (two samples old)."""
-    captures = [edges["capture"][edges["capture"] > edge][0] for edge in edges["fref"]]
-    words = waveform.read_bus(time, [columns[f"drive_phe{bit}"] for bit in range(13)], captures, vdd)
+    words = waveform.read_bus(time, [columns[f"drive_phe{bit}"] for bit in range(13)], captures(edges), vdd)
     return [None if word == waveform.UNKNOWN else (word - (1 << 13) if word >> 12 else word) / 256 for word in words]
 
 
-def figures(path, vdd, cycles):
-    time, columns, edges = read(path, vdd)
+def tdc_codes(time, columns, edges, vdd):
+    """First rising-edge code of the TDC snapshot that the logic captured after each fref edge."""
+    codes = []
+    for instant in captures(edges):
+        levels = [np.interp(instant, time, columns[name]) / vdd for name in TDC]
+        if any(0.3 < level < 0.7 for level in levels):
+            raise waveform.MeasurementError(f"a TDC output is midway at the capture at {instant:.4e} s")
+        codes.append(waveform.first_rising([int(level >= 0.5) for level in levels]))
+    return codes
+
+
+def settled(errors, phe, delays, codes, period):
+    """(largest |PHE| over the judged cycles in TDC steps, TDC step in ps).
+
+    PHE is zero at the logic's lock point, which lies halfway between two adjacent codes, so a loop that hunts
+    across one code boundary reads half a step. The step is the mean over the codes that the run passed through.
+    """
+    tail = phe[-JUDGED:]
+    if len(phe) < JUDGED or any(value is None for value in tail):
+        raise waveform.MeasurementError("the logic's PHE is unknown or missing in the judged cycles")
+    step = waveform.tdc_step(delays, codes)
+    return max(abs(value) for value in tail) * period / step, step
+
+
+def figures(path, vdd, cycles, snapshots):
+    time, columns, edges = read(path, vdd, snapshots)
     fref = edges["fref"]
     if fref.size != cycles:
         raise waveform.MeasurementError(f"{fref.size} fref edges in the run, {cycles} expected")
     errors = waveform.phase_errors(fref, edges["ckv"], FCW)
     instants, values = samples(time, columns, edges, vdd)
+    phe = logic_phe(time, columns, edges, vdd)
     start, stop = fref[-JUDGED - 1], fref[-1]
     power = {name: waveform.average_power(time, columns[f"vdd_{name}"], columns[f"i(v{name})"], start, stop)
              for name in SUPPLIES}
     found = {
         "wander_ps": waveform.wander(errors, JUDGED),
         "start_error_ps": waveform.start_error(errors, JUDGED),
+        "phase_slope_ps_per_cycle": waveform.slope(errors, JUDGED),
         "count_errors": waveform.count_errors(edges["ckv"], instants, values),
         "power_mw": sum(power.values()),
     }
     found |= {f"{name}_power_mw": value for name, value in power.items()}
-    return found, errors, logic_phe(time, columns, edges, vdd)
+    if snapshots:
+        # delay from each fref edge to the next rising ckv edge, against the code the TDC gave it
+        following = edges["ckv"][np.searchsorted(edges["ckv"], fref)]
+        period = waveform.period(edges["ckv"], start, stop)
+        found["settled_phe_steps"], found["tdc_step_ps"] = settled(
+            errors, phe, (following - fref) * 1e12, tdc_codes(time, columns, edges, vdd), period * 1e12)
+    return found, errors, phe
 
 
 def speed(log):
@@ -305,10 +346,11 @@ def speed(log):
 
 # Runs
 
-def deck(title, presets, blocks, stop, fref_delay, results):
+def deck(title, presets, blocks, stop, fref_delay, results, extra=()):
     includes = [spice.ROOT / "spice/dco.spice"] + [BEHAVIOURAL] * (blocks != BLOCKS)
     body = "".join(f'.include "{path}"\n' for path in includes)
-    return spice.deck(title, body + loop_body(presets, stop, fref_delay, results, blocks), stdcells=True)
+    return spice.deck(title, body + loop_body(presets, stop, fref_delay, results, blocks, extra=extra),
+                      stdcells=True)
 
 
 def link_logic(folder):
@@ -320,7 +362,7 @@ def link_logic(folder):
     place.symlink_to(VVP)
 
 
-def closed_loop(presets, blocks, cycles, fraction, name):
+def closed_loop(presets, blocks, cycles, fraction, name, snapshots=False):
     """Run the loop deck for cycles reference edges from a start fraction, and measure it."""
     where = spice.corner()
     folder, vdd = Path(where["dir"]), where["vdd"]
@@ -332,16 +374,17 @@ def closed_loop(presets, blocks, cycles, fraction, name):
     delay = start_delay(folder / probe, vdd, SETTLE, fraction)
 
     stop = delay + (cycles - 1) / REFERENCE_HZ + 7e-9
-    began = time.monotonic()
-    log = spice.run(deck(f"ragvane {name}", presets, blocks, stop, delay, f"{name}.txt"), name, minutes=70)
-    minutes = (time.monotonic() - began) / 60
+    extra = TDC if snapshots else ()
+    log, cpu, wall = spice.run_timed(deck(f"ragvane {name}", presets, blocks, stop, delay, f"{name}.txt", extra),
+                                     name, minutes=60)
 
-    found, errors, phe = figures(folder / f"{name}.txt", vdd, cycles)
+    found, errors, phe = figures(folder / f"{name}.txt", vdd, cycles, snapshots)
     with open(folder / f"{name}_cycles.csv", "w") as table:
         table.write("cycle,phase_error_ps,logic_phe_cycles\n")
         for cycle, (error, reported) in enumerate(zip(errors, phe), 1):
             table.write(f"{cycle},{error:.3f},{'' if reported is None else reported}\n")
-    return found | {"time_per_step_ms": speed(log), "run_minutes": minutes}, errors, phe
+    timing = {"time_per_step_ms": speed(log), "wall_minutes": wall / 60, "cpu_minutes": cpu / 60}
+    return found, timing, errors, phe
 
 
 def correction(errors, phe):
@@ -358,29 +401,33 @@ def correction(errors, phe):
     return moved, int(moved * first < 0)
 
 
+def named(prefix, timing):
+    return {f"{prefix}_{name}": value for name, value in timing.items()}
+
+
 def whole(presets):
-    """The whole transistor loop for all 35 cycles, which takes longer than a corner may in CI."""
-    found, _, _ = closed_loop(presets, BLOCKS, CYCLES, START_FRACTION, "loop")
-    return found
+    """The whole transistor loop in one run."""
+    found, timing, _, _ = closed_loop(presets, BLOCKS, CYCLES, START_FRACTION, "loop", snapshots=True)
+    return found | named("whole", timing)
 
 
 def two_runs(presets, counter_settle_ps):
     """The settling run and the transistor run side by side, each figure from its own run."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         settling = pool.submit(closed_loop, presets, fitted(presets, counter_settle_ps), CYCLES, START_FRACTION,
-                               "settling")
+                               "settling", True)
         transistor = pool.submit(closed_loop, presets, BLOCKS, TRANSISTOR_CYCLES, NEAR_LOCK_FRACTION, "transistor")
-        settled, _, _ = settling.result()
-        ten, errors, phe = transistor.result()
+        settled_run, settled_timing, _, _ = settling.result()
+        ten, ten_timing, errors, phe = transistor.result()
 
     # lock from the settling run
-    found = {"wander_ps": settled["wander_ps"], "start_error_ps": settled["start_error_ps"],
-             "settling_count_errors": settled["count_errors"],
-             "settling_time_per_step_ms": settled["time_per_step_ms"], "settling_run_minutes": settled["run_minutes"]}
+    found = {name: settled_run[name] for name in ("wander_ps", "start_error_ps", "phase_slope_ps_per_cycle",
+                                                  "settled_phe_steps", "tdc_step_ps")}
+    found |= {"settling_count_errors": settled_run["count_errors"]} | named("settling", settled_timing)
 
     # count, correction and power from the transistors alone
-    found |= {"count_errors": ten["count_errors"], "power_mw": ten["power_mw"],
-              "time_per_step_ms": ten["time_per_step_ms"], "transistor_run_minutes": ten["run_minutes"]}
+    found |= {"count_errors": ten["count_errors"]} | named("transistor", ten_timing)
+    found |= {name: value for name, value in ten.items() if name.endswith("power_mw")}
     try:
         moved, right = correction(errors, phe)
         found |= {"correction_ps": moved, "correction_right_sign": right}
@@ -388,7 +435,12 @@ def two_runs(presets, counter_settle_ps):
         # no realigned phase error to judge the sign by, which counts as a wrong correction
         print(f"transistor run: {error}", file=sys.stderr)
         found["correction_right_sign"] = 0
-    return found | {name: value for name, value in ten.items() if name.endswith("_power_mw") and name != "power_mw"}
+    return found
+
+
+def cpu_minutes():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
 
 
 def main(argv):
@@ -405,6 +457,7 @@ def main(argv):
     except (spice.SimulationError, waveform.MeasurementError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
+    found["bench_cpu_minutes"] = cpu_minutes()
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -211,6 +211,53 @@ def start_error(errors, cycles=10):
     return float(abs(errors[0] - errors[-cycles:].mean()))
 
 
+def slope(errors, cycles=10):
+    """Least-squares slope of the phase error over the last cycles reference cycles, in its unit per cycle."""
+    errors = _array(errors, "phase errors")
+    if errors.size < cycles or cycles < 2:
+        raise MeasurementError(f"{errors.size} phase errors, {max(cycles, 2)} needed")
+    return float(np.polyfit(np.arange(cycles), errors[-cycles:], 1)[0])
+
+
+# TDC snapshots
+
+def first_rising(snapshot):
+    """Index of the first stage that sees ckv high again after a low, as the logic decodes it.
+
+    snapshot holds the stage levels (0 or 1) in stage order. A three-tap majority vote removes single bubbles
+    first, as in the logic. Returns None where the snapshot holds no rising edge.
+    """
+    bits = np.asarray(snapshot)
+    if bits.ndim != 1 or bits.size < 3 or not np.all((bits == 0) | (bits == 1)):
+        raise MeasurementError("a TDC snapshot must be a row of at least three 0 or 1 levels")
+    smooth = bits.copy()
+    smooth[1:-1] = (bits[:-2] + bits[1:-1] + bits[2:]) >= 2
+    rising = np.flatnonzero((smooth[:-1] == 0) & (smooth[1:] == 1))
+    return int(rising[0]) + 1 if rising.size else None
+
+
+def tdc_step(delays, codes):
+    """Mean TDC step in the unit of delays, from the straight line of delays against first-edge codes.
+
+    Each delay is the time from an fref edge to the next rising ckv edge, and each code the snapshot's first
+    rising edge at that fref edge (None where it had none, which is skipped). At least three distinct codes
+    must be seen, so that a line through them means something.
+    """
+    delays, codes = list(delays), list(codes)
+    if len(delays) != len(codes):
+        raise MeasurementError(f"{len(delays)} delays against {len(codes)} codes")
+    pairs = [(float(delay), code) for delay, code in zip(delays, codes) if code is not None]
+    if len({code for _, code in pairs}) < 3:
+        raise MeasurementError(f"{len({code for _, code in pairs})} distinct TDC codes, at least 3 needed for a step")
+    delay, code = np.array(pairs).T
+    if not np.all(np.isfinite(delay)):
+        raise MeasurementError("a delay is NaN or infinite")
+    step = float(np.polyfit(code, delay, 1)[0])
+    if step <= 0:
+        raise MeasurementError(f"the TDC codes fall as the delay grows (step {step:.4g}), a reversed line")
+    return step
+
+
 # Counter samples
 
 def read_bus(time, bits, instants, vdd):

@@ -1,6 +1,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
@@ -55,3 +56,173 @@ def test_whole_cycle_error_after_realignment_fails():
         loop.correction(errors_from(150, 1.0), phe_with(1.5))
     with pytest.raises(MeasurementError):
         loop.correction(errors_from(150, 1.0), phe_with(0.0))
+
+
+# Start placement
+
+PERIOD = 1 / 3.1e9
+
+
+def probe_edges(fref_at, count=40, first=0.2e-9):
+    return {"ckv": first + PERIOD * np.arange(count), "fref": np.array([fref_at])}
+
+
+def test_placement_puts_fref_the_fraction_before_a_rising_edge():
+    edges = probe_edges(10.0e-9)
+    delay = loop.placement(edges, 10.0e-9, 0.28)
+    following = edges["ckv"][edges["ckv"] > delay][0]
+    assert (following - delay) / PERIOD == pytest.approx(0.28, abs=1e-6)
+    assert 10.0e-9 <= delay < 10.0e-9 + PERIOD
+
+
+@pytest.mark.parametrize("fraction", [0.7, 0.2])
+def test_placement_follows_the_fraction_either_way(fraction):
+    edges = probe_edges(10.0e-9)
+    delay = loop.placement(edges, 10.0e-9, fraction)
+    following = edges["ckv"][edges["ckv"] > delay][0]
+    assert (following - delay) / PERIOD == pytest.approx(fraction, abs=1e-6)
+
+
+def test_placement_moves_with_the_guess():
+    edges = probe_edges(10.0e-9)
+    assert loop.placement(edges, 12.0e-9, 0.28) - loop.placement(edges, 10.0e-9, 0.28) == pytest.approx(2.0e-9)
+
+
+def test_placement_needs_fref_and_ckv_edges_before_it():
+    with pytest.raises(MeasurementError):
+        loop.placement({"ckv": probe_edges(10e-9)["ckv"], "fref": np.array([])}, 10e-9, 0.28)
+    with pytest.raises(MeasurementError):
+        loop.placement(probe_edges(1.0e-9), 1.0e-9, 0.28)
+
+
+# Count samples and PHE readout, on piecewise-constant buses
+
+VDD = 1.2
+
+
+class Trace:
+    """Node voltages that step at given instants, on a fine time grid."""
+
+    def __init__(self, stop, step=1e-12):
+        self.time = np.arange(0, stop, step)
+        self.columns = {}
+
+    def bus(self, names, changes):
+        """changes: [(instant, value)], the first at time zero; bit k of value drives names[k]."""
+        for bit, name in enumerate(names):
+            level = np.zeros_like(self.time)
+            for instant, value in changes:
+                level[self.time >= instant] = VDD * (value >> bit & 1)
+            self.columns[name] = level
+
+
+def sampling_case(fraction, late_value=19, early_value=11, counter=5):
+    """One fref edge fraction of a period before ckv edge k + 1, with the retimer's samples set by then."""
+    ckv = 0.1e-9 + PERIOD * np.arange(30)
+    fref = ckv[10] + (1 - fraction) * PERIOD
+    capture = fref + 2 * PERIOD
+    trace = Trace(ckv[-1] + PERIOD)
+    trace.bus(loop.COUNT, [(0, counter)])
+    trace.bus(loop.EARLY, [(0, 0), (fref + 0.5 * PERIOD, early_value)])
+    trace.bus(loop.LATE, [(0, 0), (fref + 0.5 * PERIOD, late_value)])
+    edges = {"ckv": ckv, "fref": np.array([fref]), "capture": np.array([capture])}
+    return trace, edges
+
+
+def test_samples_take_the_early_sample_when_fref_sits_mid_cycle():
+    trace, edges = sampling_case(0.5)
+    instants, values = loop.samples(trace.time, trace.columns, edges, VDD)
+    assert list(values) == [5, 11]
+    assert instants[1] == pytest.approx(edges["ckv"][11] + PERIOD / 2)
+    assert instants[0] == pytest.approx(edges["ckv"][8] + PERIOD / 2)
+
+
+def test_samples_take_the_late_sample_near_an_edge_either_side():
+    trace, edges = sampling_case(0.9)
+    instants, values = loop.samples(trace.time, trace.columns, edges, VDD)
+    assert values[1] == 19 and instants[1] == pytest.approx(edges["ckv"][10] + PERIOD / 2)
+
+    trace, edges = sampling_case(0.1)
+    instants, values = loop.samples(trace.time, trace.columns, edges, VDD)
+    assert values[1] == 19 and instants[1] == pytest.approx(edges["ckv"][11] + PERIOD / 2)
+
+
+def test_samples_fail_when_the_run_ends_before_the_capture():
+    trace, edges = sampling_case(0.5)
+    edges["capture"] = np.array([])
+    with pytest.raises(MeasurementError):
+        loop.samples(trace.time, trace.columns, edges, VDD)
+
+
+def phe_case(words):
+    """One fref edge and capture per word, the logic's PHE bus changing just before each capture."""
+    fref = 1e-9 + 2e-9 * np.arange(len(words))
+    trace = Trace(fref[-1] + 2e-9)
+    names = [f"drive_phe{bit}" for bit in range(13)]
+    trace.bus(names, [(0, 0)] + [(edge + 0.5e-9, word) for edge, word in zip(fref, words)])
+    return trace, {"fref": fref, "capture": fref + 0.8e-9}
+
+
+def test_logic_phe_reads_signed_cycles_at_each_capture():
+    trace, edges = phe_case([35, (1 << 13) - 35, 0, (1 << 13) - 256])
+    assert loop.logic_phe(trace.time, trace.columns, edges, VDD) == pytest.approx([35 / 256, -35 / 256, 0, -1])
+
+
+def test_logic_phe_of_a_midway_bit_is_none():
+    trace, edges = phe_case([35, 35])
+    trace.columns["drive_phe3"][trace.time > 2.5e-9] = VDD / 2
+    assert loop.logic_phe(trace.time, trace.columns, edges, VDD) == [35 / 256, None]
+
+
+def test_logic_phe_needs_a_capture_after_every_fref_edge():
+    trace, edges = phe_case([35, 35])
+    edges["capture"] = edges["capture"][:1]
+    with pytest.raises(MeasurementError):
+        loop.logic_phe(trace.time, trace.columns, edges, VDD)
+
+
+# Settled PHE
+
+def test_settled_reads_the_largest_phe_of_the_judged_cycles_in_steps():
+    codes = list(range(10, 35))
+    delays = [30 + 8.0 * code for code in codes]
+    phe = [0.4] * 15 + [0.0125, -0.0125] * 4 + [-0.05, 0.0125]
+    steps, step = loop.settled([0.0] * 25, phe, delays, codes, 320.0)
+    assert step == pytest.approx(8.0)
+    assert steps == pytest.approx(0.05 * 320 / 8)
+    reversed_phe = phe[:15] + phe[15:][::-1]
+    assert loop.settled([0.0] * 25, reversed_phe, delays, codes, 320.0)[0] == pytest.approx(2.0)
+
+
+def test_settled_fails_on_an_unknown_phe_or_too_few_codes():
+    codes = list(range(10, 35))
+    delays = [30 + 8.0 * code for code in codes]
+    phe = [0.0125] * 25
+    phe[-3] = None
+    with pytest.raises(MeasurementError):
+        loop.settled([0.0] * 25, phe, delays, codes, 320.0)
+    with pytest.raises(MeasurementError):
+        loop.settled([0.0] * 25, [0.0125] * 25, delays, [20, 21] * 12 + [20], 320.0)
+
+
+def snapshot_case(firsts):
+    fref = 1e-9 + 2e-9 * np.arange(len(firsts))
+    trace = Trace(fref[-1] + 2e-9)
+    for stage, name in enumerate(loop.TDC):
+        level = np.zeros_like(trace.time)
+        for edge, first in zip(fref, firsts):
+            level[trace.time >= edge + 0.3e-9] = VDD * (stage < 4 or stage >= first)
+        trace.columns[name] = level
+    return trace, {"fref": fref, "capture": fref + 0.8e-9}
+
+
+def test_tdc_codes_read_each_captured_snapshot():
+    trace, edges = snapshot_case([23, 41, 9])
+    assert loop.tdc_codes(trace.time, trace.columns, edges, VDD) == [23, 41, 9]
+
+
+def test_tdc_codes_refuse_a_midway_stage():
+    trace, edges = snapshot_case([23, 41])
+    trace.columns["tq30"][:] = VDD / 2
+    with pytest.raises(MeasurementError):
+        loop.tdc_codes(trace.time, trace.columns, edges, VDD)

@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from ragvane.waveform import (UNKNOWN, MeasurementError, average_power, count_errors, differential_edges, edges,
-                              frequency, period, phase_errors, read_bus, read_wrdata, start_error, wander)
+                              first_rising, frequency, period, phase_errors, read_bus, read_wrdata, slope,
+                              start_error, tdc_step, wander)
 
 CASES = Path(__file__).parent / "cases"
 PULSE = CASES / "pulse_rc.txt"
@@ -305,3 +306,72 @@ def test_average_power_refuses_reversed_sign_or_empty_window():
         average_power(time, voltage, current, 5.01e-9, 5.05e-9)
     with pytest.raises(MeasurementError):
         average_power(time, voltage, current, 15e-9, 25e-9)
+
+
+# Phase slope
+
+def test_slope_of_the_last_ten_follows_sign_and_size():
+    errors = [300.0] * 5 + [100 + 1.3 * cycle for cycle in range(10)]
+    assert slope(errors) == pytest.approx(1.3)
+    assert slope([100 - 2.6 * cycle for cycle in range(12)]) == pytest.approx(-2.6)
+
+
+def test_slope_refuses_short_or_nan_input():
+    with pytest.raises(MeasurementError):
+        slope([1.0] * 9)
+    with pytest.raises(MeasurementError):
+        slope([1.0] * 9 + [float("nan")])
+
+
+# TDC snapshots
+
+def snapshot(first, second=None, stages=64, low_first=6):
+    """ckv levels along the line: high until low_first, low up to first, high again, low again at second."""
+    levels = [1] * low_first + [0] * (first - low_first) + [1] * (stages - first)
+    if second is not None:
+        levels[second - 4:second] = [0] * 4
+    return levels
+
+
+def test_first_rising_is_the_first_stage_seeing_ckv_high_again():
+    assert first_rising(snapshot(23)) == 23
+    assert first_rising(snapshot(23, second=60)) == 23
+    assert first_rising([0] * 10 + [1] * 54) == 10
+
+
+def test_first_rising_votes_out_a_single_bubble():
+    levels = snapshot(30)
+    levels[15] = 1
+    assert first_rising(levels) == 30
+
+
+def test_first_rising_without_an_edge_is_none():
+    assert first_rising([1] * 64) is None
+    assert first_rising([1] * 20 + [0] * 44) is None
+
+
+def test_first_rising_refuses_a_garbled_snapshot():
+    with pytest.raises(MeasurementError):
+        first_rising([0, 1, 2, 1])
+    with pytest.raises(MeasurementError):
+        first_rising([[0, 1], [1, 0]])
+
+
+def test_tdc_step_is_the_slope_of_delay_against_code():
+    codes = [10, 14, 19, 23, 24, 24, 25]
+    delays = [33 + 8.1 * code for code in codes]
+    assert tdc_step(delays, codes) == pytest.approx(8.1)
+    assert tdc_step([33 + 4.05 * code for code in codes], codes) == pytest.approx(4.05)
+
+
+def test_tdc_step_skips_snapshots_without_an_edge():
+    assert tdc_step([100, 120, 140, 500], [10, 12, 14, None]) == pytest.approx(10)
+
+
+def test_tdc_step_refuses_too_few_codes_or_a_reversed_line():
+    with pytest.raises(MeasurementError):
+        tdc_step([100, 101, 110], [10, 10, 11])
+    with pytest.raises(MeasurementError):
+        tdc_step([100, 120, 140], [14, 12, 10])
+    with pytest.raises(MeasurementError):
+        tdc_step([100, 120], [10, 12, 14])
