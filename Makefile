@@ -22,11 +22,13 @@ build/rtl/ragvane_cosim.vvp: $(wildcard rtl/*.sv)
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ -s ragvane_cosim $(sort $(wildcard rtl/*.sv))
 
-# Closed loop on transistors at the typical corner
+# Closed loop at the typical corner. signoff sim fails on every row that is short, open or not, so the
+# verdict passes rows that signoff/pending holds open, as signoff run does.
 loop: setup
-	signoff sim signoff/ragvane.toml loop --corner typical
+	{ signoff sim signoff/ragvane.toml loop --corner typical; echo $$? > build/loop.status; } | tee build/loop.log
+	$(PYTHON) benches/loop.py verdict $$(cat build/loop.status) build/loop.log signoff/pending
 
-# Whole transistor loop, 35 cycles in one run (about 37 minutes at typical)
+# Whole transistor loop in one run
 loop-full: setup
 	signoff sim signoff/ragvane.toml loop_full --corner typical
 

@@ -1,6 +1,8 @@
 """Closed loop at one corner with the logic in d_cosim: the settling and transistor runs, or the whole loop."""
 
 import concurrent.futures
+import fnmatch
+import re
 import resource
 import sys
 from pathlib import Path
@@ -31,6 +33,9 @@ NEAR_LOCK_FRACTION = 0.50
 # after the sixth fref edge is the first one after realignment.
 REALIGNED = 5
 
+# No run may take longer in CI, where it goes 1.5 to 2 times slower than alone
+RUN_MINUTES = 40
+
 # tank and buffer settle from the operating point before fref starts
 SETTLE = 10e-9
 
@@ -60,8 +65,10 @@ def ckv_hz():
     return FCW * REFERENCE_HZ
 
 
-def max_step():
-    return 1 / ckv_hz() / 50
+def max_step(behavioural=False):
+    # The fiftieth holds the LC tank's frequency under trap. A behavioural oscillator integrates its frequency
+    # exactly, so only the edges through the buffer and TDC set the step there.
+    return 1 / ckv_hz() / (25 if behavioural else 50)
 
 
 # Deck
@@ -184,8 +191,11 @@ def control(stop, start, results, extra=(), tank=True):
     return "\n".join(lines + [
         ".control",
         "set num_threads=1",
+        # XSPICE cuts trtol to 1 for any A device. Ours are the logic and its bridges, which need no such
+        # accuracy, so the analog blocks keep the usual 7.
+        "set xtrtol=7",
         f"save {bus(saved)}",
-        f"tran 1p {stop:.6e} {start:.6e} {max_step():.4e}",
+        f"tran 1p {stop:.6e} {start:.6e} {max_step(not tank):.4e}",
         "rusage everything",
         spice.wrdata_commands(results, saved),
         ".endc",
@@ -376,7 +386,7 @@ def closed_loop(presets, blocks, cycles, fraction, name, snapshots=False):
     stop = delay + (cycles - 1) / REFERENCE_HZ + 7e-9
     extra = TDC if snapshots else ()
     log, cpu, wall = spice.run_timed(deck(f"ragvane {name}", presets, blocks, stop, delay, f"{name}.txt", extra),
-                                     name, minutes=60)
+                                     name, minutes=RUN_MINUTES)
 
     found, errors, phe = figures(folder / f"{name}.txt", vdd, cycles, snapshots)
     with open(folder / f"{name}_cycles.csv", "w") as table:
@@ -443,9 +453,58 @@ def cpu_minutes():
     return (usage.ru_utime + usage.ru_stime) / 60
 
 
+# Verdict of make loop
+
+ROW = re.compile(r"row (\w[\w.+-]*), (met|missed|not measured|measured)\b.*")
+RUN = re.compile(r"\w+ \w+: \w+=\S+(, \w+=\S+)*")
+
+
+def open_rows(pending):
+    """Row names that the open-items list holds as ragvane:spec:ROW, as patterns."""
+    rows = []
+    for line in Path(pending).read_text().splitlines():
+        key = line.split(maxsplit=1)[0] if line.strip() and not line.startswith("#") else ""
+        if key.startswith("ragvane:spec:"):
+            rows.append(key.removeprefix("ragvane:spec:"))
+    return rows
+
+
+def verdict(status, log, pending):
+    """Exit status of signoff sim, with rows on the open-items list taken as open rather than failed.
+
+    signoff sim fails on any row that is not met, open or not. Here every printed line must be understood,
+    every run must have printed figures, and a row may be short of its limit only if the list holds it.
+    """
+    if status != 1:
+        return status
+    rows, failed = 0, []
+    for line in filter(None, map(str.strip, Path(log).read_text().splitlines())):
+        if line.startswith("Not a sign-off.") or RUN.fullmatch(line):
+            continue
+        match = ROW.fullmatch(line)
+        if not match:
+            print(f"make loop: cannot read the line '{line}'", file=sys.stderr)
+            return 1
+        rows += 1
+        if match.group(2) in ("missed", "not measured"):
+            failed.append(match.group(1))
+    if rows == 0:
+        print("make loop: signoff sim printed no row", file=sys.stderr)
+        return 1
+    patterns = open_rows(pending)
+    unlisted = [row for row in failed if not any(fnmatch.fnmatchcase(row, pattern) for pattern in patterns)]
+    if unlisted:
+        print(f"make loop: rows not met and not open: {', '.join(unlisted)}", file=sys.stderr)
+        return 1
+    print(f"make loop: every row is met except the open ones ({', '.join(failed)})")
+    return 0
+
+
 def main(argv):
+    if argv[:1] == ["verdict"] and len(argv) == 4 and argv[1].lstrip("-").isdigit():
+        return verdict(int(argv[1]), argv[2], argv[3])
     if argv not in (["loop"], ["full"]):
-        print("usage: loop.py loop|full", file=sys.stderr)
+        print("usage: loop.py loop|full, or loop.py verdict STATUS LOG PENDING", file=sys.stderr)
         return 2
     try:
         found = clockpath.measure()

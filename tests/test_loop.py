@@ -226,3 +226,57 @@ def test_tdc_codes_refuse_a_midway_stage():
     trace.columns["tq30"][:] = VDD / 2
     with pytest.raises(MeasurementError):
         loop.tdc_codes(trace.time, trace.columns, edges, VDD)
+
+
+# Verdict of make loop
+
+SIM_LOG = """loop typical: wander_ps=5.3, start_error_ps=80.4, count_errors=0, power_mw=15.4
+row lock_typical, met on the schematic: 5.3 ps (at most 20) at typical
+row lock_start, met on the schematic: 80.4 ps (at least 50) at typical
+row lock_count, met on the schematic: 0 (at most 0) at typical
+row model_agreement, not measured: 1 of 1 runs gave no value: at typical, no line 'agreement_pct = number' was printed
+row settled, {settled}: 0.5 TDC steps (at most 1) at typical
+Not a sign-off. Schematic of coil, bias, dco_core, bank_pvt, bank_acq and 6 more; runs in build/signoff/x/spec
+"""
+
+PENDING = """# Open items
+ragvane:spec:model_agreement         the loop model is not built yet
+ragvane:spec:static_*                the phase bench is not built yet
+tests_other                          a row of the project's own
+"""
+
+
+def verdict_of(tmp_path, status, log, pending=PENDING):
+    (tmp_path / "sim.log").write_text(log)
+    (tmp_path / "pending").write_text(pending)
+    return loop.verdict(status, tmp_path / "sim.log", tmp_path / "pending")
+
+
+def test_verdict_passes_when_only_open_rows_fail(tmp_path):
+    assert verdict_of(tmp_path, 1, SIM_LOG.format(settled="met on the schematic")) == 0
+    assert verdict_of(tmp_path, 0, "") == 0
+
+
+def test_verdict_fails_on_a_missed_row_that_is_not_open(tmp_path):
+    assert verdict_of(tmp_path, 1, SIM_LOG.format(settled="missed on the schematic")) == 1
+    log = SIM_LOG.format(settled="met").replace("lock_count, met", "lock_count, not measured")
+    assert verdict_of(tmp_path, 1, log) == 1
+
+
+def test_verdict_fails_when_the_open_row_is_not_listed(tmp_path):
+    assert verdict_of(tmp_path, 1, SIM_LOG.format(settled="met"), pending="# nothing open\n") == 1
+
+
+def test_verdict_fails_on_a_failed_run_or_an_unread_line(tmp_path):
+    log = SIM_LOG.format(settled="met").replace("loop typical: wander_ps=5.3, start_error_ps=80.4, count_errors=0, "
+                                               "power_mw=15.4", "loop typical: the bench exited with 1; see command.log")
+    assert verdict_of(tmp_path, 1, log) == 1
+    assert verdict_of(tmp_path, 1, SIM_LOG.format(settled="met") + "Traceback (most recent call last):\n") == 1
+    assert verdict_of(tmp_path, 1, "Not a sign-off.\n") == 1
+    assert verdict_of(tmp_path, 2, "") == 2
+
+
+def test_verdict_fails_without_the_open_items_list(tmp_path):
+    (tmp_path / "sim.log").write_text(SIM_LOG.format(settled="met"))
+    with pytest.raises(FileNotFoundError):
+        loop.verdict(1, tmp_path / "sim.log", tmp_path / "missing")
