@@ -85,8 +85,10 @@ def reference(delay):
 
 
 def analog(blocks):
+    # the behavioural oscillator reads the logic's outputs, which are the bank drivers' inputs
+    controls = [f"drive_{name}" for name in BANK] if behavioural(blocks) else BANK
     return "\n".join([
-        f"xdco tank_p tank_n {bus(BANK)} vdd_dco 0 {blocks['dco']}",
+        f"xdco tank_p tank_n {bus(controls)} vdd_dco 0 {blocks['dco']}",
         f"xbuffer tank_p tank_n ckv vdd_buffer 0 {blocks['buffer']}",
         "xclk_out ckv 0 cparasitic c=50f",
         f"xcounter ckv {bus(COUNT)} vdd_counter 0 {blocks['counter']}",
@@ -100,19 +102,18 @@ def fitted(presets, counter_settle_ps):
 
     The oscillator's frequency at the preset codes and its fine-bank gains come from the tuning runs, and the
     counter's delay from the clock-path run, so the behavioural parts match the transistors at this corner.
+    The PVT code holds its preset in the run, so its gain is a round figure that cancels at the preset.
     """
-    large = len(large_set(presets))
-    pvt_large = sum(1 << bit for bit in range(7) if not presets["pvt"] >> bit & 1)
-    acq_large = tuning.ACQ_UNITS - presets["acq"]
-    trk_large = tuning.TRK_UNITS - tuning.TRK_MID + 1
     kpvt, kacq, ktrk = 4e6, presets["acq_hz_per_unit"], presets["trk_hz_per_unit"]
-    fmax = presets["frequency"] + kpvt * pvt_large + kacq * acq_large + ktrk * trk_large
-    if large != bin(pvt_large).count("1") + acq_large + trk_large:
-        raise ValueError("the behavioural oscillator's preset does not match the bank pins held large")
-    dco = (f"behavioural_dco fmax={fmax:.6e} kpvt={kpvt:.6e} kacq={kacq:.6e} ktrk={ktrk:.6e} "
+    fmin = presets["frequency"] - kpvt * presets["pvt"] - kacq * presets["acq"] - ktrk * tuning.TRK_MID
+    dco = (f"behavioural_dco fmin={fmin:.6e} kpvt={kpvt:.6e} kacq={kacq:.6e} ktrk={ktrk:.6e} "
            f"amplitude={presets['swing'] / 2:.4f} common={COMMON}")
     counter = f"behavioural_counter delay={max(counter_settle_ps - 10, 1):.1f}p"
     return BLOCKS | {"dco": dco, "counter": counter}
+
+
+def behavioural(blocks):
+    return blocks["dco"] != BLOCKS["dco"]
 
 
 # Logic
@@ -143,7 +144,7 @@ def large_set(presets):
             | {name for unit, name in enumerate(TRK) if unit >= tuning.TRK_MID} | {"td"})
 
 
-def logic(presets, release):
+def logic(presets, release, drivers=True):
     sampled = ["ckr"] + EARLY + LATE + TDC
     observed = ["mode1", "mode0", "cal_fail"] + [f"phe{bit}" for bit in range(13)]
     outputs = logic_outputs()
@@ -156,15 +157,15 @@ def logic(presets, release):
         "alow d_low logic_low",
         f"alogic [{bus(logic_inputs(presets))}] [{bus(outputs)}] logic",
         f"adrive [{bus(outputs)}] [{bus('drive_' + name[2:] for name in outputs)}] logic_out",
-        "",
-        "* bank drivers",
     ]
-    lines += [f"xdrive_{name} {name} drive_{name} vdd_drivers 0 sg13g2_inv_1" for name in BANK]
-    lines += [
-        "",
-        "* d_cosim drives zeros until its first input event, so the operating point takes the preset codes here.",
-        *(f".ic v({name})={{{'vdd' if name in held else '0'}}}" for name in BANK),
-    ]
+    if drivers:
+        lines += ["", "* bank drivers"]
+        lines += [f"xdrive_{name} {name} drive_{name} vdd_drivers 0 sg13g2_inv_1" for name in BANK]
+        lines += [
+            "",
+            "* d_cosim drives zeros until its first input event, so the operating point takes the preset codes here.",
+            *(f".ic v({name})={{{'vdd' if name in held else '0'}}}" for name in BANK),
+        ]
     lines += [
         "",
         "* PHE, mode and flag are only observed",
@@ -208,8 +209,8 @@ def loop_body(presets, stop, fref_delay, results, blocks=BLOCKS, start=0.0, extr
         "* supplies", supplies(),
         "* reference", reference(fref_delay),
         "* oscillator, clock and sampling", analog(blocks),
-        "* logic", logic(presets, release=SETTLE / 2),
-        control(stop, start, results, extra, tank=blocks["dco"] == BLOCKS["dco"]),
+        "* logic", logic(presets, release=SETTLE / 2, drivers=not behavioural(blocks)),
+        control(stop, start, results, extra, tank=not behavioural(blocks)),
     ]
     return "\n".join(line for section in sections for line in (section, ""))
 
@@ -357,7 +358,7 @@ def speed(log):
 # Runs
 
 def deck(title, presets, blocks, stop, fref_delay, results, extra=()):
-    includes = [spice.ROOT / "spice/dco.spice"] + [BEHAVIOURAL] * (blocks != BLOCKS)
+    includes = [spice.ROOT / "spice/dco.spice"] + [BEHAVIOURAL] * behavioural(blocks)
     body = "".join(f'.include "{path}"\n' for path in includes)
     return spice.deck(title, body + loop_body(presets, stop, fref_delay, results, blocks, extra=extra),
                       stdcells=True)
@@ -383,7 +384,8 @@ def closed_loop(presets, blocks, cycles, fraction, name, snapshots=False):
               minutes=10)
     delay = start_delay(folder / probe, vdd, SETTLE, fraction)
 
-    stop = delay + (cycles - 1) / REFERENCE_HZ + 7e-9
+    # the last count and PHE are captured within a few ckv cycles of the last fref edge
+    stop = delay + (cycles - 1) / REFERENCE_HZ + 3e-9
     extra = TDC if snapshots else ()
     log, cpu, wall = spice.run_timed(deck(f"ragvane {name}", presets, blocks, stop, delay, f"{name}.txt", extra),
                                      name, minutes=RUN_MINUTES)

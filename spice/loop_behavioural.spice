@@ -1,9 +1,9 @@
 * Behavioural blocks: the oscillator and counter of the settling run, fitted to the transistors at each corner,
 * and the retimer, buffer and TDC stand-ins that the loop was first closed with. None is in the transistor deck.
 
-* dco: frequency falls linearly with every bank control voltage
+* dco: frequency rises linearly with the voltage of every bank driver input, high for the small capacitance
 .subckt behavioural_dco tank_p tank_n p0 p1 p2 p3 p4 p5 p6 a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 a12 a13 a14 a15 a16 a17 a18 a19 a20 a21 a22 a23 a24 a25 a26 a27 a28 a29 a30 a31 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 td vdd vss
-+ fmax=3.382e9 kpvt=4e6 kacq=0.5e6 ktrk=60e3 amplitude=0.45 common=0.6
++ fmin=2.85e9 kpvt=4e6 kacq=0.5e6 ktrk=60e3 amplitude=0.45 common=0.6
 bpvt pvt vss v = {1/vdd}*(
 + 1*v(p0) + 2*v(p1) + 4*v(p2) + 8*v(p3) + 16*v(p4) + 32*v(p5) + 64*v(p6))
 bacq acq vss v = {1/vdd}*(
@@ -20,7 +20,7 @@ btrk trk vss v = {1/vdd}*(
 
 * phase in cycles
 * The integrator starts at time zero so that the operating point has no runaway node.
-bphase vss phase i = (time > 0) * ({fmax} - {kpvt}*v(pvt) - {kacq}*v(acq) - {ktrk}*v(trk))
+bphase vss phase i = (time > 0) * ({fmin} + {kpvt}*v(pvt) + {kacq}*v(acq) + {ktrk}*v(trk))
 cphase phase vss 1
 rphase phase vss 1e15
 bp tank_p vss v = {common} + {amplitude}*sin(2*pi*v(phase))
