@@ -384,8 +384,8 @@ def closed_loop(presets, blocks, cycles, fraction, name, snapshots=False):
               minutes=10)
     delay = start_delay(folder / probe, vdd, SETTLE, fraction)
 
-    # the last count and PHE are captured within a few ckv cycles of the last fref edge
-    stop = delay + (cycles - 1) / REFERENCE_HZ + 3e-9
+    # the count and PHE of the last fref edge are read at ckr's next falling edge, about 6 ns later
+    stop = delay + (cycles - 1) / REFERENCE_HZ + 7e-9
     extra = TDC if snapshots else ()
     log, cpu, wall = spice.run_timed(deck(f"ragvane {name}", presets, blocks, stop, delay, f"{name}.txt", extra),
                                      name, minutes=RUN_MINUTES)

@@ -44,8 +44,8 @@ inputs, and the settling deck leaves the inverters out. That saved another
 
 The fixes, all in ``benches/loop.py``: ``set xtrtol=7`` in every loop deck,
 a maximum step of a 25th of a ckv cycle where the oscillator is
-behavioural, no bank drivers in the settling deck, 25 cycles in place of
-35, and a stop 3 ns after the last fref edge in place of 7 ns. The
+behavioural, no bank drivers in the settling deck and 25 cycles in place of
+35. The
 transistor decks keep the fiftieth. In the whole deck ``trtol`` 7 moved the
 ckv edges by up to 1.36 ps over the first 13.5 ns, a frequency change of
 about 1e-4, which is the accuracy that the tuning runs, with no XSPICE
