@@ -458,7 +458,7 @@ def cpu_minutes():
 # Verdict of make loop
 
 ROW = re.compile(r"row (\w[\w.+-]*), (met|missed|not measured|measured)\b.*")
-RUN = re.compile(r"\w+ \w+: \w+=\S+(, \w+=\S+)*")
+RUN = re.compile(r"\w+ \w+: \w+=\S+(, \w+=\S+)*( and \d+ more)?")
 
 
 def open_rows(pending):

@@ -230,7 +230,7 @@ def test_tdc_codes_refuse_a_midway_stage():
 
 # Verdict of make loop
 
-SIM_LOG = """loop typical: wander_ps=5.3, start_error_ps=80.4, count_errors=0, power_mw=15.4
+SIM_LOG = """loop typical: wander_ps=5.3, start_error_ps=80.4, count_errors=0, power_mw=15.4 and 9 more
 row lock_typical, met on the schematic: 5.3 ps (at most 20) at typical
 row lock_start, met on the schematic: 80.4 ps (at least 50) at typical
 row lock_count, met on the schematic: 0 (at most 0) at typical
@@ -269,7 +269,8 @@ def test_verdict_fails_when_the_open_row_is_not_listed(tmp_path):
 
 def test_verdict_fails_on_a_failed_run_or_an_unread_line(tmp_path):
     log = SIM_LOG.format(settled="met").replace("loop typical: wander_ps=5.3, start_error_ps=80.4, count_errors=0, "
-                                               "power_mw=15.4", "loop typical: the bench exited with 1; see command.log")
+                                               "power_mw=15.4 and 9 more",
+                                               "loop typical: the bench exited with 1; see command.log")
     assert verdict_of(tmp_path, 1, log) == 1
     assert verdict_of(tmp_path, 1, SIM_LOG.format(settled="met") + "Traceback (most recent call last):\n") == 1
     assert verdict_of(tmp_path, 1, "Not a sign-off.\n") == 1
