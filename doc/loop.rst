@@ -1,19 +1,25 @@
 Closed loop on transistors
 ==========================
 
-The loop deck puts every analog block of Ragvane on transistors and closes
-the loop through the real logic, which runs in Icarus inside ngspice through
+The loop deck puts the analog blocks of Ragvane on transistors and closes the
+loop through the real logic, which runs in Icarus inside ngspice through
 XSPICE d_cosim. It starts from preset codes with a known phase error and runs
-35 reference cycles at FCW 31, long enough for a preset start to settle into
-tracking. ``benches/loop.py`` builds the deck at one corner, runs it and
-prints the lock figures.
+25 reference cycles at FCW 31. The phase error reaches the lock point in
+about 13 to 20 cycles, and the last 10 cycles are judged.
+``benches/loop.py`` builds the deck at one corner, runs it and prints the
+lock figures.
 
-The whole transistor loop takes about 37 minutes at typical, more than the
-30 minutes that a corner may take, so the ``loop`` command bench of
-``signoff/ragvane.toml`` runs the two runs that the specification puts in its
-place (see Two-run scheme below). The 35-cycle transistor run is kept as the
-bench ``loop_full`` (``make loop-full``), which no row runs, and its result at
-typical is recorded below.
+The ``loop`` bench of ``signoff/ragvane.toml`` runs two decks in place of the
+whole transistor loop, as the specification allows where the whole loop takes
+over 30 minutes a corner (see Two-run scheme below). The whole transistor
+loop in one run is the bench ``loop_full`` (``make loop-full``), which no row
+runs.
+
+``make loop`` runs the loop bench at typical with ``signoff sim``, which
+exits 1 whenever a row of the bench falls short, whether the row is open or
+not. The target then judges the printed rows as ``signoff run`` judges open
+items: it passes when every row short of its limit is on the list of open
+items, and fails on a failed run or on any line that it cannot read.
 
 The deck
 --------
@@ -46,7 +52,7 @@ or amplifier between them:
    * - bank drivers
      - each bank bit leaves d_cosim through ``dac_bridge`` into a kit
        ``sg13g2_inv_1`` whose output is the bank control. The wrapper already
-       gives the complements
+       gives the complements. The settling deck has none (see Two-run scheme)
    * - configuration
      - FCW, ``preset_en`` and the preset PVT and acquisition codes come from
        ``d_pullup`` and ``d_pulldown``
@@ -70,8 +76,13 @@ lock can be split by block. The kit buffer and inverters sit on a separate
 source (``vdrivers``), which is left out of the power figure.
 
 The run uses trap integration, a maximum step of a fiftieth of a ckv cycle
-(6.45 ps at 3.1 GHz) and ``set num_threads=1``. ``.option rshunt=1e9`` gives
-the dynamic TSPC nodes a DC path for the operating point.
+(6.45 ps at 3.1 GHz, a 25th in the settling deck) and
+``set num_threads=1``. ``.option rshunt=1e9`` gives
+the dynamic TSPC nodes a DC path for the operating point. Any XSPICE device
+makes ngspice lower ``trtol`` from 7 to 1, which our A devices (the logic and
+its bridges) do not need, so the deck sets ``xtrtol=7`` and the analog blocks
+are integrated as in the block benches. The run stops 7 ns after the last
+fref edge, after the falling ckr edge at which its count and PHE are read.
 
 Start
 -----
@@ -109,7 +120,7 @@ so the placement holds to a fraction of a picosecond.
 Measurements
 ------------
 
-The run writes ``loop.txt`` with ``wrdata`` (``wr_singlescale``,
+The run writes its waveforms with ``wrdata`` (``wr_singlescale``,
 ``wr_vecnames``), and ``ragvane.waveform`` does the edge and phase work. Every
 edge is the vdd/2 crossing with a hysteresis of vdd/5.
 
@@ -124,22 +135,43 @@ edge is the vdd/2 crossing with a hysteresis of vdd/5.
        b + 31 n, where b is the first ckv edge after the first fref edge
    * - ``start_error_ps``
      - distance of the first phase error from the mean of the last 10
+   * - ``phase_slope_ps_per_cycle``
+     - least-squares slope of the phase error over the last 10 cycles
+   * - ``settled_phe_steps``
+     - largest PHE that the logic showed over the last 10 cycles, in TDC
+       steps (PHE in cycles times the ckv period over ``tdc_step_ps``)
+   * - ``tdc_step_ps``
+     - slope of the time from each fref edge to the next rising ckv edge
+       against the TDC's first rising-edge code, over every cycle of the run
    * - ``count_errors``
      - reference cycles whose count sample differs from the ckv edges counted
        in the waveform
    * - ``power_mw``
      - supply power of DCO, buffer, counter, retimer and TDC over the last 10
        reference cycles, also printed per block
-   * - ``time_per_step_ms``
-     - ngspice's transient analysis time over its accepted time points, for
-       the 35-cycle run
-   * - ``run_minutes``
-     - wall time of the 35-cycle run
+   * - ``*_time_per_step_ms``
+     - ngspice's transient analysis time over its accepted time points
+   * - ``*_wall_minutes``, ``*_cpu_minutes``
+     - wall time and CPU time (user and system) of the run's ngspice process
+   * - ``bench_cpu_minutes``
+     - CPU time of every ngspice run of the bench, tuning and clock path
+       included
    * - ``preset_pvt``, ``preset_acq``, ``preset_mhz``
      - preset codes and the DCO frequency that the tuning run measured there
    * - clock path figures
      - from ``ragvane.clockpath.measure`` at the same corner (see the clock
        path documentation)
+
+The logic's PHE is zero at its lock point, which lies halfway between two
+adjacent TDC codes, so a loop that hunts across one code boundary reads half
+a step either way, and a loop held at one code reads half a step. The
+``settled`` row holds ``settled_phe_steps`` to one step at every corner. A
+PHE that sits several steps out while the phase creeps, as at fast in the
+first loop, fails it even where the wander is small. The step comes from
+the run itself, so that it follows the TDC at each corner. We read the TDC
+snapshot that the logic captured after each fref edge, decode its first
+rising edge as the logic does (a three-tap majority vote, then the first
+stage that sees ckv high again) and fit a line through code and delay.
 
 For the count check the counter is read once, three ckv cycles before the
 first fref edge. For each fref edge we take the sample that the logic uses,
@@ -149,70 +181,19 @@ it, and compare it with the counter reading plus the rising ckv edges up to
 the falling edge that took the sample. A count that is off by one in every
 cycle is caught as well.
 
-``loop_cycles.csv`` in the run folder lists the phase error of every cycle
+``NAME_cycles.csv`` in the run folder lists the phase error of every cycle
 beside the PHE that the logic showed at the same capture. That PHE belongs to
 the sample two cycles earlier.
-
-Results at typical
-------------------
-
-All figures are schematic (every block on transistors, no extraction) and
-come from ``signoff sim signoff/ragvane.toml loop --corner typical`` with the
-whole 35-cycle transistor deck, the run that ``make loop-full`` repeats.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Value
-     - Limit
-   * - wander over the last 10 cycles
-     - 12.4 ps
-     - 20 ps
-   * - start error
-     - 130.6 ps
-     - at least 50 ps
-   * - count errors
-     - 0
-     - 0
-   * - analog power in lock
-     - 15.4 mW (DCO 6.30, buffer 3.14, counter 0.55, retimer 0.75, TDC 4.65)
-     - 30 mW
-   * - preset codes
-     - PVT 58, acquisition 13, measured at 3099.5 MHz
-     -
-   * - time per step
-     - 37.9 ms
-     -
-   * - run time of the 35-cycle run
-     - 36.9 minutes
-     -
-
-The phase error rises from 91 ps to the lock point (about 194 ps from fref to
-the next rising ckv edge) within about 13 cycles, passes it by about 34 ps and
-comes back at about 1.5 ps per cycle, so the wander is mostly that return.
-PHE runs two samples behind the waveform, and paired that way every PHE
-reading maps to one unbroken range of phase error. Between 103 and 228 ps the
-TDC codes average 6.5 ps, against the 8.1 ps that the logic's period
-estimate of 40 steps implies, so the phase detector is about 1.24 times as
-steep as designed there. No code near the lock point is unusually wide (the
-one at +29/256 covers 218.6 to 226.9 ps). It does not break the wander row at
-typical, and it is listed as open.
-
-Run time
---------
-
-A PSP MOSFET costs about 8 us per Newton iteration here, and the loop takes
-about 4 iterations per time step, so the whole transistor loop (about 1,630
-MOSFETs, 214 of them in the kit cells) needs 37.9 ms per time step. The
-maximum step of 6.45 ps sets almost every step, and 35 cycles after a 10 ns
-start need about 58,000 of them. That is 36.9 minutes at typical.
 
 Two-run scheme
 --------------
 
-Since the whole loop takes over 30 minutes, the ``loop`` bench runs two decks
-side by side at every corner, and each figure names its run:
+The whole transistor loop of 25 cycles took 34.6 minutes at typical on a
+loaded machine (see Results), and the first loop's 35 cycles took 36.9
+minutes on an idle one. A CI run goes 1.5 to 2 times slower than an idle
+one, so the whole loop would pass the 30 minutes that a corner may take and
+the 40 minutes that any one run may take in CI. The ``loop`` bench therefore
+runs two decks side by side at every corner, and each figure names its run:
 
 .. list-table::
    :header-rows: 1
@@ -221,28 +202,43 @@ side by side at every corner, and each figure names its run:
      - Blocks
      - Start
      - Figures
-   * - settling run, 35 cycles
-     - oscillator and counter behavioural, fitted at the corner; buffer,
-       retimer, TDC and the kit drivers on transistors
+   * - settling run, 25 cycles
+     - oscillator and counter behavioural, fitted at the corner, and no bank
+       drivers. Buffer, retimer, TDC and the fref driver on transistors
      - 0.28 cycle before a rising ckv edge, as above
-     - ``wander_ps``, ``start_error_ps``, ``settling_count_errors``,
-       ``settling_time_per_step_ms``, ``settling_run_minutes``
+     - ``wander_ps``, ``start_error_ps``, ``phase_slope_ps_per_cycle``,
+       ``settled_phe_steps``, ``tdc_step_ps``, ``settling_count_errors``
    * - transistor run, 10 cycles
      - every block on transistors, the same deck as the whole loop
      - 0.5 cycle before a rising ckv edge, within a few tens of ps of lock
      - ``count_errors``, ``correction_ps``, ``correction_right_sign``,
-       ``power_mw`` and the power of each block, ``time_per_step_ms``,
-       ``transistor_run_minutes``
+       ``power_mw`` and the power of each block
+
+Both runs also print their ``time_per_step_ms``, ``wall_minutes`` and
+``cpu_minutes`` with the run's name in front.
 
 The behavioural oscillator (``behavioural_dco`` in
 ``spice/loop_behavioural.spice``) integrates its frequency into a phase and
-drives the tank nodes with a sine. Its frequency at the preset codes and its
-acquisition and tracking gains are the ones that the tuning runs measured on
-the transistor DCO at the same corner, and its amplitude is half the measured
-differential peak. The behavioural counter's clock-to-output delay is the
-counter's settling time from the clock-path run, less 10 ps for its
-output bridge, which adds about 12 ps. The bank controls still pass through the kit inverters,
-so the behavioural oscillator sees real edges.
+drives the tank nodes with a sine. Its frequency rises with the voltage on
+each bank control, read where the logic's ``dac_bridge`` drives the kit
+inverters in the transistor deck, so a high input is a unit at its small
+capacitance. Its frequency at the preset codes and its acquisition and
+tracking gains are the ones that the tuning runs measured on the transistor
+DCO at the same corner, and its amplitude is half the measured differential
+peak. The dithered unit ``td`` is one tracking unit, as in the tracking bank.
+The PVT code keeps its preset in the run, so the PVT gain is a round 4 MHz
+that cancels at the preset. The behavioural counter's clock-to-output delay
+is the counter's settling time from the clock-path run, less 10 ps for its
+output bridge, which adds about 12 ps.
+
+The settling deck leaves out the 104 kit inverters in front of the banks,
+since the behavioural oscillator only reads a voltage, and with them the
+``.ic`` on the bank controls. Its phase integrator starts at time zero, so
+the codes at the operating point do not matter. It takes a maximum step of
+a 25th of a ckv cycle. The fiftieth is there to hold an LC tank's
+frequency under trap, and the behavioural oscillator integrates its
+frequency exactly. The transistor decks keep the fiftieth. See the note on
+the settling run's time for the profile behind these settings.
 
 The transistor run checks what only the transistors can show in ten cycles:
 the count that the retimer hands the logic (``count_errors``) and the sign of
@@ -251,10 +247,158 @@ from the first PHE after the whole-cycle realignment to the end of the run.
 A positive PHE means ckv lags, so the loop must bring the ckv edges earlier,
 and ``correction_right_sign`` is 1 when the move opposes the PHE.
 
-A short trial of both runs at typical (14 settling cycles, 7 transistor
-cycles) took 28.2 ms per step for the settling deck and 37.9 ms for the
-transistor deck, so the settling run is expected to take about 31 minutes at
-typical and the transistor run about 13.
+Where the whole transistor loop of 25 cycles runs within 30 minutes a corner
+under CI load, it is to run at that corner in place of the two runs.
+
+Run time
+--------
+
+A PSP MOSFET costs about 8 us per Newton iteration here, and the decks take
+about 4 iterations per time step, so device evaluation sets the run time.
+The TDC holds 986 of the whole loop's about 1,760 MOSFETs, and the settling
+deck keeps it on transistors, so the settling deck costs about 0.7 of the
+whole deck per step. Its savings come from the step count, as the note on
+the settling run's time explains.
+
+Short profile runs at typical (the first 13.5 ns of each deck, fref at
+10.1 ns, schematic, three decks at a time on a machine that other jobs also
+loaded):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Accepted points
+     - Rejected points
+     - Newton iterations
+     - Transient time
+   * - settling, as in the first loop (trtol 1, a 50th, drivers)
+     - 2,384
+     - 244
+     - 10,006
+     - 104.0 s
+   * - settling, trtol 7
+     - 2,266
+     - 0
+     - 8,856
+     - 103.2 s
+   * - settling, trtol 1, a 25th
+     - 2,000
+     - 788
+     - 10,589
+     - 110.3 s
+   * - settling, trtol 7, a 25th
+     - 1,258
+     - 20
+     - 5,317
+     - 62.9 s
+   * - settling, trtol 7, a 16.7th
+     - 992
+     - 211
+     - 5,582
+     - 67.1 s
+   * - settling, trtol 7, a 25th, no bank drivers
+     - 1,261
+     - 39
+     - 5,332
+     - 51.9 s
+   * - whole, trtol 1, a 50th
+     - 2,191
+     - 182
+     - 9,265
+     - 133.1 s
+   * - whole, trtol 7, a 50th
+     - 2,125
+     - 0
+     - 8,464
+     - 124.8 s
+
+Against the first deck, the settling deck with trtol 7 and a 25th moved
+every ckv edge by at most 1.03 ps and left the TDC snapshot at fref
+unchanged. In the whole deck trtol 7 moved the ckv edges by up to 1.36 ps
+after 13.5 ns.
+
+Results
+-------
+
+All figures below are from the schematic (no extraction). The loop bench
+rows come from ``signoff sim signoff/ragvane.toml loop --corner CORNER``, one
+corner at a time on a machine that other simulations loaded to a load
+average of 8 to 13 on 8 cores, so the times are close to those under CI
+load. Time per step is ngspice's transient analysis time, which runs on the
+wall clock, over its accepted points. CPU minutes are the user and system
+time of the ngspice process.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Corner
+     - Cycles
+     - Blocks
+     - Time per step
+     - Wall, CPU minutes
+     - Figures
+   * - loop bench, settling run
+     - typical
+     - 25
+     - oscillator and counter behavioural, no bank drivers, the rest
+       schematic
+     - 35.9 ms (22,902 points)
+     - 13.8, 12.1
+     - wander 12.7 ps, start error 81.4 ps, slope +1.15 ps a cycle, settled
+       PHE 1.67 steps, TDC step 9.03 ps, no count error
+   * - loop bench, transistor run
+     - typical
+     - 10
+     - schematic
+     - 51.0 ms (18,320 points)
+     - 16.1, 14.1
+     - no count error, correction -3.4 ps of the right sign, 15.45 mW (DCO
+       6.38, buffer 3.14, counter 0.55, retimer 0.75, TDC 4.64)
+SLOW_FAST_ROWS   * - ``make loop-full``, whole loop
+     - typical
+     - 25
+     - schematic
+     - 51.7 ms (39,615 points)
+     - 34.6, not printed
+     - over the first 24 cycles: wander 11.8 ps, start error 74.3 ps, PHE
+       +20/256 cycle (2.8 steps) at the end, no count error
+   * - first loop, settling run
+     - typical
+     - 35
+     - oscillator and counter behavioural, bank drivers, the rest schematic
+     - 44.5 ms (62,808 points)
+     - 46.9, not printed
+     - in CI, wander 5.3 ps and start error 80.4 ps
+   * - first loop, whole loop
+     - typical
+     - 35
+     - schematic
+     - 37.9 ms
+     - 36.9, not printed
+     - wander 12.4 ps, start error 130.6 ps, no count error, 15.4 mW
+
+The loop bench at typical used 31.2 CPU minutes in all, with the tuning and
+clock-path runs and both start probes. Its two runs ran side by side, so the
+bench took about 24 minutes of wall time.
+
+The whole-loop run stopped 3 ns after the last fref edge, before the falling
+ckr edge at which the bench reads the last count, so the bench stopped
+without printing. Its figures were read with the bench's own functions over
+the first 24 fref edges. Its run time is what matters here: 34.6 minutes
+for 25 cycles at typical, over the 30 minutes of a corner even before the
+machine is loaded as in CI, so the two runs stay at every corner.
+
+At typical the settling run's phase error rises from 90 ps to 175 ps within
+about 20 cycles and then comes back at about 0.5 ps a cycle. The logic's
+PHE passes zero near cycle 19 and sits at +12/256 cycle, one code past the
+lock point's two codes, for the last five cycles (its period estimate is 32
+steps, so a code is 8/256). The wander row is met, but ``settled`` is not:
+after 25 cycles the loop is still coming back from its overshoot. The whole
+transistor loop of 25 cycles shows the same shape, ending at +20/256. The
+overshoot is the one that the note on the TDC in the loop describes, a
+phase detector steeper near lock than the logic's period estimate implies.
 
 Behavioural blocks
 ------------------
