@@ -33,8 +33,10 @@ NEAR_LOCK_FRACTION = 0.50
 # after the sixth fref edge is the first one after realignment.
 REALIGNED = 5
 
-# No run may take longer in CI, where it goes 1.5 to 2 times slower than alone
+# No run may take longer in CI, where it goes 1.5 to 2 times slower than alone. The whole loop is a record
+# that CI does not run.
 RUN_MINUTES = 40
+WHOLE_MINUTES = 70
 
 # tank and buffer settle from the operating point before fref starts
 SETTLE = 10e-9
@@ -373,7 +375,7 @@ def link_logic(folder):
     place.symlink_to(VVP)
 
 
-def closed_loop(presets, blocks, cycles, fraction, name, snapshots=False):
+def closed_loop(presets, blocks, cycles, fraction, name, snapshots=False, minutes=RUN_MINUTES):
     """Run the loop deck for cycles reference edges from a start fraction, and measure it."""
     where = spice.corner()
     folder, vdd = Path(where["dir"]), where["vdd"]
@@ -388,7 +390,7 @@ def closed_loop(presets, blocks, cycles, fraction, name, snapshots=False):
     stop = delay + (cycles - 1) / REFERENCE_HZ + 7e-9
     extra = TDC if snapshots else ()
     log, cpu, wall = spice.run_timed(deck(f"ragvane {name}", presets, blocks, stop, delay, f"{name}.txt", extra),
-                                     name, minutes=RUN_MINUTES)
+                                     name, minutes=minutes)
 
     found, errors, phe = figures(folder / f"{name}.txt", vdd, cycles, snapshots)
     with open(folder / f"{name}_cycles.csv", "w") as table:
@@ -419,7 +421,7 @@ def named(prefix, timing):
 
 def whole(presets):
     """The whole transistor loop in one run."""
-    found, timing, _, _ = closed_loop(presets, BLOCKS, CYCLES, START_FRACTION, "loop", snapshots=True)
+    found, timing, _, _ = closed_loop(presets, BLOCKS, CYCLES, START_FRACTION, "loop", True, WHOLE_MINUTES)
     return found | named("whole", timing)
 
 

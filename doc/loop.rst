@@ -356,7 +356,24 @@ time of the ngspice process.
      - 16.1, 14.1
      - no count error, correction -3.4 ps of the right sign, 15.45 mW (DCO
        6.38, buffer 3.14, counter 0.55, retimer 0.75, TDC 4.64)
-SLOW_FAST_ROWS   * - ``make loop-full``, whole loop
+   * - loop bench, settling run
+     - slow
+     - 25
+     - oscillator and counter behavioural, no bank drivers, the rest
+       schematic
+     - 53.3 ms (23,071 points)
+     - 20.7, 14.3
+     - wander 11.7 ps, start error 87.3 ps, slope +1.08 ps a cycle, settled
+       PHE 2.46 steps, TDC step 14.3 ps, no count error
+   * - loop bench, transistor run
+     - slow
+     - 10
+     - schematic
+     - 68.0 ms (18,324 points)
+     - 22.4, 16.5
+     - no count error, correction -12.8 ps of the right sign, 13.0 mW (DCO
+       6.25, buffer 2.47, counter 0.48, retimer 0.65, TDC 3.16)
+FAST_ROWS   * - ``make loop-full``, whole loop
      - typical
      - 25
      - schematic
@@ -387,8 +404,10 @@ The whole-loop run stopped 3 ns after the last fref edge, before the falling
 ckr edge at which the bench reads the last count, so the bench stopped
 without printing. Its figures were read with the bench's own functions over
 the first 24 fref edges. Its run time is what matters here: 34.6 minutes
-for 25 cycles at typical, over the 30 minutes of a corner even before the
-machine is loaded as in CI, so the two runs stay at every corner.
+for 25 cycles at typical, over the 30 minutes of a corner. A second
+whole-loop run at typical, beside the slow and fast loop benches and other
+jobs, had not finished after 40 minutes and was stopped by the bench's run
+limit. So the two runs stay at every corner.
 
 At typical the settling run's phase error rises from 90 ps to 175 ps within
 about 20 cycles and then comes back at about 0.5 ps a cycle. The logic's
@@ -399,6 +418,15 @@ after 25 cycles the loop is still coming back from its overshoot. The whole
 transistor loop of 25 cycles shows the same shape, ending at +20/256. The
 overshoot is the one that the note on the TDC in the loop describes, a
 phase detector steeper near lock than the logic's period estimate implies.
+
+At slow the phase error rises from 90 ps to 179 ps by cycle 19 and then
+creeps up by about 0.3 ps a cycle. PHE holds -6/256 cycle from cycle 19 on,
+about half of one code (the period estimate there is about 23 steps, so a
+code is about 11/256), which is the hunt inside one code that a settled loop
+shows. The last ten PHE readings still include -28/256 at cycles 16 and 17,
+so ``settled`` reads 2.46 steps. At both corners the loop needs more than
+25 cycles from a start of 80 to 90 ps before its last ten PHE readings lie
+within one step of the lock point.
 
 Behavioural blocks
 ------------------
