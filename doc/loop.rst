@@ -373,7 +373,24 @@ time of the ngspice process.
      - 22.4, 16.5
      - no count error, correction -12.8 ps of the right sign, 13.0 mW (DCO
        6.25, buffer 2.47, counter 0.48, retimer 0.65, TDC 3.16)
-FAST_ROWS   * - ``make loop-full``, whole loop
+   * - loop bench, settling run
+     - fast
+     - 25
+     - oscillator and counter behavioural, no bank drivers, the rest
+       schematic
+     - 50.7 ms (24,729 points)
+     - 21.1, 20.9
+     - wander 9.5 ps, start error 110.2 ps, slope +0.71 ps a cycle, settled
+       PHE 6.83 steps, TDC step 6.45 ps, no count error
+   * - loop bench, transistor run
+     - fast
+     - 10
+     - schematic
+     - 55.8 ms (18,328 points)
+     - 17.4, 17.4
+     - no count error, correction +42.8 ps of the right sign, 17.5 mW (DCO
+       6.87, buffer 3.83, counter 0.63, retimer 0.86, TDC 5.26)
+   * - ``make loop-full``, whole loop
      - typical
      - 25
      - schematic
@@ -396,9 +413,10 @@ FAST_ROWS   * - ``make loop-full``, whole loop
      - 36.9, not printed
      - wander 12.4 ps, start error 130.6 ps, no count error, 15.4 mW
 
-The loop bench at typical used 31.2 CPU minutes in all, with the tuning and
-clock-path runs and both start probes. Its two runs ran side by side, so the
-bench took about 24 minutes of wall time.
+The loop bench used 31.2 CPU minutes in all at typical, 36.5 at slow and
+44.4 at fast, with the tuning and clock-path runs and both start probes. Its
+two runs ran side by side, so the bench took about 24 minutes of wall time
+at typical.
 
 The whole-loop run stopped 3 ns after the last fref edge, before the falling
 ckr edge at which the bench reads the last count, so the bench stopped
@@ -427,6 +445,15 @@ shows. The last ten PHE readings still include -28/256 at cycles 16 and 17,
 so ``settled`` reads 2.46 steps. At both corners the loop needs more than
 25 cycles from a start of 80 to 90 ps before its last ten PHE readings lie
 within one step of the lock point.
+
+At fast the first loop's fault is still there. PHE climbs to +35/256 cycle
+by cycle 20 and holds it to the end, about seven steps past the lock point,
+while the phase error sits near 201 ps and falls by about 0.6 ps a cycle.
+The wander (9.5 ps) meets its row, and ``settled`` (6.83 steps) does not.
+In the transistor run at fast the phase error moves by about 7 ps a cycle
+from the first cycle, before the logic has acted (the preset codes measured
+3098.3 MHz, 1.7 MHz under 3.1 GHz), so its correction of the right sign
+there says little about the loop.
 
 Behavioural blocks
 ------------------
