@@ -448,7 +448,7 @@ within one step of the lock point.
 
 At fast the first loop's fault is still there. PHE climbs to +35/256 cycle
 by cycle 20 and holds it to the end, about seven steps past the lock point,
-while the phase error sits near 201 ps and falls by about 0.6 ps a cycle.
+while the phase error sits near 201 ps and falls by about 0.5 ps a cycle.
 The wander (9.5 ps) meets its row, and ``settled`` (6.83 steps) does not.
 In the transistor run at fast the phase error moves by about 7 ps a cycle
 from the first cycle, before the logic has acted (the preset codes measured
