@@ -42,11 +42,13 @@ oscillator now reads the logic's outputs directly, which are the inverters'
 inputs, and the settling deck leaves the inverters out. That saved another
 17% per step in the profile.
 
-The fixes, all in ``benches/loop.py``: ``set xtrtol=7`` in every loop deck,
-a maximum step of a 25th of a ckv cycle where the oscillator is
-behavioural, no bank drivers in the settling deck and 25 cycles in place of
-35. The
-transistor decks keep the fiftieth. In the whole deck ``trtol`` 7 moved the
-ckv edges by up to 1.36 ps over the first 13.5 ns, a frequency change of
-about 1e-4, which is the accuracy that the tuning runs, with no XSPICE
-device, measure the preset frequency at.
+The loop bench now sets ``xtrtol=7`` in every loop deck and gives the
+settling deck a maximum step of a 25th of a ckv cycle, no bank drivers and
+25 cycles in place of 35. The transistor decks keep the fiftieth. In the
+whole deck ``trtol`` 7 moved the ckv edges by up to 1.36 ps over the first
+13.5 ns, a frequency change of about 1e-4, which is the accuracy at which the
+tuning runs, with no XSPICE device, measure the preset frequency.
+
+The settling run then took 13.8 minutes at typical (35.9 ms a step, 22,902
+points), 20.7 at slow and 21.1 at fast, on a machine loaded by other
+simulations, against 46.9 minutes for 35 cycles at typical before.
