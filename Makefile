@@ -22,11 +22,11 @@ build/rtl/ragvane_cosim.vvp: $(wildcard rtl/*.sv)
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ -s ragvane_cosim $(sort $(wildcard rtl/*.sv))
 
-# Closed loop on transistors at the typical corner
+# Closed loop at the typical corner
 loop: setup
 	signoff sim signoff/ragvane.toml loop --corner typical
 
-# Whole transistor loop, 35 cycles in one run (about 37 minutes at typical)
+# Whole transistor loop in one run
 loop-full: setup
 	signoff sim signoff/ragvane.toml loop_full --corner typical
 
