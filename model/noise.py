@@ -1,0 +1,166 @@
+#!/usr/bin/env python3
+"""Jitter budget by source at one corner: DCO phase noise from the schematic, TDC and reference from the plan."""
+
+import argparse
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "model"))
+
+import gains  # noqa: E402
+
+FREF_HZ = gains.FREF_HZ
+FCW = 32
+START_HZ = 10e3
+STOP_HZ = 50e6
+BUDGET_PS = 2.5
+
+# Crystal oscillator: -150 dBc/Hz at 10 kHz falling as 1/f onto a -160 dBc/Hz floor
+REFERENCE_FLOOR = 1e-16
+REFERENCE_AT_10K = 1e-15
+
+# TDC step at slow in the plan. The tdc bench gives no slow figure yet.
+TDC_STEP_S = 11e-12
+
+CODES = {"top": 127, "mid": 64}
+GROUPS = ("tail", "pair", "coil", "pvt_pullups", "pvt_switches", "bias")
+
+
+def tdc_level(step, carrier, fref=FREF_HZ):
+    """In-band L(f) of a TDC's quantization, white at the reference rate."""
+    return (2 * np.pi * step * carrier) ** 2 / 12 / fref
+
+
+def reference_noise(frequency, fcw=FCW):
+    """The reference's L(f) as it reaches the output, times FCW squared."""
+    frequency = np.asarray(frequency, dtype=float)
+    own = REFERENCE_FLOOR + (REFERENCE_AT_10K - REFERENCE_FLOOR) * 1e4 / frequency
+    return own * fcw ** 2
+
+
+def loop_gains():
+    """alpha and rho of tracking gear 2 as the RTL holds them."""
+    name, kdco, target = gains.GEARS[-1]
+    alpha, rho = gains.design(target, kdco)
+    alpha_int, rho_int = gains.quantise(alpha, rho)
+    return alpha_int / gains.ALPHA_SCALE, rho_int / gains.RHO_SCALE, kdco
+
+
+def loop_shapes(frequency, kdco_scale=1.0):
+    """|H|^2 (reference and TDC to the output) and |1 - H|^2 (DCO to the output) at the given offsets."""
+    alpha, rho, kdco = loop_gains()
+    closed = gains.closed_loop(np.asarray(frequency, dtype=float), alpha, rho, kdco * kdco_scale)
+    return np.abs(closed) ** 2, np.abs(1 - closed) ** 2
+
+
+def jitter_seconds(frequency, level, carrier, start=START_HZ, stop=STOP_HZ):
+    from ragvane import noise
+    return noise.integrated_phase(frequency, level, start, stop) / (2 * np.pi * carrier)
+
+
+def budget(result, tdc_step=TDC_STEP_S, kdco_scale=1.0):
+    """Jitter in seconds rms of each source through the loop, and the shaped spectra for the plot."""
+    frequency = np.geomspace(START_HZ, STOP_HZ, 400)
+    low, high = loop_shapes(frequency, kdco_scale)
+    carrier = FCW * FREF_HZ
+    spectra = {name: level * high for name, level in result.noise(frequency).items()}
+    spectra["tdc"] = np.full(frequency.size, tdc_level(tdc_step, carrier)) * low
+    spectra["reference"] = reference_noise(frequency) * low
+    jitter = {name: jitter_seconds(frequency, level, carrier) for name, level in spectra.items()}
+    return frequency, spectra, jitter
+
+
+def plot(runs, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    offsets = np.geomspace(1e4, 1e8, 200)
+    figure, axes = plt.subplots(1, len(runs), figsize=(9, 3.6), sharey=True, dpi=80)
+    for axis, (label, result) in zip(np.atleast_1d(axes), runs.items()):
+        levels = result.noise(offsets)
+        total = sum(levels.values())
+        for name in GROUPS:
+            if name in levels and np.any(levels[name] > 0):
+                axis.semilogx(offsets, 10 * np.log10(np.maximum(levels[name], 1e-30)), label=name, lw=1)
+        axis.semilogx(offsets, 10 * np.log10(total), "k", label="total", lw=1.6)
+        axis.set_title(f"{label} code, {result.frequency / 1e9:.3f} GHz", fontsize=9)
+        axis.set_xlabel("offset (Hz)", fontsize=8)
+        axis.set_ylim(-170, -70)
+        axis.grid(True, which="both", lw=0.3)
+        axis.tick_params(labelsize=7)
+    np.atleast_1d(axes)[0].set_ylabel("L(f) free running (dBc/Hz)", fontsize=8)
+    np.atleast_1d(axes)[-1].legend(fontsize=7, loc="lower left")
+    figure.suptitle("DCO phase noise by source, slow corner, schematic (estimate from device noise)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--plot", default=str(ROOT / "doc" / "plots" / "noise_slow.png"))
+    parser.add_argument("--kicks", type=int, default=24)
+    parser.add_argument("--tdc-step-ps", type=float, default=TDC_STEP_S * 1e12)
+    args = parser.parse_args(argv)
+
+    from ragvane import noise, spice, tuning
+    where = spice.corner()
+
+    import concurrent.futures
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        jobs = {label: pool.submit(noise.measure, tuning.Codes(code), ("tank_p", "tail", "a6"), args.kicks, 5e-12,
+                                   True, f"noise_{label}")
+                for label, code in CODES.items()}
+        runs = {label: job.result() for label, job in jobs.items()}
+
+    print(f"corner {where['corner']}: schematic DCO, phase noise and random jitter are estimates from device "
+          f"noise and the impulse sensitivity, not simulated jitter")
+    cpu = 0.0
+    for label, result in runs.items():
+        summary = result.summary()
+        cpu += result.cpu_seconds
+        print(f"\n{label} code {CODES[label]}: {result.frequency / 1e9:.4f} GHz, swing {result.swing:.3f} V, "
+              f"L(1 MHz) {summary['total_dbc_hz_at_1mhz']:.1f} dBc/Hz (1/f^2 part "
+              f"{summary['white_dbc_hz_at_1mhz']:.1f}), 1/f^3 corner {summary['flicker_corner_hz'] / 1e3:.0f} kHz")
+        for node, coefficients in result.isf.items():
+            grid = np.linspace(0, 2 * np.pi, 256, endpoint=False)
+            values = noise.isf_values(coefficients, grid)
+            print(f"  ISF {node}: rms {np.sqrt(np.mean(values ** 2)):.3e} rad/C, mean {coefficients[0]:.3e} rad/C")
+        print("  source         L(1 MHz) dBc/Hz  1/f^2 part  1/f^3 corner kHz")
+        for name in GROUPS:
+            white, flicker = result.white.get(name, 0.0), result.flicker.get(name, 0.0)
+            if white + flicker <= 0:
+                continue
+            print(f"  {name:14s} {summary['by_source'][name]:14.1f}  {noise.dbc(white / 1e12):10.1f}  "
+                  f"{flicker / white / 1e3:16.0f}")
+
+        frequency, spectra, jitter = budget(result, args.tdc_step_ps * 1e-12)
+        total = math.sqrt(sum(value ** 2 for value in jitter.values()))
+        print(f"  jitter 10 kHz to 50 MHz, gear 2 at nominal K_DCO (random jitter is an estimate):")
+        for name, value in jitter.items():
+            share = (value / total) ** 2
+            print(f"    {name:14s} {value * 1e12:7.3f} ps rms  {100 * share:5.1f}% of the variance")
+        print(f"    {'total':14s} {total * 1e12:7.3f} ps rms against {BUDGET_PS} ps")
+
+    print(f"\nCPU seconds of the runs: {cpu:.0f}")
+    path = Path(args.plot)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    plot(runs, path)
+    print(f"plot written to {path} ({os.path.getsize(path) / 1e3:.0f} kB)")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except Exception as error:
+        print(f"noise budget failed: {error}", file=sys.stderr)
+        sys.exit(1)
