@@ -30,7 +30,7 @@ REFERENCE_AT_10K = 1e-15
 TDC_STEP_S = 11e-12
 
 CODES = {"top": 127, "mid": 64}
-GROUPS = ("tail", "pair", "coil", "pvt_pullups", "pvt_switches", "bias")
+GROUPS = ("tail_thermal", "tail_flicker", "pair", "coil", "pvt_pullups", "pvt_switches", "bias")
 
 
 def tdc_level(step, carrier, fref=FREF_HZ):
@@ -66,15 +66,66 @@ def jitter_seconds(frequency, level, carrier, start=START_HZ, stop=STOP_HZ):
 
 
 def budget(result, tdc_step=TDC_STEP_S, kdco_scale=1.0):
-    """Jitter in seconds rms of each source through the loop, and the shaped spectra for the plot."""
+    """Jitter in seconds rms of each source through the loop.
+
+    The DCO's sources and the reference come from their spectra through the loop's transfer functions. The
+    TDC comes from the time-domain loop with the lock point on a code boundary, where PHE reads half a step
+    either side and the loop settles into a limit cycle that no device noise in the spectrum would show.
+    """
     frequency = np.geomspace(START_HZ, STOP_HZ, 400)
     low, high = loop_shapes(frequency, kdco_scale)
     carrier = FCW * FREF_HZ
-    spectra = {name: level * high for name, level in result.noise(frequency).items()}
-    spectra["tdc"] = np.full(frequency.size, tdc_level(tdc_step, carrier)) * low
-    spectra["reference"] = reference_noise(frequency) * low
-    jitter = {name: jitter_seconds(frequency, level, carrier) for name, level in spectra.items()}
-    return frequency, spectra, jitter
+    jitter = {name: jitter_seconds(frequency, level * high, carrier) for name, level in result.noise(frequency).items()}
+    jitter["reference"] = jitter_seconds(frequency, reference_noise(frequency) * low, carrier)
+    jitter["tdc"] = sampled_jitter(time_domain(0.0, carrier, tdc_step, kdco_scale=kdco_scale), carrier)
+    linear = jitter_seconds(frequency, np.full(frequency.size, tdc_level(tdc_step, carrier)) * low, carrier)
+    together = sampled_jitter(time_domain(sum(result.white.values()), carrier, tdc_step, kdco_scale=kdco_scale),
+                              carrier)
+    return jitter, {"tdc_linear": linear, "tdc_with_dco_white": together}
+
+
+def time_domain(white, carrier, tdc_step, cycles=2 ** 17, seed=1, kdco_scale=1.0):
+    """Output phase of the tracking loop, one sample a reference cycle, in output cycles.
+
+    The DCO adds white FM of L(f) = white / f^2, and PHE is quantized with the lock point on a code
+    boundary, so it reads half a step either side (tdc_step 0 leaves it unquantized).
+    """
+    alpha, rho, kdco = loop_gains()
+    gain = kdco * kdco_scale / FREF_HZ
+    random = np.random.default_rng(seed)
+    increments = random.normal(0.0, math.sqrt(white / FREF_HZ), cycles)
+    step = tdc_step * carrier
+    phase = np.zeros(cycles)
+    codes = np.zeros(cycles)
+    integrator = 0.0
+    for n in range(cycles - 1):
+        error = -phase[n]
+        if step > 0:
+            error = step * (math.floor(error / step) + 0.5)
+        integrator += rho * error
+        codes[n] = alpha * error + integrator
+        applied = codes[n - 2] if n >= 2 else 0.0
+        phase[n + 1] = phase[n] + gain * applied + increments[n]
+    return phase
+
+
+def sampled_jitter(phase, carrier, start=START_HZ, stop=STOP_HZ, segments=8):
+    """rms jitter in seconds from start to stop of phase samples (cycles) at the reference rate."""
+    phase = np.asarray(phase, dtype=float)
+    length = phase.size // segments
+    if length < FREF_HZ / start:
+        raise ValueError("the record is too short to resolve the lowest offset")
+    window = np.hanning(length)
+    power = np.zeros(length // 2 + 1)
+    for index in range(segments):
+        piece = phase[index * length:(index + 1) * length]
+        piece = (piece - piece.mean()) * window
+        power += np.abs(np.fft.rfft(piece)) ** 2
+    density = 2 * power / segments / (FREF_HZ * np.sum(window ** 2))
+    frequency = np.fft.rfftfreq(length, 1 / FREF_HZ)
+    inside = (frequency >= start) & (frequency <= stop)
+    variance = np.sum(density[inside]) * (frequency[1] - frequency[0])
+    return math.sqrt(variance) / carrier
 
 
 def plot(runs, path):
@@ -142,13 +193,16 @@ def main(argv=None):
             print(f"  {name:14s} {summary['by_source'][name]:14.1f}  {noise.dbc(white / 1e12):10.1f}  "
                   f"{flicker / white / 1e3:16.0f}")
 
-        frequency, spectra, jitter = budget(result, args.tdc_step_ps * 1e-12)
+        jitter, checks = budget(result, args.tdc_step_ps * 1e-12)
         total = math.sqrt(sum(value ** 2 for value in jitter.values()))
-        print(f"  jitter 10 kHz to 50 MHz, gear 2 at nominal K_DCO (random jitter is an estimate):")
+        print(f"  jitter 10 kHz to 50 MHz through tracking gear 2 at nominal K_DCO, TDC step {args.tdc_step_ps:g} ps "
+              f"(random jitter is an estimate from device noise):")
         for name, value in jitter.items():
-            share = (value / total) ** 2
-            print(f"    {name:14s} {value * 1e12:7.3f} ps rms  {100 * share:5.1f}% of the variance")
+            flag = "  over a tenth of the budget" if value > BUDGET_PS * 1e-12 / 10 else ""
+            print(f"    {name:14s} {value * 1e12:7.3f} ps rms  {100 * (value / total) ** 2:5.1f}% of the variance{flag}")
         print(f"    {'total':14s} {total * 1e12:7.3f} ps rms against {BUDGET_PS} ps")
+        print(f"  TDC as white quantization noise instead: {checks['tdc_linear'] * 1e12:.3f} ps; time-domain loop with "
+              f"the DCO's white noise and the quantizer together: {checks['tdc_with_dco_white'] * 1e12:.3f} ps")
 
     print(f"\nCPU seconds of the runs: {cpu:.0f}")
     path = Path(args.plot)

@@ -448,20 +448,20 @@ class Result:
     def noise(self, offsets):
         """L(f) of each source at the given offsets, as ratios."""
         offsets = np.asarray(offsets, dtype=float)
-        return {name: self.white[name] / offsets ** 2 + self.flicker[name] / offsets ** 3 for name in self.white}
+        found = {}
+        for name in self.white:
+            if name == "tail":
+                found["tail_thermal"] = self.white[name] / offsets ** 2
+                found["tail_flicker"] = self.flicker[name] / offsets ** 3
+            else:
+                found[name] = self.white[name] / offsets ** 2 + self.flicker[name] / offsets ** 3
+        return found
 
     def summary(self):
         white = sum(self.white.values())
         flicker = sum(self.flicker.values())
-        by_source = {}
-        for name in self.white:
-            white_part = self.white[name] / OFFSET_HZ ** 2
-            flicker_part = self.flicker[name] / OFFSET_HZ ** 3
-            if name == "tail":
-                by_source["tail_thermal"] = dbc(white_part)
-                by_source["tail_flicker"] = dbc(flicker_part)
-            elif white_part + flicker_part > 0:
-                by_source[name] = dbc(white_part + flicker_part)
+        by_source = {name: dbc(float(level[0])) for name, level in self.noise([OFFSET_HZ]).items()
+                     if level[0] > 0}
         return {"white_dbc_hz_at_1mhz": dbc(white / OFFSET_HZ ** 2),
                 "total_dbc_hz_at_1mhz": dbc(white / OFFSET_HZ ** 2 + flicker / OFFSET_HZ ** 3),
                 "flicker_corner_hz": flicker / white,

@@ -283,3 +283,20 @@ def test_loop_shapes_in_band_and_out_of_band_noise_the_right_way():
     low, high = budget.loop_shapes(frequency)
     assert low[0] == pytest.approx(1, abs=0.02) and high[0] < 1e-3
     assert high[-1] == pytest.approx(1, abs=0.2) and low[-1] < 0.05
+
+
+def test_time_domain_loop_matches_the_shaped_spectrum_without_quantization():
+    white, carrier = 30.0, 3.2e9
+    frequency = np.geomspace(1e4, 5e7, 400)
+    _, high = budget.loop_shapes(frequency)
+    expected = budget.jitter_seconds(frequency, white / frequency ** 2 * high, carrier)
+    phase = budget.time_domain(white, carrier, 0.0, cycles=2 ** 17)
+    assert budget.sampled_jitter(phase, carrier) == pytest.approx(expected, rel=0.15)
+
+
+def test_time_domain_quantizer_reads_half_a_step_either_side():
+    phase = budget.time_domain(1e-6, 3.2e9, 11e-12, cycles=4096)
+    step = 11e-12 * 3.2e9
+    assert np.all(np.abs(phase[1000:]) < step)
+    assert np.ptp(phase[1000:]) > step / 20
+    assert budget.sampled_jitter(phase, 3.2e9, segments=1, start=1e5) > 0.1e-12
