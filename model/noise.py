@@ -174,10 +174,9 @@ def main(argv=None):
 
     print(f"corner {where['corner']}: schematic DCO, phase noise and random jitter are estimates from device "
           f"noise and the impulse sensitivity, not simulated jitter")
-    cpu = 0.0
+    figures, record = {}, {}
     for label, result in runs.items():
         summary = result.summary()
-        cpu += result.cpu_seconds
         print(f"\n{label} code {CODES[label]}: {result.frequency / 1e9:.4f} GHz, swing {result.swing:.3f} V, "
               f"L(1 MHz) {summary['total_dbc_hz_at_1mhz']:.1f} dBc/Hz (1/f^2 part "
               f"{summary['white_dbc_hz_at_1mhz']:.1f}), 1/f^3 corner {summary['flicker_corner_hz'] / 1e3:.0f} kHz")
@@ -185,13 +184,10 @@ def main(argv=None):
             grid = np.linspace(0, 2 * np.pi, 256, endpoint=False)
             values = noise.isf_values(coefficients, grid)
             print(f"  ISF {node}: rms {np.sqrt(np.mean(values ** 2)):.3e} rad/C, mean {coefficients[0]:.3e} rad/C")
-        print("  source         L(1 MHz) dBc/Hz  1/f^2 part  1/f^3 corner kHz")
-        for name in GROUPS:
-            white, flicker = result.white.get(name, 0.0), result.flicker.get(name, 0.0)
-            if white + flicker <= 0:
-                continue
-            print(f"  {name:14s} {summary['by_source'][name]:14.1f}  {noise.dbc(white / 1e12):10.1f}  "
-                  f"{flicker / white / 1e3:16.0f}")
+        print("  source         L(1 MHz) dBc/Hz")
+        for name, level in result.noise([1e6]).items():
+            if level[0] > 0:
+                print(f"  {name:14s} {noise.dbc(float(level[0])):14.1f}")
 
         jitter, checks = budget(result, args.tdc_step_ps * 1e-12)
         total = math.sqrt(sum(value ** 2 for value in jitter.values()))
@@ -201,10 +197,25 @@ def main(argv=None):
             flag = "  over a tenth of the budget" if value > BUDGET_PS * 1e-12 / 10 else ""
             print(f"    {name:14s} {value * 1e12:7.3f} ps rms  {100 * (value / total) ** 2:5.1f}% of the variance{flag}")
         print(f"    {'total':14s} {total * 1e12:7.3f} ps rms against {BUDGET_PS} ps")
+        figures[f"{label}_l1mhz_dbc_hz"] = summary["total_dbc_hz_at_1mhz"]
+        figures[f"{label}_white_l1mhz_dbc_hz"] = summary["white_dbc_hz_at_1mhz"]
+        figures[f"{label}_flicker_corner_khz"] = summary["flicker_corner_hz"] / 1e3
+        figures[f"{label}_jitter_estimate_ps"] = total * 1e12
+        figures.update({f"{label}_{name}_ps": value * 1e12 for name, value in jitter.items()})
+        record[label] = {"codes": CODES[label], "frequency_hz": result.frequency, "swing_v": result.swing,
+                         "white": result.white, "flicker": result.flicker, "jitter_s": jitter, "checks": checks,
+                         "isf": {node: list(values) for node, values in result.isf.items()}}
         print(f"  TDC as white quantization noise instead: {checks['tdc_linear'] * 1e12:.3f} ps; time-domain loop with "
               f"the DCO's white noise and the quantizer together: {checks['tdc_with_dco_white'] * 1e12:.3f} ps")
 
-    print(f"\nCPU seconds of the runs: {cpu:.0f}")
+    (Path(where["dir"]) / "noise_budget.json").write_text(json.dumps(record, indent=1))
+    import resource
+    used = sum(getattr(resource.getrusage(who), field) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)
+               for field in ("ru_utime", "ru_stime"))
+    figures["cpu_minutes"] = used / 60
+    print()
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
     path = Path(args.plot)
     path.parent.mkdir(parents=True, exist_ok=True)
     plot(runs, path)
