@@ -141,14 +141,14 @@ def plot(runs, path):
         for name in GROUPS:
             if name in levels and np.any(levels[name] > 0):
                 axis.semilogx(offsets, 10 * np.log10(np.maximum(levels[name], 1e-30)), label=name, lw=1)
-        axis.semilogx(offsets, 10 * np.log10(total), "k", label="total", lw=1.6)
+        axis.semilogx(offsets, 10 * np.log10(total), "k--", label="total", lw=1.2)
         axis.set_title(f"{label} code, {result.frequency / 1e9:.3f} GHz", fontsize=9)
         axis.set_xlabel("offset (Hz)", fontsize=8)
-        axis.set_ylim(-170, -70)
+        axis.set_ylim(-170, -50)
         axis.grid(True, which="both", lw=0.3)
         axis.tick_params(labelsize=7)
     np.atleast_1d(axes)[0].set_ylabel("L(f) free running (dBc/Hz)", fontsize=8)
-    np.atleast_1d(axes)[-1].legend(fontsize=7, loc="lower left")
+    np.atleast_1d(axes)[-1].legend(fontsize=7, loc="upper right")
     figure.suptitle("DCO phase noise by source, slow corner, schematic (estimate from device noise)", fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=80)
