@@ -128,7 +128,7 @@ def sampled_jitter(phase, carrier, start=START_HZ, stop=STOP_HZ, segments=8):
     return math.sqrt(variance) / carrier
 
 
-def plot(runs, path):
+def plot(runs, path, corner):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -138,10 +138,10 @@ def plot(runs, path):
     for axis, (label, result) in zip(np.atleast_1d(axes), runs.items()):
         levels = result.noise(offsets)
         total = sum(levels.values())
+        axis.semilogx(offsets, 10 * np.log10(total), color="0.75", label="total", lw=4)
         for name in GROUPS:
             if name in levels and np.any(levels[name] > 0):
                 axis.semilogx(offsets, 10 * np.log10(np.maximum(levels[name], 1e-30)), label=name, lw=1)
-        axis.semilogx(offsets, 10 * np.log10(total), "k--", label="total", lw=1.2)
         axis.set_title(f"{label} code, {result.frequency / 1e9:.3f} GHz", fontsize=9)
         axis.set_xlabel("offset (Hz)", fontsize=8)
         axis.set_ylim(-170, -50)
@@ -149,7 +149,7 @@ def plot(runs, path):
         axis.tick_params(labelsize=7)
     np.atleast_1d(axes)[0].set_ylabel("L(f) free running (dBc/Hz)", fontsize=8)
     np.atleast_1d(axes)[-1].legend(fontsize=7, loc="upper right")
-    figure.suptitle("DCO phase noise by source, slow corner, schematic (estimate from device noise)", fontsize=9)
+    figure.suptitle(f"DCO phase noise by source, {corner} corner, schematic (estimate from device noise)", fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=80)
     plt.close(figure)
@@ -218,7 +218,7 @@ def main(argv=None):
         print(f"{name} = {value:.6g}")
     path = Path(args.plot)
     path.parent.mkdir(parents=True, exist_ok=True)
-    plot(runs, path)
+    plot(runs, path, where["corner"])
     print(f"plot written to {path} ({os.path.getsize(path) / 1e3:.0f} kB)")
     return 0
 

@@ -1,0 +1,321 @@
+Phase noise and jitter budget
+=============================
+
+The jitter row of the specification is an estimate at the slow corner:
+integrated from 10 kHz to 50 MHz, at most 2.5 ps rms. ngspice has no periodic
+noise analysis and its devices are silent in a transient, so we cannot
+simulate the DCO's phase noise directly. We estimate it instead from two
+things that ngspice does give: how much a small charge injected at each node
+moves the oscillator's phase (the impulse sensitivity function, ISF), and the
+noise of every device at the bias points that it passes through over a cycle
+(``.noise`` with the terminals held there). The loop then shapes the DCO's
+noise, the TDC's quantization and the reference's noise with the transfer
+functions of ``model/gains.py``.
+
+Every jitter figure on this page is an estimate from device noise and the
+ISF, not a simulated jitter. The DCO figures come from the schematic and the
+loop shaping from the model.
+
+Method
+------
+
+**Kicks.** ``ragvane/noise.py`` runs the DCO at fixed codes with its buffer,
+the 150 fF clock load and the kit inverters on every bank pin, as the dco
+bench does. After a 4 ns lead-in it injects 24 triangular charge kicks of
+50 fC (10 ps wide) into each node in turn, 1.4 ns apart and spread over the
+cycle by golden-ratio offsets. 50 fC is about 2% of the tank's charge at the
+peak. The kick sign alternates, so that a drift of the oscillator cannot pass
+for a mean sensitivity. The kicks are current sources of the testbench,
+outside the DCO.
+
+A second run without kicks gives the reference crossings. The phase step of
+each kick is the shift of the zero crossings of ``tank_p - tank_n`` between
+the two runs, read once the amplitude has recovered (0.9 ns after the kick).
+The recovery matters because a kick changes the amplitude as well as the
+phase, and the swing turns into frequency through the varactors on the tank:
+about a third of the final step of a kick arrives during the recovery. A
+fifth-order Fourier series through the 24 points gives the ISF in radians per
+coulomb. The kicked nodes are ``tank_p``, the tail node, and the switch node
+``a6`` of the PVT bank's top bit. ``tank_n`` follows from ``tank_p`` half a
+cycle later, since the DCO is symmetric.
+
+**Device noise.** From the cycles before the first kick we take the terminal
+voltages of every noise source at 32 phases of the cycle. A second deck holds
+one copy of each device, its terminals driven by DC sources at the bias point,
+and reads its drain current through a 1 ohm CCVS. ``.noise`` from 1 kHz to
+1 GHz at each bias point gives the thermal density W (at 1 GHz) and the
+flicker coefficient K (S = W + K/f) of every device. These decks run with the
+default sparse solver, because KLU breaks ``.noise``.
+
+**Phase noise.** A noise current i(t) between nodes a and b moves the phase
+at a rate ``(g_a(phi) - g_b(phi)) i(t)``, where g is the ISF of the node. For
+white noise of density W(phi), and with c_n the complex Fourier coefficients
+of ``m(phi) = (g_a - g_b) sqrt(W)``,
+
+.. math::
+
+   L(f) = \frac{\sum_n |c_n|^2}{2 (2 \pi f)^2}
+
+and for flicker only the mean c_0 of ``(g_a - g_b) sqrt(K)`` folds down to
+the carrier, giving a 1/f^3 term ``|c_0|^2 / (2 (2 pi f)^2 f)``. The sources
+reach the tank as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Reaches the tank through
+   * - tail device (thermal and flicker)
+     - the tail node's ISF
+   * - cross-coupled pair
+     - NMOS between ``tank_p`` and the tail, PMOS between ``tank_p`` and vdd,
+       both sides counted
+   * - coil loss
+     - the series resistance as a Norton current across the tank,
+       ``4kT R_s / ((n w0 L)^2 + R_s^2)`` at harmonic n, and the substrate
+       resistors through their 20 fF
+   * - PVT pull-ups (off bits 3 to 6)
+     - into the switch node, then through the bit's capacitor. Bit 6 uses the
+       ``a6`` ISF, the others the ``tank_p`` ISF, which is larger
+   * - PVT switches and pull-downs (on bits)
+     - a switch is a series resistance with the bit's two capacitors across
+       the tank. A pull-down feeds the mid-point, so it reaches both tank
+       nodes alike
+   * - bias
+     - ``.noise`` of vbn with the tail gate and the 1 pF filter on it, times
+       the tail's gm over the cycle, through the tail node's ISF
+
+The loop sees the DCO's noise through ``|1 - H|^2`` and the reference's and
+the TDC's through ``|H|^2``, with H the closed loop of tracking gear 2 at
+nominal K_DCO (2.00 MHz, 1.21 dB).
+
+**TDC.** The lock point sits on a TDC code boundary, so in lock PHE reads half
+a step either side of zero and the loop runs a small limit cycle instead of
+seeing white quantization noise. ``model/noise.py`` runs the loop in the time
+domain (the same PI filter, two cycles of latency, PHE quantized at the
+boundary) for 2^17 reference cycles and integrates the output phase's
+spectrum from 10 kHz to 50 MHz. The step is 11 ps, the plan's figure at slow,
+because the tdc bench gives no figure there yet.
+
+**Reference.** The crystal oscillator is -150 dBc/Hz at 10 kHz, falling as 1/f
+onto a -160 dBc/Hz floor, and reaches the output 32 squared (30.1 dB) higher.
+
+Checks of the method
+--------------------
+
+The coil's share at the top code at slow, -127.7 dBc/Hz at 1 MHz, agrees with
+the hand figure for a sinusoidal ISF (parallel tank resistance 182 ohm,
+2.2 pF, 1.03 V differential peak) of -128.4 dBc/Hz. The tail node's mean
+sensitivity, 6.8e10 rad/C, is 10.8 MHz of frequency per mA into the tail
+node. Two runs at the top code with 0.2 mA of DC current into the tail node
+either way moved the DCO by 12.0 MHz/mA (hand runs at slow, outside signoff).
+The ``a6`` node's ISF is 0.89 of ``tank_p``'s, so the other pull-ups, taken
+at ``tank_p``, are overstated by about 1 dB. Without the quantizer, the
+time-domain loop gives the DCO's white noise within 15% of the spectral
+integration (``tests/test_noise.py``).
+
+Results at slow
+---------------
+
+Schematic (DCO) and model (loop), from ``make noise``, which runs
+``signoff sim signoff/ragvane.toml noise --corner slow``. It took 11.6 CPU
+minutes. The codes are the top PVT code (127, every bit off, every pull-up
+loading the tank) and the mid code (64), with both fine banks at mid code.
+
+.. list-table:: DCO phase noise at 1 MHz, free running (dBc/Hz, estimate)
+   :header-rows: 1
+
+   * - Source
+     - Top code, 3.379 GHz
+     - Mid code, 3.063 GHz
+   * - tail, thermal
+     - -127.3
+     - -128.5
+   * - tail, flicker
+     - -127.9
+     - -128.0
+   * - cross-coupled pair
+     - -119.8
+     - -122.2
+   * - coil loss
+     - -127.7
+     - -127.8
+   * - PVT pull-ups
+     - -133.5
+     - -137.9
+   * - PVT switches and pull-downs
+     - none on
+     - -139.6
+   * - bias
+     - -102.8
+     - -102.9
+   * - total
+     - -102.7
+     - -102.9
+   * - total, 1/f^2 part alone
+     - -105.6
+     - -105.8
+   * - 1/f^3 corner
+     - 955 kHz
+     - 952 kHz
+
+.. list-table:: Jitter from 10 kHz to 50 MHz (ps rms, estimate)
+   :header-rows: 1
+
+   * - Source
+     - Top code
+     - Mid code
+   * - tail, thermal
+     - 0.038
+     - 0.033
+   * - tail, flicker
+     - 0.034
+     - 0.034
+   * - cross-coupled pair
+     - 0.088
+     - 0.067
+   * - coil loss
+     - 0.036
+     - 0.035
+   * - PVT pull-ups
+     - 0.018
+     - 0.011
+   * - PVT switches and pull-downs
+     - none on
+     - 0.009
+   * - bias
+     - 0.621
+     - 0.611
+   * - reference
+     - 0.043
+     - 0.043
+   * - TDC, 11 ps step, lock point on a code boundary
+     - 0.805
+     - 0.805
+   * - total
+     - 1.023
+     - 1.015
+
+The plot ``doc/plots/noise_slow.png`` is made by the same command and shows
+the free-running spectrum of each source at both codes.
+
+.. image:: plots/noise_slow.png
+
+The total of 1.02 ps is within the specification's 2.5 ps and the stretch
+of 2.0 ps. Two sources each take more than a tenth of the budget (0.25 ps):
+the TDC's limit cycle and the bias.
+
+The TDC figure is the limit cycle alone. Treated as white quantization noise
+the same step gives 0.784 ps. With the DCO's white noise in the time-domain
+loop as well, the two together give 0.768 ps instead of the 0.97 ps that
+adding them would, because the noise breaks up the limit cycle.
+
+Bias noise
+~~~~~~~~~~
+
+The bias sets the DCO's noise. vbn carries 22.7 nV per root hertz of thermal
+noise with a flicker corner near 1 MHz, and the tail copies it with its gm of
+about 30 mS. That is about 460 times the tail device's own current noise
+(power), because the tail mirrors the bias diode some 28 times over. The 1 pF
+on vbn sees the bias diode's 0.77 kohm and filters only above some 100 MHz,
+so the noise reaches the tail unfiltered at every offset that counts. The
+tail node's mean sensitivity (10.8 MHz/mA, mostly AM-to-FM in the varactors)
+then turns it into frequency noise.
+
+Without the bias the DCO would give 0.109 ps at the top code, close to the
+plan's 0.1 ps. A first-order low-pass on the bias noise alone (model, the
+same spectra) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pole of the tail gate filter
+     - Bias jitter, top code
+   * - none (as drawn)
+     - 0.621 ps
+   * - 1 MHz
+     - 0.432 ps
+   * - 300 kHz
+     - 0.263 ps
+   * - 100 kHz
+     - 0.132 ps
+   * - 30 kHz
+     - 0.052 ps
+
+A pole at 100 kHz or lower takes the bias under a tenth of the budget, for
+example about 100 kohm of kit resistor in series with the tail gate and
+16 pF behind it. No current flows into the gate, so the resistor drops no
+voltage. The earlier 10 kohm and 1 pF on the tail gate was removed because
+the tail's gate-drain capacitance kicked the gate at every change of
+amplitude and the swing then relaxed over 15 ns (see the note on the tail
+gate filter). A filter at 100 kHz relaxes over 1.6 us, so the capacitor must
+be large enough that the kick stays well under the frequency step that the
+loop tolerates, or the gate must be held by a low-impedance node at high
+frequency. That is a circuit change for the core and bias, which this page
+does not make.
+
+Top and mid codes
+~~~~~~~~~~~~~~~~~
+
+The PVT bank's pull-ups on the off bits load the tank at the top code by
+about a fifth of the coil's loss. Their noise is -133.5 dBc/Hz at 1 MHz
+there, 6 dB under the coil, and 0.018 ps after the loop. The tail's 0.26 um
+channel gives a flicker corner of about 850 kHz for the tail alone, and its
+upconverted flicker costs 0.034 ps at both codes. Both are well under a
+tenth of the budget, so neither calls for the tail trim or a longer tail.
+
+oscillator_noise()
+------------------
+
+``ragvane.noise.oscillator_noise(codes)`` gives the model bench the DCO's
+noise at the corner that it runs at. It reads the corner through
+``spice.corner()`` and builds its decks with ``spice.deck``. To stay within
+about 2 CPU minutes a corner it runs one kicked transient only, with 20 kicks
+on ``tank_p`` and 20 on the tail node at a 6 ps step, and fits the drift of
+the unkicked oscillator instead of running a reference. It returns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Meaning
+   * - ``white_dbc_hz_at_1mhz``
+     - L(1 MHz) of the 1/f^2 part, dBc/Hz
+   * - ``total_dbc_hz_at_1mhz``
+     - L(1 MHz) with the flicker, dBc/Hz
+   * - ``flicker_corner_hz``
+     - offset where the 1/f^3 part meets the 1/f^2 part
+   * - ``by_source``
+     - L(1 MHz) of each source, dBc/Hz
+   * - ``frequency_hz``, ``swing_v``
+     - the DCO at those codes
+   * - ``cpu_seconds``
+     - CPU time of its ngspice runs
+
+At slow it took 97 CPU seconds at the top code and 98 at the mid code, run
+alone, and its figures were within 0.5 dB of the full run with a reference
+(1/f^2 part -105.7 against -105.6 dBc/Hz at the top code).
+
+What was not run
+----------------
+
+* The full run at typical and fast. ``oscillator_noise()`` was tried there
+  only for its CPU time (see below).
+* The varactor banks' channel loss and the noise of their kit inverters, the
+  buffer's input bias resistors, and the off switches are not in the budget.
+  The buffer's bias resistors (about 22 kohm to AC ground a side, against a
+  parallel tank resistance of 182 ohm) would add under 1% to the coil's
+  share. The others were not estimated.
+* The low-frequency path of the PVT switch nodes: a pull-up's noise moves its
+  node and so the junction capacitance. At the top code bits 0 to 2 float,
+  and their slow creep (about 30 fs/ns in the reference run) is removed as
+  drift, not counted as noise.
+* Gate-induced and non-quasi-static noise, which the kit's PSP model does not
+  give at these frequencies.
+* Other TDC alignments than the lock point on a boundary, and the tracking
+  modulator. With K_DCO at 0.8 and 1.2 of nominal (the estimate holds it
+  within 15%) the TDC's limit cycle gives 0.644 and 0.966 ps and the bias
+  0.710 and 0.559 ps at the top code (model, same spectra).
+* The core and bias as they are being changed to reduce supply pushing
+  (tail capacitor removed, longer bias devices); these figures are for the
+  netlists on which this page was run.
