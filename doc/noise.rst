@@ -22,9 +22,12 @@ Method
 **Kicks.** ``ragvane/noise.py`` runs the DCO at fixed codes with its buffer,
 the 150 fF clock load and the kit inverters on every bank pin, as the dco
 bench does. After a 4 ns lead-in it injects 24 triangular charge kicks of
-50 fC (10 ps wide) into each node in turn, 1.4 ns apart and spread over the
-cycle by golden-ratio offsets. 50 fC is about 2% of the tank's charge at the
-peak. The kick sign alternates, so that a drift of the oscillator cannot pass
+50 fC (10 ps wide) into each node in turn. 50 fC is about 2% of the tank's
+charge at the peak. A short run of the same deck first measures the period,
+and the kicks then fall a whole number of cycles apart (at least 1.4 ns)
+plus golden-ratio fractions of that period, so they step evenly through the
+cycle at any frequency. With a guessed period they bunched at one phase
+whenever the spacing came near a whole number of cycles. The kick sign alternates, so that a drift of the oscillator cannot pass
 for a mean sensitivity. The kicks are current sources of the testbench,
 outside the DCO.
 

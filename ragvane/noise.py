@@ -487,12 +487,20 @@ def measure(codes=None, nodes=("tank_p", "tail"), kicks=KICKS, step=5e-12, refer
     devices = devices_for(codes)
     vectors = _voltage_vectors(devices) + [TAIL]
 
+    # A short run first, so that the kicks can step through the cycle by golden-ratio fractions of the
+    # real period. A guessed period lets the kicks bunch at one phase wherever the spacing is near a whole
+    # number of cycles. The spacing is whole cycles, at least KICK_SPACING apart after the offsets.
+    time, columns = _run_transient(codes, f"{name}_period", LEAD + 2e-9, step, ["v(tank_p)", "v(tank_n)"])
+    edges, flags = crossings(time, columns["v(tank_p)"], columns["v(tank_n)"])
+    period = float(np.median(np.diff(edges[flags & (edges > LEAD)])))
+    spacing = math.ceil((KICK_SPACING + period) / period) * period
+
     schedule = []
-    starts = kick_times(kicks * len(nodes))
+    starts = kick_times(kicks * len(nodes), spacing, LEAD, period)
     for number, start in enumerate(starts):
         node = NODES[nodes[number // kicks]]
         schedule.append((node, start, KICK_CHARGE * (1 if number % 2 == 0 else -1)))
-    stop = starts[-1] + KICK_SPACING + 0.1e-9
+    stop = starts[-1] + spacing + 0.1e-9
 
     jobs = {"kicked": (f"{name}_kicked", schedule)}
     if reference:
@@ -514,7 +522,7 @@ def measure(codes=None, nodes=("tank_p", "tail"), kicks=KICKS, step=5e-12, refer
     isf, details = {}, {"kicks": {}}
     for number, node in enumerate(nodes):
         chosen = slice(number * kicks, (number + 1) * kicks)
-        window = (starts[chosen][0] - KICK_SPACING / 2, starts[chosen][-1] + KICK_SPACING)
+        window = (starts[chosen][0] - spacing / 2, starts[chosen][-1] + spacing)
         inside = (kicked > window[0]) & (kicked < window[1])
         matched = base[inside[:base.size]] if base is not None else None
         charges = [entry[2] for entry in schedule[chosen]]

@@ -300,3 +300,13 @@ def test_time_domain_quantizer_reads_half_a_step_either_side():
     assert np.all(np.abs(phase[1000:]) < step)
     assert np.ptp(phase[1000:]) > step / 20
     assert budget.sampled_jitter(phase, 3.2e9, segments=1, start=1e5) > 0.1e-12
+
+
+@pytest.mark.parametrize("frequency", [2.9e9, 3.125e9, 3.4e9])
+def test_kick_times_step_evenly_through_the_cycle(frequency):
+    period = 1 / frequency
+    kicks = noise.kick_times(20, 5 * period, 4e-9, period)
+    phases = np.sort((kicks - 4e-9) / period % 1)
+    gaps = np.diff(np.concatenate([phases, [phases[0] + 1]]))
+    assert gaps.max() < 1 / 6
+    assert np.diff(kicks).min() > 4 * period
