@@ -35,8 +35,8 @@ A second run without kicks gives the reference crossings. The phase step of
 each kick is the shift of the zero crossings of ``tank_p - tank_n`` between
 the two runs, read once the amplitude has recovered (0.9 ns after the kick).
 The recovery matters because a kick changes the amplitude as well as the
-phase, and the swing turns into frequency through the varactors on the tank:
-about a third of the final step of a kick arrives during the recovery. A
+phase, and the frequency moves with the amplitude until it has recovered.
+About a third of the final step of a kick arrives during the recovery. A
 fifth-order Fourier series through the 24 points gives the ISF in radians per
 coulomb. The kicked nodes are ``tank_p``, the tail node, and the switch node
 ``a6`` of the PVT bank's top bit. ``tank_n`` follows from ``tank_p`` half a
@@ -222,8 +222,8 @@ about 30 mS. That is about 460 times the tail device's own current noise
 (power), because the tail mirrors the bias diode some 28 times over. The 1 pF
 on vbn sees the bias diode's 0.77 kohm and filters only above some 100 MHz,
 so the noise reaches the tail unfiltered at every offset that counts. The
-tail node's mean sensitivity (10.8 MHz/mA, mostly AM-to-FM in the varactors)
-then turns it into frequency noise.
+tail node's mean sensitivity (10.8 MHz/mA) then turns it into frequency
+noise.
 
 Without the bias the DCO would give 0.109 ps at the top code, close to the
 plan's 0.1 ps. A first-order low-pass on the bias noise alone (model, the

@@ -3,6 +3,7 @@
 import concurrent.futures
 import math
 import re
+import resource
 from dataclasses import dataclass
 
 import numpy as np
@@ -473,7 +474,6 @@ class Result:
 
 
 def _cpu_seconds():
-    import resource
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
 

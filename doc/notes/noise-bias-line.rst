@@ -11,8 +11,7 @@ The tail gate sits directly on vbn, decoupled by 1 pF. The bias diode's
 tail unfiltered. The tail copies the diode's current 28 times, so its
 current noise from vbn is about 460 times its own. The oscillator turns tail
 current into frequency at about 11 MHz/mA (ISF of the tail node, and 12 MHz/mA
-from two runs with DC current into the tail node), mostly through the
-varactors' AM-to-FM. After the loop the bias costs 0.62 ps of the 1.02 ps
+from two runs with DC current into the tail node). After the loop the bias costs 0.62 ps of the 1.02 ps
 total, more than a tenth of the 2.5 ps budget.
 
 A low-pass on the tail gate at 100 kHz or lower would bring the bias to
