@@ -106,13 +106,13 @@ onto a -160 dBc/Hz floor, and reaches the output 32 squared (30.1 dB) higher.
 Checks of the method
 --------------------
 
-The coil's share at the top code at slow, -127.7 dBc/Hz at 1 MHz, agrees with
+The coil's share at the top code at slow, -127.6 dBc/Hz at 1 MHz, agrees with
 the hand figure for a sinusoidal ISF (parallel tank resistance 182 ohm,
 2.2 pF, 1.03 V differential peak) of -128.4 dBc/Hz. The tail node's mean
 sensitivity, 6.8e10 rad/C, is 10.8 MHz of frequency per mA into the tail
 node. Two runs at the top code with 0.2 mA of DC current into the tail node
 either way moved the DCO by 12.0 MHz/mA (hand runs at slow, outside signoff).
-The ``a6`` node's ISF is 0.89 of ``tank_p``'s, so the other pull-ups, taken
+The ``a6`` node's ISF is 0.90 of ``tank_p``'s, so the other pull-ups, taken
 at ``tank_p``, are overstated by about 1 dB. Without the quantizer, the
 time-domain loop gives the DCO's white noise within 15% of the spectral
 integration (``tests/test_noise.py``).
@@ -121,9 +121,11 @@ Results at slow
 ---------------
 
 Schematic (DCO) and model (loop), from ``make noise``, which runs
-``signoff sim signoff/ragvane.toml noise --corner slow``. It took 11.6 CPU
-minutes. The codes are the top PVT code (127, every bit off, every pull-up
-loading the tank) and the mid code (64), with both fine banks at mid code.
+``signoff sim signoff/ragvane.toml noise --corner slow``. It took 15.4 CPU
+minutes while other benches shared the machine (11.6 on an earlier run with
+the same decks). The codes are the top PVT code (127, every bit off, every
+pull-up loading the tank) and the mid code (64), with both fine banks at mid
+code.
 
 .. list-table:: DCO phase noise at 1 MHz, free running (dBc/Hz, estimate)
    :header-rows: 1
@@ -132,35 +134,35 @@ loading the tank) and the mid code (64), with both fine banks at mid code.
      - Top code, 3.379 GHz
      - Mid code, 3.063 GHz
    * - tail, thermal
-     - -127.3
+     - -127.2
      - -128.5
    * - tail, flicker
      - -127.9
-     - -128.0
+     - -127.7
    * - cross-coupled pair
      - -119.8
-     - -122.2
+     - -122.0
    * - coil loss
-     - -127.7
+     - -127.6
      - -127.8
    * - PVT pull-ups
-     - -133.5
-     - -137.9
+     - -133.3
+     - -137.7
    * - PVT switches and pull-downs
      - none on
      - -139.6
    * - bias
      - -102.8
-     - -102.9
+     - -102.6
    * - total
      - -102.7
-     - -102.9
+     - -102.5
    * - total, 1/f^2 part alone
      - -105.6
-     - -105.8
+     - -105.4
    * - 1/f^3 corner
-     - 955 kHz
-     - 952 kHz
+     - 954 kHz
+     - 954 kHz
 
 .. list-table:: Jitter from 10 kHz to 50 MHz (ps rms, estimate)
    :header-rows: 1
@@ -173,22 +175,22 @@ loading the tank) and the mid code (64), with both fine banks at mid code.
      - 0.033
    * - tail, flicker
      - 0.034
-     - 0.034
+     - 0.035
    * - cross-coupled pair
      - 0.088
-     - 0.067
+     - 0.068
    * - coil loss
      - 0.036
      - 0.035
    * - PVT pull-ups
-     - 0.018
+     - 0.019
      - 0.011
    * - PVT switches and pull-downs
      - none on
      - 0.009
    * - bias
-     - 0.621
-     - 0.611
+     - 0.620
+     - 0.635
    * - reference
      - 0.043
      - 0.043
@@ -197,20 +199,21 @@ loading the tank) and the mid code (64), with both fine banks at mid code.
      - 0.805
    * - total
      - 1.023
-     - 1.015
+     - 1.030
 
 The plot ``doc/plots/noise_slow.png`` is made by the same command and shows
 the free-running spectrum of each source at both codes.
 
 .. image:: plots/noise_slow.png
 
-The total of 1.02 ps is within the specification's 2.5 ps and the stretch
+The total of 1.03 ps is within the specification's 2.5 ps and the stretch
 of 2.0 ps. Two sources each take more than a tenth of the budget (0.25 ps):
-the TDC's limit cycle and the bias.
+the TDC's limit cycle and the bias. Two runs with different kick phases gave
+the same sources within 0.3 dB, which is about the accuracy of the ISF fits.
 
 The TDC figure is the limit cycle alone. Treated as white quantization noise
 the same step gives 0.784 ps. With the DCO's white noise in the time-domain
-loop as well, the two together give 0.768 ps instead of the 0.97 ps that
+loop as well, the two together give 0.77 ps instead of the 1.0 ps that
 adding them would, because the noise breaks up the limit cycle.
 
 Bias noise
@@ -225,7 +228,7 @@ so the noise reaches the tail unfiltered at every offset that counts. The
 tail node's mean sensitivity (10.8 MHz/mA) then turns it into frequency
 noise.
 
-Without the bias the DCO would give 0.109 ps at the top code, close to the
+Without the bias the DCO would give 0.110 ps at the top code, close to the
 plan's 0.1 ps. A first-order low-pass on the bias noise alone (model, the
 same spectra) gives:
 
@@ -235,11 +238,11 @@ same spectra) gives:
    * - Pole of the tail gate filter
      - Bias jitter, top code
    * - none (as drawn)
-     - 0.621 ps
+     - 0.620 ps
    * - 1 MHz
      - 0.432 ps
    * - 300 kHz
-     - 0.263 ps
+     - 0.262 ps
    * - 100 kHz
      - 0.132 ps
    * - 30 kHz
@@ -262,20 +265,21 @@ Top and mid codes
 
 The PVT bank's pull-ups on the off bits load the tank at the top code by
 about a fifth of the coil's loss. Their noise is -133.5 dBc/Hz at 1 MHz
-there, 6 dB under the coil, and 0.018 ps after the loop. The tail's 0.26 um
-channel gives a flicker corner of about 850 kHz for the tail alone, and its
-upconverted flicker costs 0.034 ps at both codes. Both are well under a
+there, 6 dB under the coil, and 0.019 ps after the loop. The tail's 0.26 um
+channel gives a flicker corner of 0.85 MHz (top code) and 1.2 MHz (mid code)
+for the tail alone, and its upconverted flicker costs 0.034 to 0.035 ps. Both are well under a
 tenth of the budget, so neither calls for the tail trim or a longer tail.
 
 oscillator_noise()
 ------------------
 
 ``ragvane.noise.oscillator_noise(codes)`` gives the model bench the DCO's
-noise at the corner that it runs at. It reads the corner through
-``spice.corner()`` and builds its decks with ``spice.deck``. To stay within
-about 2 CPU minutes a corner it runs one kicked transient only, with 20 kicks
-on ``tank_p`` and 20 on the tail node at a 6 ps step, and fits the drift of
-the unkicked oscillator instead of running a reference. It returns:
+noise at the corner that it runs at, at PVT code 64 unless told otherwise. It
+reads the corner through ``spice.corner()`` and builds its decks with
+``spice.deck``. To stay within about 2 CPU minutes a corner it runs the short
+period run and then one kicked transient only, with 20 kicks on ``tank_p``
+and 20 on the tail node at a 6 ps step, and fits the drift of the unkicked
+oscillator instead of running a reference. It returns:
 
 .. list-table::
    :header-rows: 1
@@ -294,16 +298,55 @@ the unkicked oscillator instead of running a reference. It returns:
      - the DCO at those codes
    * - ``cpu_seconds``
      - CPU time of its ngspice runs
+   * - ``estimate``
+     - a sentence saying that the figures are estimates from device noise
 
-At slow it took 97 CPU seconds at the top code and 98 at the mid code, run
-alone, and its figures were within 0.5 dB of the full run with a reference
-(1/f^2 part -105.7 against -105.6 dBc/Hz at the top code).
+We ran it by hand at each corner at PVT code 64, two corners at a time
+(schematic, corner headers as signoff writes them, outside signoff):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Frequency
+     - L(1 MHz), 1/f^2 part
+     - L(1 MHz), total
+     - Bias alone
+     - 1/f^3 corner
+     - CPU
+   * - typical
+     - 3.130 GHz
+     - -100.7 dBc/Hz
+     - -97.9 dBc/Hz
+     - -97.9 dBc/Hz
+     - 906 kHz
+     - 114 s
+   * - slow
+     - 3.062 GHz
+     - -105.4 dBc/Hz
+     - -102.5 dBc/Hz
+     - -102.6 dBc/Hz
+     - 954 kHz
+     - 110 s
+   * - fast
+     - 3.200 GHz
+     - -97.8 dBc/Hz
+     - -95.0 dBc/Hz
+     - -95.0 dBc/Hz
+     - 881 kHz
+     - 117 s
+
+At slow it agrees with the full run at the same code (-105.4 and
+-102.5 dBc/Hz). The bias is worse at typical and fast than at slow, by 5 and
+8 dB. Scaled from the slow budget, the bias alone would then cost about
+1.1 ps at typical and 1.5 ps at fast. The specification holds the jitter at
+slow only, but the bias filter above matters more at the other corners.
 
 What was not run
 ----------------
 
-* The full run at typical and fast. ``oscillator_noise()`` was tried there
-  only for its CPU time (see below).
+* The full run (with a reference run, three kicked nodes and the jitter
+  budget) at typical and fast. Only ``oscillator_noise()`` ran there.
 * The varactor banks' channel loss and the noise of their kit inverters, the
   buffer's input bias resistors, and the off switches are not in the budget.
   The buffer's bias resistors (about 22 kohm to AC ground a side, against a
@@ -313,12 +356,12 @@ What was not run
   node and so the junction capacitance. At the top code bits 0 to 2 float,
   and their slow creep (about 30 fs/ns in the reference run) is removed as
   drift, not counted as noise.
-* Gate-induced and non-quasi-static noise, which the kit's PSP model does not
-  give at these frequencies.
+* Gate-induced noise. Only each device's drain current noise is read at the
+  bias points.
 * Other TDC alignments than the lock point on a boundary, and the tracking
   modulator. With K_DCO at 0.8 and 1.2 of nominal (the estimate holds it
   within 15%) the TDC's limit cycle gives 0.644 and 0.966 ps and the bias
-  0.710 and 0.559 ps at the top code (model, same spectra).
+  0.710 and 0.558 ps at the top code (model, same spectra).
 * The core and bias as they are being changed to reduce supply pushing
   (tail capacitor removed, longer bias devices); these figures are for the
   netlists on which this page was run.
