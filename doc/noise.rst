@@ -26,10 +26,11 @@ bench does. After a 4 ns lead-in it injects 24 triangular charge kicks of
 charge at the peak. A short run of the same deck first measures the period,
 and the kicks then fall a whole number of cycles apart (at least 1.4 ns)
 plus golden-ratio fractions of that period, so they step evenly through the
-cycle at any frequency. With a guessed period they bunched at one phase
-whenever the spacing came near a whole number of cycles. The kick sign alternates, so that a drift of the oscillator cannot pass
-for a mean sensitivity. The kicks are current sources of the testbench,
-outside the DCO.
+cycle at any frequency. With a guessed period they would bunch at one phase
+wherever the spacing comes near a whole number of cycles. The kick sign
+alternates, so that a drift of the oscillator cannot pass for a mean
+sensitivity. The kicks are current sources of the testbench, outside the
+DCO.
 
 A second run without kicks gives the reference crossings. The phase step of
 each kick is the shift of the zero crossings of ``tank_p - tank_n`` between
@@ -264,11 +265,12 @@ Top and mid codes
 ~~~~~~~~~~~~~~~~~
 
 The PVT bank's pull-ups on the off bits load the tank at the top code by
-about a fifth of the coil's loss. Their noise is -133.5 dBc/Hz at 1 MHz
+about a fifth of the coil's loss. Their noise is -133.3 dBc/Hz at 1 MHz
 there, 6 dB under the coil, and 0.019 ps after the loop. The tail's 0.26 um
 channel gives a flicker corner of 0.85 MHz (top code) and 1.2 MHz (mid code)
-for the tail alone, and its upconverted flicker costs 0.034 to 0.035 ps. Both are well under a
-tenth of the budget, so neither calls for the tail trim or a longer tail.
+for the tail alone, and its upconverted flicker costs 0.034 to 0.035 ps.
+Both are well under a tenth of the budget, so neither calls for the tail
+trim or a longer tail.
 
 oscillator_noise()
 ------------------
