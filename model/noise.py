@@ -5,6 +5,7 @@ import argparse
 import json
 import math
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -15,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "model"))
 
 import gains  # noqa: E402
+from ragvane import noise, spice, tuning  # noqa: E402
 
 FREF_HZ = gains.FREF_HZ
 FCW = 32
@@ -47,7 +49,7 @@ def reference_noise(frequency, fcw=FCW):
 
 def loop_gains():
     """alpha and rho of tracking gear 2 as the RTL holds them."""
-    name, kdco, target = gains.GEARS[-1]
+    _, kdco, target = gains.GEARS[-1]
     alpha, rho = gains.design(target, kdco)
     alpha_int, rho_int = gains.quantise(alpha, rho)
     return alpha_int / gains.ALPHA_SCALE, rho_int / gains.RHO_SCALE, kdco
@@ -61,7 +63,6 @@ def loop_shapes(frequency, kdco_scale=1.0):
 
 
 def jitter_seconds(frequency, level, carrier, start=START_HZ, stop=STOP_HZ):
-    from ragvane import noise
     return noise.integrated_phase(frequency, level, start, stop) / (2 * np.pi * carrier)
 
 
@@ -162,15 +163,12 @@ def main(argv=None):
     parser.add_argument("--tdc-step-ps", type=float, default=TDC_STEP_S * 1e12)
     args = parser.parse_args(argv)
 
-    from ragvane import noise, spice, tuning
     where = spice.corner()
 
-    import concurrent.futures
-    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-        jobs = {label: pool.submit(noise.measure, tuning.Codes(code), ("tank_p", "tail", "a6"), args.kicks, 5e-12,
-                                   True, f"noise_{label}")
-                for label, code in CODES.items()}
-        runs = {label: job.result() for label, job in jobs.items()}
+    # each measurement runs its kicked and reference transients side by side, so the codes go one at a time
+    runs = {label: noise.measure(tuning.Codes(code), ("tank_p", "tail", "a6"), args.kicks, 5e-12, True,
+                                 f"noise_{label}")
+            for label, code in CODES.items()}
 
     print(f"corner {where['corner']}: schematic DCO, phase noise and random jitter are estimates from device "
           f"noise and the impulse sensitivity, not simulated jitter")
@@ -209,7 +207,6 @@ def main(argv=None):
               f"the DCO's white noise and the quantizer together: {checks['tdc_with_dco_white'] * 1e12:.3f} ps")
 
     (Path(where["dir"]) / "noise_budget.json").write_text(json.dumps(record, indent=1))
-    import resource
     used = sum(getattr(resource.getrusage(who), field) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)
                for field in ("ru_utime", "ru_stime"))
     figures["cpu_minutes"] = used / 60
