@@ -202,6 +202,8 @@ def main(argv=None):
         figures.update({f"{label}_{name}_ps": value * 1e12 for name, value in jitter.items()})
         record[label] = {"codes": CODES[label], "frequency_hz": result.frequency, "swing_v": result.swing,
                          "white": result.white, "flicker": result.flicker, "jitter_s": jitter, "checks": checks,
+                         "spectra": {name: [list(map(float, values)) for values in spectrum]
+                                     for name, spectrum in (result.spectra or {}).items()},
                          "isf": {node: list(values) for node, values in result.isf.items()}}
         print(f"  TDC as white quantization noise instead: {checks['tdc_linear'] * 1e12:.3f} ps; time-domain loop with "
               f"the DCO's white noise and the quantizer together: {checks['tdc_with_dco_white'] * 1e12:.3f} ps")

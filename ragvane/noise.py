@@ -35,7 +35,6 @@ GOLDEN = (math.sqrt(5) - 1) / 2
 # Offsets of the .noise sweep: flicker is read at the lowest, thermal at the highest
 NOISE_LOW_HZ = 1e3
 NOISE_HIGH_HZ = 1e9
-BIAS_WHITE_HZ = 1e7
 
 OFFSET_HZ = 1e6
 
@@ -374,7 +373,7 @@ def bias_noise_deck(netlist, tail_voltage):
         " ".join([filter_cap[0], "vbn", "0", *filter_cap[3:]]),
         "XCwb vbn 0 cparasitic c=4f",
         ".control", "set num_threads=1",
-        f"noise v(vbn) Vdd dec 1 {NOISE_LOW_HZ:g} {BIAS_WHITE_HZ:g}",
+        f"noise v(vbn) Vdd dec 4 {NOISE_LOW_HZ:g} {NOISE_HIGH_HZ:g}",
         "setplot noise1", "print onoise_spectrum", ".endc"])
 
 
@@ -445,13 +444,21 @@ class Result:
     flicker: dict
     cpu_seconds: float
     details: dict
+    spectra: dict = None
 
     def noise(self, offsets):
-        """L(f) of each source at the given offsets, as ratios."""
+        """L(f) of each source at the given offsets, as ratios.
+
+        A source in spectra has L(f) = level(f) / f^2 with level interpolated in log-log from its .noise
+        sweep; white and flicker then only split it at 1 MHz.
+        """
         offsets = np.asarray(offsets, dtype=float)
         found = {}
         for name in self.white:
-            if name == "tail":
+            if self.spectra and name in self.spectra:
+                frequency, level = (np.asarray(values, dtype=float) for values in self.spectra[name])
+                found[name] = np.exp(np.interp(np.log(offsets), np.log(frequency), np.log(level))) / offsets ** 2
+            elif name == "tail":
                 found["tail_thermal"] = self.white[name] / offsets ** 2
                 found["tail_flicker"] = self.flicker[name] / offsets ** 3
             else:
@@ -459,13 +466,14 @@ class Result:
         return found
 
     def summary(self):
-        white = sum(self.white.values())
-        flicker = sum(self.flicker.values())
-        by_source = {name: dbc(float(level[0])) for name, level in self.noise([OFFSET_HZ]).items()
-                     if level[0] > 0}
-        return {"white_dbc_hz_at_1mhz": dbc(white / OFFSET_HZ ** 2),
-                "total_dbc_hz_at_1mhz": dbc(white / OFFSET_HZ ** 2 + flicker / OFFSET_HZ ** 3),
-                "flicker_corner_hz": flicker / white,
+        levels = self.noise([OFFSET_HZ])
+        total = sum(float(level[0]) for level in levels.values())
+        flicker = sum(self.flicker.values()) / OFFSET_HZ ** 3
+        white = total - flicker
+        by_source = {name: dbc(float(level[0])) for name, level in levels.items() if level[0] > 0}
+        return {"white_dbc_hz_at_1mhz": dbc(white),
+                "total_dbc_hz_at_1mhz": dbc(total),
+                "flicker_corner_hz": flicker / white * OFFSET_HZ,
                 "frequency_hz": self.frequency,
                 "swing_v": self.swing,
                 "by_source": by_source,
@@ -537,7 +545,7 @@ def measure(codes=None, nodes=("tank_p", "tail"), kicks=KICKS, step=5e-12, refer
     spectra = parse_spectra(spice.run(spice.deck(f"* device noise at {BIAS_POINTS} bias points", text),
                                       f"{name}_devices"), count)
     bias_log = spice.run(spice.deck("* bias noise at vbn", bias_noise_deck(netlist, tail_voltage)), f"{name}_bias")
-    bias_white, bias_flicker = white_and_flicker(*parse_spectra(bias_log, 1)[0])
+    bias_frequency, bias_density = parse_spectra(bias_log, 1)[0]
 
     white_psd = {device.label: np.zeros(BIAS_POINTS) for device in devices}
     flicker_psd = {device.label: np.zeros(BIAS_POINTS) for device in devices}
@@ -604,12 +612,20 @@ def measure(codes=None, nodes=("tank_p", "tail"), kicks=KICKS, step=5e-12, refer
     # bias: vbn noise moves the tail current by the tail's gm, the filter capacitor keeps it near the carrier
     gm = _cycle_average(time, columns[TAIL], rising, LEAD - 1.5e-9, starts[0])
     bias = g_tail * gm
-    white["bias"] = float(np.abs(bias.mean()) ** 2 * bias_white / (8 * np.pi ** 2))
-    flicker["bias"] = float(np.abs(bias.mean()) ** 2 * bias_flicker / (8 * np.pi ** 2))
+    gain = float(np.abs(bias.mean()) ** 2 / (8 * np.pi ** 2))
+    spectra = {"bias": (bias_frequency, gain * bias_density ** 2)}
 
-    details.update({"white_psd": white_psd, "flicker_psd": flicker_psd, "bias_vbn": (bias_white, bias_flicker),
+    # vbn's spectrum is no sum of white and 1/f (the bias rolls off above 1 MHz), so the flicker part is
+    # fitted on the two lowest points and the rest at 1 MHz counts as white
+    low = np.argsort(bias_frequency)[:2]
+    _, bias_flicker = white_and_flicker(bias_frequency[low], bias_density[low])
+    at_offset = np.exp(np.interp(np.log(OFFSET_HZ), np.log(bias_frequency), np.log(bias_density ** 2)))
+    flicker["bias"] = gain * bias_flicker
+    white["bias"] = gain * max(at_offset - bias_flicker / OFFSET_HZ, 0.0)
+
+    details.update({"white_psd": white_psd, "flicker_psd": flicker_psd, "bias_vbn": (bias_frequency, bias_density),
                     "tail_gm": gm, "phase": phase})
-    return Result(frequency, swing, isf, white, flicker, _cpu_seconds() - started, details)
+    return Result(frequency, swing, isf, white, flicker, _cpu_seconds() - started, details, spectra)
 
 
 def _cycle_average(time, values, rising, start, stop, count=BIAS_POINTS):
