@@ -310,3 +310,16 @@ def test_kick_times_step_evenly_through_the_cycle(frequency):
     gaps = np.diff(np.concatenate([phases, [phases[0] + 1]]))
     assert gaps.max() < 1 / 6
     assert np.diff(kicks).min() > 4 * period
+
+
+def test_result_takes_a_source_from_its_spectrum_and_splits_it_at_1mhz():
+    frequency = np.geomspace(1e3, 1e9, 25)
+    level = 1e2 + 1e7 / frequency
+    result = noise.Result(3.2e9, 1.0, {}, {"coil": 1.0, "bias": 99.0}, {"coil": 0.0, "bias": 1e7}, 0.0, {},
+                          {"bias": (frequency, level)})
+    found = result.noise(np.array([1e4, 1e6]))
+    assert found["bias"] == pytest.approx((1e2 + 1e7 / np.array([1e4, 1e6])) / np.array([1e4, 1e6]) ** 2, rel=1e-6)
+    summary = result.summary()
+    assert summary["total_dbc_hz_at_1mhz"] == pytest.approx(10 * math.log10((1 + 1e2 + 10) / 1e12), abs=1e-3)
+    assert summary["white_dbc_hz_at_1mhz"] == pytest.approx(10 * math.log10((1 + 1e2) / 1e12), abs=1e-3)
+    assert summary["flicker_corner_hz"] == pytest.approx(1e7 / 101, rel=1e-3)
