@@ -87,7 +87,9 @@ reach the tank as follows.
        nodes alike
    * - bias
      - ``.noise`` of vbn with the tail gate and the 1 pF filter on it, times
-       the tail's gm over the cycle, through the tail node's ISF
+       the tail's gm over the cycle, through the tail node's ISF. vbn's
+       spectrum is taken whole (four points a decade, 1 kHz to 1 GHz),
+       because it rolls off above 1 MHz and is no sum of white and 1/f noise
 
 The loop sees the DCO's noise through ``|1 - H|^2`` and the reference's and
 the TDC's through ``|H|^2``, with H the closed loop of tracking gear 2 at
@@ -107,14 +109,15 @@ onto a -160 dBc/Hz floor, and reaches the output 32 squared (30.1 dB) higher.
 Checks of the method
 --------------------
 
-The coil's share at the top code at slow, -127.6 dBc/Hz at 1 MHz, agrees with
+The coil's share at the top code at slow, -127.7 dBc/Hz at 1 MHz, agrees with
 the hand figure for a sinusoidal ISF (parallel tank resistance 182 ohm,
 2.2 pF, 1.03 V differential peak) of -128.4 dBc/Hz. The tail node's mean
-sensitivity, 6.8e10 rad/C, is 10.8 MHz of frequency per mA into the tail
-node. Two runs at the top code with 0.2 mA of DC current into the tail node
-either way moved the DCO by 12.0 MHz/mA (hand runs at slow, outside signoff).
-The ``a6`` node's ISF is 0.90 of ``tank_p``'s, so the other pull-ups, taken
-at ``tank_p``, are overstated by about 1 dB. Without the quantizer, the
+sensitivity is a frequency pushing by the tail current. On the core as it
+was before the tail capacitor was removed, the ISF gave 10.8 MHz/mA, and two
+runs at the top code with 0.2 mA of DC current into the tail node either way
+moved the DCO by 12.0 MHz/mA (hand runs at slow, outside signoff). The
+``a6`` node's ISF is 0.90 of ``tank_p``'s, so the other pull-ups, taken at
+``tank_p``, are overstated by about 1 dB. Without the quantizer, the
 time-domain loop gives the DCO's white noise within 15% of the spectral
 integration (``tests/test_noise.py``).
 
@@ -122,48 +125,47 @@ Results at slow
 ---------------
 
 Schematic (DCO) and model (loop), from ``make noise``, which runs
-``signoff sim signoff/ragvane.toml noise --corner slow``. It took 15.4 CPU
-minutes while other benches shared the machine (11.6 on an earlier run with
-the same decks). The codes are the top PVT code (127, every bit off, every
-pull-up loading the tank) and the mid code (64), with both fine banks at mid
-code.
+``signoff sim signoff/ragvane.toml noise --corner slow``. It took 16.0 CPU
+minutes while other benches shared the machine. The codes are the top PVT
+code (127, every bit off, every pull-up loading the tank) and the mid code
+(64), with both fine banks at mid code.
 
 .. list-table:: DCO phase noise at 1 MHz, free running (dBc/Hz, estimate)
    :header-rows: 1
 
    * - Source
-     - Top code, 3.379 GHz
+     - Top code, 3.382 GHz
      - Mid code, 3.063 GHz
    * - tail, thermal
-     - -127.2
-     - -128.5
+     - -126.0
+     - -127.3
    * - tail, flicker
-     - -127.9
-     - -127.7
+     - -129.0
+     - -128.5
    * - cross-coupled pair
-     - -119.8
-     - -122.0
+     - -121.3
+     - -123.5
    * - coil loss
-     - -127.6
-     - -127.8
+     - -127.7
+     - -127.9
    * - PVT pull-ups
-     - -133.3
+     - -133.4
      - -137.7
    * - PVT switches and pull-downs
      - none on
-     - -139.6
+     - -139.2
    * - bias
-     - -102.8
-     - -102.6
+     - -106.0
+     - -105.5
    * - total
-     - -102.7
-     - -102.5
-   * - total, 1/f^2 part alone
-     - -105.6
+     - -105.8
      - -105.4
+   * - total, 1/f^2 part alone
+     - -107.1
+     - -106.6
    * - 1/f^3 corner
-     - 954 kHz
-     - 954 kHz
+     - 329 kHz
+     - 324 kHz
 
 .. list-table:: Jitter from 10 kHz to 50 MHz (ps rms, estimate)
    :header-rows: 1
@@ -172,14 +174,14 @@ code.
      - Top code
      - Mid code
    * - tail, thermal
-     - 0.038
-     - 0.033
+     - 0.044
+     - 0.037
    * - tail, flicker
-     - 0.034
-     - 0.035
+     - 0.030
+     - 0.032
    * - cross-coupled pair
-     - 0.088
-     - 0.068
+     - 0.074
+     - 0.058
    * - coil loss
      - 0.036
      - 0.035
@@ -188,10 +190,10 @@ code.
      - 0.011
    * - PVT switches and pull-downs
      - none on
-     - 0.009
+     - 0.010
    * - bias
-     - 0.620
-     - 0.635
+     - 0.376
+     - 0.400
    * - reference
      - 0.043
      - 0.043
@@ -199,37 +201,39 @@ code.
      - 0.805
      - 0.805
    * - total
-     - 1.023
-     - 1.030
+     - 0.895
+     - 0.904
 
 The plot ``doc/plots/noise_slow.png`` is made by the same command and shows
 the free-running spectrum of each source at both codes.
 
 .. image:: plots/noise_slow.png
 
-The total of 1.03 ps is within the specification's 2.5 ps and the stretch
+The total of 0.90 ps is within the specification's 2.5 ps and the stretch
 of 2.0 ps. Two sources each take more than a tenth of the budget (0.25 ps):
 the TDC's limit cycle and the bias. Two runs with different kick phases gave
 the same sources within 0.3 dB, which is about the accuracy of the ISF fits.
 
 The TDC figure is the limit cycle alone. Treated as white quantization noise
 the same step gives 0.784 ps. With the DCO's white noise in the time-domain
-loop as well, the two together give 0.77 ps instead of the 1.0 ps that
-adding them would, because the noise breaks up the limit cycle.
+loop as well, the two together give 0.75 ps instead of the 0.89 ps that
+adding them would, because the noise breaks up the limit cycle. With K_DCO
+at 0.8 and 1.2 of nominal (the estimate holds it within 15%) the limit
+cycle gives 0.644 and 0.966 ps, and the bias 0.440 and 0.329 ps at the top
+code.
 
 Bias noise
 ~~~~~~~~~~
 
-The bias sets the DCO's noise. vbn carries 22.7 nV per root hertz of thermal
-noise with a flicker corner near 1 MHz, and the tail copies it with its gm of
-about 30 mS. That is about 460 times the tail device's own current noise
-(power), because the tail mirrors the bias diode some 28 times over. The 1 pF
-on vbn sees the bias diode's 0.77 kohm and filters only above some 100 MHz,
-so the noise reaches the tail unfiltered at every offset that counts. The
-tail node's mean sensitivity (10.8 MHz/mA) then turns it into frequency
-noise.
+The bias sets the DCO's noise. vbn carries 25 nV per root hertz at 1 MHz
+(7.6 at 10 MHz) with flicker below, and the tail copies it with its gm of
+about 30 mS, because the tail mirrors the bias diode some 28 times over. The
+1 pF on vbn sees the bias diode's 0.77 kohm and filters only above some
+100 MHz, so the noise reaches the tail unfiltered at every offset that
+counts. The tail node's mean sensitivity, 5.8e10 rad/C or 9.2 MHz/mA at the
+top code, then turns it into frequency noise.
 
-Without the bias the DCO would give 0.110 ps at the top code, close to the
+Without the bias the DCO would give 0.099 ps at the top code, close to the
 plan's 0.1 ps. A first-order low-pass on the bias noise alone (model, the
 same spectra) gives:
 
@@ -239,38 +243,38 @@ same spectra) gives:
    * - Pole of the tail gate filter
      - Bias jitter, top code
    * - none (as drawn)
-     - 0.620 ps
+     - 0.376 ps
    * - 1 MHz
-     - 0.432 ps
+     - 0.281 ps
    * - 300 kHz
-     - 0.262 ps
+     - 0.167 ps
    * - 100 kHz
-     - 0.132 ps
+     - 0.080 ps
    * - 30 kHz
-     - 0.052 ps
+     - 0.030 ps
 
-A pole at 100 kHz or lower takes the bias under a tenth of the budget, for
-example about 100 kohm of kit resistor in series with the tail gate and
-16 pF behind it. No current flows into the gate, so the resistor drops no
-voltage. The earlier 10 kohm and 1 pF on the tail gate was removed because
-the tail's gate-drain capacitance kicked the gate at every change of
-amplitude and the swing then relaxed over 15 ns (see the note on the tail
-gate filter). A filter at 100 kHz relaxes over 1.6 us, so the capacitor must
-be large enough that the kick stays well under the frequency step that the
-loop tolerates, or the gate must be held by a low-impedance node at high
-frequency. That is a circuit change for the core and bias, which this page
-does not make.
+A pole at 300 kHz or lower takes the bias under a tenth of the budget, and
+100 kHz leaves it under 0.1 ps, for example about 100 kohm of kit resistor
+in series with the tail gate and 16 pF behind it. No current flows into the
+gate, so the resistor drops no voltage. The earlier 10 kohm and 1 pF on the
+tail gate was removed because the tail's gate-drain capacitance kicked the
+gate at every change of amplitude and the swing then relaxed over 15 ns (see
+the note on the tail gate filter). A filter at 100 kHz relaxes over 1.6 us,
+so the capacitor must be large enough that the kick stays well under the
+frequency step that the loop tolerates, or the gate must be held by a
+low-impedance node at high frequency. That is a circuit change for the core
+and bias, which this page does not make.
 
 Top and mid codes
 ~~~~~~~~~~~~~~~~~
 
 The PVT bank's pull-ups on the off bits load the tank at the top code by
-about a fifth of the coil's loss. Their noise is -133.3 dBc/Hz at 1 MHz
+about a fifth of the coil's loss. Their noise is -133.4 dBc/Hz at 1 MHz
 there, 6 dB under the coil, and 0.019 ps after the loop. The tail's 0.26 um
-channel gives a flicker corner of 0.85 MHz (top code) and 1.2 MHz (mid code)
-for the tail alone, and its upconverted flicker costs 0.034 to 0.035 ps.
-Both are well under a tenth of the budget, so neither calls for the tail
-trim or a longer tail.
+channel gives a flicker corner of 0.49 MHz (top code) and 0.76 MHz (mid
+code) for the tail alone, and its upconverted flicker costs 0.030 to
+0.032 ps. Both are well under a tenth of the budget, so neither calls for the
+tail trim or a longer tail.
 
 oscillator_noise()
 ------------------
@@ -361,9 +365,4 @@ What was not run
 * Gate-induced noise. Only each device's drain current noise is read at the
   bias points.
 * Other TDC alignments than the lock point on a boundary, and the tracking
-  modulator. With K_DCO at 0.8 and 1.2 of nominal (the estimate holds it
-  within 15%) the TDC's limit cycle gives 0.644 and 0.966 ps and the bias
-  0.710 and 0.558 ps at the top code (model, same spectra).
-* The core and bias as they are being changed to reduce supply pushing
-  (tail capacitor removed, longer bias devices); these figures are for the
-  netlists on which this page was run.
+  modulator.

@@ -159,9 +159,9 @@ def isf_values(coefficients, phases):
     return result
 
 
-def isf_from_kicks(kicked, rising, kicks, charges, frequency, reference=None, order=ISF_ORDER):
+def isf_from_kicks(kicked, rising, kicks, charges, frequency, reference=None, order=ISF_ORDER, settle=KICK_SETTLE):
     """Impulse sensitivity in radians per coulomb, as Fourier coefficients, from one run's kicks."""
-    steps = kick_steps(kicked, kicks, reference=reference)
+    steps = kick_steps(kicked, kicks, settle, reference)
     phases = kick_phases(rising, kicks)
     sensitivity = -2 * np.pi * frequency * steps / np.asarray(charges, dtype=float)
     return fit_isf(phases, sensitivity, order), phases, sensitivity
@@ -486,7 +486,8 @@ def _cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def measure(codes=None, nodes=("tank_p", "tail"), kicks=KICKS, step=5e-12, reference=True, name="noise"):
+def measure(codes=None, nodes=("tank_p", "tail"), kicks=KICKS, step=5e-12, reference=True, name="noise",
+            gap=KICK_SPACING, settle=KICK_SETTLE):
     """Phase noise of the DCO at codes, by source, at the corner the calling bench runs at."""
     where = spice.corner()
     codes = codes or tuning.Codes(tuning.PVT_MID)
@@ -497,11 +498,11 @@ def measure(codes=None, nodes=("tank_p", "tail"), kicks=KICKS, step=5e-12, refer
 
     # A short run first, so that the kicks can step through the cycle by golden-ratio fractions of the
     # real period. A guessed period lets the kicks bunch at one phase wherever the spacing is near a whole
-    # number of cycles. The spacing is whole cycles, at least KICK_SPACING apart after the offsets.
+    # number of cycles. The spacing is whole cycles, at least gap apart after the offsets.
     time, columns = _run_transient(codes, f"{name}_period", LEAD + 2e-9, step, ["v(tank_p)", "v(tank_n)"])
     edges, flags = crossings(time, columns["v(tank_p)"], columns["v(tank_n)"])
     period = float(np.median(np.diff(edges[flags & (edges > LEAD)])))
-    spacing = math.ceil((KICK_SPACING + period) / period) * period
+    spacing = math.ceil((gap + period) / period) * period
 
     schedule = []
     starts = kick_times(kicks * len(nodes), spacing, LEAD, period)
@@ -535,7 +536,8 @@ def measure(codes=None, nodes=("tank_p", "tail"), kicks=KICKS, step=5e-12, refer
         matched = base[inside[:base.size]] if base is not None else None
         charges = [entry[2] for entry in schedule[chosen]]
         centres = starts[chosen] + KICK_WIDTH / 2
-        isf[node], phases, values = isf_from_kicks(kicked[inside], rising, centres, charges, frequency, matched)
+        isf[node], phases, values = isf_from_kicks(kicked[inside], rising, centres, charges, frequency, matched,
+                                                   settle=settle)
         details["kicks"][node] = (phases, values)
 
     # bias points from the cycles before the first kick
@@ -644,4 +646,5 @@ def oscillator_noise(codes=None):
     Returns white_dbc_hz_at_1mhz (L at 1 MHz in the 1/f^2 region), flicker_corner_hz (the 1/f^3 corner),
     by_source (L at 1 MHz of each source) and the frequency, swing and CPU seconds of the runs.
     """
-    return measure(codes, reference=False, step=6e-12, name="osc_noise").summary()
+    # Kicks closer and read sooner than in the full run, to keep within about 2 CPU minutes a corner
+    return measure(codes, reference=False, step=6e-12, name="osc_noise", gap=1.1e-9, settle=0.7e-9).summary()
