@@ -647,4 +647,5 @@ def oscillator_noise(codes=None):
     by_source (L at 1 MHz of each source) and the frequency, swing and CPU seconds of the runs.
     """
     # Kicks closer and read sooner than in the full run, to keep within about 2 CPU minutes a corner
-    return measure(codes, reference=False, step=6e-12, name="osc_noise", gap=1.1e-9, settle=0.7e-9).summary()
+    return measure(codes, kicks=16, reference=False, step=6e-12, name="osc_noise", gap=1.1e-9,
+                   settle=0.7e-9).summary()
