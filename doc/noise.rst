@@ -283,9 +283,10 @@ oscillator_noise()
 noise at the corner that it runs at, at PVT code 64 unless told otherwise. It
 reads the corner through ``spice.corner()`` and builds its decks with
 ``spice.deck``. To stay within about 2 CPU minutes a corner it runs the short
-period run and then one kicked transient only, with 20 kicks on ``tank_p``
-and 20 on the tail node at a 6 ps step, and fits the drift of the unkicked
-oscillator instead of running a reference. It returns:
+period run and then one kicked transient only, with 16 kicks on ``tank_p``
+and 16 on the tail node at a 6 ps step, at least 1.1 ns apart and read
+0.7 ns after each kick, and it fits the drift of the unkicked oscillator
+instead of running a reference. It returns:
 
 .. list-table::
    :header-rows: 1
@@ -307,8 +308,9 @@ oscillator instead of running a reference. It returns:
    * - ``estimate``
      - a sentence saying that the figures are estimates from device noise
 
-We ran it by hand at each corner at PVT code 64, two corners at a time
-(schematic, corner headers as signoff writes them, outside signoff):
+We ran it by hand at each corner at PVT code 64, two runs at a time on a
+shared machine (schematic, corner headers as signoff writes them, outside
+signoff):
 
 .. list-table::
    :header-rows: 1
@@ -321,31 +323,31 @@ We ran it by hand at each corner at PVT code 64, two corners at a time
      - 1/f^3 corner
      - CPU
    * - typical
-     - 3.130 GHz
-     - -100.7 dBc/Hz
-     - -97.9 dBc/Hz
-     - -97.9 dBc/Hz
-     - 906 kHz
-     - 114 s
+     - 3.145 GHz
+     - -103.3 dBc/Hz
+     - -102.1 dBc/Hz
+     - -102.2 dBc/Hz
+     - 315 kHz
+     - 93 s
    * - slow
      - 3.062 GHz
+     - -106.6 dBc/Hz
      - -105.4 dBc/Hz
-     - -102.5 dBc/Hz
-     - -102.6 dBc/Hz
-     - 954 kHz
-     - 110 s
+     - -105.5 dBc/Hz
+     - 324 kHz
+     - 92 s
    * - fast
-     - 3.200 GHz
-     - -97.8 dBc/Hz
-     - -95.0 dBc/Hz
-     - -95.0 dBc/Hz
-     - 881 kHz
-     - 117 s
+     - 3.230 GHz
+     - -99.9 dBc/Hz
+     - -98.7 dBc/Hz
+     - -98.8 dBc/Hz
+     - 299 kHz
+     - 101 s
 
-At slow it agrees with the full run at the same code (-105.4 and
--102.5 dBc/Hz). The bias is worse at typical and fast than at slow, by 5 and
-8 dB. Scaled from the slow budget, the bias alone would then cost about
-1.1 ps at typical and 1.5 ps at fast. The specification holds the jitter at
+At slow it agrees with the full run at the same code (-106.6 and
+-105.4 dBc/Hz). The bias is worse at typical and fast than at slow, by 3
+and 7 dB. Scaled from the slow budget, the bias alone would then cost about
+0.6 ps at typical and 0.9 ps at fast. The specification holds the jitter at
 slow only, but the bias filter above matters more at the other corners.
 
 What was not run
