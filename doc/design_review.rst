@@ -55,35 +55,35 @@ Every item that is not covered yet also stands in ``signoff/pending``.
      - serious
      - The normaliser runs from reset on rising-to-rising pairs only, with a seed of 64 steps, and holds its
        estimate in lock.
-     - Icarus logic testbench (``tests/rtl``). Row static_phase_corners and the logic bench cases at 28 and
-       52 steps per period need the phase bench and the model, and are pending.
+     - Logic bench cases steps28 and steps52 (RTL with real-number models). Row static_phase_corners needs
+       the phase bench, which is pending.
    * - 6
      - The search can end 250 MHz off target, so PHE is about 15 cycles when acquisition starts and the
        acquisition bank sits at its end stop for hundreds of cycles.
      - serious
      - Drop whole cycles from R_R at the end of the search.
-     - Icarus cold locks at FCW 31 and 32 (``tests/rtl``). Row cold_lock needs the model and is pending.
+     - Logic bench cases cold31 and cold32, and the model bench's cold_lock figure.
    * - 7
      - Setting R_R to the measured phase after a gap can leave the lock point 3 ps from the retimer's edge, and
        each flip of that flop makes PHE jump a whole cycle.
      - serious
      - Realign whole cycles only and keep R_R's fraction at the lock point.
-     - The realignment is built and used at the preset start of the transistor loop. The reference-loss
-       detector and the relock row (model) are pending.
+     - Logic bench cases gap, gap_negative and the four gap_worst cases (reference back at 0.45 and 0.49
+       cycle of either sign), and the model bench's relock figure.
    * - 8
      - Warming in lock moves the tank about 90 kHz/K, which uses up the tracking half-range after 9 to 21 K.
      - serious
      - Overflow of the tracking integrator beyond 16 LSB steps the acquisition bank by one unit.
-     - Built in the bank encoder. The logic bench case that ramps the DCO by the measured drift in lock is
-       pending (see DR-15).
+     - Logic bench cases drift, drift_cold and drift_cold_down, with the overflow on the measured unit
+       ratio. The ramp over the corner's measured drift is DR-18's.
    * - 9
      - An FCW write during the search leaves the code 54 MHz off with no flag, and an FCW change in tracking
        leaves the loop 100 MHz off.
      - serious
      - Shadow FCW until a calibration starts, restart at PVT on an FCW change or sustained loss of lock, and
        raise the calibration flag from the residual error at the final code.
-     - The calibration flag is built. Registers, the shadowed FCW and the restart on loss of lock are not built;
-       the logic bench writes and row logic_bad_target are pending.
+     - Logic bench cases fcw_search, fcw_search29, fcw_search61, fcw_change, registers and bad_target, and
+       row logic_bad_target.
    * - 10
      - At an 11 ps step a code sits on the lock point in about one alignment in nine. PHE then reads zero across
        a whole step and the phase wanders 11 ps peak to peak (2.65 to 2.85 ps rms).
@@ -101,7 +101,8 @@ Every item that is not covered yet also stands in ``signoff/pending``.
      - The dco bench as 256 separate transients costs 42 minutes a corner, and CI on 2 cores exceeds 120 minutes.
      - serious
      - One deck per fine-bank end steps the PVT code every 6 ns from a preset tank amplitude.
-     - The dco bench prints its run time. CI time is given in each closing note.
+     - Replaced by DR-19: the dco bench now takes every code from one small-signal deck. It prints its CPU
+       minutes, and CI prints every bench run's CPU minutes.
    * - 13
      - A fixed 4 mA tail gives 0.69 V of swing at slow with Q 8 and asks for 1.18 V at fast, against 0.8 to
        1.1 V.
@@ -115,8 +116,8 @@ Every item that is not covered yet also stands in ``signoff/pending``.
      - serious
      - Average only valid two-edge readings, and budget their number at the fast corner. Sweeping the PVT code
        during normalisation, so that the interval covers a whole cycle, is the remaining fix.
-     - The normaliser counts and averages valid readings only. The PVT sweep and a logic bench case at
-       3.1002 GHz are pending.
+     - The normaliser sweeps the PVT code while no two-edge reading comes. Logic bench cases start_3100 and
+       start_3100_fast.
    * - 15
      - The PVT bank is frozen in tracking. Locked at -40 C and warmed to 125 C, the tank may drift only about
        15 ppm/K before the acquisition bank reaches its end and the sequencer restarts the search.
@@ -133,12 +134,14 @@ Every item that is not covered yet also stands in ``signoff/pending``.
      - serious
      - Suspend the loss timer for 150 cycles after a reference gap, and report relock as the worst over
        starting phases of both signs and integrator positions up to 16 LSB.
-     - Lock detect and the relock row are not built, and are pending with this rule in their description.
+     - Built in lock detect. The gap cases of the logic bench start at plus and minus 0.49 cycle with the
+       integrator moved by a 0.9 MHz step, and none restarts. The model bench's relock figure takes the worst
+       over the same conditions.
    * - 17
      - The lock flag is clocked by ckr, so it reads 1 for the whole of a reference outage, and a return at
        0.3 cycle never drops it.
      - serious
      - Clear lock asynchronously from the reference-loss detector, keep status readable while ckr is stopped,
        and set lock only after a fresh 64 cycles in the window after a gap.
-     - Lock detect, the reference-loss detector and the status register are not built, and are pending with
-       this rule in their description.
+     - Built in the reference monitor and lock detect. The gap cases of the logic bench check the lock flag's
+       fall within the gap and its rise only after 64 fresh cycles.
