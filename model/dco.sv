@@ -6,6 +6,11 @@
 // frequencies, one per code, taken with the fine banks at mid. Every
 // parameter can be replaced at run time by the plusarg of the same name in
 // lower case with the dco_ prefix (+dco_trk_hz=58e3).
+//
+// Device noise is off unless +dco_noise_dbc_hz gives L(1 MHz) in the 1/f^2
+// region. The phase then takes a seeded kick every noise step: a random walk
+// for the white frequency noise, and five first-order sections with poles a
+// decade apart from 1 kHz for the flicker below +dco_flicker_hz.
 `timescale 1ps/1fs
 
 module dco_model #(
@@ -39,6 +44,12 @@ module dco_model #(
   real   c_pvt [128];
   real   c_acq_unit, c_trk_unit;
   integer errors = 0;
+
+  // Device noise
+  real    noise_dbc_hz, flicker_hz, noise_step_ps;
+  integer noise_seed;
+  logic   noise_on = 1'b0;
+  real    flicker_state [5];
 
   // PVT bits are a few percent off their binary weights
   real pvt_weight [7] = '{1.00, 1.03, 0.97, 1.02, 0.98, 1.04, 0.97};
@@ -122,6 +133,13 @@ module dco_model #(
     void'($value$plusargs("dco_trk_hz=%f", trk_hz));
     void'($value$plusargs("dco_bank_delay_ps=%f", bank_delay_ps));
     void'($value$plusargs("dco_pvt_map=%s", pvt_map));
+    flicker_hz    = 0.0;
+    noise_step_ps = 1000.0;
+    noise_seed    = 1;
+    noise_on      = $value$plusargs("dco_noise_dbc_hz=%f", noise_dbc_hz);
+    void'($value$plusargs("dco_flicker_hz=%f", flicker_hz));
+    void'($value$plusargs("dco_noise_step_ps=%f", noise_step_ps));
+    void'($value$plusargs("dco_noise_seed=%d", noise_seed));
 
     c_mid      = tank_c(fmid_hz);
     c_acq_unit = 2.0 * c_mid * acq_hz / fmid_hz;
@@ -176,6 +194,40 @@ module dco_model #(
   always @(drift_hz)
     if (!unknown_controls())
       set_freq($realtime, bank_hz());
+
+  // Standard normal draw from the noise seed, at a millionth of a sigma
+  function automatic real normal();
+    return $dist_normal(noise_seed, 0, 1000000) / 1.0e6;
+  endfunction
+
+  // Each flicker section holds the same variance, which makes the sum of
+  // their Lorentzians about 0.682 A fc / f for white FM density A.
+  initial begin
+    real step_s, white_cycles, density, section_sigma, decay [5], kick;
+    #1;
+    if (noise_on) begin
+      if (noise_step_ps <= 0.0 || flicker_hz < 0.0)
+        assert_fail("noise step or flicker corner out of range");
+      step_s        = noise_step_ps * 1.0e-12;
+      white_cycles  = $sqrt((10.0 ** (noise_dbc_hz / 10.0)) * step_s) * 1.0e6;
+      density       = 2.0 * (10.0 ** (noise_dbc_hz / 10.0)) * 1.0e12;
+      section_sigma = $sqrt(PI * density * flicker_hz / (2.0 * 0.682));
+      for (int k = 0; k < 5; k++) begin
+        decay[k] = $exp(-2.0 * PI * (1.0e3 * 10.0 ** k) * step_s);
+        flicker_state[k] = section_sigma * normal();
+      end
+      forever begin
+        #(noise_step_ps);
+        kick = white_cycles * normal();
+        for (int k = 0; k < 5; k++) begin
+          flicker_state[k] = decay[k] * flicker_state[k] + $sqrt(1.0 - decay[k] ** 2) * section_sigma * normal();
+          kick += flicker_state[k] * step_s;
+        end
+        phase_base = phase_at(phase_base, time_base, freq_hz, $realtime) + kick;
+        time_base  = $realtime;
+      end
+    end
+  end
 
   always @(freq_hz)
     if (check && (freq_hz < FMIN_HZ || freq_hz > FMAX_HZ))

@@ -23,6 +23,9 @@ module tdc_model #(
   real    offset_ps, step_ps;
   string  edges_file;
   real    delay_ps [64];
+  real    measured_ps [64];
+  real    rms_ps;
+  integer noise_seed;
   integer errors = 0;
 
   task automatic assert_fail(string why);
@@ -38,6 +41,10 @@ module tdc_model #(
     void'($value$plusargs("tdc_offset_ps=%f", offset_ps));
     void'($value$plusargs("tdc_step_ps=%f", step_ps));
     void'($value$plusargs("tdc_edges=%s", edges_file));
+    rms_ps     = 0.0;
+    noise_seed = 2;
+    void'($value$plusargs("tdc_rms_ps=%f", rms_ps));
+    void'($value$plusargs("tdc_noise_seed=%d", noise_seed));
     tdc_q = '0;
 
     if (edges_file != "") begin
@@ -58,7 +65,9 @@ module tdc_model #(
       for (int i = 0; i < 64; i++) delay_ps[i] = offset_ps + i * step_ps;
     end
 
-    if (delay_ps[0] < 0.0) assert_fail("stage 0 reads before fref");
+    for (int i = 0; i < 64; i++) measured_ps[i] = delay_ps[i];
+    // A measured line can read a ckv edge that comes a little before fref
+    if (delay_ps[0] < -50.0) assert_fail($sformatf("stage 0 reads %.1f ps before fref", -delay_ps[0]));
     for (int i = 1; i < 64; i++)
       if (delay_ps[i] <= delay_ps[i - 1])
         assert_fail($sformatf("code %0d is not positive (%.2f ps)", i, delay_ps[i] - delay_ps[i - 1]));
@@ -68,6 +77,11 @@ module tdc_model #(
   task automatic set_step(real new_step_ps);
     step_ps = new_step_ps;
     for (int i = 0; i < 64; i++) delay_ps[i] = offset_ps + i * step_ps;
+  endtask
+
+  // Every delay scaled from the measured ones, as the supply moves the line
+  task automatic scale_edges(real scale);
+    for (int i = 0; i < 64; i++) delay_ps[i] = measured_ps[i] * scale;
   endtask
 
   // Width of the code that ends at stage i, for the testbench's lock window
@@ -83,7 +97,8 @@ module tdc_model #(
       assert_fail($sformatf("range %.0f ps is shorter than the period %.0f ps", delay_ps[63], 1.0e12 / freq_hz));
 
     for (int s = 0; s < 64; s++) begin
-      p = phase_at(phase_base, time_base, freq_hz, $realtime + delay_ps[s]);
+      p = phase_at(phase_base, time_base, freq_hz, $realtime + delay_ps[s]
+                   + (rms_ps > 0.0 ? rms_ps * $dist_normal(noise_seed, 0, 1000000) / 1.0e6 : 0.0));
       tdc_q[s] = (p - $floor(p)) < 0.5;
     end
 

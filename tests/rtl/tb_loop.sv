@@ -42,6 +42,21 @@ module tb_loop;
   integer expect_period = 0;
   integer cycle = 0;
 
+  // Model bench hooks: traces, reset release, preset codes, gap return, reference modulation, drift schedule
+  string  trace_file = "";
+  string  subtrace_file = "";
+  integer subsamples = 8;
+  real    release_ps = -1.0;
+  integer preset_pvt_code = -1;
+  integer preset_acq_code = -1;
+  real    gap_edge_ps = -1.0;
+  real    ref_pm_ps = 0.0;
+  real    ref_pm_hz = 0.0;
+  integer ref_pm_from = 0;
+  real    ref_jitter_ps = 0.0;
+  integer ref_seed = 3;
+  string  schedule_file = "";
+
   localparam real TREF_PS = 10000.0;
 
   // DUT
@@ -183,6 +198,110 @@ module tb_loop;
     return e;
   endfunction
 
+  // Traces for the model bench
+  integer trace = 0, subtrace = 0;
+  real    phase_first = 0.0;
+  logic   phase_first_set = 1'b0;
+
+  task automatic open_traces();
+    if (trace_file != "") begin
+      trace = $fopen(trace_file, "w");
+      if (trace == 0) fail($sformatf("cannot write the trace %s", trace_file));
+      else $fwrite(trace, "cycle mode error_ps edge_ps phe period shift_ps pvt acq trk restarts\n");
+    end
+    if (subtrace_file != "") begin
+      subtrace = $fopen(subtrace_file, "w");
+      if (subtrace == 0) fail($sformatf("cannot write the trace %s", subtrace_file));
+    end
+  endtask
+
+  // Lock point that the true period would give, against the one the estimate gives
+  function automatic real static_shift_ps();
+    real mean_step;
+    integer p_true;
+    mean_step = (tdc.delay_ps[63] - tdc.delay_ps[0]) / 63.0;
+    p_true    = $rtoi(1.0e12 / freq_hz / mean_step + 0.5);
+    if (p_true > 64) p_true = 64;
+    return tdc.delay_ps[dut.period - dut.period / 2 - 1] - tdc.delay_ps[p_true - p_true / 2 - 1];
+  endfunction
+
+  // Each line gives the time from fref n to ckv edge first + FCW (n - 1), where first is the first
+  // rising edge at or after the first fref, and the lag of the oscillator behind the ideal FCW
+  // phase at the nominal reference instants.
+  task automatic write_trace(integer n, real t_f);
+    real ph, edge_ps, ideal;
+    ph = phase_at(phase_base, time_base, freq_hz, t_f);
+    if (!phase_first_set) begin
+      phase_first     = $ceil(ph);
+      phase_first_set = 1'b1;
+    end
+    ideal = phase_first + fcw_word * (n - 1);
+    edge_ps = (ideal - ph) * 1.0e12 / freq_hz;
+    if (trace != 0)
+      $fwrite(trace, "%0d %0d %.4f %.4f %0d %0d %.4f %0d %0d %0d %0d\n", n, mode, error_ps, edge_ps, $signed(phe),
+              dut.period, static_shift_ps(), 7'(~pvt_c), 32 - $countones(acq_c), 64 - $countones(trk_c), restarts);
+    if (subtrace != 0) begin
+      for (int m = 0; m < subsamples; m++) begin
+        real t;
+        t = n * TREF_PS + m * TREF_PS / subsamples;
+        $fwrite(subtrace, "%.5f%s", (ideal + fcw_word * m / (1.0 * subsamples)
+                                     - phase_at(phase_base, time_base, freq_hz, t)) * 1.0e12 / (fcw_word * 1.0e8),
+                m == subsamples - 1 ? "\n" : " ");
+      end
+    end
+  endtask
+
+  // Phase move that puts the next rising edge edge_ps after the reference instant t_ps
+  function automatic real return_shift(real t_ps, real edge_ps);
+    real ph, want, shift;
+    ph    = phase_at(phase_base, time_base, freq_hz, t_ps);
+    want  = -edge_ps * freq_hz * 1.0e-12;
+    shift = (want - ph) - $floor(want - ph);
+    return shift >= 0.5 ? shift - 1.0 : shift;
+  endfunction
+
+  // Drift schedule: lines of cycle, oscillator drift in Hz and TDC delay scale
+  integer schedule_cycle [$];
+  real    schedule_drift [$];
+  real    schedule_scale [$];
+  integer schedule_next = 0;
+
+  task automatic read_schedule();
+    integer file, got, c;
+    real d, k;
+    file = $fopen(schedule_file, "r");
+    if (file == 0) begin
+      fail($sformatf("cannot open the schedule %s", schedule_file));
+      return;
+    end
+    while (!$feof(file)) begin
+      got = $fscanf(file, "%d %f %f\n", c, d, k);
+      if (got == 3) begin
+        schedule_cycle.push_back(c);
+        schedule_drift.push_back(d);
+        schedule_scale.push_back(k);
+      end else if (got != -1 && got != 0) begin
+        fail($sformatf("garbled line in the schedule %s", schedule_file));
+        break;
+      end else if (got == 0) begin
+        fail($sformatf("garbled line in the schedule %s", schedule_file));
+        break;
+      end
+    end
+    $fclose(file);
+    if (schedule_cycle.size() == 0) fail($sformatf("the schedule %s is empty", schedule_file));
+  endtask
+
+  task automatic apply_schedule(integer n);
+    if (schedule_file == "") return;
+    if (n == 1) read_schedule();
+    while (schedule_next < schedule_cycle.size() && schedule_cycle[schedule_next] <= n) begin
+      drift_hz = schedule_drift[schedule_next];
+      tdc.scale_edges(schedule_scale[schedule_next]);
+      schedule_next++;
+    end
+  endtask
+
   // Register port on its own clock, unrelated to the reference
   always #12345 reg_clk = ~reg_clk;
 
@@ -303,6 +422,20 @@ module tb_loop;
     void'($value$plusargs("step_after_ps=%f", step_after_ps));
     void'($value$plusargs("static_bound_ps=%f", static_bound_ps));
     void'($value$plusargs("expect_period=%d", expect_period));
+    void'($value$plusargs("trace=%s", trace_file));
+    void'($value$plusargs("subtrace=%s", subtrace_file));
+    void'($value$plusargs("subsamples=%d", subsamples));
+    void'($value$plusargs("release_ps=%f", release_ps));
+    void'($value$plusargs("preset_pvt=%d", preset_pvt_code));
+    void'($value$plusargs("preset_acq=%d", preset_acq_code));
+    void'($value$plusargs("gap_edge_ps=%f", gap_edge_ps));
+    void'($value$plusargs("ref_pm_ps=%f", ref_pm_ps));
+    void'($value$plusargs("ref_pm_hz=%f", ref_pm_hz));
+    void'($value$plusargs("ref_pm_from=%d", ref_pm_from));
+    void'($value$plusargs("ref_jitter_ps=%f", ref_jitter_ps));
+    void'($value$plusargs("ref_seed=%d", ref_seed));
+    void'($value$plusargs("schedule=%s", schedule_file));
+    open_traces();
     void'($urandom(seed));
     bubbles_on = bubbles != 0;
     fcw = 6'(fcw_word);
@@ -327,6 +460,8 @@ module tb_loop;
             best_acq = a;
           end
         end
+      if (preset_pvt_code >= 0) best_pvt = preset_pvt_code;
+      if (preset_acq_code >= 0) best_acq = preset_acq_code;
       preset_en  = 1'b1;
       preset_pvt = 7'(best_pvt);
       preset_acq = 5'(best_acq);
@@ -337,7 +472,11 @@ module tb_loop;
     dco.set_freq(0.0, dco.bank_hz());
     model_check = 1'b1;
     counter_run = 1'b1;
-    if (preset) begin
+    if (preset && first_edge_ps >= 0.0) begin
+      dco.phase_base = -(TREF_PS + first_edge_ps) * freq_hz * 1.0e-12;
+      dco.phase_base = dco.phase_base - $floor(dco.phase_base);
+      dco.time_base  = 0.0;
+    end else if (preset) begin
       // First fref sees the next rising edge preset_error_ps from the lock target
       period_ps  = 1.0e12 / freq_hz;
       dut_period = $rtoi(period_ps / step_ps + 0.5);
@@ -352,12 +491,22 @@ module tb_loop;
       dco.time_base  = 0.0;
     end
 
+    if (release_ps >= 0.0) begin
+      #(release_ps - $realtime);
+      rst_n = 1'b1;
+    end
+
     for (n = 1; n <= cycles; n++) begin
       t_f = n * TREF_PS;
+      if (ref_pm_ps != 0.0 && n >= ref_pm_from)
+        t_f += ref_pm_ps * $sin(2.0 * 3.14159265358979 * ref_pm_hz * (n - ref_pm_from) * TREF_PS * 1.0e-12);
+      if (ref_jitter_ps > 0.0)
+        t_f += ref_jitter_ps * $dist_normal(ref_seed, 0, 1000000) / 1.0e6;
       #(t_f - $realtime);
       cycle = n;
 
-      if (n == 3) rst_n = 1'b1;
+      if (n == 3 && release_ps < 0.0) rst_n = 1'b1;
+      apply_schedule(n);
       if (n == fcw_change_at) fcw = 6'(fcw_after);
       if (drift_hz_per_cycle != 0.0 && n >= drift_from)
         drift_hz += drift_hz_per_cycle;
@@ -382,6 +531,8 @@ module tb_loop;
         if (n == gap_at) begin
           dco.set_freq($realtime, freq_hz);
           dco.phase_base = dco.phase_base + gap_phase;
+          if (gap_edge_ps >= 0.0)
+            dco.phase_base = dco.phase_base + return_shift((gap_at + gap_cycles) * TREF_PS, gap_edge_ps);
         end
         if (n == gap_at + gap_cycles - 1) begin
           #(TREF_PS);
@@ -394,6 +545,7 @@ module tb_loop;
       end
 
       error_ps = lock_error_ps(t_f);
+      write_trace(n, t_f);
       if (magnitude(error_ps) <= lock_ps && mode == 2'd3) begin
         if (settled_at < 0) settled_at = n;
       end else begin
@@ -468,6 +620,9 @@ module tb_loop;
       if (readings_at_search >= 0)
         kdco_text = {kdco_text, $sformatf(", %0d two-edge readings before the search", readings_at_search)};
     end
+
+    if (trace != 0) $fclose(trace);
+    if (subtrace != 0) $fclose(subtrace);
 
     // Verdict
     if (model_errors() != 0)

@@ -1,0 +1,370 @@
+"""Loop model bench: blocks measured at the corner, then the logic around the real-number models in Icarus.
+
+Random jitter here is an estimate from the oscillator's device noise injected into the model, never a
+measurement of the transistors.
+"""
+
+import json
+import math
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from ragvane import blockfit, clockpath, modelrun, spice, tdcmeas, waveform  # noqa: E402
+from ragvane.modelrun import Case, ModelError  # noqa: E402
+
+FCW = (31, 32)
+LOCK_PS = 20.0
+
+# cold starts: first rising ckv edge this share of a cycle after the first fref edge
+COLD_PHASES = (0.1, 0.4, 0.7)
+COLD_CYCLES = 1200
+
+# relock after a 10 us gap, with the reference back at these places, and the integrator away from mid
+GAP_AT = 400
+GAP_CYCLES = 1000
+GAP_AFTER = 600
+GAP_RETURNS = (("half_late", {"gap_phase": 0.49}), ("half_early", {"gap_phase": -0.49}),
+               ("edge", {"gap_edge_ps": 0.0}), ("edge_3ps", {"gap_edge_ps": 3.0}), ("edge_minus_3ps", {"gap_edge_ps": -3.0}))
+INTEGRATOR_LSB = (0.0, 15.0, -15.0)
+
+# closed-loop transfer: one reference phase tone per run, read over RECORD cycles after it starts
+TONES_HZ = (0.25e6, 0.5e6, 0.75e6, 1.0e6, 1.25e6, 1.5e6, 1.75e6, 2.0e6, 2.25e6, 2.5e6, 3.0e6, 3.5e6, 4.0e6, 5.0e6)
+TONE_FROM = 400
+TONE_SETTLE = 200
+TONE_RECORD = 800
+TONE_STEPS = 2.5
+
+# jitter: nine alignments of the TDC grid to the lock point, each a long seeded run
+ALIGNMENTS = 9
+JITTER_SETTLE = 600
+JITTER_RECORD = 20480
+SUBSAMPLES = 8
+
+# drift ramp: cold and low supply to hot and high supply and back, in lock
+RAMP_FROM = 1000
+RAMP_CYCLES = 20000
+RAMP_HOLD = 300
+
+# supply cases, each search halved a fixed number of times
+SUPPLY_SHARE = 0.05
+STEP_SEARCH_MV = (0.5, 60.0)
+SLEW_SEARCH_US = (0.5, 100.0)
+HALVINGS = 6
+SUPPLY_LOCK = 500
+SUPPLY_AFTER = 600
+
+
+def cpu_minutes():
+    used = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        used += usage.ru_utime + usage.ru_stime
+    return used / 60
+
+
+# Blocks
+
+def measure_blocks():
+    blocks, cost = {}, {}
+    for name, function in (("clock", blockfit.clock_path), ("dco", blockfit.dco), ("tdc", blockfit.tdc)):
+        began = cpu_minutes()
+        blocks[name] = function()
+        cost[name] = cpu_minutes() - began
+    return blocks, cost
+
+
+def parameters(blocks, noise):
+    clock = blocks["clock"]
+    ckr_cycles = clockpath.CKR_CYCLES + math.ceil(clock["ckr_delay_ps"] / clock["ckv_period_ps"])
+    return modelrun.Parameters(pvt_map_hz=modelrun.pvt_map(blocks["dco"]["pvt_bits_hz"]),
+                               acq_hz=blocks["dco"]["acq_hz"], trk_hz=blocks["dco"]["trk_hz"],
+                               edges_ps=[t * 1e12 for t in blocks["tdc"]],
+                               counter_settle_ps=clock["counter_settle_ps"], ckr_cycles=ckr_cycles, noise=noise)
+
+
+# Cases
+
+def cold_cases(base):
+    cases = []
+    for fcw in FCW:
+        for share in COLD_PHASES:
+            edge = share * 1e12 / (fcw * modelrun.FREF_HZ)
+            cases.append(Case(f"cold{fcw}_{round(share * 100)}", base + [f"+fcw={fcw}", f"+first_edge_ps={edge:.3f}",
+                                                                         f"+cycles={COLD_CYCLES}", f"+lock_by={COLD_CYCLES}"]))
+    return cases
+
+
+def relock_cases(base, trk_hz):
+    cases = []
+    for name, where in GAP_RETURNS:
+        for lsb in INTEGRATOR_LSB:
+            args = [f"+{key}={value}" for key, value in where.items()]
+            if lsb:
+                args += ["+step_at=100", f"+step_hz={lsb * trk_hz:.1f}"]
+            cycles = GAP_AT + GAP_CYCLES + GAP_AFTER
+            cases.append(Case(f"relock_{name}_{lsb:+.0f}", base + args + [
+                "+fcw=31", "+preset=1", f"+gap_at={GAP_AT}", f"+gap_cycles={GAP_CYCLES}", f"+cycles={cycles}",
+                f"+lock_by={cycles}", f"+relock_by={GAP_AFTER}"]))
+    return cases
+
+
+def tone_cases(base, amplitude_ps):
+    cycles = TONE_FROM + TONE_SETTLE + TONE_RECORD
+    return [Case(f"tone_{frequency / 1e3:.0f}k", base + [
+        "+fcw=31", "+preset=1", f"+ref_pm_ps={amplitude_ps:.3f}", f"+ref_pm_hz={frequency:.1f}",
+        f"+ref_pm_from={TONE_FROM}", f"+cycles={cycles}", f"+lock_by={cycles}"]) for frequency in TONES_HZ]
+
+
+def alignment_files(parameters, folder):
+    """Plusargs for each alignment: the TDC grid scaled so that the period moves by ninths of a step."""
+    period_ps = 1e12 / (FCW[0] * modelrun.FREF_HZ)
+    steps = period_ps / parameters.mean_step_ps()
+    found = []
+    for index in range(ALIGNMENTS):
+        scale = steps / (steps + (index - ALIGNMENTS // 2) / ALIGNMENTS)
+        edges = [t * scale for t in parameters.edges_ps]
+        aligned = modelrun.Parameters(**{**parameters.__dict__, "edges_ps": edges})
+        found.append(modelrun.write_files(aligned, folder, f"align{index}"))
+    return found
+
+
+def jitter_cases(files):
+    cycles = JITTER_SETTLE + JITTER_RECORD
+    return [Case(f"jitter{index}", args + [
+        "+fcw=31", "+preset=1", f"+cycles={cycles}", f"+lock_by={cycles}", f"+subsamples={SUBSAMPLES}",
+        f"+dco_noise_seed={101 + index}", f"+tdc_noise_seed={201 + index}", f"+ref_seed={301 + index}"], subtrace=True)
+        for index, args in enumerate(files)]
+
+
+def write_schedule(path, points):
+    """Schedule file from (cycle, drift Hz, TDC scale) points, one line for every cycle between them."""
+    lines = []
+    for (c0, d0, s0), (c1, d1, s1) in zip(points, points[1:]):
+        for cycle in range(c0, c1):
+            share = (cycle - c0) / (c1 - c0)
+            lines.append(f"{cycle} {d0 + share * (d1 - d0):.1f} {s0 + share * (s1 - s0):.6f}")
+    c, d, s = points[-1]
+    lines.append(f"{c} {d:.1f} {s:.6f}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def condition(temp, vdd, drift, where):
+    return (modelrun.drift_hz(temp, vdd, drift["temperature"].values(), drift["pushing_hz_per_v"], where["temp"],
+                              where["vdd"]), modelrun.tdc_scale(vdd, where["vdd"]))
+
+
+def ramp_case(base, drift, where, folder, name="drift", drift_scale=1.0, extra=()):
+    """Cold and low supply to hot and high supply and back, which spans the widest drift."""
+    low, high = where["vdd"] * (1 - SUPPLY_SHARE), where["vdd"] * (1 + SUPPLY_SHARE)
+    cold, hot = condition(-40, low, drift, where), condition(125, high, drift, where)
+    cold, hot = (cold[0] * drift_scale, cold[1]), (hot[0] * drift_scale, hot[1])
+    points = [(1, *cold), (RAMP_FROM, *cold), (RAMP_FROM + RAMP_CYCLES, *hot),
+              (RAMP_FROM + RAMP_CYCLES + RAMP_HOLD, *hot), (RAMP_FROM + 2 * RAMP_CYCLES + RAMP_HOLD, *cold)]
+    write_schedule(folder / f"{name}_schedule.txt", points)
+    cycles = points[-1][0] + RAMP_HOLD
+    return Case(name, base + list(extra) + ["+fcw=31", f"+schedule={folder / f'{name}_schedule.txt'}",
+                                            f"+cycles={cycles}", f"+lock_by={cycles}"])
+
+
+def supply_case(base, drift, where, folder, name, millivolts, ramp_cycles):
+    """A supply move of millivolts in lock, as a step (ramp_cycles 0) or a linear ramp."""
+    start = condition(where["temp"], where["vdd"], drift, where)
+    end = condition(where["temp"], where["vdd"] + millivolts / 1e3, drift, where)
+    points = [(1, *start), (SUPPLY_LOCK, *start)]
+    points += [(SUPPLY_LOCK + max(ramp_cycles, 1), *end), (SUPPLY_LOCK + ramp_cycles + SUPPLY_AFTER, *end)]
+    write_schedule(folder / f"{name}_schedule.txt", points)
+    cycles = points[-1][0]
+    return Case(name, base + ["+fcw=31", "+preset=1", f"+schedule={folder / f'{name}_schedule.txt'}",
+                              f"+cycles={cycles}", f"+lock_by={cycles}"])
+
+
+# Figures
+
+def worst_after(trace, start):
+    inside = trace["cycle"] >= start
+    return float(np.max(np.abs(trace["error_ps"][inside])))
+
+
+def held(results, names, start):
+    return all(worst_after(results[name][1], start) <= LOCK_PS and results[name][1]["restarts"][-1] == 0
+               for name in names)
+
+
+def cold_lock_us(results, names):
+    worst = 0.0
+    for name in names:
+        trace = results[name][1]
+        settled = modelrun.settle_cycle(trace["cycle"], trace["error_ps"], trace["mode"])
+        worst = max(worst, (settled if settled is not None else COLD_CYCLES + 1) * modelrun.TREF_S * 1e6)
+    return worst
+
+
+def relock_us(results, names):
+    worst = 0.0
+    back = GAP_AT + GAP_CYCLES
+    for name in names:
+        trace = results[name][1]
+        after = trace["cycle"] >= back
+        settled = modelrun.settle_cycle(trace["cycle"][after], trace["error_ps"][after], trace["mode"][after])
+        cycles = (settled - back) if settled is not None else GAP_AFTER + 1
+        worst = max(worst, cycles * modelrun.TREF_S * 1e6)
+    return worst
+
+
+def transfer(results, amplitude_ps):
+    gains = []
+    for frequency in TONES_HZ:
+        trace = results[f"tone_{frequency / 1e3:.0f}k"][1]
+        cycles = trace["cycle"]
+        inside = (cycles >= TONE_FROM + TONE_SETTLE) & (cycles < TONE_FROM + TONE_SETTLE + TONE_RECORD)
+        reference = amplitude_ps * np.sin(2 * np.pi * frequency * (cycles[inside] - TONE_FROM) * modelrun.TREF_S)
+        lag = trace["edge_ps"][inside] + reference
+        gains.append(abs(modelrun.tone(lag, frequency, modelrun.FREF_HZ) / modelrun.tone(reference, frequency,
+                                                                                         modelrun.FREF_HZ)))
+    return gains
+
+
+def largest(low, high, holds, halvings=HALVINGS):
+    """Largest value in [low, high] for which holds() is true, by a fixed number of halvings; 0 if low fails."""
+    if not holds(low):
+        return 0.0
+    if holds(high):
+        return high
+    for _ in range(halvings):
+        middle = (low + high) / 2
+        low, high = (middle, high) if holds(middle) else (low, middle)
+    return low
+
+
+def smallest(low, high, holds, halvings=HALVINGS):
+    """Smallest value in [low, high] for which holds() is true, halving in ratio; inf if high fails."""
+    if not holds(high):
+        return math.inf
+    if holds(low):
+        return low
+    for _ in range(halvings):
+        middle = math.sqrt(low * high)
+        low, high = (low, middle) if holds(middle) else (middle, high)
+    return high
+
+
+def blocks_at_corner():
+    """Every block measurement at this corner, with the CPU minutes of each, and the reasons for any missing."""
+    blocks, cost = measure_blocks()
+    missing, noise, drift = [], {}, None
+    try:
+        began = cpu_minutes()
+        noise = blockfit.oscillator_noise()
+        cost["noise"] = cpu_minutes() - began
+    except blockfit.MissingMeasurement as error:
+        missing.append(str(error))
+    try:
+        began = cpu_minutes()
+        drift = blockfit.drift()
+        cost["drift"] = cpu_minutes() - began
+    except blockfit.MissingMeasurement as error:
+        missing.append(str(error))
+    return blocks, noise, drift, cost, missing
+
+
+def model_figures(blocks, noise, drift, where, folder):
+    """Every model case at this corner and the figures read from them."""
+    quiet = parameters(blocks, {})
+    modelrun.build(folder)
+    base = modelrun.write_files(quiet, folder)
+    step = quiet.mean_step_ps()
+    amplitude = TONE_STEPS * step
+    figures = {"model_tdc_step_ps": step, "model_trk_khz": quiet.trk_hz / 1e3, "model_acq_khz": quiet.acq_hz / 1e3,
+               "model_fmid_mhz": quiet.pvt_map_hz[modelrun.PVT_MID] / 1e6, "model_ckr_cycles": quiet.ckr_cycles,
+               "model_counter_settle_ps": quiet.counter_settle_ps}
+
+    # cold lock, relock and the transfer, on the quiet model
+    cold, relock, tones = cold_cases(base), relock_cases(base, quiet.trk_hz), tone_cases(base, amplitude)
+    results = modelrun.run_all(folder, cold + relock + tones)
+    # a tone case leaves the testbench's own lock window on purpose, so only the others show its verdict
+    for case in cold + relock:
+        print(f"case {case.name}: {results[case.name][0]}")
+    figures["cold_lock_us"] = cold_lock_us(results, [case.name for case in cold])
+    figures["relock_us"] = relock_us(results, [case.name for case in relock])
+    gains = transfer(results, amplitude)
+    for frequency, gain in zip(TONES_HZ, gains):
+        print(f"transfer at {frequency / 1e6:.2f} MHz: {20 * math.log10(gain):+.2f} dB")
+    corner, peaking = modelrun.bandwidth_and_peaking(TONES_HZ, gains)
+    figures["bandwidth_mhz"], figures["peaking_db"] = corner / 1e6, peaking
+
+    # jitter and spur with device noise
+    if noise:
+        noisy = parameters(blocks, noise)
+        runs = modelrun.run_all(folder, jitter_cases(alignment_files(noisy, folder)))
+        rate = modelrun.FREF_HZ * SUBSAMPLES
+        jitter, spur = [], []
+        for name, (verdict, trace, sub) in runs.items():
+            record = sub[-JITTER_RECORD:]
+            jitter.append(modelrun.integrated_jitter(record, rate))
+            spur.append(modelrun.spur_dbc(record, rate, modelrun.FREF_HZ, FCW[0] * modelrun.FREF_HZ))
+            print(f"case {name}: {verdict}; {jitter[-1]:.3f} ps rms, reference spur {spur[-1]:.1f} dBc")
+        figures["jitter_ps"] = max(jitter)
+        figures["jitter_best_ps"] = min(jitter)
+        figures["spur_dbc"] = max(spur)
+
+    # drift ramp and supply cases
+    if drift is not None:
+        ramp = modelrun.run_all(folder, [ramp_case(base, drift, where, folder)])["drift"]
+        print(f"case drift: {ramp[0]}")
+        trace = ramp[1]
+        ramping = (trace["cycle"] >= RAMP_FROM)
+        tracking = ramping & (trace["mode"] == 3)
+        figures["drift_phase_error_ps"] = float(np.max(np.abs(trace["error_ps"][ramping])))
+        figures["drift_restarts"] = int(trace["restarts"][-1])
+        figures["drift_static_shift_ps"] = float(np.max(np.abs(trace["shift_ps"][tracking]))) if tracking.any() else 999.0
+        figures["drift_span_mhz"] = abs(condition(-40, where["vdd"] * 0.95, drift, where)[0]
+                                        - condition(125, where["vdd"] * 1.05, drift, where)[0]) / 1e6
+        figures["drift_acq_lowest"] = int(trace["acq"][ramping].min())
+        figures["drift_acq_highest"] = int(trace["acq"][ramping].max())
+
+        count = [0]
+
+        def holds(millivolts, ramp_cycles):
+            cases = []
+            for sign in (1, -1):
+                count[0] += 1
+                cases.append(supply_case(base, drift, where, folder, f"supply{count[0]}", sign * millivolts, ramp_cycles))
+            found = modelrun.run_all(folder, cases)
+            worst = max(worst_after(found[case.name][1], SUPPLY_LOCK) for case in cases)
+            print(f"supply {millivolts:.2f} mV over {ramp_cycles} cycles: worst {worst:.1f} ps")
+            return held(found, [case.name for case in cases], SUPPLY_LOCK)
+
+        figures["supply_step_mv"] = largest(*STEP_SEARCH_MV, lambda mv: holds(mv, 0))
+        full = where["vdd"] * SUPPLY_SHARE * 1e3
+        figures["supply_slew_us"] = smallest(*SLEW_SEARCH_US, lambda us: holds(full, round(us * 1e-6 / modelrun.TREF_S)))
+
+    return figures
+
+
+def main():
+    where = spice.corner()
+    folder = Path(where["dir"])
+    blocks, noise, drift, cost, missing = blocks_at_corner()
+    (folder / "blocks.json").write_text(json.dumps({"blocks": blocks, "noise": noise, "drift": drift}, indent=1,
+                                                   default=float))
+    figures = model_figures(blocks, noise, drift, where, folder)
+    figures |= {f"{name}_cpu_minutes": value for name, value in cost.items()}
+    figures["cpu_minutes"] = cpu_minutes()
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    for reason in missing:
+        print(f"model bench: {reason}", file=sys.stderr)
+    return 1 if missing else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, waveform.MeasurementError, tdcmeas.MeasureError, ModelError, ValueError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

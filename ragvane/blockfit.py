@@ -1,0 +1,77 @@
+"""Block measurements that the loop model takes from other benches, at the calling bench's corner."""
+
+import importlib
+import importlib.util
+from pathlib import Path
+
+from ragvane import clockpath, spice, tuning
+
+TDC_BENCH = spice.ROOT / "benches/tdc.py"
+
+
+class MissingMeasurement(RuntimeError):
+    pass
+
+
+def dco(minutes=20):
+    """Oscillator at the corner: PVT bit frequencies for a code map, and the fine-bank gains at mid-code.
+
+    The PVT map is built from code 64 and the seven codes that differ from it in one bit, so eight windows give
+    all 128 codes with each bit's own weight (see pvt_map in ragvane/modelrun.py).
+    """
+    mid = tuning.PVT_MID
+    single = [tuning.Codes(mid)] + [tuning.Codes(mid ^ (1 << bit)) for bit in range(tuning.PVT_BITS)]
+    found = tuning.measure_all({"model_pvt": single, "model_gain": tuning.gain_schedule(mid)}, minutes)
+    acq, trk = tuning.gains(found["model_gain"])
+    return {"pvt_bits_hz": [window.frequency for window in found["model_pvt"]],
+            "acq_hz": acq, "trk_hz": trk, "swing": found["model_pvt"][0].swing}
+
+
+def tdc():
+    """The TDC's 64 code edges in seconds after fref, from the tdc bench's line run and threshold bisection."""
+    spec = importlib.util.spec_from_file_location("ragvane_tdc_bench", TDC_BENCH)
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    where = spice.corner()
+    spice.run(bench.line_deck(), "line")
+    table = bench.read_line(Path(where["dir"]))
+    conversions = bench.arrivals(table, where["vdd"])
+    pin, crossing, delays = bench.stop_edges(table, where["vdd"])
+    return bench.thresholds(table, conversions, crossing, pin, delays, where["vdd"])
+
+
+def clock_path():
+    """Counter settling, ckr delay after its ckv edge and the retimer's figures (clock-path runs)."""
+    return clockpath.measure()
+
+
+def oscillator_noise():
+    """The DCO's device noise at the corner: white_dbc_hz_at_1mhz and flicker_corner_hz at least."""
+    try:
+        noise = importlib.import_module("ragvane.noise")
+    except ModuleNotFoundError:
+        raise MissingMeasurement("ragvane/noise.py is missing, so the oscillator's device noise is unknown") from None
+    function = getattr(noise, "oscillator_noise", None)
+    if function is None:
+        raise MissingMeasurement("ragvane.noise has no oscillator_noise()")
+    found = function()
+    for key in ("white_dbc_hz_at_1mhz", "flicker_corner_hz"):
+        if key not in found:
+            raise MissingMeasurement(f"oscillator_noise() gave no {key}")
+    return found
+
+
+def drift():
+    """Fixed-code drift at the corner's process: {'cold', 'room', 'hot': (temp, Hz)} and pushing in Hz/V.
+
+    Temperatures follow the coil's Q as the corners do. Missing on a tree without the fixed-code drift runs.
+    """
+    function = getattr(tuning, "drift", None)
+    pushing = getattr(tuning, "pushing", None)
+    if function is None or pushing is None:
+        raise MissingMeasurement("ragvane.tuning has no fixed-code drift function (drift and pushing)")
+    found = function()
+    step = tuning.NOMINAL_VDD * tuning.SUPPLY_STEP
+    conditions = tuning.drift_conditions()
+    return {"temperature": {name: (conditions[name]["temp"], found[name].frequency) for name in ("cold", "room", "hot")},
+            "pushing_hz_per_v": pushing(found, step)}
