@@ -302,14 +302,16 @@ def model_figures(blocks, noise, drift, where, folder):
         noisy = parameters(blocks, noise)
         runs = modelrun.run_all(folder, jitter_cases(alignment_files(noisy, folder)))
         rate = modelrun.FREF_HZ * SUBSAMPLES
-        jitter, spur = [], []
+        jitter, spur, above = [], [], []
         for name, (verdict, trace, sub) in runs.items():
             record = sub[-JITTER_RECORD:]
             jitter.append(modelrun.integrated_jitter(record, rate))
+            above.append(modelrun.integrated_jitter(record, rate, low=20e3))
             spur.append(modelrun.spur_dbc(record, rate, modelrun.FREF_HZ, FCW[0] * modelrun.FREF_HZ))
             print(f"case {name}: {verdict}; {jitter[-1]:.3f} ps rms, reference spur {spur[-1]:.1f} dBc")
         figures["jitter_ps"] = max(jitter)
         figures["jitter_best_ps"] = min(jitter)
+        figures["jitter_from_20khz_ps"] = max(above)
         figures["spur_dbc"] = max(spur)
 
     # drift ramp and supply cases

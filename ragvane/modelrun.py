@@ -213,13 +213,15 @@ def settle_cycle(cycles, errors, modes=None, limit=LOCK_PS, tracking=3):
 
 
 def tone(samples, frequency, rate):
-    """Complex amplitude of one tone in samples (linear trend removed), by a plain DFT."""
+    """Complex amplitude of one tone in samples, fitted by least squares together with an offset and a slope."""
     samples = np.asarray(samples, dtype=float)
-    if samples.size < 8:
+    if samples.size < 8 or not np.all(np.isfinite(samples)):
         raise ModelError("too few samples for a tone")
     index = np.arange(samples.size)
-    samples = samples - np.polyval(np.polyfit(index, samples, 1), index)
-    return 2 * np.mean(samples * np.exp(-2j * np.pi * frequency * index / rate))
+    angle = 2 * np.pi * frequency * index / rate
+    basis = np.column_stack([np.ones(samples.size), index / samples.size, np.cos(angle), np.sin(angle)])
+    fit = np.linalg.lstsq(basis, samples, rcond=None)[0]
+    return complex(fit[2], -fit[3])
 
 
 def bandwidth_and_peaking(frequencies, gains):
