@@ -8,6 +8,8 @@ import json
 import math
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -49,6 +51,11 @@ SUBSAMPLES = 8
 RAMP_FROM = 1000
 RAMP_CYCLES = 20000
 RAMP_HOLD = 300
+
+# DR-18 sizing: acquisition units of this many tracking LSB, and the drift share searched
+COARSE_ACQ_LSB = 27
+SIZING_SEARCH = (0.02, 1.0)
+SIZING_HALVINGS = 5
 
 # supply cases, each search halved a fixed number of times
 SUPPLY_SHARE = 0.05
@@ -343,30 +350,75 @@ def model_figures(blocks, noise, drift, where, folder):
 
         figures["supply_step_mv"] = largest(*STEP_SEARCH_MV, lambda mv: holds(mv, 0))
         full = where["vdd"] * SUPPLY_SHARE * 1e3
-        figures["supply_slew_us"] = smallest(*SLEW_SEARCH_US, lambda us: holds(full, round(us * 1e-6 / modelrun.TREF_S)))
+        slew = smallest(*SLEW_SEARCH_US, lambda us: holds(full, round(us * 1e-6 / modelrun.TREF_S)))
+        figures["supply_slew_held"] = int(math.isfinite(slew))
+        if math.isfinite(slew):
+            figures["supply_slew_us"] = slew
+        else:
+            print(f"model bench: no 5% supply ramp up to {SLEW_SEARCH_US[1]} us holds 20 ps, so supply_slew_us is "
+                  "not printed", file=sys.stderr)
 
     return figures
 
 
-def main():
+def sizing(blocks, drift, where, folder):
+    """DR-18 cases: how much of the drift the loop follows with today's banks and with coarser acquisition units.
+
+    Each search scales the measured drift and finds the largest share that the ramp holds, with no restart and
+    the phase error under 20 ps, by a fixed number of halvings.
+    """
+    quiet = parameters(blocks, {})
+    modelrun.build(folder)
+    span = abs(condition(-40, where["vdd"] * (1 - SUPPLY_SHARE), drift, where)[0]
+               - condition(125, where["vdd"] * (1 + SUPPLY_SHARE), drift, where)[0])
+    options = {"today": quiet, "coarse": replace(quiet, acq_hz=COARSE_ACQ_LSB * quiet.trk_hz)}
+
+    def share(name):
+        base = modelrun.write_files(options[name], folder, name)
+
+        def holds(scale):
+            case = ramp_case(base, drift, where, folder, f"sizing_{name}_{scale:.4f}", scale)
+            found = modelrun.run_all(folder, [case], workers=1)
+            trace = found[case.name][1]
+            worst = worst_after(trace, RAMP_FROM)
+            print(f"sizing {name}: drift x{scale:.4f} ({scale * span / 1e6:.1f} MHz), largest error {worst:.1f} ps, "
+                  f"{int(trace['restarts'][-1])} restarts, acquisition {int(trace['acq'].min())} to {int(trace['acq'].max())}")
+            return held(found, [case.name], RAMP_FROM)
+
+        return largest(SIZING_SEARCH[0], SIZING_SEARCH[1], holds, SIZING_HALVINGS)
+
+    with ThreadPoolExecutor(2) as pool:
+        shares = dict(zip(options, pool.map(share, options)))
+    return {"sizing_span_mhz": span / 1e6, "sizing_today_share": shares["today"],
+            "sizing_coarse_share": shares["coarse"], "sizing_coarse_unit_mhz": options["coarse"].acq_hz / 1e6}
+
+
+def main(argv):
     where = spice.corner()
     folder = Path(where["dir"])
     blocks, noise, drift, cost, missing = blocks_at_corner()
     (folder / "blocks.json").write_text(json.dumps({"blocks": blocks, "noise": noise, "drift": drift}, indent=1,
                                                    default=float))
-    figures = model_figures(blocks, noise, drift, where, folder)
+    if argv == ["sizing"]:
+        if drift is None:
+            raise ModelError("the sizing cases need the fixed-code drift at the corner")
+        figures = sizing(blocks, drift, where, folder)
+    else:
+        figures = model_figures(blocks, noise, drift, where, folder)
     figures |= {f"{name}_cpu_minutes": value for name, value in cost.items()}
     figures["cpu_minutes"] = cpu_minutes()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    # A figure that needs a missing measurement is left out, so its row fails as not measured while the rest
+    # are judged.
     for reason in missing:
-        print(f"model bench: {reason}", file=sys.stderr)
-    return 1 if missing else 0
+        print(f"model bench: {reason}; its figures are not printed", file=sys.stderr)
+    return 0
 
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv[1:]))
     except (spice.SimulationError, waveform.MeasurementError, tdcmeas.MeasureError, ModelError, ValueError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)
