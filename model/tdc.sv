@@ -26,6 +26,7 @@ module tdc_model #(
   real    measured_ps [64];
   real    rms_ps;
   integer noise_seed;
+  integer measured;
   integer errors = 0;
 
   task automatic assert_fail(string why);
@@ -42,6 +43,8 @@ module tdc_model #(
     void'($value$plusargs("tdc_step_ps=%f", step_ps));
     void'($value$plusargs("tdc_edges=%s", edges_file));
     rms_ps     = 0.0;
+    measured   = 0;
+    void'($value$plusargs("tdc_measured=%d", measured));
     noise_seed = 2;
     void'($value$plusargs("tdc_rms_ps=%f", rms_ps));
     void'($value$plusargs("tdc_noise_seed=%d", noise_seed));
@@ -68,9 +71,12 @@ module tdc_model #(
     for (int i = 0; i < 64; i++) measured_ps[i] = delay_ps[i];
     // A measured line can read a ckv edge that comes a little before fref
     if (delay_ps[0] < -50.0) assert_fail($sformatf("stage 0 reads %.1f ps before fref", -delay_ps[0]));
+    // A measured line may hold a code that is not positive, which reads as a bubble
     for (int i = 1; i < 64; i++)
-      if (delay_ps[i] <= delay_ps[i - 1])
-        assert_fail($sformatf("code %0d is not positive (%.2f ps)", i, delay_ps[i] - delay_ps[i - 1]));
+      if (delay_ps[i] <= delay_ps[i - 1]) begin
+        if (measured) $display("NOTE tdc_model: code %0d is %.2f ps", i, delay_ps[i] - delay_ps[i - 1]);
+        else assert_fail($sformatf("code %0d is not positive (%.2f ps)", i, delay_ps[i] - delay_ps[i - 1]));
+      end
   end
 
   // A new uniform step, as when the supply moves

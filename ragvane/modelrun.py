@@ -40,16 +40,23 @@ class Parameters:
     counter_settle_ps: float = 90.0
     ckr_cycles: int = 3
     noise: dict = field(default_factory=dict)
+    measured_line: bool = False
 
     def __post_init__(self):
         if len(self.pvt_map_hz) != PVT_CODES or not all(math.isfinite(f) and f > 0 for f in self.pvt_map_hz):
             raise ModelError(f"the PVT map needs {PVT_CODES} positive frequencies")
         if len(self.edges_ps) != STAGES or not all(math.isfinite(t) for t in self.edges_ps):
             raise ModelError(f"the TDC needs {STAGES} code edges")
-        if any(b <= a for a, b in zip(self.edges_ps, self.edges_ps[1:])):
+        if self.edges_ps[-1] - self.edges_ps[0] <= 0:
+            raise ModelError("the TDC code edges do not rise")
+        if self.bad_codes() and not self.measured_line:
             raise ModelError("a TDC code is not positive")
         if not (self.acq_hz > 0 and self.trk_hz > 0):
             raise ModelError("a fine-bank gain is not positive")
+
+    def bad_codes(self):
+        """Codes of the line that are not positive, which the model reads as bubbles."""
+        return sum(1 for a, b in zip(self.edges_ps, self.edges_ps[1:]) if b <= a)
 
     def mean_step_ps(self):
         return (self.edges_ps[-1] - self.edges_ps[0]) / (STAGES - 1)
@@ -103,6 +110,8 @@ def write_files(parameters, folder, tag="model"):
             f"+dco_fmid_hz={parameters.pvt_map_hz[PVT_MID]:.3f}", f"+dco_acq_hz={parameters.acq_hz:.3f}",
             f"+dco_trk_hz={parameters.trk_hz:.3f}", f"+counter_settle_ps={parameters.counter_settle_ps:.2f}",
             f"+ckr_cycles={parameters.ckr_cycles}", f"+tdc_step_ps={parameters.mean_step_ps():.4f}"]
+    if parameters.measured_line:
+        args.append("+tdc_measured=1")
     noise = parameters.noise
     if noise:
         args += [f"+dco_noise_dbc_hz={noise['white_dbc_hz_at_1mhz']:.3f}",

@@ -55,12 +55,25 @@ def test_pvt_map_rejects_short_or_garbled_input():
         modelrun.pvt_map([math.nan] + bits[1:])
 
 
+def test_parameter_files(tmp_path):
+    parameters = uniform_parameters(step=9.5)
+    args = modelrun.write_files(parameters, tmp_path, "case")
+    assert f"+tdc_edges={tmp_path / 'case_tdc_edges.txt'}" in args
+    assert "+tdc_step_ps=9.5000" in args and "+tdc_measured=1" not in args
+    edges = [float(line) for line in (tmp_path / "case_tdc_edges.txt").read_text().split()]
+    assert edges[:2] == [5.0, 14.5] and len(edges) == 64
+    assert len((tmp_path / "case_pvt_map.txt").read_text().split()) == 128
+
+
 def test_parameters_reject_a_code_that_is_not_positive():
     edges = [10.0 * index for index in range(64)]
     edges[20] = edges[19]
     bits, _ = known_bank()
     with pytest.raises(ModelError):
         modelrun.Parameters(pvt_map_hz=modelrun.pvt_map(bits), acq_hz=0.5e6, trk_hz=60e3, edges_ps=edges)
+    measured = modelrun.Parameters(pvt_map_hz=modelrun.pvt_map(bits), acq_hz=0.5e6, trk_hz=60e3, edges_ps=edges,
+                                   measured_line=True)
+    assert measured.bad_codes() == 1
     with pytest.raises(ModelError):
         modelrun.Parameters(pvt_map_hz=modelrun.pvt_map(bits)[:100], acq_hz=0.5e6, trk_hz=60e3,
                             edges_ps=[10.0 * index for index in range(64)])
