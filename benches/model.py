@@ -47,6 +47,10 @@ JITTER_SETTLE = 600
 JITTER_RECORD = 20480
 SUBSAMPLES = 8
 
+# The reference spur is a line from the loop's own pattern, read without device noise, whose floor would
+# otherwise fill the spur's bin.
+SPUR_RECORD = 2048
+
 # drift ramp: cold and low supply to hot and high supply and back, in lock
 RAMP_FROM = 1000
 RAMP_CYCLES = 20000
@@ -139,6 +143,13 @@ def alignment_files(parameters, folder):
         aligned = modelrun.Parameters(**{**parameters.__dict__, "edges_ps": edges})
         found.append(modelrun.write_files(aligned, folder, f"align{index}"))
     return found
+
+
+def spur_cases(files):
+    cycles = JITTER_SETTLE + SPUR_RECORD
+    return [Case(f"spur{index}", args + ["+fcw=31", "+preset=1", f"+cycles={cycles}", f"+lock_by={cycles}",
+                                         f"+subsamples={SUBSAMPLES}"], subtrace=True)
+            for index, args in enumerate(files)]
 
 
 def jitter_cases(files):
@@ -305,22 +316,33 @@ def model_figures(blocks, noise, drift, where, folder):
     corner, peaking = modelrun.bandwidth_and_peaking(TONES_HZ, gains)
     figures["bandwidth_mhz"], figures["peaking_db"] = corner / 1e6, peaking
 
-    # jitter and spur with device noise
+    # jitter with device noise
+    spur, half = [], []
     if noise:
         noisy = parameters(blocks, noise)
         runs = modelrun.run_all(folder, jitter_cases(alignment_files(noisy, folder)))
         rate = modelrun.FREF_HZ * SUBSAMPLES
-        jitter, spur, above = [], [], []
+        jitter, above = [], []
         for name, (verdict, trace, sub) in runs.items():
             record = sub[-JITTER_RECORD:]
             jitter.append(modelrun.integrated_jitter(record, rate))
             above.append(modelrun.integrated_jitter(record, rate, low=20e3))
-            spur.append(modelrun.spur_dbc(record, rate, modelrun.FREF_HZ, FCW[0] * modelrun.FREF_HZ))
-            print(f"case {name}: {verdict}; {jitter[-1]:.3f} ps rms, reference spur {spur[-1]:.1f} dBc")
+            print(f"case {name}: {verdict}; {jitter[-1]:.3f} ps rms")
         figures["jitter_ps"] = max(jitter)
         figures["jitter_best_ps"] = min(jitter)
         figures["jitter_from_20khz_ps"] = max(above)
-        figures["spur_dbc"] = max(spur)
+
+    # reference spur of the quiet model, at the same alignments
+    quiet_files = alignment_files(quiet, folder)
+    for name, (verdict, trace, sub) in modelrun.run_all(folder, spur_cases(quiet_files)).items():
+        record = sub[-SPUR_RECORD:]
+        spur.append(modelrun.spur_dbc(record, modelrun.FREF_HZ * SUBSAMPLES, modelrun.FREF_HZ,
+                                      FCW[0] * modelrun.FREF_HZ))
+        half.append(modelrun.spur_dbc(record, modelrun.FREF_HZ * SUBSAMPLES, modelrun.FREF_HZ / 2,
+                                      FCW[0] * modelrun.FREF_HZ))
+        print(f"case {name}: reference spur {spur[-1]:.1f} dBc, at half the reference {half[-1]:.1f} dBc")
+    figures["spur_dbc"] = max(spur)
+    figures["spur_half_dbc"] = max(half)
 
     # drift ramp and supply cases
     if drift is not None:
