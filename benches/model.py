@@ -53,7 +53,7 @@ SPUR_RECORD = 2048
 
 # drift ramp: cold and low supply to hot and high supply and back, in lock
 RAMP_FROM = 1000
-RAMP_CYCLES = 20000
+RAMP_CYCLES = 50000
 RAMP_HOLD = 300
 
 # DR-18 sizing: acquisition units of this many tracking LSB, and the drift share searched
@@ -61,12 +61,16 @@ COARSE_ACQ_LSB = 27
 SIZING_SEARCH = (0.02, 1.0)
 SIZING_HALVINGS = 5
 
+# The sizing ramps run a leg in 200 us to keep the searches short. Their steady error from the ramp is then
+# up to 12 ps at the whole drift, so a hold there is on the safe side.
+SIZING_RAMP_CYCLES = 20000
+
 # supply cases, each search halved a fixed number of times
 SUPPLY_SHARE = 0.05
 STEP_SEARCH_MV = (0.5, 60.0)
 SLEW_SEARCH_US = (0.5, 100.0)
 HALVINGS = 6
-SUPPLY_LOCK = 500
+SUPPLY_LOCK = 1000
 SUPPLY_AFTER = 600
 
 
@@ -177,13 +181,13 @@ def condition(temp, vdd, drift, where):
                               where["vdd"]), modelrun.tdc_scale(vdd, where["vdd"]))
 
 
-def ramp_case(base, drift, where, folder, name="drift", drift_scale=1.0, extra=()):
+def ramp_case(base, drift, where, folder, name="drift", drift_scale=1.0, extra=(), ramp_cycles=RAMP_CYCLES):
     """Cold and low supply to hot and high supply and back, which spans the widest drift."""
     low, high = where["vdd"] * (1 - SUPPLY_SHARE), where["vdd"] * (1 + SUPPLY_SHARE)
     cold, hot = condition(-40, low, drift, where), condition(125, high, drift, where)
     cold, hot = (cold[0] * drift_scale, cold[1]), (hot[0] * drift_scale, hot[1])
-    points = [(1, *cold), (RAMP_FROM, *cold), (RAMP_FROM + RAMP_CYCLES, *hot),
-              (RAMP_FROM + RAMP_CYCLES + RAMP_HOLD, *hot), (RAMP_FROM + 2 * RAMP_CYCLES + RAMP_HOLD, *cold)]
+    points = [(1, *cold), (RAMP_FROM, *cold), (RAMP_FROM + ramp_cycles, *hot),
+              (RAMP_FROM + ramp_cycles + RAMP_HOLD, *hot), (RAMP_FROM + 2 * ramp_cycles + RAMP_HOLD, *cold)]
     write_schedule(folder / f"{name}_schedule.txt", points)
     cycles = points[-1][0] + RAMP_HOLD
     return Case(name, base + list(extra) + ["+fcw=31", f"+schedule={folder / f'{name}_schedule.txt'}",
@@ -191,14 +195,17 @@ def ramp_case(base, drift, where, folder, name="drift", drift_scale=1.0, extra=(
 
 
 def supply_case(base, drift, where, folder, name, millivolts, ramp_cycles):
-    """A supply move of millivolts in lock, as a step (ramp_cycles 0) or a linear ramp."""
+    """A supply move of millivolts in lock after a cold start, as a step (ramp_cycles 0) or a linear ramp.
+
+    The cold start runs the K_DCO estimate, so a carry into the acquisition bank gives back the measured ratio.
+    """
     start = condition(where["temp"], where["vdd"], drift, where)
     end = condition(where["temp"], where["vdd"] + millivolts / 1e3, drift, where)
     points = [(1, *start), (SUPPLY_LOCK, *start)]
     points += [(SUPPLY_LOCK + max(ramp_cycles, 1), *end), (SUPPLY_LOCK + ramp_cycles + SUPPLY_AFTER, *end)]
     write_schedule(folder / f"{name}_schedule.txt", points)
     cycles = points[-1][0]
-    return Case(name, base + ["+fcw=31", "+preset=1", f"+schedule={folder / f'{name}_schedule.txt'}",
+    return Case(name, base + ["+fcw=31", f"+schedule={folder / f'{name}_schedule.txt'}",
                               f"+cycles={cycles}", f"+lock_by={cycles}"])
 
 
@@ -400,7 +407,8 @@ def sizing(blocks, drift, where, folder):
         base = modelrun.write_files(options[name], folder, name)
 
         def holds(scale):
-            case = ramp_case(base, drift, where, folder, f"sizing_{name}_{scale:.4f}", scale)
+            case = ramp_case(base, drift, where, folder, f"sizing_{name}_{scale:.4f}", scale,
+                             ramp_cycles=SIZING_RAMP_CYCLES)
             found = modelrun.run_all(folder, [case], workers=1)
             trace = found[case.name][1]
             worst = worst_after(trace, RAMP_FROM)

@@ -1,0 +1,472 @@
+Loop model
+==========
+
+The loop model runs the real logic in Icarus around the real-number models
+of ``model/``, with every model parameter taken from block simulations at
+the corner. It is the only place where cold lock, relock, the closed-loop
+transfer, jitter and the drift after lock are measured, because those runs
+are thousands of reference cycles long. ``benches/model.py`` is the signoff
+command bench ``model``. At each corner it measures the blocks on the
+schematic through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, writes the
+model's parameter files, compiles ``tests/rtl/tb_loop.sv`` with the models
+and the RTL, and runs the cases below on two workers.
+
+Parameters from the blocks
+--------------------------
+
+Every call into another block's measurement goes through
+``ragvane/blockfit.py``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model parameter
+     - Measurement at the corner
+     - Plusarg or file
+   * - PVT code map, 128 frequencies with the fine banks at mid
+     - DCO transients (``ragvane/tuning.py``) at code 64 and at the seven
+       codes one bit away from it, eight 6 ns windows in one deck
+     - ``dco_pvt_map``
+   * - acquisition and tracking gains
+     - DCO transients with each fine bank at both ends, PVT code 64, in a
+       second deck run beside the first
+     - ``dco_acq_hz``, ``dco_trk_hz``
+   * - 64 TDC code edges
+     - the tdc bench's line run and threshold bisection (``benches/tdc.py``)
+     - ``tdc_edges``
+   * - counter settling
+     - clock-path runs (``ragvane/clockpath.py``)
+     - ``counter_settle_ps``
+   * - ckr delay in ckv cycles
+     - clock-path runs: the retimer's two cycles plus its measured delay,
+       rounded up to whole cycles
+     - ``ckr_cycles``
+   * - oscillator device noise
+     - ``oscillator_noise()`` of ``ragvane/noise.py``
+     - ``dco_noise_dbc_hz``, ``dco_flicker_hz``
+   * - fixed-code drift against temperature and supply
+     - ``drift()`` and ``pushing()`` of ``ragvane/tuning.py``, with the
+       coil's Q following temperature as the corners do
+     - schedule file
+
+The PVT map is built from eight frequencies, because each bit of the binary
+bank adds its own capacitance and the tank capacitance goes as 1/f². So the
+map keeps each bit's own weight and the uneven steps at the major carries
+(4 to 7.4 MHz on the schematic) without a run per code. The TDC model reads
+the ckv level at each measured code edge, so the loop sees the local TDC
+gain at the lock point and not the mean step (DR-21). A measured line may
+read an edge up to 50 ps before fref, and it may hold a code that is not
+positive, which the model reads as a one-stage bubble and the bench counts
+(``model_tdc_bad_codes``).
+
+The TDC step against supply is not measured per corner. The model scales the
+measured edges by the ratio that the plan review measured on the project's
+TDC at tt (10.17 ps at 1.20 V, 11.37 ps at 1.14 V and 9.25 ps at 1.26 V,
+Ragvane plan review, Review of the first loop, DR-26).
+
+Figures
+-------
+
+Each figure is defined here once. The phase error is the time from a
+reference edge to the next rising ckv edge, less the lock boundary that the
+logic's period estimate sets (the testbench's ``lock_error_ps``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - ``bandwidth_mhz``
+     - -3 dB frequency of the measured closed-loop transfer in tracking gear
+       2, FCW 31. One run per tone modulates the reference edges by 2.5 mean
+       TDC steps at 0.25 to 5 MHz. After 200 cycles the transfer is the
+       ratio of the output tone to the reference tone over 800 cycles, each
+       fitted by least squares with an offset and a slope. The -3 dB point is
+       interpolated in log frequency after the last tone above half power.
+   * - ``peaking_db``
+     - largest gain of the same transfer, 0 when none exceeds 1
+   * - ``cold_lock_us``
+     - worst time, from the first reference edge, after which the phase
+       error stays under 20 ps in tracking gear 2 to the end of a 12 us run.
+       Cold starts at FCW 31 and 32, with the first rising ckv edge 0.1, 0.4
+       and 0.7 of a cycle after the first reference edge. A run that never
+       settles counts as 12.01 us.
+   * - ``relock_us``
+     - worst time from the reference's return after a 10 us gap (codes held)
+       until the phase error stays under 20 ps in tracking. The reference
+       returns half a cycle (0.49) late or early, on a rising ckv edge, or
+       3 ps before or after one. Each return is run with the integrator at
+       mid and with a frequency step of 15 tracking LSB either way before
+       the gap. A run that never settles counts as 6.01 us.
+   * - ``jitter_ps``
+     - random jitter, an estimate from seeded device noise in the model:
+       rms time error of the oscillator against the ideal FCW phase,
+       integrated from 10 kHz to 50 MHz, worst of nine alignments of the TDC
+       grid to the lock point (see Jitter)
+   * - ``spur_dbc``
+     - reference spur: the sideband at 100 MHz from the carrier, worst of
+       nine runs of the model without device noise at the same nine
+       alignments, each 2,048 cycles after 600 of lock. The noise floor
+       would otherwise fill the spur's bin. The model holds only the loop's
+       own code pattern, not the coupling of the reference into the tank,
+       so this is the spur that the loop's updates make and no more. The
+       bench also prints the line at 50 MHz (``spur_half_dbc``)
+   * - ``drift_phase_error_ps``
+     - largest phase error from the start of the drift ramp to its end
+   * - ``drift_restarts``
+     - restarts of the PVT search during the drift run
+   * - ``drift_static_shift_ps``
+     - largest shift of the lock point during the ramp in tracking, between
+       the code boundary that the logic's period estimate picks and the one
+       that the true period would give (DR-26)
+   * - ``supply_step_mv``
+     - largest supply step, both signs, that leaves the phase error under
+       20 ps with no restart, by six halvings between 0.5 and 60 mV (0 if
+       0.5 mV breaks it)
+   * - ``supply_slew_us``
+     - shortest linear ramp of 5% of the supply, both signs, that does the
+       same, by six halvings in ratio between 0.5 and 100 us. When no ramp
+       up to 100 us holds, the bench prints ``supply_slew_held = 0`` and no
+       slew
+   * - ``loop.agreement_pct``
+     - printed by the loop bench: the largest gap between the transistor
+       run's per-cycle phase error and the model's from the same codes and
+       start phase, in percent of the transistor run's initial step (see
+       Agreement)
+
+The bench also prints the model's parameters (``model_*``), the drift span
+and the acquisition codes seen in the ramp, and the CPU minutes of each block
+measurement and of the whole bench, itself and its children.
+
+Cases
+-----
+
+Jitter
+~~~~~~
+
+The oscillator model takes a seeded phase kick every nanosecond. The white
+part is a random walk whose variance per step is ``L(1 MHz) * (1 MHz)^2 * T``
+in cycles², which gives ``L(f) = L(1 MHz) (1 MHz / f)^2``. The flicker part
+comes from five first-order sections of frequency noise with poles at 1 kHz
+to 10 MHz, one per decade and of equal variance. Their sum follows 1/f
+between the poles and meets the white part at the flicker corner. The TDC takes its own seeded delay noise when the noise function
+gives ``tdc_rms_ps``, and the reference a white edge jitter from
+``reference_dbc_hz``.
+
+In integer-N lock the TDC sees nearly the same interval every cycle, so the
+jitter depends on where the lock point falls against the code grid (DR-10).
+Each of the nine runs therefore scales the TDC edges so that the period
+moves by a ninth of a mean step against the grid, from -4/9 to +4/9. A run
+starts from preset codes, locks for 600 cycles and records 20,480 cycles
+(204.8 us) of the time error, eight samples per reference cycle, so the
+spectrum reaches 400 MHz and the reference spur falls on a bin.
+
+The spectrum has 4.9 kHz bins (Hann window, trend removed), so 10 kHz is the
+second bin and its main lobe spans about the lowest two bins. Each bin counts
+by its overlap with the band. The bench also prints the same integral from
+20 kHz (``jitter_from_20khz_ps``). Where the two agree, the bottom of the
+band holds nothing that a longer record would resolve differently. At
+typical they differ by 5 fs in 0.715 ps, because the loop high-passes the
+oscillator's noise with its 2 MHz corner.
+
+Drift ramp
+~~~~~~~~~~
+
+The drift case starts cold at -40 C and 5% low supply, where the oscillator
+is fastest, and locks from a cold start. From cycle 1000 it ramps to 125 C
+and 5% high supply over 50,000 cycles (500 us), holds for 300 cycles and
+ramps back. The oscillator follows the fixed-code drift measured at the
+corner, against the corner's own temperature and supply, and the TDC edges
+follow the supply. This span (cold and low to hot and high) is the widest
+that the ranges allow.
+
+165 K in 500 us is far faster than any die warms. The rate is set by the run
+length. A frequency ramp r leaves a steady phase error of ``r T / (rho
+K_DCO)`` cycles in the type-II loop, which is 4.6 ps for 93.5 MHz in 500 us
+at typical, so the case mainly tests the hand-offs between banks.
+
+Supply cases
+~~~~~~~~~~~~
+
+A supply case locks from a cold start at the corner's condition, so that the
+K_DCO estimate has measured the unit ratio that a carry into the
+acquisition bank gives back (a preset start keeps the nominal ratio). At
+cycle 1000 it moves the supply (the oscillator by the measured pushing and
+the TDC edges by the scale above), either as a step or as a linear ramp. The
+phase error is judged from cycle 1000 to 600 cycles after the move ends.
+
+Agreement
+---------
+
+``ragvane.modelrun.agreement(codes, start_fraction, parameters,
+transistor_ps, folder, fcw=31, release_ps=5000.0)`` returns the largest gap
+between a transistor loop run and the model, in percent of that run's initial
+step:
+
+* ``codes`` holds the run's preset ``pvt`` and ``acq`` codes, and its
+  measured ``frequency`` at them where known. The model's PVT map is moved
+  by a constant so that its frequency at those codes equals it.
+* ``start_fraction`` is the share of a ckv cycle from the first reference
+  edge to the next rising ckv edge (``START_FRACTION`` of the loop bench).
+* ``parameters`` is a ``modelrun.Parameters`` at the run's corner, as the
+  model bench builds it from the block measurements. Device noise is left
+  out.
+* ``transistor_ps`` is the run's per-cycle phase error, a list or the path
+  of its ``<run>_cycles.csv``.
+
+The model runs a preset start from the same codes and phase, with reset
+released ``release_ps`` after time zero and the first reference edge at
+10 ns, for as many cycles as the transistor run. Its per-cycle phase error
+is taken as the loop bench takes it, the time from reference edge n to the
+ckv edge FCW·n after the first one at or after the first reference edge.
+The initial step is the transistor run's first error less the mean of its
+last ten (the loop bench's start error), and the gap is the largest absolute
+difference over all cycles.
+
+Bank sizes for the drift (DR-18)
+--------------------------------
+
+The loop must follow the whole temperature range and 5% of supply either way
+after lock without a restart, with every hand-off between banks leaving well
+under 0.5 MHz uncorrected. Of the three ways that the plan names, we take a
+wider acquisition range, built from coarser acquisition units that the
+tracking bank absorbs with the unit ratio measured after the search:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bank
+     - Today
+     - Next stage
+   * - acquisition
+     - 32 units of 0.49 MHz (15.6 MHz)
+     - 128 units of 1.6 MHz (205 MHz), thermometer, 7-bit code, mid 64
+   * - tracking
+     - 64 units of 59 kHz, carry at 16 LSB
+     - unchanged; a carry gives back about 27 LSB
+   * - PVT
+     - 7 bits, 4 to 7.4 MHz per step
+     - unchanged
+
+The runs behind it are the bench's sizing cases (``benches/model.py
+sizing``), which scale the drift and find the largest share that the ramp of
+the drift case holds (no restart, phase error under 20 ps), by five halvings
+between 2% and the whole drift. Each leg of their ramps takes 200 us rather
+than 500 us, to keep the searches short, which only adds steady error.
+They were run once at typical, outside signoff, with the typical block
+measurements of the model bench and the first loop's fixed-code drift as
+inputs (+35.8 MHz at -40 C and -28.3 MHz at 125 C against 27 C, -8.6 MHz for
+the coil's Q falling to 8, -173 MHz/V), because the fixed-code drift
+function is not yet on this tree. From cold and 5% low supply to hot and 5%
+high supply the drift spans 93.5 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Acquisition units (model)
+     - Largest drift held
+     - Above it
+   * - 32 of 0.49 MHz (today)
+     - 8.1% (7.6 MHz), 13.6 ps
+     - 10.5 MHz: a restart, 161 ps
+   * - 32 of 1.59 MHz (27 tracking LSB)
+     - 26.5% (24.8 MHz), 14.3 ps
+     - 27.6 MHz: a restart, 161 ps
+
+The same 1.59 MHz units, from a cold start so that carries give back the
+measured ratio, hold a supply step of 3.3 mV and a 5% supply ramp of 17.6 us
+or longer (17.6 us gave 16.5 ps, 16.2 us gave 23.5 ps), where today's banks
+hold no 5% ramp at all because the move is out of their range. These two are
+the DR-24 figures that the datasheet takes once the bank is drawn, at
+typical and with the first loop's pushing of -173 MHz/V.
+
+With 1.59 MHz units every carry between the banks stayed within 14.3 ps, so
+the measured ratio takes out all but a small part of each coarse unit. The
+drift held is about half the span less the search's residual, because the
+PVT search ends up to one PVT step below the target, and warming, which
+lowers the frequency, then needs acquisition code on the side that the
+residual has used (see the note on the drift ramp). So the acquisition span
+must hold twice the drift plus a PVT step on each side, 2 x (93.5 + 7.4) MHz,
+about 202 MHz, which is 127 units of 1.6 MHz, and we round up to 128. The
+margin is 1.5 MHz a side at typical, so the span is to be checked against
+the drift measured at every corner before the bank is drawn.
+
+The other two ways fail on these runs. Today's banks hold 8.1% of the
+drift, so a smaller tank temperature coefficient would have to cut the
+tank's drift twelvefold, while the coil's loss alone (8.6 MHz when hot)
+exceeds what they hold. A PVT re-centring step in tracking would have to
+leave well under 0.5 MHz of each 4 to 7.4 MHz step uncorrected, so the
+logic would have to measure every step that it crosses to a few percent in
+lock, which the K_DCO estimate can only do with the loop open. No logic does
+that, so no run shows it.
+
+The next stage draws the 128-unit bank and widens the logic's acquisition
+port and code to match, with the acquisition gear's nominal gain at 1.6 MHz
+per unit (``model/gains.py``). The coarse model runs above keep today's
+32-unit port, and the K_DCO scale then sits at its clamp of 0.5, so their
+acquisition gear ran 1.6 times its nominal gain.
+
+Results
+-------
+
+Every figure below comes from the model, with its parameters from the
+schematic blocks measured at the corner. The typical and fast columns are
+from ``signoff sim signoff/ragvane.toml model --corner typical`` and
+``--corner fast``. The drift and supply rows were run outside signoff, with
+the same typical block measurements and the first loop's drift numbers as
+inputs (the ``drift`` case and the supply searches of the bench, driven by a
+short script in the build folder), because the fixed-code drift function is
+not on this tree. The jitter and the spur at half the reference come from an
+assumed oscillator noise, L(1 MHz) of -112 dBc/Hz with a 300 kHz flicker
+corner, given by a local stand-in for the noise function that is not part
+of the project, so they show that the cases run and are no estimate of this
+design's jitter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Fast
+     - Limit
+   * - ``bandwidth_mhz``
+     - 1.91
+     - 2.36
+     - 1.4 to 2.6
+   * - ``peaking_db``
+     - 0.80
+     - 0.28
+     - under 2
+   * - ``cold_lock_us``
+     - 4.66
+     - 5.81
+     - 8
+   * - ``relock_us``
+     - 0.82
+     - 0.86
+     - 1.5
+   * - ``jitter_ps`` (assumed noise, nine alignments 0.710 to 0.715)
+     - 0.715
+     - 0.625
+     - 2.5 at slow
+   * - ``spur_dbc`` (quiet model)
+     - -146.1
+     - -147.8
+     - -45 (stretch)
+   * - ``spur_half_dbc`` (quiet model, 50 MHz)
+     - -63.3
+     - -63.1
+     -
+   * - ``drift_phase_error_ps``
+     - 163.8 (fails)
+     - not run
+     - 20
+   * - ``drift_restarts``
+     - 18 (fails)
+     - not run
+     - 0
+   * - ``drift_static_shift_ps``
+     - 14.0
+     - not run
+     - counts against 30 (static phase)
+   * - ``supply_step_mv``
+     - 3.29 (4.22 gave 25.0 ps)
+     - not run
+     -
+   * - ``supply_slew_us``
+     - none held: a 5% ramp over 100 us gave 160.3 ps and a restart
+     - not run
+     -
+   * - ``model_tdc_step_ps`` (mean step of the measured line)
+     - 10.22
+     - 6.83 (one code of -1.0 ps)
+     -
+   * - ``model_trk_khz``, ``model_acq_khz``
+     - 59.0, 486.6
+     - 72.6, 574.9
+     -
+
+The closed-loop transfer at typical rises to +0.80 dB at 0.5 MHz and falls
+through -3 dB at 1.91 MHz, against 2.00 MHz and 1.21 dB from ``model/gains.py``
+with the nominal 60 kHz per LSB. The measured line gives the phase detector
+the local gain of its codes near the lock point, which is where the two
+differ. In the drift ramp the acquisition bank ran from end to end and the
+search restarted 18 times, so the drift rows fail with today's banks, as the
+sizing above shows. The first restart came 34.8 us into the ramp, after
+6.5 MHz of drift. The 5% supply ramp fails at any rate for the same reason:
+173 MHz/V over 60 mV is 10.4 MHz, more than the acquisition bank has left on
+the side that the search's residual has used. The supply step that holds,
+3.3 mV (0.57 MHz), is the DR-24 figure for the datasheet with today's banks.
+The TDC's non-positive code at fast lies between stages 58 and 59, far from
+the lock point near stage 23, so no case there read a bubble from it.
+
+The slow corner stops in the TDC measurement: the tdc bench's line loses the
+ckv edge before stop stage 47 (``the ckv edge from 1.334 ns was lost before
+xtdc.stop47``), so the model has no code edges there and prints no figure.
+The jitter row, which the specification gives at slow, therefore has no
+figure.
+
+The bench took 12.6 CPU minutes at typical and 13.5 at fast, itself and its
+children, with other benches loading the machine. The block measurements
+alone take more than the 8 minutes of the plan:
+
+=====================  =======  =====
+Part                   Typical  Fast
+=====================  =======  =====
+clock-path runs        0.95     1.19
+DCO, two decks         1.67     2.01
+TDC line and bisection 6.46     6.65
+model cases            3.6      3.6
+=====================  =======  =====
+
+The TDC's threshold bisection (one line run and ten replay runs of 64
+sampler copies) is the cost to cut.
+
+Agreement on the loop bench's runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The agreement was tried on the two runs of a loop bench at typical (preset
+PVT 56, acquisition 19, 3099.78 MHz), with the model's parameters from the
+typical block measurements above. Neither run is a transistor phase-step
+response of the kind that the row asks for, so neither figure is the row's:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Start
+     - Initial step
+     - Agreement
+   * - settling run (oscillator and counter behavioural), 25 cycles
+     - 0.28 cycle
+     - 81 ps
+     - 44.8%
+   * - transistor run, 11 cycles near lock
+     - 0.50 cycle
+     - 9 ps
+     - 183%
+
+In the settling run both trajectories follow each other for six cycles, and
+then the model locks 35 ps earlier after fref than the transistors (139
+against 174 ps). The model's period estimate is 31 steps, from the tdc
+bench's mean step of 10.2 ps, while the logic in the whole transistor loop
+estimated 40 steps (8.1 ps, see the note on the TDC in the loop), so the
+lock boundary and the phase detector's gain differ. Until the tdc bench's
+line and the TDC in the loop agree, the model cannot meet the 20% of the
+specification. In the transistor run the oscillator drifts 2.4 ps a cycle
+against the model's 0.85 ps, about 0.5 MHz below the frequency that the
+tuning run gave at the preset codes.
+
+What was not run
+~~~~~~~~~~~~~~~~
+
+* The fixed-code drift function and the oscillator noise function are not on
+  this tree. Without them the bench prints no drift, supply or jitter
+  figure, and those rows fail as not measured. The drift and supply figures
+  above come from the same cases run outside signoff with the first loop's
+  drift numbers, and the jitter and spur from an assumed oscillator noise
+  (L(1 MHz) of -112 dBc/Hz, flicker corner 300 kHz), so they are no
+  estimate of this design's jitter.
+* The agreement has been run on one loop-bench settling run only (see
+  below). The loop bench does not call it yet.
+* The sizing cases at slow and fast.
