@@ -243,7 +243,7 @@ tracking bank absorbs with the unit ratio measured after the search:
      - 128 units of 1.6 MHz (205 MHz), thermometer, 7-bit code, mid 64
    * - tracking
      - 64 units of 59 kHz, carry at 16 LSB
-     - unchanged; a carry gives back about 27 LSB
+     - unchanged, and a carry gives back about 27 LSB
    * - PVT
      - 7 bits, 4 to 7.4 MHz per step
      - unchanged
@@ -316,11 +316,11 @@ from ``signoff sim signoff/ragvane.toml model --corner typical`` and
 the same typical block measurements and the first loop's drift numbers as
 inputs (the ``drift`` case and the supply searches of the bench, driven by a
 short script in the build folder), because the fixed-code drift function is
-not on this tree. The jitter and the spur at half the reference come from an
-assumed oscillator noise, L(1 MHz) of -112 dBc/Hz with a 300 kHz flicker
-corner, given by a local stand-in for the noise function that is not part
-of the project, so they show that the cases run and are no estimate of this
-design's jitter.
+not on this tree. The jitter comes from an assumed oscillator noise,
+L(1 MHz) of -112 dBc/Hz with a 300 kHz flicker corner, given by a local
+stand-in for the noise function that is not part of the project, so it shows
+that the cases run and is no estimate of this design's jitter. The spurs
+come from the model without device noise.
 
 .. list-table::
    :header-rows: 1
@@ -388,9 +388,9 @@ design's jitter.
 
 The closed-loop transfer at typical rises to +0.80 dB at 0.5 MHz and falls
 through -3 dB at 1.91 MHz, against 2.00 MHz and 1.21 dB from ``model/gains.py``
-with the nominal 60 kHz per LSB. The measured line gives the phase detector
-the local gain of its codes near the lock point, which is where the two
-differ. In the drift ramp the acquisition bank ran from end to end and the
+with the nominal 60 kHz per LSB. The model has the corner's own gain
+(59.0 kHz per LSB, scaled by the K_DCO estimate) and the measured line's
+codes near the lock point, and ``model/gains.py`` has neither. In the drift ramp the acquisition bank ran from end to end and the
 search restarted 18 times, so the drift rows fail with today's banks, as the
 sizing above shows. The first restart came 34.8 us into the ramp, after
 6.5 MHz of drift. The 5% supply ramp fails at any rate for the same reason:
@@ -398,7 +398,8 @@ sizing above shows. The first restart came 34.8 us into the ramp, after
 the side that the search's residual has used. The supply step that holds,
 3.3 mV (0.57 MHz), is the DR-24 figure for the datasheet with today's banks.
 The TDC's non-positive code at fast lies between stages 58 and 59, far from
-the lock point near stage 23, so no case there read a bubble from it.
+the lock point near stage 23. An edge that falls there during acquisition
+reads as a one-stage bubble, which the decoder's vote removes.
 
 The slow corner stops in the TDC measurement: the tdc bench's line loses the
 ckv edge before stop stage 47 (``the ckv edge from 1.334 ns was lost before
