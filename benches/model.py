@@ -16,7 +16,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ragvane import blockfit, clockpath, modelrun, spice, tdcmeas, waveform  # noqa: E402
+from ragvane import blockfit, modelrun, spice, tdcmeas, waveform  # noqa: E402
 from ragvane.modelrun import Case, ModelError  # noqa: E402
 
 FCW = (31, 32)
@@ -84,23 +84,8 @@ def cpu_minutes():
 
 # Blocks
 
-def measure_blocks():
-    blocks, cost = {}, {}
-    for name, function in (("clock", blockfit.clock_path), ("dco", blockfit.dco), ("tdc", blockfit.tdc)):
-        began = cpu_minutes()
-        blocks[name] = function()
-        cost[name] = cpu_minutes() - began
-    return blocks, cost
-
-
 def parameters(blocks, noise):
-    clock = blocks["clock"]
-    ckr_cycles = clockpath.CKR_CYCLES + math.ceil(clock["ckr_delay_ps"] / clock["ckv_period_ps"])
-    return modelrun.Parameters(pvt_map_hz=modelrun.pvt_map(blocks["dco"]["pvt_bits_hz"]),
-                               acq_hz=blocks["dco"]["acq_hz"], trk_hz=blocks["dco"]["trk_hz"],
-                               edges_ps=[t * 1e12 for t in blocks["tdc"]],
-                               counter_settle_ps=clock["counter_settle_ps"], ckr_cycles=ckr_cycles, noise=noise,
-                               measured_line=True)
+    return blockfit.model_parameters(blocks, noise)
 
 
 # Cases
@@ -281,7 +266,7 @@ def smallest(low, high, holds, halvings=HALVINGS):
 
 def blocks_at_corner():
     """Every block measurement at this corner, with the CPU minutes of each, and the reasons for any missing."""
-    blocks, cost = measure_blocks()
+    blocks, cost = blockfit.measure_blocks()
     missing, noise, drift = [], {}, None
     try:
         began = cpu_minutes()

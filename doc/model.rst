@@ -208,9 +208,9 @@ step:
   by a constant so that its frequency at those codes equals it.
 * ``start_fraction`` is the share of a ckv cycle from the first reference
   edge to the next rising ckv edge (``START_FRACTION`` of the loop bench).
-* ``parameters`` is a ``modelrun.Parameters`` at the run's corner, as the
-  model bench builds it from the block measurements. Device noise is left
-  out.
+* ``parameters`` is a ``modelrun.Parameters`` at the run's corner,
+  ``blockfit.model_parameters(blocks)`` of ``blockfit.measure_blocks()``, as
+  the model bench builds it. Device noise is left out.
 * ``transistor_ps`` is the run's per-cycle phase error, a list or the path
   of its ``<run>_cycles.csv``.
 
@@ -248,8 +248,8 @@ tracking bank absorbs with the unit ratio measured after the search:
      - 7 bits, 4 to 7.4 MHz per step
      - unchanged
 
-The runs behind it are the bench's sizing cases (``benches/model.py
-sizing``), which scale the drift and find the largest share that the ramp of
+The runs behind it are the sizing cases of the bench ``model_sizing``
+(``benches/model.py sizing``), which scale the drift and find the largest share that the ramp of
 the drift case holds (no restart, phase error under 20 ps), by five halvings
 between 2% and the whole drift. Each leg of their ramps takes 200 us rather
 than 500 us, to keep the searches short, which only adds steady error.

@@ -2,9 +2,11 @@
 
 import importlib
 import importlib.util
+import math
+import os
 from pathlib import Path
 
-from ragvane import clockpath, spice, tuning
+from ragvane import clockpath, modelrun, spice, tuning
 
 TDC_BENCH = spice.ROOT / "benches/tdc.py"
 
@@ -75,3 +77,29 @@ def drift():
     conditions = tuning.drift_conditions()
     return {"temperature": {name: (conditions[name]["temp"], found[name].frequency) for name in ("cold", "room", "hot")},
             "pushing_hz_per_v": pushing(found, step)}
+
+
+def cpu_minutes():
+    times = os.times()
+    return (times.user + times.system + times.children_user + times.children_system) / 60
+
+
+def measure_blocks():
+    """({'clock', 'dco', 'tdc'}: measurements, {name: CPU minutes}) at the calling bench's corner."""
+    blocks, cost = {}, {}
+    for name, function in (("clock", clock_path), ("dco", dco), ("tdc", tdc)):
+        began = cpu_minutes()
+        blocks[name] = function()
+        cost[name] = cpu_minutes() - began
+    return blocks, cost
+
+
+def model_parameters(blocks, noise=None):
+    """modelrun.Parameters from measure_blocks(), with the oscillator noise where given."""
+    clock = blocks["clock"]
+    ckr_cycles = clockpath.CKR_CYCLES + math.ceil(clock["ckr_delay_ps"] / clock["ckv_period_ps"])
+    return modelrun.Parameters(pvt_map_hz=modelrun.pvt_map(blocks["dco"]["pvt_bits_hz"]),
+                               acq_hz=blocks["dco"]["acq_hz"], trk_hz=blocks["dco"]["trk_hz"],
+                               edges_ps=[t * 1e12 for t in blocks["tdc"]],
+                               counter_settle_ps=clock["counter_settle_ps"], ckr_cycles=ckr_cycles,
+                               noise=noise or {}, measured_line=True)
