@@ -129,7 +129,7 @@ def alignment_files(parameters, folder):
     for index in range(ALIGNMENTS):
         scale = steps / (steps + (index - ALIGNMENTS // 2) / ALIGNMENTS)
         edges = [t * scale for t in parameters.edges_ps]
-        aligned = modelrun.Parameters(**{**parameters.__dict__, "edges_ps": edges})
+        aligned = replace(parameters, edges_ps=edges)
         found.append(modelrun.write_files(aligned, folder, f"align{index}"))
     return found
 
