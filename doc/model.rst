@@ -288,8 +288,9 @@ lowers the frequency, then needs acquisition code on the side that the
 residual has used (see the note on the drift ramp). So the acquisition span
 must hold twice the drift plus a PVT step on each side, 2 x (93.5 + 7.4) MHz,
 about 202 MHz, which is 127 units of 1.6 MHz, and we round up to 128. The
-margin is 1.5 MHz a side at typical, so the span is to be checked against
-the drift measured at every corner before the bank is drawn.
+drift measured at typical on the schematic spans 80.4 MHz (see Results),
+which leaves 14 MHz a side, and the span is to be checked against the drift
+measured at every corner before the bank is drawn.
 
 The other two ways fail on these runs. Today's banks hold 8.1% of the
 drift, so a smaller tank temperature coefficient would have to cut the
@@ -312,11 +313,14 @@ Results
 Every figure below comes from the model, with its parameters from the
 schematic blocks measured at the corner. The typical and fast columns are
 from ``signoff sim signoff/ragvane.toml model --corner typical`` and
-``--corner fast``. The drift and supply rows were run outside signoff, with
-the same typical block measurements and the first loop's drift numbers as
-inputs (the ``drift`` case and the supply searches of the bench, driven by a
-short script in the build folder), because the fixed-code drift function is
-not on this tree. The jitter comes from an assumed oscillator noise,
+``--corner fast``. The fixed-code drift function is not on this tree, so the
+drift and supply rows at typical come from the same command run on a copy of
+the tree to which only that function was added (``drift`` and ``pushing`` in
+``ragvane/tuning.py``, as the dco bench's drift runs are being written). It
+measured the DCO at mid codes, with the coil's Q following temperature, at
++35.8 MHz at -40 C and -23.9 MHz at 125 C against 27 C, and -172.9 MHz/V,
+so the ramp spans 80.4 MHz. Every other figure of that run equals the
+typical column. The jitter comes from an assumed oscillator noise,
 L(1 MHz) of -112 dBc/Hz with a 300 kHz flicker corner, given by a local
 stand-in for the noise function that is not part of the project, so it shows
 that the cases run and is no estimate of this design's jitter. The spurs
@@ -358,11 +362,11 @@ come from the model without device noise.
      - -63.1
      -
    * - ``drift_phase_error_ps``
-     - 163.8 (fails)
+     - 164.0 (fails)
      - not run
      - 20
    * - ``drift_restarts``
-     - 18 (fails)
+     - 16 (fails)
      - not run
      - 0
    * - ``drift_static_shift_ps``
@@ -370,11 +374,11 @@ come from the model without device noise.
      - not run
      - counts against 30 (static phase)
    * - ``supply_step_mv``
-     - 3.29 (4.22 gave 25.0 ps)
+     - 3.29 (4.22 gave 24.9 ps)
      - not run
      -
    * - ``supply_slew_us``
-     - none held: a 5% ramp over 100 us gave 160.3 ps and a restart
+     - none held: a 5% ramp over 100 us gave 160.2 ps and a restart
      - not run
      -
    * - ``model_tdc_step_ps`` (mean step of the measured line)
@@ -391,9 +395,10 @@ through -3 dB at 1.91 MHz, against 2.00 MHz and 1.21 dB from ``model/gains.py``
 with the nominal 60 kHz per LSB. The model has the corner's own gain
 (59.0 kHz per LSB, scaled by the K_DCO estimate) and the measured line's
 codes near the lock point, and ``model/gains.py`` has neither. In the drift ramp the acquisition bank ran from end to end and the
-search restarted 18 times, so the drift rows fail with today's banks, as the
-sizing above shows. The first restart came 34.8 us into the ramp, after
-6.5 MHz of drift. The 5% supply ramp fails at any rate for the same reason:
+search restarted 16 times, so the drift rows fail with today's banks, as the
+sizing above shows. With the first loop's drift numbers instead (span
+93.5 MHz) the same case gave 163.8 ps and 18 restarts, the first 34.8 us into
+the ramp, after 6.5 MHz of drift. The 5% supply ramp fails at any rate for the same reason:
 173 MHz/V over 60 mV is 10.4 MHz, more than the acquisition bank has left on
 the side that the search's residual has used. The supply step that holds,
 3.3 mV (0.57 MHz), is the DR-24 figure for the datasheet with today's banks.
@@ -408,17 +413,19 @@ The jitter row, which the specification gives at slow, therefore has no
 figure.
 
 The bench took 12.6 CPU minutes at typical and 13.5 at fast, itself and its
-children, with other benches loading the machine. The block measurements
-alone take more than the 8 minutes of the plan:
+children, with other benches loading the machine, and 16.6 at typical with
+the drift function, whose runs and cases add about 4. The block
+measurements alone take more than the 8 minutes of the plan:
 
-=====================  =======  =====
-Part                   Typical  Fast
-=====================  =======  =====
-clock-path runs        0.95     1.19
-DCO, two decks         1.67     2.01
-TDC line and bisection 6.46     6.65
-model cases            3.6      3.6
-=====================  =======  =====
+======================  =======  =====
+Part                    Typical  Fast
+======================  =======  =====
+clock-path runs         0.95     1.19
+DCO, two decks          1.67     2.01
+TDC line and bisection  6.46     6.65
+fixed-code drift runs   1.40
+model cases             3.6      3.6
+======================  =======  =====
 
 The TDC's threshold bisection (one line run and ten replay runs of 64
 sampler copies) is the cost to cut.
@@ -464,10 +471,9 @@ What was not run
 * The fixed-code drift function and the oscillator noise function are not on
   this tree. Without them the bench prints no drift, supply or jitter
   figure, and those rows fail as not measured. The drift and supply figures
-  above come from the same cases run outside signoff with the first loop's
-  drift numbers, and the jitter and spur from an assumed oscillator noise
-  (L(1 MHz) of -112 dBc/Hz, flicker corner 300 kHz), so they are no
-  estimate of this design's jitter.
+  above come from the copy with the drift function, and the jitter from an
+  assumed oscillator noise (L(1 MHz) of -112 dBc/Hz, flicker corner
+  300 kHz), so it is no estimate of this design's jitter.
+* The drift, supply and sizing cases at slow and fast.
 * The agreement has been run on one loop-bench settling run only (see
   below). The loop bench does not call it yet.
-* The sizing cases at slow and fast.
