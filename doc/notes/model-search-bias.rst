@@ -1,8 +1,9 @@
 Drift ramp ran out of acquisition range in the warming direction
 ================================================================
 
-The first drift ramp at typical, with today's bank sizes, locked at -40 C
-and 5% low supply and restarted the search 18 times on the way to 125 C.
+The first drift ramp at typical, with today's bank sizes and the first
+loop's drift numbers, locked at -40 C and 5% low supply and restarted the
+search 18 times on the way to 125 C.
 The acquisition bank reached code 32 after a few MHz of drift, well before
 its nominal 8 MHz from mid. The PVT search ends at the highest code that is
 not too fast, so the acquisition bank starts above mid by up to one PVT step
