@@ -273,6 +273,24 @@ high supply the drift spans 93.5 MHz.
      - 26.5% (24.8 MHz), 14.3 ps
      - 27.6 MHz: a restart, 161 ps
 
+The bench ``model_sizing`` was then run once at typical by ``signoff sim
+signoff/ragvane.toml model_sizing --corner typical`` on the copy of the tree
+with the fixed-code drift function (see Results), so on the drift measured
+on the schematic, which spans 80.4 MHz. It took 19.1 CPU minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Acquisition units (model)
+     - Largest drift held
+     - Above it
+   * - 32 of 0.49 MHz (today)
+     - 11.2% (9.0 MHz), 13.4 ps
+     - 11.5 MHz: a restart, 165 ps
+   * - 32 of 1.59 MHz (27 tracking LSB)
+     - 32.6% (26.2 MHz), 13.6 ps
+     - 28.7 MHz: a restart, 161 ps
+
 The same 1.59 MHz units, from a cold start so that carries give back the
 measured ratio, hold a supply step of 3.3 mV and a 5% supply ramp of 17.6 us
 or longer (17.6 us gave 16.5 ps, 16.2 us gave 23.5 ps), where today's banks
@@ -293,9 +311,10 @@ which leaves 14 MHz a side, and the span is to be checked against the drift
 measured at every corner before the bank is drawn.
 
 The other two ways fail on these runs. Today's banks hold 8.1% of the
-drift, so a smaller tank temperature coefficient would have to cut the
-tank's drift twelvefold, while the coil's loss alone (8.6 MHz when hot)
-exceeds what they hold. A PVT re-centring step in tracking would have to
+drift on the first loop's numbers and 11.2% on the measured drift, so a
+smaller tank temperature coefficient would have to cut the tank's drift
+about ninefold, while the coil's loss alone (8.6 MHz when hot) is about what
+they hold. A PVT re-centring step in tracking would have to
 leave well under 0.5 MHz of each 4 to 7.4 MHz step uncorrected, so the
 logic would have to measure every step that it crosses to a few percent in
 lock, which the K_DCO estimate can only do with the loop open. No logic does
