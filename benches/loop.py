@@ -9,11 +9,11 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ragvane import clockpath, spice, tuning, waveform  # noqa: E402
+from ragvane import blockfit, clockpath, modelrun, spice, tdcmeas, tuning, waveform  # noqa: E402
 
 REFERENCE_HZ = 100e6
 FCW = 31
-CYCLES = 25
+CYCLES = 35
 JUDGED = 10
 
 # ten reference cycles between eleven edges
@@ -423,14 +423,38 @@ def whole(presets):
     return found | named("whole", timing)
 
 
-def two_runs(presets, counter_settle_ps):
-    """The settling run and the transistor run side by side, each figure from its own run."""
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        settling = pool.submit(closed_loop, presets, fitted(presets, counter_settle_ps), CYCLES, START_FRACTION,
-                               "settling", True)
+MODEL_FAULTS = (spice.SimulationError, tdcmeas.MeasureError, waveform.MeasurementError, blockfit.MissingMeasurement,
+                modelrun.ModelError, ValueError, OSError)
+
+
+def model_blocks(clock):
+    """The model's block measurements at this corner, with the clock path the bench has measured already."""
+    return {"clock": clock, "dco": blockfit.dco(), "tdc": blockfit.tdc()}
+
+
+def agreements(blocks, presets):
+    """agreement_pct of the settling run and of the transistor run, each against the model from its start."""
+    parameters = blockfit.model_parameters(blocks)
+    folder = Path(spice.corner()["dir"])
+    return {f"{name}agreement_pct": modelrun.agreement(presets, fraction, parameters, folder / f"{run}_cycles.csv",
+                                                       folder / f"{run}_model", fcw=FCW)
+            for name, run, fraction in (("", "settling", START_FRACTION),
+                                        ("transistor_", "transistor", NEAR_LOCK_FRACTION))}
+
+
+def two_runs(presets, clock):
+    """The settling run and the transistor run side by side, each figure from its own run, then the model."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+        settling = pool.submit(closed_loop, presets, fitted(presets, clock["counter_settle_ps"]), CYCLES,
+                               START_FRACTION, "settling", True)
         transistor = pool.submit(closed_loop, presets, BLOCKS, TRANSISTOR_CYCLES, NEAR_LOCK_FRACTION, "transistor")
+        blocks = pool.submit(model_blocks, clock)
         settled_run, settled_timing, _, _ = settling.result()
         ten, ten_timing, errors, phe = transistor.result()
+        try:
+            measured = blocks.result()
+        except MODEL_FAULTS as error:
+            measured = error
 
     # lock from the settling run
     found = {name: settled_run[name] for name in ("wander_ps", "start_error_ps", "phase_slope_ps_per_cycle",
@@ -447,6 +471,14 @@ def two_runs(presets, counter_settle_ps):
         # no realigned phase error to judge the sign by, which counts as a wrong correction
         print(f"transistor run: {error}", file=sys.stderr)
         found["correction_right_sign"] = 0
+
+    # model against both runs; a model that can't run leaves agreement_pct unprinted, so its row fails
+    try:
+        if isinstance(measured, Exception):
+            raise measured
+        found |= agreements(measured, presets)
+    except MODEL_FAULTS as error:
+        print(f"model agreement: {error}", file=sys.stderr)
     return found
 
 
@@ -465,7 +497,7 @@ def main(argv):
         found |= {"preset_pvt": presets["pvt"], "preset_acq": presets["acq"],
                   "preset_mhz": presets["frequency"] / 1e6}
         link_logic(Path(spice.corner()["dir"]))
-        found |= whole(presets) if argv == ["full"] else two_runs(presets, found["counter_settle_ps"])
+        found |= whole(presets) if argv == ["full"] else two_runs(presets, dict(found))
     except (spice.SimulationError, waveform.MeasurementError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1

@@ -145,3 +145,49 @@ about -20 ps and 48 ps in its first 12 stages, a drift of the pmos strength near
 The block is over its budget in three ways: 986 MOSFETs against about 900, 4.8 mW at typical and 5.4 mW at
 the fast corner against about 3 mW (the stop line toggles at 3.2 GHz through 65 inverters and 64
 sampler inputs), and a bench that takes 4.7 to 5.1 CPU minutes at typical against 3.
+
+The samplers also do not forget their previous decision, a fault that was found on a later netlist with
+the same samplers (see the attempts below). A sampler is never set to a fixed state. It only tracks the
+stop line while the reset pulse passes its stage, and its node ``s`` takes about 60 ps at typical to
+swing between the rails through the clocked inverter's two-device stack. When the side that can record
+the new level has been open for less than that before a ckv edge, the stage keeps its old decision or is
+left near mid-rail. Within two to five codes of an edge the result therefore depends on the previous
+conversion. In the bench's six conversions the rising edge moves about six codes down the line from one
+conversion to the next, so the stages ahead of an edge held 0 before as well, which hides the fault. Two
+conversions at the same phase in a row, as in a locked loop, can hold a bubble in place two codes ahead
+of the edge (hand decks at typical, schematic). The logic's three-tap vote removes a single bubble but
+cannot move an edge that shows two codes late.
+
+Attempts at whole conversions
+-----------------------------
+
+Every figure below is schematic, from ``signoff sim signoff/ragvane.toml tdc --corner NAME`` unless it
+says hand deck. The netlist in this tree is attempt 1.
+
+**Attempt 1** is the line described above (results in the table): six of six conversions right at
+typical and five of six at fast, with a narrowest code of -1.0 ps at fast, and no figures at slow because
+the stop line loses ckv past stage 44.
+
+**Attempt 2** widened the stop inverters to 3.0/4.5 um and the last pmos of the ckv taper to 2.3 um,
+which held the stop line's high time between 155 and 159 ps from ``stop0`` to ``stop64`` at every
+corner, made the odd start edges faster so that the reset pulse stays under a ckv period, and gave the
+bench a warm-up conversion and thresholds corrected for the start line's speed at each ckv phase. It
+gave a widest code of 10.8 ps over 556 ps at typical and 11.2 ps over 373 ps at fast, and a code width
+near the lock point within 5% of the mean (lock gain 1.02 and 1.05). But the first conversion read
+after the warm-up was wrong at every corner, which is how the sampler history above was found, and the
+bench stopped at slow in the threshold search of that conversion. The stop line drew 9.2 mW at typical
+and 10.5 mW at fast. The loop bench at fast with this netlist (settling run of 25 cycles, hand run of
+``signoff sim signoff/ragvane.toml loop --corner fast`` on a merged tree) did not lock: the wander over
+the last ten cycles was 195 ps and the logic's PHE jumped by whole cycles, while the same tree with
+attempt 1's netlist locked with 7.2 ps. The cause of that loss of lock was not found, so attempt 2 was
+not adopted.
+
+**Attempt 3** started from attempt 2 and tried five sampler changes, none of which made every
+conversion right: the even keeper loop on its own node (five of six at typical, 12.4 ps over 558 ps,
+worse at slow and fast in hand decks), a reset pulse two inverters longer (bubbles at slow), a
+two-device preset of ``s`` at the start of tracking (the result still depended on the previous
+conversion), and two sizes of an equalizer between ``s`` and the keeper's other node, which the clocked
+inverter overpowered because both act in the same window. A sampler whose state is erased before
+either clock device opens, for example a sense amplifier with a symmetric reset that sees the stop line
+only after the reset, is the next step. Its bench needs conversions whose previous snapshot is the
+inverse of their own.
