@@ -4,8 +4,7 @@ Closed loop on transistors
 The loop deck puts the analog blocks of Ragvane on transistors and closes the
 loop through the real logic, which runs in Icarus inside ngspice through
 XSPICE d_cosim. It starts from preset codes with a known phase error and runs
-25 reference cycles at FCW 31. The phase error reaches the lock point in
-about 13 to 20 cycles, and the last 10 cycles are judged.
+35 reference cycles at FCW 31, and the last 10 cycles are judged.
 ``benches/loop.py`` builds the deck at one corner, runs it and prints the
 lock figures.
 
@@ -201,7 +200,7 @@ runs two decks side by side at every corner, and each figure names its run:
      - Blocks
      - Start
      - Figures
-   * - settling run, 25 cycles
+   * - settling run, 35 cycles
      - oscillator and counter behavioural, fitted at the corner, and no bank
        drivers. Buffer, retimer, TDC and the fref driver on transistors
      - 0.28 cycle before a rising ckv edge, as above
@@ -248,6 +247,14 @@ and ``correction_right_sign`` is 1 when the move opposes the PHE.
 
 Where the whole transistor loop of 25 cycles runs within 30 minutes a corner
 under CI load, it is to run at that corner in place of the two runs.
+
+The settling run was cut to 25 cycles for a while. With the present DCO and
+logic, at slow it started 90 ps from lock and the phase was still moving
+2.6 ps a cycle at cycle 25, so the wander over the last ten cycles was 26.1 ps
+against the 20 ps of lock_corners (``signoff sim signoff/ragvane.toml loop
+--corner slow``, settling run, schematic with the oscillator and counter
+behavioural). The run is therefore back at 35 cycles, which the first loop
+used at every corner.
 
 Run time
 --------
