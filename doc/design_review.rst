@@ -3,7 +3,9 @@ Design review findings
 
 The plan was reviewed before any circuit existed, by reviewers who had only the requirements and the plan. The
 findings below were worked by hand and with small discrete-time loop models; each changed the plan. A second
-reading of the plan found four more cases (DR-14 to DR-17), which were entered as they held for the plan.
+reading of the plan found four more cases (DR-14 to DR-17), which were entered as they held for the plan. The first
+closed loop was then reviewed in the same way, with further reviews of the changed plan and of the loop bench's
+waveforms (DR-18 to DR-30).
 The last column names the test or run that covers each finding, and says plainly where that test is not built yet.
 Every item that is not covered yet also stands in ``signoff/pending``.
 
@@ -145,3 +147,68 @@ Every item that is not covered yet also stands in ``signoff/pending``.
        and set lock only after a fresh 64 cycles in the window after a gap.
      - Built in the reference monitor and lock detect. The gap cases of the logic bench check the lock flag's
        fall within the gap and its rise only after 64 fresh cycles.
+   * - 18
+     - Locked at -40 C at mid codes and warmed to 125 C, the tank falls about 64 MHz while the banks left in lock hold 9.7 MHz either way, so the search restarts under a running SoC. A PVT re-centring step with a nominal compensation leaves up to 7.4 MHz at the major carries.
+     - serious
+     - The loop follows the whole temperature range and 5% of supply in lock without a restart, with every hand-off between banks under 0.5 MHz and the overflow on the measured unit ratio. The model ramp settles the bank sizes.
+     - Row drift and drift_restarts on the model bench (project's own rows). With today's banks the ramp reaches 164 ps with 16 restarts at typical, so both are pending. The model's sizing cases (``model_sizing``, typical) point to 128 acquisition units of 1.6 MHz, which the bank drawing must take up (pending item bank_sizes).
+   * - 19
+     - The dco bench cost 29 CPU minutes a corner against 13, and CI took 58 minutes with a third of the rows built.
+     - serious
+     - The dco bench takes every PVT code from small-signal AC at the tank's bias and pins the frequency with transients at five codes. CI prints every bench run's CPU minutes.
+     - The dco bench takes 4.0 to 5.1 CPU minutes a corner and prints its fit error. ``make signoff`` prints the CPU table from every run's log (``ragvane/cputable.py``).
+   * - 20
+     - The TDC bench fails at slow (the stop line loses the ckv edge), one whole conversion in six is wrong at fast, and the typical widest code is 19.1 ps against a 10.2 ps mean.
+     - serious
+     - A TDC that works at every corner, every whole conversion right and every code positive.
+     - Rows tdc_step and tdc_range, pending. Three attempts are recorded in the TDC description. Attempt 2 carried ckv to stage 64 at every corner but still read one conversion in six wrong and stopped the loop from locking at fast, and it found that the samplers keep their previous decision. Attempt 1's netlist stays.
+   * - 21
+     - Near the lock point the codes averaged 6.5 ps against 8.1 ps, so the phase detector was 1.24 times too steep.
+     - serious
+     - The model quantizes with the measured code edges at each corner, and the line is made uniform near the lock point or its gain normalised.
+     - The model bench reads the TDC's code edges from the tdc bench's line run at the corner, and bandwidth and peaking come from the model's measured transfer. Attempt 2's line gave a lock gain of 1.02 but was not adopted (pending item tdc_gain_in_loop).
+   * - 22
+     - A preset start at fast locks only after 107 cycles because the normaliser keeps its 64-step seed.
+     - serious
+     - Hold the period estimate across gaps and presets, and sweep the PVT code while waiting for readings.
+     - Logic bench cases start_3100 and start_3100_fast. preset_fast is still a listed miss: a start from reset has no estimate to hold, and a period preset needs a port that the cosim wrapper does not carry yet.
+   * - 23
+     - The PVT bank's pull-ups add loss at the top code, and the 0.26 um tail upconverts flicker.
+     - minor
+     - Show both in the noise budget at slow, and change the circuit where either costs over a tenth of the jitter budget.
+     - ``make noise`` at slow, top and mid codes (estimate from device noise): the pull-ups cost 0.019 ps and the tail's flicker 0.030 ps, so neither needs a change. The budget found the bias noise at 0.38 to 0.40 ps instead (pending item bias_noise).
+   * - 24
+     - The DCO moves -173 MHz/V, so a 14 mV supply step breaks lock and restarts the search.
+     - serious
+     - State the largest step and fastest ramp held within 20 ps, realign and stay in tracking on a loss with the banks in range, and reduce the pushing.
+     - Logic bench cases loss_in_range and loss_at_end. The dco bench prints the pushing: -108, -118 and -90 MHz/V at typical, slow and fast after the core and bias changes. The model's supply cases (pending item supply_steps) hold only 3.3 mV with today's banks.
+   * - 25
+     - A 32-cycle K_DCO estimate is off by up to 34% at slow.
+     - serious
+     - Three 64-cycle slope counts, within 10% at slow.
+     - Logic bench cases kdco_low, kdco_high, kdco_low_slow and kdco_high_slow print the estimate's error (within 2.1%), and the bandwidth row.
+   * - 26
+     - The TDC step moves about 10% for 5% of supply, so a held period estimate shifts the lock boundary 19 to 36 ps.
+     - serious
+     - Refresh the estimate in lock where two rising edges fit, and bound the shift where they cannot.
+     - Logic bench cases supply_step and supply_step_fast print the static shift (9.4 and 0.1 ps). The model's drift ramp prints drift_static_shift_ps.
+   * - 27
+     - The CPU budget left out samples, faults, drawn checks and the TDC's real cost, and the settling run ran over its cap under load.
+     - serious
+     - Cost every run and shorten the settling run to 25 cycles.
+     - CI's CPU table. The settling run is back at 35 cycles, because at slow 25 cycles missed lock_corners (26.1 ps), as the loop description records.
+   * - 28
+     - The fixed-code drift was measured with coil_q held at 10.
+     - serious
+     - Measure the drift with coil_q following temperature and size DR-18's fix on that.
+     - The dco bench prints the drift at fixed codes with Q following temperature at every corner (57 to 64 MHz over temperature). At fixed codes a lower Q raises the frequency a little, because the smaller swing outweighs the coil's loss.
+   * - 29
+     - At fast lock_corners passed while the logic's PHE held +0.137 cycle and the phase crept.
+     - serious
+     - Judge a run settled only when the PHE sits within one TDC step of the lock point over the last ten cycles.
+     - Row settled (project's own) on the loop bench, with settled_phe_steps and phase_slope_ps_per_cycle printed. It still fails at fast and is pending.
+   * - 30
+     - The settling run took 46.9 minutes alone at 44.5 ms a step, and ``make loop`` exited 1 for want of agreement_pct.
+     - serious
+     - Find where the settling deck spends its time and mend it, and let the main job end with exit 0 when the loop locks.
+     - The profile (note on the settling run's time) found the PSP devices, the TDC above all, and not the behavioural parts. A 25th-cycle step with xtrtol 7 and no bank drivers cut the per-step cost. The loop bench now prints agreement_pct. ``make loop`` is plain ``signoff sim`` and exits 1 until every loop row is met at typical.
