@@ -26,30 +26,24 @@ with Icarus Verilog.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) unless it says model. Each names the run that
-made it. The whole list of what is still open is `signoff/pending`, which CI prints.
+Every figure below is from the schematic (no block is drawn yet) or from the model, as its run says. The whole list
+of what is still open, with the reasons, is `signoff/pending`, which CI prints.
 
 | Figure | Typical | Slow | Fast | Limit | Run |
 | --- | --- | --- | --- | --- | --- |
-| DCO lowest frequency, every bank large | 2.887 GHz | 2.808 GHz | 2.965 GHz | at most 3.08 GHz | dco bench, schematic |
-| DCO highest frequency, every bank small | 3.442 GHz | 3.389 GHz | 3.502 GHz | at least 3.22 GHz | dco bench, schematic |
-| Least overlap of adjacent PVT codes | 11.5 MHz | 9.7 MHz | 14.4 MHz | at least 0 | dco bench, schematic |
-| Tank swing, differential peak, over all codes | 0.99 to 1.09 V | 0.86 to 1.00 V | 1.02 to 1.09 V | 0.8 to 1.1 V (plan) | dco bench, schematic |
+| DCO lowest frequency, every bank large | 2.896 GHz | 2.805 GHz | 2.988 GHz | at most 3.08 GHz | dco bench, schematic |
+| DCO highest frequency, every bank small | 3.465 GHz | 3.394 GHz | 3.545 GHz | at least 3.22 GHz | dco bench, schematic |
+| Least overlap of adjacent PVT codes | 12.9 MHz | 10.4 MHz | 16.6 MHz | at least 0 | dco bench, schematic (small-signal fit at every code) |
+| Tank swing, differential peak | 0.97 to 1.09 V | 0.84 to 1.00 V | 0.98 to 1.07 V | 0.8 to 1.1 V | dco bench, schematic |
+| DCO supply pushing | -108 MHz/V | -118 MHz/V | -90 MHz/V | | dco bench, schematic |
 | TDC widest code and range | 19.1 ps over 644 ps | fails: the stop line loses the ckv edge | 9.0 ps over 400 ps | under 20 ps over more than 330 ps | tdc bench, schematic |
-| Counter settling after a rising ckv edge | 92 ps | 125 ps | 70 ps | 150 ps at slow (plan) | clock-path runs, schematic |
-| Whole transistor loop, 35 cycles: wander over the last 10 cycles | 12.4 ps | not run | not run | 20 ps | `make loop-full`, schematic |
-| Whole transistor loop: start error, count errors | 130.6 ps, 0 | not run | not run | at least 50 ps, 0 | `make loop-full`, schematic |
-| Analog power in lock | 15.4 mW | | | 30 mW | `make loop-full`, schematic |
-| Two-run loop bench, settling run: wander over the last 10 cycles, start error | 5.3 ps, 80.4 ps | 3.5 ps, 92.1 ps | 10.3 ps, 105.5 ps | 20 ps, at least 50 ps | CI's `signoff run`, loop bench, oscillator and counter behavioural, the rest schematic |
-| Two-run loop bench, transistor run: count errors, correction sign, analog power | 0, right, 15.5 mW | 0, right, 13.0 mW | 0, right, 17.4 mW | 0, 30 mW at typical | CI's `signoff run`, loop bench, schematic |
-| Closed-loop bandwidth and peaking in tracking gear 2 | 2.00 MHz, 1.21 dB | | | 1.4 to 2.6 MHz, under 2 dB | `model/gains.py`, model (nominal K_DCO) |
-| Cold lock, FCW 31 and 32 | 2.9 to 4.6 us | | | 8 us | `tests/rtl/run.sh`, RTL with a real-number model |
+@LOOP@
+| Logic bench: failures, cases, bad target flagged, unknown outputs after reset | 0, 40, 1, 0 | | | 0, at least 8, 1, 0 | logic bench, RTL with real-number models |
+| Integrated jitter, 10 kHz to 50 MHz | | 0.90 ps rms | | 2.5 ps rms at slow | `make noise`, estimate from device noise (DCO schematic, loop from the model, TDC at 11 ps steps) |
 
-The whole transistor loop takes 36.9 minutes at typical (37.9 ms per time step), over the 30 minutes that a corner
-may take, so CI's `loop` bench runs the specification's two runs in its place at every corner: a 35-cycle settling
-run with the oscillator and counter behavioural and fitted at the corner, and ten cycles on transistors alone
-started near lock. `doc/loop.rst` describes both and gives their figures. The loop model, the phase bench, the
-logic bench, the flow and the layout are not built yet.
+The loop bench runs two decks at every corner, because the whole transistor loop takes over the 30 minutes that a
+corner may take. `doc/loop.rst` describes them. The phase bench, the flow and the layout are not built yet, and the
+TDC still reads wrong at slow after three recorded attempts (`doc/tdc.rst`).
 
 ## Using it
 
@@ -58,11 +52,15 @@ Two commands do all the set-up on a fresh machine (a Python environment in `buil
 
 | Command | What it runs |
 | --- | --- |
-| `make loop` | The main job: the closed loop on transistors at the typical corner (`signoff sim signoff/ragvane.toml loop --corner typical`) |
-| `make test` | The tests: measurement unit tests (pytest), the logic testbench in Icarus, then `signoff run signoff/ragvane.toml` whole, and the list of open items |
+| `make loop` | The main job: the closed loop at the typical corner (`signoff sim signoff/ragvane.toml loop --corner typical`). It exits 0 only when every loop row is met there, which waits for the open rows settled and model_agreement |
+| `make test` | The tests: measurement unit tests (pytest), the logic testbench in Icarus, then `signoff run signoff/ragvane.toml` whole, each bench run's CPU minutes and the list of open items |
+| `make dco`, `make tdc` | One bench at the typical corner |
+| `make loop-full` | The whole transistor loop in one run at typical, which no row reads |
+| `make noise` | The noise budget at the slow corner, and the plot `doc/plots/noise_slow.png` |
+| `make rtl-test` | The logic testbench cases in Icarus alone |
 
 The project needs these tools on the machine: ngspice 45 with the XSPICE d_cosim model and Icarus Verilog's
-`ivlng` library, Icarus Verilog 13, the IHP SG13G2 PDK under `PDK_ROOT`, Python 3.11 with `venv`, and `signoff`.
+`ivlng` library, Icarus Verilog 13, the IHP SG13G2 PDK under `PDK_ROOT`, Python 3.11 with `venv` (the Python packages\nare in `requirements.txt`), and `signoff`.
 
 `signoff` is the sign-off command of this project (see `signoff help`). It runs the benches named in
 `signoff/ragvane.toml` at the typical, slow and fast corners and holds every figure to the specification's limits,
@@ -75,10 +73,10 @@ Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on
 | Path | Contents |
 | --- | --- |
 | `spice/` | One block a file: coil, bias, dco_core, bank_pvt, bank_acq, bank_trk, buffer, tspc_dff, counter, retimer, tdc, and `dco.spice`, the level above the oscillator's leaf blocks |
-| `rtl/` | Loop logic and its d_cosim wrapper |
-| `benches/` | signoff command benches (`dco`, `tdc`, `loop`) |
-| `ragvane/` | Deck assembly, waveform measurement, DCO tuning and block measurements used by the benches |
-| `model/` | Loop gain sizing |
-| `tests/` | pytest tests of the measurement code, the Icarus logic testbench, test inputs in `tests/cases/` |
-| `doc/` | Block descriptions, loop gains, design review table, notes on design failures |
+| `rtl/` | Loop logic, register block and the d_cosim wrapper |
+| `model/` | Real-number SystemVerilog models of the oscillator, counter, retimer and TDC, loop gain sizing, and the noise budget script |
+| `benches/` | signoff command benches (`dco`, `tdc`, `loop`, `model`, `logic`) |
+| `ragvane/` | Deck assembly, waveform measurement, DCO tuning, block measurements for the model, model runs, noise and the CPU table |
+| `tests/` | pytest tests of the measurement code, the Icarus logic testbench and its cases, test inputs in `tests/cases/` |
+| `doc/` | Block descriptions, logic, model, noise budget, loop gains, design review table, notes on design failures, plots |
 | `signoff/` | Configuration, locked limits and the list of open items |
