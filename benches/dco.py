@@ -1,6 +1,5 @@
 """DCO bench: coverage, PVT code overlap, swing, core current, fine-bank gains, supply pushing and drift."""
 
-import resource
 import sys
 from pathlib import Path
 
@@ -13,13 +12,6 @@ from ragvane import spice, tuning, waveform  # noqa: E402
 # PVT codes whose frequency is pinned by transients, at both fine-bank ends
 PINS = (0, 32, 64, 96, 127)
 
-
-def cpu_minutes():
-    used = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        used += usage.ru_utime + usage.ru_stime
-    return used / 60
 
 
 def main():
@@ -65,7 +57,7 @@ def main():
         "pushing_mhz_per_v": tuning.pushing(supply, step) / 1e6,
     }
     figures |= {f"drift_{name}_mhz": (drift[name] - drift["room"]) / 1e6 for name in ("cold", "hot", "low", "high")}
-    figures["cpu_minutes"] = cpu_minutes()
+    figures["cpu_minutes"] = spice.cpu_minutes()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -1,7 +1,6 @@
 """Closed loop at one corner with the logic in d_cosim: the settling and transistor runs, or the whole loop."""
 
 import concurrent.futures
-import resource
 import sys
 from pathlib import Path
 
@@ -482,11 +481,6 @@ def two_runs(presets, clock):
     return found
 
 
-def cpu_minutes():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (usage.ru_utime + usage.ru_stime) / 60
-
-
 def main(argv):
     if argv not in (["loop"], ["full"]):
         print("usage: loop.py loop|full", file=sys.stderr)
@@ -501,7 +495,7 @@ def main(argv):
     except (spice.SimulationError, waveform.MeasurementError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
-    found["cpu_minutes"] = cpu_minutes()
+    found["cpu_minutes"] = spice.cpu_minutes()
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -6,7 +6,6 @@ measurement of the transistors.
 
 import json
 import math
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
@@ -73,13 +72,6 @@ HALVINGS = 6
 SUPPLY_LOCK = 1000
 SUPPLY_AFTER = 600
 
-
-def cpu_minutes():
-    used = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        used += usage.ru_utime + usage.ru_stime
-    return used / 60
 
 
 # Blocks
@@ -269,15 +261,15 @@ def blocks_at_corner():
     blocks, cost = blockfit.measure_blocks()
     missing, noise, drift = [], {}, None
     try:
-        began = cpu_minutes()
+        began = spice.cpu_minutes()
         noise = blockfit.oscillator_noise()
-        cost["noise"] = cpu_minutes() - began
+        cost["noise"] = spice.cpu_minutes() - began
     except blockfit.MissingMeasurement as error:
         missing.append(str(error))
     try:
-        began = cpu_minutes()
+        began = spice.cpu_minutes()
         drift = blockfit.drift()
-        cost["drift"] = cpu_minutes() - began
+        cost["drift"] = spice.cpu_minutes() - began
     except blockfit.MissingMeasurement as error:
         missing.append(str(error))
     return blocks, noise, drift, cost, missing
@@ -422,7 +414,7 @@ def main(argv):
     else:
         figures = model_figures(blocks, noise, drift, where, folder)
     figures |= {f"{name}_cpu_minutes": value for name, value in cost.items()}
-    figures["cpu_minutes"] = cpu_minutes()
+    figures["cpu_minutes"] = spice.cpu_minutes()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     # A figure that needs a missing measurement is left out, so its row fails as not measured while the rest

@@ -3,7 +3,6 @@
 import importlib
 import importlib.util
 import math
-import os
 from pathlib import Path
 
 from ragvane import clockpath, modelrun, spice, tuning
@@ -79,18 +78,13 @@ def drift():
             "pushing_hz_per_v": pushing(found, step)}
 
 
-def cpu_minutes():
-    times = os.times()
-    return (times.user + times.system + times.children_user + times.children_system) / 60
-
-
 def measure_blocks():
     """({'clock', 'dco', 'tdc'}: measurements, {name: CPU minutes}) at the calling bench's corner."""
     blocks, cost = {}, {}
     for name, function in (("clock", clock_path), ("dco", dco), ("tdc", tdc)):
-        began = cpu_minutes()
+        began = spice.cpu_minutes()
         blocks[name] = function()
-        cost[name] = cpu_minutes() - began
+        cost[name] = spice.cpu_minutes() - began
     return blocks, cost
 
 

@@ -226,7 +226,6 @@ def retimer_figures(time, nodes, vdd, start, stop):
 
     fref = waveform.edges(time, nodes["fref"], vdd / 2, 0.2 * vdd)
     ckr = waveform.edges(time, nodes["ckr"], vdd / 2, 0.2 * vdd)
-    ckr_fall = waveform.edges(time, nodes["ckr"], vdd / 2, 0.2 * vdd, falling=True)
     fref_fall = waveform.edges(time, nodes["fref"], vdd / 2, 0.2 * vdd, falling=True)
     if fref.size == 0:
         raise MeasurementError("no fref edge reached the retimer")

@@ -563,7 +563,6 @@ def measure(codes=None, nodes=("tank_p", "tail"), kicks=KICKS, step=5e-12, refer
     g_n = isf_values(isf["tank_p"], shifted)
     g_tail = isf_values(isf["tail"], phase)
     numbers = harmonic_numbers(BIAS_POINTS)
-    direct = np.ones(BIAS_POINTS)
     temperature = where["temp"] + 273.15
     omega = 2 * np.pi * frequency * numbers
 

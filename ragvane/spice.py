@@ -16,6 +16,12 @@ FATAL = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too 
                    r"too few parameters for subcircuit", re.I | re.M)
 
 
+def cpu_minutes():
+    """CPU minutes of this process and of every child that has ended, ngspice runs included."""
+    times = os.times()
+    return (times.user + times.system + times.children_user + times.children_system) / 60
+
+
 class SimulationError(RuntimeError):
     pass
 

@@ -264,7 +264,7 @@ def capacitance_body(codes, frequency=AC_FREQUENCY):
         levels = entry.inputs()
         lines += [f"alter V{pin} dc={levels[pin] * supply:g}" for pin in levels if levels[pin] != before[pin]]
         lines += [f"ac lin 1 {frequency:g} {frequency:g}",
-                  f"let admittance = 1 / (v(tank_p) - v(tank_n))",
+                  "let admittance = 1 / (v(tank_p) - v(tank_n))",
                   f"let capacitance = imag(admittance) / {2 * np.pi * frequency:.9g}",
                   f"echo capacitance {index} $&capacitance", "destroy all"]
         before = levels
