@@ -291,7 +291,7 @@ def main():
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"conversions_ok = {good}")
     print(f"conversions = {CONVERSIONS}")
-    print(f"run_minutes = {used / 60:.2f}")
+    print(f"cpu_minutes = {used / 60:.2f}")
 
 
 if __name__ == "__main__":

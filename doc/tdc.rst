@@ -117,7 +117,7 @@ offset_ps           -9.7     --      -0.9    threshold of stage 0 (``t0``)
 resolve_ns          3.33     --      2.38    last output settled after fref
 power_mw            4.82     --      5.44    100 MHz reference, ckv at 3.2 GHz
 conversions_ok      6 of 6   --      5 of 6
-run_minutes         4.7      --      4.3     CPU time of the bench, one thread
+cpu_minutes         4.7      --      4.3     CPU time of the bench, one thread
 ==================  =======  ======  ======  ==========================================
 
 The slow run stopped with an error because ckv no longer reaches the end of the stop line (see below),
