@@ -6,7 +6,9 @@
 // quarter cycle from fref. R_R advances by FCW each cycle and keeps its
 // fraction at the lock point, halfway between two adjacent TDC codes near half
 // a cycle. On realign only R_R's integer part moves, so that PHE lands within
-// half a cycle.
+// half a cycle. A lone sample that jumps by whole cycles from a PHE near zero
+// is taken as a count sample caught in its flops' setup window, and only its
+// fraction is passed on; a jump that is still there one sample later is real.
 module phase_detector (
   input  logic               ckr,
   input  logic               rst_n,
@@ -76,7 +78,31 @@ module phase_detector (
   assign offset       = {5'd0, lock_point} - osc_phase;
   assign whole_cycles = 5'((offset + 13'd128) >> 8);
   assign effective_int = realign ? 5'd0 - whole_cycles : reference_int;
-  assign phe          = {effective_int, lock_point} - osc_phase;
+
+  // Count glitch guard
+  logic signed [12:0] phe_aligned;
+  logic signed [12:0] previous;
+  logic signed [12:0] jump;
+  logic signed [4:0]  jump_cycles;
+  logic               near_zero;
+  logic               glitch;
+  logic               guarded;
+
+  assign phe_aligned = {effective_int, lock_point} - osc_phase;
+  assign jump        = phe_aligned - previous;
+  assign jump_cycles = 5'((jump + 13'sd128) >>> 8);
+  assign near_zero   = previous > -13'sd64 && previous < 13'sd64;
+  assign glitch      = !realign && !guarded && near_zero && (jump >= 13'sd192 || jump <= -13'sd192);
+  assign phe         = glitch ? phe_aligned - {jump_cycles, 8'd0} : phe_aligned;
+
+  always_ff @(posedge ckr or negedge rst_n)
+    if (!rst_n) begin
+      previous <= '0;
+      guarded  <= 1'b1;
+    end else if (advance) begin
+      previous <= phe;
+      guarded  <= glitch;
+    end
 
   always_ff @(posedge ckr or negedge rst_n)
     if (!rst_n)
