@@ -149,6 +149,22 @@ preset start, on the first sample after a reference gap, and on a loss of
 lock with every bank in range. The realigned PHE is already used in the
 sample that asks for it.
 
+Count glitches
+~~~~~~~~~~~~~~
+
+A count sample whose flops catch the counter inside their setup window reads
+a whole number of cycles wrong, 16 when bit 4 is caught at the wrap. At slow
+the falling-edge count flops sample only about 30 ps after the counter settles,
+and a settling run saw exactly that (see the note on the count sample at the
+wrap). The phase detector therefore passes on only the fraction of a sample
+whose PHE jumps by three quarters of a cycle or more from a previous PHE
+within a quarter cycle of zero, and does so for one sample at a time, so a
+jump that is still there a sample later reaches the filter and the lock
+detector as it is. A real jump that large near lock is a frequency step of
+more than 20 MHz, which the second sample still shows. The logic bench cases
+count_glitch and count_glitch32 flip bit 4 of both count samples at one edge
+in lock, and fail without the guard.
+
 Loop filter
 -----------
 

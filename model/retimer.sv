@@ -28,6 +28,8 @@ module retimer_model #(
   real    aperture_ps, ckr_fall_ps;
   integer ckr_cycles;
   integer errors = 0;
+  integer glitch_at = -1;
+  integer edges = 0;
 
   initial begin
     aperture_ps = APERTURE_PS;
@@ -36,6 +38,7 @@ module retimer_model #(
     void'($value$plusargs("retimer_aperture_ps=%f", aperture_ps));
     void'($value$plusargs("ckr_cycles=%d", ckr_cycles));
     void'($value$plusargs("ckr_fall_ps=%f", ckr_fall_ps));
+    void'($value$plusargs("count_glitch_at=%d", glitch_at));
     ckr = 1'b0;
     r   = '0;
     f   = '0;
@@ -77,6 +80,13 @@ module retimer_model #(
     if (t_ckr >= t_f + ckr_fall_ps) begin
       errors++;
       $display("ASSERT retimer_model at %0t: ckr would rise after its fall", $realtime);
+    end
+
+    // Count flops caught in their setup window at one edge: bit 4 of both samples wrong
+    edges++;
+    if (edges == glitch_at) begin
+      count_rise = count_rise ^ 16;
+      count_fall = count_fall ^ 16;
     end
 
     #(OUTPUT_PS);

@@ -16,6 +16,8 @@ of 31 ps at slow, and the flop's setup time takes most of it. The bench's own co
 sample that the waveform's exact fraction selects, which was ``f`` in that cycle, so it reported no
 count error.
 
-Not mended yet. A faster counter at slow, a later strobe for the count flops, or a logic check that the
-sample advances by FCW modulo 32 from the last one would each remove it. The phase bench (row
-phase_wrap) is the place to measure the margin on transistors.
+Mended in the logic: the phase detector passes on only the fraction of a lone sample that jumps by whole
+cycles from a PHE near zero (see the logic description, Count glitches), and the logic bench cases
+count_glitch and count_glitch32 cover it. The thin margin itself remains at slow. A faster counter or a
+later strobe for the count flops would remove it, and the phase bench (row phase_wrap) is the place to
+measure it on transistors.
