@@ -160,8 +160,8 @@ wrap). The phase detector therefore passes on only the fraction of a sample
 whose PHE jumps by three quarters of a cycle or more from a previous PHE
 within a quarter cycle of zero, and does so for one sample at a time, so a
 jump that is still there a sample later reaches the filter and the lock
-detector as it is. A real jump that large near lock is a frequency step of
-more than 20 MHz, which the second sample still shows. The logic bench cases
+detector as it is. A real jump that large near lock needs a frequency step of
+about 75 MHz, which the second sample still shows. The logic bench cases
 count_glitch and count_glitch32 flip bit 4 of both count samples at one edge
 in lock, and fail without the guard.
 
