@@ -327,8 +327,61 @@ after 13.5 ns.
 Results
 -------
 
-All figures below are from the schematic (no extraction). The loop bench
-rows come from ``signoff sim signoff/ragvane.toml loop --corner CORNER``, one
+The present loop bench (35-cycle settling run, the DCO with 4 um bias channels
+and no tail capacitor, the logic with lock detect, K_DCO estimate and
+registers) ran in a check run of CI (``.ci/run`` on a clean clone, 8 cores,
+schematic, oscillator and counter behavioural in the settling run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - wander over the last 10 cycles, start error
+     - 2.1 ps, 76.2 ps
+     - 21.0 ps, 116.8 ps
+     - 5.2 ps, 80.4 ps
+   * - settled PHE, phase slope
+     - 0.55 steps, -0.24 ps a cycle
+     - 360 steps (a count glitch, below)
+     - 2.78 steps, -0.58 ps a cycle
+   * - count errors, analog power (transistor run)
+     - 0, 15.19 mW
+     - 0, 13.01 mW
+     - 0, 16.83 mW
+   * - correction of the transistor run
+     - +0.46 ps (too small to judge a sign)
+     - -14.5 ps, right sign
+     - +30.5 ps, right sign
+   * - agreement_pct (settling run, transistor run)
+     - 29.7%, 172%
+     - no figure (no TDC edges at slow)
+     - 26.5%, 82%
+   * - settling run: time per step, wall minutes
+     - 46.8 ms, 25.1
+     - not read
+     - 54.1 ms, 31.3
+   * - transistor run: time per step, wall minutes
+     - 65.8 ms, 20.6
+     - not read
+     - 69.4 ms, 21.9
+
+At slow the settling run had locked by cycle 26, and at cycle 30 the count
+wrapped and the early count sample read 16 for 0, which the logic took. The
+note on the count sample at the wrap gives the cause. The phase detector now
+passes on only the fraction of such a lone sample, and a rerun of the slow
+loop bench with it (``signoff sim signoff/ragvane.toml loop --corner slow``,
+the same deck otherwise) gave a wander of 0.86 ps from a start of 112.4 ps,
+settled PHE 1.53 steps (PHE holding +17/256 cycle), no count error, 13.01 mW,
+35.9 ms a step and 19.4 minutes for the settling run. Typical and fast were
+not rerun with the guard, which acts only on a sample that jumps whole
+cycles, and none did there.
+
+The table below is from the earlier bench (25-cycle settling run, the first
+DCO core and the first logic). All figures below are from the schematic (no
+extraction). The loop bench rows come from ``signoff sim signoff/ragvane.toml loop --corner CORNER``, one
 corner at a time on a machine that other simulations loaded to a load
 average of 8 to 13 on 8 cores, so the times are close to those under CI
 load. Time per step is ngspice's transient analysis time, which runs on the
