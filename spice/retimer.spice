@@ -35,7 +35,7 @@ Xa2 a1n ckv a2 vdd vss retimer_flop
 * A third stage holds ckr back a cycle, so an f sample taken on the falling edge after the edge that a1
 * resolved on has settled a whole cycle before ckr rises.
 Xa3 a2 ckv a3n vdd vss retimer_flop
-XMckrn ckr a3n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ ckr only drives the logic's clock input
+XMckrn ckr a3n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ ckr only drives the logic clock input
 XMckrp ckr a3n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * r gate, a1 and not a2
