@@ -67,7 +67,8 @@ Two commands do all the set-up on a fresh machine (a Python environment in `buil
 | `make rtl-test` | The logic testbench cases in Icarus alone |
 
 The project needs these tools on the machine: ngspice 45 with the XSPICE d_cosim model and Icarus Verilog's
-`ivlng` library, Icarus Verilog 13, the IHP SG13G2 PDK under `PDK_ROOT`, Python 3.11 with `venv` (the Python packages\nare in `requirements.txt`), and `signoff`.
+`ivlng` library, Icarus Verilog 13, the IHP SG13G2 PDK under `PDK_ROOT`, Python 3.11 with `venv` (the Python packages
+are in `requirements.txt`), and `signoff`.
 
 `signoff` is the sign-off command of this project (see `signoff help`). It runs the benches named in
 `signoff/ragvane.toml` at the typical, slow and fast corners and holds every figure to the specification's limits,
