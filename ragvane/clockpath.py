@@ -18,6 +18,9 @@ FIRST_FREF = 2.0e-9
 SETTLED = 1.0e-9
 COUNTED = 2.0e-9
 APERTURE = 30e-12
+PROBE_STOP = 10.0e-9
+PROBE_CYCLES = 8
+STEADY = 0.1
 CKR_CYCLES = 2
 BAND = 0.1
 STEP = 5e-12
@@ -106,7 +109,27 @@ def _clock_edges(time, ckv, vdd, start):
     return rising[rising > start], falling[falling > start]
 
 
-def targets(rising, falling, fref_delay):
+def clock_start(time, ckv, vdd, cycles=PROBE_CYCLES):
+    """First rising ckv edge from which every period is within STEADY of the tank's.
+
+    The clock must still run at the end of the trace and give at least cycles rising edges from
+    that point on.
+    """
+    period = 1 / FREQUENCY
+    rising = waveform.edges(time, ckv, vdd / 2, 0.2 * vdd)
+    if rising.size < 2:
+        raise MeasurementError(f"{rising.size} rising ckv edges, ckv does not run")
+    if time[-1] - rising[-1] > 2 * period:
+        raise MeasurementError(f"ckv stops at {rising[-1]:.4e} s, {time[-1]:.4e} s is the end of the trace")
+    uneven = np.flatnonzero(np.abs(np.diff(rising) - period) > STEADY * period)
+    first = int(uneven[-1]) + 1 if uneven.size else 0
+    if rising.size - first < cycles:
+        raise MeasurementError(f"ckv runs steadily from {rising[first]:.4e} s with {rising.size - first} rising "
+                               f"edges, {cycles} needed")
+    return float(rising[first])
+
+
+def targets(rising, falling, fref_delay, first=FIRST_FREF):
     """Source 50% times that put fref at the retimer on every planned position, and those positions."""
     period = 1 / FREQUENCY
     rising, falling = np.asarray(rising, dtype=float), np.asarray(falling, dtype=float)
@@ -119,7 +142,7 @@ def targets(rising, falling, fref_delay):
     phase = rising[-1]
     sources, planned = [], []
     for n, offset in enumerate(offsets):
-        slot = FIRST_FREF + n * FREF_PERIOD
+        slot = first + n * FREF_PERIOD
         edge = phase + np.ceil((slot - phase) / period) * period
         planned.append(edge + offset)
         sources.append(edge + offset - fref_delay)
@@ -277,21 +300,27 @@ def measure():
     before = os.times()
 
     # where ckv's edges fall, and the fref buffer's delay
-    probe = 3.0e-9
-    time, nodes, _ = _simulate(vdd, [probe], 4.0e-9, "clockpath_phase")
-    rising, falling = _clock_edges(time, nodes["ckv"], vdd, 2 * SETTLED)
+    probe = PROBE_STOP - 1.0e-9
+    time, nodes, _ = _simulate(vdd, [probe], PROBE_STOP, "clockpath_phase")
+    start = clock_start(time, nodes["ckv"], vdd)
     fref = waveform.edges(time, nodes["fref"], vdd / 2, 0.2 * vdd)
     if fref.size != 1:
         raise MeasurementError(f"{fref.size} fref edges at the retimer in the probe run, 1 expected")
     delay = fref[0] - probe
 
+    # A buffer that starts late pushes every window back by the same amount.
+    late = max(0.0, start - SETTLED / 2)
+    settled, counted, first = SETTLED + late, COUNTED + late, FIRST_FREF + late
+    rising, falling = _clock_edges(time, nodes["ckv"], vdd, counted)
+
     # fref on every planned position, then one run for all figures
-    sources, planned = targets(rising, falling, delay)
-    stop = FIRST_FREF + len(planned) * FREF_PERIOD + 0.5e-9
+    sources, planned = targets(rising, falling, delay, first)
+    stop = first + len(planned) * FREF_PERIOD + 0.5e-9
     time, nodes, current = _simulate(vdd, sources, stop, "clockpath")
-    figures = buffer_figures(time, nodes["ckv"], current, vdd, SETTLED, stop)
-    figures.update(counter_figures(time, nodes["ckv"], [nodes[n] for n in COUNT], vdd, COUNTED))
-    figures.update(retimer_figures(time, nodes, vdd, SETTLED, stop))
+    figures = {"ckv_start_ns": start * 1e9}
+    figures.update(buffer_figures(time, nodes["ckv"], current, vdd, settled, stop))
+    figures.update(counter_figures(time, nodes["ckv"], [nodes[n] for n in COUNT], vdd, counted))
+    figures.update(retimer_figures(time, nodes, vdd, settled, stop))
     if figures["retimer_positions"] != len(planned):
         raise MeasurementError(f"{figures['retimer_positions']} fref edges at the retimer, {len(planned)} planned")
 

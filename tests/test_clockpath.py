@@ -2,8 +2,9 @@ import numpy as np
 import pytest
 
 from ragvane import clockpath
-from ragvane.clockpath import (APERTURE, BITS, COUNT, FALLING, FIRST_FREF, FREF_EDGE, FREF_PERIOD, RETIMED, SETTLED,
-                               _allowed, buffer_figures, counter_figures, retimer_figures, targets)
+from ragvane.clockpath import (APERTURE, BITS, COUNT, FALLING, FIRST_FREF, FREF_EDGE, FREF_PERIOD, PROBE_CYCLES,
+                               RETIMED, SETTLED, _allowed, buffer_figures, clock_start, counter_figures,
+                               retimer_figures, targets)
 from ragvane.waveform import MeasurementError
 
 PS = 1e-12
@@ -253,6 +254,16 @@ def test_targets_follow_the_high_time_not_the_low_time():
         assert planned[-3:] - planned[8:11] - 3 * FREF_PERIOD == pytest.approx([duty * PERIOD] * 3, abs=1e-3 * PS)
 
 
+def test_targets_start_from_a_later_first_slot():
+    rising = 0.05e-9 + PERIOD * np.arange(13)
+    falling = rising + 0.4 * PERIOD
+    _, planned = targets(rising, falling, 0.0)
+    _, later = targets(rising, falling, 0.0, 3.0e-9)
+    assert later - planned == pytest.approx([0.9375e-9] * 14, abs=1e-3 * PS)
+    _, whole = targets(rising, falling, 0.0, FIRST_FREF + FREF_PERIOD)
+    assert whole == pytest.approx(planned + FREF_PERIOD, abs=1e-3 * PS)
+
+
 def test_targets_refuse_too_few_or_nan_edges():
     rising = 0.05e-9 + PERIOD * np.arange(13)
     falling = rising + 0.4 * PERIOD
@@ -468,3 +479,56 @@ def test_retimer_refuses_no_fref_no_fref_fall_or_an_empty_window():
         figures(time, dict(nodes, fref=held))
     with pytest.raises(MeasurementError):
         figures(time, nodes, start=time[-1])
+
+
+# Clock start in the probe run
+
+PROBE_END = 10e-9
+
+
+def late_clock(begin, duty=0.5, end=PROBE_END, skip=(), extra=()):
+    """Time and ckv, flat until a clock starts with a rising edge at begin; pulses whose index is in
+    skip are left out, and each time in extra adds a 40 ps pulse there."""
+    rising = begin + PERIOD * np.arange(int((end - begin) / PERIOD) + 1)
+    rising = [t for k, t in enumerate(rising) if k not in skip and t + duty * PERIOD < end - 0.05e-9]
+    pulses = [(t, t + duty * PERIOD) for t in rising] + [(t, t + 40 * PS) for t in extra]
+    time = np.arange(0, PROBE_END, STEP)
+    moves = []
+    for up, down in pulses:
+        moves += [(up - 10 * PS, up + 10 * PS, VDD), (down - 10 * PS, down + 10 * PS, 0.0)]
+    return time, ramps(time, moves), np.array(rising)
+
+
+@pytest.mark.parametrize("begin", [0.1e-9, 3.74e-9])
+def test_clock_start_is_the_first_rising_edge(begin):
+    time, ckv, rising = late_clock(begin)
+    assert clock_start(time, ckv, VDD) == pytest.approx(begin, abs=0.1 * PS)
+
+
+def test_clock_start_of_an_inverted_clock_is_its_falling_edge():
+    time, ckv, _ = late_clock(2e-9, duty=0.3)
+    assert clock_start(time, VDD - ckv, VDD) == pytest.approx(2e-9 + 0.3 * PERIOD, abs=0.1 * PS)
+
+
+@pytest.mark.parametrize("skip, extra, expected", [((4,), (6.7e-9,), 6.825e-9), ((16,), (2.65e-9,), 6.5125e-9)])
+def test_clock_start_follows_the_later_of_a_gap_and_a_runt(skip, extra, expected):
+    time, ckv, _ = late_clock(1.2e-9, skip=skip, extra=extra)
+    assert clock_start(time, ckv, VDD) == pytest.approx(expected, abs=0.1 * PS)
+
+
+def test_clock_start_refuses_a_clock_that_starts_too_late_or_stops():
+    time, ckv, _ = late_clock(PROBE_END - (PROBE_CYCLES - 0.5) * PERIOD)
+    with pytest.raises(MeasurementError, match="needed"):
+        clock_start(time, ckv, VDD)
+    time, ckv, _ = late_clock(0.5e-9, end=PROBE_END - 3 * PERIOD)
+    with pytest.raises(MeasurementError, match="stops"):
+        clock_start(time, ckv, VDD)
+    with pytest.raises(MeasurementError, match="does not run"):
+        clock_start(time, np.full(time.size, VDD / 2), VDD)
+
+
+def test_clock_start_refuses_nan_ckv():
+    time, ckv, _ = late_clock(1e-9)
+    ckv[4000] = np.nan
+    with pytest.raises(MeasurementError, match="NaN"):
+        clock_start(time, ckv, VDD)
