@@ -181,11 +181,15 @@ the flip-flops' apertures stay within 30 ps of the edges.
 Measurement
 -----------
 
-``ragvane.clockpath.measure()`` is called by the loop bench once per corner.
+``ragvane.clockpath.measure()`` is called by the loop bench once per corner,
+and on its own by the clockpath bench of the crossings configuration.
 It builds its decks with ``ragvane.spice.deck`` on the corner header and the
-signoff netlist and runs two transients. A 4 ns probe finds the phase and
-duty of ckv and the delay of the fref buffer. The main run places 14 fref
-edges at the retimer: eight spread across a ckv period, and 5 ps before, on
+signoff netlist and runs two transients. A 10 ns probe finds when ckv
+starts to run steadily (every period within 10% of the tank's), the phase
+and duty of ckv, and the delay of the fref buffer. The buffer can take
+4 ns to start when cold (see the note "ckv starts late at slow_cold"), so
+every window and the first fref slot move back by that start less 0.5 ns.
+The main run places 14 fref edges at the retimer: eight spread across a ckv period, and 5 ps before, on
 and 5 ps after a rising and a falling edge. To keep the run short, fref has
 a 2.5 ns period in this bench. The tank is a differential sine of 0.95 V
 peak at 0.6 V common mode and 3.2 GHz, fref a 50 ps pulse behind
@@ -199,6 +203,8 @@ path at time zero. Any deck with the counter or retimer needs it too.
 
    * - Figure
      - Meaning
+   * - ckv_start_ns
+     - first rising ckv edge of the probe run after which every period is steady
    * - buffer_duty
      - mean ckv high time over period, at vdd/2
    * - buffer_mw
@@ -301,5 +307,8 @@ At slow and 3.1 GHz the counter margin is 36 ps and the retimer has no
 errors. The counter meets the 150 ps settling limit at slow with 25 ps to
 spare. The buffer is within its 3.5 mW at typical.
 
-Not yet run: the clock path inside the signoff loop bench, the crossings of
-slow with cold and fast with hot at low supply, and any mismatch.
+The clockpath bench at the three corners, after the probe was lengthened,
+gives the figures above within 0.01 of duty, 1 ps and 0.01 mW, and the
+crossings description gives its figures at the four crossings, where the
+clock path works at each. Not yet run: the clock path inside the signoff
+loop bench, and any mismatch.

@@ -1,0 +1,17 @@
+DCO swing short when cold on high resistors
+===========================================
+
+The dco bench gives a smallest differential peak of 0.637 V at slow_cold and 0.765 V at fast_wcs,
+against at least 0.8 V (schematic). The tail current there is 2.85 and 3.80 mA, against 4.7 to 5.2 mA at
+the three corners, and the low codes are current limited.
+
+The bias is a beta multiplier, whose current goes as one over mobility and the square of its rppd
+resistor. Cold raises the mobility and wcs raises the resistor, and both lower the current. At the slow
+and fast corners one of them offsets the other. A DC operating point of the bias with the tail held
+at 0.4 V gives 3.4 mA at slow_cold and 9.9 mA at fast_hot_low, so the ideal tail current spans a factor
+of about 3 over the crossings, while the swing at fast_hot_low already reaches 1.099 V at the top code.
+A larger bias alone can't hold 0.8 to 1.1 V.
+
+Not mended. The tail trim that the design review keeps as the fallback for the swing, or a bias whose
+resistor has a positive temperature coefficient, would be needed. The crossings are listed in
+signoff/pending.

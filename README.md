@@ -52,6 +52,12 @@ corner may take. `doc/loop.rst` describes them. The phase bench, the flow and th
 TDC still reads wrong at slow after three recorded attempts (`doc/tdc.rst`), which leaves the model bench without
 figures at slow.
 
+The DCO, TDC and clock path benches have also been run once by hand at four crossings of the corners' ranges, with
+their own configuration `signoff/crossings.toml`, which CI does not run. The frequency rows hold at all four and
+the clock path works at each. The tank swing falls below 0.8 V when cold on wcs resistors, the TDC stops at both
+slow crossings, and at the fast crossings it gives negative codes or a short range. The crossings description has
+the table, and `signoff/pending` lists each miss.
+
 ## Using it
 
 Two commands do all the set-up on a fresh machine (a Python environment in `build/venv`, the logic compiled to
@@ -82,8 +88,8 @@ Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on
 | `spice/` | One block a file: coil, bias, dco_core, bank_pvt, bank_acq, bank_trk, buffer, tspc_dff, counter, retimer, tdc, and `dco.spice`, the level above the oscillator's leaf blocks |
 | `rtl/` | Loop logic, register block and the d_cosim wrapper |
 | `model/` | Real-number SystemVerilog models of the oscillator, counter, retimer and TDC, loop gain sizing, and the noise budget script |
-| `benches/` | signoff command benches (`dco`, `tdc`, `loop`, `model`, `logic`) |
+| `benches/` | signoff command benches (`dco`, `tdc`, `loop`, `model`, `logic`, and `clockpath` for the crossings) |
 | `ragvane/` | Deck assembly, waveform measurement, DCO tuning, block measurements for the model, model runs, noise and the CPU table |
 | `tests/` | pytest tests of the measurement code, the Icarus logic testbench and its cases, test inputs in `tests/cases/` |
 | `doc/` | Block descriptions, logic, model, noise budget, loop gains, design review table, notes on design failures, plots |
-| `signoff/` | Configuration, locked limits and the list of open items |
+| `signoff/` | Configuration, locked limits, the crossings configuration run by hand, and the list of open items |
