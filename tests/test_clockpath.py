@@ -1,3 +1,8 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -532,3 +537,16 @@ def test_clock_start_refuses_nan_ckv():
     ckv[4000] = np.nan
     with pytest.raises(MeasurementError, match="NaN"):
         clock_start(time, ckv, VDD)
+
+
+# Bench
+
+def test_bench_outside_signoff_fails_and_prints_no_figure(monkeypatch):
+    for name in list(os.environ):
+        if name.startswith("SIGNOFF_"):
+            monkeypatch.delenv(name)
+    bench = Path(__file__).resolve().parent.parent / "benches" / "clockpath.py"
+    run = subprocess.run([sys.executable, str(bench)], capture_output=True, text=True, timeout=60)
+    assert run.returncode == 1
+    assert "not run by signoff" in run.stderr
+    assert " = " not in run.stdout

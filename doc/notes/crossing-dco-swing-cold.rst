@@ -12,6 +12,10 @@ at 0.4 V gives 3.4 mA at slow_cold and 9.9 mA at fast_hot_low, so the ideal tail
 of about 3 over the crossings, while the swing at fast_hot_low already reaches 1.099 V at the top code.
 A larger bias alone can't hold 0.8 to 1.1 V.
 
-Not mended. The tail trim that the design review keeps as the fallback for the swing, or a bias whose
-resistor has a positive temperature coefficient, would be needed. The crossings are listed in
-signoff/pending.
+A resistor with a positive temperature coefficient does not cure it alone. In the same DC operating
+point, rsil (about +3100 ppm/K) in place of the rppd resistor lifts slow_cold to 4.7 mA but takes fast to
+7.9 mA, because slow_cold and fast are both cold and still differ by the resistor corner and the
+devices (3.4 against 5.0 mA with rppd).
+
+Not mended. The swing needs the tail trim that the design review keeps as its fallback, and the
+crossings are listed in signoff/pending.
