@@ -12,6 +12,7 @@ STAGES = 64
 PERIOD = 312.5e-12
 EDGE = 40e-12
 STEP_LIMIT = 20e-12
+SLOWEST_HZ = 3.1e9
 LOAD = "3f"
 
 # Conversions 13 1/6 ckv periods apart meet the ckv edges at six phases. Each is read just before the
@@ -130,21 +131,22 @@ def arrivals(table, vdd):
     return found
 
 
-def stop_edges(table, vdd):
-    """ckv pin edges, every rising-ckv crossing on each stop node, and the delay from pin to node."""
+def stop_edges(table, vdd, partial=False):
+    """ckv pin edges, every rising-ckv crossing on each stop node, and the delay from pin to node.
+
+    With partial, the delays end where the edge was lost and the stage where that happened comes fourth
+    (None when the edge reached the last stage). Without it a lost edge fails the bench.
+    """
     times = table["times"]
     pin = tdcmeas.crossings(times, wave(table, "ckv"), vdd / 2, True)
     crossing = [tdcmeas.crossings(times, wave(table, stop_node(index)[0]), vdd / 2, stop_node(index)[1])
                 for index in range(STAGES)]
     edge = tdcmeas.first_after(pin, 4 * PERIOD)
-    moment = edge
-    delays = []
-    for index in range(STAGES):
-        following = tdcmeas.first_after(crossing[index], moment - 5e-12)
-        if following - moment > (PERIOD if index == 0 else PERIOD / 2):
-            raise tdcmeas.MeasureError(f"the ckv edge from {edge * 1e9:.3f} ns was lost before {stop_node(index)[0]}")
-        moment = following
-        delays.append(moment - edge)
+    delays, lost = tdcmeas.follow_edge(crossing, edge, PERIOD)
+    if partial:
+        return pin, crossing, delays, lost
+    if lost is not None:
+        raise tdcmeas.MeasureError(f"the ckv edge from {edge * 1e9:.3f} ns was lost before {stop_node(lost)[0]}")
     return pin, crossing, delays
 
 
@@ -203,22 +205,22 @@ def bisect(cases, halvings, first, vdd):
     return cases
 
 
-def thresholds(table, conversions, crossing, pin, delays, vdd):
-    """Each stage's threshold: the fref-to-ckv-edge delay at which it flips.
+def thresholds(table, conversions, crossing, pin, delays, vdd, stages=STAGES):
+    """The threshold of each of the first stages: the fref-to-ckv-edge delay at which it flips.
 
     A stage is bisected on the sampler copy from the conversion whose stop edge came closest to its flip,
     by moving the recorded stop edge onto the flip. The move is at most a twelfth of a ckv period, because
     the start line runs a little faster or slower with the ckv phase and the recorded timing holds only
     near the flip."""
-    stages = []
-    for index in range(STAGES):
+    cases = []
+    for index in range(stages):
         options = [(abs(starts[index] + GUESS - moment), number, moment)
                    for number, (fref, starts) in enumerate(conversions) for moment in crossing[index]]
         near, number, moment = min(options)
         guess = conversions[number][1][index] + GUESS - moment
-        stages.append(dict(case(table, conversions, crossing, index, number, moment, vdd), low=guess - SPAN, high=guess + SPAN))
+        cases.append(dict(case(table, conversions, crossing, index, number, moment, vdd), low=guess - SPAN, high=guess + SPAN))
     found = []
-    for item in bisect(stages, HALVINGS, 0, vdd):
+    for item in bisect(cases, HALVINGS, 0, vdd):
         fref = conversions[item["conversion"]][0]
         edge = item["crossing"] - delays[item["stage"]]
         nearest = min(pin, key=lambda time: abs(time - edge))
@@ -226,6 +228,55 @@ def thresholds(table, conversions, crossing, pin, delays, vdd):
             raise tdcmeas.MeasureError(f"stage {item['stage']}: no ckv edge for the stop crossing")
         found.append(nearest - fref + (item["low"] + item["high"]) / 2)
     return found
+
+
+def read_moment(number, fref):
+    return fref + (CAPTURE if number == CONVERSIONS - 1 else READ)
+
+
+def reads(table, conversions, vdd):
+    """The level every stage holds at each conversion's read, 1 for ckv high."""
+    times = table["times"]
+    return [[int(tdcmeas.value_at(times, wave(table, f"q{index}"), read_moment(number, fref)) > vdd / 2)
+             for index in range(STAGES)] for number, (fref, starts) in enumerate(conversions)]
+
+
+def model_line(table, vdd):
+    """The line as the loop model carries it, from the line run and threshold bisection.
+
+    Stages from the first that is stuck, or that the ckv edge does not reach, on are stuck. Their edges go
+    on at the mean step of the stages carried, so the span of the line and the logic's view of it keep
+    their shape. A skew is how much longer than half a period a stage reads ckv as high.
+    """
+    times = table["times"]
+    conversions = arrivals(table, vdd)
+    pin, crossing, delays, lost = stop_edges(table, vdd, partial=True)
+    stuck, level = tdcmeas.stuck_from(reads(table, conversions, vdd))
+    reached = STAGES if lost is None else lost
+    if reached < stuck:
+        raise tdcmeas.MeasureError(f"the ckv edge is lost before {stop_node(reached)[0]}, but stages up to "
+                                   f"{stuck - 1} still read both levels")
+    carried = stuck
+    if carried < 2:
+        raise tdcmeas.MeasureError(f"only {carried} stages read both levels")
+
+    found = thresholds(table, conversions, crossing, pin, delays, vdd, carried)
+    span = found[-1] - found[0]
+    if span < 1 / SLOWEST_HZ:
+        raise tdcmeas.MeasureError(f"the {carried} stages carried span {span * 1e12:.1f} ps, less than a period "
+                                   f"at {SLOWEST_HZ / 1e9:.1f} GHz")
+    step = span / (carried - 1)
+    edges = found + [found[-1] + (index - carried + 1) * step for index in range(carried, STAGES)]
+
+    skews = []
+    for index in range(carried):
+        node, rises = stop_node(index)
+        high = tdcmeas.crossings(times, wave(table, node), vdd / 2, rises)
+        low = tdcmeas.crossings(times, wave(table, node), vdd / 2, not rises)
+        skews.append(tdcmeas.high_skew(high, low, 4 * PERIOD, times[-1], PERIOD))
+    skews += [0.0] * (STAGES - carried)
+    levels = [None] * carried + [level] * (STAGES - carried)
+    return {"edges": edges, "skews": skews, "levels": levels, "carried": carried}
 
 
 def integral(times, values, start, end):
@@ -257,7 +308,7 @@ def main():
     # whole conversions, the last at the capture instant
     good, resolve = 0, 0.0
     for number, (fref, starts) in enumerate(conversions):
-        read = fref + (CAPTURE if number == CONVERSIONS - 1 else READ)
+        read = read_moment(number, fref)
         bits, full = [], True
         for index in range(STAGES):
             q = wave(table, f"q{index}")

@@ -1,8 +1,9 @@
 // Real-number vernier TDC: stage i reads the ckv level at its own delay after fref
 //
 // The delays are an offset plus a uniform step, or the measured code edges
-// read from a file (one delay in ps per stage, rising). A bubble case flips one
-// stage inside a run of equal ones, as a late arbiter would.
+// read from a file (one delay in ps per stage, rising). A shape file gives each
+// stage's high-time skew and whether it is stuck. A bubble case flips one stage
+// inside a run of equal ones, as a late arbiter would.
 `timescale 1ps/1fs
 
 module tdc_model #(
@@ -21,9 +22,13 @@ module tdc_model #(
   import oscillator_state::*;
 
   real    offset_ps, step_ps;
-  string  edges_file;
+  string  edges_file, shape_file;
   real    delay_ps [64];
   real    measured_ps [64];
+  real    skew_ps [64];
+  real    measured_skew_ps [64];
+  integer stuck [64];
+  integer last_reading;
   real    rms_ps;
   integer noise_seed;
   integer measured;
@@ -48,6 +53,8 @@ module tdc_model #(
     noise_seed = 2;
     void'($value$plusargs("tdc_rms_ps=%f", rms_ps));
     void'($value$plusargs("tdc_noise_seed=%d", noise_seed));
+    shape_file = "";
+    void'($value$plusargs("tdc_shape=%s", shape_file));
     tdc_q = '0;
 
     if (edges_file != "") begin
@@ -68,7 +75,18 @@ module tdc_model #(
       for (int i = 0; i < 64; i++) delay_ps[i] = offset_ps + i * step_ps;
     end
 
-    for (int i = 0; i < 64; i++) measured_ps[i] = delay_ps[i];
+    for (int i = 0; i < 64; i++) begin
+      skew_ps[i] = 0.0;
+      stuck[i]   = -1;
+    end
+    if (shape_file != "") read_shape();
+    last_reading = 63;
+    while (last_reading > 0 && stuck[last_reading] >= 0) last_reading--;
+
+    for (int i = 0; i < 64; i++) begin
+      measured_ps[i]      = delay_ps[i];
+      measured_skew_ps[i] = skew_ps[i];
+    end
     // A measured line can read a ckv edge that comes a little before fref
     if (delay_ps[0] < -50.0) assert_fail($sformatf("stage 0 reads %.1f ps before fref", -delay_ps[0]));
     // A measured line may hold a code that is not positive, which reads as a bubble
@@ -79,6 +97,32 @@ module tdc_model #(
       end
   end
 
+  // Shape lines are "skew_ps level", level -1 for a stage that reads and 0 or 1
+  // for one stuck at that level
+  task automatic read_shape();
+    integer file, got, level;
+    real skew;
+    file = $fopen(shape_file, "r");
+    if (file == 0) begin
+      assert_fail($sformatf("cannot open the line shape %s", shape_file));
+      $finish;
+    end
+    for (int i = 0; i < 64; i++) begin
+      got = $fscanf(file, "%f %d\n", skew, level);
+      if (got != 2 || level < -1 || level > 1 || skew != skew || skew >= 250.0 || skew <= -250.0) begin
+        assert_fail($sformatf("the line shape %s is garbled at stage %0d", shape_file, i));
+        $finish;
+      end
+      skew_ps[i] = skew;
+      stuck[i]   = level;
+    end
+    $fclose(file);
+    if (stuck[0] >= 0) begin
+      assert_fail($sformatf("the line shape %s has stage 0 stuck", shape_file));
+      $finish;
+    end
+  endtask
+
   // A new uniform step, as when the supply moves
   task automatic set_step(real new_step_ps);
     step_ps = new_step_ps;
@@ -87,7 +131,10 @@ module tdc_model #(
 
   // Every delay scaled from the measured ones, as the supply moves the line
   task automatic scale_edges(real scale);
-    for (int i = 0; i < 64; i++) delay_ps[i] = measured_ps[i] * scale;
+    for (int i = 0; i < 64; i++) begin
+      delay_ps[i] = measured_ps[i] * scale;
+      skew_ps[i]  = measured_skew_ps[i] * scale;
+    end
   endtask
 
   // Width of the code that ends at stage i, for the testbench's lock window
@@ -99,13 +146,16 @@ module tdc_model #(
     real p;
     integer i;
 
-    if (delay_ps[63] < 1.0e12 / freq_hz)
-      assert_fail($sformatf("range %.0f ps is shorter than the period %.0f ps", delay_ps[63], 1.0e12 / freq_hz));
+    if (delay_ps[last_reading] < 1.0e12 / freq_hz)
+      assert_fail($sformatf("range %.0f ps is shorter than the period %.0f ps", delay_ps[last_reading],
+                            1.0e12 / freq_hz));
 
+    // A stage reads ckv high for half a period plus its skew after each rising edge
     for (int s = 0; s < 64; s++) begin
       p = phase_at(phase_base, time_base, freq_hz, $realtime + delay_ps[s]
                    + (rms_ps > 0.0 ? rms_ps * $dist_normal(noise_seed, 0, 1000000) / 1.0e6 : 0.0));
-      tdc_q[s] = (p - $floor(p)) < 0.5;
+      if (stuck[s] >= 0) tdc_q[s] = stuck[s] == 1;
+      else tdc_q[s] = (p - $floor(p)) < 0.5 + skew_ps[s] * freq_hz * 1.0e-12;
     end
 
     if (bubbles) begin

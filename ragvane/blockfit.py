@@ -29,16 +29,14 @@ def dco(minutes=20):
 
 
 def tdc():
-    """The TDC's 64 code edges in seconds after fref, from the tdc bench's line run and threshold bisection."""
+    """The TDC line as the model carries it (model_line of the tdc bench): edges and skews in seconds after
+    fref, the level of each stuck stage (None where a stage reads) and the number of stages carried."""
     spec = importlib.util.spec_from_file_location("ragvane_tdc_bench", TDC_BENCH)
     bench = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(bench)
     where = spice.corner()
     spice.run(bench.line_deck(), "line")
-    table = bench.read_line(Path(where["dir"]))
-    conversions = bench.arrivals(table, where["vdd"])
-    pin, crossing, delays = bench.stop_edges(table, where["vdd"])
-    return bench.thresholds(table, conversions, crossing, pin, delays, where["vdd"])
+    return bench.model_line(bench.read_line(Path(where["dir"])), where["vdd"])
 
 
 def clock_path():
@@ -94,6 +92,7 @@ def model_parameters(blocks, noise=None):
     ckr_cycles = clockpath.CKR_CYCLES + math.ceil(clock["ckr_delay_ps"] / clock["ckv_period_ps"])
     return modelrun.Parameters(pvt_map_hz=modelrun.pvt_map(blocks["dco"]["pvt_bits_hz"]),
                                acq_hz=blocks["dco"]["acq_hz"], trk_hz=blocks["dco"]["trk_hz"],
-                               edges_ps=[t * 1e12 for t in blocks["tdc"]],
+                               edges_ps=[t * 1e12 for t in blocks["tdc"]["edges"]],
+                               skews_ps=[t * 1e12 for t in blocks["tdc"]["skews"]], levels=blocks["tdc"]["levels"],
                                counter_settle_ps=clock["counter_settle_ps"], ckr_cycles=ckr_cycles,
                                noise=noise or {}, measured_line=True)

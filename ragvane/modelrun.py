@@ -15,6 +15,7 @@ PVT_CODES = 128
 PVT_MID = 64
 STAGES = 64
 LOCK_PS = 20.0
+SKEW_LIMIT_PS = 250.0
 HALF_POWER_DB = 10 * math.log10(0.5)
 
 RTL = ["tdc_decode", "tdc_normalise", "phase_detector", "loop_filter", "bank_encoder", "mode_sequencer",
@@ -41,6 +42,8 @@ class Parameters:
     ckr_cycles: int = 3
     noise: dict = field(default_factory=dict)
     measured_line: bool = False
+    skews_ps: list = None
+    levels: list = None
 
     def __post_init__(self):
         if len(self.pvt_map_hz) != PVT_CODES or not all(math.isfinite(f) and f > 0 for f in self.pvt_map_hz):
@@ -53,6 +56,18 @@ class Parameters:
             raise ModelError("a TDC code is not positive")
         if not (self.acq_hz > 0 and self.trk_hz > 0):
             raise ModelError("a fine-bank gain is not positive")
+        if (self.skews_ps is None) != (self.levels is None):
+            raise ModelError("the TDC's skews and stuck levels come together or not at all")
+        if self.skews_ps is not None:
+            if len(self.skews_ps) != STAGES or len(self.levels) != STAGES:
+                raise ModelError(f"the TDC shape needs {STAGES} skews and {STAGES} levels")
+            if not all(isinstance(t, (int, float)) and math.isfinite(t) and abs(t) < SKEW_LIMIT_PS
+                       for t in self.skews_ps):
+                raise ModelError(f"a TDC skew is not a number under {SKEW_LIMIT_PS:.0f} ps")
+            if any(level not in (None, 0, 1) or isinstance(level, float) for level in self.levels):
+                raise ModelError("a TDC stage level is not None, 0 or 1")
+            if self.levels[0] is not None:
+                raise ModelError("TDC stage 0 is stuck")
 
     def bad_codes(self):
         """Codes of the line that are not positive, which the model reads as bubbles."""
@@ -112,6 +127,11 @@ def write_files(parameters, folder, tag="model"):
             f"+ckr_cycles={parameters.ckr_cycles}", f"+tdc_step_ps={parameters.mean_step_ps():.4f}"]
     if parameters.measured_line:
         args.append("+tdc_measured=1")
+    if parameters.skews_ps is not None:
+        shape = folder / f"{tag}_tdc_shape.txt"
+        shape.write_text("".join(f"{skew:.4f} {-1 if level is None else int(level)}\n"
+                                 for skew, level in zip(parameters.skews_ps, parameters.levels)))
+        args.append(f"+tdc_shape={shape}")
     noise = parameters.noise
     if noise:
         args += [f"+dco_noise_dbc_hz={noise['white_dbc_hz_at_1mhz']:.3f}",

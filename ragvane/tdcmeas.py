@@ -21,8 +21,12 @@ def read_table(path):
                 continue
             if len(words) != len(header):
                 raise MeasureError(f"{path}: line {number} has {len(words)} values for {len(header)} vectors")
-            for column, word in zip(columns, words):
-                column.append(float(word))
+            try:
+                values = [float(word) for word in words]
+            except ValueError:
+                raise MeasureError(f"{path}: line {number} holds a value that is not a number") from None
+            for column, value in zip(columns, values):
+                column.append(value)
     if len(columns[0]) < 2:
         raise MeasureError(f"{path}: fewer than two time points")
     if any(not math.isfinite(value) for column in columns for value in column):
@@ -118,3 +122,83 @@ def conversion_matches(bits, thresholds, delays):
         elif 1 < index < last - 1:
             return False
     return all(found <= 1 or found >= last - 1 for found in unmatched)
+
+
+def _times(events, what):
+    if events is None:
+        raise MeasureError(f"no {what}")
+    events = list(events)
+    if not all(isinstance(event, (int, float)) and math.isfinite(event) for event in events):
+        raise MeasureError(f"a time in the {what} is not a finite number")
+    if any(later < earlier for earlier, later in zip(events, events[1:])):
+        raise MeasureError(f"the {what} are not in time order")
+    return events
+
+
+def follow_edge(crossing, edge, period):
+    """(delays, lost): the delay from edge to its crossing at each stage in turn, and the first stage where
+    it was lost (None when it reached the end).
+
+    crossing holds every crossing of each stage's node. An edge is lost where the next crossing comes more
+    than a period after the previous stage's (half a period from stage 1 on), because that crossing belongs
+    to a later edge.
+    """
+    if not (isinstance(period, (int, float)) and math.isfinite(period) and period > 0):
+        raise MeasureError("the period must be a positive number")
+    edge = _times([edge], "edge")[0]
+    if crossing is None or not len(crossing):
+        raise MeasureError("no stage crossings")
+    stages = [_times(events, f"crossings of stage {index}") for index, events in enumerate(crossing)]
+    moment = edge
+    delays = []
+    for index, events in enumerate(stages):
+        found = bisect_left(events, moment - 5e-12)
+        if found == len(events) or events[found] - moment > (period if index == 0 else period / 2):
+            return delays, index
+        moment = events[found]
+        delays.append(moment - edge)
+    return delays, None
+
+
+def high_skew(rising, falling, start, end, period):
+    """Median high time of a node between start and end, less half the period."""
+    rising, falling = _times(rising, "rising crossings"), _times(falling, "falling crossings")
+    if not (math.isfinite(start) and math.isfinite(end) and end > start):
+        raise MeasureError("the window must have a finite start before its end")
+    if not (isinstance(period, (int, float)) and math.isfinite(period) and period > 0):
+        raise MeasureError("the period must be a positive number")
+    highs = []
+    for moment in rising:
+        if not start <= moment <= end:
+            continue
+        index = bisect_left(falling, moment)
+        if index < len(falling) and falling[index] <= end:
+            highs.append(falling[index] - moment)
+    if not highs:
+        raise MeasureError("no whole high pulse in the window")
+    highs.sort()
+    middle = len(highs) // 2
+    median = highs[middle] if len(highs) % 2 else (highs[middle - 1] + highs[middle]) / 2
+    return median - period / 2
+
+
+def stuck_from(reads):
+    """(stage, level): the first stage from which every later stage reads level in every conversion.
+
+    reads holds one list of stage levels (0 or 1) per conversion. With no such stage the answer is
+    (stages, None).
+    """
+    if not reads:
+        raise MeasureError("no conversions")
+    stages = len(reads[0])
+    if stages == 0 or any(len(bits) != stages for bits in reads):
+        raise MeasureError("the conversions do not all hold the same number of stages")
+    if any(bit not in (0, 1) for bits in reads for bit in bits):
+        raise MeasureError("a stage reads something other than 0 or 1")
+    level = reads[0][-1]
+    if any(bits[-1] != level for bits in reads):
+        return stages, None
+    first = stages - 1
+    while first > 0 and all(bits[first - 1] == level for bits in reads):
+        first -= 1
+    return first, int(level)

@@ -180,7 +180,7 @@ module tb_loop;
 
   // Banks must not move while the vernier converts
   always @(posedge ckr)
-    if (ckr_rise_ps < tdc.delay_ps[63])
+    if (ckr_rise_ps < tdc.delay_ps[tdc.last_reading])
       fail($sformatf("ckr at %.1f ps inside the TDC window", ckr_rise_ps));
 
   // Time from fref to the next rising ckv edge, against the lock boundary
