@@ -36,6 +36,8 @@ GRID = 2e-12
 GUESS = -55e-12
 SPAN = 70e-12
 HALVINGS = 9
+# At slow the first samplers flip some 90 ps before GUESS, outside the span, so those stages are scanned first.
+SCAN_STEP = 20e-12
 
 
 def start_node(index):
@@ -205,20 +207,26 @@ def bisect(cases, halvings, first, vdd):
     return cases
 
 
-def thresholds(table, conversions, crossing, pin, delays, vdd, stages=STAGES):
+def stage_cases(table, conversions, crossing, vdd, guesses, spans=None):
+    """A sampler copy per stage from the conversion whose stop edge came closest to the stage's guess."""
+    cases = []
+    for index, (offset, span) in enumerate(zip(guesses, spans or [SPAN] * len(guesses))):
+        options = [(abs(starts[index] + offset - moment), number, moment)
+                   for number, (fref, starts) in enumerate(conversions) for moment in crossing[index]]
+        near, number, moment = min(options)
+        guess = conversions[number][1][index] + offset - moment
+        cases.append(dict(case(table, conversions, crossing, index, number, moment, vdd), low=guess - span, high=guess + span))
+    return cases
+
+
+def thresholds(table, conversions, crossing, pin, delays, vdd, stages=STAGES, guesses=None, spans=None):
     """The threshold of each of the first stages: the fref-to-ckv-edge delay at which it flips.
 
     A stage is bisected on the sampler copy from the conversion whose stop edge came closest to its flip,
     by moving the recorded stop edge onto the flip. The move is at most a twelfth of a ckv period, because
     the start line runs a little faster or slower with the ckv phase and the recorded timing holds only
     near the flip."""
-    cases = []
-    for index in range(stages):
-        options = [(abs(starts[index] + GUESS - moment), number, moment)
-                   for number, (fref, starts) in enumerate(conversions) for moment in crossing[index]]
-        near, number, moment = min(options)
-        guess = conversions[number][1][index] + GUESS - moment
-        cases.append(dict(case(table, conversions, crossing, index, number, moment, vdd), low=guess - SPAN, high=guess + SPAN))
+    cases = stage_cases(table, conversions, crossing, vdd, guesses or [GUESS] * stages, spans)
     found = []
     for item in bisect(cases, HALVINGS, 0, vdd):
         fref = conversions[item["conversion"]][0]
@@ -228,6 +236,47 @@ def thresholds(table, conversions, crossing, pin, delays, vdd, stages=STAGES):
             raise tdcmeas.MeasureError(f"stage {item['stage']}: no ckv edge for the stop crossing")
         found.append(nearest - fref + (item["low"] + item["high"]) / 2)
     return found
+
+
+def flip_guesses(table, conversions, crossing, vdd, stages):
+    """(guesses, spans, reading, level): where each stage's flip lies against its start edge and the search
+    span around it, for a line whose samplers decide away from GUESS, the number of stages that flip at all
+    and the level that the first stage that does not flip mostly reads (None when all flip).
+
+    A stage whose search window around GUESS holds no single flip is scanned over two periods in SCAN_STEP
+    steps. Its flip is the end of a run of high reads at least half as long as the longest, nearest to GUESS,
+    because a short run of high reads inside the low phase is the sampler's own and not a ckv edge, and the
+    scan holds the same flip once a period. It is then searched within a scan step. A
+    stage whose scan never reads low for two steps running does not read ckv, and neither do those after it.
+    """
+    guesses, spans = [GUESS] * stages, [SPAN] * stages
+    cases = stage_cases(table, conversions, crossing, vdd, guesses)
+    ends = [dict(item, shift=item["low"]) for item in cases] + [dict(item, shift=item["high"]) for item in cases]
+    found = decisions(ends, "_ends", vdd)
+    lost = [item for item, low, high in zip(cases, found[:stages], found[stages:]) if not low or high]
+    if not lost:
+        return guesses, spans, stages, None
+    moves = [step * SCAN_STEP for step in range(-round(PERIOD / SCAN_STEP), round(PERIOD / SCAN_STEP) + 1)]
+    scan = [dict(item, shift=(item["low"] + item["high"]) / 2 + move) for item in lost for move in moves]
+    scanned = decisions(scan, "_scan", vdd)
+    reading, stuck = stages, None
+    for number, item in enumerate(lost):
+        levels = scanned[number * len(moves):(number + 1) * len(moves)]
+        flips, run = [], 0
+        for index, level in enumerate(levels):
+            run = run + 1 if level else 0
+            if run and index + 2 < len(levels) and not levels[index + 1] and not levels[index + 2]:
+                flips.append((run, index))
+        longest = max((run for run, index in flips), default=0)
+        near = sorted((abs(moves[index] + SCAN_STEP / 2), index) for run, index in flips if 2 * run >= longest)
+        best = near[0][1] if near else None
+        if best is None:
+            if item["stage"] < reading:
+                reading, stuck = item["stage"], int(2 * sum(levels) > len(levels))
+            continue
+        guesses[item["stage"]] = GUESS + moves[best] + SCAN_STEP / 2
+        spans[item["stage"]] = SCAN_STEP
+    return guesses[:reading], spans[:reading], reading, stuck
 
 
 def read_moment(number, fref):
@@ -244,14 +293,17 @@ def reads(table, conversions, vdd):
 def model_line(table, vdd):
     """The line as the loop model carries it, from the line run and threshold bisection.
 
-    Stages from the first that is stuck, or that the ckv edge does not reach, on are stuck. Their edges go
-    on at the mean step of the stages carried, so the span of the line and the logic's view of it keep
-    their shape. A skew is how much longer than half a period a stage reads ckv as high.
+    Stages from the first that is stuck in the line run on are stuck, and so are those from the first whose
+    sampler copy does not flip or, on a line that sticks, whose threshold the conversions contradict. The
+    line run must reach every stage that is not stuck. Edges of stuck stages go on at the mean step of the
+    stages carried, so the span of the line keeps its shape. A skew is how much longer than half a period
+    a stage's stop node holds the level of ckv high.
     """
     times = table["times"]
     conversions = arrivals(table, vdd)
     pin, crossing, delays, lost = stop_edges(table, vdd, partial=True)
-    stuck, level = tdcmeas.stuck_from(reads(table, conversions, vdd))
+    read = reads(table, conversions, vdd)
+    stuck, level = tdcmeas.stuck_from(read)
     reached = STAGES if lost is None else lost
     if reached < stuck:
         raise tdcmeas.MeasureError(f"the ckv edge is lost before {stop_node(reached)[0]}, but stages up to "
@@ -260,7 +312,21 @@ def model_line(table, vdd):
     if carried < 2:
         raise tdcmeas.MeasureError(f"only {carried} stages read both levels")
 
-    found = thresholds(table, conversions, crossing, pin, delays, vdd, carried)
+    guesses, spans, flipping, silent = flip_guesses(table, conversions, crossing, vdd, carried)
+    levels = [None] * flipping + [silent] * (carried - flipping) + [level] * (STAGES - carried)
+    carried = flipping
+    if carried < 2:
+        raise tdcmeas.MeasureError(f"only {carried} stages flip in their sampler copies")
+    found = thresholds(table, conversions, crossing, pin, delays, vdd, carried, guesses, spans)
+
+    # On a line that sticks, the sampler copies past some stage flip well away from where the line run's
+    # own conversions put the edges, so we carry the stages only as far as the conversions agree.
+    if level is not None:
+        agreed = min(tdcmeas.first_mismatch(bits, found, [moment - fref for moment in pin if moment > fref - PERIOD])
+                     for bits, (fref, starts) in zip(read, conversions))
+        levels[agreed:carried] = [level] * (carried - agreed)
+        carried = agreed
+        found = found[:carried]
     span = found[-1] - found[0]
     if span < 1 / SLOWEST_HZ:
         raise tdcmeas.MeasureError(f"the {carried} stages carried span {span * 1e12:.1f} ps, less than a period "
@@ -275,7 +341,6 @@ def model_line(table, vdd):
         low = tdcmeas.crossings(times, wave(table, node), vdd / 2, not rises)
         skews.append(tdcmeas.high_skew(high, low, 4 * PERIOD, times[-1], PERIOD))
     skews += [0.0] * (STAGES - carried)
-    levels = [None] * carried + [level] * (STAGES - carried)
     return {"edges": edges, "skews": skews, "levels": levels, "carried": carried}
 
 

@@ -202,3 +202,25 @@ def stuck_from(reads):
     while first > 0 and all(bits[first - 1] == level for bits in reads):
         first -= 1
     return first, int(level)
+
+
+def first_mismatch(bits, thresholds, delays):
+    """The first stage at which a conversion's rising edge shows more than one code away from where the
+    thresholds put it, or len(thresholds) when every edge matches. Stages past the thresholds are not read,
+    and within one code of either end an edge may go unseen, as in conversion_matches."""
+    stages = len(thresholds)
+    if stages < 2 or len(bits) < stages:
+        raise MeasureError("a conversion needs a level for every threshold, and at least two")
+    actual = rising_edges(list(bits)[:stages])
+    unmatched = list(actual)
+    worst = stages
+    for index in expected_edges(thresholds, delays):
+        near = [found for found in unmatched if abs(found - index) <= 1]
+        if near:
+            unmatched.remove(near[0])
+        elif 1 < index < stages - 2:
+            worst = min(worst, index)
+    for found in unmatched:
+        if 1 < found < stages - 2:
+            worst = min(worst, found)
+    return worst

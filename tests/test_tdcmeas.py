@@ -235,3 +235,29 @@ def test_stuck_from_needs_every_conversion_and_one_level():
 def test_stuck_from_refuses_missing_or_garbled_reads(reads):
     with pytest.raises(MeasureError):
         tdcmeas.stuck_from(reads)
+
+
+# where a conversion stops agreeing with the thresholds
+
+def test_first_mismatch_of_a_conversion_that_agrees():
+    thresholds = [10.0 * index for index in range(12)]
+    assert tdcmeas.first_mismatch([0, 0, 0, 1, 1, 1, 0, 0, 0, 0, 0, 0], thresholds, [25.0]) == 12
+    # within one code still agrees, and stages past the thresholds are not read
+    assert tdcmeas.first_mismatch([0, 0, 0, 0, 1, 1, 0, 0, 0, 0, 0, 0, 1], thresholds, [25.0]) == 12
+
+
+def test_first_mismatch_takes_the_earlier_of_two_in_either_order():
+    thresholds = [10.0 * index for index in range(16)]
+    # the edge for 25 shows at 3, the one for 95 shows at 13 and not 10
+    bits = [0, 0, 0, 1, 1, 0, 0, 0, 0, 0, 0, 0, 0, 1, 1, 1]
+    assert tdcmeas.first_mismatch(bits, thresholds, [25.0, 95.0]) == 10
+    # the edge for 25 shows at 6, the one for 95 where expected
+    bits = [0, 0, 0, 0, 0, 0, 1, 1, 0, 0, 1, 1, 1, 1, 1, 1]
+    assert tdcmeas.first_mismatch(bits, thresholds, [25.0, 95.0]) == 3
+
+
+def test_first_mismatch_refuses_short_input():
+    with pytest.raises(MeasureError):
+        tdcmeas.first_mismatch([0, 1], [10.0], [5.0])
+    with pytest.raises(MeasureError):
+        tdcmeas.first_mismatch([0, 1], [10.0, 20.0, 30.0], [15.0])
