@@ -31,9 +31,10 @@ Every call into another block's measurement goes through
      - DCO transients with each fine bank at both ends, PVT code 64, in a
        second deck run beside the first
      - ``dco_acq_hz``, ``dco_trk_hz``
-   * - 64 TDC code edges
-     - the tdc bench's line run and threshold bisection (``benches/tdc.py``)
-     - ``tdc_edges``
+   * - 64 TDC code edges, and each stage's skew and stuck level
+     - the tdc bench's line run and threshold bisection (``model_line`` in
+       ``benches/tdc.py``)
+     - ``tdc_edges``, ``tdc_shape``
    * - counter settling
      - clock-path runs (``ragvane/clockpath.py``)
      - ``counter_settle_ps``
@@ -63,6 +64,72 @@ The TDC step against supply is not measured per corner. The model scales the
 measured edges by the ratio that the plan review measured on the project's
 TDC at tt (10.17 ps at 1.20 V, 11.37 ps at 1.14 V and 9.25 ps at 1.26 V,
 Ragvane plan review, Review of the first loop, DR-26).
+
+The TDC line at slow
+~~~~~~~~~~~~~~~~~~~~
+
+At the slow corner the tdc bench fails, because its stop line loses the ckv
+edge before stop node 47 (see the TDC description). The line still converts
+over its first stages, so the model takes that part from the same line run
+and holds the rest of the stages stuck, as the line run shows them. The
+tdc bench's own rows stay open, since the line is not a 64-stage TDC there.
+
+``model_line`` reads four things from the line run. It follows one ckv edge
+down the stop line (``follow_edge``) to the stage where it is lost. It finds
+the first stage from which every later stage reads one level in all six
+conversions (``stuck_from``). It bisects the threshold of every stage before
+that, and it measures how much longer than half a period each stop node
+holds the level of ckv high (``high_skew``). On a line that sticks, it then
+keeps the stages only as far as the line run's six conversions agree with
+the thresholds within a code (see the note "Threshold search missed the slow
+line's flips"). On a line that does not stick, every stage is carried, so
+typical and fast keep the thresholds they had and gain only the skews.
+
+At slow this gives the following, from the model bench at slow (line run
+and sampler copies on the schematic). The stop delays, the skews past stage
+21 and the stuck stages were read with the same functions from the tdc
+bench's line run at slow, the same deck, outside any bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Property of the slow line
+     - Value
+   * - stages the ckv edge is followed through
+     - 46 (0 to 45), 42 ps a stop stage at first and 29 ps at the end
+   * - stop-node skew of ckv high
+     - 8.5 ps at stage 0, 21.8 ps at stage 20, 39.8 ps at stage 32, 131.6 ps
+       at stage 44
+   * - stages stuck in every conversion
+     - 35 to 63, all reading 1
+   * - stages carried in the model (``model_tdc_stages``)
+     - 22 (0 to 21)
+   * - codes of the carried stages
+     - 10.0 to 19.3 ps over stages 0 to 20 (14.5 ps on average), and 99.2 ps
+       from stage 20 to 21
+   * - mean step (``model_tdc_step_ps``)
+     - 18.55 ps
+
+A stage of the model reads ckv as high from its edge for half a period plus
+its skew, and a stuck stage reads its level whatever ckv does. The shape file
+(``+tdc_shape``) holds one line a stage, the skew in ps and the level, with
+-1 for a stage that reads. The edges of the stuck stages go on at the mean
+step of the carried ones, so the ramp and supply cases, which scale the
+edges, keep the line in proportion. The TDC model judges its range on the
+last stage that reads (377 ps at slow, more than a period), and the
+testbench's window for ckr uses the same stage.
+
+Near lock this means the following. The logic uses rising edges only. At slow
+its period estimate settles at 17 steps, against 17.4 mean steps in a 3.1 GHz
+period, so the lock point sits at stage 8, where the codes are 11.9 and
+19.3 ps wide. The phase detector's gain follows those two codes rather than
+the mean step. Stages 22 to 34 read both levels in the line run but are
+stuck at 1 in the model, so whenever stage 21 reads 0 the model shows a
+rising edge at stage 22 that the line would show a few stages later. The
+stop-node skew is also not the whole story. The sampler copies of stages 0
+to 20 read high for only about 120 ps of each period in the scan, against
+the 165 to 178 ps for which their stop nodes hold ckv high. Because the
+logic uses rising edges only, the skews move only edges that it ignores.
 
 Figures
 -------
@@ -425,11 +492,70 @@ The TDC's non-positive code at fast lies between stages 58 and 59, far from
 the lock point near stage 23. An edge that falls there during acquisition
 reads as a one-stage bubble, which the decoder's vote removes.
 
-The slow corner stops in the TDC measurement: the tdc bench's line loses the
-ckv edge before stop stage 47 (``the ckv edge from 1.334 ns was lost before
-xtdc.stop47``), so the model has no code edges there and prints no figure.
-The jitter row, which the specification gives at slow, therefore has no
-figure.
+Slow corner
+~~~~~~~~~~~
+
+With the slow line carried as described in "The TDC line at slow", the bench
+runs at slow. The figures below come from ``signoff sim signoff/ragvane.toml
+model --corner slow``, so from the model with its parameters measured on the
+schematic at slow. The jitter is an estimate from the device noise that
+``oscillator_noise()`` measured at slow. The bench took 13.8 CPU minutes, of
+which 6.1 went to the TDC line, the scan and the bisection.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow
+     - Limit
+   * - ``bandwidth_mhz``
+     - 2.57
+     - 1.4 to 2.6
+   * - ``peaking_db``
+     - 0.38
+     - under 2
+   * - ``cold_lock_us``
+     - 6.03
+     - 8
+   * - ``relock_us``
+     - 1.02
+     - 1.5
+   * - ``jitter_ps`` (estimate, nine alignments 1.417 to 1.433)
+     - 1.433
+     - 2.5
+   * - ``spur_dbc`` (quiet model)
+     - -134.0
+     - -45 (stretch)
+   * - ``drift_phase_error_ps``
+     - 162.0 (fails)
+     - 20
+   * - ``drift_restarts``
+     - 18 (fails)
+     - 0
+   * - ``supply_step_mv``
+     - 7.0
+     -
+   * - ``supply_slew_us``
+     - 8.3
+     -
+
+The bandwidth is 0.03 MHz inside its limit, so slow is the corner to watch
+when the loop gains or the line change. The jitter is higher than at the
+other corners, with a mean step of 18.6 ps against 10.2 ps at typical, and
+we have not split it into its parts. Two of the six cold starts at FCW 31 end with the K_DCO estimate 10 to
+12% low (the testbench's own check, FAIL in the bench's log), while the other
+four are within 8%. The cold-lock figure does not read that check, and we have
+not traced it further. The drift ramp fails for the same reason as at the
+other corners: the acquisition bank runs from end to end (codes 0 to 32) over
+the 70.1 MHz drift.
+
+The same bench at typical (``--corner typical``, 12.3 CPU minutes) carries all
+64 stages with the thresholds it had before, a mean step of 10.22 ps, and
+skews of 7.5 to 9.9 ps. Its figures equal those of the CI check run to the
+digits printed: 2.33 MHz and 0.64 dB, cold lock 4.66 us, relock 0.97 us,
+jitter 0.97 ps, and 164 ps with 14 restarts in the drift ramp. The skews
+move only falling edges, which the logic does not use, so no change was
+expected there. Fast was not run again.
 
 The bench took 12.6 CPU minutes at typical and 13.5 at fast, itself and its
 children, with other benches loading the machine, and 16.6 at typical with
@@ -493,6 +619,8 @@ What was not run
   above come from the copy with the drift function, and the jitter from an
   assumed oscillator noise (L(1 MHz) of -112 dBc/Hz, flicker corner
   300 kHz), so it is no estimate of this design's jitter.
-* The drift, supply and sizing cases at slow and fast.
+* The sizing cases at slow and fast, and the drift and supply cases at fast.
+* The model bench at fast since the line shape was added, and the loop bench,
+  which computes the agreement, with the slow line carried.
 * The agreement has been run on one loop-bench settling run only (see
   below). The loop bench does not call it yet.

@@ -46,3 +46,18 @@ def test_drift_reads_the_windows(monkeypatch):
     drift = blockfit.drift()
     assert drift["temperature"]["hot"] == (125, 3.08e9)
     assert drift["pushing_hz_per_v"] == pytest.approx(-10e6 / 0.12)
+
+
+def test_model_parameters_take_the_carried_line():
+    bits = [3.12e9, 3.11e9, 3.10e9, 3.08e9, 3.05e9, 2.99e9, 2.87e9, 3.2e9]
+    line = {"edges": [-12e-12 + 18.5e-12 * index for index in range(64)],
+            "skews": [8.5e-12] * 22 + [0.0] * 42, "levels": [None] * 22 + [1] * 42, "carried": 22}
+    blocks = {"dco": {"pvt_bits_hz": bits, "acq_hz": 0.48e6, "trk_hz": 55e3},
+              "clock": {"ckr_delay_ps": 200.0, "ckv_period_ps": 322.0, "counter_settle_ps": 125.0},
+              "tdc": line}
+    parameters = blockfit.model_parameters(blocks)
+    assert parameters.edges_ps[1] == pytest.approx(6.5)
+    assert parameters.skews_ps[0] == pytest.approx(8.5) and parameters.skews_ps[22] == 0.0
+    assert parameters.levels == line["levels"] and parameters.measured_line
+    with pytest.raises(KeyError):
+        blockfit.model_parameters(dict(blocks, tdc={"edges": line["edges"]}))

@@ -41,16 +41,17 @@ of what is still open, with the reasons, is `signoff/pending`, which CI prints.
 | Loop bench, settled PHE from the lock point | 0.55 steps | 1.53 steps | 2.78 steps | 1 step (own row, open) | loop bench, as above |
 | Loop bench, transistor run: count errors, analog power | 0, 15.2 mW | 0, 13.0 mW | 0, 16.8 mW | 0, 30 mW at typical | loop bench, schematic |
 | Model against the settling run (agreement_pct) | 29.7% | no figure | 26.5% | 20% (open) | loop bench with the model |
-| Bandwidth, peaking in tracking | 2.33 MHz, 0.64 dB | no figure | 2.58 MHz, 0.34 dB | 1.4 to 2.6 MHz, under 2 dB | model bench, model (CI check run) |
-| Cold lock, relock after 10 us | 4.66 us, 0.97 us | no figure | 5.68 us, 0.79 us | 8 us, 1.5 us | model bench, model |
-| Drift ramp in lock: largest phase error, restarts | 164 ps, 14 | no figure | 162 ps, 11 | 20 ps, 0 (own rows, open) | model bench, model |
+| Bandwidth, peaking in tracking | 2.33 MHz, 0.64 dB | 2.57 MHz, 0.38 dB | 2.58 MHz, 0.34 dB | 1.4 to 2.6 MHz, under 2 dB | model bench, model with parameters from the schematic (typical and fast: CI check run; slow: first 22 TDC stages carried) |
+| Cold lock, relock after 10 us | 4.66 us, 0.97 us | 6.03 us, 1.02 us | 5.68 us, 0.79 us | 8 us, 1.5 us | model bench, model, as above |
+| Drift ramp in lock: largest phase error, restarts | 164 ps, 14 | 162 ps, 18 | 162 ps, 11 | 20 ps, 0 (own rows, open) | model bench, model, as above |
+| Integrated jitter in the model, 10 kHz to 50 MHz | 0.97 ps rms | 1.43 ps rms | 0.91 ps rms | 2.5 ps rms at slow | model bench, estimate from the device noise measured at the corner, as above |
 | Logic bench: failures, cases, bad target flagged, unknown outputs after reset | 0, 42, 1, 0 | | | 0, at least 8, 1, 0 | logic bench, RTL with real-number models |
 | Integrated jitter, 10 kHz to 50 MHz | | 0.90 ps rms | | 2.5 ps rms at slow | `make noise`, estimate from device noise (DCO schematic, loop from the model, TDC at 11 ps steps) |
 
 The loop bench runs two decks at every corner, because the whole transistor loop takes over the 30 minutes that a
 corner may take. `doc/loop.rst` describes them. The phase bench, the flow and the layout are not built yet, and the
-TDC still reads wrong at slow after three recorded attempts (`doc/tdc.rst`), which leaves the model bench without
-figures at slow.
+TDC still reads wrong at slow after three recorded attempts (`doc/tdc.rst`). At slow the model bench carries the
+first 22 stages of the line, which convert, and holds the rest stuck (`doc/model.rst`).
 
 ## Using it
 
