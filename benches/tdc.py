@@ -246,8 +246,8 @@ def flip_guesses(table, conversions, crossing, vdd, stages):
     A stage whose search window around GUESS holds no single flip is scanned over two periods in SCAN_STEP
     steps. Its flip is the end of a run of high reads at least half as long as the longest, nearest to GUESS,
     because a short run of high reads inside the low phase is the sampler's own and not a ckv edge, and the
-    scan holds the same flip once a period. It is then searched within a scan step. A
-    stage whose scan never reads low for two steps running does not read ckv, and neither do those after it.
+    scan holds the same flip once a period. It is then searched within a scan step. A stage whose scan never
+    reads low for two steps running does not read ckv, and neither do those after it.
     """
     guesses, spans = [GUESS] * stages, [SPAN] * stages
     cases = stage_cases(table, conversions, crossing, vdd, guesses)

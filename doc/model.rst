@@ -492,6 +492,24 @@ The TDC's non-positive code at fast lies between stages 58 and 59, far from
 the lock point near stage 23. An edge that falls there during acquisition
 reads as a one-stage bubble, which the decoder's vote removes.
 
+The bench took 12.6 CPU minutes at typical and 13.5 at fast, itself and its
+children, with other benches loading the machine, and 16.6 at typical with
+the drift function, whose runs and cases add about 4. The block
+measurements alone take more than the 8 minutes of the plan:
+
+======================  =======  =====
+Part                    Typical  Fast
+======================  =======  =====
+clock-path runs         0.95     1.19
+DCO, two decks          1.67     2.01
+TDC line and bisection  6.46     6.65
+fixed-code drift runs   1.40
+model cases             3.6      3.6
+======================  =======  =====
+
+The TDC's threshold bisection (one line run and ten replay runs of 64
+sampler copies) is the cost to cut.
+
 Slow corner
 ~~~~~~~~~~~
 
@@ -542,12 +560,12 @@ which 6.1 went to the TDC line, the scan and the bisection.
 The bandwidth is 0.03 MHz inside its limit, so slow is the corner to watch
 when the loop gains or the line change. The jitter is higher than at the
 other corners, with a mean step of 18.6 ps against 10.2 ps at typical, and
-we have not split it into its parts. Two of the six cold starts at FCW 31 end with the K_DCO estimate 10 to
-12% low (the testbench's own check, FAIL in the bench's log), while the other
-four are within 8%. The cold-lock figure does not read that check, and we have
-not traced it further. The drift ramp fails for the same reason as at the
-other corners: the acquisition bank runs from end to end (codes 0 to 32) over
-the 70.1 MHz drift.
+we have not split it into its parts. Two of the six cold starts at FCW 31
+end with the K_DCO estimate 10 to 12% low (the testbench's own check, FAIL in
+the bench's log), while the other four are within 8%. The cold-lock figure
+does not read that check, and we have not traced it further. The drift ramp
+fails because the acquisition bank runs from end to end (codes 0 to 32) over
+the 70.1 MHz drift, as at the other corners.
 
 The same bench at typical (``--corner typical``, 12.3 CPU minutes) carries all
 64 stages with the thresholds it had before, a mean step of 10.22 ps, and
@@ -555,25 +573,11 @@ skews of 7.5 to 9.9 ps. Its figures equal those of the CI check run to the
 digits printed: 2.33 MHz and 0.64 dB, cold lock 4.66 us, relock 0.97 us,
 jitter 0.97 ps, and 164 ps with 14 restarts in the drift ramp. The skews
 move only falling edges, which the logic does not use, so no change was
-expected there. Fast was not run again.
-
-The bench took 12.6 CPU minutes at typical and 13.5 at fast, itself and its
-children, with other benches loading the machine, and 16.6 at typical with
-the drift function, whose runs and cases add about 4. The block
-measurements alone take more than the 8 minutes of the plan:
-
-======================  =======  =====
-Part                    Typical  Fast
-======================  =======  =====
-clock-path runs         0.95     1.19
-DCO, two decks          1.67     2.01
-TDC line and bisection  6.46     6.65
-fixed-code drift runs   1.40
-model cases             3.6      3.6
-======================  =======  =====
-
-The TDC's threshold bisection (one line run and ten replay runs of 64
-sampler copies) is the cost to cut.
+expected there. At fast (``--corner fast``) the bench likewise carries all 64
+stages (12.2 CPU minutes), with a mean step of 6.83 ps and skews of 3.7 to
+4.7 ps. It gives 2.58 MHz and 0.34 dB, cold lock 5.68 us, relock 0.79 us,
+jitter 0.91 ps, and 162 ps with 11 restarts, the CI check run's figures
+again.
 
 Agreement on the loop bench's runs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -620,7 +624,6 @@ What was not run
   assumed oscillator noise (L(1 MHz) of -112 dBc/Hz, flicker corner
   300 kHz), so it is no estimate of this design's jitter.
 * The sizing cases at slow and fast, and the drift and supply cases at fast.
-* The model bench at fast since the line shape was added, and the loop bench,
-  which computes the agreement, with the slow line carried.
+* The loop bench, which computes the agreement, with the slow line carried.
 * The agreement has been run on one loop-bench settling run only (see
   below). The loop bench does not call it yet.

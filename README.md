@@ -41,7 +41,7 @@ of what is still open, with the reasons, is `signoff/pending`, which CI prints.
 | Loop bench, settled PHE from the lock point | 0.55 steps | 1.53 steps | 2.78 steps | 1 step (own row, open) | loop bench, as above |
 | Loop bench, transistor run: count errors, analog power | 0, 15.2 mW | 0, 13.0 mW | 0, 16.8 mW | 0, 30 mW at typical | loop bench, schematic |
 | Model against the settling run (agreement_pct) | 29.7% | no figure | 26.5% | 20% (open) | loop bench with the model |
-| Bandwidth, peaking in tracking | 2.33 MHz, 0.64 dB | 2.57 MHz, 0.38 dB | 2.58 MHz, 0.34 dB | 1.4 to 2.6 MHz, under 2 dB | model bench, model with parameters from the schematic (typical and fast: CI check run; slow: first 22 TDC stages carried) |
+| Bandwidth, peaking in tracking | 2.33 MHz, 0.64 dB | 2.57 MHz, 0.38 dB | 2.58 MHz, 0.34 dB | 1.4 to 2.6 MHz, under 2 dB | model bench, model with parameters from the schematic (slow: first 22 TDC stages carried; typical and fast give the CI check run's figures again) |
 | Cold lock, relock after 10 us | 4.66 us, 0.97 us | 6.03 us, 1.02 us | 5.68 us, 0.79 us | 8 us, 1.5 us | model bench, model, as above |
 | Drift ramp in lock: largest phase error, restarts | 164 ps, 14 | 162 ps, 18 | 162 ps, 11 | 20 ps, 0 (own rows, open) | model bench, model, as above |
 | Integrated jitter in the model, 10 kHz to 50 MHz | 0.97 ps rms | 1.43 ps rms | 0.91 ps rms | 2.5 ps rms at slow | model bench, estimate from the device noise measured at the corner, as above |
