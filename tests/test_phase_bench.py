@@ -1,0 +1,242 @@
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ragvane import phase, spice
+from ragvane.waveform import MeasurementError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def bench():
+    spec = importlib.util.spec_from_file_location("phase_bench", ROOT / "benches/phase.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# fref positions
+
+def test_positions_after_the_last_rising_edge():
+    last, delay, period = phase.positions([130e-12, 260e-12], [0, 100e-12, 200e-12, 300e-12])
+    assert list(last) == [1, 2]
+    assert delay == pytest.approx([30e-12, 60e-12])
+    assert period == pytest.approx([100e-12, 100e-12])
+
+
+def test_positions_need_an_edge_either_side():
+    with pytest.raises(MeasurementError):
+        phase.positions([50e-12], [100e-12, 200e-12])
+    with pytest.raises(MeasurementError):
+        phase.positions([250e-12], [100e-12, 200e-12])
+
+
+def test_positions_refuse_unordered_edges():
+    with pytest.raises(MeasurementError):
+        phase.positions([130e-12], [0, 200e-12, 100e-12])
+    with pytest.raises(MeasurementError):
+        phase.positions([float("nan")], [0, 100e-12])
+
+
+# start line and stage read times
+
+def test_line_events_pair_each_pulse_with_its_conversion():
+    start, lead = phase.line_events([0, 10], [1, 11], [2, 12], 20)
+    assert list(start) == [2, 12]
+    assert list(lead) == [11, 20]
+
+
+def test_line_events_refuse_a_missed_crossing():
+    with pytest.raises(MeasurementError):
+        phase.line_events([0, 10], [1, 11], [2], 20)
+    with pytest.raises(MeasurementError):
+        phase.line_events([0, 10], [1, 11], [12, 2], 20)
+
+
+def test_line_events_refuse_a_reset_before_the_last_start_edge():
+    with pytest.raises(MeasurementError):
+        phase.line_events([0, 10], [1, 11], [12, 13], 20)
+
+
+def test_stage_times_follow_straight_lines():
+    table = phase.stage_times([0, 63], [[0.0, 100.0], [126.0, 226.0]])
+    assert table.shape == (2, 64)
+    assert table[0, 10] == pytest.approx(20.0)
+    assert table[1, 63] == pytest.approx(226.0)
+
+
+def test_stage_times_must_span_the_line():
+    with pytest.raises(MeasurementError):
+        phase.stage_times([0, 48], [[0.0], [1.0]])
+    with pytest.raises(MeasurementError):
+        phase.stage_times([63, 0], [[0.0], [1.0]])
+
+
+# count and fraction join
+
+def test_expected_phase_is_the_next_count_less_the_fraction():
+    found = phase.expected_phase([5, 6, 7, 8], [1], [25e-12], [100e-12])
+    assert found == pytest.approx([6.25])
+
+
+def test_expected_phase_wraps_and_refuses_an_unknown_count():
+    assert phase.expected_phase([30, 31, 0], [1], [90e-12], [100e-12]) == pytest.approx([31.9])
+    with pytest.raises(MeasurementError):
+        phase.expected_phase([5, -1, 7], [0], [25e-12], [100e-12])
+    with pytest.raises(MeasurementError):
+        phase.expected_phase([5, 6], [1], [25e-12], [100e-12])
+
+
+def test_wrap_errors_count_whole_cycles_either_way():
+    expected = np.array([6.25, 6.25, 6.25, 0.05])
+    decoded = np.array([6.25, 7.25, 5.25, 31.95]) * 256
+    whole, rest = phase.join_offsets(decoded, expected)
+    assert list(whole) == [0, 1, -1, 0]
+    assert rest[3] == pytest.approx(-0.1)
+    assert phase.wrap_errors(decoded, expected) == 2
+
+
+def test_wrap_errors_allow_a_fractional_miss():
+    assert phase.wrap_errors([6.6 * 256], [6.25]) == 0
+    assert phase.wrap_errors([6.8 * 256], [6.25]) == 1
+
+
+def test_wrap_errors_refuse_garbled_input():
+    with pytest.raises(MeasurementError):
+        phase.wrap_errors([8192], [0.0])
+    with pytest.raises(MeasurementError):
+        phase.wrap_errors([0, 256], [0.0])
+    with pytest.raises(MeasurementError):
+        phase.wrap_errors([0], [float("nan")])
+
+
+def test_lock_error_removes_whole_cycles():
+    assert phase.lock_error(np.array([266, -300, 10])) == pytest.approx([10 / 256, -44 / 256, 10 / 256])
+    with pytest.raises(MeasurementError):
+        phase.lock_error(np.array([0.5]))
+    with pytest.raises(MeasurementError):
+        phase.lock_error(np.array([5000]))
+
+
+# settling position
+
+def test_settle_position_on_a_clean_step():
+    where = np.arange(0, 101, 10.0)
+    error = np.where(where < 45, 0.02, -0.02)
+    assert phase.settle_position(where, error) == (pytest.approx(45.0), 0)
+
+
+def test_settle_position_does_not_depend_on_order():
+    where = np.arange(0, 101, 10.0)
+    error = np.where(where < 65, 0.02, -0.02)
+    order = np.array([5, 0, 10, 3, 8, 1, 9, 2, 7, 4, 6])
+    assert phase.settle_position(where[order], error[order])[0] == pytest.approx(65.0)
+    assert phase.settle_position(where[::-1], error[::-1])[0] == pytest.approx(65.0)
+
+
+def test_settle_position_averages_a_dither():
+    where = np.arange(6.0)
+    error = np.array([0.1, 0.1, -0.1, 0.1, -0.1, -0.1])
+    settle, misplaced = phase.settle_position(where, error)
+    assert misplaced == 1
+    assert settle == pytest.approx(2.5)
+
+
+def test_settle_position_refuses_a_reversed_or_missing_crossing():
+    where = np.arange(0, 101, 10.0)
+    with pytest.raises(MeasurementError):
+        phase.settle_position(where, np.where(where < 45, -0.02, 0.02))
+    with pytest.raises(MeasurementError):
+        phase.settle_position(where, np.full(where.size, 0.02))
+    with pytest.raises(MeasurementError):
+        phase.settle_position(where[:3], [0.1, -0.1])
+
+
+def test_bracket_gives_the_neighbours():
+    where = [40.0, 0.0, 20.0, 60.0]
+    assert phase.bracket(where, [-0.1, 0.1, 0.1, -0.1]) == (20.0, 40.0)
+
+
+def test_hex_snapshot_puts_stage_zero_lowest():
+    assert phase.hex_snapshot([1] + [0] * 63) == "0000000000000001"
+    assert phase.hex_snapshot([0] * 63 + [1]) == "8000000000000000"
+    with pytest.raises(MeasurementError):
+        phase.hex_snapshot([1] * 63)
+    with pytest.raises(MeasurementError):
+        phase.hex_snapshot([2] + [0] * 63)
+
+
+# the bench's reading of ckr and the logic
+
+def test_captures_take_the_falling_ckr_edge_of_each_fref():
+    module = bench()
+    edges = {"fref": np.array([0.0, 10.0]), "ckr_rise": np.array([3.0, 13.0]), "ckr_fall": np.array([6.0, 16.0])}
+    assert list(module.captures(edges, 20.0)) == [6.0, 16.0]
+
+
+def test_captures_pass_over_a_pulse_before_the_first_measured_edge():
+    module = bench()
+    edges = {"fref": np.array([0.0, 10.0]), "ckr_rise": np.array([1.0, 3.0, 13.0]),
+             "ckr_fall": np.array([2.0, 6.0, 16.0])}
+    assert list(module.captures(edges, 20.0, 1)) == [16.0]
+    with pytest.raises(MeasurementError):
+        module.captures(edges, 20.0)
+
+
+def test_captures_refuse_a_missing_or_extra_pulse():
+    module = bench()
+    with pytest.raises(MeasurementError):
+        module.captures({"fref": np.array([0.0, 10.0]), "ckr_rise": np.array([3.0]), "ckr_fall": np.array([6.0])}, 20.0)
+    with pytest.raises(MeasurementError):
+        module.captures({"fref": np.array([0.0]), "ckr_rise": np.array([3.0, 5.0]), "ckr_fall": np.array([4.0, 6.0])},
+                        20.0)
+    with pytest.raises(MeasurementError):
+        module.captures({"fref": np.array([0.0, 10.0]), "ckr_rise": np.array([3.0, 13.0]),
+                         "ckr_fall": np.array([11.0, 16.0])}, 20.0)
+
+
+def snapshot(first, second, stages=64):
+    """ckv low up to first, high to the middle of the period, low again before second and high from there."""
+    period = second - first
+    bits = [0] * stages
+    for stage in range(stages):
+        bits[stage] = 1 if (stage >= first and (stage - first) % period < period // 2) else 0
+    return bits
+
+
+def test_logic_decodes_a_known_snapshot(tmp_path):
+    module = bench()
+    binary = module.build_decoder(tmp_path)
+    learn = tmp_path / "learn.txt"
+    learn.write_text(f"{phase.hex_snapshot(snapshot(8, 40))} 3 2\n")
+    decode = tmp_path / "decode.txt"
+    decode.write_text(f"{phase.hex_snapshot(snapshot(16, 48))} 7 6\n{phase.hex_snapshot(snapshot(29, 61))} 7 6\n")
+    period, rows = module.decode(binary, learn, decode, 2)
+    assert period == 32
+    edge, fraction, use_rise, late, oscillator, phe_raw = rows[0]
+    assert (edge, fraction, use_rise, late) == (16, 128, 1, 0)
+    assert oscillator == 7 * 256 - 128
+    # lock point of a 32-step period: 16.5 steps, 132/256
+    assert phase.lock_error(np.array([phe_raw])) == pytest.approx([(132 + 128 - 256) / 256])
+    edge, fraction, use_rise, late, oscillator, _ = rows[1]
+    assert (edge, use_rise, late) == (29, 0, 1)
+    assert oscillator == 6 * 256 + 256 - fraction
+
+
+def test_logic_refuses_a_garbled_snapshot_file(tmp_path):
+    module = bench()
+    binary = module.build_decoder(tmp_path)
+    learn = tmp_path / "learn.txt"
+    learn.write_text(f"{phase.hex_snapshot(snapshot(8, 40))} 3 2\n")
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("zz not a snapshot\n")
+    with pytest.raises(spice.SimulationError):
+        module.decode(binary, learn, garbled, 1)
+    with pytest.raises(spice.SimulationError):
+        module.decode(binary, learn, tmp_path / "missing.txt", 1)
+    empty = tmp_path / "empty.txt"
+    empty.write_text(f"{phase.hex_snapshot([0] * 64)} 3 2\n")
+    with pytest.raises(spice.SimulationError):
+        module.decode(binary, empty, learn, 1)
