@@ -5,7 +5,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup rtl loop loop-full test pytest rtl-test signoff dco tdc noise clean
+.PHONY: all setup rtl loop loop-full test pytest rtl-test signoff dco tdc phase noise clean
 
 all: setup
 
@@ -32,6 +32,10 @@ loop-full: setup
 
 dco tdc: setup
 	signoff sim signoff/ragvane.toml $@ --corner typical
+
+# Nominal devices only; the mismatch samples of static_phase need --samples 10
+phase: setup
+	signoff sim signoff/ragvane.toml phase --corner typical --samples 0
 
 # DCO phase noise by source and the jitter budget at slow, writes doc/plots/noise_slow.png
 noise: setup

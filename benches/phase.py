@@ -40,7 +40,7 @@ WARMUP = 1
 MAX_STEP = "20p"
 
 COARSE = 10
-FINE_STEP = 4e-12
+FINE_STEP = 5e-12
 NEAR_EDGE = [0.0, 2e-12, 5e-12, -2e-12, -5e-12]
 
 # start line nodes whose crossings place every stage's start edge and next reset by straight lines
@@ -267,8 +267,9 @@ def main():
     # decode both runs with the estimate learnt on the sweep
     estimate, fine_decoded = decode(binary, folder / "sweep_snapshots.txt", folder / "fine_snapshots.txt",
                                     len(wanted))
-    settle, misplaced = phase.settle_position(fine_run["delay"][:len(fine)],
-                                              phase.lock_error(fine_decoded[:len(fine), 5]))
+    fine_error = phase.lock_error(fine_decoded[:len(fine), 5])
+    settle, misplaced = phase.settle_position(fine_run["delay"][:len(fine)], fine_error)
+    below, above = phase.bracket(fine_run["delay"][:len(fine)], fine_error)
     period = float(np.median(np.diff(fine_run["rising"])))
     wraps = phase.wrap_errors(decoded[:, 4], sweep["expected"]) + phase.wrap_errors(fine_decoded[:, 4],
                                                                                       fine_run["expected"])
@@ -284,6 +285,7 @@ def main():
 
     print(f"static_error_ps = {(settle - period / 2) * 1e12:.3f}")
     print(f"settle_after_edge_ps = {settle * 1e12:.3f}")
+    print(f"crossing_gap_ps = {(above - below) * 1e12:.3f}")
     print(f"misplaced_positions = {misplaced}")
     print(f"wrap_errors = {wraps}")
     print(f"positions = {COARSE + len(wanted)}")

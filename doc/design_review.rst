@@ -50,15 +50,17 @@ Every item that is not covered yet also stands in ``signoff/pending``.
      - Retime fref on both ckv edges, sample the count on each, and take the sample whose edge the TDC fraction
        places at least a quarter cycle from fref.
      - Built in the retimer and the phase detector. The retimer check in the loop bench sweeps fref across a
-       period at every corner. Row phase_wrap needs the phase bench, which is pending.
+       period at every corner. Row phase_wrap (phase bench, schematic, RTL decoder in Icarus) found no
+       position a cycle off at any corner or in ten mismatch samples at typical.
    * - 5
      - The 64-cycle period average did not exist during the 42-cycle search. A low seed gives fractions up to
        1.34, and at fast a rising-to-falling pair gives about 22 ps of static error.
      - serious
      - The normaliser runs from reset on rising-to-rising pairs only, with a seed of 64 steps, and holds its
        estimate in lock.
-     - Logic bench cases steps28 and steps52 (RTL with real-number models). Row static_phase_corners needs
-       the phase bench, which is pending.
+     - Logic bench cases steps28 and steps52 (RTL with real-number models). Row static_phase_corners (phase
+       bench, schematic) is met at every corner, 16.1 to 21.5 ps. Row static_phase is not met (mean plus three
+       sigma 39.4 ps over ten samples at typical) and is pending.
    * - 6
      - The search can end 250 MHz off target, so PHE is about 15 cycles when acquisition starts and the
        acquisition bank sits at its end stop for hundreds of cycles.

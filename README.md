@@ -44,11 +44,14 @@ of what is still open, with the reasons, is `signoff/pending`, which CI prints.
 | Bandwidth, peaking in tracking | 2.33 MHz, 0.64 dB | no figure | 2.58 MHz, 0.34 dB | 1.4 to 2.6 MHz, under 2 dB | model bench, model (CI check run) |
 | Cold lock, relock after 10 us | 4.66 us, 0.97 us | no figure | 5.68 us, 0.79 us | 8 us, 1.5 us | model bench, model |
 | Drift ramp in lock: largest phase error, restarts | 164 ps, 14 | no figure | 162 ps, 11 | 20 ps, 0 (own rows, open) | model bench, model |
+| Static phase error before trim, nominal devices | 21.5 ps | 16.1 ps | 16.4 ps | -30 to 30 ps | phase bench, schematic |
+| Static phase error under mismatch, mean and sigma of 10 samples | 18.3 ps, 7.0 ps (mean plus 3 sigma 39.4 ps) | | | within -30 to 30 ps (open) | phase bench, schematic |
+| Positions where count and fraction join a cycle off | 0 of 23 (and 0 in every sample) | 0 of 23 | 0 of 23 | 0 | phase bench, schematic, RTL decoder in Icarus |
 | Logic bench: failures, cases, bad target flagged, unknown outputs after reset | 0, 42, 1, 0 | | | 0, at least 8, 1, 0 | logic bench, RTL with real-number models |
 | Integrated jitter, 10 kHz to 50 MHz | | 0.90 ps rms | | 2.5 ps rms at slow | `make noise`, estimate from device noise (DCO schematic, loop from the model, TDC at 11 ps steps) |
 
 The loop bench runs two decks at every corner, because the whole transistor loop takes over the 30 minutes that a
-corner may take. `doc/loop.rst` describes them. The phase bench, the flow and the layout are not built yet, and the
+corner may take. `doc/loop.rst` describes them. The flow and the layout are not built yet, and the
 TDC still reads wrong at slow after three recorded attempts (`doc/tdc.rst`), which leaves the model bench without
 figures at slow.
 
@@ -62,6 +65,7 @@ Two commands do all the set-up on a fresh machine (a Python environment in `buil
 | `make loop` | The main job: the closed loop at the typical corner (`signoff sim signoff/ragvane.toml loop --corner typical`). It exits 0 only when every loop row is met there, which waits for the open rows settled and model_agreement |
 | `make test` | The tests: measurement unit tests (pytest), the logic testbench in Icarus, then `signoff run signoff/ragvane.toml` whole, each bench run's CPU minutes and the list of open items |
 | `make dco`, `make tdc` | One bench at the typical corner |
+| `make phase` | The phase bench at the typical corner with nominal devices |
 | `make loop-full` | The whole transistor loop in one run at typical, which no row reads |
 | `make noise` | The noise budget at the slow corner, and the plot `doc/plots/noise_slow.png` |
 | `make rtl-test` | The logic testbench cases in Icarus alone |
@@ -82,7 +86,7 @@ Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on
 | `spice/` | One block a file: coil, bias, dco_core, bank_pvt, bank_acq, bank_trk, buffer, tspc_dff, counter, retimer, tdc, and `dco.spice`, the level above the oscillator's leaf blocks |
 | `rtl/` | Loop logic, register block and the d_cosim wrapper |
 | `model/` | Real-number SystemVerilog models of the oscillator, counter, retimer and TDC, loop gain sizing, and the noise budget script |
-| `benches/` | signoff command benches (`dco`, `tdc`, `loop`, `model`, `logic`) |
+| `benches/` | signoff command benches (`dco`, `tdc`, `loop`, `phase`, `model`, `logic`) and the phase bench's decode harness |
 | `ragvane/` | Deck assembly, waveform measurement, DCO tuning, block measurements for the model, model runs, noise and the CPU table |
 | `tests/` | pytest tests of the measurement code, the Icarus logic testbench and its cases, test inputs in `tests/cases/` |
 | `doc/` | Block descriptions, logic, model, noise budget, loop gains, design review table, notes on design failures, plots |
