@@ -1,9 +1,4 @@
-// Phase bench decode: the logic's TDC decoder, period estimate and phase detector on recorded snapshots
-//
-// Each line of a snapshot file holds the 64 TDC outputs in hex, then the r and f count samples, as the logic
-// captures them on a falling ckr edge. The period estimate learns from the learning file from reset, as it
-// does before the search, and is then held, as in lock. Every snapshot of the decode file is then joined
-// with R_R's integer part at zero, so phe_raw is the lock point less the oscillator phase.
+// Phase bench harness: the logic's TDC decoder, period estimate and phase detector on recorded snapshots
 `timescale 1ps/1ps
 
 module phase_decode;
@@ -94,6 +89,9 @@ module phase_decode;
   logic [4:0]  r;
   logic [4:0]  f;
 
+  // Each line of a snapshot file holds the 64 TDC outputs in hex, stage 0 lowest, then r and f in decimal.
+  // The estimate learns from the learning file and is then held, and R_R's integer part stays at zero, so
+  // phe_raw of each decoded snapshot is the lock point less the oscillator phase.
   initial begin
     if (!$value$plusargs("learn=%s", learn_file) || !$value$plusargs("decode=%s", decode_file)) begin
       $display("ERROR +learn= and +decode= are needed");

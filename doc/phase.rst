@@ -46,7 +46,8 @@ Decoding
 --------
 
 The snapshots and count samples go to ``benches/phase_decode.sv``, which runs ``rtl/tdc_decode.sv``,
-``rtl/tdc_normalise.sv`` and ``rtl/phase_detector.sv`` in Icarus, wired as in the logic's top level. The period
+``rtl/tdc_normalise.sv`` and ``rtl/phase_detector.sv`` in Icarus, wired as in the logic's top level, except
+that the period estimate takes no high-time readings and takes two-edge readings only while it learns. The period
 estimate learns from the sweep's snapshots from reset, repeated until its last refresh at 256 readings, as it
 does before the search, and is then held as in lock. Every snapshot is then decoded with R_R's integer part at
 zero, so ``phe_raw`` is the lock point less the oscillator phase, and the harness prints the first edge, the
@@ -98,7 +99,8 @@ Cost
 ----
 
 Both runs use trap with a 20 ps maximum step. On the first typical sweep, with 16 positions, a 5 ps step put the
-ckv edges 2.3 ps and fref 0.2 ps earlier and took 2.0 times as long. Python and Icarus take a few seconds.
+ckv edges 2.3 ps and fref 0.2 ps earlier and took 2.0 times as long. The static error itself was not compared
+between the two steps. Python and Icarus take a few seconds of a run.
 
 Results
 -------
@@ -112,7 +114,7 @@ Figure                   typical  slow    fast    Notes
 =======================  =======  ======  ======  ===========================================================
 static_error_ps          21.5     16.1    16.4    limit -30 to 30 ps (row static_phase_corners)
 settle_after_edge_ps     182.8    177.3   177.7
-crossing_gap_ps          7.5      16.6    4.0     the slow TDC holds one snapshot from 185 to 211 ps
+crossing_gap_ps          7.5      16.6    4.0     at slow first edge 8 from 185 to 211 ps
 wrap_errors              0        0       0       limit 0 (row phase_wrap)
 positions                23       23      23
 edge_placement_ps        1.2      0.4     1.2
@@ -135,9 +137,10 @@ The mean is 18.3 ps and the sigma 7.0 ps, so mean plus three sigma is 39.4 ps an
 positions, and each took 1.7 to 2.3 CPU minutes, two at a time.
 
 At slow the stop line loses the ckv edge past about stage 40, so the two-edge readings are short and the logic's
-period estimate is 20 steps against about 23 from the spacing of the first edges. The TDC also kept one snapshot
-over the whole fine run there (see the note "TDC holds its snapshot near the lock point in the phase bench"), so
-the slow figure is known only to within about 8 ps either way. Neither produced a wrap error.
+period estimate is 20 steps against about 23 from the spacing of the first edges. The TDC also kept nearly the
+same snapshot over every fine position from 185 ps on (see the note "TDC holds its snapshot near the lock point in
+the phase bench"), so the slow figure is known only to within about 8 ps either way. Neither produced a wrap
+error.
 
 The static error depends by several picoseconds on the order and spacing of the conversions, because the
 samplers keep their previous decision near an edge. Earlier runs of the bench while it was built, with fref
