@@ -153,7 +153,7 @@ Every item that is not covered yet also stands in ``signoff/pending``.
      - Locked at -40 C at mid codes and warmed to 125 C, the tank falls about 64 MHz while the banks left in lock hold 9.7 MHz either way, so the search restarts under a running SoC. A PVT re-centring step with a nominal compensation leaves up to 7.4 MHz at the major carries.
      - serious
      - The loop follows the whole temperature range and 5% of supply in lock without a restart, with every hand-off between banks under 0.5 MHz and the overflow on the measured unit ratio. The model ramp settles the bank sizes.
-     - Row drift and drift_restarts on the model bench (project's own rows). With today's banks the ramp reaches 164 ps with 16 restarts at typical, so both are pending. The model's sizing cases (``model_sizing``, typical) point to 128 acquisition units of 1.6 MHz, which the bank drawing must take up (pending item bank_sizes).
+     - Row drift and drift_restarts on the model bench (project's own rows). With today's banks the ramp reaches 164 ps with 16 restarts at typical, so both are pending. The model's sizing cases (``model_sizing``, typical) point to 128 acquisition units of 1.6 MHz, which the bank drawing must take up. A first attempt at 128 units of 1.55 MHz locked the loop at every corner but still broke the ramp at typical (160.8 ps, one restart) and settled worse, so the design keeps 32 units (note on the 128-unit attempt, pending item bank_sizes).
    * - 19
      - The dco bench cost 29 CPU minutes a corner against 13, and CI took 58 minutes with a third of the rows built.
      - serious
@@ -163,7 +163,7 @@ Every item that is not covered yet also stands in ``signoff/pending``.
      - The TDC bench fails at slow (the stop line loses the ckv edge), one whole conversion in six is wrong at fast, and the typical widest code is 19.1 ps against a 10.2 ps mean.
      - serious
      - A TDC that works at every corner, every whole conversion right and every code positive.
-     - Rows tdc_step and tdc_range, pending. Three attempts are recorded in the TDC description. Attempt 2 carried ckv to stage 64 at every corner but still read one conversion in six wrong and stopped the loop from locking at fast, and it found that the samplers keep their previous decision. Attempt 1's netlist stays.
+     - Rows tdc_step and tdc_range, pending. Three attempts are recorded in the TDC description. Attempt 2 carried ckv to stage 64 at every corner but still read one conversion in six wrong and stopped the loop from locking at fast, and it found that the samplers keep their previous decision. Attempt 1's netlist stays. At slow the model bench carries the first 22 stages of its line and holds the rest stuck, which gives the model rows a figure there (pending item model_slow_line).
    * - 21
      - Near the lock point the codes averaged 6.5 ps against 8.1 ps, so the phase detector was 1.24 times too steep.
      - serious
