@@ -223,7 +223,9 @@ def flicker_corner(frequency, noise):
         raise MeasurementError("an offset appears twice")
     matrix = np.column_stack([frequency ** -2.0 / noise, frequency ** -3.0 / noise])
     (white, flicker), *_ = np.linalg.lstsq(matrix, np.ones_like(noise), rcond=None)
-    if white <= 0:
+    # A pure 1/f^3 input leaves white at rounding noise of either sign, so judge it against the top level
+    top = np.argmax(frequency)
+    if white <= 1e-6 * noise[top] * frequency[top] ** 2:
         raise MeasurementError("the levels show no 1/f^2 region")
     return max(float(flicker / white), 0.0)
 
