@@ -1,18 +1,11 @@
 // ckv period in TDC steps
 //
-// Only a snapshot with two rising edges gives a reading (their distance), so
-// the duty cycle never enters. Readings are summed from reset and the estimate
-// is refreshed whenever the count of valid readings reaches a power of two,
-// which makes the first reading replace the seed at once and later ones
-// average without a divider. In tracking the estimate moves by one step when
-// the mean of 64 fresh readings lies a whole step or more away. The margin is
-// needed because in lock the first edge dithers across one stage boundary
-// while the second stands still, which biases the mean by up to half a step.
-// Where two rising edges never fit in lock, the high time stands in: twice
-// the rise-to-fall distance plus the duty-cycle correction that was learnt
-// from snapshots holding both, before tracking. It moves the estimate only
-// when 64 such readings lie a step and a half away, because the bias of lock
-// is doubled in it. Only reset clears the estimate.
+// A snapshot with two rising edges gives a reading, their distance, so the
+// duty cycle never enters. Readings are summed from reset and the estimate is
+// refreshed whenever their count reaches a power of two, which averages
+// without a divider. In tracking it moves a step at a time from 64 fresh
+// readings, or from the high time where two rising edges never fit.
+
 module tdc_normalise #(
   parameter int SEED    = 64,
   parameter int REFRESH = 64
@@ -67,7 +60,10 @@ module tdc_normalise #(
       if (duty_count_next[b]) duty_shift = 4'(b);
   end
 
-  // High-time refresh in tracking, in sixteenths of a step times 64 readings
+  // High-time refresh in tracking, in sixteenths of a step times 64 readings.
+  // Twice the rise-to-fall distance plus the duty correction learnt before
+  // tracking stands in for the period. Its limit is a step and a half, because
+  // it doubles the lock bias below.
   logic [12:0]        high_sum;
   logic [12:0]        high_next;
   logic [6:0]         high_count;
@@ -81,7 +77,9 @@ module tdc_normalise #(
   assign high_limit_up   = 21'(signed'({1'b0, period, 10'd0})) + 21'sd1536;
   assign high_limit_down = 21'(signed'({1'b0, period, 10'd0})) - 21'sd1536;
 
-  // Refresh in tracking
+  // Refresh in tracking. It needs a whole step of margin, because in lock the
+  // first edge dithers across one stage boundary while the second stands
+  // still, which biases the mean by up to half a step.
   logic [12:0] refresh_sum;
   logic [6:0]  refresh_count;
   logic [12:0] refresh_next;
