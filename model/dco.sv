@@ -6,11 +6,6 @@
 // frequencies, one per code, taken with the fine banks at mid. Every
 // parameter can be replaced at run time by the plusarg of the same name in
 // lower case with the dco_ prefix (+dco_trk_hz=58e3).
-//
-// Device noise is off unless +dco_noise_dbc_hz gives L(1 MHz) in the 1/f^2
-// region. The phase then takes a seeded kick every noise step: a random walk
-// for the white frequency noise, and five first-order sections with poles a
-// decade apart from 1 kHz for the flicker below +dco_flicker_hz.
 `timescale 1ps/1fs
 
 module dco_model #(
@@ -45,7 +40,10 @@ module dco_model #(
   real   c_acq_unit, c_trk_unit;
   integer errors = 0;
 
-  // Device noise
+  // Device noise, off unless +dco_noise_dbc_hz gives L(1 MHz) in the 1/f^2
+  // region. The phase then takes a seeded kick every noise step: a random walk
+  // for the white frequency noise, and five first-order sections with poles a
+  // decade apart from 1 kHz for the flicker below +dco_flicker_hz.
   real    noise_dbc_hz, flicker_hz, noise_step_ps;
   integer noise_seed;
   logic   noise_on = 1'b0;
