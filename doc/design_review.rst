@@ -60,7 +60,8 @@ Every item that is not covered yet also stands in ``signoff/pending``.
        estimate in lock.
      - Logic bench cases steps28 and steps52 (RTL with real-number models). Row static_phase_corners (phase
        bench, schematic) is met at every corner, 16.1 to 21.5 ps. Row static_phase is not met (mean plus three
-       sigma 39.4 ps over ten samples at typical) and is pending.
+       sigma 39.4 ps over ten samples at typical) and is pending. A fixed lock offset met it
+       but settled the loop worse and was not kept (note on the second attempt at the static phase error).
    * - 6
      - The search can end 250 MHz off target, so PHE is about 15 cycles when acquisition starts and the
        acquisition bank sits at its end stop for hundreds of cycles.

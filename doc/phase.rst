@@ -133,7 +133,9 @@ Under mismatch the ten samples at typical (same command, seeds 1 to 10) gave the
 ======  =====  =====  =====  =====  =====  =====  =====  =====  =====
 
 The mean is 18.3 ps and the sigma 7.0 ps, so mean plus three sigma is 39.4 ps and row static_phase is not met
-(see the note "Static phase error too wide under mismatch"). Every sample had 0 wrap errors over its 23
+(see the note "Static phase error too wide under mismatch"). A second attempt, a fixed lock offset in the phase detector, met the row but
+settled the loop worse and was not kept (see the note "Lock point offset, second attempt at the static phase
+error"). Every sample had 0 wrap errors over its 23
 positions, and each took 1.7 to 2.3 CPU minutes, two at a time.
 
 At slow the stop line loses the ckv edge past about stage 40, so the two-edge readings are short and the logic's
