@@ -337,9 +337,8 @@ def model_line(table, vdd):
     skews = []
     for index in range(carried):
         node, rises = stop_node(index)
-        high = tdcmeas.crossings(times, wave(table, node), vdd / 2, rises)
         low = tdcmeas.crossings(times, wave(table, node), vdd / 2, not rises)
-        skews.append(tdcmeas.high_skew(high, low, 4 * PERIOD, times[-1], PERIOD))
+        skews.append(tdcmeas.high_skew(crossing[index], low, 4 * PERIOD, times[-1], PERIOD))
     skews += [0.0] * (STAGES - carried)
     return {"edges": edges, "skews": skews, "levels": levels, "carried": carried}
 

@@ -111,17 +111,9 @@ def expected_edges(thresholds, delays):
 def conversion_matches(bits, thresholds, delays):
     """True when every rising edge shows within one code of where the thresholds put it, and nothing else shows.
     Within one code of either end an edge may go unseen, because it can fall outside the line."""
-    actual = rising_edges(bits)
-    expected = expected_edges(thresholds, delays)
-    last = len(bits) - 1
-    unmatched = list(actual)
-    for index in expected:
-        near = [found for found in unmatched if abs(found - index) <= 1]
-        if near:
-            unmatched.remove(near[0])
-        elif 1 < index < last - 1:
-            return False
-    return all(found <= 1 or found >= last - 1 for found in unmatched)
+    if len(bits) != len(thresholds):
+        raise MeasureError("a conversion needs exactly one level for every threshold")
+    return first_mismatch(bits, thresholds, delays) == len(thresholds)
 
 
 def _times(events, what):
@@ -135,6 +127,11 @@ def _times(events, what):
     return events
 
 
+def _period(period):
+    if not (isinstance(period, (int, float)) and math.isfinite(period) and period > 0):
+        raise MeasureError("the period must be a positive number")
+
+
 def follow_edge(crossing, edge, period):
     """(delays, lost): the delay from edge to its crossing at each stage in turn, and the first stage where
     it was lost (None when it reached the end).
@@ -143,8 +140,7 @@ def follow_edge(crossing, edge, period):
     than a period after the previous stage's (half a period from stage 1 on), because that crossing belongs
     to a later edge.
     """
-    if not (isinstance(period, (int, float)) and math.isfinite(period) and period > 0):
-        raise MeasureError("the period must be a positive number")
+    _period(period)
     edge = _times([edge], "edge")[0]
     if crossing is None or not len(crossing):
         raise MeasureError("no stage crossings")
@@ -165,8 +161,7 @@ def high_skew(rising, falling, start, end, period):
     rising, falling = _times(rising, "rising crossings"), _times(falling, "falling crossings")
     if not (math.isfinite(start) and math.isfinite(end) and end > start):
         raise MeasureError("the window must have a finite start before its end")
-    if not (isinstance(period, (int, float)) and math.isfinite(period) and period > 0):
-        raise MeasureError("the period must be a positive number")
+    _period(period)
     highs = []
     for moment in rising:
         if not start <= moment <= end:
