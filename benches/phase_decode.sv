@@ -79,15 +79,35 @@ module phase_decode;
     #10;
   endtask
 
+  // One snapshot line of name, clocked in; a garbled line ends the run
+  task automatic clock_line(input int stream, input string name);
+    int          fields;
+    logic [63:0] q;
+    logic [4:0]  r;
+    logic [4:0]  f;
+    fields = $fscanf(stream, "%h %d %d\n", q, r, f);
+    if (fields != 3) begin
+      $display("ERROR garbled line in %s", name);
+      $finish;
+    end
+    clock(q, r, f);
+  endtask
+
+  function automatic int open_snapshots(input string name);
+    int stream;
+    stream = $fopen(name, "r");
+    if (stream == 0) begin
+      $display("ERROR cannot open %s", name);
+      $finish;
+    end
+    return stream;
+  endfunction
+
   string       learn_file;
   string       decode_file;
   int          stream;
-  int          fields;
   int          index;
   int          rounds;
-  logic [63:0] q;
-  logic [4:0]  r;
-  logic [4:0]  f;
 
   // Each line of a snapshot file holds the 64 TDC outputs in hex, stage 0 lowest, then r and f in decimal.
   // The estimate learns from the learning file and is then held, and R_R's integer part stays at zero, so
@@ -102,19 +122,9 @@ module phase_decode;
 
     // Learn as before the search, repeating the sweep until the estimate's last refresh (256 readings)
     for (rounds = 0; rounds < 256 && readings != 9'd256; rounds++) begin
-      stream = $fopen(learn_file, "r");
-      if (stream == 0) begin
-        $display("ERROR cannot open %s", learn_file);
-        $finish;
-      end
-      while (!$feof(stream)) begin
-        fields = $fscanf(stream, "%h %d %d\n", q, r, f);
-        if (fields != 3) begin
-          $display("ERROR garbled line in %s", learn_file);
-          $finish;
-        end
-        clock(q, r, f);
-      end
+      stream = open_snapshots(learn_file);
+      while (!$feof(stream))
+        clock_line(stream, learn_file);
       $fclose(stream);
       if (readings == 9'd0) begin
         $display("ERROR no snapshot of %s holds two rising edges", learn_file);
@@ -128,19 +138,10 @@ module phase_decode;
     clock('0, '0, '0);
     $display("PERIOD %0d READINGS %0d", period, readings);
 
-    stream = $fopen(decode_file, "r");
-    if (stream == 0) begin
-      $display("ERROR cannot open %s", decode_file);
-      $finish;
-    end
+    stream = open_snapshots(decode_file);
     index = 0;
     while (!$feof(stream)) begin
-      fields = $fscanf(stream, "%h %d %d\n", q, r, f);
-      if (fields != 3) begin
-        $display("ERROR garbled line in %s", decode_file);
-        $finish;
-      end
-      clock(q, r, f);
+      clock_line(stream, decode_file);
       $display("DECODE %0d %0d %0d %0d %0d %0d %0d", index, decoded_edge, u_phase.frac, u_phase.use_rise,
                   u_phase.late, u_phase.osc_phase, phe_raw);
       index++;
