@@ -47,7 +47,7 @@ BEHAVIOURAL = spice.ROOT / "spice/loop_behavioural.spice"
 SUPPLIES = ("dco", "buffer", "counter", "retimer", "tdc")
 
 PVT = [f"p{i}" for i in range(7)]
-ACQ = [f"a{i}" for i in range(32)]
+ACQ = [f"a{i}" for i in range(tuning.ACQ_UNITS)]
 TRK = [f"t{i}" for i in range(64)]
 BANK = PVT + ACQ + TRK + ["td"]
 COUNT = [f"q{i}" for i in range(5)]
@@ -126,7 +126,7 @@ def logic_inputs(presets):
 
     return (["d_ckr", "d_reset"] + [f"d_{name}" for name in reversed(TDC)]
             + [f"d_{name}" for name in reversed(EARLY)] + [f"d_{name}" for name in reversed(LATE)]
-            + constant(FCW, 6) + ["d_high"] + constant(presets["pvt"], 7) + constant(presets["acq"], 5))
+            + constant(FCW, 6) + ["d_high"] + constant(presets["pvt"], 7) + constant(presets["acq"], 7))
 
 
 def logic_outputs():

@@ -11,7 +11,7 @@
 module dco_model #(
   parameter real   FMID_HZ       = 3.12e9,
   parameter real   PVT_HZ        = 4.0e6,
-  parameter real   ACQ_HZ        = 0.5e6,
+  parameter real   ACQ_HZ        = 1.6e6,
   parameter real   TRK_HZ        = 60.0e3,
   parameter real   L_HENRY       = 1.0e-9,
   parameter real   BANK_DELAY_PS = 150.0,
@@ -20,7 +20,7 @@ module dco_model #(
   parameter string PVT_MAP       = ""
 ) (
   input  logic [6:0]  pvt_c,
-  input  logic [31:0] acq_c,
+  input  logic [127:0] acq_c,
   input  logic [63:0] trk_c,
   input  logic        trk_d,
   input  logic        check,
@@ -60,12 +60,12 @@ module dco_model #(
     return 1.0 / (l_henry * (2.0 * PI * hz) ** 2);
   endfunction
 
-  // Frequency at given codes (0 to 127, 0 to 32, 0 to 64, and the dither unit on)
+  // Frequency at given codes (0 to 127, 0 to 128, 0 to 64, and the dither unit on)
   function automatic real hz_at(integer pvt, integer acq, integer trk, integer dither);
-    return tank_hz(c_pvt[pvt] + c_acq_unit * (32 - acq) + c_trk_unit * (65 - trk - dither));
+    return tank_hz(c_pvt[pvt] + c_acq_unit * (128 - acq) + c_trk_unit * (65 - trk - dither));
   endfunction
 
-  function automatic integer units_small(logic [63:0] bits, integer width);
+  function automatic integer units_small(logic [127:0] bits, integer width);
     integer n;
     n = 0;
     for (int i = 0; i < width; i++) if (!bits[i]) n++;
@@ -73,21 +73,21 @@ module dco_model #(
   endfunction
 
   function automatic real bank_hz();
-    return hz_at(7'(~pvt_c), units_small({32'd0, acq_c}, 32), units_small(trk_c, 64), !trk_d) + drift_hz;
+    return hz_at(7'(~pvt_c), units_small(acq_c, 128), units_small({64'd0, trk_c}, 64), !trk_d) + drift_hz;
   endfunction
 
   // Tracking and acquisition gains where the banks stand now, Hz per unit
   function automatic real trk_gain_hz();
-    return (hz_at(7'(~pvt_c), units_small({32'd0, acq_c}, 32), 33, 0)
-          - hz_at(7'(~pvt_c), units_small({32'd0, acq_c}, 32), 31, 0)) / 2.0;
+    return (hz_at(7'(~pvt_c), units_small(acq_c, 128), 33, 0)
+          - hz_at(7'(~pvt_c), units_small(acq_c, 128), 31, 0)) / 2.0;
   endfunction
 
   function automatic real acq_gain_hz();
-    return (hz_at(7'(~pvt_c), 17, 32, 0) - hz_at(7'(~pvt_c), 15, 32, 0)) / 2.0;
+    return (hz_at(7'(~pvt_c), 65, 32, 0) - hz_at(7'(~pvt_c), 63, 32, 0)) / 2.0;
   endfunction
 
   // Thermometer code at bank polarity: units below the code small, the rest large
-  function automatic logic thermometer(logic [63:0] bits, integer width);
+  function automatic logic thermometer(logic [127:0] bits, integer width);
     logic seen_large;
     seen_large = 1'b0;
     for (int i = 0; i < width; i++) begin
@@ -142,7 +142,7 @@ module dco_model #(
     c_mid      = tank_c(fmid_hz);
     c_acq_unit = 2.0 * c_mid * acq_hz / fmid_hz;
     c_trk_unit = 2.0 * c_mid * trk_hz / fmid_hz;
-    c_bank     = c_acq_unit * 16 + c_trk_unit * 33;
+    c_bank     = c_acq_unit * 64 + c_trk_unit * 33;
 
     if (pvt_map != "") begin
       map = $fopen(pvt_map, "r");
@@ -169,8 +169,8 @@ module dco_model #(
     end
 
     for (int code = 0; code < 128; code++)
-      if (hz_at(code, 16, 32, 0) < FMIN_HZ || hz_at(code, 16, 32, 0) > FMAX_HZ)
-        assert_fail($sformatf("PVT code %0d at %.1f MHz is outside the tank's reach", code, hz_at(code, 16, 32, 0) / 1.0e6));
+      if (hz_at(code, 64, 32, 0) < FMIN_HZ || hz_at(code, 64, 32, 0) > FMAX_HZ)
+        assert_fail($sformatf("PVT code %0d at %.1f MHz is outside the tank's reach", code, hz_at(code, 64, 32, 0) / 1.0e6));
 
     phase_base = 0.25;
     time_base  = 0.0;
@@ -182,8 +182,8 @@ module dco_model #(
     #(bank_delay_ps);
     if (check) begin
       if (unknown_controls()) assert_fail($sformatf("unknown bank control %b %h %h %b", pvt_c, acq_c, trk_c, trk_d));
-      if (!thermometer({32'd0, acq_c}, 32)) assert_fail($sformatf("acquisition controls %h are no thermometer code", acq_c));
-      if (!thermometer(trk_c, 64)) assert_fail($sformatf("tracking controls %h are no thermometer code", trk_c));
+      if (!thermometer(acq_c, 128)) assert_fail($sformatf("acquisition controls %h are no thermometer code", acq_c));
+      if (!thermometer({64'd0, trk_c}, 64)) assert_fail($sformatf("tracking controls %h are no thermometer code", trk_c));
     end
     if (!unknown_controls())
       set_freq($realtime, bank_hz());

@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from ragvane import tuning
+
 ROOT = Path(__file__).resolve().parent.parent
 FREF_HZ = 100e6
 TREF_S = 1 / FREF_HZ
@@ -375,14 +377,14 @@ def agreement(codes, start_fraction, parameters, transistor_ps, folder, fcw=31, 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if "frequency" in codes:
-        at_codes = parameters.pvt_map_hz[codes["pvt"]] + (codes["acq"] - 16) * parameters.acq_hz
+        at_codes = parameters.pvt_map_hz[codes["pvt"]] + (codes["acq"] - tuning.ACQ_MID) * parameters.acq_hz
         offset = codes["frequency"] - at_codes
         parameters = replace(parameters, pvt_map_hz=[f + offset for f in parameters.pvt_map_hz], noise={})
     else:
         parameters = replace(parameters, noise={})
     build(folder)
     args = write_files(parameters, folder, "agreement")
-    frequency = parameters.pvt_map_hz[codes["pvt"]] + (codes["acq"] - 16) * parameters.acq_hz
+    frequency = parameters.pvt_map_hz[codes["pvt"]] + (codes["acq"] - tuning.ACQ_MID) * parameters.acq_hz
     args += [f"+fcw={fcw}", "+preset=1", f"+preset_pvt={codes['pvt']}", f"+preset_acq={codes['acq']}",
              f"+first_edge_ps={start_fraction * 1e12 / frequency:.4f}", f"+release_ps={release_ps:.1f}",
              f"+cycles={transistor_ps.size}", f"+lock_by={transistor_ps.size}"]

@@ -8,10 +8,10 @@ import numpy as np
 from ragvane import spice, waveform
 
 PVT_BITS = 7
-ACQ_UNITS = 32
+ACQ_UNITS = 128
 TRK_UNITS = 64
 PVT_MID = 64
-ACQ_MID = 16
+ACQ_MID = 64
 TRK_MID = 32
 
 STEP = 6e-9
@@ -208,7 +208,8 @@ def tune(target, minutes=20):
     """PVT and acquisition codes nearest target (Hz) with the tracking bank at mid-code.
 
     Returns a dict with pvt, acq, the frequency measured there, and the fine-bank gains in Hz per unit
-    measured at that PVT code. The corner is the one the calling bench runs at.
+    measured at that PVT code. The corner is the one the calling bench runs at. The acquisition code stops at
+    127, the top of the logic's 7-bit preset input.
     """
     survey = measure([Codes(code) for code in _survey_codes()], "tune_survey", minutes)
     codes = np.array([window.codes.pvt for window in survey], dtype=float)
@@ -226,7 +227,7 @@ def tune(target, minutes=20):
     acq_gain, trk_gain = gains(found[len(candidates):])
     nearest = min(found[:len(candidates)], key=lambda window: abs(window.frequency - target))
 
-    acq = int(np.clip(ACQ_MID + round((target - nearest.frequency) / acq_gain), 0, ACQ_UNITS))
+    acq = int(np.clip(ACQ_MID + round((target - nearest.frequency) / acq_gain), 0, ACQ_UNITS - 1))
     final = measure([Codes(nearest.codes.pvt, acq)], "tune_final", minutes)[0]
     return {"pvt": nearest.codes.pvt, "acq": acq, "trk": TRK_MID, "frequency": float(final.frequency),
             "acq_hz_per_unit": float(acq_gain), "trk_hz_per_unit": float(trk_gain), "swing": float(final.swing)}

@@ -3,8 +3,10 @@
 // Codes are thermometer-coded into registered unit controls, so a bank sees
 // one clean edge per change. A first-order modulator at the reference rate
 // turns the five fractional bits of the tracking word into the extra unit.
-// In tracking, an integrator beyond 16 LSB either way moves the acquisition
-// bank one unit and the filter gives back the same step in the same cycle.
+// The first tracking sample still takes the acquisition word, which holds the
+// hand-over code. In tracking, an integrator beyond 16 LSB either way moves
+// the acquisition bank one unit and the filter gives back the same step in the
+// same cycle.
 // Ports are at bank polarity: 1 puts a unit at its large capacitance.
 module bank_encoder #(
   parameter int CARRY_LIMIT = 16
@@ -14,37 +16,37 @@ module bank_encoder #(
   input  logic               advance,
   input  logic [6:0]         pvt_code,
   input  logic               track,
-  input  logic [5:0]         acq_word,
+  input  logic [7:0]         acq_word,
   input  logic [11:0]        trk_word,
   input  logic signed [25:0] trk_integ,
   input  logic               show_preset,
   input  logic [6:0]         preset_pvt,
-  input  logic [4:0]         preset_acq,
+  input  logic [6:0]         preset_acq,
   // Overrides: enable in the top bit, then the code
   input  logic [7:0]         pvt_override,
-  input  logic [6:0]         acq_override,
+  input  logic [8:0]         acq_override,
   input  logic [7:0]         trk_override,
   // Codes of the DCO gain estimate, which runs in the PVT gear
   input  logic               estimating,
-  input  logic [5:0]         estimate_acq,
+  input  logic [7:0]         estimate_acq,
   input  logic [6:0]         estimate_trk,
   output logic               carry_up,
   output logic               carry_down,
   output logic               acq_at_end,
-  output logic [5:0]         acq_code,
+  output logic [7:0]         acq_code,
   output logic [6:0]         pvt_c,
-  output logic [31:0]        acq_c,
+  output logic [127:0]       acq_c,
   output logic [63:0]        trk_c,
   output logic               trk_d
 );
 
-  localparam int ACQ_UNITS = 32;
+  localparam int ACQ_UNITS = 128;
   localparam int TRK_UNITS = 64;
-  localparam int ACQ_MID   = 16;
+  localparam int ACQ_MID   = 64;
   localparam int TRK_MID   = 32;
   localparam logic signed [25:0] LIMIT = 26'(CARRY_LIMIT * 2**16);
 
-  function automatic logic [31:0] acq_large(logic [5:0] code);
+  function automatic logic [127:0] acq_large(logic [7:0] code);
     for (int i = 0; i < ACQ_UNITS; i++)
       acq_large[i] = i >= code;
   endfunction
@@ -54,32 +56,32 @@ module bank_encoder #(
       trk_large[i] = i >= code;
   endfunction
 
-  logic [5:0]  acq_next;
+  logic [7:0]  acq_next;
   logic        track_q;
   logic [4:0]  dither_acc;
   logic [5:0]  dither_sum;
   logic [6:0]  pvt_large_q;
-  logic [31:0] acq_large_q;
+  logic [127:0] acq_large_q;
   logic [63:0] trk_large_q;
   logic        dither_large_q;
 
   // Out of range: the integrator asks for a carry that the acquisition bank cannot give
-  assign acq_at_end = track_q && (trk_integ > LIMIT && acq_code == 6'(ACQ_UNITS) ||
-                                           trk_integ < -LIMIT && acq_code == 6'd0);
+  assign acq_at_end = track_q && (trk_integ > LIMIT && acq_code == 8'(ACQ_UNITS) ||
+                                           trk_integ < -LIMIT && acq_code == 8'd0);
 
   // Tracking overflow, only once the integrator holds a tracking value
-  assign carry_up   = track && track_q && trk_integ > LIMIT && acq_code < 6'(ACQ_UNITS);
-  assign carry_down = track && track_q && trk_integ < -LIMIT && acq_code > 6'd0;
+  assign carry_up   = track && track_q && trk_integ > LIMIT && acq_code < 8'(ACQ_UNITS);
+  assign carry_down = track && track_q && trk_integ < -LIMIT && acq_code > 8'd0;
 
   always_comb begin
     if (estimating)
       acq_next = estimate_acq;
-    else if (!track)
+    else if (!track || !track_q)
       acq_next = acq_word;
     else if (carry_up)
-      acq_next = acq_code + 6'd1;
+      acq_next = acq_code + 8'd1;
     else if (carry_down)
-      acq_next = acq_code - 6'd1;
+      acq_next = acq_code - 8'd1;
     else
       acq_next = acq_code;
   end
@@ -89,11 +91,11 @@ module bank_encoder #(
 
   always_ff @(posedge ckr or negedge rst_n)
     if (!rst_n) begin
-      acq_code       <= 6'(ACQ_MID);
+      acq_code       <= 8'(ACQ_MID);
       track_q        <= 1'b0;
       dither_acc     <= '0;
       pvt_large_q    <= ~7'(64);
-      acq_large_q    <= acq_large(6'(ACQ_MID));
+      acq_large_q    <= acq_large(8'(ACQ_MID));
       trk_large_q    <= trk_large(7'(TRK_MID));
       dither_large_q <= 1'b1;
     end else if (advance) begin
@@ -101,7 +103,7 @@ module bank_encoder #(
       track_q        <= track;
       dither_acc     <= track ? dither_sum[4:0] : 5'd0;
       pvt_large_q    <= pvt_override[7] ? ~pvt_override[6:0] : ~pvt_code;
-      acq_large_q    <= acq_large(acq_override[6] ? acq_override[5:0] : acq_next);
+      acq_large_q    <= acq_large(acq_override[8] ? acq_override[7:0] : acq_next);
       trk_large_q    <= trk_large(trk_override[7] ? trk_override[6:0] : estimating ? estimate_trk : trk_word[11:5]);
       dither_large_q <= ~(track & dither_sum[5] & !trk_override[7]);
     end

@@ -1,8 +1,8 @@
 // DCO gain estimate after the PVT search
 //
 // Three segments of 64 counted samples, each four samples after its codes
-// change, measure the phase slope with the acquisition bank 8 units up,
-// 8 units down, and with the tracking bank 32 units up. The first two give
+// change, measure the phase slope with the acquisition bank 4 units up,
+// 4 units down, and with the tracking bank 32 units up. The first two give
 // the acquisition gain and the residual frequency error, and the third,
 // against their mean, the tracking gain. The loop gains are then scaled by
 // nominal over measured, and the acquisition unit is expressed in tracking
@@ -10,11 +10,11 @@
 module kdco_estimate #(
   parameter int SEGMENT      = 68,
   parameter int SETTLE       = 3,
-  // Nominal phase changes in 1/256 cycle, times 256: 16 acquisition units
-  // at 500 kHz and 64 tracking LSB at 60 kHz, over 64 reference cycles
-  parameter int ACQ_NOMINAL  = 335544,
+  // Nominal phase changes in 1/256 cycle, times 256: 8 acquisition units
+  // at 1.6 MHz and 64 tracking LSB at 60 kHz, over 64 reference cycles
+  parameter int ACQ_NOMINAL  = 536871,
   parameter int TRK_NOMINAL  = 161061,
-  parameter int RATIO_RESET  = 546133
+  parameter int RATIO_RESET  = 1747627
 ) (
   input  logic               ckr,
   input  logic               rst_n,
@@ -24,7 +24,7 @@ module kdco_estimate #(
   input  logic signed [12:0] phe_raw,
   output logic               estimating,
   output logic               done,
-  output logic [5:0]         acq_code,
+  output logic [7:0]         acq_code,
   output logic [6:0]         trk_code,
   output logic [9:0]         acq_scale,
   output logic [9:0]         trk_scale,
@@ -53,12 +53,12 @@ module kdco_estimate #(
 
   // Codes of the sample in hand
   always_comb begin
-    acq_code = 6'd16;
+    acq_code = 8'd64;
     trk_code = 7'd32;
     if (start || measuring)
       case (start ? 2'd0 : (index == 7'(SEGMENT - 1) ? segment + 2'd1 : segment))
-        2'd0:    acq_code = 6'd24;
-        2'd1:    acq_code = 6'd8;
+        2'd0:    acq_code = 8'd68;
+        2'd1:    acq_code = 8'd60;
         default: trk_code = 7'd64;
       endcase
   end
@@ -135,12 +135,12 @@ module kdco_estimate #(
     .done        (trk_done)
   );
 
-  // Acquisition unit in tracking LSB, 16 fractional bits: 4 * acq_delta / trk_delta
+  // Acquisition unit in tracking LSB, 16 fractional bits: 8 * acq_delta / trk_delta
   divider u_ratio (
     .ckr         (ckr),
     .rst_n       (rst_n),
     .start       (trk_start),
-    .numerator   (32'(acq_denominator) << 18),
+    .numerator   (32'(acq_denominator) << 19),
     .denominator (trk_denominator),
     .quotient    (ratio_quotient),
     .done        (ratio_done)

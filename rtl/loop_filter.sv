@@ -1,17 +1,20 @@
 // PI loop filter with one gear per tuning mode
 //
 // The output is alpha * PHE plus an integrator that takes rho * PHE each
-// cycle, in LSB of the bank that the current mode tunes. When a new bank takes
-// over, the integrator starts at minus the proportional term, so the new bank
-// starts at its mid code (or at the preset level) and the old one is frozen
-// where it stood. At a gear shift on the same bank the integrator takes the
+// cycle, in LSB of the bank that the current mode tunes. When the tracking
+// bank takes over from the acquisition bank, the acquisition bank is frozen at
+// its integrator's level without the proportional term, and the tracking
+// integrator starts from the rounding residue in tracking LSB. On any other
+// change of bank the integrator starts at minus the proportional term, so the
+// new bank starts at its mid code (or at the preset level) and the old one is
+// frozen where it stood. At a gear shift on the same bank the integrator takes the
 // change of the proportional term, so the output does not step. A preset start
 // has no running loop to keep still, so its integrator takes the preset level
 // alone and the first sample already pulls the phase.
 module loop_filter #(
   // Nominal gains: alpha in sixteenths and rho in 256ths of an LSB per cycle of PHE
-  parameter int ALPHA_ACQ    = 349,
-  parameter int RHO_ACQ      = 122,
+  parameter int ALPHA_ACQ    = 109,
+  parameter int RHO_ACQ      = 38,
   parameter int ALPHA_TRACK1 = 4026,
   parameter int RHO_TRACK1   = 1946,
   parameter int ALPHA_TRACK2 = 2174,
@@ -21,7 +24,7 @@ module loop_filter #(
   input  logic               rst_n,
   input  logic               advance,
   input  logic [1:0]         gear,
-  input  logic signed [5:0]  start_level,
+  input  logic signed [7:0]  start_level,
   input  logic               preset_start,
   input  logic               carry_up,
   input  logic               carry_down,
@@ -32,7 +35,7 @@ module loop_filter #(
   // Tracking LSB per acquisition unit, 16 fractional bits
   input  logic [23:0]        acq_unit_in_trk,
   output logic signed [25:0] integ,
-  output logic [5:0]         acq_word,
+  output logic [7:0]         acq_word,
   output logic [11:0]        trk_word
 );
 
@@ -42,12 +45,12 @@ module loop_filter #(
   localparam logic [1:0] GEAR_TRACK1 = 2'd2;
   localparam logic [1:0] GEAR_TRACK2 = 2'd3;
 
-  localparam int ACQ_UNITS = 32;
+  localparam int ACQ_UNITS = 128;
   localparam int TRK_UNITS = 64;
-  localparam int ACQ_MID   = 16;
+  localparam int ACQ_MID   = 64;
   localparam int TRK_MID   = 32;
   localparam int ONE = 2**16;
-  localparam logic signed [25:0] ACQ_LIMIT = 26'(40 * ONE);
+  localparam logic signed [25:0] ACQ_LIMIT = 26'(80 * ONE);
   localparam logic signed [25:0] TRK_LIMIT = 26'(64 * ONE);
   localparam int TRK_MAX = TRK_UNITS * 32 + 31;
 
@@ -104,11 +107,25 @@ module loop_filter #(
   assign increment   = 32'(phe) * 32'(rho_of(gear_shift ? gear_q : gear));
   assign give_back   = carry_up ? -32'(acq_unit_in_trk) : carry_down ? 32'(acq_unit_in_trk) : 32'sd0;
 
+  // Hand-over to tracking. A 1.6 MHz unit left one step off by the last proportional kick is a step of about
+  // 27 tracking LSB, past the carry limit, and it held a preset start out of lock for tens of cycles.
+  logic               hand_over;
+  logic signed [31:0] acq_held;
+  logic signed [31:0] residue;
+  logic signed [63:0] residue_in_trk;
+
+  assign hand_over      = bank_start && on_track_bank && gear_q == GEAR_ACQ;
+  assign acq_held       = (32'(integ) + 32'sd32768) >>> 16;
+  assign residue        = 32'(integ) - (acq_held <<< 16);
+  assign residue_in_trk = (64'(residue) * 64'(acq_unit_in_trk)) >>> 16;
+
   always_comb begin
     if (gear == GEAR_PVT)
       integ_sum = '0;
     else if (preset_start)
       integ_sum = 32'(start_level) <<< 16;
+    else if (hand_over)
+      integ_sum = (32'(start_level) <<< 16) + 32'(residue_in_trk);
     else if (bank_start)
       integ_sum = (32'(start_level) <<< 16) - prop;
     else if (gear_shift)
@@ -137,14 +154,14 @@ module loop_filter #(
   logic signed [31:0] acq_level;
   logic signed [31:0] trk_level;
 
-  assign acq_level = ACQ_MID + ((total + 32'sd32768) >>> 16);
+  assign acq_level = ACQ_MID + (hand_over ? acq_held : (total + 32'sd32768) >>> 16);
   assign trk_level = (TRK_MID * 32) + (total >>> 11);
 
   always_comb begin
-    acq_word = 6'(ACQ_MID);
+    acq_word = 8'(ACQ_MID);
     trk_word = 12'(TRK_MID * 32);
-    if (gear == GEAR_ACQ)
-      acq_word = acq_level < 0 ? 6'd0 : acq_level > ACQ_UNITS ? 6'(ACQ_UNITS) : 6'(acq_level);
+    if (gear == GEAR_ACQ || hand_over)
+      acq_word = acq_level < 0 ? 8'd0 : acq_level > ACQ_UNITS ? 8'(ACQ_UNITS) : 8'(acq_level);
     if (on_track_bank)
       trk_word = trk_level < 0 ? 12'd0 : trk_level > TRK_MAX ? 12'(TRK_MAX) : 12'(trk_level);
   end

@@ -18,9 +18,9 @@ module mode_sequencer #(
   parameter int ACQ_CYCLES           = 64,
   parameter int TRACK1_CYCLES        = 64,
   parameter int PRESET_ACQ_CYCLES    = 8,
-  parameter int PRESET_TRACK1_CYCLES = 10,
-  // Half the acquisition span (8 MHz) as phase over the 40 ns count, in 1/256 cycle
-  parameter int CAL_LIMIT            = 82
+  parameter int PRESET_TRACK1_CYCLES = 14,
+  // Half the acquisition span (102 MHz) as phase over the 40 ns count, in 1/256 cycle
+  parameter int CAL_LIMIT            = 1049
 ) (
   input  logic               ckr,
   input  logic               rst_n,
@@ -28,7 +28,7 @@ module mode_sequencer #(
   input  logic [5:0]         fcw,
   input  logic               preset_en,
   input  logic [6:0]         preset_pvt,
-  input  logic [4:0]         preset_acq,
+  input  logic [6:0]         preset_acq,
   input  logic [8:0]         readings,
   input  logic signed [12:0] phe_raw,
   input  logic               gap,
@@ -36,13 +36,13 @@ module mode_sequencer #(
   input  logic               bank_at_end,
   input  logic               mode_force,
   input  logic [1:0]         forced_gear,
-  input  logic [5:0]         acq_code,
+  input  logic [7:0]         acq_code,
   input  logic               kdco_done,
   output logic               kdco_start,
   output logic               kdco_running,
   output logic [1:0]         gear,
   output logic               realign,
-  output logic signed [5:0]  start_level,
+  output logic signed [7:0]  start_level,
   output logic               preset_start,
   output logic [6:0]         pvt_code,
   output logic [5:0]         fcw_active,
@@ -131,7 +131,7 @@ module mode_sequencer #(
             pvt_code        = preset_pvt;
             realign         = 1'b1;
             preset_start    = 1'b1;
-            start_level     = 6'(signed'({1'b0, preset_acq}) - 6'sd16);
+            start_level     = 8'(signed'({1'b0, preset_acq}) - 8'sd64);
           end else begin
             state_next = NORMALISE;
           end
@@ -182,7 +182,7 @@ module mode_sequencer #(
 
     // Back from tracking, the acquisition bank goes on from its own code
     if (state_next == ACQUIRE && (state == TRACK1 || state == TRACK2))
-      start_level = 6'(signed'({1'b0, acq_code}) - 7'sd16);
+      start_level = 8'(signed'({1'b0, acq_code}) - 9'sd64);
 
     // After a reference gap or a loss with every bank in range the loop drops
     // whole cycles and stays where it is. A loss with a bank at its end stop,

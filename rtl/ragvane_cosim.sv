@@ -2,7 +2,7 @@
 //
 // The Icarus shim of d_cosim holds each port in one 32-bit word, so the input
 // and output vectors are cut into ports of at most 32 bits. Read together,
-// din0..din2 and dout0..dout3 are one vector each, most significant bit
+// din0..din3 and dout0..dout6 are one vector each, most significant bit
 // first on the A-device line. The bank bits leave inverted because kit
 // inverters drive the banks in the loop deck.
 `timescale 1ps/1ps
@@ -10,27 +10,31 @@
 module ragvane_cosim (
   input  wire [31:0] din0,
   input  wire [31:0] din1,
-  input  wire [30:0] din2,
+  input  wire [31:0] din2,
+  input  wire        din3,
   output wire [31:0] dout0,
   output wire [31:0] dout1,
   output wire [31:0] dout2,
-  output wire [23:0] dout3
+  output wire [31:0] dout3,
+  output wire [31:0] dout4,
+  output wire [31:0] dout5,
+  output wire [23:0] dout6
 );
 
-  wire [94:0] din = {din0, din1, din2};
+  wire [96:0] din = {din0, din1, din2, din3};
 
-  wire        ckr        = din[94];
-  wire        rst_n      = din[93];
-  wire [63:0] tdc_q      = din[92:29];
-  wire [4:0]  r          = din[28:24];
-  wire [4:0]  f          = din[23:19];
-  wire [5:0]  fcw        = din[18:13];
-  wire        preset_en  = din[12];
-  wire [6:0]  preset_pvt = din[11:5];
-  wire [4:0]  preset_acq = din[4:0];
+  wire        ckr        = din[96];
+  wire        rst_n      = din[95];
+  wire [63:0] tdc_q      = din[94:31];
+  wire [4:0]  r          = din[30:26];
+  wire [4:0]  f          = din[25:21];
+  wire [5:0]  fcw        = din[20:15];
+  wire        preset_en  = din[14];
+  wire [6:0]  preset_pvt = din[13:7];
+  wire [6:0]  preset_acq = din[6:0];
 
   wire [6:0]  pvt_c;
-  wire [31:0] acq_c;
+  wire [127:0] acq_c;
   wire [63:0] trk_c;
   wire        trk_d;
   wire [1:0]  mode;
@@ -65,11 +69,14 @@ module ragvane_cosim (
     .ref_lost   ()
   );
 
-  wire [119:0] dout = {~pvt_c, ~acq_c, ~trk_c, ~trk_d, mode, phe, cal_fail};
+  wire [215:0] dout = {~pvt_c, ~acq_c, ~trk_c, ~trk_d, mode, phe, cal_fail};
 
-  assign dout0 = dout[119:88];
-  assign dout1 = dout[87:56];
-  assign dout2 = dout[55:24];
-  assign dout3 = dout[23:0];
+  assign dout0 = dout[215:184];
+  assign dout1 = dout[183:152];
+  assign dout2 = dout[151:120];
+  assign dout3 = dout[119:88];
+  assign dout4 = dout[87:56];
+  assign dout5 = dout[55:24];
+  assign dout6 = dout[23:0];
 
 endmodule

@@ -16,7 +16,7 @@ module ragvane_logic (
   input  logic [5:0]  fcw,
   input  logic        preset_en,
   input  logic [6:0]  preset_pvt,
-  input  logic [4:0]  preset_acq,
+  input  logic [6:0]  preset_acq,
   input  logic        ckv_div,
   input  logic        reg_clk,
   input  logic        reg_write,
@@ -25,7 +25,7 @@ module ragvane_logic (
   output logic [15:0] reg_rdata,
   output logic        reg_busy,
   output logic [6:0]  pvt_c,
-  output logic [31:0] acq_c,
+  output logic [127:0] acq_c,
   output logic [63:0] trk_c,
   output logic        trk_d,
   output logic [1:0]  mode,
@@ -53,7 +53,7 @@ module ragvane_logic (
   logic              mode_force;
   logic [1:0]        forced_gear;
   logic [7:0]        pvt_override;
-  logic [6:0]        acq_override;
+  logic [8:0]        acq_override;
   logic [7:0]        trk_override;
   logic [5:0][11:0]  trims;
   logic [3:0]        losses;
@@ -203,12 +203,12 @@ module ragvane_logic (
   // Sequence
   logic              loss;
   logic              acq_at_end;
-  logic [5:0]        acq_code;
+  logic [7:0]        acq_code;
   logic              kdco_done;
   logic              kdco_start;
   logic              kdco_running;
   logic [1:0]        gear;
-  logic signed [5:0] start_level;
+  logic signed [7:0] start_level;
   logic              preset_start;
   logic [6:0]        pvt_code;
   logic              show_preset;
@@ -244,7 +244,7 @@ module ragvane_logic (
 
   // DCO gain estimate and the gains it scales
   logic              estimating;
-  logic [5:0]        estimate_acq;
+  logic [7:0]        estimate_acq;
   logic [6:0]        estimate_trk;
   logic [9:0]        acq_scale;
   logic [9:0]        trk_scale;
@@ -285,7 +285,7 @@ module ragvane_logic (
 
   // Filter and banks
   logic signed [25:0] integ;
-  logic [5:0]         acq_word;
+  logic [7:0]         acq_word;
   logic [11:0]        trk_word;
   logic               carry_up;
   logic               carry_down;

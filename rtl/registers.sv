@@ -23,7 +23,7 @@ module registers (
   output logic         mode_force,
   output logic [1:0]   forced_gear,
   output logic [7:0]   pvt_override,
-  output logic [6:0]   acq_override,
+  output logic [8:0]   acq_override,
   output logic [7:0]   trk_override,
   output logic [5:0][11:0] trims,
   input  logic [3:0]   losses,
@@ -37,10 +37,10 @@ module registers (
   input  logic         ref_lost
 );
 
-  localparam int CONFIG_BITS = 6 + 1 + 1 + 2 + 8 + 7 + 8 + 6 * 12;
+  localparam int CONFIG_BITS = 6 + 1 + 1 + 2 + 8 + 9 + 8 + 6 * 12;
   localparam int STATUS_BITS = 4 + 1 + 2 + 16 + 16;
   localparam logic [11:0] ONE = 12'd256;
-  localparam logic [CONFIG_BITS-1:0] DEFAULTS = {6'd32, 1'b0, 1'b0, 2'd0, 8'd0, 7'd0, 8'd0, {6{ONE}}};
+  localparam logic [CONFIG_BITS-1:0] DEFAULTS = {6'd32, 1'b0, 1'b0, 2'd0, 8'd0, 9'd0, 8'd0, {6{ONE}}};
 
   // Register addresses
   localparam logic [3:0] CONTROL      = 4'd0;
@@ -73,7 +73,7 @@ module registers (
   logic        request_seen;
 
   assign live = {control[5:0], control[6], control[7], control[9:8], pvt_field[15], pvt_field[6:0],
-                 acq_field[15], acq_field[5:0], trk_field[15], trk_field[6:0],
+                 acq_field[15], acq_field[7:0], trk_field[15], trk_field[6:0],
                  trim_field};
 
   always_ff @(posedge reg_clk or negedge reset_n)

@@ -31,7 +31,7 @@ def known_bank():
 
 def uniform_parameters(step=10.0):
     bits, _ = known_bank()
-    return modelrun.Parameters(pvt_map_hz=modelrun.pvt_map(bits), acq_hz=0.5e6, trk_hz=60e3,
+    return modelrun.Parameters(pvt_map_hz=modelrun.pvt_map(bits), acq_hz=1.6e6, trk_hz=60e3,
                                edges_ps=[5.0 + step * index for index in range(64)])
 
 
@@ -70,12 +70,12 @@ def test_parameters_reject_a_code_that_is_not_positive():
     edges[20] = edges[19]
     bits, _ = known_bank()
     with pytest.raises(ModelError):
-        modelrun.Parameters(pvt_map_hz=modelrun.pvt_map(bits), acq_hz=0.5e6, trk_hz=60e3, edges_ps=edges)
-    measured = modelrun.Parameters(pvt_map_hz=modelrun.pvt_map(bits), acq_hz=0.5e6, trk_hz=60e3, edges_ps=edges,
+        modelrun.Parameters(pvt_map_hz=modelrun.pvt_map(bits), acq_hz=1.6e6, trk_hz=60e3, edges_ps=edges)
+    measured = modelrun.Parameters(pvt_map_hz=modelrun.pvt_map(bits), acq_hz=1.6e6, trk_hz=60e3, edges_ps=edges,
                                    measured_line=True)
     assert measured.bad_codes() == 1
     with pytest.raises(ModelError):
-        modelrun.Parameters(pvt_map_hz=modelrun.pvt_map(bits)[:100], acq_hz=0.5e6, trk_hz=60e3,
+        modelrun.Parameters(pvt_map_hz=modelrun.pvt_map(bits)[:100], acq_hz=1.6e6, trk_hz=60e3,
                             edges_ps=[10.0 * index for index in range(64)])
 
 
@@ -280,7 +280,7 @@ def test_read_trace_rejects_a_garbled_line(tmp_path):
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
 def test_agreement_against_the_model_itself(tmp_path):
     parameters = uniform_parameters()
-    codes = {"pvt": 60, "acq": 16}
+    codes = {"pvt": 60, "acq": 64}
     probe = modelrun.agreement(codes, 0.28, parameters, np.linspace(300, 0, 30), tmp_path / "probe")
     assert probe > 0
     own = modelrun.read_trace(tmp_path / "probe" / "agreement_trace.txt")["edge_ps"]
@@ -288,3 +288,16 @@ def test_agreement_against_the_model_itself(tmp_path):
     shifted = own.copy()
     shifted[12] += 0.1 * abs(own[0] - own[-10:].mean())
     assert modelrun.agreement(codes, 0.28, parameters, shifted, tmp_path / "shifted") == pytest.approx(10.0, rel=1e-3)
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
+@pytest.mark.parametrize("acq", [40, 64, 90])
+def test_agreement_moves_the_map_to_the_measured_frequency_about_the_bank_mid(tmp_path, acq):
+    parameters = uniform_parameters()
+    measured = parameters.pvt_map_hz[60] + 1.0e6
+    codes = {"pvt": 60, "acq": acq, "frequency": measured}
+    modelrun.agreement(codes, 0.28, parameters, np.linspace(300, 0, 12), tmp_path)
+    moved = [float(line) for line in (tmp_path / "agreement_pvt_map.txt").read_text().split()]
+    # The map holds the fine banks at mid (acquisition 64), so code 60 lands (acq - 64) units below the measurement.
+    assert moved[60] + (acq - 64) * 1.6e6 == pytest.approx(measured, abs=0.01)
+    assert moved[61] - moved[60] == pytest.approx(parameters.pvt_map_hz[61] - parameters.pvt_map_hz[60], abs=0.01)

@@ -53,11 +53,11 @@ def test_overlap_refuses_mismatched_lists():
 
 def test_gains_are_per_unit_and_refuse_a_reversed_bank():
     codes = tuning.gain_schedule(64)
-    found = [tuning.Window(c, f, 1.0, 5e-3) for c, f in zip(codes, [3.10e9, 3.116e9, 3.110e9, 3.1138e9])]
+    found = [tuning.Window(c, f, 1.0, 5e-3) for c, f in zip(codes, [3.00e9, 3.2048e9, 3.110e9, 3.1138e9])]
     acq, trk = tuning.gains(found)
-    assert acq == pytest.approx(16e6 / 32)
+    assert acq == pytest.approx(204.8e6 / 128)
     assert trk == pytest.approx(3.8e6 / 64)
-    reversed_found = [tuning.Window(c, f, 1.0, 5e-3) for c, f in zip(codes, [3.116e9, 3.10e9, 3.110e9, 3.1138e9])]
+    reversed_found = [tuning.Window(c, f, 1.0, 5e-3) for c, f in zip(codes, [3.2048e9, 3.00e9, 3.110e9, 3.1138e9])]
     with pytest.raises(MeasurementError):
         tuning.gains(reversed_found)
 

@@ -69,9 +69,9 @@ module tb_loop;
   logic [5:0]  fcw = 6'd31;
   logic        preset_en = 1'b0;
   logic [6:0]  preset_pvt = '0;
-  logic [4:0]  preset_acq = '0;
+  logic [6:0]  preset_acq = '0;
   logic [6:0]  pvt_c;
-  logic [31:0] acq_c;
+  logic [127:0] acq_c;
   logic [63:0] trk_c;
   logic        trk_d;
   logic [1:0]  mode;
@@ -142,7 +142,7 @@ module tb_loop;
   integer settled_at = -1;
   real    target_ps;
   real    error_ps;
-  integer acq_seen_min = 99, acq_seen_max = -1;
+  integer acq_seen_min = 999, acq_seen_max = -1;
   logic   cal_fail_seen = 1'b0;
   integer lock_rise_cycle = -1;
   integer losses = 0;
@@ -239,7 +239,7 @@ module tb_loop;
     edge_ps = (ideal - ph) * 1.0e12 / freq_hz;
     if (trace != 0)
       $fwrite(trace, "%0d %0d %.4f %.4f %0d %0d %.4f %0d %0d %0d %0d\n", n, mode, error_ps, edge_ps, $signed(phe),
-              dut.period, static_shift_ps(), 7'(~pvt_c), 32 - $countones(acq_c), 64 - $countones(trk_c), restarts);
+              dut.period, static_shift_ps(), 7'(~pvt_c), 128 - $countones(acq_c), 64 - $countones(trk_c), restarts);
     if (subtrace != 0) begin
       for (int m = 0; m < subsamples; m++) begin
         real t;
@@ -356,9 +356,9 @@ module tb_loop;
       write_register(4'd3, 16'h8000 | 16'd50);
       repeat (10) @(posedge fref);
       script_checks++;
-      if (7'(~pvt_c) != 7'd10 || 32 - $countones(acq_c) != 3 || 64 - $countones(trk_c) != 50 || trk_d != 1'b1)
+      if (7'(~pvt_c) != 7'd10 || 128 - $countones(acq_c) != 3 || 64 - $countones(trk_c) != 50 || trk_d != 1'b1)
         fail($sformatf("overrides not at the ports: pvt %0d acq %0d trk %0d td %b", 7'(~pvt_c),
-                       32 - $countones(acq_c), 64 - $countones(trk_c), trk_d));
+                       128 - $countones(acq_c), 64 - $countones(trk_c), trk_d));
       write_register(4'd1, 16'd0);
       write_register(4'd2, 16'd0);
       write_register(4'd3, 16'd0);
@@ -445,26 +445,33 @@ module tb_loop;
 
     rst_n = 1'b0;
 
-    // Preset codes: nearest bank setting to the target with the tracking bank at mid
+    // Preset codes as the loop bench's tuning picks them: the PVT code nearest the target with the fine banks
+    // at mid, then the nearest acquisition code there
     #0.5;
     if (preset) begin
       best_err = 1.0e30;
       best_pvt = 0;
-      best_acq = 0;
-      for (int p = 0; p < 128; p++)
-        for (int a = 0; a < 32; a++) begin
-          hz = dco.hz_at(p, a, 32, 0);
-          if (magnitude(hz - fcw_word * 1.0e8) < best_err) begin
-            best_err = magnitude(hz - fcw_word * 1.0e8);
-            best_pvt = p;
-            best_acq = a;
-          end
+      best_acq = 64;
+      for (int p = 0; p < 128; p++) begin
+        hz = dco.hz_at(p, 64, 32, 0);
+        if (magnitude(hz - fcw_word * 1.0e8) < best_err) begin
+          best_err = magnitude(hz - fcw_word * 1.0e8);
+          best_pvt = p;
         end
+      end
+      best_err = 1.0e30;
+      for (int a = 0; a < 128; a++) begin
+        hz = dco.hz_at(best_pvt, a, 32, 0);
+        if (magnitude(hz - fcw_word * 1.0e8) < best_err) begin
+          best_err = magnitude(hz - fcw_word * 1.0e8);
+          best_acq = a;
+        end
+      end
       if (preset_pvt_code >= 0) best_pvt = preset_pvt_code;
       if (preset_acq_code >= 0) best_acq = preset_acq_code;
       preset_en  = 1'b1;
       preset_pvt = 7'(best_pvt);
-      preset_acq = 5'(best_acq);
+      preset_acq = 7'(best_acq);
     end
 
     // Outputs at time zero set the starting frequency
@@ -563,13 +570,13 @@ module tb_loop;
 
       if (verbose || n % 50 == 0)
         $display("%s n=%0d mode=%0d pvt=%0d acq=%0d trk=%0d f=%.4f MHz err=%.2f ps phe=%0d P=%0d",
-                 name, n, mode, 7'(~pvt_c), 32 - $countones(acq_c), 64 - $countones(trk_c),
+                 name, n, mode, 7'(~pvt_c), 128 - $countones(acq_c), 64 - $countones(trk_c),
                  freq_hz / 1.0e6, error_ps, $signed(phe), dut.period);
 
       // Bank bookkeeping
       if (mode == 2'd3 || mode == 2'd2) begin
-        if (32 - $countones(acq_c) < acq_seen_min) acq_seen_min = 32 - $countones(acq_c);
-        if (32 - $countones(acq_c) > acq_seen_max) acq_seen_max = 32 - $countones(acq_c);
+        if (128 - $countones(acq_c) < acq_seen_min) acq_seen_min = 128 - $countones(acq_c);
+        if (128 - $countones(acq_c) > acq_seen_max) acq_seen_max = 128 - $countones(acq_c);
       end
       if (cal_fail) cal_fail_seen = 1'b1;
 
@@ -584,13 +591,13 @@ module tb_loop;
     if (dut.kdco_valid) begin
       real trk_est, acq_est, trk_true, acq_true, trk_error, acq_error, trk_effective, acq_effective;
       trk_est  = dut.u_kdco.trk_delta / (64.0 * 64.0 * TREF_PS * 1.0e-12 * 256.0);
-      acq_est  = dut.u_kdco.acq_delta / (16.0 * 64.0 * TREF_PS * 1.0e-12 * 256.0);
+      acq_est  = dut.u_kdco.acq_delta / (8.0 * 64.0 * TREF_PS * 1.0e-12 * 256.0);
       trk_true = dco.trk_gain_hz();
       acq_true = dco.acq_gain_hz();
       trk_error = 100.0 * (trk_est / trk_true - 1.0);
       acq_error = 100.0 * (acq_est / acq_true - 1.0);
       trk_effective = 100.0 * (trk_true * dut.trk_scale / 256.0 / 60.0e3 - 1.0);
-      acq_effective = 100.0 * (acq_true * dut.acq_scale / 256.0 / 0.5e6 - 1.0);
+      acq_effective = 100.0 * (acq_true * dut.acq_scale / 256.0 / 1.6e6 - 1.0);
       kdco_text = $sformatf(", K_DCO tracking %.1f kHz against %.1f kHz (%+.1f%%, effective %+.1f%%), acquisition %.0f kHz against %.0f kHz (%+.1f%%, effective %+.1f%%), unit ratio %.3f",
                             trk_est / 1.0e3, trk_true / 1.0e3, trk_error, trk_effective,
                             acq_est / 1.0e3, acq_true / 1.0e3, acq_error, acq_effective, dut.unit_ratio / 65536.0);

@@ -11,10 +11,10 @@ module tb_reset;
   logic [5:0]  fcw;
   logic        preset_en;
   logic [6:0]  preset_pvt;
-  logic [4:0]  preset_acq;
+  logic [6:0]  preset_acq;
   logic        ckv_div;
   logic [6:0]  pvt_c;
-  logic [31:0] acq_c;
+  logic [127:0] acq_c;
   logic [63:0] trk_c;
   logic        trk_d;
   logic [1:0]  mode;
@@ -32,18 +32,22 @@ module tb_reset;
   ragvane_logic dut (.*);
 
   // Wrapper driven from the same nets
-  wire [94:0]  din = {ckr, rst_n, tdc_q, r, f, fcw, preset_en, preset_pvt, preset_acq};
-  wire [31:0]  dout0, dout1, dout2;
-  wire [23:0]  dout3;
+  wire [96:0]  din = {ckr, rst_n, tdc_q, r, f, fcw, preset_en, preset_pvt, preset_acq};
+  wire [31:0]  dout0, dout1, dout2, dout3, dout4, dout5;
+  wire [23:0]  dout6;
 
   ragvane_cosim u_cosim (
-    .din0  (din[94:63]),
-    .din1  (din[62:31]),
-    .din2  (din[30:0]),
+    .din0  (din[96:65]),
+    .din1  (din[64:33]),
+    .din2  (din[32:1]),
+    .din3  (din[0]),
     .dout0 (dout0),
     .dout1 (dout1),
     .dout2 (dout2),
-    .dout3 (dout3)
+    .dout3 (dout3),
+    .dout4 (dout4),
+    .dout5 (dout5),
+    .dout6 (dout6)
   );
 
   integer checks = 0;
@@ -53,7 +57,7 @@ module tb_reset;
 
   task automatic check(string when);
     logic [511:0] all;
-    all = {pvt_c, acq_c, trk_c, trk_d, mode, phe, cal_fail, lock, ref_lost, reg_rdata, reg_busy, dout0, dout1, dout2, dout3};
+    all = {pvt_c, acq_c, trk_c, trk_d, mode, phe, cal_fail, lock, ref_lost, reg_rdata, reg_busy, dout0, dout1, dout2, dout3, dout4, dout5, dout6};
     checks++;
     if ($isunknown(all)) begin
       unknown++;
@@ -92,7 +96,7 @@ module tb_reset;
     fcw        = 6'd31;
     preset_en  = preset_case != 0;
     preset_pvt = 7'd55;
-    preset_acq = 5'd24;
+    preset_acq = 7'd96;
     #1;
     check("right after reset asserted");
 
