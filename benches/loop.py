@@ -54,6 +54,7 @@ COUNT = [f"q{i}" for i in range(5)]
 EARLY = [f"r{i}" for i in range(5)]
 LATE = [f"f{i}" for i in range(5)]
 TDC = [f"tq{i}" for i in range(64)]
+BRIDGE_PORTS = 64
 
 
 def bus(names):
@@ -155,8 +156,12 @@ def logic(presets, release, drivers=True):
         "ahigh d_high logic_high",
         "alow d_low logic_low",
         f"alogic [{bus(logic_inputs(presets))}] [{bus(outputs)}] logic",
-        f"adrive [{bus(outputs)}] [{bus('drive_' + name[2:] for name in outputs)}] logic_out",
     ]
+    # One dac_bridge over all 216 outputs stops ngspice at once (realloc of -2147483648 bytes), so the outputs
+    # go through bridges of 64.
+    for index, first in enumerate(range(0, len(outputs), BRIDGE_PORTS)):
+        chunk = outputs[first:first + BRIDGE_PORTS]
+        lines.append(f"adrive{index} [{bus(chunk)}] [{bus('drive_' + name[2:] for name in chunk)}] logic_out")
     if drivers:
         lines += ["", "* bank drivers"]
         lines += [f"xdrive_{name} {name} drive_{name} vdd_drivers 0 sg13g2_inv_1" for name in BANK]

@@ -103,7 +103,7 @@ of the buffer and the DCO begins at its DC value. Three things are preset:
 The preset codes come from ``ragvane.tuning.tune`` at the bench's corner: the
 PVT and acquisition codes nearest 3.1 GHz with the tracking bank at mid-code.
 The logic shows the presets on its outputs from reset, realigns whole cycles
-on its first loop sample and goes through 8 cycles of acquisition and 10 of
+on its first loop sample and goes through 8 cycles of acquisition and 14 of
 tracking gear 1 before the final gear.
 
 Because whole cycles are dropped, only the fraction of a cycle at the first

@@ -72,7 +72,7 @@ Gears
 -----
 
 The same rule sizes the two faster gears. The acquisition gear works in
-acquisition units of 500 kHz. Tracking gear 1 is wider than the final gear
+acquisition units of 1.6 MHz, the 128-unit bank's nominal step. Tracking gear 1 is wider than the final gear
 so that a preset start pulls in within the 35 cycles of the transistor run.
 With gear 1 at 4 MHz the Icarus bench locked a preset start at FCW 32 within
 one TDC step only from cycle 61, and at 5 MHz from cycle 27.
@@ -89,12 +89,12 @@ one TDC step only from cycle 61, and at 5 MHz from cycle 27.
      - -3 dB point at 0.8, 1.0, 1.2
      - Peaking at 0.8, 1.0, 1.2
    * - acquisition
-     - 500 kHz
+     - 1.6 MHz
      - 3 MHz
-     - 21.83
-     - 0.477
-     - 349, 122
-     - 2.27, 3.00, 3.88 MHz
+     - 6.813
+     - 0.148
+     - 109, 38
+     - 2.27, 2.99, 3.87 MHz
      - 1.49, 1.29, 1.15 dB
    * - tracking gear 1
      - 60 kHz
@@ -115,7 +115,7 @@ one TDC step only from cycle 61, and at 5 MHz from cycle 27.
 
 The acquisition bank has no modulator, so its output is rounded to whole
 units and these small-signal figures hold only while PHE is large against a
-unit's worth (about 1/22 cycle).
+unit's worth (about 1/7 cycle).
 
 Fixed point
 -----------
