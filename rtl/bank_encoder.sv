@@ -4,12 +4,13 @@
 // one clean edge per change. A first-order modulator at the reference rate
 // turns the five fractional bits of the tracking word into the extra unit.
 // The first tracking sample still takes the acquisition word, which holds the
-// hand-over code. In tracking, an integrator beyond 16 LSB either way moves
+// hand-over code. In tracking, an integrator beyond 20 LSB either way moves
 // the acquisition bank one unit and the filter gives back the same step in the
-// same cycle.
+// same cycle. The limit must stay above half a unit in tracking LSB (about 35
+// at 2 MHz a unit), or a carry lands past the opposite limit and carries back.
 // Ports are at bank polarity: 1 puts a unit at its large capacitance.
 module bank_encoder #(
-  parameter int CARRY_LIMIT = 16
+  parameter int CARRY_LIMIT = 20
 ) (
   input  logic               ckr,
   input  logic               rst_n,
@@ -22,6 +23,7 @@ module bank_encoder #(
   input  logic               show_preset,
   input  logic [6:0]         preset_pvt,
   input  logic [6:0]         preset_acq,
+  input  logic [6:0]         preset_trk,
   // Overrides: enable in the top bit, then the code
   input  logic [7:0]         pvt_override,
   input  logic [8:0]         acq_override,
@@ -111,7 +113,7 @@ module bank_encoder #(
   // Preset codes reach the banks straight from the inputs until the loop starts
   assign pvt_c = show_preset ? ~preset_pvt : pvt_large_q;
   assign acq_c = show_preset ? acq_large({1'b0, preset_acq}) : acq_large_q;
-  assign trk_c = trk_large_q;
+  assign trk_c = show_preset ? trk_large(preset_trk) : trk_large_q;
   assign trk_d = dither_large_q;
 
 endmodule

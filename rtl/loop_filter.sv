@@ -10,11 +10,13 @@
 // frozen where it stood. At a gear shift on the same bank the integrator takes the
 // change of the proportional term, so the output does not step. A preset start
 // has no running loop to keep still, so its integrator takes the preset level
-// alone and the first sample already pulls the phase.
+// alone and the first sample already pulls the phase. Its tracking code holds
+// the tracking bank through the short acquisition and joins the tracking
+// integrator at the hand-over.
 module loop_filter #(
   // Nominal gains: alpha in sixteenths and rho in 256ths of an LSB per cycle of PHE
-  parameter int ALPHA_ACQ    = 109,
-  parameter int RHO_ACQ      = 38,
+  parameter int ALPHA_ACQ    = 87,
+  parameter int RHO_ACQ      = 31,
   parameter int ALPHA_TRACK1 = 4026,
   parameter int RHO_TRACK1   = 1946,
   parameter int ALPHA_TRACK2 = 2174,
@@ -26,6 +28,7 @@ module loop_filter #(
   input  logic [1:0]         gear,
   input  logic signed [7:0]  start_level,
   input  logic               preset_start,
+  input  logic [6:0]         preset_trk,
   input  logic               carry_up,
   input  logic               carry_down,
   input  logic signed [12:0] phe,
@@ -55,6 +58,8 @@ module loop_filter #(
   localparam int TRK_MAX = TRK_UNITS * 32 + 31;
 
   logic [1:0] gear_q;
+  logic signed [7:0] trk_base_q;
+  logic signed [7:0] trk_base;
 
   function automatic logic signed [16:0] scaled(int nominal, logic [11:0] scale);
     logic [27:0] product;
@@ -115,6 +120,8 @@ module loop_filter #(
   logic signed [63:0] residue_in_trk;
 
   assign hand_over      = bank_start && on_track_bank && gear_q == GEAR_ACQ;
+  assign trk_base       = !preset_start ? trk_base_q : preset_trk > 7'(TRK_UNITS) ? 8'sd32
+                                                                               : 8'(signed'({1'b0, preset_trk}) - 8'sd32);
   assign acq_held       = (32'(integ) + 32'sd32768) >>> 16;
   assign residue        = 32'(integ) - (acq_held <<< 16);
   assign residue_in_trk = (64'(residue) * 64'(acq_unit_in_trk)) >>> 16;
@@ -125,7 +132,7 @@ module loop_filter #(
     else if (preset_start)
       integ_sum = 32'(start_level) <<< 16;
     else if (hand_over)
-      integ_sum = (32'(start_level) <<< 16) + 32'(residue_in_trk);
+      integ_sum = (32'(start_level) <<< 16) + 32'(residue_in_trk) + (32'(trk_base) <<< 16);
     else if (bank_start)
       integ_sum = (32'(start_level) <<< 16) - prop;
     else if (gear_shift)
@@ -162,17 +169,21 @@ module loop_filter #(
     trk_word = 12'(TRK_MID * 32);
     if (gear == GEAR_ACQ || hand_over)
       acq_word = acq_level < 0 ? 8'd0 : acq_level > ACQ_UNITS ? 8'(ACQ_UNITS) : 8'(acq_level);
+    if (gear == GEAR_ACQ)
+      trk_word = 12'((TRK_MID + 32'(trk_base)) * 32);
     if (on_track_bank)
       trk_word = trk_level < 0 ? 12'd0 : trk_level > TRK_MAX ? 12'(TRK_MAX) : 12'(trk_level);
   end
 
   always_ff @(posedge ckr or negedge rst_n)
     if (!rst_n) begin
-      integ  <= '0;
-      gear_q <= GEAR_PVT;
+      integ      <= '0;
+      gear_q     <= GEAR_PVT;
+      trk_base_q <= '0;
     end else if (advance) begin
-      integ  <= 26'(integ_next);
-      gear_q <= gear;
+      integ      <= 26'(integ_next);
+      gear_q     <= gear;
+      trk_base_q <= gear == GEAR_ACQ ? trk_base : 8'sd0;
     end
 
 endmodule

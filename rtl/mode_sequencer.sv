@@ -19,8 +19,8 @@ module mode_sequencer #(
   parameter int TRACK1_CYCLES        = 64,
   parameter int PRESET_ACQ_CYCLES    = 8,
   parameter int PRESET_TRACK1_CYCLES = 14,
-  // Half the acquisition span (102 MHz) as phase over the 40 ns count, in 1/256 cycle
-  parameter int CAL_LIMIT            = 1049
+  // Half the acquisition span (128 MHz) as phase over the 40 ns count, in 1/256 cycle
+  parameter int CAL_LIMIT            = 1311
 ) (
   input  logic               ckr,
   input  logic               rst_n,

@@ -11,7 +11,7 @@ module ragvane_cosim (
   input  wire [31:0] din0,
   input  wire [31:0] din1,
   input  wire [31:0] din2,
-  input  wire        din3,
+  input  wire [7:0]  din3,
   output wire [31:0] dout0,
   output wire [31:0] dout1,
   output wire [31:0] dout2,
@@ -21,17 +21,18 @@ module ragvane_cosim (
   output wire [23:0] dout6
 );
 
-  wire [96:0] din = {din0, din1, din2, din3};
+  wire [103:0] din = {din0, din1, din2, din3};
 
-  wire        ckr        = din[96];
-  wire        rst_n      = din[95];
-  wire [63:0] tdc_q      = din[94:31];
-  wire [4:0]  r          = din[30:26];
-  wire [4:0]  f          = din[25:21];
-  wire [5:0]  fcw        = din[20:15];
-  wire        preset_en  = din[14];
-  wire [6:0]  preset_pvt = din[13:7];
-  wire [6:0]  preset_acq = din[6:0];
+  wire        ckr        = din[103];
+  wire        rst_n      = din[102];
+  wire [63:0] tdc_q      = din[101:38];
+  wire [4:0]  r          = din[37:33];
+  wire [4:0]  f          = din[32:28];
+  wire [5:0]  fcw        = din[27:22];
+  wire        preset_en  = din[21];
+  wire [6:0]  preset_pvt = din[20:14];
+  wire [6:0]  preset_acq = din[13:7];
+  wire [6:0]  preset_trk = din[6:0];
 
   wire [6:0]  pvt_c;
   wire [127:0] acq_c;
@@ -51,6 +52,7 @@ module ragvane_cosim (
     .preset_en  (preset_en),
     .preset_pvt (preset_pvt),
     .preset_acq (preset_acq),
+    .preset_trk (preset_trk),
     .ckv_div    (1'b0),
     .reg_clk    (1'b0),
     .reg_write  (1'b0),

@@ -2,9 +2,10 @@
 
 .subckt bank_acq_unit tank_p tank_n code vdd
 * inversion-mode varactors with the gate on the tank, source and drain on the code pin and the well at vdd
-* 4 um by 0.32 um gives about 1.6 MHz a unit at PVT 64 (1 um gave 0.54 MHz and 3 um 1.23 MHz, typical)
-XMp code tank_p code vdd sg13_lv_pmos w=4u l=0.32u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMn code tank_n code vdd sg13_lv_pmos w=4u l=0.32u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* 5.4 um by 0.32 um gives about 2.07 MHz a unit at PVT 64 (4 um gave 1.55 MHz, typical), so that 128 units
+* span twice the drift ramp plus a PVT step
+XMp code tank_p code vdd sg13_lv_pmos w=5.4u l=0.32u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
+XMn code tank_n code vdd sg13_lv_pmos w=5.4u l=0.32u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
 .ends bank_acq_unit
 
 .subckt bank_acq tank_p tank_n a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 a12 a13 a14 a15

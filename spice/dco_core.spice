@@ -17,8 +17,8 @@ XMt tail vbn vss vss sg13_lv_nmos w=320u l=0.26u ng=40 ad=60.8p as=63.2p pd=335.
 XCg vbn vss cap_cmim w=26u l=26u
 
 * fixed part of the tank, puts PVT code 64 near 3.13 GHz at typical with the fine banks large
-* Cut from 1.26 to 0.81 pF for the 0.45 pF that the 128-unit acquisition bank adds at mid-code.
-XCfix tank_p tank_n cap_cmim w=23.3u l=23.3u
+* Cut from 1.26 to 0.64 pF for the 0.6 pF that the 128-unit acquisition bank adds at mid-code.
+XCfix tank_p tank_n cap_cmim w=20.65u l=20.65u
 
 * wiring
 XCwp tank_p vss cparasitic c=6f

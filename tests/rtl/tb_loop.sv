@@ -49,6 +49,7 @@ module tb_loop;
   real    release_ps = -1.0;
   integer preset_pvt_code = -1;
   integer preset_acq_code = -1;
+  integer preset_trk_code = -1;
   real    gap_edge_ps = -1.0;
   real    ref_pm_ps = 0.0;
   real    ref_pm_hz = 0.0;
@@ -70,6 +71,7 @@ module tb_loop;
   logic        preset_en = 1'b0;
   logic [6:0]  preset_pvt = '0;
   logic [6:0]  preset_acq = '0;
+  logic [6:0]  preset_trk = 7'd32;
   logic [6:0]  pvt_c;
   logic [127:0] acq_c;
   logic [63:0] trk_c;
@@ -389,7 +391,7 @@ module tb_loop;
     string  gap_text;
     string  kdco_text;
     real t_f, period_ps, best_err, hz;
-    integer best_pvt, best_acq, dut_period;
+    integer best_pvt, best_acq, best_trk, dut_period;
 
     void'($value$plusargs("name=%s", name));
     void'($value$plusargs("cycles=%d", cycles));
@@ -428,6 +430,7 @@ module tb_loop;
     void'($value$plusargs("release_ps=%f", release_ps));
     void'($value$plusargs("preset_pvt=%d", preset_pvt_code));
     void'($value$plusargs("preset_acq=%d", preset_acq_code));
+    void'($value$plusargs("preset_trk=%d", preset_trk_code));
     void'($value$plusargs("gap_edge_ps=%f", gap_edge_ps));
     void'($value$plusargs("ref_pm_ps=%f", ref_pm_ps));
     void'($value$plusargs("ref_pm_hz=%f", ref_pm_hz));
@@ -446,7 +449,7 @@ module tb_loop;
     rst_n = 1'b0;
 
     // Preset codes as the loop bench's tuning picks them: the PVT code nearest the target with the fine banks
-    // at mid, then the nearest acquisition code there
+    // at mid, then the nearest acquisition code there, then the nearest tracking code
     #0.5;
     if (preset) begin
       best_err = 1.0e30;
@@ -469,9 +472,20 @@ module tb_loop;
       end
       if (preset_pvt_code >= 0) best_pvt = preset_pvt_code;
       if (preset_acq_code >= 0) best_acq = preset_acq_code;
+      best_err = 1.0e30;
+      best_trk = 32;
+      for (int t = 0; t <= 64; t++) begin
+        hz = dco.hz_at(best_pvt, best_acq, t, 0);
+        if (magnitude(hz - fcw_word * 1.0e8) < best_err) begin
+          best_err = magnitude(hz - fcw_word * 1.0e8);
+          best_trk = t;
+        end
+      end
+      if (preset_trk_code >= 0) best_trk = preset_trk_code;
       preset_en  = 1'b1;
       preset_pvt = 7'(best_pvt);
       preset_acq = 7'(best_acq);
+      preset_trk = 7'(best_trk);
     end
 
     // Outputs at time zero set the starting frequency

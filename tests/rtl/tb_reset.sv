@@ -12,6 +12,7 @@ module tb_reset;
   logic        preset_en;
   logic [6:0]  preset_pvt;
   logic [6:0]  preset_acq;
+  logic [6:0]  preset_trk;
   logic        ckv_div;
   logic [6:0]  pvt_c;
   logic [127:0] acq_c;
@@ -32,15 +33,15 @@ module tb_reset;
   ragvane_logic dut (.*);
 
   // Wrapper driven from the same nets
-  wire [96:0]  din = {ckr, rst_n, tdc_q, r, f, fcw, preset_en, preset_pvt, preset_acq};
+  wire [103:0] din = {ckr, rst_n, tdc_q, r, f, fcw, preset_en, preset_pvt, preset_acq, preset_trk};
   wire [31:0]  dout0, dout1, dout2, dout3, dout4, dout5;
   wire [23:0]  dout6;
 
   ragvane_cosim u_cosim (
-    .din0  (din[96:65]),
-    .din1  (din[64:33]),
-    .din2  (din[32:1]),
-    .din3  (din[0]),
+    .din0  (din[103:72]),
+    .din1  (din[71:40]),
+    .din2  (din[39:8]),
+    .din3  (din[7:0]),
     .dout0 (dout0),
     .dout1 (dout1),
     .dout2 (dout2),
@@ -97,6 +98,7 @@ module tb_reset;
     preset_en  = preset_case != 0;
     preset_pvt = 7'd55;
     preset_acq = 7'd96;
+    preset_trk = 7'd40;
     #1;
     check("right after reset asserted");
 
