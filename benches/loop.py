@@ -127,7 +127,8 @@ def logic_inputs(presets):
 
     return (["d_ckr", "d_reset"] + [f"d_{name}" for name in reversed(TDC)]
             + [f"d_{name}" for name in reversed(EARLY)] + [f"d_{name}" for name in reversed(LATE)]
-            + constant(FCW, 6) + ["d_high"] + constant(presets["pvt"], 7) + constant(presets["acq"], 7))
+            + constant(FCW, 6) + ["d_high"] + constant(presets["pvt"], 7) + constant(presets["acq"], 7)
+            + constant(presets["trk"], 7))
 
 
 def logic_outputs():
@@ -138,10 +139,10 @@ def logic_outputs():
 
 
 def large_set(presets):
-    """Bank controls that the logic drives to the large capacitance from reset, with tracking at mid-code."""
+    """Bank controls that the logic drives to the large capacitance from reset, at the preset codes."""
     return ({f"p{bit}" for bit in range(7) if not presets["pvt"] >> bit & 1}
             | {name for unit, name in enumerate(ACQ) if unit >= presets["acq"]}
-            | {name for unit, name in enumerate(TRK) if unit >= tuning.TRK_MID} | {"td"})
+            | {name for unit, name in enumerate(TRK) if unit >= presets["trk"]} | {"td"})
 
 
 def logic(presets, release, drivers=True):
@@ -493,7 +494,7 @@ def main(argv):
     try:
         found = clockpath.measure()
         presets = tuning.tune(FCW * REFERENCE_HZ)
-        found |= {"preset_pvt": presets["pvt"], "preset_acq": presets["acq"],
+        found |= {"preset_pvt": presets["pvt"], "preset_acq": presets["acq"], "preset_trk": presets["trk"],
                   "preset_mhz": presets["frequency"] / 1e6}
         link_logic(Path(spice.corner()["dir"]))
         found |= whole(presets) if argv == ["full"] else two_runs(presets, dict(found))

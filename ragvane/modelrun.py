@@ -364,8 +364,8 @@ def read_cycles(path):
 def agreement(codes, start_fraction, parameters, transistor_ps, folder, fcw=31, release_ps=5000.0):
     """Largest gap between the model and a transistor loop run, in percent of the run's initial step.
 
-    codes holds the run's preset pvt and acq codes and, where known, the frequency measured at them, which the
-    model's PVT map is moved to meet. start_fraction is the share of a ckv cycle from the first fref edge to the
+    codes holds the run's preset pvt, acq and trk codes (trk at mid where absent) and, where known, the frequency
+    measured at pvt and acq with the tracking bank at mid, which the model's PVT map is moved to meet. start_fraction is the share of a ckv cycle from the first fref edge to the
     next rising ckv edge. transistor_ps is the run's per-cycle phase error (a list, or a <run>_cycles.csv path).
     The model runs from the same codes and phase, with reset released release_ps after time zero, in folder.
     """
@@ -384,8 +384,11 @@ def agreement(codes, start_fraction, parameters, transistor_ps, folder, fcw=31, 
         parameters = replace(parameters, noise={})
     build(folder)
     args = write_files(parameters, folder, "agreement")
-    frequency = parameters.pvt_map_hz[codes["pvt"]] + (codes["acq"] - tuning.ACQ_MID) * parameters.acq_hz
+    trk = codes.get("trk", tuning.TRK_MID)
+    frequency = (parameters.pvt_map_hz[codes["pvt"]] + (codes["acq"] - tuning.ACQ_MID) * parameters.acq_hz
+                 + (trk - tuning.TRK_MID) * parameters.trk_hz)
     args += [f"+fcw={fcw}", "+preset=1", f"+preset_pvt={codes['pvt']}", f"+preset_acq={codes['acq']}",
+             f"+preset_trk={trk}",
              f"+first_edge_ps={start_fraction * 1e12 / frequency:.4f}", f"+release_ps={release_ps:.1f}",
              f"+cycles={transistor_ps.size}", f"+lock_by={transistor_ps.size}"]
     _, trace, _ = run(folder, Case("agreement", args))

@@ -204,12 +204,21 @@ def _survey_codes():
     return [0, 43, 85, 127]
 
 
-def tune(target, minutes=20):
-    """PVT and acquisition codes nearest target (Hz) with the tracking bank at mid-code.
+def tracking_code(target, frequency, trk_gain):
+    """Tracking code nearest target (Hz) from a frequency measured with the tracking bank at mid-code."""
+    if not (np.isfinite(target) and np.isfinite(frequency) and np.isfinite(trk_gain)) or trk_gain <= 0:
+        raise ValueError(f"tracking code needs finite figures and a positive gain, got {target!r}, "
+                         f"{frequency!r}, {trk_gain!r}")
+    return int(np.clip(TRK_MID + round((target - frequency) / trk_gain), 0, TRK_UNITS))
 
-    Returns a dict with pvt, acq, the frequency measured there, and the fine-bank gains in Hz per unit
-    measured at that PVT code. The corner is the one the calling bench runs at. The acquisition code stops at
-    127, the top of the logic's 7-bit preset input.
+
+def tune(target, minutes=20):
+    """PVT and acquisition codes nearest target (Hz) with the tracking bank at mid-code, and the tracking code
+    that takes up what the acquisition unit leaves.
+
+    Returns a dict with pvt, acq, trk, the frequency measured at pvt and acq with the tracking bank at mid, and
+    the fine-bank gains in Hz per unit measured at that PVT code. The corner is the one the calling bench runs
+    at. The acquisition code stops at 127, the top of the logic's 7-bit preset input.
     """
     survey = measure([Codes(code) for code in _survey_codes()], "tune_survey", minutes)
     codes = np.array([window.codes.pvt for window in survey], dtype=float)
@@ -229,7 +238,8 @@ def tune(target, minutes=20):
 
     acq = int(np.clip(ACQ_MID + round((target - nearest.frequency) / acq_gain), 0, ACQ_UNITS - 1))
     final = measure([Codes(nearest.codes.pvt, acq)], "tune_final", minutes)[0]
-    return {"pvt": nearest.codes.pvt, "acq": acq, "trk": TRK_MID, "frequency": float(final.frequency),
+    trk = tracking_code(target, final.frequency, trk_gain)
+    return {"pvt": nearest.codes.pvt, "acq": acq, "trk": trk, "frequency": float(final.frequency),
             "acq_hz_per_unit": float(acq_gain), "trk_hz_per_unit": float(trk_gain), "swing": float(final.swing)}
 
 

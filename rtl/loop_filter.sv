@@ -60,6 +60,8 @@ module loop_filter #(
   logic [1:0] gear_q;
   logic signed [7:0] trk_base_q;
   logic signed [7:0] trk_base;
+  logic              preset_acquire_q;
+  logic              preset_acquire;
 
   function automatic logic signed [16:0] scaled(int nominal, logic [11:0] scale);
     logic [27:0] product;
@@ -120,6 +122,7 @@ module loop_filter #(
   logic signed [63:0] residue_in_trk;
 
   assign hand_over      = bank_start && on_track_bank && gear_q == GEAR_ACQ;
+  assign preset_acquire = gear == GEAR_ACQ && (preset_start || preset_acquire_q);
   assign trk_base       = !preset_start ? trk_base_q : preset_trk > 7'(TRK_UNITS) ? 8'sd32
                                                                                : 8'(signed'({1'b0, preset_trk}) - 8'sd32);
   assign acq_held       = (32'(integ) + 32'sd32768) >>> 16;
@@ -137,6 +140,8 @@ module loop_filter #(
       integ_sum = (32'(start_level) <<< 16) - prop;
     else if (gear_shift)
       integ_sum = 32'(integ) + increment + prop_before - prop;
+    else if (preset_acquire)
+      integ_sum = 32'(integ);
     else
       integ_sum = 32'(integ) + increment + give_back;
   end
@@ -161,8 +166,23 @@ module loop_filter #(
   logic signed [31:0] acq_level;
   logic signed [31:0] trk_level;
 
-  assign acq_level = ACQ_MID + (hand_over ? acq_held : (total + 32'sd32768) >>> 16);
+  // In acquisition the tracking bank carries what the whole units round off, so the gear acts on a fine
+  // output. A 2 MHz unit rounded off alone kicks the phase by 6 ps a cycle and left a preset start near the
+  // lock bound.
+  logic signed [31:0] acq_units;
+  logic signed [31:0] acq_fraction;
+  logic signed [63:0] fraction_in_trk;
+
+  assign acq_units       = (total + 32'sd32768) >>> 16;
+  assign acq_fraction    = total - (acq_units <<< 16);
+  assign fraction_in_trk = (64'(acq_fraction) * 64'(acq_unit_in_trk)) >>> 16;
+
+  assign acq_level = ACQ_MID + (hand_over ? acq_held : acq_units);
   assign trk_level = (TRK_MID * 32) + (total >>> 11);
+
+  logic signed [31:0] acq_trk_level;
+
+  assign acq_trk_level = (TRK_MID + 32'(trk_base)) * 32 + 32'(fraction_in_trk >>> 11);
 
   always_comb begin
     acq_word = 8'(ACQ_MID);
@@ -170,7 +190,7 @@ module loop_filter #(
     if (gear == GEAR_ACQ || hand_over)
       acq_word = acq_level < 0 ? 8'd0 : acq_level > ACQ_UNITS ? 8'(ACQ_UNITS) : 8'(acq_level);
     if (gear == GEAR_ACQ)
-      trk_word = 12'((TRK_MID + 32'(trk_base)) * 32);
+      trk_word = acq_trk_level < 0 ? 12'd0 : acq_trk_level > TRK_MAX ? 12'(TRK_MAX) : 12'(acq_trk_level);
     if (on_track_bank)
       trk_word = trk_level < 0 ? 12'd0 : trk_level > TRK_MAX ? 12'(TRK_MAX) : 12'(trk_level);
   end
@@ -180,7 +200,9 @@ module loop_filter #(
       integ      <= '0;
       gear_q     <= GEAR_PVT;
       trk_base_q <= '0;
+      preset_acquire_q <= 1'b0;
     end else if (advance) begin
+      preset_acquire_q <= preset_acquire;
       integ      <= 26'(integ_next);
       gear_q     <= gear;
       trk_base_q <= gear == GEAR_ACQ ? trk_base : 8'sd0;
