@@ -226,3 +226,27 @@ def test_tdc_codes_refuse_a_midway_stage():
     trace.columns["tq30"][:] = VDD / 2
     with pytest.raises(MeasurementError):
         loop.tdc_codes(trace.time, trace.columns, edges, VDD)
+
+
+# Preset inputs of the logic
+
+def test_logic_inputs_end_with_the_three_preset_codes_most_significant_first():
+    nodes = loop.logic_inputs({"pvt": 84, "acq": 63, "trk": 45})
+    assert len(nodes) == 104
+    bits = "".join("1" if node == "d_high" else "0" for node in nodes[-21:])
+    assert bits == f"{84:07b}{63:07b}{45:07b}"
+    swapped = loop.logic_inputs({"pvt": 84, "acq": 45, "trk": 63})
+    assert swapped[-14:] != nodes[-14:]
+
+
+def test_logic_inputs_refuse_a_code_wider_than_its_input():
+    with pytest.raises(ValueError):
+        loop.logic_inputs({"pvt": 84, "acq": 63, "trk": 128})
+    with pytest.raises(KeyError):
+        loop.logic_inputs({"pvt": 84, "acq": 63})
+
+
+def test_preset_drives_the_tracking_units_below_the_code_small():
+    held = loop.large_set({"pvt": 84, "acq": 63, "trk": 45})
+    assert "t44" not in held and "t45" in held and "t63" in held
+    assert "a62" not in held and "a63" in held

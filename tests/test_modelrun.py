@@ -291,6 +291,19 @@ def test_agreement_against_the_model_itself(tmp_path):
 
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
+def test_agreement_presets_the_tracking_code_with_mid_as_default(tmp_path):
+    parameters = uniform_parameters()
+    pvt = int(np.argmin(np.abs(np.array(parameters.pvt_map_hz) - 3.2e9)))
+    modelrun.agreement({"pvt": pvt, "acq": 64}, 0.28, parameters, np.linspace(300, 0, 30), tmp_path / "mid", fcw=32)
+    own = modelrun.read_trace(tmp_path / "mid" / "agreement_trace.txt")["edge_ps"]
+    same = {"pvt": pvt, "acq": 64, "trk": 32}
+    assert modelrun.agreement(same, 0.28, parameters, own, tmp_path / "same", fcw=32) == pytest.approx(0.0, abs=1e-6)
+    # 16 tracking LSB (about 1 MHz) from the first cycle moves the pull-in by several picoseconds
+    up = modelrun.agreement({"pvt": pvt, "acq": 64, "trk": 48}, 0.28, parameters, own, tmp_path / "up", fcw=32)
+    assert up > 5.0
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
 @pytest.mark.parametrize("acq", [40, 64, 90])
 def test_agreement_moves_the_map_to_the_measured_frequency_about_the_bank_mid(tmp_path, acq):
     parameters = uniform_parameters()

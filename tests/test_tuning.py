@@ -62,6 +62,21 @@ def test_gains_are_per_unit_and_refuse_a_reversed_bank():
         tuning.gains(reversed_found)
 
 
+def test_tracking_code_takes_up_the_residue_either_way():
+    assert tuning.tracking_code(3.1e9, 3.1e9 - 0.6e6, 60e3) == 42
+    assert tuning.tracking_code(3.1e9, 3.1e9 + 0.6e6, 60e3) == 22
+    assert tuning.tracking_code(3.1e9, 3.1e9 - 0.6e6, 30e3) == 52
+    assert tuning.tracking_code(3.1e9, 3.1e9 - 5e6, 60e3) == tuning.TRK_UNITS
+    assert tuning.tracking_code(3.1e9, 3.1e9 + 5e6, 60e3) == 0
+
+
+@pytest.mark.parametrize("target, frequency, gain", [(3.1e9, float("nan"), 60e3), (3.1e9, 3.1e9, 0.0),
+                                                     (3.1e9, 3.1e9, -60e3), (None, 3.1e9, 60e3)])
+def test_tracking_code_refuses_a_garbled_input(target, frequency, gain):
+    with pytest.raises((ValueError, TypeError)):
+        tuning.tracking_code(target, frequency, gain)
+
+
 def test_codes_map_to_inverter_inputs():
     levels = tuning.Codes(5, 2, 1, 1).inputs()
     assert [levels[f"p{bit}"] for bit in range(7)] == [1, 0, 1, 0, 0, 0, 0]
