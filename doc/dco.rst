@@ -16,10 +16,11 @@ Tank
 
 At 3.15 GHz the 1.0 nH coil needs 2.55 pF across the tank. Near that point
 one femtofarad of differential capacitance moves the frequency by 0.62 MHz,
-so a 4 MHz PVT step is 6.5 fF, a 0.5 MHz acquisition unit 0.8 fF and a
+so a 4 MHz PVT step is 6.5 fF, a 1.6 MHz acquisition unit 2.6 fF and a
 60 kHz tracking unit 0.1 fF. The tank at typical is made up as follows
 (differential capacitance, schematic, from small-signal AC at the tank's
-common mode and from the dco bench).
+common mode and from the dco bench). The acquisition row is taken from its
+measured gain, because the AC runs were made on the 32-unit bank.
 
 .. list-table::
    :header-rows: 1
@@ -28,14 +29,14 @@ common mode and from the dco bench).
      - Capacitance
      - Notes
    * - Fixed cap_cmim in dco_core
-     - 1.26 pF
-     - sets the mid code
+     - 0.81 pF
+     - sets the mid code, cut from 1.26 pF for the 128-unit acquisition bank
    * - PVT bank
      - 0.12 to 1.05 pF
      - 8.3 fF per LSB when on, 1.6 fF when off
    * - Acquisition bank
-     - 22 to 49 fF
-     - 0.86 fF per unit over the swing
+     - about 0.32 pF from end to end
+     - about 2.5 fF per unit over the swing
    * - Tracking bank
      - 7 to 13 fF
      - 0.095 fF per unit over the swing
@@ -114,10 +115,15 @@ well to the code pin instead was rejected, because with the pin at 0 V the
 gate then accumulates the well over the top of the swing and the unit is
 large in both states.
 
-The acquisition unit is 1 um by 0.32 um and the tracking unit 0.18 um by
-0.24 um. The table gives the C-V check per device, averaged over the tank
-swing at each corner's common mode and amplitude (schematic, AC at 3.1 GHz
-over the gate voltage, then the fundamental over a sinusoidal swing).
+The acquisition unit is 4 um by 0.32 um and the tracking unit 0.18 um by
+0.24 um. The acquisition unit was 1 um wide while the bank had 32 units.
+DR-18 asks for 128 units of about 1.6 MHz, and the step grows more slowly
+than the width: 1, 3 and 4 um gave 0.54, 1.23 and 1.55 MHz a unit at
+typical (dco bench, schematic). The table gives the C-V check per device
+for the 1 um acquisition device and the tracking device, averaged over the
+tank swing at each corner's common mode and amplitude (schematic, AC at
+3.1 GHz over the gate voltage, then the fundamental over a sinusoidal
+swing). The 4 um device has not had this check.
 
 .. list-table::
    :header-rows: 1
@@ -171,18 +177,19 @@ Ports
      - ``tank_p tank_n p0 p1 p2 p3 p4 p5 p6 vdd vss``
      - p0 is the LSB
    * - bank_acq
-     - ``tank_p tank_n a0 ... a31 vdd vss``
+     - ``tank_p tank_n a0 ... a127 vdd vss``
      - one unit per pin
    * - bank_trk
      - ``tank_p tank_n t0 ... t63 td vdd vss``
      - one unit per pin, td is the dithered unit
    * - dco
-     - ``tank_p tank_n p0..p6 a0..a31 t0..t63 td vdd vss``
+     - ``tank_p tank_n p0..p6 a0..a127 t0..t63 td vdd vss``
      - coil, bias, core and banks, with the wiring between them
 
-Every bank pin at vdd selects the large capacitance. The group has 237
-MOSFETs: 9 in bias, 5 in dco_core, 29 in bank_pvt, 64 in bank_acq and 130
-in bank_trk.
+Every bank pin at vdd selects the large capacitance. The group has 429
+MOSFETs: 9 in bias, 5 in dco_core, 29 in bank_pvt, 256 in bank_acq and 130
+in bank_trk. The tank rails carry 20 fF a side of estimated wiring, up from
+8 fF, for about 120 um more rail along the acquisition bank.
 
 Bench
 -----
@@ -234,7 +241,7 @@ The figures are listed below.
    * - pvt_lsb_mhz
      - transients at codes 0 and 127 with the fine banks large, over 127 steps
    * - pushing_mhz_per_v
-     - codes PVT 64, acquisition 16, tracking 32, at the corner's supply plus and minus 5%
+     - codes PVT 64, acquisition 64, tracking 32, at the corner's supply plus and minus 5%
    * - drift_cold_mhz, drift_hot_mhz, drift_low_mhz, drift_high_mhz
      - the same codes at the corner's process and passives, against 27 C and 1.2 V (see Drift at fixed codes)
    * - cpu_minutes
@@ -265,13 +272,15 @@ gain, and measures the result. It also returns the swing there. At typical,
 ``tune(3.1e9)`` returned PVT 53 and acquisition 17 (tracking 32) at
 3099.67 MHz, with 0.510 MHz and 62.9 kHz per unit at PVT 53 and a 1.02 V
 peak, in 126 CPU seconds (schematic, run by hand with the typical corner's
-header and the final cells).
+header and the 32-unit acquisition bank). The acquisition code stops at
+127, the top of the logic's 7-bit preset input.
 
 Results
 -------
 
 Schematic, from ``signoff sim signoff/ragvane.toml dco --corner typical``
-(and ``slow``, ``fast``), one run each on the final netlists.
+(and ``slow``, ``fast``), one run each on the netlists with the 128-unit
+acquisition bank.
 
 .. list-table::
    :header-rows: 1
@@ -282,79 +291,87 @@ Schematic, from ``signoff sim signoff/ragvane.toml dco --corner typical``
      - fast
      - Target
    * - fmin_ghz
-     - 2.8958
-     - 2.8049
-     - 2.9875
+     - 2.7817
+     - 2.7106
+     - 2.8356
      - at most 3.08
    * - fmax_ghz
-     - 3.4650
-     - 3.3937
-     - 3.5445
+     - 3.5175
+     - 3.4724
+     - 3.5626
      - at least 3.22
    * - overlap_mhz
-     - 12.88
-     - 10.35
-     - 16.55
+     - 157.73
+     - 147.65
+     - 177.18
      - at least 0
    * - fit_error_mhz
-     - 0.11
-     - 0.10
-     - 0.47
+     - 0.46
+     - 2.15
+     - 2.37
      -
    * - holdout_error_mhz
-     - 0.17
-     - 0.11
-     - 0.71
+     - 0.52
+     - 1.62
+     - 1.45
      -
    * - swing_min_v
-     - 0.969
-     - 0.844
-     - 0.980
+     - 0.896
+     - 0.798
+     - 0.876
      - at least 0.8
    * - swing_max_v
-     - 1.088
-     - 1.004
-     - 1.069
+     - 1.090
+     - 1.017
+     - 1.052
      - at most 1.1
    * - core_current_ma
-     - 4.82
+     - 4.87
      - 5.19
-     - 4.72
+     - 4.78
      - about 5.5
    * - acq_mhz_per_unit
-     - 0.537
-     - 0.475
-     - 0.640
-     - about 0.5
+     - 1.551
+     - 1.483
+     - 1.715
+     - about 1.6
    * - trk_khz_per_unit
-     - 66.5
-     - 55.3
-     - 80.5
+     - 55.8
+     - 53.1
+     - 63.9
      - about 60
    * - pvt_lsb_mhz
-     - 4.26
-     - 4.44
-     - 4.13
+     - 3.71
+     - 3.98
+     - 3.50
      - about 4
    * - pushing_mhz_per_v
-     - -108
-     - -118
+     - -100
+     - -121
      - -90
      -
    * - cpu_minutes
-     - 5.0
-     - 4.2
-     - 5.1
+     - 5.5
+     - 5.4
+     - 5.7
      - at most 8
 
-The PVT steps run from about 3 MHz at code 0 to 7 MHz near the top, because
-the frequency goes as one over the square root of the capacitance. The AC
-deck gives 0.900 pF between codes 0 and 127 at typical, 6.52 fF for the LSB
-and 9.95 fF for the step from code 63 to 64. At typical the fit puts the
-fine range between 16.9 MHz (code 0) and 28.4 MHz (code 127), and the least
-overlap at the step from code 7 to 8, where bits 0 to 2 switch on as bit 3
-switches off. The codes whose fine range reaches 3.08 to 3.22 GHz are 46 to
-83 at typical.
+The swing at slow falls 2 mV short of 0.8 V, against 0.844 V with the
+32-unit bank. The only changes between the two runs are the acquisition
+bank, the smaller fixed capacitor and the rail estimate. The bench does not
+print which window is lowest, and the shortfall is listed in the open items.
+
+Each PVT code now tunes over about 200 MHz with the fine banks, so adjacent
+codes overlap by 148 to 177 MHz. The fit and hold-out errors at slow and
+fast grew from about 0.1 to 0.7 MHz to about 2 MHz, because the two fine-bank
+ends now lie 200 MHz apart and share one slope and curvature in the fit.
+This is well inside the overlap, and no row reads it. pvt_lsb_mhz is taken
+with the fine banks large, where the larger acquisition bank lowers the
+frequency and so the step, which goes as f^3.
+
+With the 32-unit bank the same bench gave fmin 2.8958, 2.8049 and
+2.9875 GHz, fmax 3.4650, 3.3937 and 3.5445 GHz and an overlap of 12.88,
+10.35 and 16.55 MHz at typical, slow and fast, in 4.2 to 5.1 CPU minutes.
 
 The run minutes were measured on a machine shared with other simulations,
 not under the load of a whole CI run.
@@ -423,8 +440,10 @@ transient decks, schematic).
      - -108 MHz/V
      - kept
 
-The design keeps the last line. The dco bench gives -108, -118 and
--90 MHz/V at typical, slow and fast. Moving one supply at a time now gives
+The design keeps the last line. The dco bench gave -108, -118 and
+-90 MHz/V at typical, slow and fast with the 32-unit acquisition bank, and
+gives -100, -121 and -90 MHz/V with the 128-unit bank. Moving one supply at
+a time on the 32-unit bank gave
 -77 MHz/V from the core, -23 MHz/V from the bias, -28 MHz/V from the bank
 drivers and +19 MHz/V from the bank wells and pull-ups (typical, code 64,
 hand runs). The 4 um bias costs some temperature
@@ -440,7 +459,7 @@ an amplitude loop is a new block.
 Drift at fixed codes
 --------------------
 
-``tuning.drift()`` runs the DCO at fixed codes (PVT 64, acquisition 16,
+``tuning.drift()`` runs the DCO at fixed codes (PVT 64, acquisition 64,
 tracking 32 by default) at -40, 27 and 125 C at 1.2 V, and at 1.14 and 1.26 V
 at 27 C, with the process and passives of the corner it is called at. The
 coil Q follows the temperature as the corners do: 10 at -40 and 27 C and 8
@@ -450,7 +469,7 @@ The dco bench calls the same runs and prints the drift against 27 C and
 1.2 V.
 
 Each value is the drift against 27 C and 1.20 V at the same process, from
-the dco bench runs above (schematic).
+the dco bench runs above (schematic, 128-unit acquisition bank).
 
 .. list-table::
    :header-rows: 1
@@ -460,47 +479,45 @@ the dco bench runs above (schematic).
      - slow (ss, wcs passives)
      - fast (ff, bcs passives)
    * - -40 C, 1.20 V, Q 10
-     - +36.0 MHz
-     - +29.7 MHz
-     - +32.4 MHz
+     - +47.0 MHz
+     - +38.7 MHz
+     - +48.8 MHz
    * - 125 C, 1.20 V, Q 8
-     - -27.9 MHz
-     - -31.5 MHz
-     - -24.2 MHz
+     - -47.0 MHz
+     - -48.3 MHz
+     - -41.7 MHz
    * - 27 C, 1.14 V, Q 10
-     - +6.9 MHz
-     - +4.8 MHz
-     - +8.8 MHz
+     - +6.4 MHz
+     - +4.7 MHz
+     - +8.6 MHz
    * - 27 C, 1.26 V, Q 10
-     - -6.1 MHz
-     - -4.6 MHz
-     - -7.9 MHz
+     - -5.6 MHz
+     - -4.3 MHz
+     - -7.4 MHz
    * - temperature span, -40 to 125 C
-     - 63.9 MHz
-     - 61.2 MHz
-     - 56.5 MHz
+     - 94.0 MHz
+     - 87.1 MHz
+     - 90.6 MHz
    * - supply span, 1.14 to 1.26 V
-     - 13.0 MHz
-     - 9.4 MHz
-     - 16.8 MHz
+     - 12.0 MHz
+     - 9.0 MHz
+     - 16.0 MHz
 
-The temperature span is 57 to 64 MHz, and the supply adds 9 to 17 MHz more
-across 5% either way. Taken together (cold at 1.14 V against hot at
-1.26 V, summed from the separate runs and not simulated as one) that is
-about 71 to 77 MHz. The design review of the first loop estimated 73 MHz
-over temperature and 94 MHz with the supply.
+With the 32-unit bank the temperature span was 63.9, 61.2 and 56.5 MHz at
+typical, slow and fast. The acquisition bank is the only change of the
+oscillator between the two, so the extra span is its varactors' own drift.
+At mid-code the bank makes up about a fifth of the tank. Taken together (cold at
+1.14 V against hot at 1.26 V, summed from the separate runs) the drift is
+now 96 to 106 MHz, and the model bench measured a span of 106.1 MHz at
+typical (see the loop model description, Bank sizes for the drift).
 
-The lower Q when hot does not pull the frequency down at fixed codes. At
-typical and 125 C, Q 8 runs 1.1 MHz above Q 10, because the swing falls from
-1.12 to 1.06 V, and the smaller swing raises the frequency by more than the
-coil's series resistance lowers it. At 27 C, Q 8 runs 12.3 MHz above Q 10 (hand runs at
-typical, final cells).
+The lower Q when hot does not pull the frequency down at fixed codes. On the
+32-unit bank at typical and 125 C, Q 8 ran 1.1 MHz above Q 10, because the
+swing fell from 1.12 to 1.06 V, and the smaller swing raises the frequency by
+more than the coil's series resistance lowers it. At 27 C, Q 8 ran 12.3 MHz
+above Q 10 (hand runs at typical).
 
-Before the core change, with the same conditions at typical, the drift was
-+35.8 MHz cold, -23.9 MHz hot, +10.9 MHz at 1.14 V and -9.9 MHz at 1.26 V.
-With Q held at 10 the first loop measured -28.3 MHz hot.
-
-Locked at mid-code, the acquisition and tracking banks hold about 10.7 MHz
-either way at typical (16 units of 0.54 MHz and 32 of 66 kHz), far less
-than the drift, so the banks must still be sized for it or the PVT code must
-follow in lock.
+Locked at mid-code, the acquisition and tracking banks hold about 101 MHz
+either way at typical (64 units of 1.55 MHz and 32 of 56 kHz). A cold start
+at -40 C and 1.14 V locks a few units above mid, so the ramp to 125 C and
+1.26 V runs the acquisition bank to its end at typical.

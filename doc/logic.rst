@@ -180,27 +180,43 @@ below), rounded to whole sixteenths or 256ths:
 ===================  =========  ==========  ===============  ===========  ============
 Gear                 Bank       K_DCO       alpha            rho          Bandwidth
 ===================  =========  ==========  ===============  ===========  ============
-acquisition          acq        500 kHz     349/16 = 21.81   122/256      3.0 MHz
+acquisition          acq        2 MHz       87/16 = 5.44     31/256       3.0 MHz
 tracking gear 1      trk        60 kHz      4026/16 = 251.6  1946/256     5.0 MHz
 tracking gear 2      trk        60 kHz      2174/16 = 135.9  567/256      2.0 MHz
 ===================  =========  ==========  ===============  ===========  ============
 
 The acquisition word is rounded to whole units, and the tracking word keeps
-5 fractional bits for the modulator. The integrator is clamped at 40
-acquisition units or 64 tracking LSB.
+5 fractional bits for the modulator. The integrator is clamped at 80
+acquisition units or 64 tracking LSB. In acquisition the tracking bank takes
+what the rounding leaves, converted with the unit ratio (see Banks), so the
+acquisition gear acts on a fine output and not on 2 MHz steps. A 2 MHz step
+moves the phase by about 6 ps a cycle, and a preset start that was pulled in
+by whole units alone ended near the edge of its lock bound.
 
 Changes of gear keep the DCO frequency still:
 
-* When a new bank takes over, the old bank freezes at its last code and the
+* When the tracking bank takes over from the acquisition bank, the
+  acquisition bank is set to its integrator's level, rounded, without the
+  proportional term. The tracking integrator starts at the rounding residue
+  in tracking LSB (at most half a unit, about 17 LSB at the nominal ratio),
+  so tracking gear 1 takes over the proportional action at once. Freezing the
+  acquisition bank with the proportional term in it could leave it a whole
+  unit (33 LSB) off, past the carry limit (see the note on the acquisition
+  hand-over).
+* On any other change of bank the old bank freezes at its last code and the
   integrator starts at minus the proportional term, so the new bank starts at
-  its mid code (16 or 32).
+  its mid code (64 or 32).
 * At the shift from tracking gear 1 to gear 2 the integrator takes the change
   of the proportional term, and the shift sample still integrates with the
   old rho, so the output is exactly what gear 1 would have given.
 * At a preset start no loop is running yet. The integrator starts at the
   preset acquisition level alone, so the first sample already pulls the phase.
   With the offset instead, the acquisition gear did not move the code at all
-  in its 8 cycles (see the note on preset pull-in).
+  in its 8 cycles (see the note on preset pull-in). The integrator then holds
+  still for the rest of the preset acquisition, so that gear only pulls the
+  phase in and the frequency stays where the preset codes put it. The
+  tracking bank sits at ``preset_trk`` through the acquisition, and at the
+  hand-over the tracking integrator starts from that code plus the residue.
 
 Banks
 -----
@@ -214,7 +230,7 @@ a higher frequency:
 Port         Code                          Port value
 ===========  ============================  =======================================
 ``pvt_c``    PVT code, 7 bits, 64 is mid   ``~code``
-``acq_c``    0 to 32 units, 16 is mid      ``acq_c[i] = (i >= code)``
+``acq_c``    0 to 128 units, 64 is mid     ``acq_c[i] = (i >= code)``
 ``trk_c``    0 to 64 units, 32 is mid      ``trk_c[i] = (i >= integer part)``
 ``trk_d``    modulator carry               ``~carry``
 ===========  ============================  =======================================
@@ -222,12 +238,15 @@ Port         Code                          Port value
 A first-order modulator at the reference rate adds the 5 fractional bits of
 the tracking word into an accumulator, and its carry turns the extra unit
 on. In tracking, when the integrator (registered, so one sample late) is
-beyond 16 LSB either way, the acquisition bank moves one unit that way and
+beyond 24 LSB either way, the acquisition bank moves one unit that way and
 the integrator gives back the acquisition unit in tracking LSB in the same
 sample, so the frequency stays put. The give-back is the unit ratio that the
-K_DCO estimate measured, with 16 fractional bits, and 546133/65536 = 8.33
-(500 kHz over 60 kHz) until the first estimate. A preset start runs no
-estimate and keeps the nominal ratio.
+K_DCO estimate measured, with 16 fractional bits, and 2184533/65536 = 33.3
+(2 MHz over 60 kHz) until the first estimate. A preset start runs no
+estimate and keeps the nominal ratio. The carry limit must stay above half
+the ratio, or a carry lands beyond the opposite limit and the bank carries
+straight back. The dco bench measured about 39 LSB a unit at typical, so the
+limit is 24 rather than the 16 of the 0.5 MHz bank.
 
 Registers can override each bank's code at the ports (PVT, acquisition and
 tracking). The loop keeps running behind an override, and the modulator unit
@@ -247,7 +266,7 @@ normalise    0       period readings accumulate, PVT sweep      64 valid reading
 search       0       binary PVT search, residual check          64 cycles
 K_DCO        0       three slope counts at fixed bank codes     205 cycles
 acquire      1       acquisition gear on the acquisition bank   64 cycles (preset start: 8)
-track 1      2       tracking gear 1                            64 cycles (preset start: 10)
+track 1      2       tracking gear 1                            64 cycles (preset start: 14)
 track 2      3       tracking gear 2                            stays
 ===========  ======  =========================================  ==============================
 
@@ -266,7 +285,11 @@ takes 64 cycles, and it ends at the highest code that is not too fast, up to
 one PVT step (4 MHz) below the target, which the acquisition bank covers.
 
 The calibration-failure flag ``cal_fail`` is raised when that residual exceeds
-half the acquisition span (8 MHz, 0.32 cycle over the four cycles, 82/256).
+102 MHz (4.1 cycles over the four cycles, 1049/256). That is four fifths of
+the nominal half span of 128 MHz, because the unit shrinks toward the slow
+end of the band. With the whole half span as the limit, the logic bench's
+bad_target case (mid code at 3.45 GHz) stopped 127 MHz above the target and
+was not flagged, while the bank reached only 101 MHz of it.
 A target outside the PVT bank is flagged wherever the search stops. The loop
 still goes on through acquisition and tracking, and the flag stays until the
 next search.
@@ -274,12 +297,17 @@ next search.
 Preset start
 ~~~~~~~~~~~~
 
-With ``preset_en`` high the bank outputs show ``preset_pvt`` and
-``preset_acq`` straight from the inputs from the moment of reset, so the
-oscillator can start at those codes. Two samples after reset the sequencer
-loads the preset codes, realigns whole cycles and enters acquisition. It
-skips the normaliser wait, the search and the K_DCO estimate, moves to
-tracking gear 1 after 8 samples and to gear 2 after 10 more. The period
+With ``preset_en`` high the bank outputs show ``preset_pvt``,
+``preset_acq`` and ``preset_trk`` straight from the inputs from the moment
+of reset, so the oscillator can start at those codes. Two samples after
+reset the sequencer loads the preset codes, realigns whole cycles and enters
+acquisition. It skips the normaliser wait, the search and the K_DCO
+estimate, moves to tracking gear 1 after 8 samples and to gear 2 after 14
+more. The tracking code is part of the preset because the nearest
+acquisition code leaves up to half a unit, about 1 MHz, which tracking gear 2
+took tens of cycles to take up (see the note on the second acquisition bank
+attempt). The loop bench's tuning picks it from the frequency measured at the
+preset PVT and acquisition codes and the measured tracking gain. The period
 estimate takes its first valid reading at once, and is refreshed in
 tracking as described above.
 
@@ -306,18 +334,20 @@ and counts the change of PHE over the next 64 reference cycles:
 =========  ===========================  ==============================
 Segment    Banks                        Slope
 =========  ===========================  ==============================
-1          acquisition 24, tracking 32  S1 = residual + 8 acq units
-2          acquisition 8, tracking 32   S2 = residual - 8 acq units
-3          acquisition 16, tracking 64  S3 = residual + 32 trk LSB
+1          acquisition 68, tracking 32  S1 = residual + 4 acq units
+2          acquisition 60, tracking 32  S2 = residual - 4 acq units
+3          acquisition 64, tracking 64  S3 = residual + 32 trk LSB
 =========  ===========================  ==============================
 
 A slope is minus the change of PHE, in 1/256 cycle, so a faster DCO gives a
-larger one. ``S1 - S2`` is 16 acquisition units over 64 cycles (1311 at
-500 kHz) and ``2 S3 - S1 - S2`` is 64 tracking LSB over 64 cycles (629 at
+larger one. ``S1 - S2`` is 8 acquisition units over 64 cycles (2621 at
+2 MHz) and ``2 S3 - S1 - S2`` is 64 tracking LSB over 64 cycles (629 at
 60 kHz), with the residual frequency error taken out. Three sequential
 dividers then give the scale of each bank's gains, nominal over measured
 with 8 fractional bits and clamped to 0.5 to 2, and the unit ratio
-``4 (S1 - S2) / (2 S3 - S1 - S2)`` with 16 fractional bits. The acquisition
+``8 (S1 - S2) / (2 S3 - S1 - S2)`` with 16 fractional bits. Four units
+either way keep each slope within the 16 cycles that PHE spans, with a PVT
+step of residual on top, at fast (2.1 MHz units). The acquisition
 scale is ready 32 clocks after segment 2, before acquisition starts, and the
 tracking scale and the ratio 32 clocks into acquisition. The filter uses
 each nominal gain times its trim and its bank's scale, so the product of
@@ -404,7 +434,7 @@ Address  Name             R/W  Fields                                           
 0        control          RW   [5:0] FCW, [6] FCW from this register, [7]       32
                                 force gear, [9:8] forced gear
 1        pvt_override     RW   [6:0] PVT code, [15] enable                      0
-2        acq_override     RW   [5:0] acquisition code (0 to 32), [15] enable    0
+2        acq_override     RW   [7:0] acquisition code (0 to 128), [15] enable   0
 3        trk_override     RW   [6:0] tracking code (0 to 64), [15] enable       0
 4        alpha_acq        RW   [11:0] trim of acquisition alpha, 256ths         256
 5        rho_acq          RW   [11:0] trim of acquisition rho                   256
@@ -436,7 +466,8 @@ Port             Dir  Bits   Meaning
 ``fcw``          in   6      31 or 32
 ``preset_en``    in   1      preset start
 ``preset_pvt``   in   7      PVT code of the preset start
-``preset_acq``   in   5      acquisition code of the preset start
+``preset_acq``   in   7      acquisition code of the preset start
+``preset_trk``   in   7      tracking code of the preset start (0 to 64)
 ``ckv_div``      in   1      counter's top bit, clock of the reference monitor
 ``reg_clk``      in   1      register clock
 ``reg_write``    in   1      write strobe, sampled on ``reg_clk``
@@ -445,7 +476,7 @@ Port             Dir  Bits   Meaning
 ``reg_rdata``    out  16     read data of ``reg_address``
 ``reg_busy``     out  1      a register transfer to ckr is pending
 ``pvt_c``        out  7      PVT bank, 1 = large capacitance
-``acq_c``        out  32     acquisition bank, 1 = large capacitance
+``acq_c``        out  128    acquisition bank, 1 = large capacitance
 ``trk_c``        out  64     tracking bank, 1 = large capacitance
 ``trk_d``        out  1      modulated tracking unit, 1 = large capacitance
 ``mode``         out  2      0 PVT, 1 acquisition, 2 and 3 tracking gears
@@ -459,12 +490,12 @@ d_cosim wrapper
 ---------------
 
 ``ragvane_cosim`` lets ngspice run the logic through d_cosim with Icarus
-(``simulation="ivlng"``). It has one 95-bit input vector and one 120-bit
+(``simulation="ivlng"``). It has one 104-bit input vector and one 216-bit
 output vector. The Icarus shim of d_cosim keeps each Verilog port in a single
 32-bit word and garbles a wider port, so each vector is cut into ports of at
-most 32 bits: ``din0``, ``din1`` and ``din2`` hold input elements 0 to 31,
-32 to 63 and 64 to 94, and ``dout0`` to ``dout3`` hold output elements 0 to
-31, 32 to 63, 64 to 95 and 96 to 119. Icarus keeps the declared port order,
+most 32 bits: ``din0`` to ``din3`` hold input elements 0 to 31, 32 to 63,
+64 to 95 and 96 to 103, and ``dout0`` to ``dout6`` hold output elements in runs of
+32 from 0, the last one 192 to 215. Icarus keeps the declared port order,
 and within a port the first node on the A-device line is the most
 significant bit, so the element numbers below are simply the positions on
 the A-device line. The bank bits leave inverted, because kit inverters drive
@@ -514,7 +545,8 @@ Element     Signal
 76 to 81    fcw[5] to fcw[0]
 82          preset_en
 83 to 89    preset_pvt[6] to [0]
-90 to 94    preset_acq[4] to [0]
+90 to 96    preset_acq[6] to [0]
+97 to 103   preset_trk[6] to [0]
 ==========  =========================
 
 Outputs, in A-device order. "Drive" is the input of the kit inverter whose
@@ -525,15 +557,16 @@ capacitance:
 Element     Signal
 ==========  =======================================
 0 to 6      drive of p6 to p0 (``~pvt_c``)
-7 to 38     drive of a31 to a0 (``~acq_c``)
-39 to 102   drive of t63 to t0 (``~trk_c``)
-103         drive of td (``~trk_d``)
-104, 105    mode[1], mode[0]
-106 to 118  phe[12] to phe[0]
-119         cal_fail
+7 to 134    drive of a127 to a0 (``~acq_c``)
+135 to 198  drive of t63 to t0 (``~trk_c``)
+199         drive of td (``~trk_d``)
+200, 201    mode[1], mode[0]
+202 to 214  phe[12] to phe[0]
+215         cal_fail
 ==========  =======================================
 
-We checked the wrapper once by hand (outside CI) in ngspice, with a small
+We checked the first wrapper (95 inputs and 120 outputs, with a 32-unit
+acquisition bank) once by hand (outside CI) in ngspice, with a small
 deck in which pulse and constant sources drive every input through
 ``adc_bridge`` and d_cosim runs the compiled wrapper. The outputs were
 dumped with ``eprvcd`` (which takes at most 93 nodes per call, so two calls)
@@ -549,6 +582,10 @@ input bridges             ``adc_bridge in_low=0.6 in_high=0.6``, rise and fall d
 d_cosim                   ``delay=10p queue_size=256``
 output bridges            ``dac_bridge out_low=0 out_high=1.2``, t_rise and t_fall 20 ps
 ========================  ==================================================
+
+The wrapper for the 128-unit bank and the preset tracking code has not had
+that check. It runs in the loop bench's settling and transistor runs, and the
+reset test drives it from the same nets as the logic.
 
 The d_cosim output delay defaults to 1 ns and must be set. The queue is
 larger than the default 128 because a ckr edge and a new snapshot can change
@@ -632,50 +669,50 @@ boundary:
 ==========================  ===================================================  =====================================================
 Case                        Setting                                              Result
 ==========================  ===================================================  =====================================================
-cold31                      FCW 31, 8 ps step, mid code at 3.12 GHz              locked from cycle 510 (5.1 us), lock flag from 520
+cold31                      FCW 31, 8 ps step, mid code at 3.12 GHz              locked from cycle 510 (5.1 us), lock flag from 522
 cold32                      FCW 32                                               locked from cycle 510 (5.1 us), lock flag from 509
-preset31                    preset codes, DCO 60 ps early, FCW 31                locked from cycle 27 (bound 35), lock flag from 81
-preset32                    preset codes, DCO 60 ps early, FCW 32                locked from cycle 27, lock flag from 80
-preset_slow                 11.5 ps step (P = 28), DCO 60 ps late                locked from cycle 27, lock flag from 80
-preset_fast                 6.1 ps step (true P 53), DCO 60 ps early             **miss**: locked from cycle 107 (bound 35)
+preset31                    preset codes, DCO 60 ps early, FCW 31                locked from cycle 31 (bound 35), lock flag from 81
+preset32                    preset codes, DCO 60 ps early, FCW 32                locked from cycle 31, lock flag from 80
+preset_slow                 11.5 ps step (P = 28), DCO 60 ps late                locked from cycle 31, lock flag from 80
+preset_fast                 6.1 ps step (true P 53), DCO 60 ps early             **miss**: locked from cycle 117 (bound 35)
 steps28                     cold, 11.5 ps step                                   locked from cycle 466 (4.7 us)
-steps52                     cold, 6.1 ps step                                    locked from cycle 676 (6.8 us), estimate 53 to 51
-kdco_low                    cold, tracking K_DCO at 0.8                          locked from 510, estimate -1.5%, effective +1.4%
-kdco_high                   cold, tracking K_DCO at 1.2                          locked from 510, estimate +0.5%, effective -0.9%
-kdco_low_slow               K_DCO at 0.8, 11.5 ps step, first edge 60 ps         locked from 466, estimate -0.3%, effective +0.2%
-kdco_high_slow              K_DCO at 1.2, FCW 32, 11.5 ps, first edge 200 ps     locked from 466, estimate +2.1%, effective -2.4%
+steps52                     cold, 6.1 ps step                                    locked from cycle 668 (6.7 us), estimate 51 at the end
+kdco_low                    cold, tracking K_DCO at 0.8                          locked from 510, estimate -2.8%, effective +2.7%
+kdco_high                   cold, tracking K_DCO at 1.2                          locked from 510, estimate -1.1%, effective +1.1%
+kdco_low_slow               K_DCO at 0.8, 11.5 ps step, first edge 60 ps         locked from 466, estimate -0.4%, effective +0.3%
+kdco_high_slow              K_DCO at 1.2, FCW 32, 11.5 ps, first edge 200 ps     locked from 466, estimate -1.7%, effective +1.6%
 band_low                    cold, mid code at 3.075 GHz                          locked from cycle 530 (5.3 us)
 band_high                   cold, mid code at 3.29 GHz, FCW 32                   locked from cycle 493 (4.9 us)
 bubbles                     cold, a one-stage bubble in most snapshots           locked from cycle 510
 fcw_change                  FCW 31 to 32 at cycle 900 (in tracking)              one restart, locked again from cycle 1297
-fcw_search                  FCW 31 to 32 at the first search sample              no second search, locked from cycle 517
+fcw_search                  FCW 31 to 32 at the first search sample              no second search, locked from cycle 511
 fcw_search29                the same at the 29th search sample                   locked from cycle 540
 fcw_search61                FCW 32 to 31 at the 61st search sample               locked from cycle 572
-drift                       preset, +1 kHz per cycle, acq units 10% big          locked from cycle 27 to 3000, acquisition 7 to 4
+drift                       preset, +1 kHz per cycle, acq units 10% big          locked from cycle 31 to 3000, acquisition 64 to 62
 drift_cold                  cold, acq units 10% big, +1 kHz per cycle from       within one step from cycle 510 to 3600, acquisition
-                            cycle 600                                            23 to 20, measured unit ratio 9.11
+                            cycle 600                                            65 to 67, measured unit ratio 30.4
 drift_cold_down             cold, FCW 32, acq units 10% small, -1 kHz per        within one step from cycle 510 to 3600, acquisition
-                            cycle from cycle 600                                 21 to 25, measured unit ratio 7.69
+                            cycle from cycle 600                                 66 to 67, measured unit ratio 24.1
 bad_target                  mid code at 3.45 GHz, FCW 31                         ``cal_fail`` raised, search ended at code 0
-gap                         preset, 10 us gap, reference back 0.45 cycle off     flag fell 60 ns into the gap, rose 86 cycles after
-                                                                                 it, 20 ps reached in 21 cycles, no restart
-gap_negative                the same at FCW 32, 0.45 cycle the other way         flag fell after 55 ns, rose after 121 cycles, 20 ps
-                                                                                 reached in 81 cycles, no restart
-gap_worst                   preset, 0.9 MHz step (15 tracking LSB) before a      flag rose 123 cycles after the gap, 20 ps reached
-                            10 us gap, reference back 0.49 cycle off             in 82 cycles, no loss, no restart
-gap_worst_negative          the same with the step and the phase the other way   flag rose 81 cycles after, 20 ps in 17 cycles
-gap_worst_mixed             step -0.9 MHz, phase +0.49 cycle                     flag rose 81 cycles after, 20 ps in 17 cycles
-gap_worst_mixed_negative    step +0.9 MHz, phase -0.49 cycle                     flag rose 132 cycles after, 20 ps in 85 cycles
+gap                         preset, 10 us gap, reference back 0.45 cycle off     flag fell 60 ns into the gap, rose 80 cycles after
+                                                                                 it, 20 ps reached in 16 cycles, no restart
+gap_negative                the same at FCW 32, 0.45 cycle the other way         flag fell after 55 ns, rose after 88 cycles, 20 ps
+                                                                                 reached in 65 cycles, no restart
+gap_worst                   preset, 0.9 MHz step (15 tracking LSB) before a      flag rose 86 cycles after the gap, 20 ps reached
+                            10 us gap, reference back 0.49 cycle off             in 52 cycles, no loss, no restart
+gap_worst_negative          the same with the step and the phase the other way   flag rose 87 cycles after, 20 ps in 23 cycles
+gap_worst_mixed             step -0.9 MHz, phase +0.49 cycle                     flag rose 87 cycles after, 20 ps in 23 cycles
+gap_worst_mixed_negative    step +0.9 MHz, phase -0.49 cycle                     flag rose 87 cycles after, 20 ps in 73 cycles
 loss_in_range               preset, +4 MHz step in lock                          4 losses, each realigned, no restart, locked again
-                                                                                 from cycle 565
-loss_at_end                 preset, +30 MHz step in lock                         acquisition bank at 32, search restarted once,
-                                                                                 locked again from cycle 752
+                                                                                 from cycle 480
+loss_at_end                 preset, +150 MHz step in lock, beyond the            acquisition bank at 0, search restarted once,
+                            acquisition bank's reach                             locked again from cycle 884
 registers                   force acquisition, overrides, trim read-back,        mode held at 1 for 80 cycles, overrides at the ports,
                             FCW 32 from the register, status reads               one restart, locked from cycle 1123, status as expected
 start_3100                  cold, DCO at 3.1002 GHz, first edge 250 ps after     64 readings before the search, locked from cycle 518
                             fref
 start_3100_fast             the same with 6.1 ps steps                           64 readings, P = 52, locked from cycle 614
-supply_step                 preset, TDC step 8 to 8.94 ps at cycle 200           estimate 40 to 37 (true 36), static shift 9.4 ps
+supply_step                 preset, TDC step 8 to 8.94 ps at cycle 200           estimate 40 to 37 (true 36), static shift 9.3 ps
 supply_step_fast            cold, TDC step 6.1 to 6.82 ps at cycle 900           high-time refresh, estimate 51 to 45 (true 46),
                                                                                  static shift 0.1 ps
 edges_sawtooth              cold, code edges from ``tests/cases``: 8 ps mean     locked from cycle 510
@@ -686,10 +723,10 @@ reset                       cold inputs                                         
 reset_preset                preset inputs                                        805 checks, no unknown output
 ==========================  ===================================================  =====================================================
 
-The bench prints ``failures = 0``, ``cases = 40``, ``bad_target_flagged = 1``
+The bench prints ``failures = 0``, ``cases = 42``, ``bad_target_flagged = 1``
 and ``unknown_outputs = 0``. Over the cold cases the K_DCO estimate lies
-within 3.1% of the model's gain at the final codes for tracking and 1.0% for
-acquisition, and the effective tracking gain within 2.8% of nominal. Cold
+within 3.5% of the model's gain at the final codes for tracking and 0.3% for
+acquisition, and the effective tracking gain within 3.6% of nominal. Cold
 lock is 4.7 to 6.8 us against the specification's 8 us. The longest is the
 fast step, where only about one snapshot in five holds two rising edges and
 the normaliser leaves on its 256-cycle timeout with 52 readings. Note that
@@ -720,12 +757,12 @@ Open items
   period, so the lock point can sit up to half a step (3 to 6 ps) from where
   the true period would put it (``supply_step``: 9.4 ps with the estimate at
   37 against 36 at 8.94 ps). This counts against the static-phase bound.
-* Carry at the hand-over. The tracking integrator starts at minus the
-  proportional term, so a phase error above about 1/16 cycle at the end of
-  acquisition makes the first tracking sample carry into the acquisition
-  bank. The give-back now uses the measured unit ratio, so the frequency
-  error of each carry is the ratio's error (1 to 3% in the bench) of one
-  acquisition unit.
+* Carry at the hand-over. The tracking integrator starts at the rounding
+  residue of the acquisition level, up to about 17 LSB, so a large phase
+  error at the end of acquisition can still make an early tracking sample
+  carry into the acquisition bank. The give-back uses the measured unit
+  ratio, so the frequency error of each carry is the ratio's error (1 to 3%
+  in the bench) of one acquisition unit, 20 to 60 kHz.
 * Area. The three dividers and the gain multipliers of the estimate and the
   trims, and the high-time refresh, took the Yosys generic cell count of the
   logic from about 10,600 to about 19,600.

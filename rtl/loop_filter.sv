@@ -114,8 +114,8 @@ module loop_filter #(
   assign increment   = 32'(phe) * 32'(rho_of(gear_shift ? gear_q : gear));
   assign give_back   = carry_up ? -32'(acq_unit_in_trk) : carry_down ? 32'(acq_unit_in_trk) : 32'sd0;
 
-  // Hand-over to tracking. A 1.6 MHz unit left one step off by the last proportional kick is a step of about
-  // 27 tracking LSB, past the carry limit, and it held a preset start out of lock for tens of cycles.
+  // Hand-over to tracking. A 2 MHz unit left one step off by the last proportional kick is a step of about
+  // 33 tracking LSB, past the carry limit, and it held a preset start out of lock for tens of cycles.
   logic               hand_over;
   logic signed [31:0] acq_held;
   logic signed [31:0] residue;
@@ -140,6 +140,9 @@ module loop_filter #(
       integ_sum = (32'(start_level) <<< 16) - prop;
     else if (gear_shift)
       integ_sum = 32'(integ) + increment + prop_before - prop;
+    // A preset start trusts its codes for frequency, so its short acquisition pulls the phase without
+    // integrating. Integrating there wound up the phase step and left the loop a tracking LSB or two off
+    // frequency, near the lock bound, for tens of cycles.
     else if (preset_acquire)
       integ_sum = 32'(integ);
     else
@@ -166,23 +169,8 @@ module loop_filter #(
   logic signed [31:0] acq_level;
   logic signed [31:0] trk_level;
 
-  // In acquisition the tracking bank carries what the whole units round off, so the gear acts on a fine
-  // output. A 2 MHz unit rounded off alone kicks the phase by 6 ps a cycle and left a preset start near the
-  // lock bound.
-  logic signed [31:0] acq_units;
-  logic signed [31:0] acq_fraction;
-  logic signed [63:0] fraction_in_trk;
-
-  assign acq_units       = (total + 32'sd32768) >>> 16;
-  assign acq_fraction    = total - (acq_units <<< 16);
-  assign fraction_in_trk = (64'(acq_fraction) * 64'(acq_unit_in_trk)) >>> 16;
-
-  assign acq_level = ACQ_MID + (hand_over ? acq_held : acq_units);
+  assign acq_level = ACQ_MID + (hand_over ? acq_held : (total + 32'sd32768) >>> 16);
   assign trk_level = (TRK_MID * 32) + (total >>> 11);
-
-  logic signed [31:0] acq_trk_level;
-
-  assign acq_trk_level = (TRK_MID + 32'(trk_base)) * 32 + 32'(fraction_in_trk >>> 11);
 
   always_comb begin
     acq_word = 8'(ACQ_MID);
@@ -190,22 +178,22 @@ module loop_filter #(
     if (gear == GEAR_ACQ || hand_over)
       acq_word = acq_level < 0 ? 8'd0 : acq_level > ACQ_UNITS ? 8'(ACQ_UNITS) : 8'(acq_level);
     if (gear == GEAR_ACQ)
-      trk_word = acq_trk_level < 0 ? 12'd0 : acq_trk_level > TRK_MAX ? 12'(TRK_MAX) : 12'(acq_trk_level);
+      trk_word = 12'((TRK_MID + 32'(trk_base)) * 32);
     if (on_track_bank)
       trk_word = trk_level < 0 ? 12'd0 : trk_level > TRK_MAX ? 12'(TRK_MAX) : 12'(trk_level);
   end
 
   always_ff @(posedge ckr or negedge rst_n)
     if (!rst_n) begin
-      integ      <= '0;
-      gear_q     <= GEAR_PVT;
-      trk_base_q <= '0;
+      integ            <= '0;
+      gear_q           <= GEAR_PVT;
+      trk_base_q       <= '0;
       preset_acquire_q <= 1'b0;
     end else if (advance) begin
+      integ            <= 26'(integ_next);
+      gear_q           <= gear;
+      trk_base_q       <= gear == GEAR_ACQ ? trk_base : 8'sd0;
       preset_acquire_q <= preset_acquire;
-      integ      <= 26'(integ_next);
-      gear_q     <= gear;
-      trk_base_q <= gear == GEAR_ACQ ? trk_base : 8'sd0;
     end
 
 endmodule
