@@ -187,11 +187,7 @@ tracking gear 2      trk        60 kHz      2174/16 = 135.9  567/256      2.0 MH
 
 The acquisition word is rounded to whole units, and the tracking word keeps
 5 fractional bits for the modulator. The integrator is clamped at 80
-acquisition units or 64 tracking LSB. In acquisition the tracking bank takes
-what the rounding leaves, converted with the unit ratio (see Banks), so the
-acquisition gear acts on a fine output and not on 2 MHz steps. A 2 MHz step
-moves the phase by about 6 ps a cycle, and a preset start that was pulled in
-by whole units alone ended near the edge of its lock bound.
+acquisition units or 64 tracking LSB.
 
 Changes of gear keep the DCO frequency still:
 
@@ -669,18 +665,18 @@ boundary:
 ==========================  ===================================================  =====================================================
 Case                        Setting                                              Result
 ==========================  ===================================================  =====================================================
-cold31                      FCW 31, 8 ps step, mid code at 3.12 GHz              locked from cycle 510 (5.1 us), lock flag from 522
+cold31                      FCW 31, 8 ps step, mid code at 3.12 GHz              locked from cycle 510 (5.1 us), lock flag from 515
 cold32                      FCW 32                                               locked from cycle 510 (5.1 us), lock flag from 509
-preset31                    preset codes, DCO 60 ps early, FCW 31                locked from cycle 31 (bound 35), lock flag from 81
+preset31                    preset codes, DCO 60 ps early, FCW 31                locked from cycle 31 (bound 35), lock flag from 80
 preset32                    preset codes, DCO 60 ps early, FCW 32                locked from cycle 31, lock flag from 80
 preset_slow                 11.5 ps step (P = 28), DCO 60 ps late                locked from cycle 31, lock flag from 80
-preset_fast                 6.1 ps step (true P 53), DCO 60 ps early             **miss**: locked from cycle 117 (bound 35)
+preset_fast                 6.1 ps step (true P 53), DCO 60 ps early             **miss**: locked from cycle 94 (bound 35)
 steps28                     cold, 11.5 ps step                                   locked from cycle 466 (4.7 us)
-steps52                     cold, 6.1 ps step                                    locked from cycle 668 (6.7 us), estimate 51 at the end
-kdco_low                    cold, tracking K_DCO at 0.8                          locked from 510, estimate -2.8%, effective +2.7%
-kdco_high                   cold, tracking K_DCO at 1.2                          locked from 510, estimate -1.1%, effective +1.1%
-kdco_low_slow               K_DCO at 0.8, 11.5 ps step, first edge 60 ps         locked from 466, estimate -0.4%, effective +0.3%
-kdco_high_slow              K_DCO at 1.2, FCW 32, 11.5 ps, first edge 200 ps     locked from 466, estimate -1.7%, effective +1.6%
+steps52                     cold, 6.1 ps step                                    locked from cycle 665 (6.7 us), estimate 51 at the end
+kdco_low                    cold, tracking K_DCO at 0.8                          locked from 510, estimate -1.5%, effective +1.4%
+kdco_high                   cold, tracking K_DCO at 1.2                          locked from 510, estimate +0.6%, effective -0.9%
+kdco_low_slow               K_DCO at 0.8, 11.5 ps step, first edge 60 ps         locked from 466, estimate -3.9%, effective +3.9%
+kdco_high_slow              K_DCO at 1.2, FCW 32, 11.5 ps, first edge 200 ps     locked from 466, estimate -0.7%, effective +0.6%
 band_low                    cold, mid code at 3.075 GHz                          locked from cycle 530 (5.3 us)
 band_high                   cold, mid code at 3.29 GHz, FCW 32                   locked from cycle 493 (4.9 us)
 bubbles                     cold, a one-stage bubble in most snapshots           locked from cycle 510
@@ -688,36 +684,36 @@ fcw_change                  FCW 31 to 32 at cycle 900 (in tracking)             
 fcw_search                  FCW 31 to 32 at the first search sample              no second search, locked from cycle 511
 fcw_search29                the same at the 29th search sample                   locked from cycle 540
 fcw_search61                FCW 32 to 31 at the 61st search sample               locked from cycle 572
-drift                       preset, +1 kHz per cycle, acq units 10% big          locked from cycle 31 to 3000, acquisition 64 to 62
+drift                       preset, +1 kHz per cycle, acq units 10% big          locked from cycle 31 to 3000, acquisition 64 to 63
 drift_cold                  cold, acq units 10% big, +1 kHz per cycle from       within one step from cycle 510 to 3600, acquisition
-                            cycle 600                                            65 to 67, measured unit ratio 30.4
+                            cycle 600                                            65 to 66, measured unit ratio 37.0
 drift_cold_down             cold, FCW 32, acq units 10% small, -1 kHz per        within one step from cycle 510 to 3600, acquisition
-                            cycle from cycle 600                                 66 to 67, measured unit ratio 24.1
+                            cycle from cycle 600                                 65 to 66, measured unit ratio 29.9
 bad_target                  mid code at 3.45 GHz, FCW 31                         ``cal_fail`` raised, search ended at code 0
 gap                         preset, 10 us gap, reference back 0.45 cycle off     flag fell 60 ns into the gap, rose 80 cycles after
                                                                                  it, 20 ps reached in 16 cycles, no restart
-gap_negative                the same at FCW 32, 0.45 cycle the other way         flag fell after 55 ns, rose after 88 cycles, 20 ps
-                                                                                 reached in 65 cycles, no restart
-gap_worst                   preset, 0.9 MHz step (15 tracking LSB) before a      flag rose 86 cycles after the gap, 20 ps reached
-                            10 us gap, reference back 0.49 cycle off             in 52 cycles, no loss, no restart
-gap_worst_negative          the same with the step and the phase the other way   flag rose 87 cycles after, 20 ps in 23 cycles
-gap_worst_mixed             step -0.9 MHz, phase +0.49 cycle                     flag rose 87 cycles after, 20 ps in 23 cycles
-gap_worst_mixed_negative    step +0.9 MHz, phase -0.49 cycle                     flag rose 87 cycles after, 20 ps in 73 cycles
+gap_negative                the same at FCW 32, 0.45 cycle the other way         flag fell after 55 ns, rose after 80 cycles, 20 ps
+                                                                                 reached in 16 cycles, no restart
+gap_worst                   preset, 0.9 MHz step (15 tracking LSB) before a      flag rose 83 cycles after the gap, 20 ps reached
+                            10 us gap, reference back 0.49 cycle off             in 19 cycles, no loss, no restart
+gap_worst_negative          the same with the step and the phase the other way   flag rose 76 cycles after, 20 ps in 12 cycles
+gap_worst_mixed             step -0.9 MHz, phase +0.49 cycle                     flag rose 77 cycles after, 20 ps in 14 cycles
+gap_worst_mixed_negative    step +0.9 MHz, phase -0.49 cycle                     flag rose 83 cycles after, 20 ps in 19 cycles
 loss_in_range               preset, +4 MHz step in lock                          4 losses, each realigned, no restart, locked again
-                                                                                 from cycle 480
+                                                                                 from cycle 495
 loss_at_end                 preset, +150 MHz step in lock, beyond the            acquisition bank at 0, search restarted once,
-                            acquisition bank's reach                             locked again from cycle 884
+                            acquisition bank's reach                             locked again from cycle 999
 registers                   force acquisition, overrides, trim read-back,        mode held at 1 for 80 cycles, overrides at the ports,
                             FCW 32 from the register, status reads               one restart, locked from cycle 1123, status as expected
 start_3100                  cold, DCO at 3.1002 GHz, first edge 250 ps after     64 readings before the search, locked from cycle 518
                             fref
-start_3100_fast             the same with 6.1 ps steps                           64 readings, P = 52, locked from cycle 614
-supply_step                 preset, TDC step 8 to 8.94 ps at cycle 200           estimate 40 to 37 (true 36), static shift 9.3 ps
+start_3100_fast             the same with 6.1 ps steps                           64 readings, P = 53, locked from cycle 614
+supply_step                 preset, TDC step 8 to 8.94 ps at cycle 200           estimate 40 to 37 (true 36), static shift 7.9 ps
 supply_step_fast            cold, TDC step 6.1 to 6.82 ps at cycle 900           high-time refresh, estimate 51 to 45 (true 46),
-                                                                                 static shift 0.1 ps
+                                                                                 static shift -0.9 ps
 edges_sawtooth              cold, code edges from ``tests/cases``: 8 ps mean     locked from cycle 510
                             with a 4 ps sawtooth every 8 stages
-pvt_map                     cold, FCW 32, PVT map from ``tests/cases``: bits     locked from cycle 510, tracking estimate +1.3%
+pvt_map                     cold, FCW 32, PVT map from ``tests/cases``: bits     locked from cycle 510, tracking estimate -0.9%
                             6 to 8% off their weights, code 63 above code 64
 reset                       cold inputs                                          805 checks, no unknown output
 reset_preset                preset inputs                                        805 checks, no unknown output

@@ -72,8 +72,9 @@ Gears
 -----
 
 The same rule sizes the two faster gears. The acquisition gear works in
-acquisition units of 1.6 MHz, the 128-unit bank's nominal step. Tracking gear 1 is wider than the final gear
-so that a preset start pulls in within the 35 cycles of the transistor run.
+acquisition units of 2 MHz, the 128-unit bank's nominal step. Tracking gear 1
+is wider than the final gear so that a preset start pulls in within the 35
+cycles of the transistor run.
 With gear 1 at 4 MHz the Icarus bench locked a preset start at FCW 32 within
 one TDC step only from cycle 61, and at 5 MHz from cycle 27.
 
@@ -89,13 +90,13 @@ one TDC step only from cycle 61, and at 5 MHz from cycle 27.
      - -3 dB point at 0.8, 1.0, 1.2
      - Peaking at 0.8, 1.0, 1.2
    * - acquisition
-     - 1.6 MHz
+     - 2 MHz
      - 3 MHz
-     - 6.813
-     - 0.148
-     - 109, 38
+     - 5.46
+     - 0.119
+     - 87, 31
      - 2.27, 2.99, 3.87 MHz
-     - 1.49, 1.29, 1.15 dB
+     - 1.52, 1.31, 1.17 dB
    * - tracking gear 1
      - 60 kHz
      - 5 MHz
@@ -115,17 +116,21 @@ one TDC step only from cycle 61, and at 5 MHz from cycle 27.
 
 The acquisition bank has no modulator, so its output is rounded to whole
 units and these small-signal figures hold only while PHE is large against a
-unit's worth (about 1/7 cycle).
+unit's worth (about 1/5 cycle). A preset start does not integrate in its
+short acquisition (see the logic description), so there the gear is
+proportional only.
 
 Fixed point
 -----------
 
 The RTL holds alpha in sixteenths of an LSB per cycle and rho in 256ths, as
-16-bit signed constants. Rounding changes alpha by at most 0.02% and rho by at
-most 0.2%, and the table above already uses the rounded values. PHE has 8
-fractional bits (1/256 cycle, 1.2 ps at 3.1 GHz), so the proportional term
-comes out with 12 fractional bits of an LSB and the integrator steps with 16,
-and both are kept in full. The tracking word keeps 5 fractional bits, which
+16-bit signed constants. The alpha and rho columns above are the exact values,
+and the response columns use the rounded constants. Rounding moves the
+tracking gears' alpha and rho by less than 0.05%. The acquisition gear's
+constants are small, so rounding moves its alpha by 0.4% and its rho by 1.6%.
+PHE has 8 fractional bits (1/256 cycle, 1.2 ps at 3.1 GHz), so the
+proportional term comes out with 12 fractional bits of an LSB and the
+integrator steps with 16, and both are kept in full. The tracking word keeps 5 fractional bits, which
 the first-order modulator turns into the extra unit, so the tracking bank
 resolves 60/32 = 1.9 kHz on average. ``tests/test_gains.py`` checks that the
 constants in ``rtl/loop_filter.sv`` match what the script computes.

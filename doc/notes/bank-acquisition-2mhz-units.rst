@@ -1,0 +1,36 @@
+Acquisition bank of 2 MHz units, second attempt
+===============================================
+
+The first attempt's trial had shown that 128 acquisition units of about
+2 MHz hold the drift ramp, and that the preset start then locked too late.
+We took that trial's unit (5.4 um by 0.32 um, fixed tank capacitor 0.64 pF,
+nominal step 2 MHz in the logic and the model) and worked on the preset
+start in the logic bench, where three failures came up.
+
+The preset start first. We added a preset tracking code, so that the preset
+leaves only half a tracking LSB of frequency error instead of up to half an
+acquisition unit. That alone brought preset31 to cycle 49 and preset32 to
+cycle 39, against the bound of 35. The traces showed why. The short
+acquisition integrates the 60 ps phase step of the start, and after the
+hand-over the loop sits one or two tracking LSB off frequency, so the phase
+creeps between 7 and 8.5 ps against the 8 ps bound for tens of cycles while
+gear 2's integrator takes the rest out at a few hundredths of an LSB a
+cycle. Putting the acquisition gear's rounding on the tracking bank as well
+made it worse (cycles 63 and 48), and we took that back out. What mended it
+was to stop the integrator for the preset acquisition, which then only
+pulls the phase, while the preset codes hold the frequency. Every preset
+case of the logic bench (preset31, preset32, preset_slow, count_glitch,
+count_glitch32, drift) now locks from cycle 31.
+
+The calibration-failure limit was then set to half the new span, 128 MHz,
+and the bad_target case (mid code at 3.45 GHz) was no longer flagged. Its
+search stopped at PVT code 0, 127 MHz above the target, just inside the
+limit, while the bank at its end reached only 101 MHz of that, because the
+unit shrinks toward the slow end of the band. The limit is now 102 MHz, as
+it was for the first attempt.
+
+The dco bench measured 39 tracking LSB per acquisition unit at typical
+(2.07 MHz against 53 kHz), more than twice the carry limit of 16 LSB. A
+carry would then land past the opposite limit and carry straight back, so
+we raised the limit to 24 LSB before running the model. No run has shown
+that chatter, because none ran with 2 MHz units and a limit of 16.
