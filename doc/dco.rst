@@ -16,7 +16,7 @@ Tank
 
 At 3.15 GHz the 1.0 nH coil needs 2.55 pF across the tank. Near that point
 one femtofarad of differential capacitance moves the frequency by 0.62 MHz,
-so a 4 MHz PVT step is 6.5 fF, a 1.6 MHz acquisition unit 2.6 fF and a
+so a 4 MHz PVT step is 6.5 fF, a 2 MHz acquisition unit 3.3 fF and a
 60 kHz tracking unit 0.1 fF. The tank at typical is made up as follows
 (differential capacitance, schematic, from small-signal AC at the tank's
 common mode and from the dco bench). The acquisition row is taken from its
@@ -29,14 +29,14 @@ measured gain, because the AC runs were made on the 32-unit bank.
      - Capacitance
      - Notes
    * - Fixed cap_cmim in dco_core
-     - 0.81 pF
+     - 0.64 pF
      - sets the mid code, cut from 1.26 pF for the 128-unit acquisition bank
    * - PVT bank
      - 0.12 to 1.05 pF
      - 8.3 fF per LSB when on, 1.6 fF when off
    * - Acquisition bank
-     - about 0.32 pF from end to end
-     - about 2.5 fF per unit over the swing
+     - about 0.43 pF from end to end
+     - about 3.3 fF per unit over the swing
    * - Tracking bank
      - 7 to 13 fF
      - 0.095 fF per unit over the swing
@@ -115,15 +115,16 @@ well to the code pin instead was rejected, because with the pin at 0 V the
 gate then accumulates the well over the top of the swing and the unit is
 large in both states.
 
-The acquisition unit is 4 um by 0.32 um and the tracking unit 0.18 um by
+The acquisition unit is 5.4 um by 0.32 um and the tracking unit 0.18 um by
 0.24 um. The acquisition unit was 1 um wide while the bank had 32 units.
-DR-18 asks for 128 units of about 1.6 MHz, and the step grows more slowly
-than the width: 1, 3 and 4 um gave 0.54, 1.23 and 1.55 MHz a unit at
-typical (dco bench, schematic). The table gives the C-V check per device
+The step grows more slowly than the width: 1, 3, 4 and 5.4 um gave 0.54,
+1.23, 1.55 and 2.07 MHz a unit at typical (dco bench, schematic). The 4 um
+unit was the first attempt at the 128-unit bank, and it did not hold the
+drift ramp (see the note on the 128-unit attempt). The table gives the C-V check per device
 for the 1 um acquisition device and the tracking device, averaged over the
 tank swing at each corner's common mode and amplitude (schematic, AC at
 3.1 GHz over the gate voltage, then the fundamental over a sinusoidal
-swing). The 4 um device has not had this check.
+swing). The 5.4 um device has not had this check.
 
 .. list-table::
    :header-rows: 1
@@ -279,8 +280,8 @@ Results
 -------
 
 Schematic, from ``signoff sim signoff/ragvane.toml dco --corner typical``
-(and ``slow``, ``fast``), one run each on the netlists with the 128-unit
-acquisition bank.
+(and ``slow``, ``fast``), one run each on the netlists with 128 acquisition
+units of 5.4 um and the 0.64 pF fixed capacitor.
 
 .. list-table::
    :header-rows: 1
@@ -291,90 +292,102 @@ acquisition bank.
      - fast
      - Target
    * - fmin_ghz
-     - 2.7817
-     - 2.7106
-     - 2.8356
+     - 2.7475
+     - 2.6824
+     - 2.7910
      - at most 3.08
    * - fmax_ghz
-     - 3.5175
-     - 3.4724
-     - 3.5626
+     - 3.5501
+     - 3.5152
+     - 3.5817
      - at least 3.22
    * - overlap_mhz
-     - 157.73
-     - 147.65
-     - 177.18
+     - 210.67
+     - 198.79
+     - 233.34
      - at least 0
    * - fit_error_mhz
-     - 0.46
-     - 2.15
-     - 2.37
-     -
+     - 0.37
+     - 3.04
+     - 2.28
+     - -
    * - holdout_error_mhz
-     - 0.52
-     - 1.62
-     - 1.45
-     -
+     - 0.54
+     - 2.28
+     - 1.31
+     - -
    * - swing_min_v
-     - 0.896
-     - 0.798
-     - 0.876
+     - 0.885
+     - 0.788
+     - 0.861
      - at least 0.8
    * - swing_max_v
-     - 1.090
-     - 1.017
-     - 1.052
+     - 1.094
+     - 1.025
+     - 1.055
      - at most 1.1
    * - core_current_ma
      - 4.87
-     - 5.19
+     - 5.18
      - 4.78
      - about 5.5
    * - acq_mhz_per_unit
-     - 1.551
-     - 1.483
-     - 1.715
-     - about 1.6
+     - 2.070
+     - 1.996
+     - 2.255
+     - about 2
    * - trk_khz_per_unit
-     - 55.8
-     - 53.1
-     - 63.9
+     - 53.2
+     - 53.7
+     - 60.8
      - about 60
    * - pvt_lsb_mhz
-     - 3.71
-     - 3.98
-     - 3.50
+     - 3.55
+     - 3.86
+     - 3.31
      - about 4
    * - pushing_mhz_per_v
-     - -100
-     - -121
-     - -90
-     -
+     - -96
+     - -122
+     - -82
+     - -
    * - cpu_minutes
-     - 5.5
-     - 5.4
-     - 5.7
+     - 8.3
+     - 8.1
+     - 8.0
      - at most 8
 
-The swing at slow falls 2 mV short of 0.8 V, against 0.844 V with the
-32-unit bank. The only changes between the two runs are the acquisition
-bank, the smaller fixed capacitor and the rail estimate. The bench does not
-print which window is lowest, and the shortfall is listed in the open items.
+An acquisition unit is worth 38.9, 37.2 and 37.1 tracking LSB at typical,
+slow and fast, which the carry limit of 24 LSB must stay below (see the
+logic description).
 
-Each PVT code now tunes over about 200 MHz with the fine banks, so adjacent
-codes overlap by 148 to 177 MHz. The fit and hold-out errors at slow and
-fast grew from about 0.1 to 0.7 MHz to about 2 MHz, because the two fine-bank
-ends now lie 200 MHz apart and share one slope and curvature in the fit.
-This is well inside the overlap, and no row reads it. pvt_lsb_mhz is taken
-with the fine banks large, where the larger acquisition bank lowers the
-frequency and so the step, which goes as f^3.
+The swing at slow falls 12 mV short of 0.8 V. Read window by window from
+the bench's own waveforms, the low point is PVT code 0 with both fine banks
+large (2.68 GHz), and the swing grows with frequency from there. Every other
+window at slow is at least 0.825 V, and every window at 2.89 GHz or above at
+least 0.878 V. The tank's parallel resistance goes with frequency, and the
+larger bank pushes the bottom of the range lower than before. The lowest
+swing at slow was 0.798 V with the first attempt's 4 um units and 0.844 V
+with the 32-unit bank. The shortfall is listed in the open items.
 
-With the 32-unit bank the same bench gave fmin 2.8958, 2.8049 and
-2.9875 GHz, fmax 3.4650, 3.3937 and 3.5445 GHz and an overlap of 12.88,
-10.35 and 16.55 MHz at typical, slow and fast, in 4.2 to 5.1 CPU minutes.
+Each PVT code now tunes over about 270 MHz with the fine banks, so adjacent
+codes overlap by 199 to 233 MHz. The fit and hold-out errors at slow and
+fast are 1.3 to 3.0 MHz against about 0.1 to 0.7 MHz with the 32-unit bank,
+because the two fine-bank ends now lie far apart and share one slope and
+curvature in the fit. This is well inside the overlap, and no row reads it.
+pvt_lsb_mhz is taken with the fine banks large, where the larger
+acquisition bank lowers the frequency and so the step, which goes as f^3.
 
-The run minutes were measured on a machine shared with other simulations,
-not under the load of a whole CI run.
+The bench took 8.0 to 8.3 CPU minutes a corner against 5.4 to 5.7 with 4 um
+units. These runs shared the machine with other simulations, so part of
+the rise may be the load. No unloaded run was made.
+
+The first attempt's 4 um units gave fmin 2.7817, 2.7106 and 2.8356 GHz,
+fmax 3.5175, 3.4724 and 3.5626 GHz and an overlap of 157.7, 147.7 and
+177.2 MHz at typical, slow and fast. With the 32-unit bank the same bench
+gave fmin 2.8958, 2.8049 and 2.9875 GHz, fmax 3.4650, 3.3937 and
+3.5445 GHz and an overlap of 12.88, 10.35 and 16.55 MHz, in 4.2 to 5.1 CPU
+minutes.
 
 Supply pushing
 --------------
@@ -442,7 +455,8 @@ transient decks, schematic).
 
 The design keeps the last line. The dco bench gave -108, -118 and
 -90 MHz/V at typical, slow and fast with the 32-unit acquisition bank, and
-gives -100, -121 and -90 MHz/V with the 128-unit bank. Moving one supply at
+gives -96, -122 and -82 MHz/V with 128 units of 2 MHz (-100, -121 and
+-90 MHz/V with the first attempt's 4 um units). Moving one supply at
 a time on the 32-unit bank gave
 -77 MHz/V from the core, -23 MHz/V from the bias, -28 MHz/V from the bank
 drivers and +19 MHz/V from the bank wells and pull-ups (typical, code 64,
@@ -469,7 +483,7 @@ The dco bench calls the same runs and prints the drift against 27 C and
 1.2 V.
 
 Each value is the drift against 27 C and 1.20 V at the same process, from
-the dco bench runs above (schematic, 128-unit acquisition bank).
+the dco bench runs above (schematic, 128 acquisition units of 5.4 um).
 
 .. list-table::
    :header-rows: 1
@@ -479,37 +493,37 @@ the dco bench runs above (schematic, 128-unit acquisition bank).
      - slow (ss, wcs passives)
      - fast (ff, bcs passives)
    * - -40 C, 1.20 V, Q 10
-     - +47.0 MHz
-     - +38.7 MHz
-     - +48.8 MHz
+     - +50.5 MHz
+     - +43.0 MHz
+     - +51.7 MHz
    * - 125 C, 1.20 V, Q 8
-     - -47.0 MHz
-     - -48.3 MHz
-     - -41.7 MHz
+     - -52.6 MHz
+     - -54.1 MHz
+     - -47.5 MHz
    * - 27 C, 1.14 V, Q 10
-     - +6.4 MHz
+     - +6.2 MHz
      - +4.7 MHz
-     - +8.6 MHz
+     - +7.9 MHz
    * - 27 C, 1.26 V, Q 10
-     - -5.6 MHz
+     - -5.3 MHz
      - -4.3 MHz
-     - -7.4 MHz
+     - -6.8 MHz
    * - temperature span, -40 to 125 C
-     - 94.0 MHz
-     - 87.1 MHz
-     - 90.6 MHz
+     - 103.1 MHz
+     - 97.1 MHz
+     - 99.2 MHz
    * - supply span, 1.14 to 1.26 V
-     - 12.0 MHz
+     - 11.5 MHz
      - 9.0 MHz
-     - 16.0 MHz
+     - 14.7 MHz
 
 With the 32-unit bank the temperature span was 63.9, 61.2 and 56.5 MHz at
-typical, slow and fast. The acquisition bank is the only change of the
-oscillator between the two, so the extra span is its varactors' own drift.
-At mid-code the bank makes up about a fifth of the tank. Taken together (cold at
-1.14 V against hot at 1.26 V, summed from the separate runs) the drift is
-now 96 to 106 MHz, and the model bench measured a span of 106.1 MHz at
-typical (see the loop model description, Bank sizes for the drift).
+typical, slow and fast, and with the first attempt's 4 um units 94.0, 87.1
+and 90.6 MHz. The acquisition bank is the only change of the oscillator
+between these, so the extra span is its varactors' own drift, and it grows
+with the unit. Taken together (cold at 1.14 V against hot at 1.26 V, summed
+from the separate runs) the drift is now 114.6, 106.1 and 113.9 MHz at
+typical, slow and fast, against 96 to 106 MHz with 4 um units.
 
 The lower Q when hot does not pull the frequency down at fixed codes. On the
 32-unit bank at typical and 125 C, Q 8 ran 1.1 MHz above Q 10, because the
@@ -517,7 +531,9 @@ swing fell from 1.12 to 1.06 V, and the smaller swing raises the frequency by
 more than the coil's series resistance lowers it. At 27 C, Q 8 ran 12.3 MHz
 above Q 10 (hand runs at typical).
 
-Locked at mid-code, the acquisition and tracking banks hold about 101 MHz
-either way at typical (64 units of 1.55 MHz and 32 of 56 kHz). A cold start
-at -40 C and 1.14 V locks a few units above mid, so the ramp to 125 C and
-1.26 V runs the acquisition bank to its end at typical.
+Locked at mid-code, the acquisition and tracking banks hold about 134 MHz
+either way at typical (64 units of 2.07 MHz and 32 of 53 kHz), against a
+drift of 114.6 MHz from a cold start at -40 C and 1.14 V to 125 C and
+1.26 V. The search leaves up to one PVT step (3.3 to 3.9 MHz) of that
+margin used, and the bank's unit moves with the code and the temperature,
+so the model's drift ramp decides (see the loop model description).
