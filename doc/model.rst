@@ -303,14 +303,14 @@ tracking bank absorbs with the unit ratio measured after the search:
    :header-rows: 1
 
    * - Bank
-     - Today
-     - Next stage
+     - Before
+     - Now
    * - acquisition
      - 32 units of 0.49 MHz (15.6 MHz)
-     - 128 units of 1.6 MHz (205 MHz), thermometer, 7-bit code, mid 64
+     - 128 units of 2 MHz (265 MHz), thermometer, 7-bit code, mid 64
    * - tracking
      - 64 units of 59 kHz, carry at 16 LSB
-     - unchanged, and a carry gives back about 27 LSB
+     - 64 units of 53 kHz, carry at 24 LSB, and a carry gives back about 39 LSB
    * - PVT
      - 7 bits, 4 to 7.4 MHz per step
      - unchanged
@@ -387,11 +387,152 @@ logic would have to measure every step that it crosses to a few percent in
 lock, which the K_DCO estimate can only do with the loop open. No logic does
 that, so no run shows it.
 
-The next stage draws the 128-unit bank and widens the logic's acquisition
-port and code to match, with the acquisition gear's nominal gain at 1.6 MHz
-per unit (``model/gains.py``). The coarse model runs above keep today's
-32-unit port, and the K_DCO scale then sits at its clamp of 0.5, so their
-acquisition gear ran 1.6 times its nominal gain.
+The coarse model runs above keep the 32-unit port, and the K_DCO scale then
+sits at its clamp of 0.5, so their acquisition gear ran 1.6 times its
+nominal gain.
+
+128 units of 2 MHz
+~~~~~~~~~~~~~~~~~~
+
+The bank now has 128 units of 5.4 um (2.07 MHz at typical) on a 7-bit code
+with its mid at 64, and the logic's acquisition port, gains (nominal 2 MHz
+per unit, ``model/gains.py``) and carry limit of 24 tracking LSB follow it.
+Units of 4 um (1.55 MHz) were tried first and did not hold the ramp, because
+the bank's own varactors widen the drift (see the note on the 128-unit
+attempt). The table comes from ``signoff sim signoff/ragvane.toml model
+--corner typical`` (and ``slow``, ``fast``), one run each, so from the model
+with its parameters measured on the schematic at the corner. The jitter is
+an estimate from the device noise measured at the corner. The column for
+32 units gives the CI check run's figures where it has them, and otherwise
+those of the open items and of the runs described below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+     - 32 units (typical, slow, fast)
+     - Limit
+   * - ``drift_phase_error_ps``
+     - 17.4
+     - 4.2
+     - 10.6
+     - 164, 162, 162
+     - 20
+   * - ``drift_restarts``
+     - 0
+     - 0
+     - 0
+     - 14, 18, 11
+     - 0
+   * - ``drift_span_mhz``
+     - 114.6
+     - 105.7
+     - 114.7
+     -
+     -
+   * - acquisition codes in the ramp
+     - 64 to 118
+     - 64 to 116
+     - 65 to 114
+     -
+     - 0 to 128
+   * - ``drift_static_shift_ps``
+     - 14.0
+     - 18.1
+     - 9.1
+     -
+     - counts against 30 (static phase)
+   * - ``bandwidth_mhz``
+     - 1.81
+     - 2.34
+     - 2.07
+     - 2.33, 2.57, 2.58
+     - 1.4 to 2.6
+   * - ``peaking_db``
+     - 0.68
+     - 0.38
+     - 0.63
+     - 0.64, 0.38, 0.34
+     - under 2
+   * - ``cold_lock_us``
+     - 4.70
+     - 6.07
+     - 5.89
+     - 4.66, 6.03, 5.68
+     - 8
+   * - ``relock_us``
+     - 1.19
+     - 0.97
+     - 1.12
+     - 0.97, 1.02, 0.79
+     - 1.5
+   * - ``jitter_ps`` (estimate)
+     - 0.97
+     - 1.44
+     - 1.14
+     - 0.97, 1.43, 0.91
+     - 2.5
+   * - ``spur_dbc`` (quiet model)
+     - -144.8
+     - -133.8
+     - -150.2
+     - typical -146.1, slow -134.0, fast -147.8
+     - -45 (stretch)
+   * - ``spur_half_dbc`` (quiet model, 50 MHz)
+     - -80.0
+     - -56.3
+     - -68.3
+     - typical -63.3, fast -63.1
+     -
+   * - ``supply_step_mv``
+     - 5.15
+     - 6.08
+     - 4.22
+     - 5.1 at typical, 4.2 at fast
+     -
+   * - ``supply_slew_us``
+     - 9.8
+     - 9.8
+     - 12.6
+     - 10.7 at typical, 12.6 at fast
+     -
+   * - ``cpu_minutes``
+     - 21.7
+     - 24.4
+     - 21.1
+     - 12.3, 13.8, 12.2
+     -
+
+Every drift row is met at every corner. The ramp's peak is no longer at a
+hand-off between banks. At typical the 17.4 ps comes at cycle 36,753, where
+the period estimate moves from 33 to 32 steps and the lock point jumps by
+12 ps on top of about 5 ps of tracking error. Four more changes between 33
+and 32 steps up to cycle 39,697 give 15.8 to 17.2 ps. Within 50 cycles of
+any of the 108 carries in the ramp the error stays under 12.8 ps. At slow the estimate holds
+at 17 steps through the ramp, because the model carries only the first 22
+stages, and the peak is 4.2 ps. At fast the peak of 10.6 ps does follow a
+carry. From a cold lock at acquisition code 64 or 65, warming uses 49 to 54
+units of the 64 on that side, which leaves 10 to 14 units (21 to 32 MHz).
+
+Relock got slower at typical and fast. The slowest case at typical is a
+gap with the reference back 0.49 cycle late and no frequency step. The
+pull-in drives the tracking integrator past -24 LSB, the acquisition bank
+carries down one unit, and the loop then needs the tracking code near 61 of
+64. The proportional kicks hold the tracking bank at its top for about 35
+cycles while the integrator climbs back to +24 LSB and carries up again, so
+the case reaches 20 ps only 119 cycles after the gap. With 0.49 MHz units a
+wrong carry cost 8 LSB, and with 2 MHz units it costs 39. The peaking at
+fast nearly doubled, and the jitter estimate at fast rose from 0.91 to
+1.14 ps, where the bias term dominates the oscillator noise (-96.0 dBc/Hz
+at 1 MHz against -118.9 dBc/Hz for the tail's flicker noise next). We have
+not traced either further, and both are listed in the open items.
+
+The bench took 21.1 to 24.4 CPU minutes a corner, against 12.2 to 13.8 on
+main, with other simulations loading the machine. Nothing was run unloaded
+to split the rise between the load and the larger bank.
 
 Results
 -------
