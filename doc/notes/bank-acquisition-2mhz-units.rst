@@ -34,3 +34,26 @@ The dco bench measured 39 tracking LSB per acquisition unit at typical
 carry would then land past the opposite limit and carry straight back, so
 we raised the limit to 24 LSB before running the model. No run has shown
 that chatter, because none ran with 2 MHz units and a limit of 16.
+
+This is the second attempt at the drift and drift_restarts rows (the first
+was the 128 units of 1.55 MHz). The dco bench then ran at the three corners
+(schematic). It held dco_low, dco_high and pvt_overlap with a unit of 2.070,
+1.996 and 2.255 MHz, which is 38.9, 37.2 and 37.1 tracking LSB, and a supply
+pushing of -96, -122 and -82 MHz/V at typical, slow and fast. The swing at
+slow fell to 0.788 V at PVT code 0 with both fine banks large (2.68 GHz),
+12 mV under its 0.8 V bound. The 5.4 um varactors drift more than the 4 um
+ones, so the span from cold and low supply to hot and high supply grew to
+114.6, 106.1 and 113.9 MHz.
+
+The model bench (model with its parameters from the schematic, one run at
+each corner) met drift at 17.4, 4.2 and 10.6 ps with no restart, against
+164, 162 and 162 ps and 14, 18 and 11 restarts with 32 units. The bank ran
+from code 64 or 65 to at most 118, so about 10 units are left. At typical
+the peak is a lock-point jump when the period estimate changes, and no
+longer a hand-off between banks. The other model rows hold their limits,
+but relock got slower (1.19 us at typical and 1.12 us at fast, against 0.97
+and 0.79 us), because a gap's pull-in can carry the acquisition bank one
+2 MHz unit the wrong way and the loop then waits on the tracking bank's top
+end for about 35 cycles until it carries back. The peaking at fast went
+from 0.34 to 0.63 dB and the jitter estimate at fast from 0.91 to 1.14 ps,
+which we have not traced.
