@@ -530,8 +530,13 @@ fast nearly doubled, and the jitter estimate at fast rose from 0.91 to
 at 1 MHz against -118.9 dBc/Hz for the tail's flicker noise next). We have
 not traced either further, and both are listed in the open items.
 
-The bench took 21.1 to 24.4 CPU minutes a corner, against 12.2 to 13.8 on
-main, with other simulations loading the machine. Nothing was run unloaded
+The loop bench at typical on the same netlists gave an agreement of 56.1%
+against the settling run, against 29.9% with 32 units, while its
+transistor run drifted off the preset frequency (see the note on the 2 MHz
+units).
+
+The bench took 21.1 to 24.4 CPU minutes a corner, against 12.2 to 13.8 with
+32 units, with other simulations loading the machine. Nothing was run unloaded
 to split the rise between the load and the larger bank.
 
 Results

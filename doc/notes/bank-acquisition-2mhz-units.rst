@@ -57,3 +57,17 @@ and 0.79 us), because a gap's pull-in can carry the acquisition bank one
 end for about 35 cycles until it carries back. The peaking at fast went
 from 0.34 to 0.63 dB and the jitter estimate at fast from 0.91 to 1.14 ps,
 which we have not traced.
+
+The loop bench at typical (schematic, oscillator and counter behavioural in
+the settling run, 49.1 CPU minutes) met lock_typical with 2.95 ps of wander
+from a start of 75.8 ps, and settled 0.545 steps from the lock point, with
+no count error and 15.18 mW. The 32-unit bank gave 1.96 ps, 76.2 ps and
+0.55 steps. The transistor run did not follow. Its phase error grew by
+about 53 ps a cycle over all 11 cycles (162 to 724 ps), so the DCO ran some
+16 MHz off the 3100.17 MHz that the preset codes (PVT 68, acquisition 65,
+tracking 29) gave alone, and correction_ps read 294.7 ps against 0.46 ps
+with 32 units. The logic's PHE realigned at cycle 6 and then rose steadily.
+The agreement against the settling run went from 29.9% to 56.1%. We have
+not traced the transistor run's offset. The bank's drive through the four
+64-port bridges and the preset codes' polarity are the first places to
+look. Slow and fast were not run on the loop bench.
