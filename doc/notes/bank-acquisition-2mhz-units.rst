@@ -66,7 +66,8 @@ no count error and 15.18 mW. The 32-unit bank gave 1.96 ps, 76.2 ps and
 about 53 ps a cycle over all 11 cycles (162 to 724 ps), so the DCO ran some
 16 MHz off the 3100.17 MHz that the preset codes (PVT 68, acquisition 65,
 tracking 29) gave alone, and correction_ps read 294.7 ps against 0.46 ps
-with 32 units. The logic's PHE realigned at cycle 6 and then rose steadily.
+with 32 units. The rise is there from cycle 1, before the logic's first PHE, and after
+the realignment at cycle 6 the PHE rose steadily.
 The agreement against the settling run went from 29.9% to 56.1%. We have
 not traced the transistor run's offset. The bank's drive through the four
 64-port bridges and the preset codes' polarity are the first places to
