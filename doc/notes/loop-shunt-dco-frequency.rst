@@ -1,0 +1,19 @@
+Loop DCO off frequency from the operating-point shunt
+=====================================================
+
+With the 128-unit acquisition bank, the transistor run of the loop bench at
+typical ran its DCO at about 3082 MHz from the first cycle, while the tuning
+deck had measured 3100.2 MHz at the same codes (PVT 68, acquisition 65,
+tracking 29). The phase error grew 53 ps a cycle before the logic acted, and
+the agreement with the model read 56%.
+
+The bank controls in the loop matched the preset codes at 2 ns, and the
+difference followed the deck option ``rshunt``. The tuning deck cut to 5 ns
+gave 3098.9 MHz over 1.5 to 5 ns, 3082.9 MHz with ``rshunt=1e9`` added, and
+3098.7 MHz with ``rshunt=1e12``. The whole loop deck with ``rshunt=1e12``
+gave 3098.6 MHz over the same window and found its operating point (hand
+runs of the loop bench's decks at typical, schematic). With 32 units the same
+shunt had left the transistor run within 0.7 MHz of the tuning.
+
+The loop decks now use ``rshunt=1e12``, which still gives the floating TSPC
+nodes a DC path.
