@@ -13,7 +13,8 @@ gave 3098.9 MHz over 1.5 to 5 ns, 3082.9 MHz with ``rshunt=1e9`` added, and
 3098.7 MHz with ``rshunt=1e12``. The whole loop deck with ``rshunt=1e12``
 gave 3098.6 MHz over the same window and found its operating point (hand
 runs of the loop bench's decks at typical, schematic). With 32 units the same
-shunt had left the transistor run within 0.7 MHz of the tuning.
+shunt had left the slow transistor run within 0.7 MHz of its tuning (loop
+bench at slow, before this change).
 
 The loop decks now use ``rshunt=1e12``, which still gives the floating TSPC
 nodes a DC path.
