@@ -17,14 +17,13 @@ Figure                              filtered bias               bias without the
 ==================================  ==========================  =========================
 supply pushing, typical/slow/fast   -98.5, -113.1, -85.8 MHz/V  -108, -118, -90 MHz/V
 bias jitter at slow (estimate)      0.113 ps                    0.38 to 0.40 ps
-noise budget total at slow          0.82 ps (estimate)
 swing at slow_cold / fast_wcs       0.666 V / 0.773 V           0.637 V / 0.765 V
 loop bench at typical, wander       9.91 ps                     1.96 ps
 loop bench at typical, settled      1.73 TDC steps              0.55 TDC steps
 model bench at fast, bandwidth      2.62 MHz                    within 1.4 to 2.6 MHz
 ==================================  ==========================  =========================
 
-The filter halved the bias noise and took a tenth off the pushing, but the
+The filter cut the bias jitter to under a third and took a tenth off the pushing, but the
 loop at typical settled 1.73 TDC steps from its lock point, which misses the
 row ``settled`` that the unfiltered bias meets there, and the model at fast
 put the bandwidth 0.02 MHz over its limit, through fine-bank gains about 1%
@@ -32,8 +31,6 @@ higher. Neither cause was traced. The design keeps the unfiltered bias, and
 the items bias_noise, supply_steps and the two DCO crossings stay open with
 this attempt recorded.
 
-With the 100 kohm filter, a transient at a 6 ps step pumped the tail gate
-by about 4 uV/ns at typical, a numerical effect of the step that a 2 ps step
-did not show, and the bias noise model needed its 1/f^3 part capped at its
-level at 1 MHz, since the filter's pole had left the two-point fit above it.
-Both points matter to any later filter.
+With the filter, the bias noise model needed its 1/f^3 part capped at its
+level at 1 MHz, because the filter's pole had left the two-point fit above
+it and the 1/f^2 part negative. Any later filter needs that change too.
