@@ -154,7 +154,7 @@ Every item that is not covered yet also stands in ``signoff/pending``.
      - Locked at -40 C at mid codes and warmed to 125 C, the tank falls about 64 MHz while the banks left in lock hold 9.7 MHz either way, so the search restarts under a running SoC. A PVT re-centring step with a nominal compensation leaves up to 7.4 MHz at the major carries.
      - serious
      - The loop follows the whole temperature range and 5% of supply in lock without a restart, with every hand-off between banks under 0.5 MHz and the overflow on the measured unit ratio. The model ramp settles the bank sizes.
-     - Row drift and drift_restarts on the model bench (project's own rows). With today's banks the ramp reaches 164 ps with 16 restarts at typical, so both are pending. The model's sizing cases (``model_sizing``, typical) point to 128 acquisition units of 1.6 MHz, which the bank drawing must take up. A first attempt at 128 units of 1.55 MHz locked the loop at every corner but still broke the ramp at typical (160.8 ps, one restart) and settled worse, so the design keeps 32 units (note on the 128-unit attempt, pending item bank_sizes).
+     - Rows drift and drift_restarts on the model bench (project's own rows). With 32 units the ramp reached 164 ps with 16 restarts at typical. A first attempt at 128 units of 1.55 MHz still broke the ramp at typical (160.8 ps, one restart). The design now has 128 acquisition units of about 2 MHz with a 0.64 pF fixed capacitor and a preset tracking code, which met both rows at every corner (17.4, 4.2 and 10.6 ps, no restart, model bench, one run a corner) and holds the dco rows. Swing at slow, relock and fast peaking are pending items (note on the 2 MHz units, pending item bank_sizes).
    * - 19
      - The dco bench cost 29 CPU minutes a corner against 13, and CI took 58 minutes with a third of the rows built.
      - serious
@@ -164,12 +164,12 @@ Every item that is not covered yet also stands in ``signoff/pending``.
      - The TDC bench fails at slow (the stop line loses the ckv edge), one whole conversion in six is wrong at fast, and the typical widest code is 19.1 ps against a 10.2 ps mean.
      - serious
      - A TDC that works at every corner, every whole conversion right and every code positive.
-     - Rows tdc_step and tdc_range, pending. Three attempts are recorded in the TDC description. Attempt 2 carried ckv to stage 64 at every corner but still read one conversion in six wrong and stopped the loop from locking at fast, and it found that the samplers keep their previous decision. Attempt 1's netlist stays. At slow the model bench carries the first 22 stages of its line and holds the rest stuck, which gives the model rows a figure there (pending item model_slow_line).
+     - Rows tdc_step and tdc_range, pending. Four attempts are recorded in the TDC description. Attempt 2 carried ckv to stage 64 at every corner but still read one conversion in six wrong and stopped the loop from locking at fast, and it found that the samplers keep their previous decision. Attempt 1's netlist stays. At slow the model bench carries the first 22 stages of its line and holds the rest stuck, which gives the model rows a figure there (pending item model_slow_line). Attempt 4 erased the samplers before they track. It removed the history in the tdc bench at typical and fast, but its longer reset pulse moved the start edge and the loop did not lock at fast, so it was not kept (note on the sampler erase).
    * - 21
      - Near the lock point the codes averaged 6.5 ps against 8.1 ps, so the phase detector was 1.24 times too steep.
      - serious
      - The model quantizes with the measured code edges at each corner, and the line is made uniform near the lock point or its gain normalised.
-     - The model bench reads the TDC's code edges from the tdc bench's line run at the corner, and bandwidth and peaking come from the model's measured transfer. Attempt 2's line gave a lock gain of 1.02 but was not adopted (pending item tdc_gain_in_loop).
+     - The model bench reads the TDC's code edges from the tdc bench's line run at the corner, and bandwidth and peaking come from the model's measured transfer. Attempt 2's line gave a lock gain of 1.02 but was not adopted (pending item tdc_gain_in_loop). A line from a sweep of consecutive conversions in the loop's drive brought model_agreement to 8.55% and 5.40% at typical and fast (25.0% at slow), but cost about 12 CPU minutes a corner in two benches, so it was not taken in (note on the model's line in the loop's drive).
    * - 22
      - A preset start at fast locks only after 107 cycles because the normaliser keeps its 64-step seed.
      - serious
@@ -184,7 +184,7 @@ Every item that is not covered yet also stands in ``signoff/pending``.
      - The DCO moves -173 MHz/V, so a 14 mV supply step breaks lock and restarts the search.
      - serious
      - State the largest step and fastest ramp held within 20 ps, realign and stay in tracking on a loss with the banks in range, and reduce the pushing.
-     - Logic bench cases loss_in_range and loss_at_end. The dco bench prints the pushing: -108, -118 and -90 MHz/V at typical, slow and fast after the core and bias changes. The model's supply cases (pending item supply_steps) hold only 3.3 mV with today's banks.
+     - Logic bench cases loss_in_range and loss_at_end. The dco bench prints the pushing: -96, -122 and -82 MHz/V at typical, slow and fast with the 128-unit bank. The model's supply cases hold only 4 to 6 mV (pending item supply_steps). A filtered bias took a tenth off the pushing but cost the loop its settling at typical, so it was not kept (note on the filtered bias).
    * - 25
      - A 32-cycle K_DCO estimate is off by up to 34% at slow.
      - serious
@@ -209,7 +209,7 @@ Every item that is not covered yet also stands in ``signoff/pending``.
      - At fast lock_corners passed while the logic's PHE held +0.137 cycle and the phase crept.
      - serious
      - Judge a run settled only when the PHE sits within one TDC step of the lock point over the last ten cycles.
-     - Row settled (project's own) on the loop bench, with settled_phe_steps and phase_slope_ps_per_cycle printed. It still fails at fast and is pending.
+     - Row settled (project's own) on the loop bench, with settled_phe_steps and phase_slope_ps_per_cycle printed. It still fails and is pending. Its first attempt, the sampler erase, was not kept (note on the sampler erase).
    * - 30
      - The settling run took 46.9 minutes alone at 44.5 ms a step, and ``make loop`` exited 1 for want of agreement_pct.
      - serious

@@ -68,7 +68,11 @@ about 53 ps a cycle over all 11 cycles (162 to 724 ps), so the DCO ran some
 tracking 29) gave alone, and correction_ps read 294.7 ps against 0.46 ps
 with 32 units. The rise is there from cycle 1, before the logic's first PHE, and after
 the realignment at cycle 6 the PHE rose steadily.
-The agreement against the settling run went from 29.9% to 56.1%. We have
-not traced the transistor run's offset. The bank's drive through the four
-64-port bridges and the preset codes' polarity are the first places to
-look. Slow and fast were not run on the loop bench.
+The agreement against the settling run went from 29.9% to 56.1%.
+
+The offset was the loop decks' operating-point shunt (note on the shunt and
+the DCO frequency). With 1 pS in place of 1 nS the transistor run at
+typical kept within 2 ps a cycle of its start, as with 32 units. At fast
+the transistor run still started 20 MHz low (3078.9 against 3098.5 MHz over
+5 to 10 ns), which the shunt explains only in part (same note), so the
+transistor run's correction at fast says little for now.

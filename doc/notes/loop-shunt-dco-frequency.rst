@@ -18,3 +18,11 @@ bench at slow, before this change).
 
 The loop decks now use ``rshunt=1e12``, which still gives the floating TSPC
 nodes a DC path.
+
+At fast the cause is not settled. Over 1.5 to 5 ns the tuning deck gave
+3094.7 MHz alone, 3074.6 MHz with 1 pS of shunt and 3093.9 MHz with 1 fS,
+but the whole loop deck gave 3075.3 MHz with 1 fS, after its operating
+point had needed source stepping. The DC operating point of the tuning deck
+was the same with and without the shunt, so the shunt acts in the
+transient, and at fast a second difference between the loop deck and the
+tuning deck remains. The open items list it.
