@@ -199,7 +199,7 @@ Every item that is not covered yet also stands in ``signoff/pending``.
      - The CPU budget left out samples, faults, drawn checks and the TDC's real cost, and the settling run ran over its cap under load.
      - serious
      - Cost every run and shorten the settling run to 25 cycles.
-     - CI's CPU table, written down in the CI cost description (180 CPU minutes and 28 minutes of wall time in the CI check run, longest single run 19.3 minutes). The settling run is back at 35 cycles, because at slow 25 cycles missed lock_corners (26.1 ps), as the loop description records.
+     - CI's CPU table, written down in the CI cost description (336.5 CPU minutes and 50 minutes of wall time in the CI check run with the 128-unit bank, over the 45-minute budget and pending as ci_time, longest single run 30.4 minutes). The settling run is back at 35 cycles, because at slow 25 cycles missed lock_corners (26.1 ps), as the loop description records.
    * - 28
      - The fixed-code drift was measured with coil_q held at 10.
      - serious
