@@ -209,7 +209,7 @@ Every item that is not covered yet also stands in ``signoff/pending``.
      - At fast lock_corners passed while the logic's PHE held +0.137 cycle and the phase crept.
      - serious
      - Judge a run settled only when the PHE sits within one TDC step of the lock point over the last ten cycles.
-     - Row settled (project's own) on the loop bench, with settled_phe_steps and phase_slope_ps_per_cycle printed. It still fails and is pending. Its first attempt, the sampler erase, was not kept (note on the sampler erase).
+     - Row settled (project's own) on the loop bench, with settled_phe_steps and phase_slope_ps_per_cycle printed. With the 128-unit bank it is met at typical and fast (0.55 and 0.64 steps) and fails at slow (1.52 steps, CI check run), so it is pending. Its first attempt, the sampler erase, was not kept (note on the sampler erase).
    * - 30
      - The settling run took 46.9 minutes alone at 44.5 ms a step, and ``make loop`` exited 1 for want of agreement_pct.
      - serious
