@@ -68,7 +68,10 @@ about 53 ps a cycle over all 11 cycles (162 to 724 ps), so the DCO ran some
 tracking 29) gave alone, and correction_ps read 294.7 ps against 0.46 ps
 with 32 units. The rise is there from cycle 1, before the logic's first PHE, and after
 the realignment at cycle 6 the PHE rose steadily.
-The agreement against the settling run went from 29.9% to 56.1%.
+The agreement against the settling run went from 29.9% to 56.1%. That run's
+oscillator is behavioural, and it read 56.1% again after the fix below (CI
+check run), so the worse agreement does not come from the transistor run's
+offset and is not traced.
 
 The offset was the loop decks' operating-point shunt (note on the shunt and
 the DCO frequency). With 1 pS in place of 1 nS the transistor run at

@@ -5,7 +5,8 @@ With the 128-unit acquisition bank, the transistor run of the loop bench at
 typical ran its DCO at about 3082 MHz from the first cycle, while the tuning
 deck had measured 3100.2 MHz at the same codes (PVT 68, acquisition 65,
 tracking 29). The phase error grew 53 ps a cycle before the logic acted, and
-the agreement with the model read 56%.
+the run's correction read 294.7 ps against 0.46 ps with 32 units. The
+settling run, whose oscillator is behavioural, was not affected.
 
 The bank controls in the loop matched the preset codes at 2 ns, and the
 difference followed the deck option ``rshunt``. The tuning deck cut to 5 ns
