@@ -69,7 +69,7 @@ Two commands do all the set-up on a fresh machine (a Python environment in `buil
 
 | Command | What it runs |
 | --- | --- |
-| `make loop` | The main job: the closed loop at the typical corner (`signoff sim signoff/ragvane.toml loop --corner typical`). It exits 0 only when every loop row is met there, which waits for the open rows settled and model_agreement |
+| `make loop` | The main job: the closed loop at the typical corner (`signoff sim signoff/ragvane.toml loop --corner typical`). It exits 0 only when every loop row is met there, which waits for the open row model_agreement |
 | `make test` | The tests: measurement unit tests (pytest), the logic testbench in Icarus, then `signoff run signoff/ragvane.toml` whole, each bench run's CPU minutes and the list of open items |
 | `make dco`, `make tdc` | One bench at the typical corner |
 | `make phase` | The phase bench at the typical corner with nominal devices |
