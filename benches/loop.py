@@ -88,7 +88,7 @@ def analog(blocks):
     # the behavioural oscillator reads the logic's outputs, which are the bank drivers' inputs
     controls = [f"drive_{name}" for name in BANK] if behavioural(blocks) else BANK
     return "\n".join([
-        f"xdco tank_p tank_n {bus(controls)} vdd_dco 0 {blocks['dco']}",
+        f"xdco vdd_dco 0 tank_p tank_n {bus(controls)} {blocks['dco']}",
         f"xbuffer tank_p tank_n ckv vdd_buffer 0 {blocks['buffer']}",
         "xclk_out ckv 0 cparasitic c=50f",
         f"xcounter ckv {bus(COUNT)} vdd_counter 0 {blocks['counter']}",

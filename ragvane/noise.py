@@ -387,7 +387,7 @@ def transient_body(codes, data, stop, step, vectors, kicks=()):
     levels = codes.inputs()
     lines = [f'.include "{spice.ROOT / "spice" / "dco.spice"}"',
              "Vdco vdco 0 {vdd}", "Vdd vdd 0 {vdd}",
-             "Xdco tank_p tank_n " + " ".join(ports) + " vdco 0 dco",
+             "Xdco vdco 0 tank_p tank_n " + " ".join(ports) + " dco",
              "Xbuffer tank_p tank_n ckv vdd 0 buffer",
              f"XCckv ckv 0 cparasitic c={tuning.CLOCK_LOAD}", "",
              "* bank controls through kit inverters"]

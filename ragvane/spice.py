@@ -53,12 +53,40 @@ def run(text, name, minutes=60):
     return run_timed(text, name, minutes)[0]
 
 
+def with_listing(text, listing):
+    """The deck with its expanded listing written to the file listing, first thing in its control section."""
+    lines = text.split("\n")
+    for index, line in enumerate(lines):
+        if line.strip().lower() == ".control":
+            return "\n".join(lines[:index + 1] + [f"listing e > {listing}"] + lines[index + 1:])
+    raise SimulationError("the deck has no control section for its expanded listing")
+
+
+def braced_nodes(listing):
+    """Element lines of an expanded listing that connect a node whose name holds a brace.
+
+    On an instance line of over about 100 nodes ngspice takes a node that shares its name with a .param for
+    that parameter, and the node it makes (xdco.{vdd}) floats."""
+    found = []
+    for line in listing.splitlines():
+        number, colon, card = line.partition(" : ")
+        card = card.strip()
+        if not colon or not number.strip().isdigit() or not card or card[0] in ".*+":
+            continue
+        words = card.split("=", 1)[0].split()
+        if any("{" in word or "}" in word for word in words[1:]):
+            found.append(card)
+    return found
+
+
 def run_timed(text, name, minutes=60):
     """run, also giving the CPU seconds and the wall seconds that ngspice took."""
     folder = Path(corner()["dir"])
     path = folder / f"{name}.cir"
     log = folder / f"{name}.log"
-    path.write_text(text)
+    listing = folder / f"{name}.lst"
+    listing.unlink(missing_ok=True)
+    path.write_text(with_listing(text, listing.name))
     began = time.monotonic()
     with open(log, "w") as stream:
         process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
@@ -81,6 +109,12 @@ def run_timed(text, name, minutes=60):
     if code != 0 or bad:
         where = bad.group(0).strip() if bad else f"exit code {code}"
         raise SimulationError(f"{name}: ngspice failed ({where}); see {log}")
+    if not listing.exists():
+        raise SimulationError(f"{name}: ngspice wrote no expanded listing; see {log}")
+    braced = braced_nodes(listing.read_text(errors="replace"))
+    if braced:
+        raise SimulationError(f"{name}: a node name holds a brace, so a parameter took a node's place: {braced[0]}")
+    listing.unlink()
     return output, usage.ru_utime + usage.ru_stime, wall
 
 

@@ -8,7 +8,7 @@ XMp code tank_p code vdd sg13_lv_pmos w=5.4u l=0.32u ng=1 ad=1.836p as=1.836p pd
 XMn code tank_n code vdd sg13_lv_pmos w=5.4u l=0.32u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
 .ends bank_acq_unit
 
-.subckt bank_acq tank_p tank_n a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 a12 a13 a14 a15
+.subckt bank_acq vdd vss tank_p tank_n a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 a12 a13 a14 a15
 + a16 a17 a18 a19 a20 a21 a22 a23 a24 a25 a26 a27 a28 a29 a30 a31
 + a32 a33 a34 a35 a36 a37 a38 a39 a40 a41 a42 a43 a44 a45 a46 a47
 + a48 a49 a50 a51 a52 a53 a54 a55 a56 a57 a58 a59 a60 a61 a62 a63
@@ -16,7 +16,6 @@ XMn code tank_n code vdd sg13_lv_pmos w=5.4u l=0.32u ng=1 ad=1.836p as=1.836p pd
 + a80 a81 a82 a83 a84 a85 a86 a87 a88 a89 a90 a91 a92 a93 a94 a95
 + a96 a97 a98 a99 a100 a101 a102 a103 a104 a105 a106 a107 a108 a109 a110 a111
 + a112 a113 a114 a115 a116 a117 a118 a119 a120 a121 a122 a123 a124 a125 a126 a127
-+ vdd vss
 Xa0 tank_p tank_n a0 vdd bank_acq_unit
 Xa1 tank_p tank_n a1 vdd bank_acq_unit
 Xa2 tank_p tank_n a2 vdd bank_acq_unit

@@ -1,9 +1,10 @@
+import re
 import subprocess
 
 import numpy as np
 import pytest
 
-from ragvane.spice import FATAL, SimulationError, run, run_timed, wrdata_commands
+from ragvane.spice import FATAL, SimulationError, braced_nodes, run, run_timed, with_listing, wrdata_commands
 from ragvane.waveform import average_power, edges, read_wrdata
 
 
@@ -65,3 +66,44 @@ def test_fatal_pattern_knows_ngspice_failures(line):
 
 def test_fatal_pattern_passes_a_clean_log():
     assert not FATAL.search("Circuit: deck\nNote: Starting dynamic gmin stepping\nTotal analysis time = 1.2\n")
+
+
+def long_line_deck(supplies_first):
+    """A leaf on a 122-node instance line inside a subcircuit, under a header that defines the parameter vdd."""
+    codes = " ".join(f"c{index}" for index in range(120))
+    ports = f"vdd vss {codes}" if supplies_first else f"{codes} vdd vss"
+    return "\n".join(["long instance line", ".param vdd=1.2",
+                      f".subckt leaf {ports}", "R1 c0 vdd 1k", "R2 vdd vss 1k", ".ends",
+                      f".subckt wrap {ports}", f"Xleaf {ports} leaf", ".ends",
+                      "V1 vdd 0 1.2", f"Xtop {ports.replace('vss', '0')} wrap",
+                      ".control", "op", "print v(c0)", ".endc", ".end", ""])
+
+
+def test_long_line_with_supplies_last_fails(tmp_path, monkeypatch):
+    corner_in(tmp_path, monkeypatch)
+    with pytest.raises(SimulationError, match=r"brace.*xtop\.\{vdd\}"):
+        run(long_line_deck(supplies_first=False), "late")
+
+
+def test_long_line_with_supplies_first_runs(tmp_path, monkeypatch):
+    corner_in(tmp_path, monkeypatch)
+    log = run(long_line_deck(supplies_first=True), "early")
+    assert re.search(r"v\(c0\)\s*=\s*1\.2", log)
+    assert not (tmp_path / "early.lst").exists()
+
+
+def test_braced_nodes_reads_element_lines_only():
+    listing = """\t* title
+     5 : r.xtop.xleaf.r1 c0 xtop.{vdd} 1k
+     6 : r.xtop.xleaf.r2 vdd 0 1k
+     7 : b.xdco.bpvt pvt 0 v = {1/vdd}*v(p0)
+     8 : .model cmim_core c (cj={1.5e-15})
+"""
+    assert braced_nodes(listing) == ["r.xtop.xleaf.r1 c0 xtop.{vdd} 1k"]
+    assert braced_nodes("") == []
+
+
+def test_deck_without_control_section_cannot_be_checked():
+    with pytest.raises(SimulationError, match="control"):
+        with_listing("no control\nR1 a 0 1k\n.end\n", "x.lst")
+    assert "listing e > x.lst" in with_listing("deck\n.control\nop\n.endc\n.end\n", "x.lst").split("\n")[2]
