@@ -49,12 +49,12 @@ bipolar.
 Running them
 ------------
 
-The crossings have their own configuration, ``signoff/crossings.toml``,
+The crossings have their own configuration, ``benches/crossings.toml``,
 with the same library as the project's and three benches: dco, tdc and
 clockpath. It is run by hand and never by CI, one bench at one crossing at a
 time, for example::
 
-    signoff sim signoff/crossings.toml dco --corner slow_cold
+    signoff sim benches/crossings.toml dco --corner slow_cold
 
 The clockpath bench runs ``ragvane.clockpath.measure()`` on its own (see the
 clock path description, Measurement). It lives in the crossings
@@ -64,7 +64,7 @@ Results
 -------
 
 Every figure below is from the schematic, from one run of the named bench at
-the named crossing with ``signoff/crossings.toml``. An empty entry means that
+the named crossing with ``benches/crossings.toml``. An empty entry means that
 the run stopped before it printed the figure.
 
 DCO (dco bench)

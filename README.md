@@ -57,7 +57,7 @@ TDC still reads wrong at slow after four recorded attempts (`doc/tdc.rst`). At s
 first 22 stages of the line, which convert, and holds the rest stuck (`doc/model.rst`).
 
 The DCO, TDC and clock path benches have also been run once by hand at four crossings of the corners' ranges, with
-their own configuration `signoff/crossings.toml`, which CI does not run. The frequency rows hold at all four and
+their own configuration `benches/crossings.toml`, which CI does not run. The frequency rows hold at all four and
 the clock path works at each. The tank swing falls below 0.8 V when cold on wcs resistors, the TDC stops at both
 slow crossings, and at the fast crossings it gives negative codes or a short range. The crossings description has
 the table, and `signoff/pending` lists each miss.
