@@ -180,7 +180,7 @@ below), rounded to whole sixteenths or 256ths:
 ===================  =========  ==========  ===============  ===========  ============
 Gear                 Bank       K_DCO       alpha            rho          Bandwidth
 ===================  =========  ==========  ===============  ===========  ============
-acquisition          acq        2 MHz       87/16 = 5.44     31/256       3.0 MHz
+acquisition          acq        2.4 MHz     73/16 = 4.56     25/256       3.0 MHz
 tracking gear 1      trk        60 kHz      4026/16 = 251.6  1946/256     5.0 MHz
 tracking gear 2      trk        60 kHz      2174/16 = 135.9  567/256      2.0 MHz
 ===================  =========  ==========  ===============  ===========  ============
@@ -237,12 +237,14 @@ on. In tracking, when the integrator (registered, so one sample late) is
 beyond 24 LSB either way, the acquisition bank moves one unit that way and
 the integrator gives back the acquisition unit in tracking LSB in the same
 sample, so the frequency stays put. The give-back is the unit ratio that the
-K_DCO estimate measured, with 16 fractional bits, and 2184533/65536 = 33.3
-(2 MHz over 60 kHz) until the first estimate. A preset start runs no
+K_DCO estimate measured, with 16 fractional bits, and 2621440/65536 = 40.0
+(2.4 MHz over 60 kHz) until the first estimate. A preset start runs no
 estimate and keeps the nominal ratio. The carry limit must stay above half
 the ratio, or a carry lands beyond the opposite limit and the bank carries
-straight back. The dco bench measured about 39 LSB a unit at typical, so the
-limit is 24 rather than the 16 of the 0.5 MHz bank.
+straight back. With the acquisition well tied to the supply the dco bench
+measured 44.8 LSB a unit at typical (2.42 MHz over 53.9 kHz), so the limit
+of 24 keeps 1.6 LSB above half a unit, and leaves the tracking bank eight
+units at either end for the proportional term.
 
 Registers can override each bank's code at the ports (PVT, acquisition and
 tracking). The loop keeps running behind an override, and the modulator unit
@@ -281,8 +283,8 @@ takes 64 cycles, and it ends at the highest code that is not too fast, up to
 one PVT step (4 MHz) below the target, which the acquisition bank covers.
 
 The calibration-failure flag ``cal_fail`` is raised when that residual exceeds
-102 MHz (4.1 cycles over the four cycles, 1049/256). That is four fifths of
-the nominal half span of 128 MHz, because the unit shrinks toward the slow
+123 MHz (4.9 cycles over the four cycles, 1258/256). That is four fifths of
+the nominal half span of 154 MHz (128 units of 2.4 MHz), because the unit shrinks toward the slow
 end of the band. With the whole half span as the limit, the logic bench's
 bad_target case (mid code at 3.45 GHz) stopped 127 MHz above the target and
 was not flagged, while the bank reached only 101 MHz of it.
@@ -336,8 +338,8 @@ Segment    Banks                        Slope
 =========  ===========================  ==============================
 
 A slope is minus the change of PHE, in 1/256 cycle, so a faster DCO gives a
-larger one. ``S1 - S2`` is 8 acquisition units over 64 cycles (2621 at
-2 MHz) and ``2 S3 - S1 - S2`` is 64 tracking LSB over 64 cycles (629 at
+larger one. ``S1 - S2`` is 8 acquisition units over 64 cycles (3146 at
+2.4 MHz) and ``2 S3 - S1 - S2`` is 64 tracking LSB over 64 cycles (629 at
 60 kHz), with the residual frequency error taken out. Three sequential
 dividers then give the scale of each bank's gains, nominal over measured
 with 8 fractional bits and clamped to 0.5 to 2, and the unit ratio

@@ -11,7 +11,7 @@
 module dco_model #(
   parameter real   FMID_HZ       = 3.12e9,
   parameter real   PVT_HZ        = 4.0e6,
-  parameter real   ACQ_HZ        = 2.0e6,
+  parameter real   ACQ_HZ        = 2.4e6,
   parameter real   TRK_HZ        = 60.0e3,
   parameter real   L_HENRY       = 1.0e-9,
   parameter real   BANK_DELAY_PS = 150.0,

@@ -10,7 +10,7 @@ FREF_HZ = 100e6
 LATENCY_CYCLES = 2
 ZERO_RATIO = 5.0
 KDCO_TRACK_HZ = 60e3
-KDCO_ACQ_HZ = 2.0e6
+KDCO_ACQ_HZ = 2.4e6
 KDCO_SPREAD = (0.8, 1.0, 1.2)
 
 # Fixed point of the RTL gains: alpha in sixteenths, rho in 256ths

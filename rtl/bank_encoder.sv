@@ -7,7 +7,7 @@
 // hand-over code. In tracking, an integrator beyond 24 LSB either way moves
 // the acquisition bank one unit and the filter gives back the same step in the
 // same cycle. The limit must stay above half a unit in tracking LSB (a unit is
-// about 39 LSB at typical), or a carry lands past the opposite limit and
+// about 45 LSB at typical), or a carry lands past the opposite limit and
 // carries straight back.
 // Ports are at bank polarity: 1 puts a unit at its large capacitance.
 module bank_encoder #(

@@ -11,10 +11,10 @@ module kdco_estimate #(
   parameter int SEGMENT      = 68,
   parameter int SETTLE       = 3,
   // Nominal phase changes in 1/256 cycle, times 256: 8 acquisition units
-  // at 2 MHz and 64 tracking LSB at 60 kHz, over 64 reference cycles
-  parameter int ACQ_NOMINAL  = 671089,
+  // at 2.4 MHz and 64 tracking LSB at 60 kHz, over 64 reference cycles
+  parameter int ACQ_NOMINAL  = 805306,
   parameter int TRK_NOMINAL  = 161061,
-  parameter int RATIO_RESET  = 2184533
+  parameter int RATIO_RESET  = 2621440
 ) (
   input  logic               ckr,
   input  logic               rst_n,

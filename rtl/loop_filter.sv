@@ -15,8 +15,8 @@
 // integrator at the hand-over.
 module loop_filter #(
   // Nominal gains: alpha in sixteenths and rho in 256ths of an LSB per cycle of PHE
-  parameter int ALPHA_ACQ    = 87,
-  parameter int RHO_ACQ      = 31,
+  parameter int ALPHA_ACQ    = 73,
+  parameter int RHO_ACQ      = 25,
   parameter int ALPHA_TRACK1 = 4026,
   parameter int RHO_TRACK1   = 1946,
   parameter int ALPHA_TRACK2 = 2174,

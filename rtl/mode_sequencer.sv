@@ -20,8 +20,8 @@ module mode_sequencer #(
   parameter int PRESET_ACQ_CYCLES    = 8,
   parameter int PRESET_TRACK1_CYCLES = 14,
   // Residual beyond which the search flags a failure, as phase over the 40 ns count in 1/256 cycle. We take
-  // 102 MHz, four fifths of the nominal half span, because the unit shrinks toward the slow end of the band.
-  parameter int CAL_LIMIT            = 1049
+  // 123 MHz, four fifths of the nominal half span, because the unit shrinks toward the slow end of the band.
+  parameter int CAL_LIMIT            = 1258
 ) (
   input  logic               ckr,
   input  logic               rst_n,

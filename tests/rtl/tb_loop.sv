@@ -611,7 +611,7 @@ module tb_loop;
       trk_error = 100.0 * (trk_est / trk_true - 1.0);
       acq_error = 100.0 * (acq_est / acq_true - 1.0);
       trk_effective = 100.0 * (trk_true * dut.trk_scale / 256.0 / 60.0e3 - 1.0);
-      acq_effective = 100.0 * (acq_true * dut.acq_scale / 256.0 / 2.0e6 - 1.0);
+      acq_effective = 100.0 * (acq_true * dut.acq_scale / 256.0 / 2.4e6 - 1.0);
       kdco_text = $sformatf(", K_DCO tracking %.1f kHz against %.1f kHz (%+.1f%%, effective %+.1f%%), acquisition %.0f kHz against %.0f kHz (%+.1f%%, effective %+.1f%%), unit ratio %.3f",
                             trk_est / 1.0e3, trk_true / 1.0e3, trk_error, trk_effective,
                             acq_est / 1.0e3, acq_true / 1.0e3, acq_error, acq_effective, dut.unit_ratio / 65536.0);
