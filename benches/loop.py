@@ -329,6 +329,18 @@ def settled(errors, phe, delays, codes, period):
     return max(abs(value) for value in tail) * period / step, step
 
 
+def settled_position(delays, period):
+    """Where the judged cycles settle, as fref's mean place after its last rising ckv edge less half a period, in
+    the units of delays. delays run from each fref edge to the next rising ckv edge, so a late fref reads positive,
+    as the phase bench's static error does."""
+    tail = np.asarray(delays[-JUDGED:], dtype=float)
+    if tail.size < JUDGED or not np.all(np.isfinite(tail)) or not period > 0:
+        raise waveform.MeasurementError(f"{tail.size} delays and a period of {period} for the settled position")
+    if np.any(tail <= 0) or np.any(tail > period):
+        raise waveform.MeasurementError("a delay to the next rising ckv edge lies outside its period")
+    return period / 2 - float(np.mean(tail))
+
+
 def figures(path, vdd, cycles, snapshots):
     time, columns, edges = read(path, vdd, snapshots)
     fref = edges["fref"]
@@ -352,8 +364,10 @@ def figures(path, vdd, cycles, snapshots):
         # delay from each fref edge to the next rising ckv edge, against the code the TDC gave it
         following = edges["ckv"][np.searchsorted(edges["ckv"], fref)]
         period = waveform.period(edges["ckv"], start, stop)
+        delays = (following - fref) * 1e12
         found["settled_phe_steps"], found["tdc_step_ps"] = settled(
-            errors, phe, (following - fref) * 1e12, tdc_codes(time, columns, edges, vdd), period * 1e12)
+            errors, phe, delays, tdc_codes(time, columns, edges, vdd), period * 1e12)
+        found["settled_position_ps"] = settled_position(delays, period * 1e12)
     return found, errors, phe
 
 
@@ -465,7 +479,7 @@ def two_runs(presets, clock):
 
     # lock from the settling run
     found = {name: settled_run[name] for name in ("wander_ps", "start_error_ps", "phase_slope_ps_per_cycle",
-                                                  "settled_phe_steps", "tdc_step_ps")}
+                                                  "settled_phe_steps", "tdc_step_ps", "settled_position_ps")}
     found |= {"settling_count_errors": settled_run["count_errors"]} | named("settling", settled_timing)
 
     # count, correction and power from the transistors alone

@@ -250,3 +250,23 @@ def test_preset_drives_the_tracking_units_below_the_code_small():
     held = loop.large_set({"pvt": 84, "acq": 63, "trk": 45})
     assert "t44" not in held and "t45" in held and "t63" in held
     assert "a62" not in held and "a63" in held
+
+
+def test_settled_position_is_fref_after_its_edge_less_half_a_period():
+    # fref 40 ps before the next edge of a 320 ps period sits 280 ps after the last one, 120 ps late
+    delays = [300.0] * 25 + [40.0] * loop.JUDGED
+    assert loop.settled_position(delays, 320.0) == pytest.approx(120.0)
+    assert loop.settled_position([200.0] * loop.JUDGED, 320.0) == pytest.approx(-40.0)
+
+
+def test_settled_position_averages_the_judged_cycles_only():
+    delays = [10.0] * 5 + [150.0, 170.0] * (loop.JUDGED // 2)
+    assert loop.settled_position(delays, 320.0) == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("delays, period", [([160.0] * (loop.JUDGED - 1), 320.0), ([160.0] * loop.JUDGED, 0.0),
+                                            ([160.0] * (loop.JUDGED - 1) + [float("nan")], 320.0),
+                                            ([160.0] * (loop.JUDGED - 1) + [330.0], 320.0)])
+def test_settled_position_refuses_short_garbled_or_outside_delays(delays, period):
+    with pytest.raises(MeasurementError):
+        loop.settled_position(delays, period)
