@@ -1,0 +1,44 @@
+Floating acquisition well on a long instance line
+=================================================
+
+Every figure of the 128-unit acquisition bank up to this note was measured
+with its n-well floating. The instance line of the bank inside the ``dco``
+subcircuit carried 132 nodes with ``vdd`` near its end, and on an instance
+line of over about 100 nodes ngspice takes a node that shares its name with
+a ``.param`` for that parameter. signoff's header defines ``.param vdd``, so
+ngspice's expanded listing showed all 256 varactor bulks on a node named
+``xdco.{vdd}``, which no source drove. The 32-unit bank had a short line and
+was not affected.
+
+The fix has two parts. The supplies now come first on the bank, DCO and
+behavioural oscillator subcircuits and on every instance of them. The deck
+runner (``ragvane/spice.py``) writes ngspice's expanded listing beside each
+run and fails the run when an element line connects a node whose name
+holds a brace. A test runs a 122-node line with the supplies last, which
+must fail, and the same line with the supplies first, which must pass.
+
+With the well tied, one dco bench run at typical (schematic) gave:
+
+======================  ============  ==============
+Figure                  Well tied     Well floating
+======================  ============  ==============
+acq_mhz_per_unit        2.418         2.07
+pushing_mhz_per_v       -123.6        -96
+fmin_ghz, fmax_ghz      2.744, 3.603  2.748, 3.550
+overlap_mhz             245.5         210.7
+swing_min_v             0.889         0.88
+cpu_minutes             12.5          9.7
+======================  ============  ==============
+
+The floating column is the CI check run of the previous landing. The same
+run with the well tied gave a fixed-code drift of +51.5 MHz at -40 C and
+-51.0 MHz at 125 C against room temperature. An
+acquisition unit is now worth 44.8 tracking LSB at typical (2.418 MHz over
+53.9 kHz). The logic's nominal acquisition unit moved from 2.0 to 2.4 MHz
+with it: the acquisition gear's gains (73/16 and 25/256 from
+``model/gains.py``), the K_DCO estimate's nominal slope, the unit ratio used
+until the first estimate (40.0) and the calibration limit (123 MHz, four
+fifths of the nominal half span). The carry limit stays at 24 LSB, which is
+1.6 LSB above half a unit at typical. The logic bench's drift cases keep
+their units 10% off the nominal, so they moved to 2.64 and 2.16 MHz. The
+slow and fast figures come from the next CI run.
