@@ -262,13 +262,13 @@ def blocks_at_corner():
     missing, noise, drift = [], {}, None
     try:
         began = spice.cpu_minutes()
-        noise = blockfit.oscillator_noise()
+        noise = blockfit.oscillator_noise(blockfit.start_period())
         cost["noise"] = spice.cpu_minutes() - began
     except blockfit.MissingMeasurement as error:
         missing.append(str(error))
     try:
         began = spice.cpu_minutes()
-        drift = blockfit.drift()
+        drift = blockfit.drift(blocks["dco"]["pvt_bits_hz"][0])
         cost["drift"] = spice.cpu_minutes() - began
     except blockfit.MissingMeasurement as error:
         missing.append(str(error))

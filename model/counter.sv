@@ -27,26 +27,36 @@ module counter_model #(
     return k < 0 ? k + 32 : k;
   endfunction
 
-  // Wait for the next multiple of 16 cycles. The frequency may change
-  // meanwhile, so each wait is at most a few cycles and is then recomputed.
+  // Wake at the next multiple of 16 cycles, or sooner where the oscillator's
+  // phase or frequency moves, and recompute from there. The top bit never
+  // steps back: where the phase jumps back over a multiple (the testbench's
+  // gap return, or a noise kick), it holds until the phase is past that block
+  // again, as a real divider would not glitch.
   initial begin
     real t, ph, target, wait_ps;
+    integer block;
     settle_ps = SETTLE_PS;
     void'($value$plusargs("counter_settle_ps=%f", settle_ps));
     top = 1'b0;
+    block = -1;
     wait (run);
     forever begin
       t  = $realtime - settle_ps;
       ph = phase_at(phase_base, time_base, freq_hz, t);
-      top = ($rtoi($floor(ph)) / 16) % 2 != 0;
-      target  = ($floor(ph / 16.0) + 1.0) * 16.0;
+      if ($rtoi($floor(ph / 16.0)) > block) block = $rtoi($floor(ph / 16.0));
+      top = block % 2 != 0;
+      target  = (block + 1.0) * 16.0;
       wait_ps = (target - ph) / (freq_hz * 1.0e-12);
       if (freq_hz <= 0.0) begin
         errors++;
         $display("ASSERT counter_model at %0t: no oscillator frequency", $realtime);
         $finish;
       end
-      #((wait_ps > 1000.0 ? 1000.0 : wait_ps) + 0.001);
+      fork
+        #(wait_ps + 0.001);
+        @(phase_base or time_base or freq_hz);
+      join_any
+      disable fork;
     end
   end
 

@@ -43,16 +43,20 @@ module dco_model #(
   // Device noise, off unless +dco_noise_dbc_hz gives L(1 MHz) in the 1/f^2
   // region. The phase then takes a seeded kick every noise step: a random walk
   // for the white frequency noise, and five first-order sections with poles a
-  // decade apart from 1 kHz for the flicker below +dco_flicker_hz.
+  // decade apart from 1 kHz for the flicker below +dco_flicker_hz. The flicker
+  // is held as a frequency offset over each step rather than kicked into the
+  // phase, so the step can be a whole reference cycle. Kicking the flicker
+  // into the phase every 10 ns would add its own sawtooth above 10 MHz.
   real    noise_dbc_hz, flicker_hz, noise_step_ps;
   integer noise_seed;
   logic   noise_on = 1'b0;
   real    flicker_state [5];
+  real    flicker_now = 0.0;
 
   // PVT bits are a few percent off their binary weights
   real pvt_weight [7] = '{1.00, 1.03, 0.97, 1.02, 0.98, 1.04, 0.97};
 
-  function automatic real tank_hz(real c);
+  function real tank_hz(real c);
     return 1.0 / (2.0 * PI * $sqrt(l_henry * c));
   endfunction
 
@@ -61,19 +65,17 @@ module dco_model #(
   endfunction
 
   // Frequency at given codes (0 to 127, 0 to 128, 0 to 64, and the dither unit on)
-  function automatic real hz_at(integer pvt, integer acq, integer trk, integer dither);
+  function real hz_at(integer pvt, integer acq, integer trk, integer dither);
     return tank_hz(c_pvt[pvt] + c_acq_unit * (128 - acq) + c_trk_unit * (65 - trk - dither));
   endfunction
 
-  function automatic integer units_small(logic [127:0] bits, integer width);
-    integer n;
-    n = 0;
-    for (int i = 0; i < width; i++) if (!bits[i]) n++;
-    return n;
+  function integer units_small(logic [127:0] bits, integer width);
+    return width - $countones(width == 128 ? bits : {64'd0, bits[63:0]});
   endfunction
 
-  function automatic real bank_hz();
-    return hz_at(7'(~pvt_c), units_small(acq_c, 128), units_small({64'd0, trk_c}, 64), !trk_d) + drift_hz;
+  function real bank_hz();
+    return hz_at(7'(~pvt_c), units_small(acq_c, 128), units_small({64'd0, trk_c}, 64), !trk_d) + drift_hz
+           + flicker_now;
   endfunction
 
   // Tracking and acquisition gains where the banks stand now, Hz per unit
@@ -86,19 +88,16 @@ module dco_model #(
     return (hz_at(7'(~pvt_c), 65, 32, 0) - hz_at(7'(~pvt_c), 63, 32, 0)) / 2.0;
   endfunction
 
-  // Thermometer code at bank polarity: units below the code small, the rest large
-  function automatic logic thermometer(logic [127:0] bits, integer width);
-    logic seen_large;
-    seen_large = 1'b0;
-    for (int i = 0; i < width; i++) begin
-      if (bits[i]) seen_large = 1'b1;
-      else if (seen_large) return 1'b0;
-    end
-    return 1'b1;
+  // Thermometer code at bank polarity: units below the code small, the rest
+  // large, so the small units read as ones from bit 0 up with no gap
+  function logic thermometer(logic [127:0] bits, integer width);
+    logic [127:0] units;
+    units = width == 128 ? ~bits : {64'd0, ~bits[63:0]};
+    return (units & (units + 128'd1)) === 128'd0;
   endfunction
 
   // $isunknown of this concatenation reads 1 in Icarus 13 even when every bit is known
-  function automatic logic unknown_controls();
+  function logic unknown_controls();
     return (^{pvt_c, acq_c, trk_c, trk_d}) === 1'bx;
   endfunction
 
@@ -107,7 +106,7 @@ module dco_model #(
     $display("ASSERT dco_model at %0t: %s", $realtime, why);
   endtask
 
-  task automatic set_freq(real t_ps, real hz);
+  task set_freq(real t_ps, real hz);
     phase_base = phase_at(phase_base, time_base, freq_hz, t_ps);
     time_base  = t_ps;
     freq_hz    = hz;
@@ -132,7 +131,7 @@ module dco_model #(
     void'($value$plusargs("dco_bank_delay_ps=%f", bank_delay_ps));
     void'($value$plusargs("dco_pvt_map=%s", pvt_map));
     flicker_hz    = 0.0;
-    noise_step_ps = 1000.0;
+    noise_step_ps = 10000.0;
     noise_seed    = 1;
     noise_on      = $value$plusargs("dco_noise_dbc_hz=%f", noise_dbc_hz);
     void'($value$plusargs("dco_flicker_hz=%f", flicker_hz));
@@ -194,14 +193,14 @@ module dco_model #(
       set_freq($realtime, bank_hz());
 
   // Standard normal draw from the noise seed, at a millionth of a sigma
-  function automatic real normal();
+  function real normal();
     return $dist_normal(noise_seed, 0, 1000000) / 1.0e6;
   endfunction
 
   // Each flicker section holds the same variance, which makes the sum of
   // their Lorentzians about 0.682 A fc / f for white FM density A.
   initial begin
-    real step_s, white_cycles, density, section_sigma, decay [5], kick;
+    real step_s, white_cycles, density, section_sigma, kick, previous, decay [5];
     #1;
     if (noise_on) begin
       if (noise_step_ps <= 0.0 || flicker_hz < 0.0)
@@ -217,12 +216,17 @@ module dco_model #(
       forever begin
         #(noise_step_ps);
         kick = white_cycles * normal();
-        for (int k = 0; k < 5; k++) begin
-          flicker_state[k] = decay[k] * flicker_state[k] + $sqrt(1.0 - decay[k] ** 2) * section_sigma * normal();
-          kick += flicker_state[k] * step_s;
-        end
         phase_base = phase_at(phase_base, time_base, freq_hz, $realtime) + kick;
         time_base  = $realtime;
+        previous    = flicker_now;
+        flicker_now = 0.0;
+        for (int k = 0; k < 5; k++) begin
+          flicker_state[k] = decay[k] * flicker_state[k] + $sqrt(1.0 - decay[k] ** 2) * section_sigma * normal();
+          flicker_now += flicker_state[k];
+        end
+
+        // Only the flicker's own change, so that a bank move still inside its driver delay stays pending
+        freq_hz = freq_hz + flicker_now - previous;
       end
     end
   end

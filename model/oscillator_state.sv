@@ -2,11 +2,11 @@
 package oscillator_state;
 
   // Phase in cycles at time t_ps, from the last point where the frequency changed
-  function automatic real phase_at(real base, real time_base, real freq_hz, real t_ps);
+  function real phase_at(real base, real time_base, real freq_hz, real t_ps);
     return base + freq_hz * 1.0e-12 * (t_ps - time_base);
   endfunction
 
-  function automatic real magnitude(real x);
+  function real magnitude(real x);
     return x < 0.0 ? -x : x;
   endfunction
 

@@ -3,9 +3,10 @@
 import importlib
 import importlib.util
 import math
+import types
 from pathlib import Path
 
-from ragvane import clockpath, modelrun, spice, tuning
+from ragvane import clockpath, modelrun, spice, tuning, waveform
 
 TDC_BENCH = spice.ROOT / "benches/tdc.py"
 
@@ -44,34 +45,70 @@ def clock_path():
     return clockpath.measure()
 
 
-def oscillator_noise():
-    """The DCO's device noise at the corner: white_dbc_hz_at_1mhz and flicker_corner_hz at least."""
+def _noise_module():
     try:
-        noise = importlib.import_module("ragvane.noise")
+        return importlib.import_module("ragvane.noise")
     except ModuleNotFoundError:
         raise MissingMeasurement("ragvane/noise.py is missing, so the oscillator's device noise is unknown") from None
+
+
+def start_period():
+    """The noise run's start period, read from the first window of dco()'s PVT run, or None.
+
+    That window is the noise deck's circuit at the same codes and step from the same start, so its first
+    cycles give the same period as the noise run's own short transient. None where the steps or leads differ.
+    """
+    noise = _noise_module()
+    if getattr(noise, "OSCILLATOR_STEP", None) != tuning.MAX_STEP or getattr(noise, "LEAD", None) != tuning.LEAD:
+        return None
+    time, columns = waveform.read_wrdata(Path(spice.corner()["dir"]) / "model_pvt.txt", tuning.VECTORS)
+    return noise.start_period(time, columns["v(tank_p)"], columns["v(tank_n)"])
+
+
+def oscillator_noise(period=None):
+    """The DCO's device noise at the corner: white_dbc_hz_at_1mhz and flicker_corner_hz at least.
+
+    period is the start period from start_period(), where known.
+    """
+    noise = _noise_module()
     function = getattr(noise, "oscillator_noise", None)
     if function is None:
         raise MissingMeasurement("ragvane.noise has no oscillator_noise()")
-    found = function()
+    found = function() if period is None else function(period=period)
     for key in ("white_dbc_hz_at_1mhz", "flicker_corner_hz"):
         if key not in found:
             raise MissingMeasurement(f"oscillator_noise() gave no {key}")
     return found
 
 
-def drift():
+def own_condition(condition, where):
+    """True where a drift condition is the corner's own temperature, supply and coil Q."""
+    return all(abs(condition[key] - where[key]) <= 1e-9 * max(1.0, abs(where[key])) for key in ("temp", "vdd", "coil_q"))
+
+
+def drift(corner_mid_hz=None):
     """Fixed-code drift at the corner's process: {'cold', 'room', 'hot': (temp, Hz)} and pushing in Hz/V.
 
     Temperatures follow the coil's Q as the corners do. Missing on a tree without the fixed-code drift runs.
+    corner_mid_hz is the frequency at mid-code that dco() measured in the first window of its PVT run. That
+    window is the drift deck at the corner's own condition (as room is at typical), so the condition that
+    matches it takes this frequency and is not run again.
     """
     function = getattr(tuning, "drift", None)
     pushing = getattr(tuning, "pushing", None)
     if function is None or pushing is None:
         raise MissingMeasurement("ragvane.tuning has no fixed-code drift function (drift and pushing)")
-    found = function()
-    step = tuning.NOMINAL_VDD * tuning.SUPPLY_STEP
     conditions = tuning.drift_conditions()
+    where = spice.corner() if corner_mid_hz is not None else None
+    own = [name for name, condition in conditions.items() if where is not None and own_condition(condition, where)]
+    if own:
+        runs = {f"drift_{name}": condition for name, condition in conditions.items() if name not in own}
+        measured = tuning.measure_all({name: [tuning.Codes(tuning.PVT_MID)] for name in runs}, 20, runs)
+        found = {name.removeprefix("drift_"): windows[0] for name, windows in measured.items()}
+        found |= {name: types.SimpleNamespace(frequency=corner_mid_hz) for name in own}
+    else:
+        found = function()
+    step = tuning.NOMINAL_VDD * tuning.SUPPLY_STEP
     return {"temperature": {name: (conditions[name]["temp"], found[name].frequency) for name in ("cold", "room", "hot")},
             "pushing_hz_per_v": pushing(found, step)}
 

@@ -26,6 +26,7 @@ KICK_CHARGE = 50e-15
 KICK_SPACING = 1.4e-9
 KICK_SETTLE = 0.9e-9
 LEAD = 4e-9
+PERIOD_RUN = 2e-9
 KICKS = 20
 ISF_ORDER = 5
 BIAS_POINTS = 32
@@ -59,6 +60,19 @@ def crossings(time, positive, negative):
     if times.size < 4 or np.any(flags[1:] == flags[:-1]):
         raise MeasurementError("the differential tank voltage does not cross zero alternately up and down")
     return times, flags
+
+
+def start_period(time, positive, negative, lead=LEAD, length=PERIOD_RUN):
+    """Median period of the rising crossings from lead to lead + length, which sets the kick schedule."""
+    time = np.asarray(time, dtype=float)
+    if time.size == 0 or time[-1] < (lead + length) * (1 - 1e-9):
+        raise MeasurementError(f"the run ends before {(lead + length) * 1e9:.2f} ns, so it gives no start period")
+    inside = time <= lead + length
+    edges, flags = crossings(time[inside], np.asarray(positive)[inside], np.asarray(negative)[inside])
+    rising = edges[flags & (edges > lead)]
+    if rising.size < 2:
+        raise MeasurementError("no whole cycle after the lead to take the start period from")
+    return float(np.median(np.diff(rising)))
 
 
 def kick_times(count, spacing=KICK_SPACING, lead=LEAD, period=1 / 3.2e9):
@@ -489,8 +503,11 @@ def _cpu_seconds():
 
 
 def measure(codes=None, nodes=("tank_p", "tail"), kicks=KICKS, step=5e-12, reference=True, name="noise",
-            gap=KICK_SPACING, settle=KICK_SETTLE):
-    """Phase noise of the DCO at codes, by source, at the corner the calling bench runs at."""
+            gap=KICK_SPACING, settle=KICK_SETTLE, period=None):
+    """Phase noise of the DCO at codes, by source, at the corner the calling bench runs at.
+
+    period is the start period (see start_period) where another run of the same deck has already given it.
+    """
     where = spice.corner()
     codes = codes or tuning.Codes(tuning.PVT_MID)
     started = _cpu_seconds()
@@ -501,9 +518,11 @@ def measure(codes=None, nodes=("tank_p", "tail"), kicks=KICKS, step=5e-12, refer
     # A short run first, so that the kicks can step through the cycle by golden-ratio fractions of the
     # real period. A guessed period lets the kicks bunch at one phase wherever the spacing is near a whole
     # number of cycles. The spacing is whole cycles, at least gap apart after the offsets.
-    time, columns = _run_transient(codes, f"{name}_period", LEAD + 2e-9, step, ["v(tank_p)", "v(tank_n)"])
-    edges, flags = crossings(time, columns["v(tank_p)"], columns["v(tank_n)"])
-    period = float(np.median(np.diff(edges[flags & (edges > LEAD)])))
+    if period is None:
+        time, columns = _run_transient(codes, f"{name}_period", LEAD + PERIOD_RUN, step, ["v(tank_p)", "v(tank_n)"])
+        period = start_period(time, columns["v(tank_p)"], columns["v(tank_n)"])
+    elif not (np.isfinite(period) and period > 0):
+        raise MeasurementError(f"start period {period!r} is no positive time")
     spacing = math.ceil((gap + period) / period) * period
 
     schedule = []
@@ -641,12 +660,16 @@ def _cycle_average(time, values, rising, start, stop, count=BIAS_POINTS):
     return np.interp(instants, time, values).reshape(-1, count).mean(axis=0)
 
 
-def oscillator_noise(codes=None):
+OSCILLATOR_STEP = 6e-12
+
+
+def oscillator_noise(codes=None, period=None):
     """Phase noise of the DCO at the corner the calling bench runs at (estimate from device noise).
 
     Returns white_dbc_hz_at_1mhz (L at 1 MHz in the 1/f^2 region), flicker_corner_hz (the 1/f^3 corner),
-    by_source (L at 1 MHz of each source) and the frequency, swing and CPU seconds of the runs.
+    by_source (L at 1 MHz of each source) and the frequency, swing and CPU seconds of the runs. period is the
+    start period from a run of the same deck at OSCILLATOR_STEP, which saves the short run.
     """
     # Kicks closer and read sooner than in the full run, to keep within about 2 CPU minutes a corner
-    return measure(codes, kicks=16, reference=False, step=6e-12, name="osc_noise", gap=1.1e-9,
-                   settle=0.7e-9).summary()
+    return measure(codes, kicks=16, reference=False, step=OSCILLATOR_STEP, name="osc_noise", gap=1.1e-9,
+                   settle=0.7e-9, period=period).summary()

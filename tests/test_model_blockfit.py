@@ -61,3 +61,62 @@ def test_model_parameters_take_the_carried_line():
     assert parameters.levels == line["levels"] and parameters.measured_line
     with pytest.raises(KeyError):
         blockfit.model_parameters(dict(blocks, tdc={"edges": line["edges"]}))
+
+
+def drift_setup(monkeypatch, corner):
+    window = lambda hz: types.SimpleNamespace(frequency=hz)
+    frequencies = {"cold": 3.16e9, "room": 3.12e9, "hot": 3.08e9, "low": 3.125e9, "high": 3.115e9}
+    runs = []
+
+    def measure_all(schedules, minutes, conditions):
+        runs.extend(schedules)
+        assert set(schedules) == set(conditions)
+        return {name: [window(frequencies[name.removeprefix("drift_")])] for name in schedules}
+
+    monkeypatch.setattr(tuning, "measure_all", measure_all)
+    monkeypatch.setattr(tuning, "drift", lambda: {name: window(hz) for name, hz in frequencies.items()})
+    monkeypatch.setattr(blockfit.spice, "corner", lambda: corner)
+    return runs
+
+
+def test_drift_takes_the_corner_own_condition_from_the_pvt_run(monkeypatch):
+    runs = drift_setup(monkeypatch, {"temp": 27.0, "vdd": 1.2, "coil_q": 10.0})
+    drift = blockfit.drift(3.1234e9)
+    assert sorted(runs) == ["drift_cold", "drift_high", "drift_hot", "drift_low"]
+    assert drift["temperature"]["room"] == (27, 3.1234e9)
+    assert drift["temperature"]["cold"] == (-40, 3.16e9)
+    assert drift["pushing_hz_per_v"] == pytest.approx(-10e6 / 0.12)
+
+
+def test_drift_runs_every_condition_away_from_typical(monkeypatch):
+    runs = drift_setup(monkeypatch, {"temp": 125.0, "vdd": 1.08, "coil_q": 8.0})
+    drift = blockfit.drift(3.0e9)
+    assert runs == []
+    assert drift["temperature"]["room"] == (27, 3.12e9) and drift["temperature"]["hot"] == (125, 3.08e9)
+
+
+def test_own_condition_needs_every_quantity():
+    where = {"temp": 27.0, "vdd": 1.2, "coil_q": 10.0}
+    assert blockfit.own_condition({"temp": 27, "vdd": 1.2, "coil_q": 10.0}, where)
+    assert not blockfit.own_condition({"temp": 27, "vdd": 1.26, "coil_q": 10.0}, where)
+    assert not blockfit.own_condition({"temp": 27, "vdd": 1.2, "coil_q": 9.9}, where)
+    with pytest.raises(KeyError):
+        blockfit.own_condition({"temp": 27, "vdd": 1.2}, where)
+
+
+def test_noise_gets_the_start_period_only_where_known(monkeypatch):
+    seen = []
+    full = types.ModuleType("ragvane.noise")
+    full.oscillator_noise = lambda **given: seen.append(given) or {"white_dbc_hz_at_1mhz": -115.0,
+                                                                  "flicker_corner_hz": 2e5}
+    monkeypatch.setitem(sys.modules, "ragvane.noise", full)
+    blockfit.oscillator_noise()
+    blockfit.oscillator_noise(3.2e-10)
+    assert seen == [{}, {"period": 3.2e-10}]
+
+
+def test_start_period_only_from_a_run_of_the_same_step(monkeypatch):
+    other = types.ModuleType("ragvane.noise")
+    other.OSCILLATOR_STEP, other.LEAD = tuning.MAX_STEP / 2, tuning.LEAD
+    monkeypatch.setitem(sys.modules, "ragvane.noise", other)
+    assert blockfit.start_period() is None

@@ -323,3 +323,23 @@ def test_result_takes_a_source_from_its_spectrum_and_splits_it_at_1mhz():
     assert summary["total_dbc_hz_at_1mhz"] == pytest.approx(10 * math.log10((1 + 1e2 + 10) / 1e12), abs=1e-3)
     assert summary["white_dbc_hz_at_1mhz"] == pytest.approx(10 * math.log10((1 + 1e2) / 1e12), abs=1e-3)
     assert summary["flicker_corner_hz"] == pytest.approx(1e7 / 101, rel=1e-3)
+
+
+def test_start_period_is_the_median_rising_period_after_the_lead():
+    time = np.arange(0, 6e-9 + 1e-13, 2e-12)
+    period = 1 / 3.1e9
+    phase = 2 * np.pi * time / period
+
+    # a slower start before the lead must not count
+    phase = np.where(time < 2e-9, phase * 0.9, phase - 2 * np.pi * 0.1 * 2e-9 / period)
+    found = noise.start_period(time, 0.5 * np.sin(phase), -0.5 * np.sin(phase), lead=2e-9, length=4e-9)
+    assert found == pytest.approx(period, rel=1e-4)
+
+
+def test_start_period_refuses_a_short_or_flat_run():
+    time = np.arange(0, 5e-9, 2e-12)
+    wave = np.sin(2 * np.pi * 3.1e9 * time)
+    with pytest.raises(MeasurementError):
+        noise.start_period(time, wave, -wave)
+    with pytest.raises(MeasurementError):
+        noise.start_period(np.arange(0, 7e-9, 2e-12), np.zeros(3500), np.zeros(3500))
