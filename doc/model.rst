@@ -537,7 +537,15 @@ units).
 
 The bench took 21.1 to 24.4 CPU minutes a corner, against 12.2 to 13.8 with
 32 units, with other simulations loading the machine. Nothing was run unloaded
-to split the rise between the load and the larger bank.
+to split the rise between the load and the larger bank. Cheaper DCO and
+counter models, a noise step of one reference cycle, and the first PVT window
+standing in for the drift's room run and the noise's start period later
+brought ``signoff sim signoff/ragvane.toml model --corner typical`` on the
+schematic blocks from 35.7 to 24.7 CPU minutes (the TDC line 11.4 and 8.4 of
+these) on a loaded machine, with every figure but the jitter unchanged (see
+CI cost, section Model bench). The same command at slow then took 34.6 CPU
+minutes, of which the TDC line took 13.2 and the Icarus cases with the bench's
+own Python 7.2.
 
 Results
 -------
