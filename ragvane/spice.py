@@ -62,18 +62,27 @@ def with_listing(text, listing):
     raise SimulationError("the deck has no control section for its expanded listing")
 
 
+# ngspice cuts every line of a redirected listing at this many characters
+LISTING_WIDTH = 4095
+
+
 def braced_nodes(listing):
     """Element lines of an expanded listing that connect a node whose name holds a brace.
 
     On an instance line of over about 100 nodes ngspice takes a node that shares its name with a .param for
-    that parameter, and the node it makes (xdco.{vdd}) floats."""
+    that parameter, and the node it makes (xdco.{vdd}) floats. An element line cut at the listing's width
+    before its first parameter could hide one, so it raises."""
     found = []
     for line in listing.splitlines():
         number, colon, card = line.partition(" : ")
         card = card.strip()
         if not colon or not number.strip().isdigit() or not card or card[0] in ".*+":
             continue
-        words = card.split("=", 1)[0].split()
+        # the nodes come before the first parameter or value, so only a cut before that can hide one
+        head = re.split(r"[=(]", card, maxsplit=1)[0]
+        if len(card) >= LISTING_WIDTH and head == card:
+            raise SimulationError(f"an element line of the expanded listing is cut among its nodes: {card[:60]}")
+        words = head.split()
         if any("{" in word or "}" in word for word in words[1:]):
             found.append(card)
     return found

@@ -107,3 +107,13 @@ def test_deck_without_control_section_cannot_be_checked():
     with pytest.raises(SimulationError, match="control"):
         with_listing("no control\nR1 a 0 1k\n.end\n", "x.lst")
     assert "listing e > x.lst" in with_listing("deck\n.control\nop\n.endc\n.end\n", "x.lst").split("\n")[2]
+
+
+def test_braced_nodes_refuse_an_element_line_cut_at_the_listing_width():
+    long_model = "   9 : .model big nmos (" + "k=1 " * 1200 + ")\n"
+    assert braced_nodes(long_model) == []
+    long_source = "   7 : vstop0 stop0 vss pwl(" + "0.0 1.1 " * 600 + "\n"
+    assert braced_nodes(long_source) == []
+    cut = "   5 : a.x1.abridge [" + " node" * 900 + "\n"
+    with pytest.raises(SimulationError, match="cut among its nodes"):
+        braced_nodes(cut)

@@ -38,7 +38,8 @@ acquisition unit is now worth 44.8 tracking LSB at typical (2.418 MHz over
 with it: the acquisition gear's gains (73/16 and 25/256 from
 ``model/gains.py``), the K_DCO estimate's nominal slope, the unit ratio used
 until the first estimate (40.0) and the calibration limit (123 MHz, four
-fifths of the nominal half span). The carry limit stays at 24 LSB, which is
-1.6 LSB above half a unit at typical. The logic bench's drift cases keep
+fifths of the nominal half span). The dco bench at slow measured 47.5
+tracking LSB a unit (2.40 MHz over 50.4 kHz), so the carry limit went from
+24 to 26 LSB, 2.2 LSB above half a unit there. The logic bench's drift cases keep
 their units 10% off the nominal, so they moved to 2.64 and 2.16 MHz. The
 slow and fast figures come from the next CI run.
