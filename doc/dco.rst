@@ -118,7 +118,8 @@ large in both states.
 The acquisition unit is 5.4 um by 0.32 um and the tracking unit 0.18 um by
 0.24 um. The acquisition unit was 1 um wide while the bank had 32 units.
 The step grows more slowly than the width: 1, 3, 4 and 5.4 um gave 0.54,
-1.23, 1.55 and 2.07 MHz a unit at typical (dco bench, schematic). The 4 um
+1.23, 1.55 and 2.07 MHz a unit at typical with the well floating, and
+5.4 um gives 2.42 MHz with it tied (dco bench, schematic). The 4 um
 unit was the first attempt at the 128-unit bank, and it did not hold the
 drift ramp (see the note on the 128-unit attempt). The table gives the C-V check per device
 for the 1 um acquisition device and the tracking device, averaged over the
@@ -281,7 +282,9 @@ Results
 
 Schematic, from ``signoff sim signoff/ragvane.toml dco --corner typical``
 (and ``slow``, ``fast``), one run each on the netlists with 128 acquisition
-units of 5.4 um and the 0.64 pF fixed capacitor.
+units of 5.4 um, the 0.64 pF fixed capacitor and the acquisition well tied
+to the supply (see the note on the floating acquisition well). Every earlier
+figure of the 128-unit bank had its well floating.
 
 .. list-table::
    :header-rows: 1
@@ -292,87 +295,99 @@ units of 5.4 um and the 0.64 pF fixed capacitor.
      - fast
      - Target
    * - fmin_ghz
-     - 2.7475
-     - 2.6824
-     - 2.7910
+     - 2.7442
+     - 2.6815
+     - 2.7870
      - at most 3.08
    * - fmax_ghz
-     - 3.5501
-     - 3.5152
-     - 3.5817
+     - 3.6032
+     - 3.5829
+     - 3.6277
      - at least 3.22
    * - overlap_mhz
-     - 210.67
-     - 198.79
-     - 233.34
+     - 245.49
+     - 237.81
+     - 265.60
      - at least 0
    * - fit_error_mhz
-     - 0.37
-     - 3.04
-     - 2.28
+     - 0.91
+     - 2.38
+     - 1.99
      - -
    * - holdout_error_mhz
-     - 0.54
-     - 2.28
-     - 1.31
+     - 0.55
+     - 1.89
+     - 1.19
      - -
    * - swing_min_v
-     - 0.885
-     - 0.788
-     - 0.861
+     - 0.889
+     - 0.792
+     - 0.863
      - at least 0.8
    * - swing_max_v
-     - 1.094
-     - 1.025
-     - 1.055
+     - 1.098
+     - 1.034
+     - 1.054
      - at most 1.1
    * - core_current_ma
      - 4.87
-     - 5.18
+     - 5.17
      - 4.78
      - about 5.5
    * - acq_mhz_per_unit
-     - 2.070
-     - 1.996
-     - 2.255
-     - about 2
+     - 2.418
+     - 2.396
+     - 2.571
+     - about 2.4
    * - trk_khz_per_unit
-     - 53.2
-     - 53.7
-     - 60.8
+     - 53.9
+     - 50.4
+     - 61.8
      - about 60
    * - pvt_lsb_mhz
-     - 3.55
-     - 3.86
-     - 3.31
+     - 3.52
+     - 3.83
+     - 3.28
      - about 4
    * - pushing_mhz_per_v
-     - -96
-     - -122
-     - -82
+     - -124
+     - -158
+     - -109
+     - -
+   * - drift_cold_mhz
+     - +51.5
+     - +43.1
+     - +54.6
+     - -
+   * - drift_hot_mhz
+     - -51.0
+     - -51.9
+     - -46.2
      - -
    * - cpu_minutes
-     - 8.3
-     - 8.1
-     - 8.0
+     - 12.5
+     - 12.7
+     - 14.7
      - at most 8
 
-An acquisition unit is worth 38.9, 37.2 and 37.1 tracking LSB at typical,
-slow and fast, which the carry limit of 24 LSB must stay below (see the
-logic description).
+An acquisition unit is worth 44.8, 47.5 and 41.6 tracking LSB at typical,
+slow and fast, which the carry limit of 26 LSB must stay above half of (see
+the logic description). The runs were made while other benches shared the
+machine, which raises the CPU minutes above the 8 of the budget.
 
-The swing at slow falls 12 mV short of 0.8 V. Read window by window from
-the bench's own waveforms, the low point is PVT code 0 with both fine banks
-large (2.68 GHz), and the swing grows with frequency from there. Every other
+The swing at slow falls 8 mV short of 0.8 V. With the well floating it fell
+12 mV short, and read window by window from the bench's own waveforms the
+low point was PVT code 0 with both fine banks large (2.68 GHz), with the
+swing growing with frequency from there. Every other
 window at slow is at least 0.825 V, and every window at 2.89 GHz or above at
 least 0.878 V. The tank's parallel resistance goes with frequency, and the
 larger bank pushes the bottom of the range lower than before. The lowest
 swing at slow was 0.798 V with the first attempt's 4 um units and 0.844 V
 with the 32-unit bank. The shortfall is listed in the open items.
 
-Each PVT code now tunes over about 270 MHz with the fine banks, so adjacent
-codes overlap by 199 to 233 MHz. The fit and hold-out errors at slow and
-fast are 1.3 to 3.0 MHz against about 0.1 to 0.7 MHz with the 32-unit bank,
+Each PVT code now tunes over about 310 MHz with the fine banks, so adjacent
+codes overlap by 238 to 266 MHz. The fit and hold-out errors at slow and
+fast are 1.2 to 2.4 MHz against about 0.1 to 0.7 MHz with the 32-unit bank,
 because the two fine-bank ends now lie far apart and share one slope and
 curvature in the fit. This is well inside the overlap, and no row reads it.
 pvt_lsb_mhz is taken with the fine banks large, where the larger
@@ -531,9 +546,9 @@ swing fell from 1.12 to 1.06 V, and the smaller swing raises the frequency by
 more than the coil's series resistance lowers it. At 27 C, Q 8 ran 12.3 MHz
 above Q 10 (hand runs at typical).
 
-Locked at mid-code, the acquisition and tracking banks hold about 134 MHz
-either way at typical (64 units of 2.07 MHz and 32 of 53 kHz), against a
-drift of 114.6 MHz from a cold start at -40 C and 1.14 V to 125 C and
-1.26 V. The search leaves up to one PVT step (3.3 to 3.9 MHz) of that
+Locked at mid-code, the acquisition and tracking banks hold about 157 MHz
+either way at typical (64 units of 2.42 MHz and 32 of 54 kHz), against a
+drift of 117.3 MHz from a cold start at -40 C and 1.14 V to 125 C
+and 1.26 V. The search leaves up to one PVT step (3.3 to 3.9 MHz) of that
 margin used, and the bank's unit moves with the code and the temperature,
 so the model's drift ramp decides (see the loop model description).

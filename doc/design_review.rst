@@ -5,7 +5,9 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
 findings below were worked by hand and with small discrete-time loop models; each changed the plan. A second
 reading of the plan found four more cases (DR-14 to DR-17), which were entered as they held for the plan. The first
 closed loop was then reviewed in the same way, with further reviews of the changed plan and of the loop bench's
-waveforms (DR-18 to DR-30).
+waveforms (DR-18 to DR-30). The logic, the model and the corners were then read as a design review, with Icarus
+mutants of the RTL, a synthesis to the kit's slow library and short hand decks, and a further reviewer worked the
+single-edge TDC and the pipelined loop by arithmetic (DR-31 to DR-49).
 The last column names the test or run that covers each finding, and says plainly where that test is not built yet.
 Every item that is not covered yet also stands in ``signoff/pending``.
 
@@ -215,3 +217,98 @@ Every item that is not covered yet also stands in ``signoff/pending``.
      - serious
      - Find where the settling deck spends its time and mend it, and let the main job end with exit 0 when the loop locks.
      - The profile (note on the settling run's time) found the PSP devices, the TDC above all, and not the behavioural parts. A 25th-cycle step with xtrtol 7 and no bank drivers cut the per-step cost. The loop bench now prints agreement_pct. ``make loop`` is plain ``signoff sim`` and exits 1 until every loop row is met at typical.
+   * - 31
+     - The acquisition bank's n-well floated in every simulation: on its 132-node instance line ngspice took the node ``vdd`` for the header's parameter of the same name and made a floating node ``xdco.{vdd}`` for all 256 bulks.
+     - serious
+     - Supplies first on every long instance line, and the deck runner fails when ngspice's expanded listing holds a node name with a brace. Every acquisition figure measured again and the gains, unit ratio, carry limit and calibration limit sized again.
+     - Tests of the deck runner with a 122-node line, supplies last (fails) and first (runs). The dco, model and loop benches at every corner in CI (note on the floating acquisition well).
+   * - 32
+     - The TDC cannot work at slow: its stop line carries the free-running ckv, whose low pulses vanish past stage 44, its samplers remember the previous conversion, and the stop line draws 4.6 mW.
+     - serious
+     - A vernier on single edges with matched launchers, mutex arbiters set before every conversion and latched, and the period from the TDC's own span and zero conversions.
+     - Not covered yet. A 56-stage single-edge TDC, its bench and the logic for it are built but not in the design (open item tdc_single_edge). The tdc rows stay pending on the old line.
+   * - 33
+     - Most of the 18 ps average static error is the decode: the lock boundary half a code late for an even estimate, an edge between stages read as the later one, and a TDC zero that is the remainder of three large delays.
+     - serious
+     - The boundary nearest half a period for odd and even estimates, the edge read between its stages, and the zero from matched launchers.
+     - Not covered yet. Built in the single-edge logic (open item tdc_single_edge); static_phase stays pending.
+   * - 34
+     - The phase bench's static error is a midpoint across skipped codes from the fine run alone, at FCW 31 only, with the period learnt from three snapshots at fast.
+     - serious
+     - Both runs' positions and the worse end of the bracket, FCW 32 as well, the period from at least 32 phases, and the loop bench's settled position beside it.
+     - The loop bench prints settled_position_ps. The phase bench on the single-edge TDC is built but not in the design (open item tdc_single_edge).
+   * - 35
+     - The model's tracking cases start from a preset, which skips the K_DCO estimate, so the slow bandwidth is judged with the gain scales at 1.
+     - serious
+     - The tracking cases start from the state that a cold start leaves.
+     - Not covered yet (open item model_cases_preset).
+   * - 36
+     - The model's TDC keeps no state, and at slow it carries only the first 22 stages of the line.
+     - serious
+     - Thresholds measured on whole conversions in loop order, and no model figure where the line is not carried whole.
+     - Not covered yet. The model takes 56 measured thresholds in the single-edge branch (open item tdc_single_edge); open item model_slow_line stands.
+   * - 37
+     - Four relock and gap cases cannot fail: a -3 ps return never applied, the integrator not where the cases say, returns far from half a cycle, and no failure without the loss-timer suspension.
+     - serious
+     - Relock cases 1, 3 and 321 ps from a ckv edge and at half a cycle, the integrator at 0 and near the carry limit either way, each shown failing against a mutant.
+     - Not covered yet (open item relock_cases).
+   * - 38
+     - The logic misses 100 MHz by a factor of two to four at the kit's slow library.
+     - serious
+     - Pipeline decode, fraction, PHE, filter and encoder, with the decoder as a tree, and size the gains again for the latency.
+     - Not covered yet (open item logic_timing and the flow rows).
+   * - 39
+     - The FCW cases cannot fail, because the bench judges lock against the TDC and never the frequency.
+     - serious
+     - Every lock case checks the final frequency against FCW times the reference.
+     - Not covered yet (open item logic_case_faults).
+   * - 40
+     - A target outside the PVT bank raises the flag and then loops through restarts.
+     - serious
+     - The flag holds until reset or an FCW write and no automatic restart runs while it is set; a 1000-cycle case.
+     - Not covered yet (open item logic_case_faults).
+   * - 41
+     - The reference-loss flag enters the running ckr domain asynchronously and reads 0 from power-up with no reference.
+     - medium
+     - Synchronised release, valid flags cleared asynchronously, and a reference absent from reset reported.
+     - Not covered yet (open item logic_case_faults).
+   * - 42
+     - The model's agreement cannot catch an error of the DCO model, because the settling run's oscillator is fitted to the same runs.
+     - medium
+     - Report the model against the transistor run as well.
+     - The loop bench prints transistor_agreement_pct beside agreement_pct on the same cycles; no row reads it.
+   * - 43
+     - The oscillator's phase noise is about 38 dB above the tank's limit, because the bias reaches the tail mirror unfiltered.
+     - medium
+     - Filter the bias and judge it on the noise budget and the dco bench.
+     - Not covered yet (open items bias_noise and noise_corners).
+   * - 44
+     - The drift case ramps with the units fixed at their room values and only from cold to hot.
+     - medium
+     - Units and tracking gain that follow temperature, a hot lock cooled to -40 C, and the bandwidth at the ramp's ends.
+     - Not covered yet (open item model_drift_units).
+   * - 45
+     - The DCO crossings were run on the 32-unit bank, and their configuration sat in ``signoff/``.
+     - minor
+     - Run the crossings again with the bank as designed, and keep their configuration out of ``signoff/``.
+     - The configuration is ``benches/crossings.toml``. The crossings have not been run again (open items crossing_*).
+   * - 46
+     - The gains sized for two cycles give up to 2.96 MHz at three cycles and 1.2 of nominal K_DCO.
+     - serious
+     - Size the gains on the latency read back from the synthesised netlist, aimed at about 1.93 MHz.
+     - Not covered yet (open item logic_timing).
+   * - 47
+     - The largest fraction before a wrap misjudges the period by 20% low to 9% high.
+     - serious
+     - The period from the TDC's own span and zero conversions, skipping those within a quarter cycle of an edge.
+     - Not covered yet. Built in the single-edge logic with its logic bench cases and deliberate-bug patches (open item tdc_single_edge).
+   * - 48
+     - After a 10 us gap at FCW 31 the pipeline's stale sample hides eight whole cycles from the realignment.
+     - serious
+     - A valid bit through the pipeline, and the realignment waits for the first fresh normal conversion.
+     - Not covered yet. The single-edge logic waits for the first normal conversion after a gap; the pipeline is not built (open items tdc_single_edge and logic_timing).
+   * - 49
+     - Holding the oscillator phase in a period-conversion cycle kicks PHE a whole cycle at FCW 31.
+     - serious
+     - Hold PHE and do not step the filter in those cycles.
+     - Not covered yet. Built in the single-edge logic, with the logic bench case quiet31 and its deliberate-bug patch (open item tdc_single_edge).
