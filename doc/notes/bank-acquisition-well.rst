@@ -17,29 +17,26 @@ run and fails the run when an element line connects a node whose name
 holds a brace. A test runs a 122-node line with the supplies last, which
 must fail, and the same line with the supplies first, which must pass.
 
-With the well tied, one dco bench run at typical (schematic) gave:
+With the well tied, the dco bench (schematic, one run a corner) gave:
 
-======================  ============  ==============
-Figure                  Well tied     Well floating
-======================  ============  ==============
-acq_mhz_per_unit        2.418         2.07
-pushing_mhz_per_v       -123.6        -96
-fmin_ghz, fmax_ghz      2.744, 3.603  2.748, 3.550
-overlap_mhz             245.5         210.7
-swing_min_v             0.889         0.88
-cpu_minutes             12.5          9.7
-======================  ============  ==============
+======================  ============  ============  ============  =================
+Figure                  typical       slow          fast          typical, floating
+======================  ============  ============  ============  =================
+acq_mhz_per_unit        2.418         2.396         2.571         2.070
+trk_khz_per_unit        53.9          50.4          61.8          53.2
+pushing_mhz_per_v       -124          -158          -109          -96
+fmin_ghz                2.744         2.682         2.787         2.748
+fmax_ghz                3.603         3.583         3.628         3.550
+overlap_mhz             245.5         237.8         265.6         210.7
+swing_min_v             0.889         0.792         0.863         0.885
+======================  ============  ============  ============  =================
 
-The floating column is the CI check run of the previous landing. The same
-run with the well tied gave a fixed-code drift of +51.5 MHz at -40 C and
--51.0 MHz at 125 C against room temperature. An
-acquisition unit is now worth 44.8 tracking LSB at typical (2.418 MHz over
-53.9 kHz). The logic's nominal acquisition unit moved from 2.0 to 2.4 MHz
+The last column is the CI check run of the previous landing. An acquisition
+unit is now worth 44.8 tracking LSB at typical, 47.5 at slow
+and 41.6 at fast. The logic's nominal acquisition unit moved from 2.0 to 2.4 MHz
 with it: the acquisition gear's gains (73/16 and 25/256 from
 ``model/gains.py``), the K_DCO estimate's nominal slope, the unit ratio used
 until the first estimate (40.0) and the calibration limit (123 MHz, four
-fifths of the nominal half span). The dco bench at slow measured 47.5
-tracking LSB a unit (2.40 MHz over 50.4 kHz), so the carry limit went from
-24 to 26 LSB, 2.2 LSB above half a unit there. The logic bench's drift cases keep
-their units 10% off the nominal, so they moved to 2.64 and 2.16 MHz. The
-slow and fast figures come from the next CI run.
+fifths of the nominal half span). The carry limit went from 24 to 26
+LSB, 2.2 LSB above half a unit at slow. The logic bench's drift cases keep
+their units 10% off the nominal, so they moved to 2.64 and 2.16 MHz.
