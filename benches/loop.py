@@ -53,7 +53,8 @@ BANK = PVT + ACQ + TRK + ["td"]
 COUNT = [f"q{i}" for i in range(5)]
 EARLY = [f"r{i}" for i in range(5)]
 LATE = [f"f{i}" for i in range(5)]
-TDC = [f"tq{i}" for i in range(64)]
+TDC = [f"tq{i}" for i in range(56)]
+MODES = ["tdc_span", "tdc_zero"]
 BRIDGE_PORTS = 64
 
 
@@ -93,7 +94,7 @@ def analog(blocks):
         "xclk_out ckv 0 cparasitic c=50f",
         f"xcounter ckv {bus(COUNT)} vdd_counter 0 {blocks['counter']}",
         f"xretimer fref ckv {bus(COUNT)} ckr {bus(EARLY)} {bus(LATE)} vdd_retimer 0 {blocks['retimer']}",
-        f"xtdc fref ckv {bus(TDC)} vdd_tdc 0 {blocks['tdc']}",
+        f"xtdc vdd_tdc 0 fref ckv {bus(MODES)} {bus(TDC)} {blocks['tdc']}",
     ])
 
 
@@ -135,7 +136,7 @@ def logic_outputs():
     """Digital nodes of dout, most significant bit first."""
     return ([f"d_{name}" for name in reversed(PVT)] + [f"d_{name}" for name in reversed(ACQ)]
             + [f"d_{name}" for name in reversed(TRK)] + ["d_td", "d_mode1", "d_mode0"]
-            + [f"d_phe{bit}" for bit in reversed(range(13))] + ["d_cal_fail"])
+            + [f"d_phe{bit}" for bit in reversed(range(13))] + ["d_cal_fail"] + [f"d_{name}" for name in MODES])
 
 
 def large_set(presets):
@@ -171,6 +172,9 @@ def logic(presets, release, drivers=True):
             "* d_cosim drives zeros until its first input event, so the operating point takes the preset codes here.",
             *(f".ic v({name})={{{'vdd' if name in held else '0'}}}" for name in BANK),
         ]
+    lines += ["", "* TDC modes through kit buffers, low at the operating point"]
+    lines += [f"xdrive_{name} {name} drive_{name} vdd_drivers 0 sg13g2_buf_1" for name in MODES]
+    lines += [f".ic v({name})=0" for name in MODES]
     lines += [
         "",
         "* PHE, mode and flag are only observed",
@@ -187,7 +191,7 @@ def logic(presets, release, drivers=True):
 
 def control(stop, start, results, extra=(), tank=True):
     saved = ["ckv", "fref", "ckr", "tank_p", "tank_n", *COUNT, *EARLY, *LATE,
-             *(f"drive_phe{bit}" for bit in range(13)), "drive_mode1", "drive_mode0",
+             *(f"drive_phe{bit}" for bit in range(13)), "drive_mode1", "drive_mode0", *MODES,
              *(f"vdd_{name}" for name in SUPPLIES), *(f"i(v{name})" for name in SUPPLIES), *extra]
     # A shunt of 1 nS on every node pulled the 128-unit DCO 16 MHz low against the dco bench's decks, and
     # 1 pS still gives the floating TSPC nodes their operating point.
@@ -227,7 +231,7 @@ def loop_body(presets, stop, fref_delay, results, blocks=BLOCKS, start=0.0, extr
 def read(path, vdd, snapshots=False):
     rails = [f"vdd_{name}" for name in SUPPLIES] + [f"i(v{name})" for name in SUPPLIES]
     phe = [f"drive_phe{bit}" for bit in range(13)]
-    names = ["ckv", "fref", "ckr", *COUNT, *EARLY, *LATE, *phe, *rails] + TDC * snapshots
+    names = ["ckv", "fref", "ckr", *COUNT, *EARLY, *LATE, *phe, *MODES, *rails] + TDC * snapshots
     time, columns = waveform.read_wrdata(path, names)
     band = vdd / 5
     return time, columns, {
@@ -305,10 +309,27 @@ def logic_phe(time, columns, edges, vdd):
     return [None if word == waveform.UNKNOWN else (word - (1 << 13) if word >> 12 else word) / 256 for word in words]
 
 
+def conversions(time, columns, edges, vdd):
+    """For each fref edge, whether its TDC conversion was a span or zero conversion rather than a normal one.
+
+    The logic sets the mode pins at the capture before, so they stand still across the fref edge."""
+    found = []
+    for edge in edges["fref"]:
+        levels = [np.interp(edge, time, columns[name]) / vdd for name in MODES]
+        if any(0.3 < level < 0.7 for level in levels):
+            raise waveform.MeasurementError(f"a TDC mode pin is midway at the fref edge at {edge:.4e} s")
+        found.append(any(level >= 0.5 for level in levels))
+    return found
+
+
 def tdc_codes(time, columns, edges, vdd):
-    """First rising-edge code of the TDC snapshot that the logic captured after each fref edge."""
+    """First rising-edge code of the TDC snapshot that the logic captured after each fref edge, None after a
+    span or zero conversion."""
     codes = []
-    for instant in captures(edges):
+    for instant, converted in zip(captures(edges), conversions(time, columns, edges, vdd)):
+        if converted:
+            codes.append(None)
+            continue
         levels = [np.interp(instant, time, columns[name]) / vdd for name in TDC]
         if any(0.3 < level < 0.7 for level in levels):
             raise waveform.MeasurementError(f"a TDC output is midway at the capture at {instant:.4e} s")
