@@ -2,30 +2,30 @@
 //
 // The Icarus shim of d_cosim holds each port in one 32-bit word, so the input
 // and output vectors are cut into ports of at most 32 bits. Read together,
-// din0..din3 and dout0..dout6 are one vector each, most significant bit
+// din0..din2 and dout0..dout6 are one vector each, most significant bit
 // first on the A-device line. The bank bits leave inverted because kit
-// inverters drive the banks in the loop deck.
+// inverters drive the banks in the loop deck, and the TDC mode bits leave
+// last, as they are.
 `timescale 1ps/1ps
 
 module ragvane_cosim (
   input  wire [31:0] din0,
   input  wire [31:0] din1,
   input  wire [31:0] din2,
-  input  wire [7:0]  din3,
   output wire [31:0] dout0,
   output wire [31:0] dout1,
   output wire [31:0] dout2,
   output wire [31:0] dout3,
   output wire [31:0] dout4,
   output wire [31:0] dout5,
-  output wire [23:0] dout6
+  output wire [25:0] dout6
 );
 
-  wire [103:0] din = {din0, din1, din2, din3};
+  wire [95:0] din = {din0, din1, din2};
 
-  wire        ckr        = din[103];
-  wire        rst_n      = din[102];
-  wire [63:0] tdc_q      = din[101:38];
+  wire        ckr        = din[95];
+  wire        rst_n      = din[94];
+  wire [55:0] tdc_q      = din[93:38];
   wire [4:0]  r          = din[37:33];
   wire [4:0]  f          = din[32:28];
   wire [5:0]  fcw        = din[27:22];
@@ -41,6 +41,8 @@ module ragvane_cosim (
   wire [1:0]  mode;
   wire [12:0] phe;
   wire        cal_fail;
+  wire        tdc_span;
+  wire        tdc_zero;
 
   ragvane_logic u_logic (
     .ckr        (ckr),
@@ -68,17 +70,19 @@ module ragvane_cosim (
     .phe        (phe),
     .cal_fail   (cal_fail),
     .lock       (),
-    .ref_lost   ()
+    .ref_lost   (),
+    .tdc_span   (tdc_span),
+    .tdc_zero   (tdc_zero)
   );
 
-  wire [215:0] dout = {~pvt_c, ~acq_c, ~trk_c, ~trk_d, mode, phe, cal_fail};
+  wire [217:0] dout = {~pvt_c, ~acq_c, ~trk_c, ~trk_d, mode, phe, cal_fail, tdc_span, tdc_zero};
 
-  assign dout0 = dout[215:184];
-  assign dout1 = dout[183:152];
-  assign dout2 = dout[151:120];
-  assign dout3 = dout[119:88];
-  assign dout4 = dout[87:56];
-  assign dout5 = dout[55:24];
-  assign dout6 = dout[23:0];
+  assign dout0 = dout[217:186];
+  assign dout1 = dout[185:154];
+  assign dout2 = dout[153:122];
+  assign dout3 = dout[121:90];
+  assign dout4 = dout[89:58];
+  assign dout5 = dout[57:26];
+  assign dout6 = dout[25:0];
 
 endmodule

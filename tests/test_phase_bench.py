@@ -206,22 +206,34 @@ def snapshot(first, second, stages=64):
     return bits
 
 
+def thermometer(first, stages=64):
+    """Single-edge TDC snapshot: stages from first on saw the stop edge first."""
+    return [1 if stage >= first else 0 for stage in range(stages)]
+
+
+def learning(span_first, zero_first=1):
+    """A zero, three normal conversions, a span and a normal one, with the kind at the end of each line."""
+    kinds = [(zero_first, 1), (16, 0), (16, 0), (16, 0), (span_first, 2), (16, 0)]
+    return "".join(f"{phase.hex_snapshot(thermometer(first))} 3 2 {kind}\n" for first, kind in kinds)
+
+
 def test_logic_decodes_a_known_snapshot(tmp_path):
     module = bench()
     binary = module.build_decoder(tmp_path)
     learn = tmp_path / "learn.txt"
-    learn.write_text(f"{phase.hex_snapshot(snapshot(8, 40))} 3 2\n")
+    # zero at half step 1, span at half step 65: a period of 64 half steps, 32 steps
+    learn.write_text(learning(33))
     decode = tmp_path / "decode.txt"
-    decode.write_text(f"{phase.hex_snapshot(snapshot(16, 48))} 7 6\n{phase.hex_snapshot(snapshot(29, 61))} 7 6\n")
+    decode.write_text(f"{phase.hex_snapshot(thermometer(17))} 7 6\n{phase.hex_snapshot(thermometer(30))} 7 6\n")
     period, rows = module.decode(binary, learn, decode, 2)
     assert period == 32
     edge, fraction, use_rise, late, oscillator, phe_raw = rows[0]
-    assert (edge, fraction, use_rise, late) == (16, 128, 1, 0)
+    assert (edge, fraction, use_rise, late) == (33, 128, 1, 0)
     assert oscillator == 7 * 256 - 128
-    # lock point of a 32-step period: 16.5 steps, 132/256
-    assert phase.lock_error(np.array([phe_raw])) == pytest.approx([(132 + 128 - 256) / 256])
+    # lock boundary at stage 17, half a period after the zero: R_R's fraction is 1 - 132/256
+    assert phase.lock_error(np.array([phe_raw])) == pytest.approx([(124 + 128 - 256) / 256])
     edge, fraction, use_rise, late, oscillator, _ = rows[1]
-    assert (edge, use_rise, late) == (29, 0, 1)
+    assert (edge, use_rise, late) == (59, 0, 1)
     assert oscillator == 6 * 256 + 256 - fraction
 
 
@@ -229,14 +241,19 @@ def test_logic_refuses_a_garbled_snapshot_file(tmp_path):
     module = bench()
     binary = module.build_decoder(tmp_path)
     learn = tmp_path / "learn.txt"
-    learn.write_text(f"{phase.hex_snapshot(snapshot(8, 40))} 3 2\n")
+    learn.write_text(learning(33))
     garbled = tmp_path / "garbled.txt"
     garbled.write_text("zz not a snapshot\n")
     with pytest.raises(spice.SimulationError):
         module.decode(binary, learn, garbled, 1)
     with pytest.raises(spice.SimulationError):
         module.decode(binary, learn, tmp_path / "missing.txt", 1)
+    # a span that reads nothing (all zeros) gives no period, and a learning line without its kind is garbled
     empty = tmp_path / "empty.txt"
-    empty.write_text(f"{phase.hex_snapshot([0] * 64)} 3 2\n")
+    empty.write_text(learning(64))
     with pytest.raises(spice.SimulationError):
         module.decode(binary, empty, learn, 1)
+    kindless = tmp_path / "kindless.txt"
+    kindless.write_text(f"{phase.hex_snapshot(thermometer(16))} 3 2\n")
+    with pytest.raises(spice.SimulationError):
+        module.decode(binary, kindless, learn, 1)
