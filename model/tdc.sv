@@ -1,13 +1,4 @@
-// Real-number single-edge vernier TDC
-//
-// Each conversion launches a start and a stop edge, and stage i reads 1 when
-// the stop edge D after the start reaches it first, that is when D lies below
-// the stage's threshold. A normal conversion measures fref to the next rising
-// ckv edge, a span conversion one ckv period and a zero conversion nothing, each
-// plus the line offset. The thresholds are an offset plus a uniform step with
-// an optional bow and seeded code widths, or are read from a file (one per
-// stage, in ps, rising). A shape file moves single thresholds and holds
-// stages stuck.
+// Real-number single-edge vernier TDC: normal, span and zero conversions against 56 thresholds
 `timescale 1ps/1fs
 
 module tdc_model #(
@@ -188,6 +179,7 @@ module tdc_model #(
     return (threshold_ps[STAGES - 1] - threshold_ps[0]) / (STAGES - 1);
   endfunction
 
+  // Stage i reads 1 when the stop edge, D after the start edge, reaches it first
   always @(posedge fref) begin
     real ph, period_ps, to_edge, d;
     integer i;

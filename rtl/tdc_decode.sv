@@ -28,9 +28,11 @@ module tdc_decode #(
     assign smooth[i] = (tdc_q[i-1] & tdc_q[i]) | (tdc_q[i] & tdc_q[i+1]) | (tdc_q[i-1] & tdc_q[i+1]);
   end
 
-  // Priority tree: each node keeps the lower half's answer when it has one
-  logic [LEAVES-1:0] any [LEVELS+1];
-  logic [LEVELS-1:0] first [LEVELS+1][LEAVES];
+  // Priority tree: each node keeps the lower half's answer when it has one.
+  // The arrays are split for Verilator, which otherwise takes the levels of
+  // one array for a combinational loop.
+  logic [LEAVES-1:0] any [LEVELS+1] /* verilator split_var */;
+  logic [LEVELS-1:0] first [LEVELS+1][LEAVES] /* verilator split_var */;
 
   for (genvar i = 0; i < LEAVES; i++) begin : g_leaf
     assign any[0][i]   = i < STAGES ? smooth[i < STAGES ? i : 0] : 1'b0;
