@@ -91,9 +91,9 @@ reading less the zero reading. Both are averaged in 1/16 half step: the
 first 16 readings as a plain mean, refreshed whenever their count reaches a
 power of two, and later ones as a running mean that takes a sixteenth of
 each new reading. The estimate is the difference, clamped to 16 to 64 steps,
-and starts at a seed of 64 steps with a zero of 0. Only reset clears it, so
-it is held across reference gaps, restarts and preset starts, and because
-readings keep coming in lock it follows the TDC step as the supply and
+and starts at a seed of 64 steps with a zero of 0, or from the preset
+readings at a preset start (see Preset start). Only reset clears it, so it
+is held across reference gaps and restarts, and because readings keep coming in lock it follows the TDC step as the supply and
 temperature move it. For example, at 8 ps and 3.1 GHz the zero conversion
 reads half step 1 and the span half step 81, so P = 80 half steps, 40 steps.
 
@@ -124,6 +124,7 @@ a quarter and three quarters of a cycle, and the conversion at m+1 agrees
 with that slip to within an eighth of a cycle, so a DCO that slips half a
 cycle a reference cycle cannot alias. The very first span has no estimate to
 place fref with, so it is launched blind and judged by its own reading.
+After a preset start the preset readings place it.
 
 A DCO close to a multiple of the reference hardly slips, and if fref sits
 near its edges no span is ever used. For example, a DCO at 3.10002 GHz
@@ -301,7 +302,7 @@ changes the state already belongs to the new state.
 ===========  ======  =========================================  ===============================================
 State        mode    What happens                               Leaves after
 ===========  ======  =========================================  ===============================================
-start        0       banks at mid (or at the preset codes)      2 samples (preset: and a span and a zero reading)
+start        0       banks at mid (or at the preset codes)      2 samples
 normalise    0       span and zero conversions, PVT sweep       8 span readings or 256 cycles
 search       0       binary PVT search, residual check          64 cycles
 K_DCO        0       three slope counts at fixed bank codes     205 cycles
@@ -342,21 +343,35 @@ Preset start
 
 With ``preset_en`` high the bank outputs show ``preset_pvt``,
 ``preset_acq`` and ``preset_trk`` straight from the inputs from the moment
-of reset, so the oscillator can start at those codes. Once a zero and a
-span reading are in (about 12 cycles after reset, or after 32 samples
-without one) the sequencer loads the preset codes, realigns whole cycles and
-enters acquisition. Waiting keeps the lock point from jumping by a stage
-during the short acquisition, and no conversion is launched from then until
-tracking gear 2. It skips the normaliser wait, the search and the K_DCO
-estimate, moves to tracking gear 1 after 8 samples and to gear 2 after 14
-more. The tracking code is part of the preset because the nearest
-acquisition code leaves up to half a unit, about 1 MHz, which tracking gear 2
-took tens of cycles to take up (see the note on the second acquisition bank
+of reset, so the oscillator can start at those codes. The period estimate
+starts from ``preset_zero`` and ``preset_span``, the zero and span readings
+that the TDC gives at the preset frequency. Each is an unsigned 8-bit
+number in half steps, exactly as ``tdc_decode`` reports a reading (an odd
+value from 1 to 109 on the line, 0 below stage 0). The normaliser takes them
+on the first clock after reset as the first reading of each average and
+counts them as one span reading, so the fraction and the lock point are
+right from the first sample. After 2 samples the sequencer loads the preset
+codes, realigns whole cycles and enters acquisition. It skips the normaliser
+wait, the search and the K_DCO estimate, moves to tracking gear 1 after 8
+samples and to gear 2 after 14 more. No conversion is launched before
+tracking gear 2, which keeps the lock point from jumping by a stage during
+the short acquisition. From then on the span and zero conversions run on
+their usual schedule and refine the estimate. The tracking code is part of
+the preset because the nearest acquisition code leaves up to half a unit,
+about 1 MHz, which tracking gear 2 took tens of cycles to take up (see the note on the second acquisition bank
 attempt). The loop bench's tuning picks it from the frequency measured at the
 preset PVT and acquisition codes and the measured tracking gain. A preset
-start is in gear 2 and within a step of the lock boundary from cycle 40 in
-the logic bench, against 31 for the first logic, which read the period from
-its first snapshot.
+start is in gear 2 and within a step of the lock boundary from cycle 31 in
+the logic bench, as it was for the first logic.
+
+For example, at 8 ps steps and 3.1 GHz the preset readings are 1 and 81.
+The logic bench case preset_span_off gives 83 for the span instead, so the
+estimate starts at 41 steps. The loop still locks from cycle 31, and the
+estimate reaches 40.50 steps at cycle 39 and comes within a quarter step of
+the readings at cycle 58, once its first span readings are in. The preset
+counts as one of the first 16 readings, so an error of e half steps in it
+leaves e/n half step once the average holds n readings, and less once the
+running mean takes over.
 
 FCW change
 ~~~~~~~~~~
@@ -515,6 +530,8 @@ Port             Dir  Bits   Meaning
 ``preset_pvt``   in   7      PVT code of the preset start
 ``preset_acq``   in   7      acquisition code of the preset start
 ``preset_trk``   in   7      tracking code of the preset start (0 to 64)
+``preset_zero``  in   8      zero reading of the preset start, half steps
+``preset_span``  in   8      span reading of the preset start, half steps
 ``ckv_div``      in   1      counter's top bit, clock of the reference monitor
 ``reg_clk``      in   1      register clock
 ``reg_write``    in   1      write strobe, sampled on ``reg_clk``
@@ -539,22 +556,22 @@ d_cosim wrapper
 ---------------
 
 ``ragvane_cosim`` lets ngspice run the logic through d_cosim with Icarus
-(``simulation="ivlng"``). It has one 96-bit input vector and one 218-bit
+(``simulation="ivlng"``). It has one 112-bit input vector and one 218-bit
 output vector. The Icarus shim of d_cosim keeps each Verilog port in a single
 32-bit word and garbles a wider port, so each vector is cut into ports of at
-most 32 bits: ``din0`` to ``din2`` hold input elements 0 to 31, 32 to 63
-and 64 to 95, and ``dout0`` to ``dout6`` hold output elements in runs of
+most 32 bits: ``din0`` to ``din3`` hold input elements 0 to 31, 32 to 63,
+64 to 95 and 96 to 111, and ``dout0`` to ``dout6`` hold output elements in runs of
 32 from 0, the last one 192 to 217. Icarus keeps the declared port order,
 and within a port the first node on the A-device line is the most
 significant bit, so the element numbers below are simply the positions on
 the A-device line. The bank bits leave inverted, because kit inverters drive
 the banks in the loop deck.
 
-The vectors carry the first loop's ports only. ``ckv_div``, ``reg_clk`` and
+The vectors carry the loop's ports only. ``ckv_div``, ``reg_clk`` and
 the register inputs are tied low inside the wrapper, and ``lock``,
 ``ref_lost``, ``reg_rdata`` and ``reg_busy`` are left open. The reference
 monitor and the register block then stay at their reset values, the gains
-and scales stay nominal, and a preset start behaves as before: a preset run
+and scales stay nominal. When the wrapper was first built, a preset run
 of 200 cycles in Icarus gave the same mode, codes, PHE and period estimate
 on every cycle as the logic of the first loop, at FCW 31 and 32 with 8 ps
 steps and at FCW 31 with 11.5 ps steps. The compiled wrapper was also loaded
@@ -596,6 +613,8 @@ Element     Signal
 75 to 81    preset_pvt[6] to [0]
 82 to 88    preset_acq[6] to [0]
 89 to 95    preset_trk[6] to [0]
+96 to 103   preset_zero[7] to [0]
+104 to 111  preset_span[7] to [0]
 ==========  =========================
 
 Outputs, in A-device order. "Drive" is the input of the kit inverter whose
@@ -637,8 +656,8 @@ d_cosim                   ``delay=10p queue_size=256``
 output bridges            ``dac_bridge out_low=0 out_high=1.2``, t_rise and t_fall 20 ps
 ========================  ==================================================
 
-The wrapper for the 128-unit bank, the preset tracking code and the 56-stage
-TDC with its mode bits has not had that check. It runs in the loop bench's settling and transistor runs, and the
+The wrapper for the 128-unit bank, the preset tracking code, the preset
+readings and the 56-stage TDC with its mode bits has not had that check. The
 reset test drives it from the same nets as the logic.
 
 The d_cosim output delay defaults to 1 ns and must be set. The queue is
@@ -706,10 +725,13 @@ period estimate or the register effects), and every run ends on a cycle
 count. The period estimate is checked against the true period as the line
 counts it (the stage positions of one period and of nothing after the line
 offset, between thresholds by interpolation), within one step, at the start
-of the search and at the end. ``tb_reset`` holds reset with unknown inputs on the snapshot,
-releases it, runs 400 cycles with every clock running, and counts the checks
-that saw an unknown or floating output of ``ragvane_logic`` or of the
-wrapper.
+of the search and at the end. A preset case gives the logic the preset
+readings that the model TDC makes at the starting period, from its own
+thresholds (the zero at the line offset, the span one period after it).
+``tb_reset`` holds reset with unknown inputs on the snapshot, releases it,
+runs 400 cycles with every clock running, and counts the checks that saw an
+unknown or floating output of ``ragvane_logic`` or of the wrapper. Without a
+preset it also leaves the preset readings unknown.
 
 The cases are listed once, in ``tests/rtl/cases``. ``tests/rtl/run.sh``
 (``make rtl-test``) runs them and exits non-zero on a failure. The signoff
@@ -738,10 +760,12 @@ Case                        Setting                                             
 cold31                      FCW 31, 8 ps step, mid code at 3.12 GHz              locked from cycle 490 (4.9 us), lock flag from 511,
                                                                                  estimate 40.00 steps (line 40.06) at the search
 cold32                      FCW 32                                               locked from cycle 492, lock flag from 491
-preset31                    preset codes, DCO 60 ps early, FCW 31                locked from cycle 40 (bound 42), lock flag from 98
-preset32                    preset codes, DCO 60 ps early, FCW 32                locked from cycle 40
-preset_slow                 11.5 ps step (P = 28), DCO 60 ps late                locked from cycle 40
-preset_fast                 6.1 ps step (true P 53), DCO 60 ps early             **miss**: locked from cycle 40 (bound 35)
+preset31                    preset codes, DCO 60 ps early, FCW 31                locked from cycle 31 (bound 35), lock flag from 88
+preset32                    preset codes, DCO 60 ps early, FCW 32                locked from cycle 31
+preset_slow                 11.5 ps step (P = 28), DCO 60 ps late                locked from cycle 31
+preset_fast                 6.1 ps step, FCW 32, DCO 60 ps early                 locked from cycle 31, estimate 51.00 steps
+preset_span_off             preset span reading 2 half steps long, FCW 31        locked from cycle 31, estimate 41.00 at the start,
+                                                                                 within a quarter step of the readings from cycle 58
 steps28                     cold, 11.5 ps step                                   locked from cycle 492
 steps52                     cold, 6.1 ps step                                    locked from cycle 492, estimate 53.00 (line 52.54) at
                                                                                  the search
@@ -756,37 +780,36 @@ fcw_change                  FCW 31 to 32 at cycle 900 (in tracking)             
 fcw_search                  FCW 31 to 32 at the first search sample              no second search, locked from cycle 494
 fcw_search29                the same at the 29th search sample                   locked from cycle 520
 fcw_search61                FCW 32 to 31 at the 61st search sample               locked from cycle 550
-drift                       preset, +1 kHz per cycle, acq units 10% big          locked from cycle 40 to 3000, acquisition 64 to 63
+drift                       preset, +1 kHz per cycle, acq units 10% big          locked from cycle 31 to 3000, acquisition 64 to 63
 drift_cold                  cold, acq units 10% big, +1 kHz per cycle from       within one step from cycle 488 to 3600, acquisition
                             cycle 600                                            65 to 66, unit ratio 37.4
 drift_cold_down             cold, FCW 32, acq units 10% small, -1 kHz per cycle  within one step from cycle 493 to 3600, acquisition
                             from cycle 600                                       65 to 66, unit ratio 30.0
 bad_target                  mid code at 3.45 GHz, FCW 31                         ``cal_fail`` raised, search ended at code 0
-gap                         preset, 10 us gap, reference back 0.45 cycle off     flag rose 88 cycles after the gap, 20 ps reached in
-                                                                                 15 cycles, no restart
-gap_negative                the same at FCW 32, 0.45 cycle the other way         flag rose after 87 cycles, 20 ps in 14 cycles
-gap_worst                   preset, 0.9 MHz step before a 10 us gap, back 0.49   flag rose 76 cycles after, within 20 ps on the first
-                            cycle off                                            cycle
+gap                         preset, 10 us gap, reference back 0.45 cycle off     flag rose 97 cycles after the gap, 20 ps reached in
+                                                                                 23 cycles, no restart
+gap_negative                the same at FCW 32, 0.45 cycle the other way         flag rose after 85 cycles, 20 ps in 12 cycles
+gap_worst                   preset, 0.9 MHz step before a 10 us gap, back 0.49   flag rose 88 cycles after, 20 ps in 16 cycles
+                            cycle off
 gap_worst_negative          the same with the step and the phase the other way   flag rose after 97 cycles, 20 ps in 24 cycles
 gap_worst_mixed             step -0.9 MHz, phase +0.49 cycle                     flag rose after 98 cycles, 20 ps in 25 cycles
-gap_worst_mixed_negative    step +0.9 MHz, phase -0.49 cycle                     flag rose after 76 cycles, within 20 ps on the first
-                                                                                 cycle
+gap_worst_mixed_negative    step +0.9 MHz, phase -0.49 cycle                     flag rose after 88 cycles, 20 ps in 15 cycles
 loss_in_range               preset, +4 MHz step in lock                          3 losses, each realigned, no restart, locked again
-                                                                                 from cycle 532
+                                                                                 from cycle 540
 loss_at_end                 preset, +150 MHz step beyond the acquisition bank    acquisition bank at 0, one restart, locked again from
-                                                                                 cycle 1342
+                                                                                 cycle 1370
 registers                   force, overrides, trim read-back, FCW from the       as expected, one restart, locked from cycle 1142
                             register
 start_3100                  cold, DCO at 3.1002 GHz, first edge 250 ps after     estimate 40.00 (line 40.32), locked from cycle 503
                             fref
 start_3100_fast             the same with 6.1 ps steps                           estimate 53.00 (line 52.88), locked from cycle 501
-supply_step                 preset, TDC step 8 to 8.94 ps at cycle 200           estimate 36.00 (line 36.08), static shift 8.0 ps
+supply_step                 preset, TDC step 8 to 8.94 ps at cycle 200           estimate 36.00 (line 36.08), static shift 9.0 ps
 supply_step_fast            cold, TDC step 6.1 to 6.82 ps at cycle 900           estimate 46.00 (line 45.82), static shift 6.4 ps
 edges_sawtooth              cold, thresholds from ``tests/cases``: 8 ps mean, 4  locked from cycle 488, estimate 38.50 (line 40.60) at
                             ps sawtooth every 8 stages, first at 14 ps           the search
 pvt_map                     cold, FCW 32, PVT map from ``tests/cases``           locked from cycle 491, tracking estimate -2.0%
-count_glitch                preset, bit 4 of both counts flipped at cycle 150    no loss, no restart, locked from cycle 40
-count_glitch32              the same at FCW 32, cycle 200                        no loss, no restart, locked from cycle 40
+count_glitch                preset, bit 4 of both counts flipped at cycle 150    no loss, no restart, locked from cycle 31
+count_glitch32              the same at FCW 32, cycle 200                        no loss, no restart, locked from cycle 31
 period31_fast               cold, FCW 31, 7 ps, bow 0.25 step, widths 0.1 step   estimate 46.00 (line 45.97) at the search, 46.00
                             rms                                                  (46.22) at the end
 period31_typical            the same at 10 ps                                    32.00 (31.78), then 32.00 (31.99)
@@ -802,7 +825,7 @@ reset                       cold inputs                                         
 reset_preset                preset inputs                                        805 checks, no unknown output
 ==========================  ===================================================  =====================================================
 
-The bench prints ``failures = 0``, ``cases = 50``, ``bad_target_flagged = 1``
+The bench prints ``failures = 0``, ``cases = 51``, ``bad_target_flagged = 1``
 and ``unknown_outputs = 0``. Cold lock is 4.9 to 5.5 us against the
 specification's 8 us, and the search starts after 76 to 88 cycles, where
 the plan's cold-lock budget gives the normaliser 64. Over the
@@ -812,10 +835,10 @@ the line's count at the search and at the end, and in period_edge31 within
 search is that of the mid PVT code (about 2.5% long), and the running mean
 brings it to the final frequency in tracking.
 
-Three cases guard the period conversion against a deliberate bug each,
-kept as a patch in ``tests/cases`` that ``tests/rtl/test_case_faults.py``
-applies to a copy of ``rtl/``. The test requires each case to pass on the
-design and to fail with its bug:
+Four deliberate bugs guard the period conversion. Each is kept as a patch
+in ``tests/cases`` that ``tests/rtl/test_case_faults.py`` applies to a copy
+of ``rtl/``, and the test requires each of its cases to pass on the design
+and to fail with the bug:
 
 =====================  ============================================  ==========================================
 Patch                  Bug                                           Cases that then fail
@@ -823,6 +846,7 @@ Patch                  Bug                                           Cases that 
 bug_whole_steps.diff   edge read in whole steps, not half steps      the six period cases (estimate halved)
 bug_no_skip.diff       spans launched and used wherever fref sits    period_edge31 (47.50 steps at the search)
 bug_no_hold.diff       conversion cycles taken as normal samples     quiet31 (no lock in time)
+bug_no_refine.diff     no reading averaged in after a preset start   preset_span_off (41.00 steps at the end)
 =====================  ============================================  ==========================================
 
 Timing
@@ -858,24 +882,17 @@ Not built
 
 The register port reaches no pin of the d_cosim wrapper, so register-driven
 mode changes run only in Icarus. The loop deck has not been rewired for the
-wrapper's new vectors, so the 56-stage snapshot and the mode bits have run
-only in Icarus.
+wrapper's new vectors, so the 56-stage snapshot, the mode bits and the
+preset readings have run only in Icarus.
 
 Open items
 ----------
 
-* Preset start time. A preset start now waits for a zero and a span reading
-  and is in gear 2 and locked from cycle 40, so the preset cases' bound went
-  from 35 to 42 cycles. ``preset_fast`` keeps its listing and its bound of
-  35 cycles, so it fails at 40 for this reason now, not for the two-edge
-  reading that its listing gives. A settling run of 35 cycles from a preset
-  start ends before the preset start settles, and a period preset input
-  would give the estimate from the first cycle.
 * Quantisation of the estimate. Span and zero readings are code centres and,
   with no noise, repeat exactly, so averaging does not refine them. The
   estimate sits within about a step of the line's count (0.9 step in
   period_edge31), and the lock boundary can move by a stage
-  (``supply_step``: static shift 8.0 ps with the estimate at 36.00 against
+  (``supply_step``: static shift 9.0 ps with the estimate at 36.00 against
   36.08).
 * First threshold. A TDC whose first threshold sits well after the line
   offset reads its zero conversion as all ones, and the period then reads
@@ -885,9 +902,11 @@ Open items
 * Held cycles. In lock one cycle in eight is a span or zero conversion, in
   which the loop does not step.
 * Gap returns. The phase at which a gap case returns depends on the
-  modulator's state when the gap starts, and gap_worst and
-  gap_worst_mixed_negative now return within 20 ps of the lock point, so
-  they no longer test a return near half a cycle.
+  modulator's state when the gap starts, so it moves with any change of the
+  logic before the gap. gap_worst and gap_worst_mixed_negative came back
+  within 20 ps on the first cycle while a preset start waited for its
+  readings, and take 16 and 15 cycles now. A case that must return near
+  half a cycle should set the phase at the return (``+gap_edge_ps``).
 * Carry at the hand-over. The tracking integrator starts at the rounding
   residue of the acquisition level, up to about 17 LSB, so a large phase
   error at the end of acquisition can still make an early tracking sample

@@ -4,13 +4,12 @@
 // binary search that counts phase over four cycles per bit, measures the
 // residual error at the final code and the DCO gains, drops whole cycles from
 // R_R and hands over to acquisition and then tracking. A preset start takes
-// its PVT and acquisition codes from the inputs, waits for the first period
-// reading and goes straight to a short acquisition.
+// its PVT and acquisition codes from the inputs and goes straight to a short
+// acquisition.
 // Every decision is made on a processed sample, and the sample that changes
 // the state already belongs to the new state.
 module mode_sequencer #(
   parameter int START_CYCLES         = 2,
-  parameter int PRESET_WAIT          = 32,
   parameter int NORMALISE_READINGS   = 8,
   parameter int NORMALISE_TIMEOUT    = 256,
   // PVT sweep while no period reading comes: 8 codes (about 32 MHz) after 16 quiet samples
@@ -32,7 +31,6 @@ module mode_sequencer #(
   input  logic [6:0]         preset_pvt,
   input  logic [6:0]         preset_acq,
   input  logic [8:0]         readings,
-  input  logic               zero_known,
   input  logic signed [12:0] phe_raw,
   input  logic               gap,
   input  logic               loss,
@@ -91,7 +89,6 @@ module mode_sequencer #(
   logic [8:0]  readings_seen;
   logic        loop_running;
   logic        pulling;
-  logic        measured;
 
   assign slot      = cycles[2:0];
   assign round     = cycles[6:3];
@@ -129,9 +126,8 @@ module mode_sequencer #(
     preset_start    = 1'b0;
 
     case (state)
-      // A preset start waits for its first period and zero readings
       START:
-        if (cycles >= 9'(START_CYCLES) && (!preset_en || measured || cycles >= 9'(PRESET_WAIT))) begin
+        if (cycles == 9'(START_CYCLES)) begin
           fcw_next = fcw;
           if (preset_en) begin
             state_next      = ACQUIRE;
@@ -225,8 +221,7 @@ module mode_sequencer #(
   // Period conversions: dense while learning, none while the search and the
   // gain estimate count phase or while a preset start pulls in
   assign learn = state == START || state == NORMALISE;
-  assign measured = readings != 9'd0 && zero_known;
-  assign pulling  = preset_run && (state == ACQUIRE || state == TRACK1) || state == START && preset_en && measured;
+  assign pulling  = preset_run && (state == ACQUIRE || state == TRACK1) || state == START && preset_en;
   assign allow   = state != SEARCH && state != KDCO && !pulling;
 
   assign kdco_start   = state_next == KDCO && state != KDCO;

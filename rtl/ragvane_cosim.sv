@@ -2,7 +2,7 @@
 //
 // The Icarus shim of d_cosim holds each port in one 32-bit word, so the input
 // and output vectors are cut into ports of at most 32 bits. Read together,
-// din0..din2 and dout0..dout6 are one vector each, most significant bit
+// din0..din3 and dout0..dout6 are one vector each, most significant bit
 // first on the A-device line. The bank bits leave inverted because kit
 // inverters drive the banks in the loop deck, and the TDC mode bits leave
 // last, as they are.
@@ -12,6 +12,7 @@ module ragvane_cosim (
   input  wire [31:0] din0,
   input  wire [31:0] din1,
   input  wire [31:0] din2,
+  input  wire [15:0] din3,
   output wire [31:0] dout0,
   output wire [31:0] dout1,
   output wire [31:0] dout2,
@@ -21,18 +22,20 @@ module ragvane_cosim (
   output wire [25:0] dout6
 );
 
-  wire [95:0] din = {din0, din1, din2};
+  wire [111:0] din = {din0, din1, din2, din3};
 
-  wire        ckr        = din[95];
-  wire        rst_n      = din[94];
-  wire [55:0] tdc_q      = din[93:38];
-  wire [4:0]  r          = din[37:33];
-  wire [4:0]  f          = din[32:28];
-  wire [5:0]  fcw        = din[27:22];
-  wire        preset_en  = din[21];
-  wire [6:0]  preset_pvt = din[20:14];
-  wire [6:0]  preset_acq = din[13:7];
-  wire [6:0]  preset_trk = din[6:0];
+  wire        ckr         = din[111];
+  wire        rst_n       = din[110];
+  wire [55:0] tdc_q       = din[109:54];
+  wire [4:0]  r           = din[53:49];
+  wire [4:0]  f           = din[48:44];
+  wire [5:0]  fcw         = din[43:38];
+  wire        preset_en   = din[37];
+  wire [6:0]  preset_pvt  = din[36:30];
+  wire [6:0]  preset_acq  = din[29:23];
+  wire [6:0]  preset_trk  = din[22:16];
+  wire [7:0]  preset_zero = din[15:8];
+  wire [7:0]  preset_span = din[7:0];
 
   wire [6:0]  pvt_c;
   wire [127:0] acq_c;
@@ -55,6 +58,8 @@ module ragvane_cosim (
     .preset_pvt (preset_pvt),
     .preset_acq (preset_acq),
     .preset_trk (preset_trk),
+    .preset_zero(preset_zero),
+    .preset_span(preset_span),
     .ckv_div    (1'b0),
     .reg_clk    (1'b0),
     .reg_write  (1'b0),

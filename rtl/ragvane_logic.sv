@@ -20,6 +20,8 @@ module ragvane_logic (
   input  logic [6:0]  preset_pvt,
   input  logic [6:0]  preset_acq,
   input  logic [6:0]  preset_trk,
+  input  logic [7:0]  preset_zero,
+  input  logic [7:0]  preset_span,
   input  logic        ckv_div,
   input  logic        reg_clk,
   input  logic        reg_write,
@@ -179,28 +181,30 @@ module ragvane_logic (
   logic [11:0] period;
   logic [11:0] zero;
   logic [8:0]  readings;
-  logic        zero_known;
   logic        learn;
   logic        allow;
   logic [15:0] recip;
   logic [5:0]  lock_stage;
 
   tdc_normalise u_normalise (
-    .ckr      (ckr),
-    .rst_n    (reset_n),
-    .advance  (advance),
-    .gap      (gap),
-    .learn    (learn),
-    .allow    (allow),
-    .kind     (decoded_kind),
-    .found    (decoded_found),
-    .position (decoded_position),
-    .tdc_span (tdc_span),
-    .tdc_zero (tdc_zero),
-    .period   (period),
-    .zero     (zero),
-    .readings   (readings),
-    .zero_known (zero_known)
+    .ckr         (ckr),
+    .rst_n       (reset_n),
+    .preset_en   (preset_en),
+    .preset_zero (preset_zero),
+    .preset_span (preset_span),
+    .advance     (advance),
+    .gap         (gap),
+    .learn       (learn),
+    .allow       (allow),
+    .kind        (decoded_kind),
+    .found       (decoded_found),
+    .position    (decoded_position),
+    .tdc_span    (tdc_span),
+    .tdc_zero    (tdc_zero),
+    .period      (period),
+    .zero        (zero),
+    .readings    (readings),
+    .zero_known  ()
   );
 
   // Phase error
@@ -249,7 +253,6 @@ module ragvane_logic (
     .preset_pvt     (preset_pvt),
     .preset_acq     (preset_acq),
     .readings       (readings),
-    .zero_known     (zero_known),
     .phe_raw        (phe_raw),
     .gap            (gap),
     .loss           (loss),

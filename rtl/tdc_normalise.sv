@@ -8,7 +8,8 @@
 // conversions allow, and after that one of each every 16 cycles. A span
 // launched within a quarter cycle of a ckv edge can read long, so it is only
 // launched where the normal conversions before it place fref well inside the
-// cycle, and only used when the one after it agrees.
+// cycle, and only used when the one after it agrees. A preset start takes
+// its preset span and zero readings as the first reading of each average.
 module tdc_normalise #(
   parameter int SETTLE    = 2,
   parameter int EVERY     = 16,
@@ -16,6 +17,9 @@ module tdc_normalise #(
 ) (
   input  logic        ckr,
   input  logic        rst_n,
+  input  logic        preset_en,
+  input  logic [7:0]  preset_zero,
+  input  logic [7:0]  preset_span,
   input  logic        advance,
   input  logic        gap,
   input  logic        learn,
@@ -155,8 +159,13 @@ module tdc_normalise #(
                         8 * (disagree < 0 ? -disagree : disagree) <= judge_signed &&
                         4 * placed >= judge_signed && 4 * placed <= 3 * judge_signed;
 
+  // The preset readings are loaded on the first clock after reset, which
+  // never carries a decoded conversion, so no reading is lost.
+  logic primed;
+
   always_ff @(posedge ckr or negedge rst_n)
     if (!rst_n) begin
+      primed     <= 1'b0;
       span_mean  <= 12'(SEED_SPAN * ONE);
       span_sum   <= '0;
       span_count <= '0;
@@ -164,6 +173,17 @@ module tdc_normalise #(
       zero_sum   <= '0;
       zero_count <= '0;
       seen       <= '0;
+    end else if (!primed) begin
+      primed <= 1'b1;
+      if (preset_en) begin
+        span_mean  <= {preset_span, 4'd0};
+        span_sum   <= 11'(preset_span);
+        span_count <= 5'd1;
+        zero_mean  <= {preset_zero, 4'd0};
+        zero_sum   <= 11'(preset_zero);
+        zero_count <= 5'd1;
+        seen       <= 9'd1;
+      end
     end else begin
       if (span_used) begin
         span_mean  <= mean_next(span_mean, span_sum, span_count, 7'(back1));

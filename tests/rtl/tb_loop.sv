@@ -42,6 +42,9 @@ module tb_loop;
   integer expect_period = 0;
   integer expect_quiet = 0;
   integer quiet_bound = 8;
+  integer preset_zero_error = 0;
+  integer preset_span_error = 0;
+  integer period_by = -1;
   integer cycle = 0;
 
   // Model bench hooks: traces, reset release, preset codes, gap return, reference modulation, drift schedule
@@ -76,6 +79,8 @@ module tb_loop;
   logic [6:0]  preset_pvt = '0;
   logic [6:0]  preset_acq = '0;
   logic [6:0]  preset_trk = 7'd32;
+  logic [7:0]  preset_zero = '0;
+  logic [7:0]  preset_span = '0;
   logic [6:0]  pvt_c;
   logic [127:0] acq_c;
   logic [63:0] trk_c;
@@ -167,6 +172,9 @@ module tb_loop;
   integer trk_step_max = 0;
   integer trk_before = -1;
   logic   tracked = 1'b0;
+  integer corrected_at = -1;
+  integer period_seen = -1;
+  string  estimates = "";
 
   // Lock flag, loss and restarts
   always @(negedge lock) lock_fell_ps = $realtime;
@@ -230,6 +238,19 @@ module tb_loop;
 
   function automatic real mean_steps();
     return 1.0e12 / freq_hz / tdc.mean_step_ps();
+  endfunction
+
+  // What tdc_decode reports for a delay D: 2k - 1 for the first stage k that D
+  // lies below, 0 below stage 0 and 111 beyond the line
+  function automatic integer reading_at(real d_ps);
+    for (int s = 0; s < tdc.STAGES; s++)
+      if (d_ps < tdc.threshold_ps[s]) return s == 0 ? 0 : 2 * s - 1;
+    return 2 * tdc.STAGES - 1;
+  endfunction
+
+  // Period in half steps as the span and zero readings give it now
+  function automatic integer readings_period();
+    return reading_at(1.0e12 / freq_hz + tdc.line_ps) - reading_at(tdc.line_ps);
   endfunction
 
   // Time from fref to the next rising ckv edge, against the lock boundary
@@ -465,6 +486,9 @@ module tb_loop;
     void'($value$plusargs("expect_period=%d", expect_period));
     void'($value$plusargs("expect_quiet=%d", expect_quiet));
     void'($value$plusargs("quiet_bound=%d", quiet_bound));
+    void'($value$plusargs("preset_zero_error=%d", preset_zero_error));
+    void'($value$plusargs("preset_span_error=%d", preset_span_error));
+    void'($value$plusargs("period_by=%d", period_by));
     void'($value$plusargs("trace=%s", trace_file));
     void'($value$plusargs("subtrace=%s", subtrace_file));
     void'($value$plusargs("subsamples=%d", subsamples));
@@ -534,6 +558,12 @@ module tb_loop;
     dco.set_freq(0.0, dco.bank_hz());
     model_check = 1'b1;
     counter_run = 1'b1;
+
+    // Preset readings: the zero and span conversions at the starting period
+    if (preset) begin
+      preset_zero = 8'(reading_at(tdc.line_ps) + preset_zero_error);
+      preset_span = 8'(reading_at(1.0e12 / freq_hz + tdc.line_ps) + preset_span_error);
+    end
     if (preset && first_edge_ps >= 0.0) begin
       dco.phase_base = -(TREF_PS + first_edge_ps) * freq_hz * 1.0e-12;
       dco.phase_base = dco.phase_base - $floor(dco.phase_base);
@@ -625,6 +655,21 @@ module tb_loop;
       end
       if (lock && lock_rise_cycle < 0) lock_rise_cycle = n;
       if (!lock) lock_rise_cycle = -1;
+
+      // Estimate against the readings, and each change of it
+      if (period_by > 0) begin
+        if (magnitude(dut.period / 16.0 - readings_period()) <= 0.5) begin
+          if (corrected_at < 0) corrected_at = n;
+        end else begin
+          corrected_at = -1;
+        end
+        if (dut.reset_n && dut.period != period_seen) begin
+          if (estimates != "") estimates = {estimates, ", "};
+          estimates = {estimates, $sformatf("%.2f at %0d", estimate_steps(), n)};
+          period_seen = dut.period;
+        end
+      end
+
       if (gap_at > 0 && n >= gap_at + gap_cycles) begin
         if (magnitude(error_ps) <= relock_error_ps) begin
           if (relock_at < 0) relock_at = n;
@@ -692,6 +737,16 @@ module tb_loop;
                                           readings_at_search, estimate_at_search, true_at_search)};
       if (expect_period && readings_at_search >= 0 && magnitude(estimate_at_search - true_at_search) > 1.0)
         fail($sformatf("period estimate %.2f steps at the search, true %.2f steps", estimate_at_search, true_at_search));
+    end
+
+    // A wrong preset must give way to the readings within period_by cycles
+    if (period_by > 0) begin
+      kdco_text = {kdco_text, $sformatf(", estimate in steps %s, within a quarter step of the readings (%.1f steps) from cycle %0d",
+                                        estimates, readings_period() / 2.0, corrected_at)};
+      if (corrected_at < 0)
+        fail($sformatf("estimate %.2f steps at the end, the readings give %.1f", estimate_steps(), readings_period() / 2.0));
+      else if (corrected_at > period_by)
+        fail($sformatf("estimate within a quarter step of the readings only from cycle %0d, bound %0d", corrected_at, period_by));
     end
 
     // Period conversions in lock and the largest move of the tracking code from one cycle to the next

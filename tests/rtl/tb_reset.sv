@@ -13,6 +13,8 @@ module tb_reset;
   logic [6:0]  preset_pvt;
   logic [6:0]  preset_acq;
   logic [6:0]  preset_trk;
+  logic [7:0]  preset_zero;
+  logic [7:0]  preset_span;
   logic        ckv_div;
   logic [6:0]  pvt_c;
   logic [127:0] acq_c;
@@ -35,14 +37,16 @@ module tb_reset;
   ragvane_logic dut (.*);
 
   // Wrapper driven from the same nets
-  wire [95:0] din = {ckr, rst_n, tdc_q, r, f, fcw, preset_en, preset_pvt, preset_acq, preset_trk};
+  wire [111:0] din = {ckr, rst_n, tdc_q, r, f, fcw, preset_en, preset_pvt, preset_acq, preset_trk, preset_zero,
+                      preset_span};
   wire [31:0] dout0, dout1, dout2, dout3, dout4, dout5;
   wire [25:0] dout6;
 
   ragvane_cosim u_cosim (
-    .din0  (din[95:64]),
-    .din1  (din[63:32]),
-    .din2  (din[31:0]),
+    .din0  (din[111:80]),
+    .din1  (din[79:48]),
+    .din2  (din[47:16]),
+    .din3  (din[15:0]),
     .dout0 (dout0),
     .dout1 (dout1),
     .dout2 (dout2),
@@ -101,6 +105,10 @@ module tb_reset;
     preset_pvt = 7'd55;
     preset_acq = 7'd96;
     preset_trk = 7'd40;
+
+    // Without a preset the preset readings must not matter, so they stay unknown
+    preset_zero = preset_case ? 8'd1 : 'x;
+    preset_span = preset_case ? 8'd81 : 'x;
     #1;
     check("right after reset asserted");
 

@@ -17,6 +17,7 @@ CORNERS = ["period31_fast", "period31_typical", "period31_slow", "period32_fast"
 GUARDS = [("bug_whole_steps.diff", name) for name in CORNERS] + [
     ("bug_no_skip.diff", "period_edge31"),
     ("bug_no_hold.diff", "quiet31"),
+    ("bug_no_refine.diff", "preset_span_off"),
 ]
 
 
