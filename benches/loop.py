@@ -129,7 +129,7 @@ def logic_inputs(presets):
     return (["d_ckr", "d_reset"] + [f"d_{name}" for name in reversed(TDC)]
             + [f"d_{name}" for name in reversed(EARLY)] + [f"d_{name}" for name in reversed(LATE)]
             + constant(FCW, 6) + ["d_high"] + constant(presets["pvt"], 7) + constant(presets["acq"], 7)
-            + constant(presets["trk"], 7))
+            + constant(presets["trk"], 7) + constant(presets["zero_reading"], 8) + constant(presets["span_reading"], 8))
 
 
 def logic_outputs():
