@@ -279,7 +279,7 @@ Port         Code                          Port value
 A first-order modulator at the reference rate adds the 5 fractional bits of
 the tracking word into an accumulator, and its carry turns the extra unit
 on. In tracking, when the integrator (registered, so one sample late) is
-beyond 24 LSB either way, the acquisition bank moves one unit that way and
+beyond 26 LSB either way, the acquisition bank moves one unit that way and
 the integrator gives back the acquisition unit in tracking LSB in the same
 sample, so the frequency stays put. The give-back is the unit ratio that the
 K_DCO estimate measured, with 16 fractional bits, and 2621440/65536 = 40.0
@@ -287,9 +287,11 @@ K_DCO estimate measured, with 16 fractional bits, and 2621440/65536 = 40.0
 estimate and keeps the nominal ratio. The carry limit must stay above half
 the ratio, or a carry lands beyond the opposite limit and the bank carries
 straight back. With the acquisition well tied to the supply the dco bench
-measured 44.8 LSB a unit at typical (2.42 MHz over 53.9 kHz), so the limit
-of 24 keeps 1.6 LSB above half a unit, and leaves the tracking bank eight
-units at either end for the proportional term.
+measured 44.8 LSB a unit at typical (2.42 MHz over 53.9 kHz) and 47.5 at
+slow (2.40 MHz over 50.4 kHz), so the limit of 26 keeps 2.2 LSB above half a
+unit at slow and leaves the tracking bank six units at either end for the
+proportional term. At 28 the logic bench's loss_at_end case ended out of
+lock.
 
 Registers can override each bank's code at the ports (PVT, acquisition and
 tracking). The loop keeps running behind an override, and the modulator unit

@@ -4,14 +4,14 @@
 // one clean edge per change. A first-order modulator at the reference rate
 // turns the five fractional bits of the tracking word into the extra unit.
 // The first tracking sample still takes the acquisition word, which holds the
-// hand-over code. In tracking, an integrator beyond 24 LSB either way moves
+// hand-over code. In tracking, an integrator beyond 26 LSB either way moves
 // the acquisition bank one unit and the filter gives back the same step in the
 // same cycle. The limit must stay above half a unit in tracking LSB (a unit is
-// about 45 LSB at typical), or a carry lands past the opposite limit and
+// 45 LSB at typical and 48 at slow), or a carry lands past the opposite limit and
 // carries straight back.
 // Ports are at bank polarity: 1 puts a unit at its large capacitance.
 module bank_encoder #(
-  parameter int CARRY_LIMIT = 24
+  parameter int CARRY_LIMIT = 26
 ) (
   input  logic               ckr,
   input  logic               rst_n,
