@@ -469,9 +469,29 @@ MODEL_FAULTS = (spice.SimulationError, tdcmeas.MeasureError, waveform.Measuremen
                 modelrun.ModelError, ValueError, OSError)
 
 
-def model_blocks(clock):
-    """The model's block measurements at this corner, with the clock path the bench has measured already."""
-    return {"clock": clock, "dco": blockfit.dco(), "tdc": blockfit.tdc()}
+def reading(thresholds, delay):
+    """What the logic's decoder reads for a stop launch delay after the start launch: 2k - 1 for the first stage k
+    whose threshold lies above the delay, 0 below stage 0 and 111 beyond the line, in half steps."""
+    if len(thresholds) != len(TDC) or not all(np.isfinite(thresholds)) or np.any(np.diff(thresholds) <= 0):
+        raise waveform.MeasurementError(f"{len(TDC)} rising thresholds are needed for a TDC reading")
+    if not np.isfinite(delay):
+        raise waveform.MeasurementError("a TDC reading needs a finite delay")
+    above = np.flatnonzero(np.asarray(thresholds) > delay)
+    if above.size == 0:
+        return 2 * len(TDC) - 1
+    return 0 if above[0] == 0 else 2 * int(above[0]) - 1
+
+
+def preset_readings(tdc, frequency):
+    """The zero and span readings that a preset start hands the logic, as this corner's TDC reads them at the
+    preset frequency."""
+    return {"zero_reading": reading(tdc["thresholds"], tdc["zero_delay"]),
+            "span_reading": reading(tdc["thresholds"], 1 / frequency + tdc["span_offset"])}
+
+
+def model_blocks(clock, tdc):
+    """The model's block measurements at this corner, with the clock path and TDC the bench has measured already."""
+    return {"clock": clock, "dco": blockfit.dco(), "tdc": tdc}
 
 
 def agreements(blocks, presets):
@@ -484,13 +504,13 @@ def agreements(blocks, presets):
                                         ("transistor_", "transistor", NEAR_LOCK_FRACTION))}
 
 
-def two_runs(presets, clock):
+def two_runs(presets, clock, tdc):
     """The settling run and the transistor run side by side, each figure from its own run, then the model."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
         settling = pool.submit(closed_loop, presets, fitted(presets, clock["counter_settle_ps"]), CYCLES,
                                START_FRACTION, "settling", True)
         transistor = pool.submit(closed_loop, presets, BLOCKS, TRANSISTOR_CYCLES, NEAR_LOCK_FRACTION, "transistor")
-        blocks = pool.submit(model_blocks, clock)
+        blocks = pool.submit(model_blocks, clock, tdc)
         settled_run, settled_timing, _, _ = settling.result()
         ten, ten_timing, errors, phe = transistor.result()
         try:
@@ -530,12 +550,18 @@ def main(argv):
         return 2
     try:
         found = clockpath.measure()
-        presets = tuning.tune(FCW * REFERENCE_HZ)
+
+        # the TDC's thresholds give the preset readings, so they are measured beside the tuning, before the runs
+        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+            tuned, measured = pool.submit(tuning.tune, FCW * REFERENCE_HZ), pool.submit(blockfit.tdc)
+            presets, tdc = tuned.result(), measured.result()
+        presets |= preset_readings(tdc, presets["frequency"])
         found |= {"preset_pvt": presets["pvt"], "preset_acq": presets["acq"], "preset_trk": presets["trk"],
-                  "preset_mhz": presets["frequency"] / 1e6}
+                  "preset_mhz": presets["frequency"] / 1e6, "preset_zero_reading": presets["zero_reading"],
+                  "preset_span_reading": presets["span_reading"]}
         link_logic(Path(spice.corner()["dir"]))
-        found |= whole(presets) if argv == ["full"] else two_runs(presets, dict(found))
-    except (spice.SimulationError, waveform.MeasurementError, ValueError) as error:
+        found |= whole(presets) if argv == ["full"] else two_runs(presets, dict(found), tdc)
+    except (spice.SimulationError, waveform.MeasurementError, tdcmeas.MeasureError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
     found["cpu_minutes"] = spice.cpu_minutes()

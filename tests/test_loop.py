@@ -295,3 +295,32 @@ def test_settled_position_averages_the_judged_cycles_only():
 def test_settled_position_refuses_short_garbled_or_outside_delays(delays, period):
     with pytest.raises(MeasurementError):
         loop.settled_position(delays, period)
+
+
+# Preset readings of the TDC
+
+THRESHOLDS = [-6e-12 + 10.5e-12 * stage for stage in range(len(loop.TDC))]
+
+
+def test_reading_is_twice_the_first_stage_above_less_one():
+    assert loop.reading(THRESHOLDS, 0.0) == 1
+    assert loop.reading(THRESHOLDS, 100e-12) == 2 * 11 - 1
+    assert loop.reading(THRESHOLDS, -10e-12) == 0
+    assert loop.reading(THRESHOLDS, 1e-9) == 111
+
+
+def test_preset_readings_follow_the_frequency_and_the_offsets():
+    tdc = {"thresholds": THRESHOLDS, "zero_delay": -3e-12, "span_offset": -11e-12}
+    found = loop.preset_readings(tdc, 3.1e9)
+    # 322.6 - 11 = 311.6 ps lies above stage 30 (309 ps) and below stage 31 (319.5 ps)
+    assert found == {"zero_reading": 1, "span_reading": 61}
+    assert loop.preset_readings(tdc, 3.2e9)["span_reading"] < found["span_reading"]
+    swapped = loop.preset_readings({**tdc, "zero_delay": -11e-12, "span_offset": -3e-12}, 3.1e9)
+    assert swapped["zero_reading"] == 0 and swapped["span_reading"] == 63
+
+
+@pytest.mark.parametrize("thresholds", [THRESHOLDS[:-1], THRESHOLDS[:5] + [THRESHOLDS[4]] + THRESHOLDS[6:],
+                                        THRESHOLDS[:-1] + [float("nan")]])
+def test_reading_refuses_a_short_or_falling_or_garbled_line(thresholds):
+    with pytest.raises(MeasurementError):
+        loop.reading(thresholds, 100e-12)
