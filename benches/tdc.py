@@ -286,26 +286,56 @@ def decide(line, cases, run, vdd):
     return [item for part in found for item in part]
 
 
-def thresholds(line, vdd):
-    """(after 1, after 0): each stage's threshold in fref-to-ckv delay, measured after a conversion that
-    read 1 at that stage and after one that read 0."""
+def thresholds(line, vdd, previous_reads=(1, 0)):
+    """Each stage's threshold in fref-to-ckv delay, one list for each previous read: measured after a
+    conversion that read 1 at that stage, and after one that read 0."""
     outer = (-BRACKET, BRACKET)
-    brackets = {previous: [outer] * STAGES for previous in (1, 0)}
+    brackets = {previous: [outer] * STAGES for previous in previous_reads}
     for run in range(HALVINGS):
         cases = [(stage, -FAR if previous else FAR, sum(brackets[previous][stage]) / 2)
-                 for previous in (1, 0) for stage in range(STAGES)]
+                 for previous in previous_reads for stage in range(STAGES)]
         found = decide(line, cases, run, vdd)
         for number, ((stage, before, lead), (previous, read)) in enumerate(zip(cases, found)):
             if previous != (before < 0):
                 raise tdcmeas.MeasureError(f"stage {stage}: the copy's previous conversion read {previous}")
-        for previous, part in ((1, found[:STAGES]), (0, found[STAGES:])):
-            brackets[previous] = tdcmeas.halve(brackets[previous], [read for before, read in part])
+        for part, previous in enumerate(previous_reads):
+            reads = found[part * STAGES:(part + 1) * STAGES]
+            brackets[previous] = tdcmeas.halve(brackets[previous], [read for before, read in reads])
     delay = line["normal"]["delay"]
     result = []
-    for previous in (1, 0):
+    for previous in previous_reads:
         leads = [tdcmeas.flip(bracket, outer, BRACKET / 2 ** HALVINGS) for bracket in brackets[previous]]
         result.append([delay + lead - item["lead"] for lead, item in zip(leads, line["stages"])])
     return result
+
+
+def line_run(folder, vdd):
+    """The line run's table, its conversions and what the arbiter copies replay."""
+    spice.run(line_deck(), "line")
+    table = read_line(folder)
+    found = conversions(table, vdd)
+    return table, found, recorded(table, found, vdd)
+
+
+def mode_delays(line, found):
+    """{mode: fref-to-ckv delay that the line's conversion in that mode stands for}, from the stop line's lead."""
+    normal = line["normal"]
+    return {item["mode"]: normal["delay"] + item["lead"] - normal["lead"] for item in found}
+
+
+def measure():
+    """The TDC at this corner for the loop model: {'thresholds': each stage's threshold in seconds of fref-to-ckv
+    delay after a conversion that read 1 there, 'zero_delay': the delay that a zero conversion stands for, and
+    'span_offset': a span conversion's delay less its ckv period}. A code that is not positive fails."""
+    where = spice.corner()
+    _, found, line = line_run(Path(where["dir"]), where["vdd"])
+    edges = thresholds(line, where["vdd"], previous_reads=(1,))[0]
+    widths = tdcmeas.code_widths(edges)
+    if min(widths) <= 0:
+        raise tdcmeas.MeasureError(f"code {widths.index(min(widths)) + 1} is {min(widths) * 1e12:.2f} ps wide")
+    delays = mode_delays(line, found)
+    span = next(item for item in found if item["mode"] == "span")
+    return {"thresholds": edges, "zero_delay": delays["zero"], "span_offset": delays["span"] - span["period"]}
 
 
 def main():
@@ -314,13 +344,10 @@ def main():
     folder = Path(where["dir"])
 
     # line run
-    spice.run(line_deck(), "line")
-    table = read_line(folder)
+    table, found, line = line_run(folder, vdd)
     times = table["times"]
-    found = conversions(table, vdd)
 
     # thresholds and their history
-    line = recorded(table, found, vdd)
     after_one, after_zero = thresholds(line, vdd)
     history = tdcmeas.largest_shift(after_one, after_zero)
     edges = [(one + zero) / 2 for one, zero in zip(after_one, after_zero)]
@@ -332,11 +359,11 @@ def main():
     span, widest = tdcmeas.usable_range(edges, STEP_LIMIT)
 
     # whole conversions, each read at the logic's capture
-    normal = line["normal"]
     codes, resolve = {}, 0.0
+    delays = mode_delays(line, found)
     for number, item in enumerate(found):
         bits, clean = snapshot(table, item["fref"] + CAPTURE, vdd)
-        delay = normal["delay"] + item["lead"] - normal["lead"]
+        delay = delays[item["mode"]]
         code, expected, agrees = tdcmeas.conversion_ok(bits, edges, delay, MARGIN)
         codes[item["mode"]] = (code, expected, delay)
         if not (clean and agrees):
@@ -349,7 +376,7 @@ def main():
 
     # power at a 100 MHz reference
     current = table["i(vtdc)"]
-    fref = normal["fref"]
+    fref = line["normal"]["fref"]
     following = [item["fref"] for item in found if item["fref"] > fref]
     if not following:
         raise tdcmeas.MeasureError("no conversion follows the normal one, so its energy has no end")
