@@ -83,8 +83,8 @@ Port                    Direction  Function
 
 For a delay D from fref to the first rising ckv edge, the snapshot is ``0...0 1...1`` with its first 1
 at the stage k whose threshold k-1 lies below D and threshold k above it. All ones means D below the
-first threshold and all zeros D beyond the last. For example, at typical a delay of 100 ps gives a
-first 1 at about stage 10.
+first threshold and all zeros D beyond the last. For example, at typical a delay of 93.5 ps gives a
+first 1 at stage 10.
 
 Every output drives a logic input (3 fF and a kit buffer). The outputs hold from the end of the
 conversion until the next conversion writes them, which covers the logic's capture 5 to 6 ns after
@@ -128,43 +128,55 @@ Results
 Schematic, from the signoff command bench ``tdc`` (``signoff sim signoff/ragvane.toml tdc --corner
 NAME``), one run a corner.
 
-======================  =======  ======  ======  ================================================
-Figure                  typical  slow    fast    Notes
-======================  =======  ======  ======  ================================================
-step_ps                 11.19    SLOW1   FAST1   widest code, limit 20 ps
-range_ps                579.6    SLOW2   FAST2   span of codes positive and under 20 ps
-mean_step_ps            10.54    SLOW3   FAST3
-narrowest_code_ps       9.91     SLOW4   FAST4
-first_threshold_ps      -5.89    SLOW5   FAST5   threshold of stage 0
-last_threshold_ps       573.7    SLOW6   FAST6   threshold of stage 55
-history_ps              0.0      SLOW7   FAST7   largest threshold shift with the previous decision
-zero conversion         1 (1)    SLOW8   FAST8   code read (expected), lead ZEROLEAD
-period conversion       30 (30)  SLOW9   FAST9   code read (expected), ckv at 3.2 GHz
-normal conversion       10 (10)  SLOWA   FASTA   code read (expected), 93.5 ps after fref
-resolve_ns              2.14     SLOWB   FASTB   last output settled after fref
-latch_margin_ps         2023     SLOWC   FASTC   ``en`` closing after the last start edge
-power_mw                0.954    SLOWD   FASTD   100 MHz reference, ckv at 3.2 GHz
-cpu_minutes             23.1     SLOWE   FASTE   ngspice and Python, one thread a run
-======================  =======  ======  ======  ================================================
+====================  =========  =========  =========  ==================================================
+Figure                typical    slow       fast       Notes
+====================  =========  =========  =========  ==================================================
+step_ps               11.19      15.43      8.36       widest code, limit 20 ps
+range_ps              579.6      799.2      422.8      span of codes positive and under 20 ps
+mean_step_ps          10.54      14.53      7.69
+narrowest_code_ps     9.90       14.03      7.03
+first_threshold_ps    -5.89      16.77      -11.86     threshold of stage 0
+last_threshold_ps     573.7      816.0      410.9      threshold of stage 55
+history_ps            0.0        0.5        0.0        largest threshold shift with the previous decision
+normal_code           10 (10)    6 (6)      14 (14)    read (expected), 94 ps after fref
+span_code             30 (30)    22 (22)    41 (41)    read (expected), ckv at 3.2 GHz
+zero_code             1 (1)      1 (1)      1 (1)      read (expected)
+span_delay_ps         301.41     328.55     297.88     period conversion as a delay D
+zero_delay_ps         -3.04      21.81      -8.08      zero conversion as a delay D
+resolve_ns            2.14       2.45       1.92       last output settled after fref
+latch_margin_ps       2023       1110       2656       ``en`` closing after the last start edge
+power_mw              0.954      0.873      1.105      100 MHz reference, ckv at 3.2 GHz
+cpu_minutes           23.1       17.2       22.0       ngspice and Python, one thread a run
+====================  =========  =========  =========  ==================================================
 
-The thresholds of each run are in its folder as ``thresholds.txt``. At typical the codes lie between
-9.9 and 11.2 ps with no pattern between rising and falling nodes.
+The thresholds of each run are in its folder as ``thresholds.txt``. The codes lie between 9.9 and
+11.2 ps at typical, 14.0 and 15.4 ps at slow and 7.0 and 8.4 ps at fast, with no pattern between rising
+and falling nodes, and every whole conversion read where its thresholds put it. ``resolve_ns`` counts
+only outputs that changed. The start edge reaches the last arbiter 3.60 ns after fref at slow and
+1.86 ns at fast in the normal conversion (line runs of the same bench, read from their waveforms).
 
 Known problems
 --------------
 
-The bench takes CPUTEXT against the 3 minutes of its budget. The line run alone (about 2500 MOSFETs
-over 24 ns) takes about ten of them and the arbiter copies (112 a halving, five halvings) the rest. The
+The bench takes 17 to 23 CPU minutes a corner against the 3 minutes of its budget. The line run alone
+(about 2500 MOSFETs over 24 ns) takes about ten of them and the arbiter copies (112 a halving, five
+halvings, in three decks that run at once) the rest. The
 line run cannot be much shorter while each conversion is read at 6 ns and both lines must fall before
 the next, and each halving needs every stage twice for the history.
 
-The period conversion reads short. At typical the lead of the stop line at the mux outputs is 301.4 ps
-in the period conversion and -3.0 ps in the zero conversion, so their difference is 304.5 ps against the
-ckv period of 312.5 ps, 2.6% short. The second launcher fires earlier after the edge that follows a
-capture than the first launcher does on the capture edge (note "TDC modes swapped in the first
-netlist"). The logic's period estimate inherits that error until it is traced.
+The period conversion reads short. Taken as delays, the period conversion less the zero conversion
+gives 304.5 ps at typical, 306.7 ps at slow and 306.0 ps at fast against the ckv period of 312.5 ps,
+2.0 to 2.6% short. The second launcher fires earlier after the edge that follows a capture than the
+first launcher does on the capture edge (note "TDC modes swapped in the first netlist"). The logic's
+period estimate inherits that error until it is traced.
 
-The two launch paths of the normal conversion differ by 4.7 ps at typical: for a delay of 93.5 ps from
-fref to the ckv edge the stop line leads by 98.2 ps at the mux outputs. Part of it is the input buffers,
-which differ by about 7 ps for reasons not traced (note "TDC launchers with unequal loads"). The
-difference is part of the first threshold and is measured at every corner.
+The normal conversion's zero moves with the corner. The first threshold is -5.9 ps at typical,
+16.8 ps at slow and -11.9 ps at fast, so the two launch paths differ by up to 29 ps over the corners
+instead of cancelling, and at slow a delay under 16.8 ps reads all ones. At typical the stop line leads
+by 98.2 ps at the mux outputs for a delay of 93.5 ps. Part of it is the input buffers, which differ by
+about 7 ps for reasons not traced (note "TDC launchers with unequal loads"). The zero conversion does
+not see it, because both of its edges come from ckv.
+
+The power is 1.105 mW at fast, over the 1 mW meant for the block, and 0.954 mW at typical. About
+0.42 mW of the typical figure is the ckv launchers and their clock buffer, which run at 3.2 GHz whether
+or not a conversion is under way.

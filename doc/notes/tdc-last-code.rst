@@ -13,5 +13,5 @@ Fix
 ---
 
 Both lines now end in a stage without an arbiter (line inverters, the start line's gate load and the
-request inverters), followed by the tail inverters. The last code is then 10.4 ps at typical and the
+request inverters), followed by the tail inverters. The last code is then 11.1 ps at typical and the
 widest 11.2 ps (tdc bench, typical, schematic).
