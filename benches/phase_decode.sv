@@ -47,6 +47,9 @@ module phase_decode;
   tdc_normalise u_normalise (
     .ckr        (ckr),
     .rst_n      (rst_n),
+    .preset_en  (1'b0),
+    .preset_zero ('0),
+    .preset_span ('0),
     .advance    (decoded),
     .gap        (1'b0),
     .learn      (1'b1),
@@ -64,6 +67,8 @@ module phase_decode;
 
   logic signed [12:0] phe_raw;
   logic signed [12:0] phe;
+  logic [5:0]         fcw = 6'd31;
+  int                 fcw_value;
 
   phase_detector u_phase (
     .ckr        (ckr),
@@ -71,7 +76,7 @@ module phase_decode;
     .advance    (1'b0),
     .fresh      (1'b0),
     .realign    (1'b0),
-    .fcw        (6'd31),
+    .fcw        (fcw),
     .position   (decoded_position),
     .count_rise (decoded_r),
     .count_fall (decoded_f),
@@ -139,6 +144,8 @@ module phase_decode;
       $display("ERROR +learn= and +decode= are needed");
       $finish;
     end
+    if ($value$plusargs("fcw=%d", fcw_value))
+      fcw = 6'(fcw_value);
     #100 rst_n = 1'b0;
     #400 rst_n = 1'b1;
 
