@@ -22,13 +22,12 @@ COMMON = 0.7
 # fref stays high until the last arbiter has decided, because the latches close as fref falls, and low
 # long enough for ckr to fall and for the mode pins to change before the next conversion. The high time
 # follows the corner's line delay so that typical and fast runs stay short. At typical the start edge
-# of a span conversion reached stage 55 up to 2.9 ns after fref, and ckr fell 0.93 ns after fref did.
+# of a span conversion reached stage 55 up to 2.9 ns after fref, and ckr fell 0.8 to 1.11 ns after fref did.
 HIGH = {"typical": 3.25e-9, "slow": 4.6e-9, "fast": 2.7e-9}
-LOW = 1.35e-9
+LOW = 1.6e-9
 FIRST = 1e-9
 EDGE = 50e-12
 MODE_LEAD = 250e-12
-CAPTURE_MARGIN = 300e-12
 DECIDED = 100e-12
 
 # The arbiters and launchers start from nodesets, so each run begins with one conversion that is not measured.
@@ -319,7 +318,7 @@ def place(anchor, offsets, period, high):
 
 
 def stop_time(rises, high):
-    return rises[-1] + high + LOW - CAPTURE_MARGIN
+    return rises[-1] + high + LOW
 
 
 # Runs
