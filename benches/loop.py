@@ -399,10 +399,11 @@ def closed_loop(presets, blocks, cycles, fraction, name, snapshots=False, minute
     where = spice.corner()
     folder, vdd = Path(where["dir"]), where["vdd"]
 
-    # where ckv stands when fref starts
+    # Where ckv stands when fref starts. At slow with the acquisition well tied the probe's operating point needs
+    # the transient op, which took over 10 minutes under CI load, so the probe has the run's own time-out.
     probe = f"{name}_probe.txt"
     spice.run(deck(f"ragvane {name}, start probe", presets, blocks, SETTLE + 0.6e-9, SETTLE, probe), f"{name}_probe",
-              minutes=10)
+              minutes=minutes)
     delay = start_delay(folder / probe, vdd, SETTLE, fraction)
 
     # the count and PHE of the last fref edge are read at ckr's next falling edge, about 6 ns later
