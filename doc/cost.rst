@@ -4,13 +4,16 @@ CI cost
 CI runs ``make test`` on a clean clone: the pytest tests, the logic testbench
 in Icarus, and ``signoff run signoff/ragvane.toml``, which runs every bench
 that a row reads at every corner and sample, several runs at a time. The
-table below is from the CI check run on commit ``d5be9db`` on an 8-core
-machine with an empty home folder. It took 50 minutes of wall time in all,
-of which signoff took 2935 s, against a budget of 45 minutes. The CPU
-minutes are those that each bench prints as ``cpu_minutes`` (user and system
-time of its ngspice runs and its own Python), as CI's table gives them. The
-machine ran more ngspice runs than it has cores for most of the hour, so
-these figures sit above those of a bench run alone.
+table below is from the CI check run of this landing on an 8-core machine with an
+empty home folder. It took 58 minutes of wall time in all, of which signoff
+took 3140 s, against a budget of 45 minutes, and it ended in SIGNOFF FAIL:
+the loop bench at slow stopped at its start probe, whose operating point was
+still in the transient op after 10 minutes, and the drift ramp at slow
+missed (open items loop_slow_probe and the drift row). The CPU minutes are
+those that each bench prints as ``cpu_minutes`` (user and system time of its
+ngspice runs and its own Python), as CI's table gives them. The machine ran
+more ngspice runs than it has cores for most of the hour, so these figures
+sit above those of a bench run alone.
 
 .. list-table::
    :header-rows: 1
@@ -21,50 +24,49 @@ these figures sit above those of a bench run alone.
      - Fast
      - Notes
    * - dco
-     - 9.7
-     - 9.4
-     - 10.0
-     - 128 acquisition units; 2.8 CPU minutes with 32 units
+     - 12.4
+     - 12.4
+     - 13.2
+     - 128 acquisition units, well tied; budget 8
    * - tdc
-     - 6.4
+     - 8.1
      - not printed
-     - 5.8
+     - 7.5
      - stops at slow (see the TDC description)
    * - phase, nominal
-     - 2.8
-     - 2.5
-     - 3.7
-     -
+     - 3.0
+     - 2.3
+     - 4.1
+     - -
    * - phase, 10 mismatch samples
-     - 2.8 to 3.2 each, 30.2 in all
-     -
-     -
+     - 3.0 to 4.1 each, 34.5 in all
+     - 
+     - 
      - row static_phase
    * - model
+     - 23.2
      - 25.8
-     - 27.6
-     - 25.3
-     - TDC line and thresholds 7.2, 9.8 and 6.5, the DCO's measurements 4.1, 3.9 and 4.3
+     - 23.4
+     - old TDC line and thresholds 8.0, 10.5 and 7.1, the DCO's measurements 4.8, 4.8 and 5.1
    * - loop
-     - 56.6
-     - 57.2
-     - 63.0
-     - settling run 18.5, 17.5 and 24.0, transistor run 18.4, 17.6 and 18.9
+     - 56.5
+     - not printed
+     - 63.8
+     - settling run 17.8 and 23.1, transistor run 17.6 and 18.4; at slow the start probe timed out
    * - logic
      - 0.5
-     -
-     -
+     - 
+     - 
      - no corners
 
-The total is 336.5 CPU minutes, with the tdc bench's slow run not counted.
-No fault is planted and no bank is drawn yet, so no fault rerun, DRC, LVS or
-extraction is in the table. The 128-unit acquisition bank raised the dco,
-model and loop benches from about 180 CPU minutes in all with 32 units, and
-CI's time is over its budget (open item ci_time).
+The printed total is 290.7 CPU minutes, with the slow tdc and loop runs not
+counted. No fault is planted and no bank is drawn yet, so no fault rerun,
+DRC, LVS or extraction is in the table, and CI's time is over its budget
+(open item ci_time).
 
 The longest single ngspice run was the loop bench's settling run at fast,
-30.4 minutes of wall time. The transistor runs took 23.8 to 24.4 minutes of
-wall time. Both stay under the 40 minutes that one run may take in CI.
+27.5 minutes of wall time, under the 40 minutes that one run may
+take in CI.
 
 Model bench
 -----------

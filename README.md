@@ -26,34 +26,39 @@ with Icarus Verilog.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) or from the model, as its run says, with the acquisition bank of 128 units of about 2 MHz. The whole list
-of what is still open, with the reasons, is `signoff/pending`, which CI prints. The CI check run is the run of CI that `doc/cost.rst` describes, with its CPU table.
+Every figure below is from the schematic (no block is drawn yet) or from the model, as its run says, with the
+acquisition bank of 128 units of about 2.4 MHz and its well tied to the supply. The whole list of what is still
+open, with the reasons, is `signoff/pending`, which CI prints. The CI check run is the run of CI that
+`doc/cost.rst` describes, with its CPU table. It ended in SIGNOFF FAIL, because the loop bench at slow stopped at
+its start probe and the drift ramp at slow missed; the probe's time-out and the drift row's open item came after it.
 
 | Figure | Typical | Slow | Fast | Limit | Run |
 | --- | --- | --- | --- | --- | --- |
-| DCO lowest frequency, every bank large | 2.748 GHz | 2.682 GHz | 2.791 GHz | at most 3.08 GHz | dco bench, schematic |
-| DCO highest frequency, every bank small | 3.550 GHz | 3.515 GHz | 3.582 GHz | at least 3.22 GHz | dco bench, schematic |
-| Least overlap of adjacent PVT codes | 210.7 MHz | 198.8 MHz | 233.3 MHz | at least 0 | dco bench, schematic (small-signal fit at every code) |
-| Tank swing, differential peak | 0.88 to 1.09 V | 0.79 to 1.03 V | 0.86 to 1.05 V | 0.8 to 1.1 V (open at slow) | dco bench, schematic |
-| DCO supply pushing | -96 MHz/V | -122 MHz/V | -82 MHz/V | | dco bench, schematic |
+| DCO lowest frequency, every bank large | 2.744 GHz | 2.682 GHz | 2.787 GHz | at most 3.08 GHz | dco bench, schematic (CI check run) |
+| DCO highest frequency, every bank small | 3.603 GHz | 3.583 GHz | 3.628 GHz | at least 3.22 GHz | dco bench, schematic |
+| Least overlap of adjacent PVT codes | 245.5 MHz | 237.8 MHz | 265.6 MHz | at least 0 | dco bench, schematic (small-signal fit at every code) |
+| Tank swing, differential peak | 0.89 to 1.10 V | 0.79 to 1.03 V | 0.86 to 1.05 V | 0.8 to 1.1 V (open at slow) | dco bench, schematic |
+| DCO supply pushing | -124 MHz/V | -158 MHz/V | -109 MHz/V | | dco bench, schematic |
 | TDC widest code and range | 19.1 ps over 644 ps | fails: the stop line loses the ckv edge | 9.0 ps over 400 ps | under 20 ps over more than 330 ps | tdc bench, schematic |
-| Loop bench, settling run (35 cycles): wander over the last 10 cycles, start error | 2.95 ps, 75.8 ps | 10.4 ps, 106.4 ps | 5.02 ps, 64.0 ps | 20 ps, at least 50 ps | loop bench, oscillator and counter behavioural, the rest schematic (CI check run) |
-| Loop bench, settled PHE from the lock point | 0.55 steps | 1.52 steps | 0.64 steps | 1 step (own row, open) | loop bench, as above |
-| Loop bench, transistor run: count errors, analog power | 0, 15.2 mW | 0, 13.1 mW | 0, 16.9 mW | 0, 30 mW at typical | loop bench, schematic (CI check run) |
-| Model against the settling run (agreement_pct) | 56.1% | 95.4% | 38.7% | 20% (open) | loop bench with the model (CI check run) |
-| Bandwidth, peaking in tracking | 1.81 MHz, 0.68 dB | 2.34 MHz, 0.38 dB | 2.07 MHz, 0.63 dB | 1.4 to 2.6 MHz, under 2 dB | model bench, model with parameters from the schematic (CI check run; at slow the first 22 TDC stages are carried) |
-| Cold lock, relock after 10 us | 4.70 us, 1.19 us | 6.07 us, 0.97 us | 5.89 us, 1.12 us | 8 us, 1.5 us | model bench, model, as above |
-| Drift ramp in lock: largest phase error, restarts | 17.4 ps, 0 | 4.2 ps, 0 | 10.6 ps, 0 | 20 ps, 0 (own rows) | model bench, model, as above |
-| Integrated jitter in the model, 10 kHz to 50 MHz | 0.97 ps rms | 1.44 ps rms | 1.14 ps rms | 2.5 ps rms at slow | model bench, estimate from the device noise measured at the corner, as above |
+| Loop bench, settling run (35 cycles): wander over the last 10 cycles, start error | 2.17 ps, 73.7 ps | no figure (start probe) | 3.02 ps, 66.2 ps | 20 ps, at least 50 ps | loop bench, oscillator and counter behavioural, the rest schematic (CI check run) |
+| Loop bench, settled PHE from the lock point, settled position | 0.53 steps, -2.7 ps | no figure | 0.63 steps, 5.3 ps | 1 step (own row, open) | loop bench, as above |
+| Loop bench, transistor run: count errors, analog power | 0, 15.2 mW | no figure | 0, 16.9 mW | 0, 30 mW at typical | loop bench, schematic (CI check run) |
+| Model against the settling run (agreement_pct) | 44.8% | no figure | 30.7% | 20% (open) | loop bench with the model (CI check run) |
+| Bandwidth, peaking in tracking | 1.82 MHz, 0.63 dB | 1.98 MHz, 0.50 dB | 2.09 MHz, 0.96 dB | 1.4 to 2.6 MHz, under 2 dB | model bench, model with parameters from the schematic (CI check run; at slow the first 22 TDC stages are carried) |
+| Cold lock, relock after 10 us | 4.68 us, 1.06 us | 6.05 us, 0.90 us | 6.03 us, 0.99 us | 8 us, 1.5 us | model bench, model, as above |
+| Drift ramp in lock: largest phase error, restarts | 17.8 ps, 0 | 22.5 ps (open), 0 | 10.4 ps, 0 | 20 ps, 0 (own rows) | model bench, model, as above |
+| Integrated jitter in the model, 10 kHz to 50 MHz | 1.08 ps rms | 1.35 ps rms | 2.23 ps rms | 2.5 ps rms at slow | model bench, estimate from the device noise measured at the corner, as above |
 | Static phase error before trim, nominal devices | 21.5 ps | 16.1 ps | 16.4 ps | -30 to 30 ps | phase bench, schematic (CI check run) |
-| Static phase error under mismatch, mean and sigma of 10 samples | 18.3 ps, 7.0 ps (mean plus 3 sigma 39.4 ps) | | | within -30 to 30 ps (open) | phase bench, schematic |
+| Static phase error under mismatch, mean and sigma of 10 samples | 18.3 ps, 7.0 ps (mean plus 3 sigma 39.4 ps) | | | within -30 to 30 ps (open) | phase bench, schematic (CI check run) |
 | Positions where count and fraction join a cycle off | 0 of 23 (and 0 in every sample) | 0 of 23 | 0 of 23 | 0 | phase bench, schematic, RTL decoder in Icarus |
-| Logic bench: failures, cases, bad target flagged, unknown outputs after reset | 0, 42, 1, 0 | | | 0, at least 8, 1, 0 | logic bench, RTL with real-number models |
-| Integrated jitter, 10 kHz to 50 MHz | | 0.90 ps rms | | 2.5 ps rms at slow | `make noise`, estimate from device noise (DCO schematic with the 32-unit bank, loop from the model, TDC at 11 ps steps) |
+| Logic bench: failures, cases, bad target flagged, unknown outputs after reset | 0, 42, 1, 0 | | | 0, at least 8, 1, 0 | logic bench, RTL with real-number models (CI check run) |
+| Integrated jitter, 10 kHz to 50 MHz | | 0.90 ps rms | | 2.5 ps rms at slow | `make noise`, estimate from device noise (DCO schematic with the 32-unit bank and the well floating, loop from the model, TDC at 11 ps steps; not run again) |
 
 The loop bench runs two decks at every corner, because the whole transistor loop takes over the 30 minutes that a
 corner may take. `doc/loop.rst` describes them. The flow and the layout are not built yet, and the
-TDC still reads wrong at slow after four recorded attempts (`doc/tdc.rst`). At slow the model bench carries the
+TDC still reads wrong at slow after four recorded attempts (`doc/tdc.rst`). Its replacement, a vernier on single
+edges with the logic, model and phase bench for it, is built but not in the design yet, because its benches do not
+fit CI's time (open item tdc_single_edge). At slow the model bench carries the
 first 22 stages of the line, which convert, and holds the rest stuck (`doc/model.rst`).
 
 The DCO, TDC and clock path benches have also been run once by hand at four crossings of the corners' ranges, with
