@@ -189,9 +189,11 @@ def control(stop, start, results, extra=(), tank=True):
     saved = ["ckv", "fref", "ckr", "tank_p", "tank_n", *COUNT, *EARLY, *LATE,
              *(f"drive_phe{bit}" for bit in range(13)), "drive_mode1", "drive_mode0",
              *(f"vdd_{name}" for name in SUPPLIES), *(f"i(v{name})" for name in SUPPLIES), *extra]
-    # A shunt of 1 nS on every node pulled the 128-unit DCO 16 MHz low against the dco bench's decks, and
-    # 1 pS still gives the floating TSPC nodes their operating point.
-    lines = [".option method=trap rshunt=1e12"]
+    # A shunt of 1 nS on every node pulled the 128-unit DCO 16 MHz low against the dco bench's decks. With the
+    # acquisition well tied, 1 pS left the transistor deck at slow without an operating point (gmin, source
+    # stepping and the transient op failed), while 0.1 nS found one at every corner; the behavioural settling
+    # deck keeps 1 pS, which gives its TSPC nodes their operating point.
+    lines = [f".option method=trap rshunt={'1e10' if tank else '1e12'}"]
     if tank:
         # The offset drives the coil current of a full swing through the coil's series resistance at the operating
         # point, so the tank starts with its final energy and every bias node at its DC value.

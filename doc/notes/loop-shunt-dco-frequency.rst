@@ -27,3 +27,11 @@ point had needed source stepping. The DC operating point of the tuning deck
 was the same with and without the shunt, so the shunt acts in the
 transient, and at fast a second difference between the loop deck and the
 tuning deck remains. The open items list it.
+
+With the acquisition well tied, the transistor deck at slow found no
+operating point with 1 pS: gmin and source stepping failed, and so did the
+transient op (timestep too small), in the CI check run and again by hand.
+Hand runs of the same start-probe deck found one at slow with 0.1 nS, 1 nS
+and no shunt, and at typical and fast with 0.1 nS, so the transistor decks
+now use 0.1 nS. The behavioural settling deck keeps 1 pS. How far 0.1 nS
+pulls the transistor run's DCO from its tuning has not been measured.
