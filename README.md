@@ -30,7 +30,9 @@ Every figure below is from the schematic (no block is drawn yet) or from the mod
 acquisition bank of 128 units of about 2.4 MHz and its well tied to the supply. The whole list of what is still
 open, with the reasons, is `signoff/pending`, which CI prints. The CI check run is the run of CI that
 `doc/cost.rst` describes, with its CPU table. It ended in SIGNOFF FAIL, because the loop bench at slow stopped at
-its start probe and the drift ramp at slow missed; the probe's time-out and the drift row's open item came after it.
+its start probe and the drift ramp at slow missed; the transistor decks' shunt, the probe's time-out and the drift
+row's open item came after it. At slow the settling run had ended before the bench stopped, and its figures were
+read from its waveforms by hand with the bench's own measurement.
 
 | Figure | Typical | Slow | Fast | Limit | Run |
 | --- | --- | --- | --- | --- | --- |
@@ -40,8 +42,8 @@ its start probe and the drift ramp at slow missed; the probe's time-out and the 
 | Tank swing, differential peak | 0.89 to 1.10 V | 0.79 to 1.03 V | 0.86 to 1.05 V | 0.8 to 1.1 V (open at slow) | dco bench, schematic |
 | DCO supply pushing | -124 MHz/V | -158 MHz/V | -109 MHz/V | | dco bench, schematic |
 | TDC widest code and range | 19.1 ps over 644 ps | fails: the stop line loses the ckv edge | 9.0 ps over 400 ps | under 20 ps over more than 330 ps | tdc bench, schematic |
-| Loop bench, settling run (35 cycles): wander over the last 10 cycles, start error | 2.17 ps, 73.7 ps | no figure (start probe) | 3.02 ps, 66.2 ps | 20 ps, at least 50 ps | loop bench, oscillator and counter behavioural, the rest schematic (CI check run) |
-| Loop bench, settled PHE from the lock point, settled position | 0.53 steps, -2.7 ps | no figure | 0.63 steps, 5.3 ps | 1 step (own row, open) | loop bench, as above |
+| Loop bench, settling run (35 cycles): wander over the last 10 cycles, start error | 2.17 ps, 73.7 ps | 16.4 ps, 103.9 ps (read by hand, see below) | 3.02 ps, 66.2 ps | 20 ps, at least 50 ps | loop bench, oscillator and counter behavioural, the rest schematic (CI check run) |
+| Loop bench, settled PHE from the lock point, settled position | 0.53 steps, -2.7 ps | 1.52 steps, -33.2 ps | 0.63 steps, 5.3 ps | 1 step (own row, open) | loop bench, as above |
 | Loop bench, transistor run: count errors, analog power | 0, 15.2 mW | no figure | 0, 16.9 mW | 0, 30 mW at typical | loop bench, schematic (CI check run) |
 | Model against the settling run (agreement_pct) | 44.8% | no figure | 30.7% | 20% (open) | loop bench with the model (CI check run) |
 | Bandwidth, peaking in tracking | 1.82 MHz, 0.63 dB | 1.98 MHz, 0.50 dB | 2.09 MHz, 0.96 dB | 1.4 to 2.6 MHz, under 2 dB | model bench, model with parameters from the schematic (CI check run; at slow the first 22 TDC stages are carried) |
