@@ -66,14 +66,14 @@ def with_listing(text, listing):
 LISTING_WIDTH = 4095
 
 
-def braced_nodes(listing):
-    """Element lines of an expanded listing that connect a node whose name holds a brace.
+def braced_nodes(lines):
+    """Element lines of an expanded listing (an iterable of its lines) that connect a node whose name holds a brace.
 
     On an instance line of over about 100 nodes ngspice takes a node that shares its name with a .param for
     that parameter, and the node it makes (xdco.{vdd}) floats. An element line cut at the listing's width
     before its first parameter could hide one, so it raises."""
     found = []
-    for line in listing.splitlines():
+    for line in lines:
         number, colon, card = line.partition(" : ")
         card = card.strip()
         if not colon or not number.strip().isdigit() or not card or card[0] in ".*+":
@@ -120,7 +120,9 @@ def run_timed(text, name, minutes=60):
         raise SimulationError(f"{name}: ngspice failed ({where}); see {log}")
     if not listing.exists():
         raise SimulationError(f"{name}: ngspice wrote no expanded listing; see {log}")
-    braced = braced_nodes(listing.read_text(errors="replace"))
+    # The listing of a deck with long sources runs to a few hundred MB, so it is read a line at a time.
+    with open(listing, errors="replace") as stream:
+        braced = braced_nodes(stream)
     if braced:
         raise SimulationError(f"{name}: a node name holds a brace, so a parameter took a node's place: {braced[0]}")
     listing.unlink()

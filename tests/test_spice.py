@@ -99,8 +99,8 @@ def test_braced_nodes_reads_element_lines_only():
      7 : b.xdco.bpvt pvt 0 v = {1/vdd}*v(p0)
      8 : .model cmim_core c (cj={1.5e-15})
 """
-    assert braced_nodes(listing) == ["r.xtop.xleaf.r1 c0 xtop.{vdd} 1k"]
-    assert braced_nodes("") == []
+    assert braced_nodes(listing.splitlines()) == ["r.xtop.xleaf.r1 c0 xtop.{vdd} 1k"]
+    assert braced_nodes([]) == []
 
 
 def test_deck_without_control_section_cannot_be_checked():
@@ -111,9 +111,9 @@ def test_deck_without_control_section_cannot_be_checked():
 
 def test_braced_nodes_refuse_an_element_line_cut_at_the_listing_width():
     long_model = "   9 : .model big nmos (" + "k=1 " * 1200 + ")\n"
-    assert braced_nodes(long_model) == []
+    assert braced_nodes(long_model.splitlines()) == []
     long_source = "   7 : vstop0 stop0 vss pwl(" + "0.0 1.1 " * 600 + "\n"
-    assert braced_nodes(long_source) == []
+    assert braced_nodes(long_source.splitlines()) == []
     cut = "   5 : a.x1.abridge [" + " node" * 900 + "\n"
     with pytest.raises(SimulationError, match="cut among its nodes"):
-        braced_nodes(cut)
+        braced_nodes(cut.splitlines())
