@@ -87,14 +87,14 @@ def summary(results, misses):
             "bad_target_flagged": int(all(results[name][0] == "pass" for name in flagged))}
 
 
-def build(folder):
-    rtl = [str(ROOT / f"rtl/{name}.sv") for name in RTL]
+def build(folder, rtl_folder=ROOT / "rtl"):
+    rtl = [str(Path(rtl_folder) / f"{name}.sv") for name in RTL]
     models = [str(ROOT / f"model/{name}.sv") for name in MODELS]
     common = ["iverilog", "-g2012", "-Wall", "-Wno-timescale"]
     builds = [common + ["-s", "tb_loop", "-o", str(folder / "tb_loop.vvp")] + models
               + [str(ROOT / "tests/rtl/tb_loop.sv")] + rtl,
               common + ["-s", "tb_reset", "-o", str(folder / "tb_reset.vvp"), str(ROOT / "tests/rtl/tb_reset.sv"),
-                        str(ROOT / "rtl/ragvane_cosim.sv")] + rtl]
+                        str(Path(rtl_folder) / "ragvane_cosim.sv")] + rtl]
     for command in builds:
         done = subprocess.run(command, capture_output=True, text=True)
         if done.returncode != 0:

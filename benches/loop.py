@@ -53,7 +53,8 @@ BANK = PVT + ACQ + TRK + ["td"]
 COUNT = [f"q{i}" for i in range(5)]
 EARLY = [f"r{i}" for i in range(5)]
 LATE = [f"f{i}" for i in range(5)]
-TDC = [f"tq{i}" for i in range(64)]
+TDC = [f"tq{i}" for i in range(56)]
+MODES = ["tdc_span", "tdc_zero"]
 BRIDGE_PORTS = 64
 
 
@@ -93,7 +94,7 @@ def analog(blocks):
         "xclk_out ckv 0 cparasitic c=50f",
         f"xcounter ckv {bus(COUNT)} vdd_counter 0 {blocks['counter']}",
         f"xretimer fref ckv {bus(COUNT)} ckr {bus(EARLY)} {bus(LATE)} vdd_retimer 0 {blocks['retimer']}",
-        f"xtdc fref ckv {bus(TDC)} vdd_tdc 0 {blocks['tdc']}",
+        f"xtdc vdd_tdc 0 fref ckv {bus(MODES)} {bus(TDC)} {blocks['tdc']}",
     ])
 
 
@@ -128,14 +129,14 @@ def logic_inputs(presets):
     return (["d_ckr", "d_reset"] + [f"d_{name}" for name in reversed(TDC)]
             + [f"d_{name}" for name in reversed(EARLY)] + [f"d_{name}" for name in reversed(LATE)]
             + constant(FCW, 6) + ["d_high"] + constant(presets["pvt"], 7) + constant(presets["acq"], 7)
-            + constant(presets["trk"], 7))
+            + constant(presets["trk"], 7) + constant(presets["zero_reading"], 8) + constant(presets["span_reading"], 8))
 
 
 def logic_outputs():
     """Digital nodes of dout, most significant bit first."""
     return ([f"d_{name}" for name in reversed(PVT)] + [f"d_{name}" for name in reversed(ACQ)]
             + [f"d_{name}" for name in reversed(TRK)] + ["d_td", "d_mode1", "d_mode0"]
-            + [f"d_phe{bit}" for bit in reversed(range(13))] + ["d_cal_fail"])
+            + [f"d_phe{bit}" for bit in reversed(range(13))] + ["d_cal_fail"] + [f"d_{name}" for name in MODES])
 
 
 def large_set(presets):
@@ -171,6 +172,9 @@ def logic(presets, release, drivers=True):
             "* d_cosim drives zeros until its first input event, so the operating point takes the preset codes here.",
             *(f".ic v({name})={{{'vdd' if name in held else '0'}}}" for name in BANK),
         ]
+    lines += ["", "* TDC modes through kit buffers, low at the operating point"]
+    lines += [f"xdrive_{name} {name} drive_{name} vdd_drivers 0 sg13g2_buf_1" for name in MODES]
+    lines += [f".ic v({name})=0" for name in MODES]
     lines += [
         "",
         "* PHE, mode and flag are only observed",
@@ -187,7 +191,7 @@ def logic(presets, release, drivers=True):
 
 def control(stop, start, results, extra=(), tank=True):
     saved = ["ckv", "fref", "ckr", "tank_p", "tank_n", *COUNT, *EARLY, *LATE,
-             *(f"drive_phe{bit}" for bit in range(13)), "drive_mode1", "drive_mode0",
+             *(f"drive_phe{bit}" for bit in range(13)), "drive_mode1", "drive_mode0", *MODES,
              *(f"vdd_{name}" for name in SUPPLIES), *(f"i(v{name})" for name in SUPPLIES), *extra]
     # A shunt of 1 nS on every node pulled the 128-unit DCO 16 MHz low against the dco bench's decks. With the
     # acquisition well tied, 1 pS left the transistor deck at slow without an operating point (gmin, source
@@ -229,7 +233,7 @@ def loop_body(presets, stop, fref_delay, results, blocks=BLOCKS, start=0.0, extr
 def read(path, vdd, snapshots=False):
     rails = [f"vdd_{name}" for name in SUPPLIES] + [f"i(v{name})" for name in SUPPLIES]
     phe = [f"drive_phe{bit}" for bit in range(13)]
-    names = ["ckv", "fref", "ckr", *COUNT, *EARLY, *LATE, *phe, *rails] + TDC * snapshots
+    names = ["ckv", "fref", "ckr", *COUNT, *EARLY, *LATE, *phe, *MODES, *rails] + TDC * snapshots
     time, columns = waveform.read_wrdata(path, names)
     band = vdd / 5
     return time, columns, {
@@ -307,10 +311,27 @@ def logic_phe(time, columns, edges, vdd):
     return [None if word == waveform.UNKNOWN else (word - (1 << 13) if word >> 12 else word) / 256 for word in words]
 
 
+def conversions(time, columns, edges, vdd):
+    """For each fref edge, whether its TDC conversion was a span or zero conversion rather than a normal one.
+
+    The logic sets the mode pins at the capture before, so they stand still across the fref edge."""
+    found = []
+    for edge in edges["fref"]:
+        levels = [np.interp(edge, time, columns[name]) / vdd for name in MODES]
+        if any(0.3 < level < 0.7 for level in levels):
+            raise waveform.MeasurementError(f"a TDC mode pin is midway at the fref edge at {edge:.4e} s")
+        found.append(any(level >= 0.5 for level in levels))
+    return found
+
+
 def tdc_codes(time, columns, edges, vdd):
-    """First rising-edge code of the TDC snapshot that the logic captured after each fref edge."""
+    """First rising-edge code of the TDC snapshot that the logic captured after each fref edge, None after a
+    span or zero conversion."""
     codes = []
-    for instant in captures(edges):
+    for instant, converted in zip(captures(edges), conversions(time, columns, edges, vdd)):
+        if converted:
+            codes.append(None)
+            continue
         levels = [np.interp(instant, time, columns[name]) / vdd for name in TDC]
         if any(0.3 < level < 0.7 for level in levels):
             raise waveform.MeasurementError(f"a TDC output is midway at the capture at {instant:.4e} s")
@@ -451,9 +472,29 @@ MODEL_FAULTS = (spice.SimulationError, tdcmeas.MeasureError, waveform.Measuremen
                 modelrun.ModelError, ValueError, OSError)
 
 
-def model_blocks(clock):
-    """The model's block measurements at this corner, with the clock path the bench has measured already."""
-    return {"clock": clock, "dco": blockfit.dco(), "tdc": blockfit.tdc()}
+def reading(thresholds, delay):
+    """What the logic's decoder reads for a stop launch delay after the start launch: 2k - 1 for the first stage k
+    whose threshold lies above the delay, 0 below stage 0 and 111 beyond the line, in half steps."""
+    if len(thresholds) != len(TDC) or not all(np.isfinite(thresholds)) or np.any(np.diff(thresholds) <= 0):
+        raise waveform.MeasurementError(f"{len(TDC)} rising thresholds are needed for a TDC reading")
+    if not np.isfinite(delay):
+        raise waveform.MeasurementError("a TDC reading needs a finite delay")
+    above = np.flatnonzero(np.asarray(thresholds) > delay)
+    if above.size == 0:
+        return 2 * len(TDC) - 1
+    return 0 if above[0] == 0 else 2 * int(above[0]) - 1
+
+
+def preset_readings(tdc, frequency):
+    """The zero and span readings that a preset start hands the logic, as this corner's TDC reads them at the
+    preset frequency."""
+    return {"zero_reading": reading(tdc["thresholds"], tdc["zero_delay"]),
+            "span_reading": reading(tdc["thresholds"], 1 / frequency + tdc["span_offset"])}
+
+
+def model_blocks(clock, tdc):
+    """The model's block measurements at this corner, with the clock path and TDC the bench has measured already."""
+    return {"clock": clock, "dco": blockfit.dco(), "tdc": tdc}
 
 
 def agreements(blocks, presets):
@@ -466,13 +507,13 @@ def agreements(blocks, presets):
                                         ("transistor_", "transistor", NEAR_LOCK_FRACTION))}
 
 
-def two_runs(presets, clock):
+def two_runs(presets, clock, tdc):
     """The settling run and the transistor run side by side, each figure from its own run, then the model."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
         settling = pool.submit(closed_loop, presets, fitted(presets, clock["counter_settle_ps"]), CYCLES,
                                START_FRACTION, "settling", True)
         transistor = pool.submit(closed_loop, presets, BLOCKS, TRANSISTOR_CYCLES, NEAR_LOCK_FRACTION, "transistor")
-        blocks = pool.submit(model_blocks, clock)
+        blocks = pool.submit(model_blocks, clock, tdc)
         settled_run, settled_timing, _, _ = settling.result()
         ten, ten_timing, errors, phe = transistor.result()
         try:
@@ -512,12 +553,18 @@ def main(argv):
         return 2
     try:
         found = clockpath.measure()
-        presets = tuning.tune(FCW * REFERENCE_HZ)
+
+        # the TDC's thresholds give the preset readings, so they are measured beside the tuning, before the runs
+        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+            tuned, measured = pool.submit(tuning.tune, FCW * REFERENCE_HZ), pool.submit(blockfit.tdc)
+            presets, tdc = tuned.result(), measured.result()
+        presets |= preset_readings(tdc, presets["frequency"])
         found |= {"preset_pvt": presets["pvt"], "preset_acq": presets["acq"], "preset_trk": presets["trk"],
-                  "preset_mhz": presets["frequency"] / 1e6}
+                  "preset_mhz": presets["frequency"] / 1e6, "preset_zero_reading": presets["zero_reading"],
+                  "preset_span_reading": presets["span_reading"]}
         link_logic(Path(spice.corner()["dir"]))
-        found |= whole(presets) if argv == ["full"] else two_runs(presets, dict(found))
-    except (spice.SimulationError, waveform.MeasurementError, ValueError) as error:
+        found |= whole(presets) if argv == ["full"] else two_runs(presets, dict(found), tdc)
+    except (spice.SimulationError, waveform.MeasurementError, tdcmeas.MeasureError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
     found["cpu_minutes"] = spice.cpu_minutes()

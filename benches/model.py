@@ -285,7 +285,7 @@ def model_figures(blocks, noise, drift, where, folder):
     figures = {"model_tdc_step_ps": step, "model_trk_khz": quiet.trk_hz / 1e3, "model_acq_khz": quiet.acq_hz / 1e3,
                "model_fmid_mhz": quiet.pvt_map_hz[modelrun.PVT_MID] / 1e6, "model_ckr_cycles": quiet.ckr_cycles,
                "model_counter_settle_ps": quiet.counter_settle_ps, "model_tdc_bad_codes": quiet.bad_codes(),
-               "model_tdc_stages": blocks["tdc"]["carried"]}
+               "model_tdc_stages": len(quiet.edges_ps)}
 
     # cold lock, relock and the transfer, on the quiet model
     cold, relock, tones = cold_cases(base), relock_cases(base, quiet.trk_hz), tone_cases(base, amplitude)

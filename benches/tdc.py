@@ -1,355 +1,341 @@
-"""TDC bench: code widths, range, offset, resolution time, power and whole conversions."""
+"""TDC bench: thresholds and their history, whole conversions in every mode, resolution and power."""
 
-import resource
+import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from ragvane import spice, tdcmeas  # noqa: E402
 
-STAGES = 64
+STAGES = 56
+NODES = STAGES + 2
 PERIOD = 312.5e-12
 EDGE = 40e-12
 STEP_LIMIT = 20e-12
-SLOWEST_HZ = 3.1e9
 LOAD = "3f"
-
-# Conversions 13 1/6 ckv periods apart meet the ckv edges at six phases. Each is read just before the
-# next fref, after its own fref has fallen, and the last one at the logic's capture instant.
-CONVERSIONS = 6
-SPACING = 79 * PERIOD / 6
-FIRST = 0.6e-9
-HIGH = 3.6e-9
-READ = SPACING - 60e-12
-CAPTURE = 5e-9
 REFERENCE = 10e-9
-STOP = FIRST + (CONVERSIONS - 1) * SPACING + CAPTURE + 0.1e-9
 
-# Sampler copies start SETTLE after their stage begins to track the stop line, because a copy started
-# from a settled operating point closer to its start edge decides a code or two away from the line.
-SETTLE = 20e-12
-AFTER = 250e-12
-GRID = 2e-12
-# The sampler decides ckv's level some 20 to 100 ps before its start edge. The search spans SPAN either
-# side of GUESS, which keeps the flips on falling ckv edges outside.
-GUESS = -55e-12
-SPAN = 70e-12
-HALVINGS = 9
-# At slow the first samplers flip some 90 ps before GUESS, outside the span, so those stages are scanned first.
-SCAN_STEP = 20e-12
+# Each conversion is read at the logic's latest capture, 6 ns after fref. fref stays high until every
+# start stage has passed at slow, and the next conversion waits until both lines are low again.
+HIGH = 4.3e-9
+SPACING = 8.4e-9
+FIRST = 1.5e-9
+CAPTURE = 6e-9
+# mode and the fraction of a ckv period from fref to the next rising ckv edge
+CONVERSIONS = (("normal", 0.3), ("span", 0.55), ("zero", 0.8))
+SWITCH = 0.3e-9
+# a snapshot may show either code next to a threshold closer than this to its delay
+MARGIN = 1e-12
+
+# Arbiter copies replay one stage's recorded line edges, two conversions a copy: the first far on one
+# side of the threshold, the second at the bisected lead. Every copy's start edge is at the same moment,
+# so the copies switch together and the run takes few time points.
+SHAPE = 50e-12
+GRID = 5e-12
+FINE = 0.5e-12
+FAR = 60e-12
+BRACKET = 8e-12
+HALVINGS = 5
+COPY_START = 0.15e-9
+COPY_GAP = 0.15e-9
+# A copy's latch closes as late after its start edge as in the line, but at most LATCH, which is far
+# longer than any arbiter takes to resolve outside a fraction of a picosecond around its threshold.
+LATCH = 1e-9
+DECKS = 3
 
 
-def start_node(index):
-    return "xtdc.begin" if index < 0 else f"xtdc.start{index}"
+def node(line, index):
+    return f"xtdc.{line}{index}"
 
 
-def clocks(index):
-    """(nclock, pclock) start nodes of a stage's sampler."""
-    return (index, index + 1) if index % 2 == 0 else (index + 1, index)
+def rises(index):
+    """Whether a line node rises when the conversion's edge passes it."""
+    return index % 2 == 0
 
 
-def stop_node(index):
-    """The stop node a stage samples, and whether a rising ckv edge rises on it."""
-    return f"xtdc.stop{index + 1}", index % 2 == 1
+def tap(stage):
+    """The line node that a stage's arbiter compares."""
+    return stage + 2
+
+
+def schedule():
+    """(fref source edges, ckv edge indices) that put each conversion's fraction of a period after fref."""
+    edges = []
+    for number, (mode, fraction) in enumerate(CONVERSIONS):
+        count = round((FIRST + number * SPACING) / PERIOD)
+        edges.append((count - fraction) * PERIOD + EDGE / 2)
+    return edges
+
+
+def levels(points, vdd):
+    return " ".join(f"{moment:.6e} {level * vdd:.4f}" for moment, level in points)
+
+
+def mode_points(edges, bit):
+    """A mode input, steady from before each fref edge until the conversion is read."""
+    wanted = [int(mode == bit) for mode, fraction in CONVERSIONS]
+    points = [(0.0, wanted[0])]
+    for number in range(1, len(wanted)):
+        moment = edges[number - 1] + CAPTURE + SWITCH
+        points += [(moment, wanted[number - 1]), (moment + EDGE, wanted[number])]
+    return points
+
+
+def line_vectors():
+    vectors = ["v(fref)", "v(ckv)", "v(span)", "v(zero)", "i(vtdc)", "v(xtdc.en)"]
+    vectors += [f"v({node(line, index)})" for line in ("start", "stop") for index in range(NODES)]
+    return vectors + [f"v(q{index})" for index in range(STAGES)]
+
+
+def nodesets(prefix="xtdc.xarbiter", stages=STAGES, launchers=True):
+    """Nodesets for the nodes that no source defines at time zero: the arbiters' latches, which would
+    otherwise start at mid-rail, and the launchers' dynamic outputs, which hold only after a reset."""
+    nodes = [f"v({prefix}{stage}.high)=0 v({prefix}{stage}.low)={{vdd}}" for stage in range(stages)]
+    if launchers:
+        nodes += [f"v(xtdc.xlaunch_{name}.qb)={{vdd}}" for name in ("ref", "twin", "first", "second")]
+    return "\n".join(".nodeset " + " ".join(nodes[part::8]) for part in range(8) if nodes[part::8])
 
 
 def line_deck():
+    edges = schedule()
+    vdd = spice.corner()["vdd"]
+    fref = [(0.0, 0)]
+    for moment in edges:
+        fref += [(moment - EDGE / 2, 0), (moment + EDGE / 2, 1), (moment + HIGH - EDGE / 2, 1), (moment + HIGH + EDGE / 2, 0)]
+    stop = edges[-1] + CAPTURE + 0.2e-9
     pins = " ".join(f"q{index}" for index in range(STAGES))
-    loads = "\n".join(f"XCq{index} q{index} vss cparasitic c={LOAD}" for index in range(STAGES))
-    vectors = ["v(fref)", "v(ckv)", "i(vtdc)", "v(xtdc.begin)"]
-    vectors += [f"v(xtdc.start{index})" for index in range(STAGES + 1)]
-    vectors += [f"v(xtdc.stop{index})" for index in range(STAGES + 1)]
-    vectors += [f"v(q{index})" for index in range(STAGES)]
-    writes = "\n".join(f"wrdata line{part}.txt " + " ".join(vectors[part::4]) for part in range(4))
-
-    # Both lines start settled, with fref and ckv low, so no wave of settling edges meets the first conversion.
-    settled = [f"v(xtdc.{line}{index})={{vdd * {index % 2}}}" for line in ("start", "stop") for index in range(STAGES + 1)]
-    initial = "\n".join(".ic " + " ".join(settled[part::8]) for part in range(8))
-
-    points = ["0 0"]
-    for number in range(CONVERSIONS):
-        rise = FIRST + number * SPACING
-        points += [f"{rise:.6e} 0", f"{rise + EDGE:.6e} {{vdd}}", f"{rise + HIGH:.6e} {{vdd}}", f"{rise + HIGH + EDGE:.6e} 0"]
+    loads = "\n".join(f"XCq{index} q{index} vss cparasitic c={LOAD}\nXlogic{index} logic{index} q{index} vdd vss sg13g2_buf_1"
+                      for index in range(STAGES))
     body = f"""
 Vsupply vdd 0 {{vdd}}
 Vtdc tdcvdd 0 {{vdd}}
 Vss vss 0 0
 
-* sources behind kit buffers
-Vfref fsource vss pwl({" ".join(points)})
+* clocks and modes through kit buffers
+Vfref fsource vss pwl({levels(fref, vdd)})
 Vckv csource vss pulse(0 {{vdd}} 0 {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})
+Vspan ssource vss pwl({levels(mode_points(edges, "span"), vdd)})
+Vzero zsource vss pwl({levels(mode_points(edges, "zero"), vdd)})
 Xfref fref fsource vdd vss sg13g2_buf_1
 Xckv ckv csource vdd vss sg13g2_buf_1
+Xspan span ssource vdd vss sg13g2_buf_1
+Xzero zero zsource vdd vss sg13g2_buf_1
 
-Xtdc fref ckv {pins} tdcvdd vss tdc
+Xtdc tdcvdd vss fref ckv span zero {pins} tdc
+{nodesets()}
+
+* logic inputs
 {loads}
-{initial}
 
 .option method=trap
-.tran 5p {STOP} 0 5p uic
 .control
-run
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
-{writes}
+set num_threads=1
+tran 1p {stop:.6e} 0 5p
+{spice.wrdata_commands("line.txt", line_vectors())}
 .endc
 """
     return spice.deck("* tdc line", body, stdcells=True)
 
 
 def read_line(folder):
-    table = {}
-    for part in range(4):
-        names, columns = tdcmeas.read_table(folder / f"line{part}.txt")
-        if "times" not in table:
-            table["times"] = columns[names[0]]
-        elif columns[names[0]] != table["times"]:
-            raise tdcmeas.MeasureError("the line tables have different time points")
-        for name in names[1:]:
-            table[name] = columns[name]
+    names, columns = tdcmeas.read_table(folder / "line.txt")
+    table = {"times": columns[names[0]]}
+    table.update({name: columns[name] for name in names[1:]})
     return table
 
 
-def wave(table, node):
-    key = f"v({node})"
+def wave(table, name):
+    key = f"v({name})"
     if key not in table:
-        raise tdcmeas.MeasureError(f"{key} missing from the line tables")
+        raise tdcmeas.MeasureError(f"{key} missing from the line table")
     return table[key]
 
 
-def arrivals(table, vdd):
-    """Per conversion: the fref time and the start edge's vdd/2 crossing at every start node."""
+def edge(table, name, rising, after, vdd):
+    return tdcmeas.first_after(tdcmeas.crossings(table["times"], wave(table, name), vdd / 2, rising), after)
+
+
+def conversions(table, vdd):
+    """Per conversion: mode, fref edge, delay to the first rising ckv edge, the ckv period that follows,
+    and the lead of the stop line over the start line at the mux outputs."""
     times = table["times"]
     frefs = tdcmeas.crossings(times, wave(table, "fref"), vdd / 2, True)
-    if len(frefs) != CONVERSIONS:
-        raise tdcmeas.MeasureError(f"{len(frefs)} fref edges in the line run, not {CONVERSIONS}")
+    if len(frefs) != len(CONVERSIONS):
+        raise tdcmeas.MeasureError(f"{len(frefs)} fref edges in the line run, not {len(CONVERSIONS)}")
+    clock = tdcmeas.crossings(times, wave(table, "ckv"), vdd / 2, True)
     found = []
-    for fref in frefs:
-        starts = [tdcmeas.first_after(tdcmeas.crossings(times, wave(table, start_node(index)), vdd / 2, index % 2 == 1),
-                                      fref) for index in range(STAGES + 1)]
-        found.append((fref, starts))
+    for (mode, fraction), fref in zip(CONVERSIONS, frefs):
+        first = tdcmeas.first_after(clock, fref)
+        second = tdcmeas.first_after(clock, first + PERIOD / 2)
+        lead = edge(table, node("stop", 0), True, fref, vdd) - edge(table, node("start", 0), True, fref, vdd)
+        found.append({"mode": mode, "fref": fref, "delay": first - fref, "period": second - first, "lead": lead})
     return found
 
 
-def stop_edges(table, vdd, partial=False):
-    """ckv pin edges, every rising-ckv crossing on each stop node, and the delay from pin to node.
-
-    With partial, the delays end where the edge was lost and the stage where that happened comes fourth
-    (None when the edge reached the last stage). Without it a lost edge fails the bench.
-    """
+def snapshot(table, moment, vdd):
+    """The stage levels at moment, and whether every output sat within 10% of a rail."""
     times = table["times"]
-    pin = tdcmeas.crossings(times, wave(table, "ckv"), vdd / 2, True)
-    crossing = [tdcmeas.crossings(times, wave(table, stop_node(index)[0]), vdd / 2, stop_node(index)[1])
-                for index in range(STAGES)]
-    edge = tdcmeas.first_after(pin, 4 * PERIOD)
-    delays, lost = tdcmeas.follow_edge(crossing, edge, PERIOD)
-    if partial:
-        return pin, crossing, delays, lost
-    if lost is not None:
-        raise tdcmeas.MeasureError(f"the ckv edge from {edge * 1e9:.3f} ns was lost before {stop_node(lost)[0]}")
-    return pin, crossing, delays
+    values = [tdcmeas.value_at(times, wave(table, f"q{index}"), moment) for index in range(STAGES)]
+    clean = all(value < 0.1 * vdd or value > 0.9 * vdd for value in values)
+    return [int(value > vdd / 2) for value in values], clean
 
 
-def replay_deck(cases, run):
-    """One sampler copy per case, driven by its stage's recorded waveforms, the stop node moved by the case's shift."""
-    window = max(case["length"] for case in cases) + AFTER
-    grid = [step * GRID for step in range(int(window / GRID) + 2)]
-    lines = ["Vdd vdd 0 {vdd}", "Vss vss 0 0"]
-    for number, case in enumerate(cases):
-        kind = "tdc_sample_even" if case["stage"] % 2 == 0 else "tdc_sample_odd"
-        lines.append(f"X{number} nclock{number} pclock{number} stop{number} q{number} vdd vss {kind}")
-        lines.append(f"XCq{number} q{number} vss cparasitic c={LOAD}")
-        for node, shift in (("nclock", 0.0), ("pclock", 0.0), ("stop", case["shift"])):
-            times, values = case[node]
-            points = " ".join(f"{moment:.4e} {tdcmeas.value_at(times, values, case['begin'] + moment - shift):.5f}"
-                              for moment in grid)
-            lines.append(f"V{node}{number} {node}{number} vss pwl({points})")
-    vectors = " ".join(f"v(q{number})" for number in range(len(cases)))
-    lines += [".option method=trap", f".tran {GRID} {grid[-1]} 0 {GRID}", ".control", "run",
-              "set wr_singlescale", "set wr_vecnames", f"wrdata replay{run}.txt {vectors}", ".endc"]
-    return spice.deck(f"* tdc sampler offsets, run {run}", "\n".join(lines))
+# arbiter copies
+
+def shape(table, name, crossing):
+    """A recorded edge as (offsets from its crossing, values), finely sampled."""
+    times, values = table["times"], wave(table, name)
+    count = round(SHAPE / FINE)
+    offsets = [step * FINE for step in range(-count, count + 1)]
+    return offsets, [tdcmeas.value_at(times, values, crossing + offset) for offset in offsets]
 
 
-def decisions(cases, run, vdd):
-    spice.run(replay_deck(cases, run), f"replay{run}")
-    names, columns = tdcmeas.read_table(Path(spice.corner()["dir"]) / f"replay{run}.txt")
-    # A copy set within a fraction of a picosecond of its flip can still be resolving; its sign is its decision.
-    return [columns[f"v(q{number})"][-1] > vdd / 2 for number in range(len(cases))]
+def node_edges(table, name, arrive_rising, fref, vdd):
+    """The recorded edge of a node in a conversion and its return, as shapes around their crossings."""
+    times, values = table["times"], wave(table, name)
+    arrive = tdcmeas.first_after(tdcmeas.crossings(times, values, vdd / 2, arrive_rising), fref)
+    back = tdcmeas.first_after(tdcmeas.crossings(times, values, vdd / 2, not arrive_rising), arrive)
+    return arrive, shape(table, name, arrive), shape(table, name, back)
 
 
-def case(table, conversions, crossing, index, number, moment, vdd):
-    """A sampler copy of one stage, in one conversion, with the rising-ckv crossing at moment as its reference."""
-    times = table["times"]
-    start = conversions[number][1][index]
-    nclock, pclock = (wave(table, start_node(node)) for node in clocks(index))
-    opened = [[reset for reset in tdcmeas.crossings(times, clock, vdd / 2, rising) if start - 2e-9 < reset < start]
-              for clock, rising in ((nclock, True), (pclock, False))]
-    if not all(opened):
-        raise tdcmeas.MeasureError(f"stage {index} did not track the stop line before its start edge")
-    begin = max(found[-1] for found in opened) + SETTLE
-    return {"stage": index, "conversion": number, "crossing": moment, "begin": begin, "length": start - begin,
-            "nclock": (times, nclock), "pclock": (times, pclock), "stop": (times, wave(table, stop_node(index)[0]))}
+def pwl(events):
+    """PWL points from (moment, shape) events in time order. Every point lies on the one grid, because
+    sources whose points interleave would force ngspice to step at each of them."""
+    points = []
+    for moment, (offsets, values) in events:
+        first = math.ceil((moment + offsets[0]) / GRID)
+        last = math.floor((moment + offsets[-1]) / GRID)
+        if points and first * GRID <= points[-1][0]:
+            raise tdcmeas.MeasureError("two replayed edges overlap")
+        for step in range(first, last + 1):
+            offset = min(max(step * GRID - moment, offsets[0]), offsets[-1])
+            points.append((step * GRID, tdcmeas.value_at(offsets, values, offset)))
+    return " ".join(f"{moment:.5e} {value:.5f}" for moment, value in points)
 
 
-def bisect(cases, halvings, first, vdd):
-    """Parallel bisection of each case's stop shift between its low and high ends, with both ends checked first."""
-    ends = [dict(item, shift=item["low"]) for item in cases] + [dict(item, shift=item["high"]) for item in cases]
-    found = decisions(ends, first, vdd)
-    for item, low, high in zip(cases, found[:len(cases)], found[len(cases):]):
-        if not low or high:
-            raise tdcmeas.MeasureError(f"stage {item['stage']}: no single flip in its search window")
-    for run in range(first + 1, first + halvings + 1):
-        middles = [dict(item, shift=(item["low"] + item["high"]) / 2) for item in cases]
-        for item, middle, high in zip(cases, middles, decisions(middles, run, vdd)):
-            item["low" if high else "high"] = middle["shift"]
-    return cases
+def recorded(table, found, vdd):
+    """What the copies replay, from the normal conversion: each stage's edge shapes, the stop line's lead at
+    its tap, and how long after its start edge the latch enable closes, at most LATCH."""
+    normal = next(item for item in found if item["mode"] == "normal")
+    fref = normal["fref"]
+    times, enable = table["times"], wave(table, "xtdc.en")
+    closes = tdcmeas.first_after(tdcmeas.crossings(times, enable, vdd / 2, False), fref)
+    opens = tdcmeas.first_after(tdcmeas.crossings(times, enable, vdd / 2, True), fref - PERIOD)
+    stages = []
+    for stage in range(STAGES):
+        index = tap(stage)
+        start = node_edges(table, node("start", index), rises(index), fref, vdd)
+        stop = node_edges(table, node("stop", index), rises(index), fref, vdd)
+        stages.append({"start": start[1:], "stop": stop[1:], "lead": stop[0] - start[0],
+                       "margin": min(closes - start[0], LATCH)})
+    margin = closes - edge(table, node("start", tap(STAGES - 1)), rises(tap(STAGES - 1)), fref, vdd)
+    if margin < 2 * SHAPE:
+        raise tdcmeas.MeasureError(f"the latch enable closes {margin * 1e12:.0f} ps after the last start edge")
+    return {"normal": normal, "stages": stages, "margin": margin,
+            "close": shape(table, "xtdc.en", closes), "open": shape(table, "xtdc.en", opens)}
 
 
-def stage_cases(table, conversions, crossing, vdd, guesses, spans=None):
-    """A sampler copy per stage from the conversion whose stop edge came closest to the stage's guess."""
-    cases = []
-    for index, (offset, span) in enumerate(zip(guesses, spans or [SPAN] * len(guesses))):
-        options = [(abs(starts[index] + offset - moment), number, moment)
-                   for number, (fref, starts) in enumerate(conversions) for moment in crossing[index]]
-        near, number, moment = min(options)
-        guess = conversions[number][1][index] + offset - moment
-        cases.append(dict(case(table, conversions, crossing, index, number, moment, vdd), low=guess - span, high=guess + span))
-    return cases
+def copy_deck(line, cases, name):
+    """One copy per (stage, previous lead, lead) case. The returns follow the enable's close, so a
+    request that falls late cannot be latched, as in the line."""
+    backs = [line["stages"][stage]["margin"] + COPY_GAP for stage, before, lead in cases]
+    second = COPY_START + max(backs) + 2 * FAR + COPY_GAP + 2 * SHAPE
+    end = second + max(backs) + 2 * FAR
+    body = ["Vdd vdd 0 {vdd}", "Vss vss 0 0"]
+    for number, ((stage, before, lead), back) in enumerate(zip(cases, backs)):
+        kind = "rise" if rises(tap(stage)) else "fall"
+        item = line["stages"][stage]
+        body.append(f"Xcopy{number} start{number} stop{number} en{number} q{number} vdd vss tdc_arbiter_{kind}")
+        body.append(f"XCq{number} q{number} vss cparasitic c={LOAD}")
+        starts = [(COPY_START, item["start"][0]), (COPY_START + back, item["start"][1]),
+                  (second, item["start"][0]), (second + back, item["start"][1])]
+        stops = [(COPY_START + before, item["stop"][0]), (COPY_START + before + back, item["stop"][1]),
+                 (second + lead, item["stop"][0]), (second + lead + back, item["stop"][1])]
+        enables = [(COPY_START + item["margin"], line["close"]), (second - COPY_GAP, line["open"]),
+                   (second + item["margin"], line["close"])]
+        body.append(f"Vstart{number} start{number} vss pwl({pwl(starts)})")
+        body.append(f"Vstop{number} stop{number} vss pwl({pwl(stops)})")
+        body.append(f"Ven{number} en{number} vss pwl({pwl(enables)})")
+    vectors = [f"v(q{number})" for number in range(len(cases))]
+    body.append(nodesets("xcopy", len(cases), launchers=False))
+    body += [".option method=trap", ".control", "set num_threads=1", f"tran 1p {end:.5e} 0 10p",
+             spice.wrdata_commands(f"{name}.txt", vectors), ".endc"]
+    return spice.deck(f"* tdc arbiter copies, {name}", "\n".join(body)), second - COPY_GAP / 2, end
 
 
-def thresholds(table, conversions, crossing, pin, delays, vdd, stages=STAGES, guesses=None, spans=None):
-    """The threshold of each of the first stages: the fref-to-ckv-edge delay at which it flips.
+def decide(line, cases, run, vdd):
+    """Each case's previous and own decision, 1 where the stop edge won. The cases are split over a few
+    decks that run at once."""
+    size = -(-len(cases) // DECKS)
+    parts = [cases[start:start + size] for start in range(0, len(cases), size)]
+    found = [None] * len(parts)
 
-    A stage is bisected on the sampler copy from the conversion whose stop edge came closest to its flip,
-    by moving the recorded stop edge onto the flip. The move is at most a twelfth of a ckv period, because
-    the start line runs a little faster or slower with the ckv phase and the recorded timing holds only
-    near the flip."""
-    cases = stage_cases(table, conversions, crossing, vdd, guesses or [GUESS] * stages, spans)
-    found = []
-    for item in bisect(cases, HALVINGS, 0, vdd):
-        fref = conversions[item["conversion"]][0]
-        edge = item["crossing"] - delays[item["stage"]]
-        nearest = min(pin, key=lambda time: abs(time - edge))
-        if abs(nearest - edge) > PERIOD / 4:
-            raise tdcmeas.MeasureError(f"stage {item['stage']}: no ckv edge for the stop crossing")
-        found.append(nearest - fref + (item["low"] + item["high"]) / 2)
-    return found
+    def one(number):
+        name = f"copies{run}_{number}"
+        text, before, end = copy_deck(line, parts[number], name)
+        spice.run(text, name)
+        names, columns = tdcmeas.read_table(Path(spice.corner()["dir"]) / f"{name}.txt")
+        times = columns[names[0]]
+        found[number] = [(int(tdcmeas.value_at(times, columns[f"v(q{index})"], before) > vdd / 2),
+                          int(columns[f"v(q{index})"][-1] > vdd / 2)) for index in range(len(parts[number]))]
 
-
-def flip_guesses(table, conversions, crossing, vdd, stages):
-    """(guesses, spans, reading, level): where each stage's flip lies against its start edge and the search
-    span around it, for a line whose samplers decide away from GUESS, the number of stages that flip at all
-    and the level that the first stage that does not flip mostly reads (None when all flip).
-
-    A stage whose search window around GUESS holds no single flip is scanned over two periods in SCAN_STEP
-    steps. Its flip is the end of a run of high reads at least half as long as the longest, nearest to GUESS,
-    because a short run of high reads inside the low phase is the sampler's own and not a ckv edge, and the
-    scan holds the same flip once a period. It is then searched within a scan step. A stage whose scan never
-    reads low for two steps running does not read ckv, and neither do those after it.
-    """
-    guesses, spans = [GUESS] * stages, [SPAN] * stages
-    cases = stage_cases(table, conversions, crossing, vdd, guesses)
-    ends = [dict(item, shift=item["low"]) for item in cases] + [dict(item, shift=item["high"]) for item in cases]
-    found = decisions(ends, "_ends", vdd)
-    lost = [item for item, low, high in zip(cases, found[:stages], found[stages:]) if not low or high]
-    if not lost:
-        return guesses, spans, stages, None
-    moves = [step * SCAN_STEP for step in range(-round(PERIOD / SCAN_STEP), round(PERIOD / SCAN_STEP) + 1)]
-    scan = [dict(item, shift=(item["low"] + item["high"]) / 2 + move) for item in lost for move in moves]
-    scanned = decisions(scan, "_scan", vdd)
-    reading, stuck = stages, None
-    for number, item in enumerate(lost):
-        levels = scanned[number * len(moves):(number + 1) * len(moves)]
-        flips, run = [], 0
-        for index, level in enumerate(levels):
-            run = run + 1 if level else 0
-            if run and index + 2 < len(levels) and not levels[index + 1] and not levels[index + 2]:
-                flips.append((run, index))
-        longest = max((run for run, index in flips), default=0)
-        near = sorted((abs(moves[index] + SCAN_STEP / 2), index) for run, index in flips if 2 * run >= longest)
-        best = near[0][1] if near else None
-        if best is None:
-            if item["stage"] < reading:
-                reading, stuck = item["stage"], int(2 * sum(levels) > len(levels))
-            continue
-        guesses[item["stage"]] = GUESS + moves[best] + SCAN_STEP / 2
-        spans[item["stage"]] = SCAN_STEP
-    return guesses[:reading], spans[:reading], reading, stuck
+    with ThreadPoolExecutor(DECKS) as pool:
+        list(pool.map(one, range(len(parts))))
+    return [item for part in found for item in part]
 
 
-def read_moment(number, fref):
-    return fref + (CAPTURE if number == CONVERSIONS - 1 else READ)
+def thresholds(line, vdd, previous_reads=(1, 0)):
+    """Each stage's threshold in fref-to-ckv delay, one list for each previous read: measured after a
+    conversion that read 1 at that stage, and after one that read 0."""
+    outer = (-BRACKET, BRACKET)
+    brackets = {previous: [outer] * STAGES for previous in previous_reads}
+    for run in range(HALVINGS):
+        cases = [(stage, -FAR if previous else FAR, sum(brackets[previous][stage]) / 2)
+                 for previous in previous_reads for stage in range(STAGES)]
+        found = decide(line, cases, run, vdd)
+        for number, ((stage, before, lead), (previous, read)) in enumerate(zip(cases, found)):
+            if previous != (before < 0):
+                raise tdcmeas.MeasureError(f"stage {stage}: the copy's previous conversion read {previous}")
+        for part, previous in enumerate(previous_reads):
+            reads = found[part * STAGES:(part + 1) * STAGES]
+            brackets[previous] = tdcmeas.halve(brackets[previous], [read for before, read in reads])
+    delay = line["normal"]["delay"]
+    result = []
+    for previous in previous_reads:
+        leads = [tdcmeas.flip(bracket, outer, BRACKET / 2 ** HALVINGS) for bracket in brackets[previous]]
+        result.append([delay + lead - item["lead"] for lead, item in zip(leads, line["stages"])])
+    return result
 
 
-def reads(table, conversions, vdd):
-    """The level every stage holds at each conversion's read, 1 for ckv high."""
-    times = table["times"]
-    return [[int(tdcmeas.value_at(times, wave(table, f"q{index}"), read_moment(number, fref)) > vdd / 2)
-             for index in range(STAGES)] for number, (fref, starts) in enumerate(conversions)]
+def line_run(folder, vdd):
+    """The line run's table, its conversions and what the arbiter copies replay."""
+    spice.run(line_deck(), "line")
+    table = read_line(folder)
+    found = conversions(table, vdd)
+    return table, found, recorded(table, found, vdd)
 
 
-def model_line(table, vdd):
-    """The line as the loop model carries it, from the line run and threshold bisection.
-
-    Stages from the first that is stuck in the line run on are stuck, and so are those from the first whose
-    sampler copy does not flip or, on a line that sticks, whose threshold the conversions contradict. The
-    line run must reach every stage that is not stuck. Edges of stuck stages go on at the mean step of the
-    stages carried, so the span of the line keeps its shape. A skew is how much longer than half a period
-    a stage's stop node holds the level of ckv high.
-    """
-    times = table["times"]
-    conversions = arrivals(table, vdd)
-    pin, crossing, delays, lost = stop_edges(table, vdd, partial=True)
-    read = reads(table, conversions, vdd)
-    stuck, level = tdcmeas.stuck_from(read)
-    reached = STAGES if lost is None else lost
-    if reached < stuck:
-        raise tdcmeas.MeasureError(f"the ckv edge is lost before {stop_node(reached)[0]}, but stages up to "
-                                   f"{stuck - 1} still read both levels")
-    carried = stuck
-    if carried < 2:
-        raise tdcmeas.MeasureError(f"only {carried} stages read both levels")
-
-    guesses, spans, flipping, silent = flip_guesses(table, conversions, crossing, vdd, carried)
-    levels = [None] * flipping + [silent] * (carried - flipping) + [level] * (STAGES - carried)
-    carried = flipping
-    if carried < 2:
-        raise tdcmeas.MeasureError(f"only {carried} stages flip in their sampler copies")
-    found = thresholds(table, conversions, crossing, pin, delays, vdd, carried, guesses, spans)
-
-    # On a line that sticks, the sampler copies past some stage flip well away from where the line run's
-    # own conversions put the edges, so we carry the stages only as far as the conversions agree.
-    if level is not None:
-        agreed = min(tdcmeas.first_mismatch(bits, found, [moment - fref for moment in pin if moment > fref - PERIOD])
-                     for bits, (fref, starts) in zip(read, conversions))
-        levels[agreed:carried] = [level] * (carried - agreed)
-        carried = agreed
-        found = found[:carried]
-    span = found[-1] - found[0]
-    if span < 1 / SLOWEST_HZ:
-        raise tdcmeas.MeasureError(f"the {carried} stages carried span {span * 1e12:.1f} ps, less than a period "
-                                   f"at {SLOWEST_HZ / 1e9:.1f} GHz")
-    step = span / (carried - 1)
-    edges = found + [found[-1] + (index - carried + 1) * step for index in range(carried, STAGES)]
-
-    skews = []
-    for index in range(carried):
-        node, rises = stop_node(index)
-        low = tdcmeas.crossings(times, wave(table, node), vdd / 2, not rises)
-        skews.append(tdcmeas.high_skew(crossing[index], low, 4 * PERIOD, times[-1], PERIOD))
-    skews += [0.0] * (STAGES - carried)
-    return {"edges": edges, "skews": skews, "levels": levels, "carried": carried}
+def mode_delays(line, found):
+    """{mode: fref-to-ckv delay that the line's conversion in that mode stands for}, from the stop line's lead."""
+    normal = line["normal"]
+    return {item["mode"]: normal["delay"] + item["lead"] - normal["lead"] for item in found}
 
 
-def integral(times, values, start, end):
-    total = 0.0
-    for index in range(len(times) - 1):
-        left, right = max(times[index], start), min(times[index + 1], end)
-        if right > left:
-            total += (right - left) * tdcmeas.value_at(times, values, (left + right) / 2)
-    return total
+def measure():
+    """The TDC at this corner for the loop model: {'thresholds': each stage's threshold in seconds of fref-to-ckv
+    delay after a conversion that read 1 there, 'zero_delay': the delay that a zero conversion stands for, and
+    'span_offset': a span conversion's delay less its ckv period}. A code that is not positive fails."""
+    where = spice.corner()
+    _, found, line = line_run(Path(where["dir"]), where["vdd"])
+    edges = thresholds(line, where["vdd"], previous_reads=(1,))[0]
+    widths = tdcmeas.code_widths(edges)
+    if min(widths) <= 0:
+        raise tdcmeas.MeasureError(f"code {widths.index(min(widths)) + 1} is {min(widths) * 1e12:.2f} ps wide")
+    delays = mode_delays(line, found)
+    span = next(item for item in found if item["mode"] == "span")
+    return {"thresholds": edges, "zero_delay": delays["zero"], "span_offset": delays["span"] - span["period"]}
 
 
 def main():
@@ -358,55 +344,74 @@ def main():
     folder = Path(where["dir"])
 
     # line run
-    spice.run(line_deck(), "line")
-    table = read_line(folder)
+    table, found, line = line_run(folder, vdd)
     times = table["times"]
-    conversions = arrivals(table, vdd)
-    pin, crossing, delays = stop_edges(table, vdd)
 
-    # thresholds
-    found = thresholds(table, conversions, crossing, pin, delays, vdd)
-    span, widest = tdcmeas.usable_range(found, STEP_LIMIT)
-    widths = tdcmeas.code_widths(found)
+    # thresholds and their history
+    after_one, after_zero = thresholds(line, vdd)
+    history = tdcmeas.largest_shift(after_one, after_zero)
+    edges = [(one + zero) / 2 for one, zero in zip(after_one, after_zero)]
+    widths = tdcmeas.code_widths(edges)
+    tdcmeas.write_thresholds(folder / "thresholds.txt", edges)
+    failures = []
+    if min(widths) <= 0:
+        failures.append(f"code {widths.index(min(widths)) + 1} is {min(widths) * 1e12:.2f} ps wide")
+    span, widest = tdcmeas.usable_range(edges, STEP_LIMIT)
 
-    # whole conversions, the last at the capture instant
-    good, resolve = 0, 0.0
-    for number, (fref, starts) in enumerate(conversions):
-        read = read_moment(number, fref)
-        bits, full = [], True
+    # whole conversions, each read at the logic's capture
+    codes, resolve = {}, 0.0
+    delays = mode_delays(line, found)
+    for number, item in enumerate(found):
+        bits, clean = snapshot(table, item["fref"] + CAPTURE, vdd)
+        delay = delays[item["mode"]]
+        code, expected, agrees = tdcmeas.conversion_ok(bits, edges, delay, MARGIN)
+        codes[item["mode"]] = (code, expected, delay)
+        if not (clean and agrees):
+            failures.append(f"{item['mode']} conversion {number} read {''.join(map(str, bits))}, expected its "
+                            f"first 1 at stage {expected}")
         for index in range(STAGES):
-            q = wave(table, f"q{index}")
-            level = tdcmeas.value_at(times, q, read)
-            full = full and (level < 0.1 * vdd or level > 0.9 * vdd)
-            bits.append(level > vdd / 2)
-            resolve = max(resolve, tdcmeas.settled(times, q, starts[index], read, 0.1 * vdd, 0.9 * vdd) - fref)
-        edges = [moment - fref for moment in pin if moment > fref - PERIOD]
-        good += full and tdcmeas.conversion_matches(bits, found, edges)
+            settle = tdcmeas.settled(times, wave(table, f"q{index}"), item["fref"], item["fref"] + CAPTURE,
+                                     0.1 * vdd, 0.9 * vdd)
+            resolve = max(resolve, settle - item["fref"])
 
     # power at a 100 MHz reference
     current = table["i(vtdc)"]
-    second, third = conversions[1][0], conversions[2][0]
-    energy = -vdd * integral(times, current, second, third)
-    hold = -vdd * integral(times, current, third - 1.5 * PERIOD, third - 0.5 * PERIOD) / PERIOD
-    power = (energy + hold * (REFERENCE - SPACING)) / REFERENCE
+    fref = line["normal"]["fref"]
+    following = [item["fref"] for item in found if item["fref"] > fref]
+    if not following:
+        raise tdcmeas.MeasureError("no conversion follows the normal one, so its energy has no end")
+    window = following[0] - fref
 
-    with open(folder / "thresholds.txt", "w") as stream:
-        stream.write("stage threshold_ps width_ps\n")
-        for index, threshold in enumerate(found):
-            width = f"{widths[index] * 1e12:.3f}" if index < len(widths) else "-"
-            stream.write(f"{index} {threshold * 1e12:.3f} {width}\n")
+    # The idle power is taken just before the next conversion, because the first nanosecond of the run
+    # still settles from the operating point. It weighs only a sixth in the figure.
+    idle = tdcmeas.energy(times, current, vdd, following[0] - 0.1e-9 - 3 * PERIOD, following[0] - 0.1e-9) / (3 * PERIOD)
+    spent = tdcmeas.energy(times, current, vdd, fref - 0.1e-9, following[0] - 0.1e-9)
+    power = idle + (spent - idle * window) / REFERENCE
 
-    used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_SELF).ru_utime
+    thresholds_ps = " ".join(f"{edge * 1e12:.1f}" for edge in edges)
+    print(f"thresholds_ps: {thresholds_ps}")
     print(f"step_ps = {widest * 1e12:.3f}")
     print(f"range_ps = {span * 1e12:.2f}")
-    print(f"mean_step_ps = {(found[-1] - found[0]) / (STAGES - 1) * 1e12:.3f}")
+    print(f"mean_step_ps = {(edges[-1] - edges[0]) / (STAGES - 1) * 1e12:.3f}")
     print(f"narrowest_code_ps = {min(widths) * 1e12:.3f}")
-    print(f"offset_ps = {found[0] * 1e12:.2f}")
+    print(f"widest_code_ps = {max(widths) * 1e12:.3f}")
+    print(f"first_threshold_ps = {edges[0] * 1e12:.2f}")
+    print(f"last_threshold_ps = {edges[-1] * 1e12:.2f}")
+    print(f"history_ps = {history * 1e12:.3f}")
+    for mode in ("normal", "zero", "span"):
+        code, expected, delay = codes[mode]
+        print(f"{mode}_code = {code if code is not None else -1}")
+        print(f"{mode}_expected = {expected}")
+        print(f"{mode}_delay_ps = {delay * 1e12:.2f}")
+    span_item = next(item for item in found if item["mode"] == "span")
+    print(f"ckv_period_ps = {span_item['period'] * 1e12:.2f}")
     print(f"resolve_ns = {resolve * 1e9:.3f}")
+    print(f"latch_margin_ps = {line['margin'] * 1e12:.1f}")
     print(f"power_mw = {power * 1e3:.3f}")
-    print(f"conversions_ok = {good}")
-    print(f"conversions = {CONVERSIONS}")
-    print(f"cpu_minutes = {used / 60:.2f}")
+    print(f"conversions_ok = {len(found) - sum('conversion' in failure for failure in failures)}")
+    print(f"cpu_minutes = {spice.cpu_minutes():.2f}")
+    if failures:
+        raise tdcmeas.MeasureError("; ".join(failures))
 
 
 if __name__ == "__main__":

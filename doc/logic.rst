@@ -4,7 +4,9 @@ Loop logic
 The loop logic turns each reference edge into a phase error and the phase
 error into bank codes. It runs on ckr, the reference retimed to the
 oscillator, and sees three things per edge: the vernier snapshot ``tdc_q``,
-and the two count samples ``r`` and ``f`` from the retimer. From these we
+and the two count samples ``r`` and ``f`` from the retimer. It also tells
+the TDC what to convert next, a normal conversion or one of the period and
+zero conversions from which it learns the oscillator period. From these we
 build the oscillator phase in cycles, compare it with the reference
 accumulator R_R, filter the error with a PI filter, and drive the PVT,
 acquisition and tracking banks. A sequencer walks the loop through a PVT
@@ -19,12 +21,13 @@ Pipeline and latency
 --------------------
 
 The snapshot and both count samples are captured on the falling edge of ckr,
-about 5 ns after fref, when every arbiter has resolved. The next rising edge
-decodes the snapshot and updates the period estimate. The rising edge after
-that computes the phase error, runs the filter and registers the bank
-controls. The banks therefore move just after reference edge n + 2 for the
-phase measured at edge n, and the loop gains are sized for those two cycles
-(see Loop gains).
+about 5 ns after fref, when every arbiter has resolved. The same edge sets
+the TDC mode for the next conversion. The next rising edge decodes the
+snapshot, and the rising edge after that computes the phase error, runs the
+filter and registers the bank controls. The banks therefore move just after
+reference edge n + 2 for the phase measured at edge n, and the loop gains
+are sized for those two cycles (see Loop gains). The period estimate takes
+the registered decode, so it runs a cycle behind the loop.
 
 .. list-table::
    :header-rows: 1
@@ -33,10 +36,10 @@ phase measured at edge n, and the loop gains are sized for those two cycles
      - Work
      - Time to the next stage
    * - ckr falling, cycle n
-     - capture ``tdc_q``, ``r``, ``f``
+     - capture ``tdc_q``, ``r``, ``f``, set ``tdc_span`` and ``tdc_zero``
      - half a cycle
    * - ckr rising, n + 1
-     - edge decode, period estimate
+     - edge decode
      - one cycle
    * - ckr rising, n + 2
      - fraction, phase, PHE, filter, bank registers
@@ -53,67 +56,106 @@ Phase measurement
 Edge decode
 ~~~~~~~~~~~
 
-``tdc_decode`` first takes a three-tap majority vote along the snapshot,
-which removes any single arbiter bubble, and then looks for 0 to 1
-transitions. The position of an edge is the index of the first stage that
-sees ckv high again (1 to 63, and 64 when there is no edge). We report the
-first rising edge and, when present, the second.
+The TDC has 56 stages and carries one edge per conversion. Stage i reads 1
+when the stop edge reached it before the start edge, so a conversion is a
+thermometer code 0...0 1...1, and its first 1 sits at stage k when the edge
+lies between stages k-1 and k. ``tdc_decode`` reads that edge as k - 1/2
+steps and reports it in half steps, ``position = 2k - 1`` (1 to 109). A
+snapshot of all ones (the edge below stage 0) reads 0 with ``below`` set, and
+one of all zeros (beyond the last stage) is not found and reads 111.
+
+A three-tap majority vote along the snapshot first removes a lone bubble
+next to the edge (stages 0 to 5 reading 0 0 1 0 1 1 give k = 3). A
+priority tree then finds the first 1: six levels of pairs, each keeping the
+lower half's answer when that half holds a 1. It replaces the loop over 64
+stages of the first logic, which was 25 cells deep (see Timing).
 
 Period estimate
 ~~~~~~~~~~~~~~~
 
-``tdc_normalise`` estimates the ckv period in TDC steps from rising-to-rising
-pairs only, so the duty cycle never enters. A snapshot counts as a reading
-only when it holds two rising edges. The readings are summed from reset and
-the estimate is refreshed when the number of valid readings reaches 1, 2, 4
-and so on up to 256, so the first reading replaces the seed of 64 steps at
-once and later ones average without a divider. The estimate is rounded to
-whole steps and clamped to 16 to 64. Only reset clears it, so it is held
-across reference gaps, restarts and preset starts.
-At 8 ps and 3.1 GHz a snapshot holds two rising edges only when the first
-one lies within 24 steps of fref, so a sweeping phase gives a valid reading
-about 60% of the time.
+The logic needs the ckv period in TDC steps, and the TDC measures it
+itself. ``tdc_normalise`` drives two mode inputs of the TDC, changed on the
+falling edge of ckr right after the snapshot is captured, so they stand
+still from before the next fref until that conversion is captured:
 
-A DCO that sits close to a multiple of the reference hardly sweeps, and if
-its first edge lies far from fref no snapshot ever holds two edges. For
-example, a DCO at 3.1002 GHz with its first edge 250 ps after fref drifts
-0.2 ps per cycle, and its second edge stays beyond the last stage for about
-5 us. While it waits, the sequencer therefore moves the PVT code by 8 (about
-32 MHz) whenever 16 samples pass without a new reading, and back again after
-16 more, which makes the phase sweep about a third of a cycle per reference
-cycle.
+=================  ==================  =====================================================
+``tdc_span``       ``tdc_zero``        Conversion
+=================  ==================  =====================================================
+0                  0                   normal: fref to the first rising ckv edge after it
+1                  0                   span: one ckv period (two successive ckv edges)
+0                  1                   zero: nothing (both lines launched from one ckv edge)
+=================  ==================  =====================================================
 
-In tracking the estimate is refreshed from fresh readings, because the TDC
-step moves about 10% for 5% of supply. Every 64 readings we compare their
-sum with the estimate and move the estimate by one step when the mean lies a
-whole step or more away. The margin is needed because in lock the first edge
-dithers across one stage boundary while the second edge stands still, which
-biases the mean by up to half a step. Without it the estimate toggled
-between 40 and 41 in lock (see the note on the period refresh).
+Every conversion also carries the line offset, so the period is the span
+reading less the zero reading. Both are averaged in 1/16 half step: the
+first 16 readings as a plain mean, refreshed whenever their count reaches a
+power of two, and later ones as a running mean that takes a sixteenth of
+each new reading. The estimate is the difference, clamped to 16 to 64 steps,
+and starts at a seed of 64 steps with a zero of 0, or from the preset
+readings at a preset start (see Preset start). Only reset clears it, so it
+is held across reference gaps and restarts, and because readings keep coming in lock it follows the TDC step as the supply and
+temperature move it. For example, at 8 ps and 3.1 GHz the zero conversion
+reads half step 1 and the span half step 81, so P = 80 half steps, 40 steps.
 
-Two rising edges cannot fit in lock when the period is over 32 steps (the
-first edge sits near half a period), as at the fast corner with 6 ps steps.
-There the high time stands in. ``tdc_decode`` also reports the first falling
-edge after the first rising one, and before tracking the normaliser learns
-the duty-cycle correction, the mean of ``P - 2 H`` over snapshots that hold
-both readings (P the two-edge reading, H the rise-to-fall one), with 4
-fractional bits. In tracking, a window of 64 high-time readings in which no
-two-edge reading came moves the estimate by one step when ``2 H`` plus the
-correction lies a step and a half or more away. The margin is larger
-because the half-step bias of lock is doubled in ``2 H``. The correction
-follows the duty cycle as it was when learnt, which is why the two-edge
-reading is used wherever it exists. Without this path a 12% rise of the TDC
-step at 6.1 ps left the lock point 26.8 ps away (see the note on the static
-shift at fast).
+The schedule:
+
+* Nothing is launched in the first two samples after reset or after a
+  reference gap, nor during the PVT search and the K_DCO estimate, whose
+  phase counts must see every cycle, nor while a preset start pulls in.
+* While the sequencer waits for its readings and until the first span
+  reading is in, a zero conversion comes first and then spans follow as fast
+  as the neighbour rules below allow, with one more zero after each span
+  used. The sequencer leaves after 8 span readings or 256 cycles. A span and
+  a zero come about every 9 cycles, so the search starts at cycle 76 of the
+  logic bench's cold31 case (88 in period_edge31, where fref starts 2 ps
+  before an edge).
+* After that a span is due every 16 cycles and a zero 8 cycles after it.
+  A due span waits for a cycle in which it may go.
+
+A span launched with fref inside the launcher's aperture can read up to
+30 ps long, so a span is only launched, and only used, where fref sits more
+than a quarter cycle from a ckv edge. The logic judges this from the normal
+conversions around it. A span at cycle m is launched only when m-3, m-2 and
+m-1 are normal conversions, and when the position at m-2 plus twice the
+slip from m-3 to m-2, taken modulo the period, lies between 5/16 and 11/16
+of a cycle after the zero. The conversion at m+1 is forced normal. The
+reading is used only when the slip from m-2 to m-1 places fref at m between
+a quarter and three quarters of a cycle, and the conversion at m+1 agrees
+with that slip to within an eighth of a cycle, so a DCO that slips half a
+cycle a reference cycle cannot alias. The very first span has no estimate to
+place fref with, so it is launched blind and judged by its own reading.
+After a preset start the preset readings place it.
+
+A DCO close to a multiple of the reference hardly slips, and if fref sits
+near its edges no span is ever used. For example, a DCO at 3.10002 GHz
+with fref 2 ps before an edge slips 0.06 ps per cycle. While it waits, the
+sequencer therefore moves the PVT code by 8 (about 32 MHz) whenever 16
+samples pass without a new reading, and back again after 16 more, which
+makes the phase sweep about a third of a cycle per reference cycle.
+
+Conversion cycles
+~~~~~~~~~~~~~~~~~
+
+A cycle given to a span or zero conversion has no fraction. R_R still
+advances by FCW, because the reference does, but PHE holds its last value
+and every loop register holds: the filter does not step, the banks and the
+modulator stand still, and the sequencer, the K_DCO estimate and the lock
+detector do not take the sample. Holding the oscillator phase instead would
+make PHE read a whole cycle low at FCW 31, where R_R moves by 31 modulo 32
+(DR-49). The logic bench case quiet31 runs a preset start at FCW 31 with 19
+span conversions in lock, and the tracking code never moves by more than 3
+from one cycle to the next.
 
 Fraction and oscillator phase
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The period estimate P indexes two small constant tables, the reciprocal
-round(2^18 / P) and the lock point. The fraction is
-``frac = (edge * recip + 512) >> 10`` in 1/256 cycle. The oscillator phase
-follows the retimer's equations, with every number in cycles modulo 32 and 8
-fractional bits:
+The fraction is measured from the zero,
+``frac = (16 position - Z) * recip >> 16`` in 1/256 cycle, where Z is the
+zero in 1/16 half step and ``recip`` is round(2^20 / P) for the estimate P
+rounded to whole half steps, from a table of 97 entries. The table and the
+lock point are registered, so they follow the estimate one cycle later. The
+oscillator phase follows the retimer's equations, with every number in
+cycles modulo 32 and 8 fractional bits:
 
 =====================  ======================
 Fraction               Phase
@@ -129,15 +171,18 @@ complement number.
 Lock point
 ~~~~~~~~~~
 
-R_R advances by FCW each cycle, and its fraction is the lock point,
-``(k + 1/2) / P`` with ``k = floor(P / 2)``, recomputed whenever P changes.
-The phase values that the TDC can report are ``1 - e / P``, so the lock point
-always falls halfway between two of them and PHE never reads zero. In lock
-the snapshot alternates between edge positions ``P - k - 1`` and ``P - k``,
-which puts the true ckv edge on the boundary between those two stages. For
-example, with P = 40 the lock point is 131/256, the readings alternate
-between 19 and 20 (fractions 122 and 128), and PHE alternates between -3 and
-+3.
+The loop locks on the stage boundary nearest to half a period after the
+zero, for odd and even estimates alike (DR-33): the boundary at stage j,
+with 2j the even half step nearest to Z + P/2 (a tie goes to the later
+one). R_R advances by FCW each cycle, and its fraction is one less the
+fraction of that boundary, because the phase at fref is the count less the
+fraction. Both are recomputed whenever the estimate changes. The positions
+that the TDC can report are odd half steps, so the lock point always falls halfway between two of them
+and PHE never reads zero. In lock the snapshot alternates between positions
+2j-1 and 2j+1, which puts the true ckv edge on the threshold of stage j. For
+example, with P = 80 half steps and Z = 1, the boundary is stage 21, R_R's
+fraction is 256 - 131 = 125, the readings alternate between positions 41 and
+43 (fractions 128 and 134), and PHE alternates between -3 and +3.
 
 Whole-cycle realignment
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -145,7 +190,7 @@ Whole-cycle realignment
 On request only R_R's integer part moves. We pick it so that PHE lands in
 [-1/2, 1/2) cycle and leave the fraction at the lock point. The sequencer asks
 for this at the end of the DCO gain estimate, on the first loop sample of a
-preset start, on the first sample after a reference gap, and on a loss of
+preset start, on the first normal conversion after a reference gap, and on a loss of
 lock with every bank in range. The realigned PHE is already used in the
 sample that asks for it.
 
@@ -245,7 +290,8 @@ straight back. With the acquisition well tied to the supply the dco bench
 measured 44.8 LSB a unit at typical (2.42 MHz over 53.9 kHz) and 47.5 at
 slow (2.40 MHz over 50.4 kHz), so the limit of 26 keeps 2.2 LSB above half a
 unit at slow and leaves the tracking bank six units at either end for the
-proportional term.
+proportional term. At 28 the logic bench's loss_at_end case ended out of
+lock.
 
 Registers can override each bank's code at the ports (PVT, acquisition and
 tracking). The loop keeps running behind an override, and the modulator unit
@@ -257,17 +303,20 @@ Sequence
 ``mode_sequencer`` decides on every processed sample, and the sample that
 changes the state already belongs to the new state.
 
-===========  ======  =========================================  ==============================
+===========  ======  =========================================  ===============================================
 State        mode    What happens                               Leaves after
-===========  ======  =========================================  ==============================
+===========  ======  =========================================  ===============================================
 start        0       banks at mid (or at the preset codes)      2 samples
-normalise    0       period readings accumulate, PVT sweep      64 valid readings or 256 cycles
+normalise    0       span and zero conversions, PVT sweep       8 span readings or 256 cycles
 search       0       binary PVT search, residual check          64 cycles
 K_DCO        0       three slope counts at fixed bank codes     205 cycles
 acquire      1       acquisition gear on the acquisition bank   64 cycles (preset start: 8)
 track 1      2       tracking gear 1                            64 cycles (preset start: 14)
 track 2      3       tracking gear 2                            stays
-===========  ======  =========================================  ==============================
+===========  ======  =========================================  ===============================================
+
+Cycle counts here are samples, so the cycles given to span and zero
+conversions do not count.
 
 PVT search
 ~~~~~~~~~~
@@ -298,17 +347,35 @@ Preset start
 
 With ``preset_en`` high the bank outputs show ``preset_pvt``,
 ``preset_acq`` and ``preset_trk`` straight from the inputs from the moment
-of reset, so the oscillator can start at those codes. Two samples after
-reset the sequencer loads the preset codes, realigns whole cycles and enters
-acquisition. It skips the normaliser wait, the search and the K_DCO
-estimate, moves to tracking gear 1 after 8 samples and to gear 2 after 14
-more. The tracking code is part of the preset because the nearest
-acquisition code leaves up to half a unit, about 1 MHz, which tracking gear 2
-took tens of cycles to take up (see the note on the second acquisition bank
+of reset, so the oscillator can start at those codes. The period estimate
+starts from ``preset_zero`` and ``preset_span``, the zero and span readings
+that the TDC gives at the preset frequency. Each is an unsigned 8-bit
+number in half steps, exactly as ``tdc_decode`` reports a reading (an odd
+value from 1 to 109 on the line, 0 below stage 0). The normaliser takes them
+on the first clock after reset as the first reading of each average and
+counts them as one span reading, so the fraction and the lock point are
+right from the first sample. After 2 samples the sequencer loads the preset
+codes, realigns whole cycles and enters acquisition. It skips the normaliser
+wait, the search and the K_DCO estimate, moves to tracking gear 1 after 8
+samples and to gear 2 after 14 more. No conversion is launched before
+tracking gear 2, which keeps the lock point from jumping by a stage during
+the short acquisition. From then on the span and zero conversions run on
+their usual schedule and refine the estimate. The tracking code is part of
+the preset because the nearest acquisition code leaves up to half a unit,
+about 1 MHz, which tracking gear 2 took tens of cycles to take up (see the note on the second acquisition bank
 attempt). The loop bench's tuning picks it from the frequency measured at the
-preset PVT and acquisition codes and the measured tracking gain. The period
-estimate takes its first valid reading at once, and is refreshed in
-tracking as described above.
+preset PVT and acquisition codes and the measured tracking gain. A preset
+start is in gear 2 and within a step of the lock boundary from cycle 31 in
+the logic bench, as it was for the first logic.
+
+For example, at 8 ps steps and 3.1 GHz the preset readings are 1 and 81.
+The logic bench case preset_span_off gives 83 for the span instead, so the
+estimate starts at 41 steps. The loop still locks from cycle 31, and the
+estimate reaches 40.50 steps at cycle 39 and comes within a quarter step of
+the readings at cycle 58, once its first span readings are in. The preset
+counts as one of the first 16 readings, so an error of e half steps in it
+leaves e/n half step once the average holds n readings, and less once the
+running mean takes over.
 
 FCW change
 ~~~~~~~~~~
@@ -369,8 +436,8 @@ Lock detect
 -----------
 
 ``lock_detect`` watches PHE in tracking. Lock is declared after 64
-consecutive samples with PHE inside three TDC steps (``3 * 256 / P`` in
-1/256 cycle, 19 at P = 40), and lost after 16 consecutive samples beyond a
+consecutive samples with PHE inside three TDC steps (``96 * recip >> 16`` in
+1/256 cycle, 19 at P = 40 steps), and lost after 16 consecutive samples beyond a
 quarter cycle. Leaving tracking clears lock. A loss is a one-sample pulse to
 the sequencer, and the status register counts losses up to 15.
 
@@ -460,13 +527,15 @@ Port             Dir  Bits   Meaning
 ===============  ===  =====  =================================================
 ``ckr``          in   1      retimed reference
 ``rst_n``        in   1      asynchronous reset, released on ckr
-``tdc_q``        in   64     vernier snapshot
+``tdc_q``        in   56     vernier snapshot, stage 0 in bit 0
 ``r``, ``f``     in   5, 5   count samples of retimer paths A and B
 ``fcw``          in   6      31 or 32
 ``preset_en``    in   1      preset start
 ``preset_pvt``   in   7      PVT code of the preset start
 ``preset_acq``   in   7      acquisition code of the preset start
 ``preset_trk``   in   7      tracking code of the preset start (0 to 64)
+``preset_zero``  in   8      zero reading of the preset start, half steps
+``preset_span``  in   8      span reading of the preset start, half steps
 ``ckv_div``      in   1      counter's top bit, clock of the reference monitor
 ``reg_clk``      in   1      register clock
 ``reg_write``    in   1      write strobe, sampled on ``reg_clk``
@@ -483,28 +552,30 @@ Port             Dir  Bits   Meaning
 ``cal_fail``     out  1      calibration-failure flag
 ``lock``         out  1      lock, cleared at once by a reference loss
 ``ref_lost``     out  1      reference loss, from the ``ckv_div`` domain
+``tdc_span``     out  1      next conversion is a span, set on the falling edge
+``tdc_zero``     out  1      next conversion is a zero, set on the falling edge
 ===============  ===  =====  =================================================
 
 d_cosim wrapper
 ---------------
 
 ``ragvane_cosim`` lets ngspice run the logic through d_cosim with Icarus
-(``simulation="ivlng"``). It has one 104-bit input vector and one 216-bit
+(``simulation="ivlng"``). It has one 112-bit input vector and one 218-bit
 output vector. The Icarus shim of d_cosim keeps each Verilog port in a single
 32-bit word and garbles a wider port, so each vector is cut into ports of at
 most 32 bits: ``din0`` to ``din3`` hold input elements 0 to 31, 32 to 63,
-64 to 95 and 96 to 103, and ``dout0`` to ``dout6`` hold output elements in runs of
-32 from 0, the last one 192 to 215. Icarus keeps the declared port order,
+64 to 95 and 96 to 111, and ``dout0`` to ``dout6`` hold output elements in runs of
+32 from 0, the last one 192 to 217. Icarus keeps the declared port order,
 and within a port the first node on the A-device line is the most
 significant bit, so the element numbers below are simply the positions on
 the A-device line. The bank bits leave inverted, because kit inverters drive
 the banks in the loop deck.
 
-The vectors carry the first loop's ports only. ``ckv_div``, ``reg_clk`` and
+The vectors carry the loop's ports only. ``ckv_div``, ``reg_clk`` and
 the register inputs are tied low inside the wrapper, and ``lock``,
 ``ref_lost``, ``reg_rdata`` and ``reg_busy`` are left open. The reference
 monitor and the register block then stay at their reset values, the gains
-and scales stay nominal, and a preset start behaves as before: a preset run
+and scales stay nominal. When the wrapper was first built, a preset run
 of 200 cycles in Icarus gave the same mode, codes, PHE and period estimate
 on every cycle as the logic of the first loop, at FCW 31 and 32 with 8 ps
 steps and at FCW 31 with 11.5 ps steps. The compiled wrapper was also loaded
@@ -538,14 +609,16 @@ Element     Signal
 ==========  =========================
 0           ckr
 1           rst_n
-2 to 65     tdc_q[63] to tdc_q[0]
-66 to 70    r[4] to r[0]
-71 to 75    f[4] to f[0]
-76 to 81    fcw[5] to fcw[0]
-82          preset_en
-83 to 89    preset_pvt[6] to [0]
-90 to 96    preset_acq[6] to [0]
-97 to 103   preset_trk[6] to [0]
+2 to 57     tdc_q[55] to tdc_q[0]
+58 to 62    r[4] to r[0]
+63 to 67    f[4] to f[0]
+68 to 73    fcw[5] to fcw[0]
+74          preset_en
+75 to 81    preset_pvt[6] to [0]
+82 to 88    preset_acq[6] to [0]
+89 to 95    preset_trk[6] to [0]
+96 to 103   preset_zero[7] to [0]
+104 to 111  preset_span[7] to [0]
 ==========  =========================
 
 Outputs, in A-device order. "Drive" is the input of the kit inverter whose
@@ -562,7 +635,12 @@ Element     Signal
 200, 201    mode[1], mode[0]
 202 to 214  phe[12] to phe[0]
 215         cal_fail
+216         tdc_span
+217         tdc_zero
 ==========  =======================================
+
+The two mode bits leave as they are, not inverted, and drive the TDC's mode
+inputs.
 
 We checked the first wrapper (95 inputs and 120 outputs, with a 32-unit
 acquisition bank) once by hand (outside CI) in ngspice, with a small
@@ -582,8 +660,8 @@ d_cosim                   ``delay=10p queue_size=256``
 output bridges            ``dac_bridge out_low=0 out_high=1.2``, t_rise and t_fall 20 ps
 ========================  ==================================================
 
-The wrapper for the 128-unit bank and the preset tracking code has not had
-that check. It runs in the loop bench's settling and transistor runs, and the
+The wrapper for the 128-unit bank, the preset tracking code, the preset
+readings and the 56-stage TDC with its mode bits has not had that check. The
 reset test drives it from the same nets as the logic.
 
 The d_cosim output delay defaults to 1 ns and must be set. The queue is
@@ -612,17 +690,24 @@ Model                        Behaviour                                       Par
 ``retimer_model``            ``r`` and ``f`` by the retimer's equations,     aperture (``retimer_aperture_ps``), ckr delay in
                              seeded coin toss inside the aperture, ckr       ckv cycles (``ckr_cycles``), ckr fall
                              three ckv cycles after path A resolves          (``ckr_fall_ps``)
-``tdc_model``                64 stages, each reading the ckv level at its    offset and step (``tdc_offset_ps``,
-                             own delay after fref, optional bubbles          ``tdc_step_ps``) or a file of 64 code edges
-                                                                             (``tdc_edges``)
+``tdc_model``                56 stages, each reading 1 when the delay D      offset and step (``tdc_offset_ps``, -4 and 8 ps),
+                             lies below its threshold. D is fref to the      bow in steps at mid-line (``tdc_bow``), spread
+                             next rising edge, one period (span, pushed      of code widths in steps (``tdc_width_rms``,
+                             out by up to 30 ps inside the aperture) or      ``tdc_width_seed``), or a file of at least 56
+                             nothing (zero), plus the line offset.           thresholds (``tdc_edges``); line offset
+                             Optional bubbles and noise                      (``tdc_line_ps``), aperture (``tdc_aperture_ps``)
 ===========================  ==============================================  ===============================================
 
 The models check their inputs and ranges and print an ``ASSERT`` line, which
 fails the case: unknown bank controls, acquisition and tracking controls that
 are no thermometer code, a frequency outside 2.6 to 3.8 GHz, a PVT map or
 code-edge file that is missing or short, a code edge that is not later than
-the one before, a TDC range shorter than the period, and a ckr that would
-rise after its own fall. The testbench adds that no bank may move while the
+the one before, a TDC range shorter than a span conversion above 3 GHz, and
+a ckr that would rise after its own fall. The default first threshold lies
+half a step before the line offset, so the zero conversion reads the middle
+of code 1. With it 1 ps later, drift_cold left its code boundary by 8.03 ps
+against its 8.0 ps window, because the ramp holds PHE on one side and the
+phase walks across the whole code. The testbench adds that no bank may move while the
 vernier converts. The default PVT bits are a few percent off their binary
 weights, so the map is not monotonic at the major carries, as on the
 schematic. The bench's ``edges_sawtooth`` and ``pvt_map`` cases read a
@@ -635,15 +720,22 @@ Testbenches and the logic bench
 ``tb_loop`` closes the loop around ``ragvane_logic`` with these models and
 an asynchronous register clock. A run counts as locked when, in tracking
 gear 2, the true time from fref to the next rising ckv edge stays within one
-TDC step of the lock boundary (``12 ps + (P - k - 1)`` steps) until the end.
+TDC step of the lock boundary (the threshold of the logic's lock stage, less
+the line offset) until the end.
 One step is what the TDC can resolve. Inside it the PHE reading does not
 change and only the integrator moves the phase. Each case also checks its
 own outcome (the lock flag, losses, restarts, relock, the K_DCO estimate, the
 period estimate or the register effects), and every run ends on a cycle
-count. ``tb_reset`` holds reset with unknown inputs on the snapshot,
-releases it, runs 400 cycles with every clock running, and counts the checks
-that saw an unknown or floating output of ``ragvane_logic`` or of the
-wrapper.
+count. The period estimate is checked against the true period as the line
+counts it (the stage positions of one period and of nothing after the line
+offset, between thresholds by interpolation), within one step, at the start
+of the search and at the end. A preset case gives the logic the preset
+readings that the model TDC makes at the starting period, from its own
+thresholds (the zero at the line offset, the span one period after it).
+``tb_reset`` holds reset with unknown inputs on the snapshot, releases it,
+runs 400 cycles with every clock running, and counts the checks that saw an
+unknown or floating output of ``ragvane_logic`` or of the wrapper. Without a
+preset it also leaves the preset readings unknown.
 
 The cases are listed once, in ``tests/rtl/cases``. ``tests/rtl/run.sh``
 (``make rtl-test``) runs them and exits non-zero on a failure. The signoff
@@ -659,111 +751,169 @@ no corner of the kit bears on the RTL and its models.
 Results
 ~~~~~~~
 
-Results of ``signoff sim signoff/ragvane.toml logic`` (Icarus, RTL with the
-real-number models at their default parameters, so these are model figures).
-Cycle counts are reference cycles of 10 ns from the first fref, and "locked
-from" is the start of the final run within one TDC step of the lock
-boundary:
+Results of ``signoff sim signoff/ragvane.toml logic --corner typical`` (Icarus, RTL with the
+real-number models at their default parameters unless the setting says
+otherwise, so these are model figures). Cycle counts are reference cycles of
+10 ns from the first fref, and "locked from" is the start of the final run
+within one TDC step of the lock boundary. An estimate is given in steps,
+with the true period as the line counts it in parentheses:
 
 ==========================  ===================================================  =====================================================
 Case                        Setting                                              Result
 ==========================  ===================================================  =====================================================
-cold31                      FCW 31, 8 ps step, mid code at 3.12 GHz              locked from cycle 510 (5.1 us), lock flag from 515
-cold32                      FCW 32                                               locked from cycle 510 (5.1 us), lock flag from 509
-preset31                    preset codes, DCO 60 ps early, FCW 31                locked from cycle 31 (bound 35), lock flag from 80
-preset32                    preset codes, DCO 60 ps early, FCW 32                locked from cycle 31, lock flag from 80
-preset_slow                 11.5 ps step (P = 28), DCO 60 ps late                locked from cycle 31, lock flag from 80
-preset_fast                 6.1 ps step (true P 53), DCO 60 ps early             **miss**: locked from cycle 59 (bound 35)
-steps28                     cold, 11.5 ps step                                   locked from cycle 466 (4.7 us)
-steps52                     cold, 6.1 ps step                                    locked from cycle 665 (6.7 us), estimate 51 at the end
-kdco_low                    cold, tracking K_DCO at 0.8                          locked from 510, estimate -1.5%, effective +1.4%
-kdco_high                   cold, tracking K_DCO at 1.2                          locked from 510, estimate +0.6%, effective -0.9%
-kdco_low_slow               K_DCO at 0.8, 11.5 ps step, first edge 60 ps         locked from 466, estimate -3.9%, effective +3.9%
-kdco_high_slow              K_DCO at 1.2, FCW 32, 11.5 ps, first edge 200 ps     locked from 466, estimate -0.7%, effective +0.6%
-band_low                    cold, mid code at 3.075 GHz                          locked from cycle 530 (5.3 us)
-band_high                   cold, mid code at 3.29 GHz, FCW 32                   locked from cycle 493 (4.9 us)
-bubbles                     cold, a one-stage bubble in most snapshots           locked from cycle 510
-fcw_change                  FCW 31 to 32 at cycle 900 (in tracking)              one restart, locked again from cycle 1297
-fcw_search                  FCW 31 to 32 at the first search sample              no second search, locked from cycle 511
-fcw_search29                the same at the 29th search sample                   locked from cycle 540
-fcw_search61                FCW 32 to 31 at the 61st search sample               locked from cycle 572
+cold31                      FCW 31, 8 ps step, mid code at 3.12 GHz              locked from cycle 490 (4.9 us), lock flag from 511,
+                                                                                 estimate 40.00 steps (line 40.06) at the search
+cold32                      FCW 32                                               locked from cycle 492, lock flag from 491
+preset31                    preset codes, DCO 60 ps early, FCW 31                locked from cycle 31 (bound 35), lock flag from 88
+preset32                    preset codes, DCO 60 ps early, FCW 32                locked from cycle 31
+preset_slow                 11.5 ps step (P = 28), DCO 60 ps late                locked from cycle 31
+preset_fast                 6.1 ps step, FCW 32, DCO 60 ps early                 locked from cycle 31, estimate 51.00 steps
+preset_span_off             preset span reading 2 half steps long, FCW 31        locked from cycle 31, estimate 41.00 at the start,
+                                                                                 within a quarter step of the readings from cycle 58
+steps28                     cold, 11.5 ps step                                   locked from cycle 492
+steps52                     cold, 6.1 ps step                                    locked from cycle 492, estimate 53.00 (line 52.54) at
+                                                                                 the search
+kdco_low                    cold, tracking K_DCO at 0.8                          locked from 493, estimate -2.7%, effective +2.6%
+kdco_high                   cold, tracking K_DCO at 1.2                          locked from 493, estimate -0.9%, effective +0.6%
+kdco_low_slow               K_DCO at 0.8, 11.5 ps step, first edge 60 ps         locked from 490, estimate -3.6%, effective +3.6%
+kdco_high_slow              K_DCO at 1.2, FCW 32, 11.5 ps, first edge 200 ps     locked from 493, estimate -1.2%, effective +1.1%
+band_low                    cold, mid code at 3.075 GHz                          locked from cycle 487
+band_high                   cold, mid code at 3.29 GHz, FCW 32                   locked from cycle 510
+bubbles                     cold, a one-stage bubble in most snapshots           locked from cycle 549
+fcw_change                  FCW 31 to 32 at cycle 900 (in tracking)              one restart, locked again from cycle 1316
+fcw_search                  FCW 31 to 32 at the first search sample              no second search, locked from cycle 494
+fcw_search29                the same at the 29th search sample                   locked from cycle 520
+fcw_search61                FCW 32 to 31 at the 61st search sample               locked from cycle 550
 drift                       preset, +1 kHz per cycle, acq units 10% big          locked from cycle 31 to 3000, acquisition 64 to 63
-drift_cold                  cold, acq units 10% big, +1 kHz per cycle from       within one step from cycle 510 to 3600, acquisition
-                            cycle 600                                            65 to 66, measured unit ratio 37.0
-drift_cold_down             cold, FCW 32, acq units 10% small, -1 kHz per        within one step from cycle 510 to 3600, acquisition
-                            cycle from cycle 600                                 65 to 66, measured unit ratio 29.9
+drift_cold                  cold, acq units 10% big, +1 kHz per cycle from       within one step from cycle 488 to 3600, acquisition
+                            cycle 600                                            65 to 66, unit ratio 37.4
+drift_cold_down             cold, FCW 32, acq units 10% small, -1 kHz per cycle  within one step from cycle 493 to 3600, acquisition
+                            from cycle 600                                       65 to 66, unit ratio 30.0
 bad_target                  mid code at 3.45 GHz, FCW 31                         ``cal_fail`` raised, search ended at code 0
-gap                         preset, 10 us gap, reference back 0.45 cycle off     flag fell 60 ns into the gap, rose 80 cycles after
-                                                                                 it, 20 ps reached in 16 cycles, no restart
-gap_negative                the same at FCW 32, 0.45 cycle the other way         flag fell after 55 ns, rose after 80 cycles, 20 ps
-                                                                                 reached in 16 cycles, no restart
-gap_worst                   preset, 0.9 MHz step (15 tracking LSB) before a      flag rose 83 cycles after the gap, 20 ps reached
-                            10 us gap, reference back 0.49 cycle off             in 19 cycles, no loss, no restart
-gap_worst_negative          the same with the step and the phase the other way   flag rose 76 cycles after, 20 ps in 12 cycles
-gap_worst_mixed             step -0.9 MHz, phase +0.49 cycle                     flag rose 77 cycles after, 20 ps in 14 cycles
-gap_worst_mixed_negative    step +0.9 MHz, phase -0.49 cycle                     flag rose 83 cycles after, 20 ps in 19 cycles
-loss_in_range               preset, +4 MHz step in lock                          4 losses, each realigned, no restart, locked again
-                                                                                 from cycle 495
-loss_at_end                 preset, +150 MHz step in lock, beyond the            acquisition bank at 0, search restarted once,
-                            acquisition bank's reach                             locked again from cycle 999
-registers                   force acquisition, overrides, trim read-back,        mode held at 1 for 80 cycles, overrides at the ports,
-                            FCW 32 from the register, status reads               one restart, locked from cycle 1123, status as expected
-start_3100                  cold, DCO at 3.1002 GHz, first edge 250 ps after     64 readings before the search, locked from cycle 518
+gap                         preset, 10 us gap, reference back 0.45 cycle off     flag rose 97 cycles after the gap, 20 ps reached in
+                                                                                 23 cycles, no restart
+gap_negative                the same at FCW 32, 0.45 cycle the other way         flag rose after 85 cycles, 20 ps in 12 cycles
+gap_worst                   preset, 0.9 MHz step before a 10 us gap, back 0.49   flag rose 88 cycles after, 20 ps in 16 cycles
+                            cycle off
+gap_worst_negative          the same with the step and the phase the other way   flag rose after 97 cycles, 20 ps in 24 cycles
+gap_worst_mixed             step -0.9 MHz, phase +0.49 cycle                     flag rose after 98 cycles, 20 ps in 25 cycles
+gap_worst_mixed_negative    step +0.9 MHz, phase -0.49 cycle                     flag rose after 88 cycles, 20 ps in 15 cycles
+loss_in_range               preset, +4 MHz step in lock                          3 losses, each realigned, no restart, locked again
+                                                                                 from cycle 540
+loss_at_end                 preset, +150 MHz step beyond the acquisition bank    acquisition bank at 0, one restart, locked again from
+                                                                                 cycle 1370
+registers                   force, overrides, trim read-back, FCW from the       as expected, one restart, locked from cycle 1142
+                            register
+start_3100                  cold, DCO at 3.1002 GHz, first edge 250 ps after     estimate 40.00 (line 40.32), locked from cycle 503
                             fref
-start_3100_fast             the same with 6.1 ps steps                           64 readings, P = 53, locked from cycle 614
-supply_step                 preset, TDC step 8 to 8.94 ps at cycle 200           estimate 40 to 37 (true 36), static shift 7.9 ps
-supply_step_fast            cold, TDC step 6.1 to 6.82 ps at cycle 900           high-time refresh, estimate 51 to 45 (true 46),
-                                                                                 static shift -0.9 ps
-edges_sawtooth              cold, code edges from ``tests/cases``: 8 ps mean     locked from cycle 510
-                            with a 4 ps sawtooth every 8 stages
-pvt_map                     cold, FCW 32, PVT map from ``tests/cases``: bits     locked from cycle 510, tracking estimate -0.9%
-                            6 to 8% off their weights, code 63 above code 64
+start_3100_fast             the same with 6.1 ps steps                           estimate 53.00 (line 52.88), locked from cycle 501
+supply_step                 preset, TDC step 8 to 8.94 ps at cycle 200           estimate 36.00 (line 36.08), static shift 9.0 ps
+supply_step_fast            cold, TDC step 6.1 to 6.82 ps at cycle 900           estimate 46.00 (line 45.82), static shift 6.4 ps
+edges_sawtooth              cold, thresholds from ``tests/cases``: 8 ps mean, 4  locked from cycle 488, estimate 38.50 (line 40.60) at
+                            ps sawtooth every 8 stages, first at 14 ps           the search
+pvt_map                     cold, FCW 32, PVT map from ``tests/cases``           locked from cycle 491, tracking estimate -2.0%
+count_glitch                preset, bit 4 of both counts flipped at cycle 150    no loss, no restart, locked from cycle 31
+count_glitch32              the same at FCW 32, cycle 200                        no loss, no restart, locked from cycle 31
+period31_fast               cold, FCW 31, 7 ps, bow 0.25 step, widths 0.1 step   estimate 46.00 (line 45.97) at the search, 46.00
+                            rms                                                  (46.22) at the end
+period31_typical            the same at 10 ps                                    32.00 (31.78), then 32.00 (31.99)
+period31_slow               the same at 15 ps                                    22.00 (21.78), then 22.00 (21.93)
+period32_fast               FCW 32, 7 ps, bow -0.25 step, widths 0.1 step rms    46.00 (45.67), then 45.00 (44.54)
+period32_typical            the same at 10 ps                                    32.00 (31.79), then 31.00 (31.09)
+period32_slow               the same at 15 ps                                    21.00 (20.97), then 20.00 (20.45)
+period_edge31               cold, 7 ps, DCO at 3.10002 GHz, fref 2 ps before an  8 readings by cycle 88, 45.00 (45.86), then 45.53
+                            edge                                                 (45.86)
+quiet31                     preset, FCW 31, 400 cycles                           19 span conversions in lock, tracking code moved at
+                                                                                 most 3 in one cycle
 reset                       cold inputs                                          805 checks, no unknown output
 reset_preset                preset inputs                                        805 checks, no unknown output
 ==========================  ===================================================  =====================================================
 
-The bench prints ``failures = 0``, ``cases = 42``, ``bad_target_flagged = 1``
-and ``unknown_outputs = 0``. Over the cold cases the K_DCO estimate lies
-within 3.5% of the model's gain at the final codes for tracking and 0.3% for
-acquisition, and the effective tracking gain within 3.6% of nominal. Cold
-lock is 4.7 to 6.8 us against the specification's 8 us. The longest is the
-fast step, where only about one snapshot in five holds two rising edges and
-the normaliser leaves on its 256-cycle timeout with 52 readings. Note that
-the normaliser measures the period at the mid PVT code, so at FCW 32 it is
-about 2.5% long, and the refresh in tracking brings it back (53 to 51 at
-6.1 ps).
+The bench prints ``failures = 0``, ``cases = 51``, ``bad_target_flagged = 1``
+and ``unknown_outputs = 0``. Cold lock is 4.9 to 5.5 us against the
+specification's 8 us, and the search starts after 76 to 88 cycles, where
+the plan's cold-lock budget gives the normaliser 64. Over the
+six period cases at the corners' steps the estimate lies within 0.5 step of
+the line's count at the search and at the end, and in period_edge31 within
+0.9 step. Note that at FCW 32 the estimate measured before the
+search is that of the mid PVT code (about 2.5% long), and the running mean
+brings it to the final frequency in tracking.
+
+Four deliberate bugs guard the period conversion. Each is kept as a patch
+in ``tests/cases`` that ``tests/rtl/test_case_faults.py`` applies to a copy
+of ``rtl/``, and the test requires each of its cases to pass on the design
+and to fail with the bug:
+
+=====================  ============================================  ==========================================
+Patch                  Bug                                           Cases that then fail
+=====================  ============================================  ==========================================
+bug_whole_steps.diff   edge read in whole steps, not half steps      the six period cases (estimate halved)
+bug_no_skip.diff       spans launched and used wherever fref sits    period_edge31 (47.50 steps at the search)
+bug_no_hold.diff       conversion cycles taken as normal samples     quiet31 (no lock in time)
+bug_no_refine.diff     no reading averaged in after a preset start   preset_span_off (41.00 steps at the end)
+=====================  ============================================  ==========================================
+
+Timing
+------
+
+A quick synthesis of the RTL (Yosys with ``read_slang``, ``synth`` and
+``abc`` mapped to the kit's slow library, 1.08 V and 125 C), timed in
+OpenSTA, gave:
+
+=========================  ===========================  ===========================
+Item                       First logic                  This logic
+=========================  ===========================  ===========================
+``tdc_decode`` cells       887 (three edges)            233 (one edge, tree)
+``tdc_decode`` depth       25 cells, 14.9 ns            12 cells, 2.9 ns
+``ragvane_logic`` cells    21,904                       23,714
+worst ckr path             32.1 ns                      39.7 ns against 10 ns
+=========================  ===========================  ===========================
+
+The decode figures are from input to output with no load on the outputs,
+and the worst path is register to register with ideal clocks. The decode
+now fits the half cycle from the falling-edge capture. The worst path
+starts at the ckr copy of the control register (the forced gear), passes the
+select of the PHE hold and runs through the filter into the bank registers.
+It is 7.6 ns longer than before. The fraction multiply is also wider than
+before (the position less the zero, 13 bits signed, times a 16-bit
+reciprocal, against 7 by 15 bits), and we have not split the 7.6 ns between
+the two. The logic as a whole is
+still far from 100 MHz, because decode, fraction, PHE, filter and encoder
+are not pipelined yet (DR-38, DR-46). The flow has not been run.
 
 Not built
 ---------
 
 The register port reaches no pin of the d_cosim wrapper, so register-driven
-mode changes run only in Icarus. Timing has not been run.
+mode changes run only in Icarus. The loop deck has not been rewired for the
+wrapper's new vectors, so the 56-stage snapshot, the mode bits and the
+preset readings have run only in Icarus.
 
 Open items
 ----------
 
-* Preset start at the fast corner (``preset_fast``, listed). A snapshot holds
-  two rising edges only when the first one lies within 64 - P steps of fref,
-  which is 72 ps at 6 ps steps. Near the lock point (about 160 ps) no
-  reading is ever valid, and a preset start from reset has no estimate to
-  hold and runs no normalisation in which to sweep, so it runs on the seed of
-  64 steps. The phase detector gain is then 0.81 of nominal and the lock
-  point sits 6 steps later. A preset period input (7 bits) would give the
-  transistor run its estimate from the first cycle, but the wrapper's vectors
-  are fixed.
-* Residual of the period refresh. The one-step margin (a step and a half on
-  the high-time path) leaves the estimate up to one step from the true
-  period, so the lock point can sit up to half a step (3 to 6 ps) from where
-  the true period would put it (``supply_step``: 9.4 ps with the estimate at
-  37 against 36 at 8.94 ps). This counts against the static-phase bound.
+* Quantisation of the estimate. Span and zero readings are code centres and,
+  with no noise, repeat exactly, so averaging does not refine them. The
+  estimate sits within about a step of the line's count (0.9 step in
+  period_edge31), and the lock boundary can move by a stage
+  (``supply_step``: static shift 9.0 ps with the estimate at 36.00 against
+  36.08).
+* First threshold. A TDC whose first threshold sits well after the line
+  offset reads its zero conversion as all ones, and the period then reads
+  short by that distance (``edges_sawtooth``, first threshold 14 ps after the
+  zero: 38.50 against 40.60 steps). The TDC must put its first threshold
+  within about a step of the line offset.
+* Held cycles. In lock one cycle in eight is a span or zero conversion, in
+  which the loop does not step.
+* Gap returns. The phase at which a gap case returns depends on the
+  modulator's state when the gap starts, so it moves with any change of the
+  logic before the gap. gap_worst and gap_worst_mixed_negative came back
+  within 20 ps on the first cycle while a preset start waited for its
+  readings, and take 16 and 15 cycles now. A case that must return near
+  half a cycle should set the phase at the return (``+gap_edge_ps``).
 * Carry at the hand-over. The tracking integrator starts at the rounding
   residue of the acquisition level, up to about 17 LSB, so a large phase
   error at the end of acquisition can still make an early tracking sample
   carry into the acquisition bank. The give-back uses the measured unit
   ratio, so the frequency error of each carry is the ratio's error (1 to 3%
   in the bench) of one acquisition unit, 20 to 60 kHz.
-* Area. The three dividers and the gain multipliers of the estimate and the
-  trims, and the high-time refresh, took the Yosys generic cell count of the
-  logic from about 10,600 to about 19,600.
-* Timing has not been run. The path into the bank registers and the
-  half-cycle decode path are the ones to watch.

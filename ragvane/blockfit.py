@@ -30,14 +30,13 @@ def dco(minutes=20):
 
 
 def tdc():
-    """The TDC line as the model carries it (model_line of the tdc bench): edges and skews in seconds after
-    fref, the level of each stuck stage (None where a stage reads) and the number of stages carried."""
+    """The TDC at the corner as the tdc bench measures it: {'thresholds': seconds of fref-to-ckv delay, stage 0
+    first, 'zero_delay' and 'span_offset': the delays at which the zero and span conversions read, the span's
+    against one ckv period}. Every stage must have a threshold above the one before."""
     spec = importlib.util.spec_from_file_location("ragvane_tdc_bench", TDC_BENCH)
     bench = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(bench)
-    where = spice.corner()
-    spice.run(bench.line_deck(), "line")
-    return bench.model_line(bench.read_line(Path(where["dir"])), where["vdd"])
+    return bench.measure()
 
 
 def clock_path():
@@ -129,7 +128,6 @@ def model_parameters(blocks, noise=None):
     ckr_cycles = clockpath.CKR_CYCLES + math.ceil(clock["ckr_delay_ps"] / clock["ckv_period_ps"])
     return modelrun.Parameters(pvt_map_hz=modelrun.pvt_map(blocks["dco"]["pvt_bits_hz"]),
                                acq_hz=blocks["dco"]["acq_hz"], trk_hz=blocks["dco"]["trk_hz"],
-                               edges_ps=[t * 1e12 for t in blocks["tdc"]["edges"]],
-                               skews_ps=[t * 1e12 for t in blocks["tdc"]["skews"]], levels=blocks["tdc"]["levels"],
+                               edges_ps=[t * 1e12 for t in blocks["tdc"]["thresholds"]],
                                counter_settle_ps=clock["counter_settle_ps"], ckr_cycles=ckr_cycles,
-                               noise=noise or {}, measured_line=True)
+                               noise=noise or {})

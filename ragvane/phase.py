@@ -1,4 +1,4 @@
-"""fref positions, snapshot reads, the settling position and the count-fraction join for the phase bench."""
+"""fref positions, the settling position, the static error and the count-fraction join for the phase bench."""
 
 import numpy as np
 
@@ -31,43 +31,6 @@ def positions(fref, rising):
         raise MeasurementError("an fref edge has no rising ckv edge before or after it")
     period = rising[last + 1] - rising[last]
     return last, fref - rising[last], period
-
-
-def line_events(fref, arrivals, closings, stop):
-    """(start edge, next reset) at one start line node for each conversion.
-
-    Every conversion sends one reset pulse down the line. Its arrival at the node moves the node one way and
-    its end, the start edge, moves it back, so the k-th arrival and the k-th closing belong to the k-th fref edge.
-    The last conversion's next reset is stop, the end of the run. A node that missed or gained a crossing raises.
-    """
-    fref = _sorted(fref, "fref edges")
-    arrivals = np.asarray(arrivals, dtype=float)
-    closings = np.asarray(closings, dtype=float)
-    if arrivals.size != fref.size or closings.size != fref.size:
-        raise MeasurementError(f"{arrivals.size} reset pulses and {closings.size} start edges at a line node "
-                               f"for {fref.size} fref edges")
-    if np.any(arrivals <= fref) or np.any(closings <= arrivals):
-        raise MeasurementError("a line node's crossings are out of order with the fref edges")
-    if np.any(arrivals[1:] <= closings[:-1]) or stop <= closings[-1]:
-        raise MeasurementError("a reset pulse reached a line node before the last start edge had passed it")
-    return closings, np.append(arrivals[1:], stop)
-
-
-def stage_times(nodes, times, stages=64):
-    """Times at every stage from times at some stage indices, by straight lines between them.
-
-    nodes are the stage indices, increasing; times[k] is an array with one time per conversion at nodes[k].
-    """
-    nodes = list(nodes)
-    if len(nodes) < 2 or any(b <= a for a, b in zip(nodes, nodes[1:])):
-        raise MeasurementError("at least two increasing line nodes are needed")
-    if nodes[0] > 0 or nodes[-1] < stages - 1:
-        raise MeasurementError(f"line nodes {nodes[0]} to {nodes[-1]} do not span stages 0 to {stages - 1}")
-    table = np.array([np.asarray(column, dtype=float) for column in times])
-    if table.shape[0] != len(nodes) or not np.all(np.isfinite(table)):
-        raise MeasurementError("one row of finite times is needed per line node")
-    return np.array([[np.interp(stage, nodes, table[:, number]) for stage in range(stages)]
-                     for number in range(table.shape[1])])
 
 
 def expected_phase(counts, last, delay, period):
@@ -116,17 +79,11 @@ def lock_error(phe_raw):
     return (np.mod(values + PHASE_UNIT // 2, PHASE_UNIT) - PHASE_UNIT // 2) / PHASE_UNIT
 
 
-def settle_position(where, error):
-    """Where the loop settles: the fref position at which the logic's phase error turns from positive
-    (ckv late, the loop speeds up and fref moves later against ckv) to negative as the position grows.
-
-    The split between the two sides is the one that leaves the fewest positions on the wrong side, and
-    ties are averaged. Zero errors sit on the lock point and count on either side. A sweep whose errors
-    never change sign has no crossing and raises.
-    """
+def _splits(where, error):
+    """Positions and errors in position order, the wrong-side count of the best split and every best split."""
     where = np.asarray(where, dtype=float)
     error = np.asarray(error, dtype=float)
-    if where.shape != error.shape or where.size < 2:
+    if where.shape != error.shape or where.ndim != 1 or where.size < 2:
         raise MeasurementError(f"{where.size} positions against {error.size} errors, at least two needed")
     if not np.all(np.isfinite(where)) or not np.all(np.isfinite(error)):
         raise MeasurementError("a position or an error is not a number")
@@ -145,6 +102,18 @@ def settle_position(where, error):
         raise MeasurementError(f"no single crossing from positive to negative: the best split leaves {best} of "
                                f"{where.size} positions on the wrong side")
     splits = [split for split, count in zip(range(1, where.size), wrong) if count == best]
+    return where, order, best, splits
+
+
+def settle_position(where, error):
+    """Where the loop settles: the fref position at which the logic's phase error turns from positive
+    (ckv late, the loop speeds up and fref moves later against ckv) to negative as the position grows.
+
+    The split between the two sides is the one that leaves the fewest positions on the wrong side, and
+    ties are averaged. Zero errors sit on the lock point and count on either side. A sweep whose errors
+    never change sign has no crossing and raises.
+    """
+    where, _, best, splits = _splits(where, error)
     return float(np.mean([(where[split - 1] + where[split]) / 2 for split in splits])), best
 
 
@@ -157,10 +126,42 @@ def bracket(where, error):
     return float(below[-1]), float(above[0])
 
 
-def hex_snapshot(bits):
-    """The 64 TDC outputs (stage 0 first, 0 or 1) as the hex word the decode harness reads."""
-    bits = list(bits)
-    if len(bits) != 64 or any(bit not in (0, 1) for bit in bits):
-        raise MeasurementError("a snapshot is 64 levels of 0 or 1")
-    return f"{sum(bit << stage for stage, bit in enumerate(bits)):016x}"
+def static_error(where, error, edges, half):
+    """The static error as the worse end of the bracket about the crossing.
 
+    The bracket runs from the last position before the best split to the first one after it (over every
+    split that ties). Its end farther from half, half a ckv period, less half is the error. edges are the
+    logic's first edges in half steps at the same positions, and a split across which the first edge moves
+    by more than one code (two half steps) raises, because the crossing could lie anywhere in the gap.
+    """
+    edges = np.asarray(edges)
+    if edges.shape != np.shape(where) or not np.issubdtype(edges.dtype, np.integer):
+        raise MeasurementError("one integer first edge is needed per position")
+    if not np.isfinite(half) or half <= 0:
+        raise MeasurementError("half a period must be a positive number")
+    ordered, order, best, splits = _splits(where, error)
+    edges = edges[order]
+    for split in splits:
+        if abs(int(edges[split]) - int(edges[split - 1])) > 2:
+            raise MeasurementError(f"the first edge skips a code across the split, from {edges[split - 1]} at "
+                                   f"{ordered[split - 1]:.4e} to {edges[split]} at {ordered[split]:.4e}")
+    below = float(ordered[min(splits) - 1])
+    above = float(ordered[max(splits)])
+    worse = below if abs(below - half) > abs(above - half) else above
+    return {"error": worse - half, "below": below, "above": above, "misplaced": best}
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size == 0 or not np.all(np.isfinite(array)):
+        raise MeasurementError("at least one finite value is needed")
+    return float(array[np.argmax(np.abs(array))])
+
+
+def hex_snapshot(bits, stages=56):
+    """The TDC outputs (stage 0 first, 0 or 1) as the hex word the decode harness reads."""
+    bits = list(bits)
+    if len(bits) != stages or any(not isinstance(bit, (int, np.integer)) or bit not in (0, 1) for bit in bits):
+        raise MeasurementError(f"a snapshot is {stages} levels of 0 or 1")
+    return f"{sum(int(bit) << stage for stage, bit in enumerate(bits)):0{(stages + 3) // 4}x}"

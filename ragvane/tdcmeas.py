@@ -72,6 +72,23 @@ def settled(times, values, start, end, low, high):
     return last
 
 
+def energy(times, current, supply, start, end):
+    """Energy drawn from a source of the given voltage between start and end. ngspice gives a source's
+    current into its positive node, so a supply delivering power reads negative."""
+    if not times[0] <= start < end <= times[-1]:
+        raise MeasureError("the energy window must lie inside the table and end after it starts")
+    total = 0.0
+    for index in range(max(bisect_left(times, start) - 1, 0), len(times) - 1):
+        left, right = max(times[index], start), min(times[index + 1], end)
+        if right > left:
+            total += (right - left) * value_at(times, current, (left + right) / 2)
+        if times[index + 1] >= end:
+            break
+    return -supply * total
+
+
+# codes
+
 def code_widths(thresholds):
     """Widths of the codes between adjacent thresholds, in the thresholds' unit."""
     if len(thresholds) < 2:
@@ -94,128 +111,83 @@ def usable_range(thresholds, limit):
     return best, widest
 
 
-def rising_edges(bits):
-    """Indices k with bits[k - 1] = 0 and bits[k] = 1."""
-    return [index for index in range(1, len(bits)) if not bits[index - 1] and bits[index]]
+def thermometer(bits):
+    """The stage of the first 1 of a clean thermometer snapshot 0...0 1...1 (len(bits) for all zeros), or
+    None when the snapshot is not one."""
+    bits = [int(bit) for bit in bits]
+    if any(bit not in (0, 1) for bit in bits):
+        raise MeasureError("a snapshot holds something other than 0 and 1")
+    code = bits.index(1) if 1 in bits else len(bits)
+    return code if all(bits[code:]) else None
 
 
-def expected_edges(thresholds, delays):
-    """Where rising ckv edges at the given delays after fref should show, as in rising_edges."""
+def expected_code(thresholds, delay):
+    """The stage k with threshold k-1 below delay and threshold k above it, as thermometer() reads it."""
+    if any(upper <= lower for lower, upper in zip(thresholds, thresholds[1:])):
+        raise MeasureError("the thresholds do not rise from stage to stage")
+    return bisect_left(thresholds, delay)
+
+
+def conversion_ok(bits, thresholds, delay, margin):
+    """(code read, code expected, whether they agree). Within margin of a threshold either neighbour is
+    right, because the thresholds come from a separate measurement."""
+    if len(bits) != len(thresholds):
+        raise MeasureError("a conversion needs exactly one level for every threshold")
+    code = thermometer(bits)
+    expected = expected_code(thresholds, delay)
+    allowed = {expected} | {index + (0 if threshold < delay else 1)
+                            for index, threshold in enumerate(thresholds) if abs(threshold - delay) < margin}
+    return code, expected, code is not None and code in allowed
+
+
+def largest_shift(first, second):
+    """The largest difference between two measurements of the same thresholds."""
+    if len(first) != len(second) or not first:
+        raise MeasureError("the two sets of thresholds differ in length")
+    return max(abs(one - other) for one, other in zip(first, second))
+
+
+# bisection
+
+def halve(brackets, reads):
+    """The brackets (low, high) halved on the reads at their middles. A stage reads 1 while the stop edge
+    leads, so a middle that reads 1 becomes the new low end."""
+    if len(brackets) != len(reads):
+        raise MeasureError("one read is needed for every bracket")
     found = []
-    for delay in delays:
-        if thresholds[0] < delay < thresholds[-1]:
-            found.append(next(index for index, threshold in enumerate(thresholds) if threshold > delay))
+    for (low, high), read in zip(brackets, reads):
+        middle = (low + high) / 2
+        found.append((middle, high) if read else (low, middle))
     return found
 
 
-def conversion_matches(bits, thresholds, delays):
-    """True when every rising edge shows within one code of where the thresholds put it, and nothing else shows.
-    Within one code of either end an edge may go unseen, because it can fall outside the line."""
-    if len(bits) != len(thresholds):
-        raise MeasureError("a conversion needs exactly one level for every threshold")
-    return first_mismatch(bits, thresholds, delays) == len(thresholds)
+def flip(bracket, outer, resolution):
+    """The middle of a halved bracket, which must have left both ends of the outer bracket it came from."""
+    low, high = bracket
+    if low - outer[0] < resolution or outer[1] - high < resolution:
+        raise MeasureError(f"no flip inside {outer[0] * 1e12:.1f} to {outer[1] * 1e12:.1f} ps")
+    return (low + high) / 2
 
 
-def _times(events, what):
-    if events is None:
-        raise MeasureError(f"no {what}")
-    events = list(events)
-    if not all(isinstance(event, (int, float)) and math.isfinite(event) for event in events):
-        raise MeasureError(f"a time in the {what} is not a finite number")
-    if any(later < earlier for earlier, later in zip(events, events[1:])):
-        raise MeasureError(f"the {what} are not in time order")
-    return events
+# threshold file for the model
+
+def write_thresholds(path, thresholds):
+    with open(path, "w") as stream:
+        for threshold in thresholds:
+            stream.write(f"{threshold:.6e}\n")
 
 
-def _period(period):
-    if not (isinstance(period, (int, float)) and math.isfinite(period) and period > 0):
-        raise MeasureError("the period must be a positive number")
-
-
-def follow_edge(crossing, edge, period):
-    """(delays, lost): the delay from edge to its crossing at each stage in turn, and the first stage where
-    it was lost (None when it reached the end).
-
-    crossing holds every crossing of each stage's node. An edge is lost where the next crossing comes more
-    than a period after the previous stage's (half a period from stage 1 on), because that crossing belongs
-    to a later edge.
-    """
-    _period(period)
-    edge = _times([edge], "edge")[0]
-    if crossing is None or not len(crossing):
-        raise MeasureError("no stage crossings")
-    stages = [_times(events, f"crossings of stage {index}") for index, events in enumerate(crossing)]
-    moment = edge
-    delays = []
-    for index, events in enumerate(stages):
-        found = bisect_left(events, moment - 5e-12)
-        if found == len(events) or events[found] - moment > (period if index == 0 else period / 2):
-            return delays, index
-        moment = events[found]
-        delays.append(moment - edge)
-    return delays, None
-
-
-def high_skew(rising, falling, start, end, period):
-    """Median high time of a node between start and end, less half the period."""
-    rising, falling = _times(rising, "rising crossings"), _times(falling, "falling crossings")
-    if not (math.isfinite(start) and math.isfinite(end) and end > start):
-        raise MeasureError("the window must have a finite start before its end")
-    _period(period)
-    highs = []
-    for moment in rising:
-        if not start <= moment <= end:
-            continue
-        index = bisect_left(falling, moment)
-        if index < len(falling) and falling[index] <= end:
-            highs.append(falling[index] - moment)
-    if not highs:
-        raise MeasureError("no whole high pulse in the window")
-    highs.sort()
-    middle = len(highs) // 2
-    median = highs[middle] if len(highs) % 2 else (highs[middle - 1] + highs[middle]) / 2
-    return median - period / 2
-
-
-def stuck_from(reads):
-    """(stage, level): the first stage from which every later stage reads level in every conversion.
-
-    reads holds one list of stage levels (0 or 1) per conversion. With no such stage the answer is
-    (stages, None).
-    """
-    if not reads:
-        raise MeasureError("no conversions")
-    stages = len(reads[0])
-    if stages == 0 or any(len(bits) != stages for bits in reads):
-        raise MeasureError("the conversions do not all hold the same number of stages")
-    if any(bit not in (0, 1) for bits in reads for bit in bits):
-        raise MeasureError("a stage reads something other than 0 or 1")
-    level = reads[0][-1]
-    if any(bits[-1] != level for bits in reads):
-        return stages, None
-    first = stages - 1
-    while first > 0 and all(bits[first - 1] == level for bits in reads):
-        first -= 1
-    return first, int(level)
-
-
-def first_mismatch(bits, thresholds, delays):
-    """The first stage at which a conversion's rising edge shows more than one code away from where the
-    thresholds put it, or len(thresholds) when every edge matches. Stages past the thresholds are not read,
-    and within one code of either end an edge may go unseen, as in conversion_matches."""
-    stages = len(thresholds)
-    if stages < 2 or len(bits) < stages:
-        raise MeasureError("a conversion needs a level for every threshold, and at least two")
-    actual = rising_edges(list(bits)[:stages])
-    unmatched = list(actual)
-    worst = stages
-    for index in expected_edges(thresholds, delays):
-        near = [found for found in unmatched if abs(found - index) <= 1]
-        if near:
-            unmatched.remove(near[0])
-        elif 1 < index < stages - 2:
-            worst = min(worst, index)
-    for found in unmatched:
-        if 1 < found < stages - 2:
-            worst = min(worst, found)
-    return worst
+def read_thresholds(path, stages):
+    """Thresholds in seconds, one line a stage, rising from stage to stage."""
+    with open(path) as stream:
+        words = [line.strip() for line in stream if line.strip()]
+    if len(words) != stages:
+        raise MeasureError(f"{path}: {len(words)} thresholds for {stages} stages")
+    try:
+        found = [float(word) for word in words]
+    except ValueError:
+        raise MeasureError(f"{path}: a threshold is not a number") from None
+    if any(not math.isfinite(value) for value in found):
+        raise MeasureError(f"{path}: a threshold is not finite")
+    expected_code(found, 0.0)
+    return found

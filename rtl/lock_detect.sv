@@ -16,18 +16,16 @@ module lock_detect #(
   input  logic               advance,
   input  logic               track,
   input  logic               gap,
-  input  logic [6:0]         period,
+  input  logic [15:0]        recip,
   input  logic signed [12:0] phe,
   output logic               lock,
   output logic               loss
 );
 
-  // Three TDC steps in 1/256 cycle per period code
-  logic [7:0] window_rom [64:16];
+  // Three TDC steps (six half steps) in 1/256 cycle
+  logic [23:0] window;
 
-  for (genvar p = 16; p <= 64; p++) begin : g_window
-    assign window_rom[p] = 8'((3 * 256 + p / 2) / p);
-  end
+  assign window = (24'(recip) * 24'd96 + 24'd32768) >> 16;
 
   logic [12:0] magnitude;
   logic        near;
@@ -37,7 +35,7 @@ module lock_detect #(
   logic [7:0]  suspend;
 
   assign magnitude = phe[12] ? 13'(-phe) : 13'(phe);
-  assign near    = magnitude <= 13'(window_rom[period]);
+  assign near      = magnitude <= 13'(window);
   assign beyond    = magnitude > 13'(QUARTER);
 
   // loss is a one-sample pulse

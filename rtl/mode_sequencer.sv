@@ -10,9 +10,9 @@
 // the state already belongs to the new state.
 module mode_sequencer #(
   parameter int START_CYCLES         = 2,
-  parameter int NORMALISE_READINGS   = 64,
+  parameter int NORMALISE_READINGS   = 8,
   parameter int NORMALISE_TIMEOUT    = 256,
-  // PVT sweep while no two-edge reading comes: 8 codes (about 32 MHz) after 16 quiet samples
+  // PVT sweep while no period reading comes: 8 codes (about 32 MHz) after 16 quiet samples
   parameter int SWEEP_CODES          = 8,
   parameter int SWEEP_QUIET          = 16,
   parameter int ACQ_CYCLES           = 64,
@@ -48,6 +48,8 @@ module mode_sequencer #(
   output logic [6:0]         pvt_code,
   output logic [5:0]         fcw_active,
   output logic               show_preset,
+  output logic               learn,
+  output logic               allow,
   output logic               cal_fail
 );
 
@@ -86,6 +88,7 @@ module mode_sequencer #(
   logic [4:0]  quiet;
   logic [8:0]  readings_seen;
   logic        loop_running;
+  logic        pulling;
 
   assign slot      = cycles[2:0];
   assign round     = cycles[6:3];
@@ -215,6 +218,12 @@ module mode_sequencer #(
       default: gear = GEAR_PVT;
     endcase
 
+  // Period conversions: dense while learning, none while the search and the
+  // gain estimate count phase or while a preset start pulls in
+  assign learn = state == START || state == NORMALISE;
+  assign pulling  = preset_run && (state == ACQUIRE || state == TRACK1) || state == START && preset_en;
+  assign allow   = state != SEARCH && state != KDCO && !pulling;
+
   assign kdco_start   = state_next == KDCO && state != KDCO;
   assign kdco_running = state == KDCO;
 
@@ -240,8 +249,9 @@ module mode_sequencer #(
     end else if (advance) begin
       realign_pending <= 1'b0;
 
-      // A DCO whose edges sit far from fref gives no two-edge reading, so
-      // the PVT code moves to make the phase sweep past fref
+      // A DCO that stays near a multiple of the reference with fref near
+      // its edges gives no usable period conversion, so the PVT code moves
+      // to make the phase sweep
       readings_seen <= readings;
       if (state_next != NORMALISE || readings != readings_seen)
         quiet <= '0;

@@ -2,15 +2,17 @@
 //
 // The TDC snapshot and both count samples are captured on the falling edge of
 // ckr, when the vernier has resolved. The next rising edge decodes the
-// snapshot and updates the period estimate, and the one after computes PHE,
-// runs the filter and registers the bank controls, so the banks follow a
-// reference edge two cycles later. The register block runs on reg_clk and
-// the reference-loss detector on the counter's top bit, so both keep working
+// snapshot, and the one after computes PHE, runs the filter and registers the
+// bank controls, so the banks follow a reference edge two cycles later. The
+// same falling edge sets the TDC mode for the next conversion, and a cycle
+// given to a period or zero conversion holds PHE and every loop register
+// while R_R runs on. The register block runs on reg_clk and the
+// reference-loss detector on the counter's top bit, so both keep working
 // while ckr is stopped.
 module ragvane_logic (
   input  logic        ckr,
   input  logic        rst_n,
-  input  logic [63:0] tdc_q,
+  input  logic [55:0] tdc_q,
   input  logic [4:0]  r,
   input  logic [4:0]  f,
   input  logic [5:0]  fcw,
@@ -18,6 +20,8 @@ module ragvane_logic (
   input  logic [6:0]  preset_pvt,
   input  logic [6:0]  preset_acq,
   input  logic [6:0]  preset_trk,
+  input  logic [7:0]  preset_zero,
+  input  logic [7:0]  preset_span,
   input  logic        ckv_div,
   input  logic        reg_clk,
   input  logic        reg_write,
@@ -33,7 +37,9 @@ module ragvane_logic (
   output logic [12:0] phe,
   output logic        cal_fail,
   output logic        lock,
-  output logic        ref_lost
+  output logic        ref_lost,
+  output logic        tdc_span,
+  output logic        tdc_zero
 );
 
   // Reset release synchronised to ckr
@@ -92,76 +98,65 @@ module ragvane_logic (
 
   assign fcw_in = fcw_select ? fcw_register : fcw;
 
-  // Capture on the falling edge. The decode and the period update behind
-  // these flops have half a cycle to the next rising edge.
-  logic [63:0] captured_q;
+  // Capture on the falling edge. The decode behind these flops has half a
+  // cycle to the next rising edge.
+  logic [55:0] captured_q;
   logic [4:0]  captured_r;
   logic [4:0]  captured_f;
+  logic [1:0]  captured_kind;
   logic        captured;
 
   always_ff @(negedge ckr or negedge reset_n)
     if (!reset_n) begin
-      captured_q <= '0;
-      captured_r <= '0;
-      captured_f <= '0;
-      captured   <= 1'b0;
+      captured_q    <= '0;
+      captured_r    <= '0;
+      captured_f    <= '0;
+      captured_kind <= '0;
+      captured      <= 1'b0;
     end else begin
-      captured_q <= tdc_q;
-      captured_r <= r;
-      captured_f <= f;
-      captured   <= 1'b1;
+      captured_q    <= tdc_q;
+      captured_r    <= r;
+      captured_f    <= f;
+      captured_kind <= {tdc_span, tdc_zero};
+      captured      <= 1'b1;
     end
 
-  // Decode and period estimate
-  logic       first_found;
-  logic       second_found;
-  logic [6:0] first_edge;
-  logic [6:0] second_edge;
-  logic       fall_found;
-  logic [6:0] fall_edge;
-  logic [6:0] period;
-  logic [8:0] readings;
-  logic       track;
+  // Decode
+  logic       found;
+  logic       below;
+  logic [6:0] position;
 
   tdc_decode u_decode (
-    .tdc_q        (captured_q),
-    .first_found  (first_found),
-    .first_edge   (first_edge),
-    .second_found (second_found),
-    .second_edge  (second_edge),
-    .fall_found   (fall_found),
-    .fall_edge    (fall_edge)
+    .tdc_q    (captured_q),
+    .found    (found),
+    .below    (below),
+    .position (position)
   );
 
-  tdc_normalise u_normalise (
-    .ckr           (ckr),
-    .rst_n         (reset_n),
-    .track         (track),
-    .reading_valid (captured && second_found),
-    .reading       (second_edge - first_edge),
-    .high_valid    (captured && fall_found),
-    .high          (fall_edge - first_edge),
-    .period        (period),
-    .readings      (readings)
-  );
-
-  logic [6:0] decoded_edge;
+  logic [6:0] decoded_position;
+  logic       decoded_found;
+  logic [1:0] decoded_kind;
   logic [4:0] decoded_r;
   logic [4:0] decoded_f;
   logic       decoded;
   logic       advance;
+  logic       fresh;
 
   always_ff @(posedge ckr or negedge reset_n)
     if (!reset_n) begin
-      decoded_edge <= 7'd64;
-      decoded_r    <= '0;
-      decoded_f    <= '0;
-      decoded      <= 1'b0;
+      decoded_position <= 7'd111;
+      decoded_found    <= 1'b0;
+      decoded_kind     <= '0;
+      decoded_r        <= '0;
+      decoded_f        <= '0;
+      decoded          <= 1'b0;
     end else begin
-      decoded_edge <= first_edge;
-      decoded_r    <= captured_r;
-      decoded_f    <= captured_f;
-      decoded      <= captured;
+      decoded_position <= position;
+      decoded_found    <= found;
+      decoded_kind     <= captured_kind;
+      decoded_r        <= captured_r;
+      decoded_f        <= captured_f;
+      decoded          <= captured;
     end
 
   // Reference gaps. Samples wait while the gap flag is up, because R_R
@@ -180,6 +175,37 @@ module ragvane_logic (
 
   assign gap     = ref_gap || mode_force && forced_gear == 2'd0;
   assign advance = decoded && !gap;
+  assign fresh   = advance && decoded_kind == 2'b00;
+
+  // Period estimate, fed from the registered decode
+  logic [11:0] period;
+  logic [11:0] zero;
+  logic [8:0]  readings;
+  logic        learn;
+  logic        allow;
+  logic [15:0] recip;
+  logic [5:0]  lock_stage;
+
+  tdc_normalise u_normalise (
+    .ckr         (ckr),
+    .rst_n       (reset_n),
+    .preset_en   (preset_en),
+    .preset_zero (preset_zero),
+    .preset_span (preset_span),
+    .advance     (advance),
+    .gap         (gap),
+    .learn       (learn),
+    .allow       (allow),
+    .kind        (decoded_kind),
+    .found       (decoded_found),
+    .position    (decoded_position),
+    .tdc_span    (tdc_span),
+    .tdc_zero    (tdc_zero),
+    .period      (period),
+    .zero        (zero),
+    .readings    (readings),
+    .zero_known  ()
+  );
 
   // Phase error
   logic signed [12:0] phe_raw;
@@ -191,12 +217,16 @@ module ragvane_logic (
     .ckr        (ckr),
     .rst_n      (reset_n),
     .advance    (advance),
+    .fresh      (fresh),
     .realign    (realign),
     .fcw        (fcw_active),
-    .first_edge (decoded_edge),
+    .position   (decoded_position),
     .count_rise (decoded_r),
     .count_fall (decoded_f),
     .period     (period),
+    .zero       (zero),
+    .recip      (recip),
+    .lock_stage (lock_stage),
     .phe_raw    (phe_raw),
     .phe        (phe_loop)
   );
@@ -217,7 +247,7 @@ module ragvane_logic (
   mode_sequencer u_sequencer (
     .ckr            (ckr),
     .rst_n          (reset_n),
-    .advance        (advance),
+    .advance        (fresh),
     .fcw            (fcw_in),
     .preset_en      (preset_en),
     .preset_pvt     (preset_pvt),
@@ -240,6 +270,8 @@ module ragvane_logic (
     .pvt_code       (pvt_code),
     .fcw_active     (fcw_active),
     .show_preset    (show_preset),
+    .learn          (learn),
+    .allow          (allow),
     .cal_fail       (cal_fail)
   );
 
@@ -256,7 +288,7 @@ module ragvane_logic (
   kdco_estimate u_kdco (
     .ckr        (ckr),
     .rst_n      (reset_n),
-    .advance    (advance),
+    .advance    (fresh),
     .start      (kdco_start),
     .running    (kdco_running),
     .phe_raw    (phe_raw),
@@ -285,6 +317,7 @@ module ragvane_logic (
   assign kdco_track = {6'd0, trk_scale};
 
   // Filter and banks
+  logic               track;
   logic signed [25:0] integ;
   logic [7:0]         acq_word;
   logic [11:0]        trk_word;
@@ -295,7 +328,7 @@ module ragvane_logic (
   loop_filter u_filter (
     .ckr          (ckr),
     .rst_n        (reset_n),
-    .advance      (advance),
+    .advance      (fresh),
     .gear         (gear),
     .start_level  (start_level),
     .preset_start (preset_start),
@@ -313,7 +346,7 @@ module ragvane_logic (
   bank_encoder u_banks (
     .ckr         (ckr),
     .rst_n       (reset_n),
-    .advance     (advance),
+    .advance     (fresh),
     .pvt_code    (pvt_code),
     .track       (track),
     .acq_word    (acq_word),
@@ -345,10 +378,10 @@ module ragvane_logic (
   lock_detect u_lock (
     .ckr     (ckr),
     .rst_n   (reset_n),
-    .advance (advance),
+    .advance (fresh),
     .track   (track),
     .gap     (gap),
-    .period  (period),
+    .recip   (recip),
     .phe     (phe_loop),
     .lock    (lock_held),
     .loss    (loss)
@@ -360,7 +393,7 @@ module ragvane_logic (
   always_ff @(posedge ckr or negedge reset_n)
     if (!reset_n)
       losses <= '0;
-    else if (advance && loss && losses != 4'd15)
+    else if (fresh && loss && losses != 4'd15)
       losses <= losses + 4'd1;
 
 
@@ -369,7 +402,7 @@ module ragvane_logic (
     if (!reset_n) begin
       mode <= 2'd0;
       phe  <= '0;
-    end else if (advance) begin
+    end else if (fresh) begin
       mode <= gear;
       phe  <= phe_loop;
     end

@@ -1,58 +1,64 @@
-// Rising ckv edges in the vernier snapshot
+// Edge of the single-edge vernier snapshot
 //
-// Each tdc_q[i] is the ckv level seen i steps after fref, so a rising ckv
-// edge shows as a 0 followed by a 1. A three-tap majority vote removes single
-// arbiter bubbles first. The edge position is the index of the first stage
-// that sees ckv high again, so it runs from 1 to 63, and 64 stands for no edge.
-// The falling edge after the first rising one is reported the same way, as
-// the first stage that sees ckv low again.
-module tdc_decode (
-  input  logic [63:0] tdc_q,
-  output logic        first_found,
-  output logic [6:0]  first_edge,
-  output logic        second_found,
-  output logic [6:0]  second_edge,
-  output logic        fall_found,
-  output logic [6:0]  fall_edge
+// Stage i reads 1 when the stop edge reached it before the start edge, so a
+// conversion is a thermometer whose first 1 sits at stage k when the edge lies
+// between stages k-1 and k. A three-tap majority vote removes a lone bubble,
+// and a priority tree finds the first 1 in six levels. The edge is reported in
+// half steps as 2k-1. All ones (below the first stage) reads 0 with below set,
+// and all zeros (beyond the last stage) is not found.
+module tdc_decode #(
+  parameter int STAGES = 56
+) (
+  input  logic [STAGES-1:0] tdc_q,
+  output logic              found,
+  output logic              below,
+  output logic [6:0]        position
 );
 
-  logic [63:0] smooth;
-  logic [63:1] rising;
-  logic [63:1] falling;
+  localparam int LEVELS = $clog2(STAGES);
+  localparam int LEAVES = 2**LEVELS;
 
-  // Bubble suppression
-  assign smooth[0]  = tdc_q[0];
-  assign smooth[63] = tdc_q[63];
+  // Bubble suppression. Beyond the last stage the line would read 1.
+  logic [STAGES-1:0] smooth;
 
-  for (genvar i = 1; i < 63; i++) begin : g_vote
+  assign smooth[0]        = tdc_q[0] & tdc_q[1];
+  assign smooth[STAGES-1] = tdc_q[STAGES-2] | tdc_q[STAGES-1];
+
+  for (genvar i = 1; i < STAGES - 1; i++) begin : g_vote
     assign smooth[i] = (tdc_q[i-1] & tdc_q[i]) | (tdc_q[i] & tdc_q[i+1]) | (tdc_q[i-1] & tdc_q[i+1]);
   end
 
-  assign rising  = ~smooth[62:0] & smooth[63:1];
-  assign falling = smooth[62:0] & ~smooth[63:1];
+  // Priority tree: each node keeps the lower half's answer when it has one.
+  // The arrays are split for Verilator, which otherwise takes the levels of
+  // one array for a combinational loop.
+  logic [LEAVES-1:0] any [LEVELS+1] /* verilator split_var */;
+  logic [LEVELS-1:0] first [LEVELS+1][LEAVES] /* verilator split_var */;
 
-  // First and second rising edge
-  always_comb begin
-    first_found  = 1'b0;
-    second_found = 1'b0;
-    first_edge   = 7'd64;
-    second_edge  = 7'd64;
-    fall_found   = 1'b0;
-    fall_edge    = 7'd64;
-    for (int i = 1; i < 64; i++) begin
-      if (falling[i] && first_found && !fall_found) begin
-        fall_found = 1'b1;
-        fall_edge  = 7'(i);
-      end
-      if (rising[i] && first_found && !second_found) begin
-        second_found = 1'b1;
-        second_edge  = 7'(i);
-      end
-      if (rising[i] && !first_found) begin
-        first_found = 1'b1;
-        first_edge  = 7'(i);
-      end
+  for (genvar i = 0; i < LEAVES; i++) begin : g_leaf
+    assign any[0][i]   = i < STAGES ? smooth[i < STAGES ? i : 0] : 1'b0;
+    assign first[0][i] = '0;
+  end
+
+  for (genvar level = 1; level <= LEVELS; level++) begin : g_level
+    for (genvar node = 0; node < LEAVES >> level; node++) begin : g_node
+      logic low_any, high_any;
+      assign low_any  = any[level-1][2*node];
+      assign high_any = any[level-1][2*node+1];
+      assign any[level][node] = low_any | high_any;
+      assign first[level][node] = low_any ? first[level-1][2*node]
+                                          : first[level-1][2*node+1] | LEVELS'(1 << (level - 1));
+    end
+    for (genvar node = LEAVES >> level; node < LEAVES; node++) begin : g_unused
+      assign any[level][node]   = 1'b0;
+      assign first[level][node] = '0;
     end
   end
+
+  logic [LEVELS-1:0] k;
+
+  assign k        = first[LEVELS][0];
+  assign found    = any[LEVELS][0];
+  assign below    = found && k == '0;
+  assign position = !found ? 7'(2 * STAGES - 1) : below ? 7'd0 : 7'({k, 1'b0} - 1);
 
 endmodule

@@ -205,13 +205,19 @@ def test_settled_fails_on_an_unknown_phe_or_too_few_codes():
         loop.settled([0.0] * 25, [0.0125] * 25, delays, [20, 21] * 12 + [20], 320.0)
 
 
-def snapshot_case(firsts):
+def snapshot_case(firsts, modes=None):
+    """Snapshots whose first 1 is at firsts, and the TDC mode pins ("", "span" or "zero") set before each fref."""
     fref = 1e-9 + 2e-9 * np.arange(len(firsts))
     trace = Trace(fref[-1] + 2e-9)
     for stage, name in enumerate(loop.TDC):
         level = np.zeros_like(trace.time)
         for edge, first in zip(fref, firsts):
-            level[trace.time >= edge + 0.3e-9] = VDD * (stage < 4 or stage >= first)
+            level[trace.time >= edge + 0.3e-9] = VDD * (stage >= first)
+        trace.columns[name] = level
+    for name in loop.MODES:
+        level = np.zeros_like(trace.time)
+        for edge, mode in zip(fref, modes or [""] * len(firsts)):
+            level[trace.time >= edge - 1e-9] = VDD * (name == f"tdc_{mode}")
         trace.columns[name] = level
     return trace, {"fref": fref, "capture": fref + 0.8e-9}
 
@@ -219,6 +225,18 @@ def snapshot_case(firsts):
 def test_tdc_codes_read_each_captured_snapshot():
     trace, edges = snapshot_case([23, 41, 9])
     assert loop.tdc_codes(trace.time, trace.columns, edges, VDD) == [23, 41, 9]
+
+
+def test_tdc_codes_leave_out_span_and_zero_conversions():
+    trace, edges = snapshot_case([23, 47, 41, 2, 9], ["", "span", "", "zero", ""])
+    assert loop.tdc_codes(trace.time, trace.columns, edges, VDD) == [23, None, 41, None, 9]
+
+
+def test_tdc_codes_refuse_a_midway_mode_pin():
+    trace, edges = snapshot_case([23, 41])
+    trace.columns["tdc_zero"][:] = VDD / 2
+    with pytest.raises(MeasurementError):
+        loop.tdc_codes(trace.time, trace.columns, edges, VDD)
 
 
 def test_tdc_codes_refuse_a_midway_stage():
@@ -230,20 +248,27 @@ def test_tdc_codes_refuse_a_midway_stage():
 
 # Preset inputs of the logic
 
-def test_logic_inputs_end_with_the_three_preset_codes_most_significant_first():
-    nodes = loop.logic_inputs({"pvt": 84, "acq": 63, "trk": 45})
-    assert len(nodes) == 104
-    bits = "".join("1" if node == "d_high" else "0" for node in nodes[-21:])
-    assert bits == f"{84:07b}{63:07b}{45:07b}"
-    swapped = loop.logic_inputs({"pvt": 84, "acq": 45, "trk": 63})
-    assert swapped[-14:] != nodes[-14:]
+PRESET = {"pvt": 84, "acq": 63, "trk": 45, "zero_reading": 5, "span_reading": 67}
+
+
+def test_logic_inputs_end_with_the_preset_codes_and_readings_most_significant_first():
+    nodes = loop.logic_inputs(PRESET)
+    assert len(nodes) == 112
+    bits = "".join("1" if node == "d_high" else "0" for node in nodes[-37:])
+    assert bits == f"{84:07b}{63:07b}{45:07b}{5:08b}{67:08b}"
+    swapped = loop.logic_inputs(PRESET | {"acq": 45, "trk": 63})
+    assert swapped[-30:-16] != nodes[-30:-16]
+    readings = loop.logic_inputs(PRESET | {"zero_reading": 67, "span_reading": 5})
+    assert readings[-16:] != nodes[-16:]
 
 
 def test_logic_inputs_refuse_a_code_wider_than_its_input():
     with pytest.raises(ValueError):
-        loop.logic_inputs({"pvt": 84, "acq": 63, "trk": 128})
+        loop.logic_inputs(PRESET | {"trk": 128})
+    with pytest.raises(ValueError):
+        loop.logic_inputs(PRESET | {"span_reading": 256})
     with pytest.raises(KeyError):
-        loop.logic_inputs({"pvt": 84, "acq": 63})
+        loop.logic_inputs({"pvt": 84, "acq": 63, "trk": 45})
 
 
 def test_preset_drives_the_tracking_units_below_the_code_small():
@@ -270,3 +295,32 @@ def test_settled_position_averages_the_judged_cycles_only():
 def test_settled_position_refuses_short_garbled_or_outside_delays(delays, period):
     with pytest.raises(MeasurementError):
         loop.settled_position(delays, period)
+
+
+# Preset readings of the TDC
+
+THRESHOLDS = [-6e-12 + 10.5e-12 * stage for stage in range(len(loop.TDC))]
+
+
+def test_reading_is_twice_the_first_stage_above_less_one():
+    assert loop.reading(THRESHOLDS, 0.0) == 1
+    assert loop.reading(THRESHOLDS, 100e-12) == 2 * 11 - 1
+    assert loop.reading(THRESHOLDS, -10e-12) == 0
+    assert loop.reading(THRESHOLDS, 1e-9) == 111
+
+
+def test_preset_readings_follow_the_frequency_and_the_offsets():
+    tdc = {"thresholds": THRESHOLDS, "zero_delay": -3e-12, "span_offset": -11e-12}
+    found = loop.preset_readings(tdc, 3.1e9)
+    # 322.6 - 11 = 311.6 ps lies above stage 30 (309 ps) and below stage 31 (319.5 ps)
+    assert found == {"zero_reading": 1, "span_reading": 61}
+    assert loop.preset_readings(tdc, 3.2e9)["span_reading"] < found["span_reading"]
+    swapped = loop.preset_readings({**tdc, "zero_delay": -11e-12, "span_offset": -3e-12}, 3.1e9)
+    assert swapped["zero_reading"] == 0 and swapped["span_reading"] == 63
+
+
+@pytest.mark.parametrize("thresholds", [THRESHOLDS[:-1], THRESHOLDS[:5] + [THRESHOLDS[4]] + THRESHOLDS[6:],
+                                        THRESHOLDS[:-1] + [float("nan")]])
+def test_reading_refuses_a_short_or_falling_or_garbled_line(thresholds):
+    with pytest.raises(MeasurementError):
+        loop.reading(thresholds, 100e-12)

@@ -5,7 +5,7 @@ import types
 
 import pytest
 
-from ragvane import blockfit, tuning
+from ragvane import blockfit, modelrun, tuning
 
 
 def test_noise_function_missing_or_short(monkeypatch):
@@ -48,19 +48,22 @@ def test_drift_reads_the_windows(monkeypatch):
     assert drift["pushing_hz_per_v"] == pytest.approx(-10e6 / 0.12)
 
 
-def test_model_parameters_take_the_carried_line():
+def test_model_parameters_take_the_measured_thresholds():
     bits = [3.12e9, 3.11e9, 3.10e9, 3.08e9, 3.05e9, 2.99e9, 2.87e9, 3.2e9]
-    line = {"edges": [-12e-12 + 18.5e-12 * index for index in range(64)],
-            "skews": [8.5e-12] * 22 + [0.0] * 42, "levels": [None] * 22 + [1] * 42, "carried": 22}
+    tdc = {"thresholds": [-6e-12 + 10.5e-12 * index for index in range(modelrun.STAGES)],
+           "zero_delay": -3e-12, "span_offset": -11e-12}
     blocks = {"dco": {"pvt_bits_hz": bits, "acq_hz": 0.48e6, "trk_hz": 55e3},
               "clock": {"ckr_delay_ps": 200.0, "ckv_period_ps": 322.0, "counter_settle_ps": 125.0},
-              "tdc": line}
+              "tdc": tdc}
     parameters = blockfit.model_parameters(blocks)
-    assert parameters.edges_ps[1] == pytest.approx(6.5)
-    assert parameters.skews_ps[0] == pytest.approx(8.5) and parameters.skews_ps[22] == 0.0
-    assert parameters.levels == line["levels"] and parameters.measured_line
+    assert parameters.edges_ps[1] == pytest.approx(4.5)
+    assert len(parameters.edges_ps) == modelrun.STAGES and parameters.skews_ps is None
+    assert not parameters.measured_line
     with pytest.raises(KeyError):
-        blockfit.model_parameters(dict(blocks, tdc={"edges": line["edges"]}))
+        blockfit.model_parameters(dict(blocks, tdc={"edges": tdc["thresholds"]}))
+    falling = dict(tdc, thresholds=tdc["thresholds"][:10] + [tdc["thresholds"][9]] + tdc["thresholds"][11:])
+    with pytest.raises(modelrun.ModelError):
+        blockfit.model_parameters(dict(blocks, tdc=falling))
 
 
 def drift_setup(monkeypatch, corner):

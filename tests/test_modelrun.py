@@ -32,7 +32,7 @@ def known_bank():
 def uniform_parameters(step=10.0):
     bits, _ = known_bank()
     return modelrun.Parameters(pvt_map_hz=modelrun.pvt_map(bits), acq_hz=1.6e6, trk_hz=60e3,
-                               edges_ps=[5.0 + step * index for index in range(64)])
+                               edges_ps=[5.0 + step * index for index in range(modelrun.STAGES)])
 
 
 # PVT map
@@ -61,12 +61,12 @@ def test_parameter_files(tmp_path):
     assert f"+tdc_edges={tmp_path / 'case_tdc_edges.txt'}" in args
     assert "+tdc_step_ps=9.5000" in args and "+tdc_measured=1" not in args
     edges = [float(line) for line in (tmp_path / "case_tdc_edges.txt").read_text().split()]
-    assert edges[:2] == [5.0, 14.5] and len(edges) == 64
+    assert edges[:2] == [5.0, 14.5] and len(edges) == modelrun.STAGES
     assert len((tmp_path / "case_pvt_map.txt").read_text().split()) == 128
 
 
 def test_parameters_reject_a_code_that_is_not_positive():
-    edges = [10.0 * index for index in range(64)]
+    edges = [10.0 * index for index in range(modelrun.STAGES)]
     edges[20] = edges[19]
     bits, _ = known_bank()
     with pytest.raises(ModelError):
@@ -76,41 +76,42 @@ def test_parameters_reject_a_code_that_is_not_positive():
     assert measured.bad_codes() == 1
     with pytest.raises(ModelError):
         modelrun.Parameters(pvt_map_hz=modelrun.pvt_map(bits)[:100], acq_hz=1.6e6, trk_hz=60e3,
-                            edges_ps=[10.0 * index for index in range(64)])
+                            edges_ps=[10.0 * index for index in range(modelrun.STAGES)])
 
 
 def shaped(skews, levels):
     bits, _ = known_bank()
     return modelrun.Parameters(pvt_map_hz=modelrun.pvt_map(bits), acq_hz=0.5e6, trk_hz=60e3,
-                               edges_ps=[5.0 + 15.0 * index for index in range(64)], measured_line=True,
+                               edges_ps=[5.0 + 15.0 * index for index in range(modelrun.STAGES)], measured_line=True,
                                skews_ps=skews, levels=levels)
 
 
 def test_shape_file_holds_skew_and_level_per_stage(tmp_path):
-    skews = [8.5 + 0.5 * index for index in range(22)] + [0.0] * 42
-    levels = [None] * 22 + [1] * 40 + [0, 0]
+    skews = [8.5 + 0.5 * index for index in range(22)] + [0.0] * (modelrun.STAGES - 22)
+    levels = [None] * 22 + [1] * (modelrun.STAGES - 24) + [0, 0]
     args = modelrun.write_files(shaped(skews, levels), tmp_path, "slow")
     assert f"+tdc_shape={tmp_path / 'slow_tdc_shape.txt'}" in args
     lines = [line.split() for line in (tmp_path / "slow_tdc_shape.txt").read_text().splitlines()]
-    assert len(lines) == 64
+    assert len(lines) == modelrun.STAGES
     assert lines[0] == ["8.5000", "-1"] and lines[21] == ["19.0000", "-1"]
-    assert lines[22] == ["0.0000", "1"] and lines[63] == ["0.0000", "0"]
+    assert lines[22] == ["0.0000", "1"] and lines[-1] == ["0.0000", "0"]
     # a line without a shape passes none
     assert not any(arg.startswith("+tdc_shape") for arg in modelrun.write_files(uniform_parameters(), tmp_path))
 
 
 @pytest.mark.parametrize("skews, levels", [
-    ([0.0] * 64, None), (None, [None] * 64), ([0.0] * 63, [None] * 64), ([0.0] * 64, [None] * 63),
-    ([0.0] * 63 + [math.nan], [None] * 64), ([0.0] * 10 + [250.0] + [0.0] * 53, [None] * 64),
-    ([0.0] * 10 + [-250.0] + [0.0] * 53, [None] * 64), ([0.0] * 64, [None] * 63 + [2]),
-    ([0.0] * 64, [None] * 63 + [0.5]), ([0.0] * 64, [1] + [None] * 63), ([0.0] * 63 + ["1"], [None] * 64)])
+    ([0.0] * modelrun.STAGES, None), (None, [None] * modelrun.STAGES), ([0.0] * (modelrun.STAGES - 1), [None] * modelrun.STAGES), ([0.0] * modelrun.STAGES, [None] * (modelrun.STAGES - 1)),
+    ([0.0] * (modelrun.STAGES - 1) + [math.nan], [None] * modelrun.STAGES), ([0.0] * 10 + [250.0] + [0.0] * (modelrun.STAGES - 11), [None] * modelrun.STAGES),
+    ([0.0] * 10 + [-250.0] + [0.0] * (modelrun.STAGES - 11), [None] * modelrun.STAGES), ([0.0] * modelrun.STAGES, [None] * (modelrun.STAGES - 1) + [2]),
+    ([0.0] * modelrun.STAGES, [None] * (modelrun.STAGES - 1) + [0.5]), ([0.0] * modelrun.STAGES, [1] + [None] * (modelrun.STAGES - 1)),
+    ([0.0] * (modelrun.STAGES - 1) + ["1"], [None] * modelrun.STAGES)])
 def test_shape_refuses_one_without_the_other_or_garbled_values(skews, levels):
     with pytest.raises(ModelError):
         shaped(skews, levels)
 
 
 def test_shape_takes_skews_either_side_within_the_limit():
-    found = shaped([249.0] + [-249.0] * 63, [None] * 63 + [0])
+    found = shaped([249.0] + [-249.0] * (modelrun.STAGES - 1), [None] * (modelrun.STAGES - 1) + [0])
     assert found.skews_ps[0] == 249.0 and found.levels[-1] == 0
 
 

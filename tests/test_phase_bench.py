@@ -40,40 +40,6 @@ def test_positions_refuse_unordered_edges():
         phase.positions([float("nan")], [0, 100e-12])
 
 
-# start line and stage read times
-
-def test_line_events_pair_each_pulse_with_its_conversion():
-    start, lead = phase.line_events([0, 10], [1, 11], [2, 12], 20)
-    assert list(start) == [2, 12]
-    assert list(lead) == [11, 20]
-
-
-def test_line_events_refuse_a_missed_crossing():
-    with pytest.raises(MeasurementError):
-        phase.line_events([0, 10], [1, 11], [2], 20)
-    with pytest.raises(MeasurementError):
-        phase.line_events([0, 10], [1, 11], [12, 2], 20)
-
-
-def test_line_events_refuse_a_reset_before_the_last_start_edge():
-    with pytest.raises(MeasurementError):
-        phase.line_events([0, 10], [1, 11], [12, 13], 20)
-
-
-def test_stage_times_follow_straight_lines():
-    table = phase.stage_times([0, 63], [[0.0, 100.0], [126.0, 226.0]])
-    assert table.shape == (2, 64)
-    assert table[0, 10] == pytest.approx(20.0)
-    assert table[1, 63] == pytest.approx(226.0)
-
-
-def test_stage_times_must_span_the_line():
-    with pytest.raises(MeasurementError):
-        phase.stage_times([0, 48], [[0.0], [1.0]])
-    with pytest.raises(MeasurementError):
-        phase.stage_times([63, 0], [[0.0], [1.0]])
-
-
 # count and fraction join
 
 def test_expected_phase_is_the_next_count_less_the_fraction():
@@ -159,13 +125,112 @@ def test_bracket_gives_the_neighbours():
     assert phase.bracket(where, [-0.1, 0.1, 0.1, -0.1]) == (20.0, 40.0)
 
 
+# static error and the worse FCW
+
+def test_static_error_takes_the_end_farther_from_half():
+    where = np.array([100.0, 150.0, 158.0, 166.0, 200.0])
+    error = np.array([0.1, 0.1, 0.1, -0.1, -0.1])
+    edges = np.array([20, 30, 32, 34, 40])
+    found = phase.static_error(where, error, edges, 160.0)
+    assert (found["below"], found["above"], found["misplaced"]) == (158.0, 166.0, 0)
+    assert found["error"] == pytest.approx(6.0)
+    found = phase.static_error(where, np.array([0.1, 0.1, -0.1, -0.1, -0.1]), edges, 160.0)
+    assert (found["below"], found["above"]) == (150.0, 158.0)
+    assert found["error"] == pytest.approx(-10.0)
+
+
+def test_static_error_joins_the_sweep_and_fine_positions_in_any_order():
+    where = np.array([166.0, 100.0, 200.0, 158.0, 150.0])
+    error = np.array([-0.1, 0.1, -0.1, 0.1, 0.1])
+    edges = np.array([34, 20, 40, 32, 30])
+    assert phase.static_error(where, error, edges, 160.0)["error"] == pytest.approx(6.0)
+
+
+def test_static_error_spans_every_tied_split():
+    where = np.arange(6.0) * 10
+    error = np.array([0.1, 0.1, -0.1, 0.1, -0.1, -0.1])
+    found = phase.static_error(where, error, np.arange(6) * 2, 27.0)
+    assert (found["below"], found["above"], found["misplaced"]) == (10.0, 40.0, 1)
+    assert found["error"] == pytest.approx(-17.0)
+
+
+def test_static_error_refuses_a_skipped_code_across_the_split():
+    where = np.array([100.0, 150.0, 158.0, 166.0, 200.0])
+    error = np.array([0.1, 0.1, 0.1, -0.1, -0.1])
+    with pytest.raises(MeasurementError):
+        phase.static_error(where, error, np.array([20, 30, 32, 36, 40]), 160.0)
+    assert phase.static_error(where, error, np.array([20, 30, 32, 32, 40]), 160.0)["error"] == pytest.approx(6.0)
+
+
+def test_static_error_refuses_garbled_input():
+    where = np.array([100.0, 150.0, 200.0])
+    error = np.array([0.1, -0.1, -0.1])
+    with pytest.raises(MeasurementError):
+        phase.static_error(where, error, np.array([1, 2]), 160.0)
+    with pytest.raises(MeasurementError):
+        phase.static_error(where, error, np.array([1.0, 2.0, 3.0]), 160.0)
+    with pytest.raises(MeasurementError):
+        phase.static_error(where, np.array([0.1, float("nan"), -0.1]), np.array([1, 2, 3]), 160.0)
+    with pytest.raises(MeasurementError):
+        phase.static_error(where, error, np.array([1, 2, 3]), float("nan"))
+    with pytest.raises(MeasurementError):
+        phase.static_error(where, np.array([0.1, 0.1, 0.1]), np.array([1, 2, 3]), 160.0)
+
+
+def test_worst_keeps_the_larger_magnitude_and_its_sign():
+    assert phase.worst([4.0, -9.0]) == -9.0
+    assert phase.worst([-9.0, 4.0]) == -9.0
+    assert phase.worst([12.0, -3.0]) == 12.0
+    assert phase.worst([-3.0, 12.0]) == 12.0
+    with pytest.raises(MeasurementError):
+        phase.worst([])
+    with pytest.raises(MeasurementError):
+        phase.worst([1.0, float("nan")])
+
+
 def test_hex_snapshot_puts_stage_zero_lowest():
-    assert phase.hex_snapshot([1] + [0] * 63) == "0000000000000001"
-    assert phase.hex_snapshot([0] * 63 + [1]) == "8000000000000000"
+    assert phase.hex_snapshot([1] + [0] * 55) == "00000000000001"
+    assert phase.hex_snapshot([0] * 55 + [1]) == "80000000000000"
+    assert phase.hex_snapshot(np.array([0] * 4 + [1] * 52)) == "fffffffffffff0"
     with pytest.raises(MeasurementError):
-        phase.hex_snapshot([1] * 63)
+        phase.hex_snapshot([1] * 64)
     with pytest.raises(MeasurementError):
-        phase.hex_snapshot([2] + [0] * 63)
+        phase.hex_snapshot([2] + [0] * 55)
+    with pytest.raises(MeasurementError):
+        phase.hex_snapshot([0.5] + [0] * 55)
+
+
+# schedules
+
+def test_learning_schedule_spreads_spans_evenly_with_zeros():
+    module = bench()
+    schedule = module.learning_schedule(320.0)
+    spans = [offset for offset, kind in schedule if kind == module.SPAN]
+    normals = [offset for offset, kind in schedule if kind == module.NORMAL]
+    assert len(spans) == 32 and spans == normals
+    assert np.diff(spans) == pytest.approx(np.full(31, 10.0))
+    assert spans[0] == pytest.approx(5.0)
+    assert [kind for _, kind in schedule].count(module.ZERO) == 4
+    assert schedule[0][1] == module.ZERO
+
+
+def test_learning_file_frames_each_span():
+    module = bench()
+    kinds = [module.ZERO, module.NORMAL, module.SPAN, module.NORMAL, module.SPAN]
+    numbers, written = module.learning_file(kinds)
+    assert numbers == [0, 1, 1, 2, 1, 3, 3, 4, 3]
+    assert written == [1, 0, 0, 2, 0, 0, 0, 2, 0]
+    with pytest.raises(MeasurementError):
+        module.learning_file([module.ZERO, module.SPAN])
+
+
+def test_mode_points_change_only_before_a_new_kind():
+    module = bench()
+    points = module.mode_points([1e-9, 6e-9, 11e-9], [0, 2, 0], module.SPAN, 1.2)
+    assert points[0] == (0.0, 0.0)
+    assert [level for _, level in points] == [0.0, 0.0, 1.2, 1.2, 0.0]
+    assert points[1][0] == pytest.approx(6e-9 - module.MODE_LEAD - module.EDGE / 2)
+    assert points[3][0] == pytest.approx(11e-9 - module.MODE_LEAD - module.EDGE / 2)
 
 
 # the bench's reading of ckr and the logic
@@ -197,31 +262,34 @@ def test_captures_refuse_a_missing_or_extra_pulse():
                          "ckr_fall": np.array([11.0, 16.0])}, 20.0)
 
 
-def snapshot(first, second, stages=64):
-    """ckv low up to first, high to the middle of the period, low again before second and high from there."""
-    period = second - first
-    bits = [0] * stages
-    for stage in range(stages):
-        bits[stage] = 1 if (stage >= first and (stage - first) % period < period // 2) else 0
-    return bits
+def thermometer(first, stages=56):
+    """Single-edge TDC snapshot: stages from first on saw the stop edge first."""
+    return [1 if stage >= first else 0 for stage in range(stages)]
+
+
+def learning(span_first, zero_first=1):
+    """A zero, three normal conversions, a span and a normal one, with the kind at the end of each line."""
+    kinds = [(zero_first, 1), (16, 0), (16, 0), (16, 0), (span_first, 2), (16, 0)]
+    return "".join(f"{phase.hex_snapshot(thermometer(first))} 3 2 {kind}\n" for first, kind in kinds)
 
 
 def test_logic_decodes_a_known_snapshot(tmp_path):
     module = bench()
     binary = module.build_decoder(tmp_path)
     learn = tmp_path / "learn.txt"
-    learn.write_text(f"{phase.hex_snapshot(snapshot(8, 40))} 3 2\n")
+    # zero at half step 1, span at half step 65: a period of 64 half steps, 32 steps
+    learn.write_text(learning(33))
     decode = tmp_path / "decode.txt"
-    decode.write_text(f"{phase.hex_snapshot(snapshot(16, 48))} 7 6\n{phase.hex_snapshot(snapshot(29, 61))} 7 6\n")
+    decode.write_text(f"{phase.hex_snapshot(thermometer(17))} 7 6\n{phase.hex_snapshot(thermometer(30))} 7 6\n")
     period, rows = module.decode(binary, learn, decode, 2)
     assert period == 32
     edge, fraction, use_rise, late, oscillator, phe_raw = rows[0]
-    assert (edge, fraction, use_rise, late) == (16, 128, 1, 0)
+    assert (edge, fraction, use_rise, late) == (33, 128, 1, 0)
     assert oscillator == 7 * 256 - 128
-    # lock point of a 32-step period: 16.5 steps, 132/256
-    assert phase.lock_error(np.array([phe_raw])) == pytest.approx([(132 + 128 - 256) / 256])
+    # lock boundary at stage 17, half a period after the zero: R_R's fraction is 1 - 132/256
+    assert phase.lock_error(np.array([phe_raw])) == pytest.approx([(124 + 128 - 256) / 256])
     edge, fraction, use_rise, late, oscillator, _ = rows[1]
-    assert (edge, use_rise, late) == (29, 0, 1)
+    assert (edge, use_rise, late) == (59, 0, 1)
     assert oscillator == 6 * 256 + 256 - fraction
 
 
@@ -229,14 +297,19 @@ def test_logic_refuses_a_garbled_snapshot_file(tmp_path):
     module = bench()
     binary = module.build_decoder(tmp_path)
     learn = tmp_path / "learn.txt"
-    learn.write_text(f"{phase.hex_snapshot(snapshot(8, 40))} 3 2\n")
+    learn.write_text(learning(33))
     garbled = tmp_path / "garbled.txt"
     garbled.write_text("zz not a snapshot\n")
     with pytest.raises(spice.SimulationError):
         module.decode(binary, learn, garbled, 1)
     with pytest.raises(spice.SimulationError):
         module.decode(binary, learn, tmp_path / "missing.txt", 1)
+    # a span that reads nothing (all zeros) gives no period, and a learning line without its kind is garbled
     empty = tmp_path / "empty.txt"
-    empty.write_text(f"{phase.hex_snapshot([0] * 64)} 3 2\n")
+    empty.write_text(learning(56))
     with pytest.raises(spice.SimulationError):
         module.decode(binary, empty, learn, 1)
+    kindless = tmp_path / "kindless.txt"
+    kindless.write_text(f"{phase.hex_snapshot(thermometer(16))} 3 2\n")
+    with pytest.raises(spice.SimulationError):
+        module.decode(binary, kindless, learn, 1)

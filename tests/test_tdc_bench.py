@@ -1,4 +1,4 @@
-"""Tests of the tdc bench's line reading for the model (benches/tdc.py) on a small made-up line."""
+"""Tests of the tdc bench's line reading and threshold search (benches/tdc.py) on a small made-up line."""
 
 import importlib.util
 from pathlib import Path
@@ -10,8 +10,9 @@ from ragvane.tdcmeas import MeasureError
 PS = 1e-12
 VDD = 1.2
 GRID = 2 * PS
-STAGES = 8
-STOP_STEP = 40 * PS
+STAGES = 6
+PERIOD = 312.5 * PS
+END = 20e-9
 
 
 @pytest.fixture
@@ -20,222 +21,168 @@ def bench(monkeypatch):
                                                   Path(__file__).resolve().parent.parent / "benches/tdc.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
-    # three conversions 3 ns apart on an eight-stage line
     monkeypatch.setattr(module, "STAGES", STAGES)
-    monkeypatch.setattr(module, "CONVERSIONS", 3)
-    monkeypatch.setattr(module, "READ", 2.9e-9)
-    monkeypatch.setattr(module, "CAPTURE", 2.5e-9)
+    monkeypatch.setattr(module, "NODES", STAGES + 2)
     return module
 
 
-FREFS = (1e-9, 4e-9, 7e-9)
-END = 10e-9
+def grid():
+    return [index * GRID for index in range(int(END / GRID) + 1)]
 
 
 def levels(intervals):
-    """A wave on the grid that is high inside any of the (start, end) intervals."""
-    times = [index * GRID for index in range(int(END / GRID) + 1)]
-    return [VDD if any(start <= moment < end for start, end in intervals) else 0.0 for moment in times]
+    """A wave on the grid that is high inside any of the (start, end) intervals, with 10 ps ramps."""
+    found = []
+    for moment in grid():
+        level = 0.0
+        for start, end in intervals:
+            level = max(level, min(max((moment - start) / (10 * PS) + 0.5, 0.0), 1.0)
+                        * min(max((end - moment) / (10 * PS) + 0.5, 0.0), 1.0))
+        found.append(level * VDD)
+    return found
 
 
-def clock_intervals(delay, high, period):
-    return [(delay + number * period, delay + number * period + high) for number in range(int(END / period) + 1)]
+def inverse(wave):
+    return [VDD - value for value in wave]
 
 
-def inverse(intervals):
-    found, last = [], -1.0
-    for start, end in intervals:
-        found.append((last, start))
-        last = end
-    return found + [(last, 2 * END)]
+FREFS = (1.0e-9, 9.4e-9)
+# the second fref falls 131.5 ps before an edge of the same ckv
+DELAYS = (94 * PS, 131.5 * PS)
+START, STOP = 40 * PS, 30 * PS
 
 
-def make_table(skews, bits, lost=None, period=312.5e-12):
-    """A line whose stop node of stage i carries ckv 40 ps later per stage, reading ckv high for half a period
-    plus skews[i], and whose stages read bits[conversion][i]. From stage lost on the stop nodes stay low."""
-    table = {"times": [index * GRID for index in range(int(END / GRID) + 1)]}
-    table["v(ckv)"] = levels(clock_intervals(100 * PS, period / 2, period))
-    table["v(fref)"] = levels([(fref, fref + 1e-9) for fref in FREFS])
-    for index in range(STAGES + 1):
-        pulses = [(fref + 50 * PS * (index + 1), fref + 1.5e-9) for fref in FREFS]
-        table[f"v(xtdc.start{index})"] = levels(pulses if index % 2 else inverse(pulses))
+def make_table(bench, leads=(0.0, 0.0)):
+    """Two conversions, normal then span: fref, a 3.2 GHz ckv whose first rising edge comes DELAYS after
+    each fref, start and stop lines of 40 and 30 ps a stage launched 100 ps after fref and after that ckv
+    edge (plus leads), and the latch enable from fref until 300 ps after the start edge leaves the line."""
+    table = {"times": grid()}
+    table["v(fref)"] = levels([(fref, fref + 4.3e-9) for fref in FREFS])
+    first = [fref + delay for fref, delay in zip(FREFS, DELAYS)]
+    table["v(ckv)"] = levels([(first[0] + (number - 3) * PERIOD, first[0] + (number - 3) * PERIOD + PERIOD / 2)
+                              for number in range(int(END / PERIOD))])
+    for line, step, launch in (("start", START, [fref + 100 * PS for fref in FREFS]),
+                               ("stop", STOP, [moment + 100 * PS + lead for moment, lead in zip(first, leads)])):
+        for index in range(STAGES + 2):
+            wave = levels([(moment + index * step, moment + 4.5e-9 + index * step) for moment in launch])
+            table[f"v(xtdc.{line}{index})"] = wave if index % 2 == 0 else inverse(wave)
+    table["v(xtdc.en)"] = levels([(fref + 50 * PS, fref + 100 * PS + (STAGES + 1) * START + 300 * PS) for fref in FREFS])
     for index in range(STAGES):
-        node = f"v(xtdc.stop{index + 1})"
-        if lost is not None and index >= lost:
-            table[node] = levels([])
-            continue
-        high = clock_intervals(100 * PS + (index + 1) * STOP_STEP, period / 2 + skews[index], period)
-        # a rising ckv edge falls on the stop node of an even stage
-        table[node] = levels(high if index % 2 else inverse(high))
-    for index in range(STAGES):
-        table[f"v(q{index})"] = levels([(fref, fref + 3e-9) for fref, read in zip(FREFS, bits) if read[index]])
+        table[f"v(q{index})"] = [0.0] * len(table["times"])
+    table["i(vtdc)"] = [-1e-3] * len(table["times"])
     return table
 
 
-def whole_flips(bench):
-    return lambda table, conversions, crossing, vdd, stages: ([bench.GUESS] * stages, [bench.SPAN] * stages, stages,
-                                                              None)
+def test_schedule_puts_each_fraction_before_a_ckv_edge(bench):
+    for moment, (mode, fraction) in zip(bench.schedule(), bench.CONVERSIONS):
+        # the ckv source rises at half an edge past every period
+        phase = (moment - bench.EDGE / 2) % bench.PERIOD
+        assert phase == pytest.approx((1 - fraction) * bench.PERIOD)
 
 
-def fake_thresholds(step):
-    calls = []
-
-    def thresholds(table, conversions, crossing, pin, delays, vdd, stages, guesses, spans):
-        calls.append((stages, len(delays)))
-        return [-10 * PS + index * step for index in range(stages)]
-    return thresholds, calls
-
-
-READING = [[0, 1, 1, 0, 0, 1, 1, 0], [1, 0, 0, 1, 1, 0, 0, 1], [0, 0, 1, 1, 0, 0, 1, 1]]
-SKEWS = [5 * PS, -10 * PS, 15 * PS, 20 * PS, 30 * PS, -25 * PS, 40 * PS, 60 * PS]
+def test_modes_change_only_between_conversions(bench):
+    edges = bench.schedule()
+    for bit in ("span", "zero"):
+        points = bench.mode_points(edges, bit)
+        for number, ((mode, fraction), moment) in enumerate(zip(bench.CONVERSIONS, edges)):
+            level = [value for when, value in points if when <= moment + bench.CAPTURE][-1]
+            assert level == int(mode == bit)
+            assert all(not moment - 0.5e-9 < when < moment + bench.CAPTURE for when, value in points[1:])
 
 
-def test_stop_edges_follow_the_edge_down_a_whole_line(bench):
-    pin, crossing, delays = bench.stop_edges(make_table(SKEWS, READING), VDD)
-    assert len(delays) == STAGES
-    steps = [later - earlier for earlier, later in zip([0.0] + delays, delays)]
-    assert steps == [pytest.approx(STOP_STEP, abs=GRID + 0.5 * PS)] * STAGES
+def test_conversions_give_delay_period_and_lead(bench, monkeypatch):
+    monkeypatch.setattr(bench, "CONVERSIONS", (("normal", 0.3), ("span", 0.55)))
+    found = bench.conversions(make_table(bench, leads=(0.0, 5 * PS)), VDD)
+    assert [item["mode"] for item in found] == ["normal", "span"]
+    assert [item["delay"] for item in found] == [pytest.approx(delay, abs=1 * PS) for delay in DELAYS]
+    assert found[0]["period"] == pytest.approx(PERIOD, abs=1 * PS)
+    assert found[0]["lead"] == pytest.approx(DELAYS[0], abs=1 * PS)
+    assert found[1]["lead"] == pytest.approx(DELAYS[1] + 5 * PS, abs=1 * PS)
 
 
-def test_stop_edges_strict_fails_where_partial_reports(bench):
-    table = make_table(SKEWS, READING, lost=5)
-    with pytest.raises(MeasureError, match="lost before xtdc.stop6"):
-        bench.stop_edges(table, VDD)
-    pin, crossing, delays, lost = bench.stop_edges(table, VDD, partial=True)
-    assert lost == 5 and len(delays) == 5
+def test_conversions_refuse_a_missing_fref_edge(bench, monkeypatch):
+    table = make_table(bench)
+    with pytest.raises(MeasureError, match="2 fref edges"):
+        bench.conversions(table, VDD)
+    monkeypatch.setattr(bench, "CONVERSIONS", (("normal", 0.3), ("span", 0.55)))
+    del table["v(xtdc.stop0)"]
+    with pytest.raises(MeasureError, match="stop0"):
+        bench.conversions(table, VDD)
 
 
-def test_reads_give_each_conversion_in_order(bench):
-    table = make_table(SKEWS, READING)
-    assert bench.reads(table, bench.arrivals(table, VDD), VDD) == READING
+def test_snapshot_reads_levels_and_flags_a_midway_output(bench):
+    table = make_table(bench)
+    table["v(q2)"] = [VDD] * len(table["times"])
+    assert bench.snapshot(table, 5e-9, VDD) == ([0, 0, 1, 0, 0, 0], True)
+    table["v(q4)"] = [VDD / 2] * len(table["times"])
+    assert bench.snapshot(table, 5e-9, VDD)[1] is False
 
 
-def test_model_line_of_a_whole_line(bench, monkeypatch):
-    thresholds, calls = fake_thresholds(50 * PS)
-    monkeypatch.setattr(bench, "thresholds", thresholds)
-    monkeypatch.setattr(bench, "flip_guesses", whole_flips(bench))
-    line = bench.model_line(make_table(SKEWS, READING), VDD)
-    assert calls == [(STAGES, STAGES)]
-    assert line["carried"] == STAGES and line["levels"] == [None] * STAGES
-    assert line["edges"] == [pytest.approx(-10 * PS + index * 50 * PS) for index in range(STAGES)]
-    # skews in the sense of ckv high, on inverted and plain stop nodes alike
-    assert line["skews"] == [pytest.approx(skew, abs=1 * PS) for skew in SKEWS]
+def recorded_line(bench, monkeypatch):
+    monkeypatch.setattr(bench, "CONVERSIONS", (("normal", 0.3), ("span", 0.55)))
+    table = make_table(bench)
+    return bench.recorded(table, bench.conversions(table, VDD), VDD)
 
 
-def test_model_line_carries_the_stages_before_the_stuck_ones(bench, monkeypatch):
-    thresholds, calls = fake_thresholds(90 * PS)
-    monkeypatch.setattr(bench, "thresholds", thresholds)
-    monkeypatch.setattr(bench, "flip_guesses", whole_flips(bench))
-    monkeypatch.setattr(bench.tdcmeas, "first_mismatch", lambda bits, found, delays: len(found))
-    reads = [bits[:5] + [1, 1, 1] for bits in READING]
-    line = bench.model_line(make_table(SKEWS, reads, lost=6), VDD)
-    assert calls == [(5, 6)]
-    assert line["carried"] == 5
-    assert line["levels"] == [None] * 5 + [1, 1, 1]
-    assert line["edges"] == [pytest.approx(-10 * PS + index * 90 * PS) for index in range(STAGES)]
-    assert line["skews"][:5] == [pytest.approx(skew, abs=1 * PS) for skew in SKEWS[:5]]
-    assert line["skews"][5:] == [0.0, 0.0, 0.0]
+def test_recorded_line_leads_and_margin(bench, monkeypatch):
+    line = recorded_line(bench, monkeypatch)
+    # the stop edge trails by the delay less 10 ps a stage, at taps two nodes down the line
+    assert [item["lead"] for item in line["stages"]] == [
+        pytest.approx(DELAYS[0] - (stage + 2) * (START - STOP), abs=1 * PS) for stage in range(STAGES)]
+    assert line["margin"] == pytest.approx(300 * PS, abs=1 * PS)
+    assert line["normal"]["delay"] == pytest.approx(DELAYS[0], abs=1 * PS)
 
 
-def test_model_line_extrapolates_at_the_mean_step(bench, monkeypatch):
-    monkeypatch.setattr(bench, "thresholds", lambda *args: [0.0, 100 * PS, 150 * PS, 360 * PS])
-    monkeypatch.setattr(bench, "flip_guesses", whole_flips(bench))
-    monkeypatch.setattr(bench.tdcmeas, "first_mismatch", lambda bits, found, delays: len(found))
-    reads = [bits[:4] + [0, 0, 0, 0] for bits in READING]
-    line = bench.model_line(make_table(SKEWS, reads), VDD)
-    assert line["levels"] == [None] * 4 + [0] * 4
-    assert line["edges"][4:] == [pytest.approx((360 + 120 * step) * PS) for step in (1, 2, 3, 4)]
+def test_copy_deck_places_every_edge_in_order(bench, monkeypatch):
+    line = recorded_line(bench, monkeypatch)
+    monkeypatch.setattr(bench.spice, "deck", lambda title, body, stdcells=False: body)
+    text, before, end = bench.copy_deck(line, [(0, -bench.FAR, 3 * PS), (5, bench.FAR, -3 * PS)], 0)
+    assert "tdc_arbiter_rise" in text and "tdc_arbiter_fall" in text
+    for row in text.split("\n"):
+        if row.startswith("V") and "pwl(" in row:
+            words = row.split("pwl(")[1].rstrip(")").split()
+            moments = [float(word) for word in words[0::2]]
+            assert all(later > earlier for earlier, later in zip(moments, moments[1:]))
+            assert moments[-1] < end
+    assert 0 < before < end
 
 
-def test_model_line_refuses_a_line_that_stops_before_its_stages_stick(bench, monkeypatch):
-    monkeypatch.setattr(bench, "thresholds", fake_thresholds(90 * PS)[0])
-    reads = [bits[:6] + [1, 1] for bits in READING]
-    with pytest.raises(MeasureError, match="lost before xtdc.stop5"):
-        bench.model_line(make_table(SKEWS, reads, lost=4), VDD)
+def fake_arbiter(flips, hold):
+    """Copies that read 1 while the lead is below their stage's flip, moved by hold towards the previous
+    conversion's reading."""
+    def decide(line, cases, run, vdd):
+        found = []
+        for stage, before, lead in cases:
+            previous = int(before < flips[stage])
+            found.append((previous, int(lead < flips[stage] + (hold if previous else -hold))))
+        return found
+    return decide
 
 
-def test_model_line_needs_two_stages_and_a_period(bench, monkeypatch):
-    monkeypatch.setattr(bench, "thresholds", fake_thresholds(90 * PS)[0])
-    monkeypatch.setattr(bench, "flip_guesses", whole_flips(bench))
-    monkeypatch.setattr(bench.tdcmeas, "first_mismatch", lambda bits, found, delays: len(found))
-    reads = [[bits[0]] + [1] * 7 for bits in READING]
-    with pytest.raises(MeasureError, match="only 1 stages"):
-        bench.model_line(make_table(SKEWS, reads), VDD)
-    # five stages of 60 ps span 240 ps, less than a period at 3.1 GHz
-    monkeypatch.setattr(bench, "thresholds", fake_thresholds(60 * PS)[0])
-    reads = [bits[:5] + [1, 1, 1] for bits in READING]
-    with pytest.raises(MeasureError, match="less than a period"):
-        bench.model_line(make_table(SKEWS, reads), VDD)
+@pytest.mark.parametrize("hold", [0.0, 2 * PS])
+def test_thresholds_from_the_copies_and_their_history(bench, monkeypatch, hold):
+    line = recorded_line(bench, monkeypatch)
+    flips = [(-3 + 1.5 * stage) * PS for stage in range(STAGES)]
+    monkeypatch.setattr(bench, "decide", fake_arbiter(flips, hold))
+    after_one, after_zero = bench.thresholds(line, VDD)
+    for stage, item in enumerate(line["stages"]):
+        base = DELAYS[0] + flips[stage] - item["lead"]
+        assert after_one[stage] == pytest.approx(base + hold, abs=0.4 * PS)
+        assert after_zero[stage] == pytest.approx(base - hold, abs=0.4 * PS)
+    assert bench.tdcmeas.largest_shift(after_one, after_zero) == pytest.approx(2 * hold, abs=0.8 * PS)
 
 
-def test_model_line_refuses_a_missing_wave(bench, monkeypatch):
-    monkeypatch.setattr(bench, "thresholds", fake_thresholds(90 * PS)[0])
-    table = make_table(SKEWS, READING)
-    del table["v(q3)"]
-    with pytest.raises(MeasureError, match="q3"):
-        bench.model_line(table, VDD)
+def test_thresholds_fail_when_a_copy_never_flips(bench, monkeypatch):
+    line = recorded_line(bench, monkeypatch)
+    flips = [0.0] * STAGES
+    flips[3] = 30 * PS
+    monkeypatch.setattr(bench, "decide", fake_arbiter(flips, 0.0))
+    with pytest.raises(MeasureError, match="no flip"):
+        bench.thresholds(line, VDD)
 
 
-def test_model_line_stops_where_the_conversions_disagree(bench, monkeypatch):
-    thresholds, calls = fake_thresholds(90 * PS)
-    monkeypatch.setattr(bench, "thresholds", thresholds)
-    monkeypatch.setattr(bench, "flip_guesses", whole_flips(bench))
-    # the worst conversion counts, wherever it comes
-    agreed = iter([6, 5, 7])
-    monkeypatch.setattr(bench.tdcmeas, "first_mismatch", lambda bits, found, delays: next(agreed))
-    reads = [bits[:7] + [1] for bits in READING]
-    line = bench.model_line(make_table(SKEWS, reads), VDD)
-    assert calls == [(7, 8)]
-    assert line["carried"] == 5 and line["levels"] == [None] * 5 + [1] * 3
-    assert line["edges"][5] == pytest.approx(-10 * PS + 5 * 90 * PS)
-
-
-def test_model_line_holds_stages_whose_copies_never_flip(bench, monkeypatch):
-    thresholds, calls = fake_thresholds(100 * PS)
-    monkeypatch.setattr(bench, "thresholds", thresholds)
-    monkeypatch.setattr(bench, "flip_guesses", lambda table, conversions, crossing, vdd, stages: (
-        [bench.GUESS] * 5, [bench.SPAN] * 5, 5, 0))
-    monkeypatch.setattr(bench.tdcmeas, "first_mismatch", lambda bits, found, delays: len(found))
-    reads = [bits[:7] + [1] for bits in READING]
-    line = bench.model_line(make_table(SKEWS, reads), VDD)
-    assert calls == [(5, 8)]
-    assert line["carried"] == 5 and line["levels"] == [None] * 5 + [0, 0, 1]
-
-
-# scanning for flips away from GUESS
-
-def sampler(flips):
-    """A fake sampler copy per stage: it reads 1 while the shift lies within any (start, end) of its stage."""
-    def decisions(cases, run, vdd):
-        return [any(start < (item["shift"] - start) % PERIOD + start < end for start, end in flips[item["stage"]])
-                for item in cases]
-    return decisions
-
-
-PERIOD = 312.5 * PS
-
-
-def test_flip_guesses_scans_only_stages_that_miss_their_window(bench, monkeypatch):
-    cases = [{"stage": index, "low": -bench.SPAN, "high": bench.SPAN} for index in range(4)]
-    monkeypatch.setattr(bench, "stage_cases", lambda *args: [dict(item) for item in cases])
-    flips = {0: [(-210 * PS, -90 * PS)], 1: [(-150 * PS, 10 * PS)],
-             2: [(-210 * PS, -90 * PS), (-45 * PS, -15 * PS)], 3: [(-400 * PS, 400 * PS)]}
-    runs = []
-    decisions = sampler(flips)
-    monkeypatch.setattr(bench, "decisions", lambda cases, run, vdd: runs.append(run) or decisions(cases, run, vdd))
-    guesses, spans, reading, level = bench.flip_guesses(None, None, None, VDD, 4)
-    assert runs == ["_ends", "_scan"]
-    assert reading == 3 and level == 1
-    # stage 0 flips 90 ps before GUESS, found within half a scan step and searched within one
-    assert guesses[0] == pytest.approx(bench.GUESS - 90 * PS, abs=bench.SCAN_STEP / 2)
-    assert spans[0] == bench.SCAN_STEP
-    assert guesses[1] == bench.GUESS and spans[1] == bench.SPAN
-    # a short run of high reads inside the low phase is not the flip
-    assert guesses[2] == pytest.approx(bench.GUESS - 90 * PS, abs=bench.SCAN_STEP / 2)
-
-
-def test_flip_guesses_leaves_a_line_that_flips_in_its_windows(bench, monkeypatch):
-    cases = [{"stage": index, "low": -bench.SPAN, "high": bench.SPAN} for index in range(3)]
-    monkeypatch.setattr(bench, "stage_cases", lambda *args: [dict(item) for item in cases])
-    monkeypatch.setattr(bench, "decisions", sampler({index: [(-150 * PS, 0.0)] for index in range(3)}))
-    assert bench.flip_guesses(None, None, None, VDD, 3) == ([bench.GUESS] * 3, [bench.SPAN] * 3, 3, None)
+def test_thresholds_fail_when_the_previous_conversion_is_not_the_inverse(bench, monkeypatch):
+    line = recorded_line(bench, monkeypatch)
+    monkeypatch.setattr(bench, "decide", lambda line, cases, run, vdd: [(1, 1) for case in cases])
+    with pytest.raises(MeasureError, match="previous conversion"):
+        bench.thresholds(line, VDD)

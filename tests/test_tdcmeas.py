@@ -109,155 +109,107 @@ def test_usable_range_takes_the_longest_good_run_in_either_order():
     with pytest.raises(MeasureError):
         tdcmeas.usable_range([0.0, 30.0, 60.0], 20.0)
 
+# snapshots
 
-def test_rising_and_expected_edges():
-    assert tdcmeas.rising_edges([1, 0, 0, 1, 1, 0, 1]) == [3, 6]
-    thresholds = [10.0 * index for index in range(8)]
-    assert tdcmeas.expected_edges(thresholds, [25.0, 52.0, 90.0, -5.0]) == [3, 6]
-
-
-def test_conversion_matches():
-    thresholds = [10.0 * index for index in range(12)]
-    bits = [0, 0, 0, 1, 1, 1, 0, 0, 0, 0, 0, 0]
-    assert tdcmeas.conversion_matches(bits, thresholds, [25.0])
-    assert tdcmeas.conversion_matches(bits[-1:] + bits[:-1], thresholds, [25.0])
-    assert not tdcmeas.conversion_matches(bits[-2:] + bits[:-2], thresholds, [25.0])
-    # a rising edge where none was expected
-    assert not tdcmeas.conversion_matches(bits[:7] + [1, 0, 0, 0, 0], thresholds, [25.0])
-    # a falling ckv edge seen as a rising one
-    assert not tdcmeas.conversion_matches([1 - bit for bit in bits], thresholds, [25.0])
-    # next to either end an edge may go unseen
-    assert tdcmeas.conversion_matches([0] * 12, thresholds, [105.0])
-
-
-# following an edge down the stop line
-
-def line(steps, period=PERIOD, edges=6):
-    """Crossings of each stage for rising edges every period from 1 ns, with the given delay per stage."""
-    found, delay = [], 0.0
-    for step in steps:
-        delay += step
-        found.append([1e-9 + delay + number * period for number in range(edges)])
-    return found
-
-
-def test_follow_edge_gives_each_stage_delay():
-    delays, lost = tdcmeas.follow_edge(line([20 * PS, 30 * PS, 30 * PS]), 1e-9, PERIOD)
-    assert lost is None
-    assert delays == [pytest.approx(20 * PS), pytest.approx(50 * PS), pytest.approx(80 * PS)]
-
-
-def test_follow_edge_finds_where_the_edge_is_lost():
-    crossing = line([20 * PS] * 5)
-    crossing[3] = crossing[3][2:]
-    delays, lost = tdcmeas.follow_edge(crossing, 1e-9, PERIOD)
-    assert lost == 3 and len(delays) == 3
-    # the first of two losses counts, in either order
-    crossing[1] = crossing[1][1:]
-    assert tdcmeas.follow_edge(crossing, 1e-9, PERIOD)[1] == 1
-    crossing = line([20 * PS] * 5)
-    crossing[1], crossing[3] = crossing[1][2:], crossing[3][1:]
-    assert tdcmeas.follow_edge(crossing, 1e-9, PERIOD)[1] == 1
-
-
-def test_follow_edge_stage_without_crossings_is_lost():
-    crossing = line([20 * PS] * 4)
-    crossing[2] = []
-    assert tdcmeas.follow_edge(crossing, 1e-9, PERIOD) == ([pytest.approx(20 * PS), pytest.approx(40 * PS)], 2)
-
-
-def test_follow_edge_allows_a_whole_period_before_stage_0_only():
-    crossing = line([200 * PS, 200 * PS])
-    delays, lost = tdcmeas.follow_edge(crossing, 1e-9, PERIOD)
-    assert lost == 1 and delays == [pytest.approx(200 * PS)]
-
-
-@pytest.mark.parametrize("crossing, edge, period", [
-    (None, 1e-9, PERIOD), ([], 1e-9, PERIOD), ([[1e-9, math.nan]], 1e-9, PERIOD),
-    ([[2e-9, 1.5e-9]], 1e-9, PERIOD), ([[1e-9]], math.inf, PERIOD), ([[1e-9]], 1e-9, 0.0),
-    ([[1e-9]], 1e-9, -PERIOD), ([["1e-9"]], 1e-9, PERIOD)])
-def test_follow_edge_refuses_missing_or_garbled_input(crossing, edge, period):
+def test_thermometer_reads_the_first_one_of_a_clean_snapshot():
+    assert tdcmeas.thermometer([0, 0, 0, 1, 1, 1]) == 3
+    assert tdcmeas.thermometer([1, 1, 1, 1]) == 0
+    assert tdcmeas.thermometer([0, 0, 0, 0]) == 4
+    assert tdcmeas.thermometer([True, False, True]) is None
+    # a bubble or the inverse order is no thermometer
+    assert tdcmeas.thermometer([0, 0, 1, 0, 1, 1]) is None
+    assert tdcmeas.thermometer([1, 1, 0, 0]) is None
     with pytest.raises(MeasureError):
-        tdcmeas.follow_edge(crossing, edge, period)
+        tdcmeas.thermometer([0, 2, 1])
 
 
-# stop node high time
-
-def test_high_skew_of_a_stretched_and_a_shrunk_pulse():
-    times, values = square(PERIOD, PERIOD / 2 + 40 * PS, 10 * PS, 8)
-    rising, falling = (tdcmeas.crossings(times, values, 0.5, True), tdcmeas.crossings(times, values, 0.5, False))
-    assert tdcmeas.high_skew(rising, falling, 0.0, times[-1], PERIOD) == pytest.approx(40 * PS, abs=0.1 * PS)
-    # the low time of the same node is the high time of its inverse
-    assert tdcmeas.high_skew(falling, rising, 0.0, times[-1], PERIOD) == pytest.approx(-40 * PS, abs=0.1 * PS)
-
-
-def test_high_skew_takes_the_median():
-    rising = [0.0, 1000 * PS, 2000 * PS]
-    falling = [150 * PS, 1300 * PS, 2170 * PS]
-    assert tdcmeas.high_skew(rising, falling, 0.0, 3000 * PS, PERIOD) == pytest.approx(170 * PS - PERIOD / 2)
-    assert tdcmeas.high_skew(rising, falling, 0.0, 1500 * PS, PERIOD) == pytest.approx(225 * PS - PERIOD / 2)
-
-
-def test_high_skew_needs_a_whole_pulse_in_the_window():
+def test_expected_code_counts_the_thresholds_below_the_delay():
+    thresholds = [-5.0, 5.0, 15.0, 25.0]
+    assert tdcmeas.expected_code(thresholds, 0.0) == 1
+    assert tdcmeas.expected_code(thresholds, 16.0) == 3
+    assert tdcmeas.expected_code(thresholds, -9.0) == 0
+    assert tdcmeas.expected_code(thresholds, 40.0) == 4
     with pytest.raises(MeasureError):
-        tdcmeas.high_skew([100 * PS], [], 0.0, 1e-9, PERIOD)
+        tdcmeas.expected_code([0.0, 10.0, 5.0], 1.0)
+
+
+def test_conversion_ok_wants_the_edge_where_the_thresholds_put_it():
+    thresholds = [10.0 * index - 5.0 for index in range(8)]
+    bits = [0, 0, 0, 1, 1, 1, 1, 1]
+    assert tdcmeas.conversion_ok(bits, thresholds, 20.0, 1.0) == (3, 3, True)
+    # one stage late or early is wrong away from a threshold
+    assert tdcmeas.conversion_ok([0] + bits[:-1], thresholds, 20.0, 1.0) == (4, 3, False)
+    assert tdcmeas.conversion_ok(bits[1:] + [1], thresholds, 20.0, 1.0) == (2, 3, False)
+    # next to a threshold either neighbour is right, from either side
+    assert tdcmeas.conversion_ok(bits, thresholds, 25.5, 1.0)[2]
+    assert tdcmeas.conversion_ok([0] + bits[:-1], thresholds, 25.5, 1.0)[2]
+    assert tdcmeas.conversion_ok(bits, thresholds, 24.5, 1.0)[2]
+    assert not tdcmeas.conversion_ok([0, 0] + bits[:-2], thresholds, 24.5, 1.0)[2]
+    # a bubble fails even at the right edge
+    assert tdcmeas.conversion_ok([0, 0, 0, 1, 0, 1, 1, 1], thresholds, 20.0, 1.0)[2] is False
     with pytest.raises(MeasureError):
-        tdcmeas.high_skew([100 * PS], [300 * PS], 0.0, 200 * PS, PERIOD)
+        tdcmeas.conversion_ok(bits[:-1], thresholds, 20.0, 1.0)
 
 
-@pytest.mark.parametrize("rising, falling, start, end, period", [
-    (None, [1e-10], 0.0, 1e-9, PERIOD), ([0.0], [math.nan], 0.0, 1e-9, PERIOD), ([2e-10, 1e-10], [3e-10], 0.0, 1e-9, PERIOD),
-    ([0.0], [1e-10], 1e-9, 0.0, PERIOD), ([0.0], [1e-10], 0.0, 1e-9, 0.0), ([0.0], [1e-10], 0.0, math.nan, PERIOD)])
-def test_high_skew_refuses_missing_or_garbled_input(rising, falling, start, end, period):
+def test_largest_shift_in_either_order():
+    first, second = [1.0, 2.0, 3.0], [1.5, 2.0, 0.5]
+    assert tdcmeas.largest_shift(first, second) == pytest.approx(2.5)
+    assert tdcmeas.largest_shift(second, first) == pytest.approx(2.5)
     with pytest.raises(MeasureError):
-        tdcmeas.high_skew(rising, falling, start, end, period)
+        tdcmeas.largest_shift(first, second[:2])
 
 
-# stuck stages
+# bisection
 
-def test_stuck_from_finds_the_first_stuck_stage_and_its_level():
-    reads = [[0, 1, 0, 1, 1, 1], [1, 0, 1, 0, 1, 1], [0, 0, 1, 1, 1, 1]]
-    assert tdcmeas.stuck_from(reads) == (4, 1)
-    low = [[1 - bit for bit in bits] for bits in reads]
-    assert tdcmeas.stuck_from(low) == (4, 0)
-
-
-def test_stuck_from_needs_every_conversion_and_one_level():
-    # stage 5 reads 0 in one conversion only
-    assert tdcmeas.stuck_from([[0, 1, 1, 1, 1, 1], [1, 0, 1, 1, 1, 0]]) == (6, None)
-    # stages 3 and on read one level each but not the same one
-    assert tdcmeas.stuck_from([[0, 1, 1, 0, 1, 1], [1, 0, 1, 0, 1, 1]]) == (4, 1)
-    assert tdcmeas.stuck_from([[1, 1, 1], [1, 1, 1]]) == (0, 1)
-    assert tdcmeas.stuck_from([[True, False, True], [False, True, True]]) == (2, 1)
-
-
-@pytest.mark.parametrize("reads", [None, [], [[]], [[0, 1], [0, 1, 1]], [[0, 2, 1]], [[0, None, 1]], [[0, 0.5, 1]]])
-def test_stuck_from_refuses_missing_or_garbled_reads(reads):
+def test_halving_finds_a_flip_from_the_reads():
+    flip = 3.3
+    brackets = [(-12.0, 12.0), (-12.0, 12.0)]
+    for _ in range(8):
+        reads = [int((low + high) / 2 < flip) for low, high in brackets[:1]] + [1]
+        brackets = tdcmeas.halve(brackets, reads)
+    assert tdcmeas.flip(brackets[0], (-12.0, 12.0), 24.0 / 2 ** 8) == pytest.approx(flip, abs=0.1)
+    # a stage that always reads 1 flips past the bracket, which fails
     with pytest.raises(MeasureError):
-        tdcmeas.stuck_from(reads)
-
-
-# where a conversion stops agreeing with the thresholds
-
-def test_first_mismatch_of_a_conversion_that_agrees():
-    thresholds = [10.0 * index for index in range(12)]
-    assert tdcmeas.first_mismatch([0, 0, 0, 1, 1, 1, 0, 0, 0, 0, 0, 0], thresholds, [25.0]) == 12
-    # within one code still agrees, and stages past the thresholds are not read
-    assert tdcmeas.first_mismatch([0, 0, 0, 0, 1, 1, 0, 0, 0, 0, 0, 0, 1], thresholds, [25.0]) == 12
-
-
-def test_first_mismatch_takes_the_earlier_of_two_in_either_order():
-    thresholds = [10.0 * index for index in range(16)]
-    # the edge for 25 shows at 3, the one for 95 shows at 13 and not 10
-    bits = [0, 0, 0, 1, 1, 0, 0, 0, 0, 0, 0, 0, 0, 1, 1, 1]
-    assert tdcmeas.first_mismatch(bits, thresholds, [25.0, 95.0]) == 10
-    # the edge for 25 shows at 6, the one for 95 where expected
-    bits = [0, 0, 0, 0, 0, 0, 1, 1, 0, 0, 1, 1, 1, 1, 1, 1]
-    assert tdcmeas.first_mismatch(bits, thresholds, [25.0, 95.0]) == 3
-
-
-def test_first_mismatch_refuses_short_input():
+        tdcmeas.flip(brackets[1], (-12.0, 12.0), 24.0 / 2 ** 8)
     with pytest.raises(MeasureError):
-        tdcmeas.first_mismatch([0, 1], [10.0], [5.0])
+        tdcmeas.halve(brackets, [1])
+
+
+def test_halving_moves_the_low_end_on_a_one():
+    assert tdcmeas.halve([(0.0, 8.0), (0.0, 8.0)], [1, 0]) == [(4.0, 8.0), (0.0, 4.0)]
+
+
+# power
+
+def test_energy_of_a_constant_and_a_pulse():
+    times = [index * PS for index in range(101)]
+    assert tdcmeas.energy(times, [-1e-3] * 101, 1.2, 0.0, 100 * PS) == pytest.approx(1.2e-3 * 100 * PS)
+    pulse = [-2e-3 if 40 <= index <= 60 else 0.0 for index in range(101)]
+    assert tdcmeas.energy(times, pulse, 1.0, 0.0, 100 * PS) == pytest.approx(2e-3 * 21 * PS, rel=0.06)
+    # only the window counts
+    assert tdcmeas.energy(times, pulse, 1.0, 0.0, 30 * PS) == 0.0
     with pytest.raises(MeasureError):
-        tdcmeas.first_mismatch([0, 1], [10.0, 20.0, 30.0], [15.0])
+        tdcmeas.energy(times, pulse, 1.0, 50 * PS, 120 * PS)
+
+
+# threshold file
+
+def test_thresholds_file_round_trip(tmp_path):
+    path = tmp_path / "thresholds.txt"
+    found = [(-5.0 + 10.0 * index) * PS for index in range(6)]
+    tdcmeas.write_thresholds(path, found)
+    assert len(path.read_text().split("\n")) == 7
+    assert tdcmeas.read_thresholds(path, 6) == [pytest.approx(value, rel=1e-6) for value in found]
+
+
+@pytest.mark.parametrize("text", ["1e-12\n2e-12\n", "1e-12\n2e-12\nx\n", "1e-12\n3e-12\n2e-12\n", "1e-12\nnan\n3e-12\n"])
+def test_thresholds_file_refuses_a_short_or_garbled_file(tmp_path, text):
+    path = tmp_path / "thresholds.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        tdcmeas.read_thresholds(path, 3)
+
+
+def test_thresholds_file_missing(tmp_path):
+    with pytest.raises(OSError):
+        tdcmeas.read_thresholds(tmp_path / "none.txt", 3)

@@ -40,6 +40,11 @@ module tb_loop;
   real    step_after_ps = 0.0;
   real    static_bound_ps = -1.0;
   integer expect_period = 0;
+  integer expect_quiet = 0;
+  integer quiet_bound = 8;
+  integer preset_zero_error = 0;
+  integer preset_span_error = 0;
+  integer period_by = -1;
   integer cycle = 0;
 
   // Model bench hooks: traces, reset release, preset codes, gap return, reference modulation, drift schedule
@@ -64,7 +69,9 @@ module tb_loop;
   logic        fref = 1'b0;
   logic        ckr;
   logic        rst_n;
-  logic [63:0] tdc_q;
+  logic [55:0] tdc_q;
+  logic        tdc_span;
+  logic        tdc_zero;
   logic [4:0]  r;
   logic [4:0]  f;
   logic [5:0]  fcw = 6'd31;
@@ -72,6 +79,8 @@ module tb_loop;
   logic [6:0]  preset_pvt = '0;
   logic [6:0]  preset_acq = '0;
   logic [6:0]  preset_trk = 7'd32;
+  logic [7:0]  preset_zero = '0;
+  logic [7:0]  preset_span = '0;
   logic [6:0]  pvt_c;
   logic [127:0] acq_c;
   logic [63:0] trk_c;
@@ -131,6 +140,8 @@ module tb_loop;
   tdc_model tdc (
     .fref       (fref),
     .bubbles    (bubbles_on),
+    .span       (tdc_span),
+    .zero       (tdc_zero),
     .phase_base (phase_base),
     .time_base  (time_base),
     .freq_hz    (freq_hz),
@@ -155,14 +166,22 @@ module tb_loop;
   real    lock_rose_ps = -1.0;
   real    relock_error_ps = 20.0;
   integer readings_at_search = -1;
+  real    estimate_at_search = 0.0;
+  real    true_at_search = 0.0;
+  integer spans_in_lock = 0;
+  integer trk_step_max = 0;
+  integer trk_before = -1;
   logic   tracked = 1'b0;
+  integer corrected_at = -1;
+  integer period_seen = -1;
+  string  estimates = "";
 
   // Lock flag, loss and restarts
   always @(negedge lock) lock_fell_ps = $realtime;
   always @(posedge lock) lock_rose_ps = $realtime;
 
   always @(posedge ckr)
-    if (dut.advance) begin
+    if (dut.fresh) begin
       if (dut.loss) losses++;
       if (dut.gear[1]) tracked = 1'b1;
       else if (tracked && dut.gear == 2'd0) begin
@@ -182,19 +201,65 @@ module tb_loop;
 
   // Banks must not move while the vernier converts
   always @(posedge ckr)
-    if (ckr_rise_ps < tdc.delay_ps[tdc.last_reading])
+    if (ckr_rise_ps < tdc.threshold_ps[tdc.last_reading])
       fail($sformatf("ckr at %.1f ps inside the TDC window", ckr_rise_ps));
+
+  // Lock boundary of the logic: the threshold of its lock stage, less the line offset
+  function automatic real boundary_ps(integer stage);
+    return tdc.threshold_ps[stage] - tdc.line_ps;
+  endfunction
+
+  // Stage whose threshold lies nearest half the true period after the zero
+  function automatic integer true_lock_stage(real period_ps);
+    integer best;
+    best = 0;
+    for (int i = 1; i < tdc.STAGES; i++)
+      if (magnitude(boundary_ps(i) - period_ps / 2) < magnitude(boundary_ps(best) - period_ps / 2)) best = i;
+    return best;
+  endfunction
+
+  // Period estimate in TDC steps, and the true period in mean steps of the line
+  function automatic real estimate_steps();
+    return dut.period / 32.0;
+  endfunction
+
+  // The true period as the line counts it: stage positions of a period and of
+  // nothing after the line offset, between thresholds by interpolation
+  function automatic real stage_at(real d_ps);
+    integer i;
+    i = 0;
+    while (i < tdc.STAGES - 2 && d_ps >= tdc.threshold_ps[i + 1]) i++;
+    return i + (d_ps - tdc.threshold_ps[i]) / (tdc.threshold_ps[i + 1] - tdc.threshold_ps[i]);
+  endfunction
+
+  function automatic real true_steps();
+    return stage_at(1.0e12 / freq_hz + tdc.line_ps) - stage_at(tdc.line_ps);
+  endfunction
+
+  function automatic real mean_steps();
+    return 1.0e12 / freq_hz / tdc.mean_step_ps();
+  endfunction
+
+  // What tdc_decode reports for a delay D: 2k - 1 for the first stage k that D
+  // lies below, 0 below stage 0 and 111 beyond the line
+  function automatic integer reading_at(real d_ps);
+    for (int s = 0; s < tdc.STAGES; s++)
+      if (d_ps < tdc.threshold_ps[s]) return s == 0 ? 0 : 2 * s - 1;
+    return 2 * tdc.STAGES - 1;
+  endfunction
+
+  // Period in half steps as the span and zero readings give it now
+  function automatic integer readings_period();
+    return reading_at(1.0e12 / freq_hz + tdc.line_ps) - reading_at(tdc.line_ps);
+  endfunction
 
   // Time from fref to the next rising ckv edge, against the lock boundary
   function automatic real lock_error_ps(real t_f);
     real ph, period_ps, tau_edge, e;
-    integer p, lock_code;
     ph        = phase_at(phase_base, time_base, freq_hz, t_f);
     period_ps = 1.0e12 / freq_hz;
     tau_edge  = ($floor(ph) + 1.0 - ph) * period_ps;
-    p         = dut.period;
-    lock_code = p - p / 2 - 1;
-    e         = tau_edge - tdc.delay_ps[lock_code];
+    e         = tau_edge - boundary_ps(dut.lock_stage);
     if (e > period_ps / 2) e -= period_ps;
     if (e < -period_ps / 2) e += period_ps;
     return e;
@@ -219,12 +284,7 @@ module tb_loop;
 
   // Lock point that the true period would give, against the one the estimate gives
   function automatic real static_shift_ps();
-    real mean_step;
-    integer p_true;
-    mean_step = (tdc.delay_ps[63] - tdc.delay_ps[0]) / 63.0;
-    p_true    = $rtoi(1.0e12 / freq_hz / mean_step + 0.5);
-    if (p_true > 64) p_true = 64;
-    return tdc.delay_ps[dut.period - dut.period / 2 - 1] - tdc.delay_ps[p_true - p_true / 2 - 1];
+    return boundary_ps(dut.lock_stage) - boundary_ps(true_lock_stage(1.0e12 / freq_hz));
   endfunction
 
   // Each line gives the time from fref n to ckv edge first + FCW (n - 1), where first is the first
@@ -240,8 +300,8 @@ module tb_loop;
     ideal = phase_first + fcw_word * (n - 1);
     edge_ps = (ideal - ph) * 1.0e12 / freq_hz;
     if (trace != 0)
-      $fwrite(trace, "%0d %0d %.4f %.4f %0d %0d %.4f %0d %0d %0d %0d\n", n, mode, error_ps, edge_ps, $signed(phe),
-              dut.period, static_shift_ps(), 7'(~pvt_c), 128 - $countones(acq_c), 64 - $countones(trk_c), restarts);
+      $fwrite(trace, "%0d %0d %.4f %.4f %0d %.4f %.4f %0d %0d %0d %0d\n", n, mode, error_ps, edge_ps, $signed(phe),
+              estimate_steps(), static_shift_ps(), 7'(~pvt_c), 128 - $countones(acq_c), 64 - $countones(trk_c), restarts);
     if (subtrace != 0) begin
       for (int m = 0; m < subsamples; m++) begin
         real t;
@@ -391,7 +451,7 @@ module tb_loop;
     string  gap_text;
     string  kdco_text;
     real t_f, period_ps, best_err, hz;
-    integer best_pvt, best_acq, best_trk, dut_period;
+    integer best_pvt, best_acq, best_trk;
 
     void'($value$plusargs("name=%s", name));
     void'($value$plusargs("cycles=%d", cycles));
@@ -424,6 +484,11 @@ module tb_loop;
     void'($value$plusargs("step_after_ps=%f", step_after_ps));
     void'($value$plusargs("static_bound_ps=%f", static_bound_ps));
     void'($value$plusargs("expect_period=%d", expect_period));
+    void'($value$plusargs("expect_quiet=%d", expect_quiet));
+    void'($value$plusargs("quiet_bound=%d", quiet_bound));
+    void'($value$plusargs("preset_zero_error=%d", preset_zero_error));
+    void'($value$plusargs("preset_span_error=%d", preset_span_error));
+    void'($value$plusargs("period_by=%d", period_by));
     void'($value$plusargs("trace=%s", trace_file));
     void'($value$plusargs("subtrace=%s", subtrace_file));
     void'($value$plusargs("subsamples=%d", subsamples));
@@ -493,6 +558,12 @@ module tb_loop;
     dco.set_freq(0.0, dco.bank_hz());
     model_check = 1'b1;
     counter_run = 1'b1;
+
+    // Preset readings: the zero and span conversions at the starting period
+    if (preset) begin
+      preset_zero = 8'(reading_at(tdc.line_ps) + preset_zero_error);
+      preset_span = 8'(reading_at(1.0e12 / freq_hz + tdc.line_ps) + preset_span_error);
+    end
     if (preset && first_edge_ps >= 0.0) begin
       dco.phase_base = -(TREF_PS + first_edge_ps) * freq_hz * 1.0e-12;
       dco.phase_base = dco.phase_base - $floor(dco.phase_base);
@@ -500,8 +571,7 @@ module tb_loop;
     end else if (preset) begin
       // First fref sees the next rising edge preset_error_ps from the lock target
       period_ps  = 1.0e12 / freq_hz;
-      dut_period = $rtoi(period_ps / step_ps + 0.5);
-      target_ps  = tdc.delay_ps[dut_period - dut_period / 2 - 1];
+      target_ps  = boundary_ps(true_lock_stage(period_ps));
       dco.phase_base = -(TREF_PS + target_ps + preset_error_ps) * freq_hz * 1.0e-12;
       dco.phase_base = dco.phase_base - $floor(dco.phase_base);
       dco.time_base  = 0.0;
@@ -537,8 +607,11 @@ module tb_loop;
         step_ps = step_after_ps;
         if (lock_ps < step_ps) lock_ps = step_ps;
       end
-      if (dut.u_sequencer.state == 3'd2 && readings_at_search < 0)
+      if (dut.u_sequencer.state == 3'd2 && readings_at_search < 0) begin
         readings_at_search = dut.readings;
+        estimate_at_search = estimate_steps();
+        true_at_search     = true_steps();
+      end
 
       // FCW write at a given cycle of the first search
       if (dut.u_sequencer.state == 3'd2 && restarts == 0 && fcw_change_search >= 0) begin
@@ -572,8 +645,31 @@ module tb_loop;
       end else begin
         settled_at = -1;
       end
+      if (lock && mode == 2'd3) begin
+        if (trk_before >= 0 && magnitude(64 - $countones(trk_c) - trk_before) > trk_step_max)
+          trk_step_max = $rtoi(magnitude(64 - $countones(trk_c) - trk_before));
+        trk_before = 64 - $countones(trk_c);
+        if (tdc.last_kind == 2) spans_in_lock++;
+      end else begin
+        trk_before = -1;
+      end
       if (lock && lock_rise_cycle < 0) lock_rise_cycle = n;
       if (!lock) lock_rise_cycle = -1;
+
+      // Estimate against the readings, and each change of it
+      if (period_by > 0) begin
+        if (magnitude(dut.period / 16.0 - readings_period()) <= 0.5) begin
+          if (corrected_at < 0) corrected_at = n;
+        end else begin
+          corrected_at = -1;
+        end
+        if (dut.reset_n && dut.period != period_seen) begin
+          if (estimates != "") estimates = {estimates, ", "};
+          estimates = {estimates, $sformatf("%.2f at %0d", estimate_steps(), n)};
+          period_seen = dut.period;
+        end
+      end
+
       if (gap_at > 0 && n >= gap_at + gap_cycles) begin
         if (magnitude(error_ps) <= relock_error_ps) begin
           if (relock_at < 0) relock_at = n;
@@ -583,9 +679,9 @@ module tb_loop;
       end
 
       if (verbose || n % 50 == 0)
-        $display("%s n=%0d mode=%0d pvt=%0d acq=%0d trk=%0d f=%.4f MHz err=%.2f ps phe=%0d P=%0d",
+        $display("%s n=%0d mode=%0d pvt=%0d acq=%0d trk=%0d f=%.4f MHz err=%.2f ps phe=%0d P=%.2f",
                  name, n, mode, 7'(~pvt_c), 128 - $countones(acq_c), 64 - $countones(trk_c),
-                 freq_hz / 1.0e6, error_ps, $signed(phe), dut.period);
+                 freq_hz / 1.0e6, error_ps, $signed(phe), estimate_steps());
 
       // Bank bookkeeping
       if (mode == 2'd3 || mode == 2'd2) begin
@@ -623,23 +719,42 @@ module tb_loop;
 
     // Static shift: the locked edge against the boundary that the true period would give
     begin
-      real ph, tau_edge, shift;
-      integer p_true;
+      real shift;
       period_ps = 1.0e12 / freq_hz;
-      ph        = phase_at(phase_base, time_base, freq_hz, $realtime);
-      p_true    = $rtoi(period_ps / step_ps + 0.5);
-      shift     = lock_error_ps(cycles * TREF_PS) + tdc.delay_ps[dut.period - dut.period / 2 - 1]
-                  - tdc.delay_ps[p_true - p_true / 2 - 1];
+      shift     = lock_error_ps(cycles * TREF_PS) + static_shift_ps();
       if (static_bound_ps > 0.0) begin
-        kdco_text = {kdco_text, $sformatf(", period estimate %0d against %0d steps, static shift %.1f ps",
-                                          dut.period, p_true, shift)};
+        kdco_text = {kdco_text, $sformatf(", static shift %.1f ps", shift)};
         if (magnitude(shift) > static_bound_ps)
           fail($sformatf("static shift %.1f ps beyond %.0f ps", shift, static_bound_ps));
       end
-      if (expect_period && (dut.period > p_true + 1 || dut.period < p_true - 1))
-        fail($sformatf("period estimate %0d, true %0d steps", dut.period, p_true));
+      if (expect_period || static_bound_ps > 0.0)
+        kdco_text = {kdco_text, $sformatf(", period estimate %.2f against %.2f steps of the line (%.2f mean steps, zero %.2f half steps, %0d readings)",
+                                          estimate_steps(), true_steps(), mean_steps(), dut.zero / 16.0, dut.readings)};
+      if (expect_period && magnitude(estimate_steps() - true_steps()) > 1.0)
+        fail($sformatf("period estimate %.2f steps, true %.2f steps", estimate_steps(), true_steps()));
       if (readings_at_search >= 0)
-        kdco_text = {kdco_text, $sformatf(", %0d two-edge readings before the search", readings_at_search)};
+        kdco_text = {kdco_text, $sformatf(", %0d period readings before the search, estimate %.2f against %.2f steps then",
+                                          readings_at_search, estimate_at_search, true_at_search)};
+      if (expect_period && readings_at_search >= 0 && magnitude(estimate_at_search - true_at_search) > 1.0)
+        fail($sformatf("period estimate %.2f steps at the search, true %.2f steps", estimate_at_search, true_at_search));
+    end
+
+    // A wrong preset must give way to the readings within period_by cycles
+    if (period_by > 0) begin
+      kdco_text = {kdco_text, $sformatf(", estimate in steps %s, within a quarter step of the readings (%.1f steps) from cycle %0d",
+                                        estimates, readings_period() / 2.0, corrected_at)};
+      if (corrected_at < 0)
+        fail($sformatf("estimate %.2f steps at the end, the readings give %.1f", estimate_steps(), readings_period() / 2.0));
+      else if (corrected_at > period_by)
+        fail($sformatf("estimate within a quarter step of the readings only from cycle %0d, bound %0d", corrected_at, period_by));
+    end
+
+    // Period conversions in lock and the largest move of the tracking code from one cycle to the next
+    if (expect_quiet) begin
+      kdco_text = {kdco_text, $sformatf(", %0d period conversions in lock, tracking code moved at most %0d",
+                                        spans_in_lock, trk_step_max)};
+      if (spans_in_lock == 0) fail("no period conversion in lock");
+      if (trk_step_max > quiet_bound) fail($sformatf("tracking code moved %0d in one cycle in lock", trk_step_max));
     end
 
     if (trace != 0) $fclose(trace);
@@ -682,8 +797,8 @@ module tb_loop;
                              lock_fell_ps / 1000.0 - gap_at * TREF_PS / 1000.0,
                              $rtoi((lock_rose_ps - (gap_at + gap_cycles) * TREF_PS) / TREF_PS),
                              relock_at - (gap_at + gap_cycles));
-      $display("PASS %s: within %.1f ps from cycle %0d (bound %0d), lock flag from %0d, final error %.2f ps, P=%0d, acq %0d..%0d, losses %0d, restarts %0d%s%s",
-               name, lock_ps, settled_at, lock_by, lock_rise_cycle, error_ps, dut.period, acq_seen_min, acq_seen_max,
+      $display("PASS %s: within %.1f ps from cycle %0d (bound %0d), lock flag from %0d, final error %.2f ps, P=%.2f, acq %0d..%0d, losses %0d, restarts %0d%s%s",
+               name, lock_ps, settled_at, lock_by, lock_rise_cycle, error_ps, estimate_steps(), acq_seen_min, acq_seen_max,
                losses, restarts, gap_text, kdco_text);
     end
     $finish;

@@ -5,7 +5,7 @@ module tb_reset;
 
   logic        ckr;
   logic        rst_n;
-  logic [63:0] tdc_q;
+  logic [55:0] tdc_q;
   logic [4:0]  r;
   logic [4:0]  f;
   logic [5:0]  fcw;
@@ -13,6 +13,8 @@ module tb_reset;
   logic [6:0]  preset_pvt;
   logic [6:0]  preset_acq;
   logic [6:0]  preset_trk;
+  logic [7:0]  preset_zero;
+  logic [7:0]  preset_span;
   logic        ckv_div;
   logic [6:0]  pvt_c;
   logic [127:0] acq_c;
@@ -29,19 +31,22 @@ module tb_reset;
   logic [15:0] reg_wdata;
   logic [15:0] reg_rdata;
   logic        reg_busy;
+  logic        tdc_span;
+  logic        tdc_zero;
 
   ragvane_logic dut (.*);
 
   // Wrapper driven from the same nets
-  wire [103:0] din = {ckr, rst_n, tdc_q, r, f, fcw, preset_en, preset_pvt, preset_acq, preset_trk};
-  wire [31:0]  dout0, dout1, dout2, dout3, dout4, dout5;
-  wire [23:0]  dout6;
+  wire [111:0] din = {ckr, rst_n, tdc_q, r, f, fcw, preset_en, preset_pvt, preset_acq, preset_trk, preset_zero,
+                      preset_span};
+  wire [31:0] dout0, dout1, dout2, dout3, dout4, dout5;
+  wire [25:0] dout6;
 
   ragvane_cosim u_cosim (
-    .din0  (din[103:72]),
-    .din1  (din[71:40]),
-    .din2  (din[39:8]),
-    .din3  (din[7:0]),
+    .din0  (din[111:80]),
+    .din1  (din[79:48]),
+    .din2  (din[47:16]),
+    .din3  (din[15:0]),
     .dout0 (dout0),
     .dout1 (dout1),
     .dout2 (dout2),
@@ -58,7 +63,8 @@ module tb_reset;
 
   task automatic check(string when);
     logic [511:0] all;
-    all = {pvt_c, acq_c, trk_c, trk_d, mode, phe, cal_fail, lock, ref_lost, reg_rdata, reg_busy, dout0, dout1, dout2, dout3, dout4, dout5, dout6};
+    all = {pvt_c, acq_c, trk_c, trk_d, mode, phe, cal_fail, lock, ref_lost, reg_rdata, reg_busy, tdc_span, tdc_zero,
+           dout0, dout1, dout2, dout3, dout4, dout5, dout6};
     checks++;
     if ($isunknown(all)) begin
       unknown++;
@@ -91,7 +97,7 @@ module tb_reset;
     #100;
     rst_n      = 1'b0;
     ckr        = 1'b0;
-    tdc_q      = 64'h0000_ffff_0000_ffff;
+    tdc_q      = 56'h00_ffff_ffff_0000;
     r          = 5'd3;
     f          = 5'd2;
     fcw        = 6'd31;
@@ -99,6 +105,10 @@ module tb_reset;
     preset_pvt = 7'd55;
     preset_acq = 7'd96;
     preset_trk = 7'd40;
+
+    // Without a preset the preset readings must not matter, so they stay unknown
+    preset_zero = preset_case ? 8'd1 : 'x;
+    preset_span = preset_case ? 8'd81 : 'x;
     #1;
     check("right after reset asserted");
 
@@ -113,7 +123,7 @@ module tb_reset;
     // Release and run the loop open with a sweeping snapshot
     rst_n = 1'b1;
     for (int n = 0; n < 400; n++) begin
-      tdc_q = 64'hffff_0000_ffff_0000 >> (n % 40);
+      tdc_q = 56'hff_ffff_ffff_ffff << (n % 60);
       r = 5'(n);
       f = 5'(n);
       #4999 ckr = 1'b1;
