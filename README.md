@@ -3,7 +3,8 @@
 Ragvane is an all-digital PLL for the general clock generator of a system on chip, on IHP SG13G2 1.2 V CMOS. It
 multiplies a 100 MHz reference by a frequency command word (FCW) of 31 or 32 and delivers a 3.1 or 3.2 GHz CMOS
 clock from an LC digitally controlled oscillator (DCO). Phase is measured in oscillator cycles: a 5-bit counter
-gives the whole cycles and a 64-stage vernier TDC the fraction, so the loop cannot settle on a wrong multiple. The
+gives the whole cycles and a 56-stage vernier TDC on single edges the fraction, so the loop cannot settle on a wrong
+multiple. The TDC also measures the oscillator period in its own steps every 16 reference cycles. The
 loop tunes the DCO in three modes, each on its own capacitor bank (PVT, acquisition, tracking), and shifts the
 filter's gears at each change with the phase carried over, so that relock after clock gating is fast.
 
@@ -16,10 +17,10 @@ with Icarus Verilog.
         │                   ▲                                                 ▼
         └──► TDC (start)    │ ckv            ┌──────── logic (SystemVerilog, clk = ckr) ────────┐
              TDC (stop) ◄───┤                │ TDC decode and normalisation, phase detector,    │
-             tdc_q[63:0] ───┼──────────────► │ PI filter with gears, PVT search,                │
+             tdc_q[55:0] ───┼──────────────► │ PI filter with gears, PVT search,                │
              counter ◄──────┤  cnt[4:0]      │ mode sequencer, bank encoders and dither         │
                             │                └──────┬────────────┬────────────┬─────────────────┘
-        buffer (CML→CMOS) ◄─┴── ckv                 │ pvt[6:0]   │ acq[31:0]  │ trk[63:0], trk_d
+        buffer (CML→CMOS) ◄─┴── ckv                 │ pvt[6:0]   │ acq[127:0] │ trk[63:0], trk_d
               ▲                                     ▼ kit inverters (bank drivers)
               └──────── tank_p/tank_n ◄── DCO core + coil (pi model) + PVT, acquisition, tracking banks
 ```
