@@ -2,6 +2,7 @@
 
 import math
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -17,15 +18,24 @@ STEP_LIMIT = 20e-12
 LOAD = "3f"
 REFERENCE = 10e-9
 
-# Each conversion is read at the logic's latest capture, 6 ns after fref. fref stays high until every
-# start stage has passed at slow, and the next conversion waits until both lines are low again.
-HIGH = 4.3e-9
-SPACING = 8.4e-9
-FIRST = 1.5e-9
-CAPTURE = 6e-9
+# fref stays high until the last stage has decided at the corner, as in the phase bench, and low for
+# long enough that ckr can fall and the modes can change. After the normal conversion it stays low until
+# both lines have returned, so that the conversion's energy is whole.
+HIGH = {"typical": 3.25e-9, "slow": 4.6e-9, "fast": 2.7e-9}
+LOW = 1.6e-9
+RETURN = 0.3e-9
+MODE_LEAD = 0.25e-9
+# The idle power is taken just before the first conversion, once the operating point has settled.
+FIRST = 2.5e-9
+SETTLING = 0.05
+# The logic can capture from 0.3 ns after fref falls until the next conversion starts, so every output
+# must hold its level over all of that.
+CAPTURE = 0.3e-9
+# At a 10 or 20 ps maximum step the stop line's lead drifted by 2 to 7 ps over the 56 stages against
+# this step, so the line keeps it.
+MAX_STEP = "5p"
 # mode and the fraction of a ckv period from fref to the next rising ckv edge
 CONVERSIONS = (("normal", 0.3), ("span", 0.55), ("zero", 0.8))
-SWITCH = 0.3e-9
 # a snapshot may show either code next to a threshold closer than this to its delay
 MARGIN = 1e-12
 
@@ -35,15 +45,33 @@ MARGIN = 1e-12
 SHAPE = 50e-12
 GRID = 5e-12
 FINE = 0.5e-12
-FAR = 60e-12
+FAR = 30e-12
 BRACKET = 8e-12
 HALVINGS = 5
 COPY_START = 0.15e-9
 COPY_GAP = 0.15e-9
+COPY_STEP = "20p"
 # A copy's latch closes as late after its start edge as in the line, but at most LATCH, which is far
 # longer than any arbiter takes to resolve outside a fraction of a picosecond around its threshold.
+# The far conversion resolves at once, so its latch closes after PREVIOUS_HOLD. The copy is read READ
+# after the second latch closes, and its lines stay high, since nothing after that can change the latch.
 LATCH = 1e-9
+PREVIOUS_HOLD = 0.4e-9
+READ = 0.2e-9
+# A deck's CPU for each copy grows with its size, so the copies are split into decks of at most COPIES,
+# run DECKS at a time.
+COPIES = 36
 DECKS = 3
+
+# Two stages, on a rising and a falling node, are searched over the whole bracket first. The other
+# stages start from a narrow bracket around them, which three halvings bring to the same resolution,
+# and a stage whose flip lies outside it is searched again over the whole bracket.
+NARROW = 2e-12
+NARROW_HALVINGS = 3
+
+# ngspice CPU seconds by part
+SPENT = {"line": 0.0, "copies": 0.0}
+SPENT_LOCK = threading.Lock()
 
 
 def node(line, index):
@@ -60,13 +88,28 @@ def tap(stage):
     return stage + 2
 
 
-def schedule():
-    """(fref source edges, ckv edge indices) that put each conversion's fraction of a period after fref."""
-    edges = []
-    for number, (mode, fraction) in enumerate(CONVERSIONS):
-        count = round((FIRST + number * SPACING) / PERIOD)
+def high_time():
+    name = spice.corner()["corner"]
+    if name not in HIGH:
+        raise tdcmeas.MeasureError(f"no fref high time for corner {name}")
+    return HIGH[name]
+
+
+def schedule(high):
+    """fref source edges that put each conversion's fraction of a ckv period before the next rising ckv edge."""
+    edges, earliest = [], FIRST
+    for mode, fraction in CONVERSIONS:
+        count = math.ceil(earliest / PERIOD + fraction)
         edges.append((count - fraction) * PERIOD + EDGE / 2)
+        earliest = edges[-1] + high + (high + RETURN if mode == "normal" else LOW)
     return edges
+
+
+def windows(edges, high):
+    """(start, end) of each conversion's capture window, and the end of the run."""
+    stop = edges[-1] + high + LOW
+    ends = [moment - EDGE / 2 for moment in edges[1:]] + [stop - EDGE / 2]
+    return [(moment + high + CAPTURE, end) for moment, end in zip(edges, ends)], stop
 
 
 def levels(points, vdd):
@@ -74,12 +117,12 @@ def levels(points, vdd):
 
 
 def mode_points(edges, bit):
-    """A mode input, steady from before each fref edge until the conversion is read."""
+    """A mode input that changes shortly before each fref edge, once the previous conversion is captured."""
     wanted = [int(mode == bit) for mode, fraction in CONVERSIONS]
     points = [(0.0, wanted[0])]
     for number in range(1, len(wanted)):
-        moment = edges[number - 1] + CAPTURE + SWITCH
-        points += [(moment, wanted[number - 1]), (moment + EDGE, wanted[number])]
+        moment = edges[number] - MODE_LEAD
+        points += [(moment - EDGE / 2, wanted[number - 1]), (moment + EDGE / 2, wanted[number])]
     return points
 
 
@@ -98,13 +141,13 @@ def nodesets(prefix="xtdc.xarbiter", stages=STAGES, launchers=True):
     return "\n".join(".nodeset " + " ".join(nodes[part::8]) for part in range(8) if nodes[part::8])
 
 
-def line_deck():
-    edges = schedule()
+def line_deck(high):
+    edges = schedule(high)
     vdd = spice.corner()["vdd"]
     fref = [(0.0, 0)]
     for moment in edges:
-        fref += [(moment - EDGE / 2, 0), (moment + EDGE / 2, 1), (moment + HIGH - EDGE / 2, 1), (moment + HIGH + EDGE / 2, 0)]
-    stop = edges[-1] + CAPTURE + 0.2e-9
+        fref += [(moment - EDGE / 2, 0), (moment + EDGE / 2, 1), (moment + high - EDGE / 2, 1), (moment + high + EDGE / 2, 0)]
+    stop = windows(edges, high)[1]
     pins = " ".join(f"q{index}" for index in range(STAGES))
     loads = "\n".join(f"XCq{index} q{index} vss cparasitic c={LOAD}\nXlogic{index} logic{index} q{index} vdd vss sg13g2_buf_1"
                       for index in range(STAGES))
@@ -132,7 +175,7 @@ Xtdc tdcvdd vss fref ckv span zero {pins} tdc
 .option method=trap
 .control
 set num_threads=1
-tran 1p {stop:.6e} 0 5p
+tran 1p {stop:.6e} 0 {MAX_STEP}
 {spice.wrdata_commands("line.txt", line_vectors())}
 .endc
 """
@@ -174,12 +217,11 @@ def conversions(table, vdd):
     return found
 
 
-def snapshot(table, moment, vdd):
-    """The stage levels at moment, and whether every output sat within 10% of a rail."""
+def snapshot(table, start, end, vdd):
+    """The stage levels at start, and whether every output held within 10% of its rail until end."""
     times = table["times"]
-    values = [tdcmeas.value_at(times, wave(table, f"q{index}"), moment) for index in range(STAGES)]
-    clean = all(value < 0.1 * vdd or value > 0.9 * vdd for value in values)
-    return [int(value > vdd / 2) for value in values], clean
+    levels = [tdcmeas.held_level(times, wave(table, f"q{index}"), start, end, vdd) for index in range(STAGES)]
+    return [level or 0 for level in levels], None not in levels
 
 
 # arbiter copies
@@ -238,44 +280,46 @@ def recorded(table, found, vdd):
 
 
 def copy_deck(line, cases, name):
-    """One copy per (stage, previous lead, lead) case. The returns follow the enable's close, so a
-    request that falls late cannot be latched, as in the line."""
-    backs = [line["stages"][stage]["margin"] + COPY_GAP for stage, before, lead in cases]
-    second = COPY_START + max(backs) + 2 * FAR + COPY_GAP + 2 * SHAPE
-    end = second + max(backs) + 2 * FAR
+    """One copy per (stage, previous lead, lead) case. The returns of the far conversion follow the
+    enable's close, so a request that falls late cannot be latched, as in the line."""
+    holds = [min(line["stages"][stage]["margin"], PREVIOUS_HOLD) for stage, before, lead in cases]
+    second = COPY_START + max(holds) + 2 * COPY_GAP + 2 * FAR + 2 * SHAPE
+    end = second + max(line["stages"][stage]["margin"] for stage, before, lead in cases) + SHAPE + READ
     body = ["Vdd vdd 0 {vdd}", "Vss vss 0 0"]
-    for number, ((stage, before, lead), back) in enumerate(zip(cases, backs)):
+    for number, ((stage, before, lead), hold) in enumerate(zip(cases, holds)):
         kind = "rise" if rises(tap(stage)) else "fall"
         item = line["stages"][stage]
+        back = hold + COPY_GAP
         body.append(f"Xcopy{number} start{number} stop{number} en{number} q{number} vdd vss tdc_arbiter_{kind}")
         body.append(f"XCq{number} q{number} vss cparasitic c={LOAD}")
-        starts = [(COPY_START, item["start"][0]), (COPY_START + back, item["start"][1]),
-                  (second, item["start"][0]), (second + back, item["start"][1])]
+        starts = [(COPY_START, item["start"][0]), (COPY_START + back, item["start"][1]), (second, item["start"][0])]
         stops = [(COPY_START + before, item["stop"][0]), (COPY_START + before + back, item["stop"][1]),
-                 (second + lead, item["stop"][0]), (second + lead + back, item["stop"][1])]
-        enables = [(COPY_START + item["margin"], line["close"]), (second - COPY_GAP, line["open"]),
+                 (second + lead, item["stop"][0])]
+        enables = [(COPY_START + hold, line["close"]), (second - COPY_GAP, line["open"]),
                    (second + item["margin"], line["close"])]
         body.append(f"Vstart{number} start{number} vss pwl({pwl(starts)})")
         body.append(f"Vstop{number} stop{number} vss pwl({pwl(stops)})")
         body.append(f"Ven{number} en{number} vss pwl({pwl(enables)})")
     vectors = [f"v(q{number})" for number in range(len(cases))]
     body.append(nodesets("xcopy", len(cases), launchers=False))
-    body += [".option method=trap", ".control", "set num_threads=1", f"tran 1p {end:.5e} 0 10p",
+    body += [".option method=trap", ".control", "set num_threads=1", f"tran 1p {end:.5e} 0 {COPY_STEP}",
              spice.wrdata_commands(f"{name}.txt", vectors), ".endc"]
     return spice.deck(f"* tdc arbiter copies, {name}", "\n".join(body)), second - COPY_GAP / 2, end
 
 
 def decide(line, cases, run, vdd):
-    """Each case's previous and own decision, 1 where the stop edge won. The cases are split over a few
-    decks that run at once."""
-    size = -(-len(cases) // DECKS)
+    """Each case's previous and own decision, 1 where the stop edge won. The cases are split over decks
+    of equal size that run a few at a time."""
+    size = -(-len(cases) // -(-len(cases) // COPIES))
     parts = [cases[start:start + size] for start in range(0, len(cases), size)]
     found = [None] * len(parts)
 
     def one(number):
         name = f"copies{run}_{number}"
         text, before, end = copy_deck(line, parts[number], name)
-        spice.run(text, name)
+        spent = spice.run_timed(text, name)[1]
+        with SPENT_LOCK:
+            SPENT["copies"] += spent
         names, columns = tdcmeas.read_table(Path(spice.corner()["dir"]) / f"{name}.txt")
         times = columns[names[0]]
         found[number] = [(int(tdcmeas.value_at(times, columns[f"v(q{index})"], before) > vdd / 2),
@@ -286,35 +330,86 @@ def decide(line, cases, run, vdd):
     return [item for part in found for item in part]
 
 
+def search(line, keys, outers, halvings, tag, vdd):
+    """{(stage, previous read): lead at the flip} by halving each key's outer bracket. A flip that stays
+    at either end of its bracket is left out."""
+    brackets = dict(outers)
+    for run in range(halvings):
+        cases = [(stage, -FAR if previous else FAR, sum(brackets[stage, previous]) / 2) for stage, previous in keys]
+        found = decide(line, cases, f"{tag}{run}", vdd)
+        for (stage, before, lead), (previous, read) in zip(cases, found):
+            if previous != (before < 0):
+                raise tdcmeas.MeasureError(f"stage {stage}: the copy's previous conversion read {previous}")
+        halved = tdcmeas.halve([brackets[key] for key in keys], [read for previous, read in found])
+        brackets.update(zip(keys, halved))
+    flips = {}
+    for key in keys:
+        low, high = outers[key]
+        try:
+            flips[key] = tdcmeas.flip(brackets[key], outers[key], (high - low) / 2 ** (halvings + 1))
+        except tdcmeas.MeasureError:
+            pass
+    return flips
+
+
+def pilot_stages():
+    """A stage on a rising node and one on a falling node, near the middle of the line."""
+    return (STAGES // 2 - 1, STAGES // 2)
+
+
 def thresholds(line, vdd, previous_reads=(1, 0)):
     """Each stage's threshold in fref-to-ckv delay, one list for each previous read: measured after a
     conversion that read 1 at that stage, and after one that read 0."""
-    outer = (-BRACKET, BRACKET)
-    brackets = {previous: [outer] * STAGES for previous in previous_reads}
-    for run in range(HALVINGS):
-        cases = [(stage, -FAR if previous else FAR, sum(brackets[previous][stage]) / 2)
-                 for previous in previous_reads for stage in range(STAGES)]
-        found = decide(line, cases, run, vdd)
-        for number, ((stage, before, lead), (previous, read)) in enumerate(zip(cases, found)):
-            if previous != (before < 0):
-                raise tdcmeas.MeasureError(f"stage {stage}: the copy's previous conversion read {previous}")
-        for part, previous in enumerate(previous_reads):
-            reads = found[part * STAGES:(part + 1) * STAGES]
-            brackets[previous] = tdcmeas.halve(brackets[previous], [read for before, read in reads])
+    wide = (-BRACKET, BRACKET)
+
+    # pilot stages over the whole bracket
+    keys = [(stage, previous) for previous in previous_reads for stage in pilot_stages()]
+    flips = search(line, keys, {key: wide for key in keys}, HALVINGS, "pilot", vdd)
+    missing = [key for key in keys if key not in flips]
+    if missing:
+        raise tdcmeas.MeasureError(f"stage {missing[0][0]}: no flip inside {-BRACKET * 1e12:.1f} to "
+                                   f"{BRACKET * 1e12:.1f} ps")
+
+    # every other stage from a narrow bracket
+    centres = {previous: sum(flips[stage, previous] for stage in pilot_stages()) / len(pilot_stages())
+               for previous in previous_reads}
+    keys = [(stage, previous) for previous in previous_reads for stage in range(STAGES) if stage not in pilot_stages()]
+    narrow = {(stage, previous): (centres[previous] - NARROW, centres[previous] + NARROW) for stage, previous in keys}
+    flips.update(search(line, keys, narrow, NARROW_HALVINGS, "", vdd))
+
+    # whole bracket again where the flip lay outside
+    missing = [key for key in keys if key not in flips]
+    if missing:
+        flips.update(search(line, missing, {key: wide for key in missing}, HALVINGS, "wide", vdd))
+    for key in missing:
+        if key not in flips:
+            raise tdcmeas.MeasureError(f"stage {key[0]}: no flip inside {-BRACKET * 1e12:.1f} to "
+                                       f"{BRACKET * 1e12:.1f} ps")
+    line["searched_again"] = len(missing)
+
     delay = line["normal"]["delay"]
-    result = []
-    for previous in previous_reads:
-        leads = [tdcmeas.flip(bracket, outer, BRACKET / 2 ** HALVINGS) for bracket in brackets[previous]]
-        result.append([delay + lead - item["lead"] for lead, item in zip(leads, line["stages"])])
-    return result
+    return [[delay + flips[stage, previous] - item["lead"] for stage, item in enumerate(line["stages"])]
+            for previous in previous_reads]
 
 
 def line_run(folder, vdd):
     """The line run's table, its conversions and what the arbiter copies replay."""
-    spice.run(line_deck(), "line")
+    high = high_time()
+    with SPENT_LOCK:
+        SPENT["line"] += spice.run_timed(line_deck(high), "line")[1]
     table = read_line(folder)
     found = conversions(table, vdd)
     return table, found, recorded(table, found, vdd)
+
+
+def returned(table, fref, vdd):
+    """The moment the later of the two lines has returned low at its last node, after a conversion."""
+    last = NODES - 1
+    moments = []
+    for line in ("start", "stop"):
+        arrive = edge(table, node(line, last), rises(last), fref, vdd)
+        moments.append(edge(table, node(line, last), not rises(last), arrive, vdd))
+    return max(moments)
 
 
 def mode_delays(line, found):
@@ -358,11 +453,12 @@ def main():
         failures.append(f"code {widths.index(min(widths)) + 1} is {min(widths) * 1e12:.2f} ps wide")
     span, widest = tdcmeas.usable_range(edges, STEP_LIMIT)
 
-    # whole conversions, each read at the logic's capture
+    # whole conversions, each held through the logic's capture window
     codes, resolve = {}, 0.0
     delays = mode_delays(line, found)
-    for number, item in enumerate(found):
-        bits, clean = snapshot(table, item["fref"] + CAPTURE, vdd)
+    captures, _ = windows(schedule(high_time()), high_time())
+    for number, (item, (start, end)) in enumerate(zip(found, captures)):
+        bits, clean = snapshot(table, start, end, vdd)
         delay = delays[item["mode"]]
         code, expected, agrees = tdcmeas.conversion_ok(bits, edges, delay, MARGIN)
         codes[item["mode"]] = (code, expected, delay)
@@ -370,8 +466,7 @@ def main():
             failures.append(f"{item['mode']} conversion {number} read {''.join(map(str, bits))}, expected its "
                             f"first 1 at stage {expected}")
         for index in range(STAGES):
-            settle = tdcmeas.settled(times, wave(table, f"q{index}"), item["fref"], item["fref"] + CAPTURE,
-                                     0.1 * vdd, 0.9 * vdd)
+            settle = tdcmeas.settled(times, wave(table, f"q{index}"), item["fref"], end, 0.1 * vdd, 0.9 * vdd)
             resolve = max(resolve, settle - item["fref"])
 
     # power at a 100 MHz reference
@@ -381,10 +476,20 @@ def main():
     if not following:
         raise tdcmeas.MeasureError("no conversion follows the normal one, so its energy has no end")
     window = following[0] - fref
+    back = returned(table, fref, vdd)
+    if back > following[0] - 0.1e-9:
+        raise tdcmeas.MeasureError(f"the lines return {(back - following[0]) * 1e12:.0f} ps after the next fref, "
+                                   "so the normal conversion's energy is not whole")
 
-    # The idle power is taken just before the next conversion, because the first nanosecond of the run
-    # still settles from the operating point. It weighs only a sixth in the figure.
-    idle = tdcmeas.energy(times, current, vdd, following[0] - 0.1e-9 - 3 * PERIOD, following[0] - 0.1e-9) / (3 * PERIOD)
+    # The idle power weighs only a sixth in the figure. It must be steady over its three ckv periods,
+    # because the first nanosecond of the run still settles from the operating point.
+    quiet = found[0]["fref"] - 0.1e-9
+    idle = tdcmeas.energy(times, current, vdd, quiet - 3 * PERIOD, quiet) / (3 * PERIOD)
+    early = tdcmeas.energy(times, current, vdd, quiet - 3 * PERIOD, quiet - 2 * PERIOD) / PERIOD
+    late = tdcmeas.energy(times, current, vdd, quiet - PERIOD, quiet) / PERIOD
+    if abs(early - late) > SETTLING * idle:
+        failures.append(f"the idle power before the first conversion still moves from {early * 1e3:.3f} to "
+                        f"{late * 1e3:.3f} mW")
     spent = tdcmeas.energy(times, current, vdd, fref - 0.1e-9, following[0] - 0.1e-9)
     power = idle + (spent - idle * window) / REFERENCE
 
@@ -408,7 +513,11 @@ def main():
     print(f"resolve_ns = {resolve * 1e9:.3f}")
     print(f"latch_margin_ps = {line['margin'] * 1e12:.1f}")
     print(f"power_mw = {power * 1e3:.3f}")
+    print(f"idle_power_mw = {idle * 1e3:.3f}")
+    print(f"stages_searched_again = {line['searched_again']}")
     print(f"conversions_ok = {len(found) - sum('conversion' in failure for failure in failures)}")
+    print(f"line_cpu_minutes = {SPENT['line'] / 60:.2f}")
+    print(f"copies_cpu_minutes = {SPENT['copies'] / 60:.2f}")
     print(f"cpu_minutes = {spice.cpu_minutes():.2f}")
     if failures:
         raise tdcmeas.MeasureError("; ".join(failures))

@@ -72,6 +72,17 @@ def settled(times, values, start, end, low, high):
     return last
 
 
+def held_level(times, values, start, end, vdd):
+    """1 or 0 for values that stay within 10% of vdd or of ground from start to end, at every point of the
+    table and at both ends, and None for values that leave that rail or sit between."""
+    ends = [value_at(times, values, start), value_at(times, values, end)]
+    level = int(ends[0] > vdd / 2)
+    inside = values[bisect_left(times, start):bisect_left(times, end)]
+    if all(abs(value - level * vdd) < 0.1 * vdd for value in ends + inside):
+        return level
+    return None
+
+
 def energy(times, current, supply, start, end):
     """Energy drawn from a source of the given voltage between start and end. ngspice gives a source's
     current into its positive node, so a supply delivering power reads negative."""

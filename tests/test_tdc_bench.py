@@ -73,21 +73,47 @@ def make_table(bench, leads=(0.0, 0.0)):
     return table
 
 
+HIGH = 3.25e-9
+
+
 def test_schedule_puts_each_fraction_before_a_ckv_edge(bench):
-    for moment, (mode, fraction) in zip(bench.schedule(), bench.CONVERSIONS):
+    edges = bench.schedule(HIGH)
+    for moment, (mode, fraction) in zip(edges, bench.CONVERSIONS):
         # the ckv source rises at half an edge past every period
         phase = (moment - bench.EDGE / 2) % bench.PERIOD
         assert phase == pytest.approx((1 - fraction) * bench.PERIOD)
+    assert edges[0] >= bench.FIRST
+    # the normal conversion's lines return before the next one, the others only wait for the capture
+    assert bench.CONVERSIONS[0][0] == "normal"
+    assert 2 * HIGH + bench.RETURN <= edges[1] - edges[0] < 2 * HIGH + bench.RETURN + bench.PERIOD
+    assert HIGH + bench.LOW <= edges[2] - edges[1] < HIGH + bench.LOW + bench.PERIOD
+
+
+def test_capture_windows_follow_fref_and_end_at_the_next(bench):
+    edges = bench.schedule(HIGH)
+    captures, stop = bench.windows(edges, HIGH)
+    assert captures[0] == (pytest.approx(edges[0] + HIGH + bench.CAPTURE), pytest.approx(edges[1] - bench.EDGE / 2))
+    assert stop == pytest.approx(edges[-1] + HIGH + bench.LOW)
+    assert captures[-1][1] == pytest.approx(stop - bench.EDGE / 2)
 
 
 def test_modes_change_only_between_conversions(bench):
-    edges = bench.schedule()
+    edges = bench.schedule(HIGH)
+    captures, stop = bench.windows(edges, HIGH)
     for bit in ("span", "zero"):
         points = bench.mode_points(edges, bit)
-        for number, ((mode, fraction), moment) in enumerate(zip(bench.CONVERSIONS, edges)):
-            level = [value for when, value in points if when <= moment + bench.CAPTURE][-1]
+        for (mode, fraction), moment, (start, end) in zip(bench.CONVERSIONS, edges, captures):
+            level = [value for when, value in points if when <= moment][-1]
             assert level == int(mode == bit)
-            assert all(not moment - 0.5e-9 < when < moment + bench.CAPTURE for when, value in points[1:])
+            assert all(not moment - 0.2e-9 < when < end - bench.MODE_LEAD for when, value in points[1:])
+
+
+def test_high_time_follows_the_corner(bench, monkeypatch):
+    monkeypatch.setattr(bench.spice, "corner", lambda: {"corner": "slow"})
+    assert bench.high_time() == 4.6e-9
+    monkeypatch.setattr(bench.spice, "corner", lambda: {"corner": "unknown"})
+    with pytest.raises(MeasureError, match="no fref high time"):
+        bench.high_time()
 
 
 def test_conversions_give_delay_period_and_lead(bench, monkeypatch):
@@ -113,9 +139,26 @@ def test_conversions_refuse_a_missing_fref_edge(bench, monkeypatch):
 def test_snapshot_reads_levels_and_flags_a_midway_output(bench):
     table = make_table(bench)
     table["v(q2)"] = [VDD] * len(table["times"])
-    assert bench.snapshot(table, 5e-9, VDD) == ([0, 0, 1, 0, 0, 0], True)
+    assert bench.snapshot(table, 5e-9, 6e-9, VDD) == ([0, 0, 1, 0, 0, 0], True)
     table["v(q4)"] = [VDD / 2] * len(table["times"])
-    assert bench.snapshot(table, 5e-9, VDD)[1] is False
+    assert bench.snapshot(table, 5e-9, 6e-9, VDD)[1] is False
+
+
+def test_snapshot_flags_an_output_that_changes_inside_the_window(bench):
+    table = make_table(bench)
+    table["v(q1)"] = levels([(5.5e-9, END)])
+    assert bench.snapshot(table, 5e-9, 5.4e-9, VDD) == ([0] * STAGES, True)
+    assert bench.snapshot(table, 5e-9, 6e-9, VDD)[1] is False
+
+
+def test_lines_return_at_the_later_last_node(bench):
+    table = make_table(bench)
+    # the stop line returns 4.5 ns after its launch plus 7 stages of 30 ps, after the start line
+    later = FREFS[0] + DELAYS[0] + 100 * PS + 4.5e-9 + 7 * STOP
+    assert bench.returned(table, FREFS[0], VDD) == pytest.approx(later, abs=1 * PS)
+    table["v(xtdc.start7)"] = table["v(xtdc.start7)"][:2000] + [table["v(xtdc.start7)"][2000]] * (len(grid()) - 2000)
+    with pytest.raises(MeasureError, match="no event"):
+        bench.returned(table, FREFS[0], VDD)
 
 
 def recorded_line(bench, monkeypatch):
@@ -170,6 +213,26 @@ def test_thresholds_from_the_copies_and_their_history(bench, monkeypatch, hold):
         assert after_one[stage] == pytest.approx(base + hold, abs=0.4 * PS)
         assert after_zero[stage] == pytest.approx(base - hold, abs=0.4 * PS)
     assert bench.tdcmeas.largest_shift(after_one, after_zero) == pytest.approx(2 * hold, abs=0.8 * PS)
+
+
+def test_narrow_brackets_search_again_only_where_the_flip_lies_outside(bench, monkeypatch):
+    line = recorded_line(bench, monkeypatch)
+    flips = [1.0 * PS] * STAGES
+    flips[5] = 6.3 * PS
+    calls = []
+    fake = fake_arbiter(flips, 0.0)
+
+    def counted(line, cases, run, vdd):
+        calls.append(len(cases))
+        return fake(line, cases, run, vdd)
+
+    monkeypatch.setattr(bench, "decide", counted)
+    after_one, after_zero = bench.thresholds(line, VDD)
+    for stage, item in enumerate(line["stages"]):
+        assert after_one[stage] == pytest.approx(DELAYS[0] + flips[stage] - item["lead"], abs=0.26 * PS)
+    assert line["searched_again"] == 2
+    # pilot, narrow and whole-bracket rounds, each with one case for every stage and previous read
+    assert calls == [4] * bench.HALVINGS + [8] * bench.NARROW_HALVINGS + [2] * bench.HALVINGS
 
 
 def test_thresholds_fail_when_a_copy_never_flips(bench, monkeypatch):

@@ -88,6 +88,27 @@ def test_settled_gives_the_last_moment_between_the_levels():
     assert tdcmeas.settled(times, [1.2] * 10, 3 * PS, 9 * PS, 0.12, 1.08) == 3 * PS
 
 
+def test_held_level_reads_a_rail_held_from_start_to_end():
+    times = [index * 10 * PS for index in range(10)]
+    high = [0.0, 0.6, 1.2, 1.2, 1.15, 1.2, 1.2, 1.2, 1.2, 1.2]
+    assert tdcmeas.held_level(times, high, 20 * PS, 90 * PS, 1.2) == 1
+    assert tdcmeas.held_level(times, [1.2 - value for value in high], 20 * PS, 90 * PS, 1.2) == 0
+    # the window opens before the output has settled
+    assert tdcmeas.held_level(times, high, 5 * PS, 90 * PS, 1.2) is None
+
+
+def test_held_level_refuses_a_dip_or_a_late_change():
+    times = [index * 10 * PS for index in range(10)]
+    dip = [1.2, 1.2, 1.2, 1.2, 0.9, 1.2, 1.2, 1.2, 1.2, 1.2]
+    assert tdcmeas.held_level(times, dip, 0.0, 90 * PS, 1.2) is None
+    assert tdcmeas.held_level(times, dip, 50 * PS, 90 * PS, 1.2) == 1
+    late = [0.0] * 8 + [1.2, 1.2]
+    assert tdcmeas.held_level(times, late, 0.0, 90 * PS, 1.2) is None
+    assert tdcmeas.held_level(times, late, 0.0, 65 * PS, 1.2) == 0
+    with pytest.raises(MeasureError):
+        tdcmeas.held_level(times, late, 0.0, 95 * PS, 1.2)
+
+
 # codes
 
 def test_code_widths():
