@@ -98,6 +98,12 @@ def analog(blocks):
     ])
 
 
+def latch_states():
+    """.ic cards that hold every TDC decision latch at a stored 0, as the tdc bench's nodesets start them."""
+    levels = [f"v(xtdc.xarbiter{stage}.high)=0 v(xtdc.xarbiter{stage}.low)={{vdd}}" for stage in range(len(TDC))]
+    return "\n".join(".ic " + " ".join(levels[first:first + 20]) for first in range(0, len(levels), 20))
+
+
 def fitted(presets, counter_settle_ps):
     """Blocks of the settling run: oscillator and counter behavioural, fitted to this corner's measurements.
 
@@ -222,6 +228,10 @@ def loop_body(presets, stop, fref_delay, results, blocks=BLOCKS, start=0.0, extr
         "* supplies", supplies(),
         "* reference", reference(fref_delay),
         "* oscillator, clock and sampling", analog(blocks),
+        # Left to gmin and source stepping, the 56 latches stop at their metastable point (0.58 V on both sides,
+        # every output at 1.03 V) and a Newton step near it can meet a singular matrix. Stepping drops nodesets,
+        # so the latches are held by .ic.
+        "* TDC latches", latch_states(),
         "* logic", logic(presets, release=SETTLE / 2, drivers=not behavioural(blocks)),
         control(stop, start, results, extra, tank=not behavioural(blocks)),
     ]

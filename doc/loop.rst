@@ -89,7 +89,7 @@ Start
 -----
 
 The deck starts from an operating point, not from ``uic``, so every bias node
-of the buffer and the DCO begins at its DC value. Three things are preset:
+of the buffer and the DCO begins at its DC value. Four things are preset:
 
 * The bank controls are held at the preset codes with ``.ic`` for the
   operating point. d_cosim drives zeros until its first input event, so
@@ -102,6 +102,13 @@ of the buffer and the DCO begins at its DC value. Three things are preset:
   with its final energy.
 * The reset is released at 5 ns, after the retimer's power-up pulse on ckr
   and before the first fref edge at 10 ns.
+* The TDC's 56 decision latches are held with ``.ic`` at a stored 0
+  (``high`` low, ``low`` high), the state that the tdc bench starts them in.
+  Neither deck finds its operating point by plain Newton iteration, and gmin
+  and source stepping drop nodesets. Left free, the latches came out of
+  source stepping at their metastable point, 0.58 V on both sides with every
+  TDC output at 1.03 V, and the settling deck stopped on a singular matrix
+  on the way there.
 
 The preset codes come from ``ragvane.tuning.tune`` at the bench's corner: the
 PVT and acquisition codes nearest 3.1 GHz with the tracking bank at mid-code.

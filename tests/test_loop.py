@@ -324,3 +324,14 @@ def test_preset_readings_follow_the_frequency_and_the_offsets():
 def test_reading_refuses_a_short_or_falling_or_garbled_line(thresholds):
     with pytest.raises(MeasurementError):
         loop.reading(thresholds, 100e-12)
+
+
+def test_latch_states_hold_every_stage_at_a_stored_zero_once():
+    text = loop.latch_states()
+    cards = text.splitlines()
+    assert all(card.startswith(".ic ") for card in cards)
+    levels = dict(item.split("=") for card in cards for item in card.split()[1:])
+    assert len(levels) == 2 * len(loop.TDC)
+    for stage in range(len(loop.TDC)):
+        assert levels[f"v(xtdc.xarbiter{stage}.high)"] == "0"
+        assert levels[f"v(xtdc.xarbiter{stage}.low)"] == "{vdd}"
