@@ -1,161 +1,174 @@
 Phase bench
 ===========
 
-The phase bench places fref at known positions against ckv and lets the logic read them. The TDC, retimer,
-counter and ckv buffer are the project's transistor netlists, and the logic's own TDC decoder, period estimate
-and phase detector decode what they give. From that we get the two figures that only the whole measuring chain
-can show, where the loop would settle against ckv and whether the count and the fraction ever join a cycle off.
-The bench runs at FCW 31 (3.1 GHz) and FCW 32 (3.2 GHz).
+The phase bench places fref at known positions against ckv and lets the logic read them. From that we get
+the two figures that only the whole measuring chain can show: where the loop would settle against ckv, and
+whether the count and the fraction ever join a cycle off. The bench runs at FCW 31 (3.1 GHz) and FCW 32
+(3.2 GHz).
 
-Circuit
--------
+A conversion of the 56-stage TDC on transistors is a 5 ns transient of about 2,700 devices, so a bench
+that simulates every conversion costs over an hour a sample. We therefore split the chain in two. The clock
+path (tank source, ckv buffer, counter, retimer and fref) is simulated at every position. The TDC is
+measured once at the corner and sample by the tdc bench's own measurement, and each snapshot is then
+computed from the delay that the clock path gives and the TDC's thresholds. The logic's decoder, period
+estimate and phase detector read the computed snapshots with the simulated count samples, exactly as
+they would read the transistor TDC.
 
-The tank is an ideal differential sine at FCW times 100 MHz, 1.0 V differential peak at 0.7 V common mode, as
-the loop bench starts it. It drives the real buffer, and ckv from the buffer drives the counter, the retimer, the
-56-stage TDC and 50 fF for the clock output, as in the loop. fref and the TDC's mode pins ``span`` and ``zero``
-come from PWL sources through ``sg13g2_buf_1`` from the kit's standard-cell SPICE netlist. Each TDC output carries
-3 fF, and ckr, r and f each drive an ``sg13g2_inv_1`` as logic inputs. The arbiters' latches and the launchers'
-dynamic nodes get nodesets, because no source defines them at time zero.
+Why the TDC can be computed
+---------------------------
 
-Conversions
------------
+For a delay D from fref to the first rising ckv edge after it, stage k of the TDC reads 1 when its
+threshold lies above D, so the snapshot is ``0...0 1...1`` with its first 1 where the thresholds pass D.
+The single-edge TDC keeps no state from one conversion to the next. Every arbiter starts each conversion
+from the same idle state, and the tdc bench measures each threshold twice, once after a conversion that
+read 1 at that stage and once after one that read 0. The largest difference between the two sets is its
+``history_ps`` figure, 0.0 ps at typical and fast and 0.5 ps at slow (tdc bench, schematic, one run a
+corner). A snapshot computed from the thresholds is therefore the one the transistors would give, to within
+that figure at every threshold, whatever conversions came before.
 
-Each conversion has its own fref pulse. The arbiters' latches close as fref falls, so fref stays high until the
-last stage has decided, and the bench fails if either line's edge at stage 55 comes less than 100 ps before fref
-falls. The high time is 3.25 ns at typical, 4.6 ns at slow and 2.7 ns at fast, and fref is then low for at least
-1.6 ns. At typical a span conversion's start edge reached stage 55 up to 2.9 ns after fref, and ckr fell 0.8 to
-1.11 ns after fref did. The pulses are a whole number of ckv periods apart plus the wanted position, so a conversion
-takes 15 ckv periods at typical.
+The thresholds are ``measure()`` of ``benches/tdc.py``, run inside this bench on the same corner and sample.
+It gives three things:
 
-The logic sets ``span`` and ``zero`` on the falling edge of ckr. The bench changes them 250 ps before the fref edge
-of the conversion they belong to, while fref is low and after the last capture, and checks that each pin is at its
-level both at the fref edge and at the capture.
+================  ========================================================================
+Item              Use here
+================  ========================================================================
+``thresholds``    the 56 thresholds in seconds of D, measured after a conversion that read 1
+``zero_delay``    the D that a zero conversion reads, whatever the position of fref
+``span_offset``   a span conversion reads one ckv period plus this offset
+================  ========================================================================
 
-The snapshot, r and f are read where ckr falls after each fref edge, as the logic captures them, and every bit is
-taken at half the supply. Bits read between 30 and 70% of the supply are counted in ``unsettled_bits``. Each run
-starts with one normal conversion that is not measured.
+A normal conversion reads D itself. A span conversion reads the ckv period that follows the first rising
+edge after fref, plus ``span_offset``, and a zero conversion reads ``zero_delay``. For example, at typical
+with the thresholds of the tdc bench, fref 93.5 ps before a ckv edge gives a first 1 at stage 10.
 
-Positions
----------
+Two things are not simulated in this composition. The launcher's push-out when fref falls within its
+aperture is not modelled, so at the positions next to a ckv edge the snapshot is that of a launcher that
+fires on the first edge after fref. The join there takes the count sample whose edge lies at least a
+quarter cycle from fref, so a push-out of up to 30 ps cannot by itself make a wrap, but the bench does not
+show that. Also the tdc bench drives ckv through a kit buffer, while here ckv comes from the ckv buffer,
+and a difference of slew at the TDC pins would shift every threshold by the same small amount. Both
+benches take D at half the supply on the TDC's own pins.
 
-A position is the delay of fref after the last rising ckv edge. Both are taken at half the supply, fref at the
-TDC and retimer inputs (the kit buffer's output) and ckv at the buffer's output. Every position is measured from
-the waveforms rather than taken from the source.
+Clock-path deck
+---------------
 
-Each FCW runs two transients of the same deck, which differ only in the fref and mode sources, so a mismatch
-sample draws the same devices in both. The two FCWs run side by side.
+The tank is an ideal differential sine at FCW times 100 MHz, 1.0 V differential peak at 0.7 V common
+mode, as the loop bench starts it. It drives the ckv buffer, and ckv drives the counter, the retimer and
+50 fF for the clock output. fref comes from a PWL source through ``sg13g2_buf_1`` from the kit's
+standard-cell netlist. ckr, r and f each drive an ``sg13g2_inv_1`` as logic inputs.
 
-The sweep places 32 phases spread evenly through one ckv period, at (k + 1/2) T / 32. At each phase it runs a
-normal conversion and then a span conversion, and a zero conversion comes before every eighth phase, so the sweep
-holds 32 normal, 32 span and 4 zero conversions.
+The TDC itself is not in the deck, but its load on fref and ckv is. The bench copies the TDC's input
+inverters on both pins, and the inverters that they drive, line by line from the tdc subcircuit of the
+netlist under test into a small subcircuit ``tdc_pins``. A change to the TDC's input stage therefore
+reaches this deck without an edit, and a missing device fails the bench. The second inverters carry
+their own wire load only, because the launchers behind them hardly reach back to the pins.
 
-The fine run places positions about 5 ps apart inside the two sweep positions where the phase error changes sign,
-taken alternately from either end so that each conversion follows one on the other side of the lock point, as in
-a loop that dithers across it. It ends with fref on a rising ckv edge and 2 and 5 ps either side of it.
+Each conversion has its own fref pulse, high for 1.1 ns and then low for at least 1.5 ns, which leaves
+room for ckr to fall before the next fref edge. The pulses are a whole number of ckv periods apart plus
+the wanted position. The count samples r and f are read where ckr falls after each fref edge, as the
+logic captures them, at half the supply. Bits read between 30 and 70% of the supply are counted in
+``unsettled_bits``. Each run starts with one conversion that is not measured.
+
+A position is the delay of fref after the last rising ckv edge, and D is the rest of that ckv period.
+Both are taken at half the supply on the TDC's pins, fref at the kit buffer's output and ckv at the ckv
+buffer's output, and every position is measured from the waveforms rather than taken from the source.
+
+Each FCW has two runs of the same deck, which differ only in the fref source, so a mismatch sample
+draws the same devices in both. The sweep places fref at 32 phases spread evenly through one ckv period,
+at (k + 1/2) T / 32. The edge run then places fref on a rising ckv edge and 2 and 5 ps either side of
+it, using the sweep's ckv edges and the fref buffer's delay. The two FCWs and the TDC measurement run
+side by side.
 
 Decoding
 --------
 
-The snapshots go to ``benches/phase_decode.sv``, which runs ``rtl/tdc_decode.sv``, ``rtl/tdc_normalise.sv`` and
-``rtl/phase_detector.sv`` in Icarus, wired as in the logic's top level. The harness takes the FCW as a plusarg.
+The snapshots go to ``benches/phase_decode.sv``, which runs ``rtl/tdc_decode.sv``, ``rtl/tdc_normalise.sv``
+and ``rtl/phase_detector.sv`` in Icarus, wired as in the logic's top level. The harness takes the FCW as a
+plusarg.
 
-The period estimate learns from the sweep's zero and span conversions, as the logic learns from reset. The
-normaliser uses a span only where the two normal conversions before it place fref between a quarter and three
-quarters of the period and the one after it agrees. In the learning file each span is therefore framed by the
-normal conversion at its own phase, twice before it and once after, as a loop in lock at that phase would see it.
-Spans near a ckv edge are refused as in the logic, so about half of the 32 are used. The harness repeats the file
-until the plain mean holds 16 readings, and then holds the estimate as in lock.
+The period estimate learns from a normal and a span conversion at each of the sweep's 32 phases, with a
+zero conversion before every eighth phase. All three conversions at a phase take that phase's simulated
+delay, ckv period, r and f. The normaliser uses a span only where the two normal conversions before it
+place fref between a quarter and three quarters of the period and the one after it agrees. In the
+learning file each span is therefore framed by the normal conversion at its own phase, twice before it
+and once after, as a loop in lock at that phase would see it. Spans near a ckv edge are refused as in the
+logic, so about half of the 32 are used. The harness repeats the file until the plain mean holds 16
+readings, and then holds the estimate as in lock.
 
-Every normal conversion of both runs is then decoded with that estimate and R_R's integer part at zero, so
-``phe_raw`` is the lock point less the oscillator phase. The harness prints the first edge, the fraction, which
-count sample the join took and the oscillator phase.
+Every normal conversion is then decoded with that estimate and R_R's integer part at zero, so ``phe_raw``
+is the lock point less the oscillator phase. The harness prints the first edge, the fraction, which count
+sample the join took and the oscillator phase for each one.
 
 Static phase error
 ------------------
 
-The logic's phase error with whole cycles removed is positive where ckv lags, and the loop then moves the ckv
-edges earlier, so fref's position grows. Where it is negative the position shrinks. The loop therefore settles
-where the error turns from positive to negative as the position grows.
+The logic's phase error with whole cycles removed is positive where ckv lags, and the loop then moves the
+ckv edges earlier, so fref's position grows. Where it is negative the position shrinks. The loop therefore
+settles where the error turns from positive to negative as the position grows.
 
-The bench takes the normal positions of the sweep and of the fine run together and finds the split that leaves
-the fewest positions on the wrong side. The last position before the split and the first after it bracket the
-crossing, and where several splits tie the bracket runs over all of them. The loop can settle anywhere in the
-bracket, so the bench reports the end that lies farther from half a period:
+The bench first finds the two sweep positions about that crossing. Fine positions 1 ps apart between them
+are not simulated: their D follows from the position and the ckv period, their snapshots from the
+thresholds, and they take r and f from the nearest sweep position, which lies in the same half of the ckv
+cycle. The sweep and fine positions together then give the split that leaves the fewest positions on the
+wrong side. The last position before the split and the first after it bracket the crossing, and where
+several splits tie the bracket runs over all of them. The loop can settle anywhere in the bracket, so the
+bench reports the end that lies farther from half a period:
 
 ``static_error_fcwN_ps = worse bracket end - T / 2``
 
-in ps, with T the ckv period. A positive error means fref settles late against the middle of the cycle. Where
-the logic's first edge moves by more than one code between the two bracket ends, the TDC skips a code across the
-crossing and the bench fails rather than guess. ``static_error_ps`` is the FCW figure of larger magnitude, with
-its sign. The figure is before any trim.
+in ps, with T the ckv period. A positive error means fref settles late against the middle of the cycle.
+Where the logic's first edge moves by more than one code between the two bracket ends the bench fails
+rather than guess. ``static_error_ps`` is the FCW figure of larger magnitude, with its sign. The figure is
+before any trim.
 
 Wraps
 -----
 
-For each normal position the bench also works out the oscillator phase at fref from the waveforms, as the count
-after the next rising ckv edge less the fraction of a cycle from fref to that edge. The count is read off the
-counter just before each rising edge. ``wrap_errors`` counts the positions, in both runs and at both FCWs, where
-the logic's oscillator phase misses that by half a cycle or more, which rounds to a whole cycle off. The edge
-positions are included.
+For each simulated position (the sweep and the edge run) the bench also works out the oscillator phase at
+fref from the waveforms, as the count after the next rising ckv edge less the fraction of a cycle from fref
+to that edge. The count is read off the counter just before each rising edge. ``wrap_errors`` counts the
+positions, at both FCWs, where the logic's oscillator phase misses that by half a cycle or more, which
+rounds to a whole cycle off. The fine positions borrow their count samples, so they are left out.
+
+Failures
+--------
+
+The bench fails, and prints no figure, where any of these holds:
+
+* a snapshot's D lies beyond the last threshold, so the logic would find no edge
+* the TDC measurement fails, for example on a code that is not positive
+* an fref edge has no single ckr pulse before the next one, or the runs hold another number of fref edges
+  than were placed
+* an fref edge lacks a rising ckv edge before it or two after it
+* the harness cannot build, reads a garbled line, or learns no period
+* the phase error never changes sign, or no single crossing leaves three quarters of the positions on
+  their side
+* the first edge skips a code across the crossing
 
 Figures
 -------
 
-==============================  ============================================================================
-Figure                          Meaning
-==============================  ============================================================================
-``static_error_ps``             worse of the two FCW figures, limit -30 to 30 ps
-``static_error_fcwN_ps``        worse bracket end less half a period at FCW N
-``crossing_below_fcwN_ps``      bracket end before the split
-``crossing_above_fcwN_ps``      bracket end after the split
-``misplaced_positions_fcwN``    positions on the wrong side of the split (0 for a clean step)
-``period_steps_fcwN``           the logic's period estimate in TDC steps
-``edge_placement_fcwN_ps``      largest distance of an edge position from its 0, 2 or 5 ps
-``wrap_errors``                 limit 0
-``positions``                   normal positions decoded, both FCWs
-``span_conversions``            span conversions in each sweep
-``zero_conversions``            zero conversions in each sweep
-``unsettled_bits``              TDC, r and f bits read between 30 and 70% of the supply
-``last_stage_ns``               latest arrival of a line edge at stage 55 after fref
-``fref_buffer_ps``              delay of the kit buffer
-``cpu_minutes``                 CPU time of the bench and its ngspice runs
-==============================  ============================================================================
+================================  ============================================================================
+Figure                            Meaning
+================================  ============================================================================
+``static_error_ps``               worse of the two FCW figures, limit -30 to 30 ps
+``static_error_fcwN_ps``          worse bracket end less half a period at FCW N
+``crossing_below_fcwN_ps``        bracket end before the split
+``crossing_above_fcwN_ps``        bracket end after the split
+``misplaced_positions_fcwN``      positions on the wrong side of the split (0 for a clean step)
+``period_steps_fcwN``             the logic's period estimate in whole TDC steps
+``period_estimate_fcwN_steps``    the same with its fraction
+``span_readings_fcwN``            span readings in the estimate's mean
+``edge_placement_fcwN_ps``        largest distance of an edge position from its 0, 2 or 5 ps
+``wrap_errors``                   limit 0
+``positions``                     normal positions decoded, both FCWs
+``simulated_positions``           of those, positions simulated in the clock path
+``unsettled_bits``                r and f bits read between 30 and 70% of the supply
+``tdc_zero_delay_ps``             the TDC measurement's zero delay
+``tdc_span_offset_ps``            the TDC measurement's span offset
+``fref_buffer_ps``                delay of the kit buffer on fref
+``cpu_minutes``                   CPU time of the bench and its ngspice runs, the TDC measurement included
+================================  ============================================================================
 
-Results
--------
-
-The one run so far is from the schematic at typical with nominal devices. It is not a signoff run, because the
-bench does not finish within signoff's 10-minute time-out for the phase bench. ``benches/phase.py`` was run by
-hand with the header and netlist that ``signoff sim signoff/ragvane.toml phase --corner typical --samples 0``
-had written, with 16 phases in the sweep (16 spans, 2 zero conversions) instead of 32 to fit the time. The sweep
-decks stopped just short of their last capture, so their last span conversion was left out (15 spans used), and
-the fine runs were made with fref low for 1.6 ns where the sweeps had 1.35 ns.
-
-==============================  =========  =========  ==================================================
-Figure                          FCW 31     FCW 32     Notes
-==============================  =========  =========  ==================================================
-static_error_fcwN_ps            -23.5      -14.9      static_error_ps = -23.5, limit -30 to 30 ps
-crossing_below_fcwN_ps          137.8      141.3      first edges 33 and 31, fine run
-crossing_above_fcwN_ps          143.8      146.5      first edge 31 (sweep) and 29 (fine)
-misplaced_positions_fcwN        1          1          the sweep position next to a ckv edge
-period_steps_fcwN               30         29         29.12 steps at FCW 32, zero 1 half step at both
-edge_placement_fcwN_ps          2.7        1.5
-wrap_errors                     0                     over 49 positions, limit 0
-unsettled_bits                  0
-last_stage_ns                   2.91                  a span conversion's start edge at stage 55
-==============================  =========  =========  ==================================================
-
-The ngspice runs took 27.4 and 28.4 CPU minutes for the two sweeps (170 and 165 ns) and 8.9 and 9.1 minutes for
-the two fine runs (55 and 51 ns), 74 minutes in all against the specification's 2 minutes a sample and corner.
-A PSP MOSFET step costs the same whether the device switches or not, and the 56 arbiters make the TDC about 2,700
-devices, so the deck runs at about 10 CPU seconds a simulated nanosecond, and a short deck at typical spent about
-3 minutes outside the transient. With 32 phases a sweep is about 69 conversions, roughly 60 CPU minutes at each FCW.
-
-Both FCWs settle early against half a period. At FCW 31 the crossing lies between 137.8 and 143.8 ps, where
-the first edge moves from half step 33 to 31 across the lock boundary at 32. The zero conversion reads half step
-1, the bottom of the line.
-
-Not yet run: slow, fast, FCW sweeps of 32 phases, and the 10 mismatch samples. At slow the operating point failed
-in a short deck of the same bench (timestep too small, trouble with node ``xbuffer.ref``), with and without the
-nodesets, with the tank starting 90 degrees later and with more gmin and source steps. At fast a short deck of five
-conversions ran through and the last stage's start edge came 2.2 ns after fref in a span conversion.
+The run folder also holds ``thresholds.txt`` (one threshold a line, in seconds of D) and, for each FCW,
+``positions{N}.csv`` with every decoded position and the learning and decode files.

@@ -1,4 +1,4 @@
-"""fref positions, the settling position, the static error and the count-fraction join for the phase bench."""
+"""fref positions, composed TDC snapshots, the settling position, the static error and the count-fraction join."""
 
 import numpy as np
 
@@ -31,6 +31,32 @@ def positions(fref, rising):
         raise MeasurementError("an fref edge has no rising ckv edge before or after it")
     period = rising[last + 1] - rising[last]
     return last, fref - rising[last], period
+
+
+def delays(fref, rising):
+    """Each fref edge against the rising ckv edges: {'last': index of the last edge at or before it, 'position':
+    fref's delay after that edge, 'period': that ckv period, 'delay': the delay D from fref to the next edge, which
+    a normal conversion measures, and 'following': the period after that edge, which a span conversion measures}."""
+    last, position, period = positions(fref, rising)
+    rising = np.asarray(rising, dtype=float)
+    if np.any(last + 2 >= rising.size):
+        raise MeasurementError("an fref edge has no second rising ckv edge after it")
+    return {"last": last, "position": position, "period": period, "delay": period - position,
+            "following": rising[last + 2] - rising[last + 1]}
+
+
+def snapshot(thresholds, delay, stages=56):
+    """The TDC outputs (stage 0 first) for a delay D from fref to the ckv edge on the stop line: 1 at every stage
+    whose threshold lies above D. A D beyond the last threshold leaves no edge for the logic to find and raises."""
+    thresholds = np.asarray(thresholds, dtype=float)
+    if thresholds.shape != (stages,) or not np.all(np.isfinite(thresholds)) or np.any(np.diff(thresholds) <= 0):
+        raise MeasurementError(f"{stages} finite thresholds rising from stage to stage are needed")
+    if not np.isfinite(delay):
+        raise MeasurementError("a snapshot needs a finite delay")
+    if delay >= thresholds[-1]:
+        raise MeasurementError(f"a delay of {delay * 1e12:.2f} ps lies beyond the last threshold "
+                               f"({thresholds[-1] * 1e12:.2f} ps), so the snapshot holds no edge")
+    return [int(threshold > delay) for threshold in thresholds]
 
 
 def expected_phase(counts, last, delay, period):

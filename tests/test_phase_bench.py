@@ -200,18 +200,88 @@ def test_hex_snapshot_puts_stage_zero_lowest():
         phase.hex_snapshot([0.5] + [0] * 55)
 
 
+# composed snapshots
+
+STEPS = np.arange(56) * 10e-12 - 5e-12
+
+
+def test_delays_give_the_normal_and_span_intervals():
+    rising = [0, 100e-12, 200e-12, 310e-12, 420e-12]
+    found = phase.delays([130e-12, 230e-12], rising)
+    assert list(found["last"]) == [1, 2]
+    assert found["position"] == pytest.approx([30e-12, 30e-12])
+    assert found["delay"] == pytest.approx([70e-12, 80e-12])
+    assert found["following"] == pytest.approx([110e-12, 110e-12])
+    with pytest.raises(MeasurementError):
+        phase.delays([330e-12], rising)
+
+
+def test_snapshot_sets_every_stage_whose_threshold_lies_above_the_delay():
+    bits = phase.snapshot(STEPS, 93.5e-12)
+    assert bits == [0] * 10 + [1] * 46
+    assert phase.snapshot(STEPS, -20e-12) == [1] * 56
+    assert phase.snapshot(STEPS, 5e-12) == [0, 0] + [1] * 54
+
+
+def test_snapshot_refuses_a_delay_beyond_the_line_and_garbled_thresholds():
+    with pytest.raises(MeasurementError):
+        phase.snapshot(STEPS, 600e-12)
+    with pytest.raises(MeasurementError):
+        phase.snapshot(STEPS, float("nan"))
+    with pytest.raises(MeasurementError):
+        phase.snapshot(STEPS[::-1], 93.5e-12)
+    with pytest.raises(MeasurementError):
+        phase.snapshot(STEPS[:55], 93.5e-12)
+    with pytest.raises(MeasurementError):
+        phase.snapshot(np.where(STEPS > 100e-12, np.nan, STEPS), 93.5e-12)
+
+
+def test_composed_takes_each_kind_from_its_own_delay():
+    module = bench()
+    tdc = {"thresholds": STEPS, "zero_delay": 1e-12, "span_offset": -12e-12}
+    assert module.composed(tdc, 93.5e-12, module.NORMAL, 0.0) == phase.hex_snapshot([0] * 10 + [1] * 46)
+    # span: 322.6 - 12 = 310.6 ps, first 1 at stage 32
+    assert module.composed(tdc, 93.5e-12, module.SPAN, 322.6e-12) == phase.hex_snapshot([0] * 32 + [1] * 24)
+    assert module.composed(tdc, 93.5e-12, module.ZERO, 322.6e-12) == phase.hex_snapshot([0] * 1 + [1] * 55)
+    with pytest.raises(MeasurementError):
+        module.composed(tdc, 93.5e-12, 3, 322.6e-12)
+    with pytest.raises(MeasurementError):
+        module.composed({**tdc, "span_offset": 300e-12}, 93.5e-12, module.SPAN, 322.6e-12)
+
+
+def test_tdc_pins_copy_the_input_stages_from_the_netlist():
+    module = bench()
+    netlist = (ROOT / "spice/tdc.spice").read_text()
+    text = module.tdc_pins(netlist)
+    lines = text.splitlines()
+    assert lines[0] == ".subckt tdc_pins vdd vss fref ckv" and lines[-1] == ".ends tdc_pins"
+    assert len(lines) == len(module.PIN_DEVICES) + 2
+    assert "XMfclkan fclk_b fref vss vss sg13_lv_nmos w=0.5u" in text
+    assert "XMcdummybp ckv_dummy_b ckv_dummy vdd vdd sg13_lv_pmos w=1.6u" in text
+    assert "$" not in text
+    with pytest.raises(MeasurementError):
+        module.tdc_pins(netlist.replace("XMcclkan", "XMcclkzz"))
+    with pytest.raises(MeasurementError):
+        module.tdc_pins("* no subcircuit\n")
+
+
 # schedules
 
-def test_learning_schedule_spreads_spans_evenly_with_zeros():
+def test_sweep_offsets_spread_evenly():
     module = bench()
-    schedule = module.learning_schedule(320.0)
-    spans = [offset for offset, kind in schedule if kind == module.SPAN]
-    normals = [offset for offset, kind in schedule if kind == module.NORMAL]
-    assert len(spans) == 32 and spans == normals
-    assert np.diff(spans) == pytest.approx(np.full(31, 10.0))
-    assert spans[0] == pytest.approx(5.0)
-    assert [kind for _, kind in schedule].count(module.ZERO) == 4
-    assert schedule[0][1] == module.ZERO
+    offsets = module.sweep_offsets(320.0)
+    assert len(offsets) == 32
+    assert np.diff(offsets) == pytest.approx(np.full(31, 10.0))
+    assert offsets[0] == pytest.approx(5.0)
+
+
+def test_learning_kinds_pair_each_phase_with_zeros():
+    module = bench()
+    kinds = module.learning_kinds()
+    assert [phase_number for phase_number, kind in kinds if kind == module.SPAN] == list(range(32))
+    assert [phase_number for phase_number, kind in kinds if kind == module.NORMAL] == list(range(32))
+    assert [phase_number for phase_number, kind in kinds if kind == module.ZERO] == [0, 8, 16, 24]
+    assert kinds[:3] == [(0, module.ZERO), (0, module.NORMAL), (0, module.SPAN)]
 
 
 def test_learning_file_frames_each_span():
@@ -224,13 +294,26 @@ def test_learning_file_frames_each_span():
         module.learning_file([module.ZERO, module.SPAN])
 
 
-def test_mode_points_change_only_before_a_new_kind():
+def test_fine_positions_lie_inside_the_bracket():
     module = bench()
-    points = module.mode_points([1e-9, 6e-9, 11e-9], [0, 2, 0], module.SPAN, 1.2)
-    assert points[0] == (0.0, 0.0)
-    assert [level for _, level in points] == [0.0, 0.0, 1.2, 1.2, 0.0]
-    assert points[1][0] == pytest.approx(6e-9 - module.MODE_LEAD - module.EDGE / 2)
-    assert points[3][0] == pytest.approx(11e-9 - module.MODE_LEAD - module.EDGE / 2)
+    found = module.fine_positions(140e-12, 145e-12)
+    assert found == pytest.approx([141e-12, 142e-12, 143e-12, 144e-12])
+    assert module.fine_positions(140e-12, 140.5e-12) == pytest.approx([140.25e-12])
+    with pytest.raises(MeasurementError):
+        module.fine_positions(145e-12, 140e-12)
+    with pytest.raises(MeasurementError):
+        module.fine_positions(140e-12, float("nan"))
+
+
+def test_place_keeps_offsets_and_room_between_edges():
+    module = bench()
+    period = 320e-12
+    targets = module.place(80e-12, [50e-12, 10e-12, 300e-12], period)
+    assert targets[0] >= module.FIRST
+    for target, offset in zip(targets, [50e-12, 10e-12, 300e-12]):
+        assert np.mod(target - 80e-12 - offset + period / 2, period) == pytest.approx(period / 2, abs=1e-15)
+    assert np.all(np.diff(targets) >= module.HIGH + module.LOW)
+    assert np.all(np.diff(targets) < module.HIGH + module.LOW + period)
 
 
 # the bench's reading of ckr and the logic
@@ -281,8 +364,8 @@ def test_logic_decodes_a_known_snapshot(tmp_path):
     learn.write_text(learning(33))
     decode = tmp_path / "decode.txt"
     decode.write_text(f"{phase.hex_snapshot(thermometer(17))} 7 6\n{phase.hex_snapshot(thermometer(30))} 7 6\n")
-    period, rows = module.decode(binary, learn, decode, 2)
-    assert period == 32
+    estimate, rows = module.decode(binary, learn, decode, 2)
+    assert estimate["period"] == 32 and estimate["steps"] == pytest.approx(32.0) and estimate["readings"] >= 16
     edge, fraction, use_rise, late, oscillator, phe_raw = rows[0]
     assert (edge, fraction, use_rise, late) == (33, 128, 1, 0)
     assert oscillator == 7 * 256 - 128
