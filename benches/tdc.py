@@ -45,7 +45,7 @@ MARGIN = 1e-12
 SHAPE = 50e-12
 GRID = 5e-12
 FINE = 0.5e-12
-FAR = 30e-12
+FAR = 60e-12
 BRACKET = 8e-12
 HALVINGS = 5
 COPY_START = 0.15e-9
@@ -53,10 +53,12 @@ COPY_GAP = 0.15e-9
 COPY_STEP = "20p"
 # A copy's latch closes as late after its start edge as in the line, but at most LATCH, which is far
 # longer than any arbiter takes to resolve outside a fraction of a picosecond around its threshold.
-# The far conversion resolves at once, so its latch closes after PREVIOUS_HOLD. The copy is read READ
-# after the second latch closes, and its lines stay high, since nothing after that can change the latch.
+# The far conversion's latch also closes after LATCH at most. With 0.4 ns at slow the copies' enable,
+# which starts partly fallen, had not written the far decision, and the far reads came out 0. The copy
+# is read READ after the second latch closes, and its lines stay high, since nothing after that can
+# change the latch.
 LATCH = 1e-9
-PREVIOUS_HOLD = 0.4e-9
+PREVIOUS_HOLD = LATCH
 READ = 0.2e-9
 # A deck's CPU for each copy grows with its size, so the copies are split into decks of at most COPIES,
 # run DECKS at a time.
