@@ -98,9 +98,11 @@ def analog(blocks):
     ])
 
 
-def latch_states():
-    """.ic cards that hold every TDC decision latch at a stored 0, as the tdc bench's nodesets start them."""
+def tdc_states():
+    """.ic cards that hold every TDC decision latch at a stored 0, as the tdc bench's nodesets start them, and every
+    launcher's qb high, as its last reset left it."""
     levels = [f"v(xtdc.xarbiter{stage}.high)=0 v(xtdc.xarbiter{stage}.low)={{vdd}}" for stage in range(len(TDC))]
+    levels += [f"v(xtdc.xlaunch_{name}.qb)={{vdd}}" for name in ("ref", "twin", "first", "second")]
     return "\n".join(".ic " + " ".join(levels[first:first + 20]) for first in range(0, len(levels), 20))
 
 
@@ -230,8 +232,9 @@ def loop_body(presets, stop, fref_delay, results, blocks=BLOCKS, start=0.0, extr
         "* oscillator, clock and sampling", analog(blocks),
         # Left to gmin and source stepping, the 56 latches stop at their metastable point (0.58 V on both sides,
         # every output at 1.03 V) and a Newton step near it can meet a singular matrix. Stepping drops nodesets,
-        # so the latches are held by .ic.
-        "* TDC latches", latch_states(),
+        # so the latches are held by .ic. qb floats between resets, and the 0.1 nS shunt of the transistor deck
+        # pulls the reference launcher's to 0.36 V, which fires the start line at the operating point.
+        "* TDC state", tdc_states(),
         "* logic", logic(presets, release=SETTLE / 2, drivers=not behavioural(blocks)),
         control(stop, start, results, extra, tank=not behavioural(blocks)),
     ]

@@ -108,7 +108,10 @@ of the buffer and the DCO begins at its DC value. Four things are preset:
   and source stepping drop nodesets. Left free, the latches came out of
   source stepping at their metastable point, 0.58 V on both sides with every
   TDC output at 1.03 V, and the settling deck stopped on a singular matrix
-  on the way there.
+  on the way there. The four launchers' ``qb`` nodes are held high in the
+  same way. They float between reset pulses, and in the transistor deck the
+  0.1 nS shunt pulled the reference launcher's ``qb`` to 0.36 V, which fired
+  the start line at the operating point and left the deck without one.
 
 The preset codes come from ``ragvane.tuning.tune`` at the bench's corner: the
 PVT and acquisition codes nearest 3.1 GHz with the tracking bank at mid-code.

@@ -326,12 +326,14 @@ def test_reading_refuses_a_short_or_falling_or_garbled_line(thresholds):
         loop.reading(thresholds, 100e-12)
 
 
-def test_latch_states_hold_every_stage_at_a_stored_zero_once():
-    text = loop.latch_states()
-    cards = text.splitlines()
+def test_tdc_states_hold_every_latch_at_a_stored_zero_and_every_qb_high_once():
+    cards = loop.tdc_states().splitlines()
     assert all(card.startswith(".ic ") for card in cards)
-    levels = dict(item.split("=") for card in cards for item in card.split()[1:])
-    assert len(levels) == 2 * len(loop.TDC)
+    items = [item for card in cards for item in card.split()[1:]]
+    levels = dict(item.split("=") for item in items)
+    assert len(levels) == len(items) == 2 * len(loop.TDC) + 4
     for stage in range(len(loop.TDC)):
         assert levels[f"v(xtdc.xarbiter{stage}.high)"] == "0"
         assert levels[f"v(xtdc.xarbiter{stage}.low)"] == "{vdd}"
+    for name in ("ref", "twin", "first", "second"):
+        assert levels[f"v(xtdc.xlaunch_{name}.qb)"] == "{vdd}"
