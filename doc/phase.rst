@@ -172,3 +172,36 @@ Figure                            Meaning
 
 The run folder also holds ``thresholds.txt`` (one threshold a line, in seconds of D) and, for each FCW,
 ``positions{N}.csv`` with every decoded position and the learning and decode files.
+
+Results
+-------
+
+One run so far, from the schematic at typical with nominal devices
+(``signoff sim signoff/ragvane.toml phase --corner typical --samples 0``). In that run fref was high for
+1.25 ns and low for at least 1.25 ns. The bench now uses 1.1 and 1.5 ns to leave ckr more room at slow,
+and it has not run with those times yet.
+
+==============================  =========  =========  ==================================================
+Figure                          FCW 31     FCW 32     Notes
+==============================  =========  =========  ==================================================
+static_error_fcwN_ps            -1.39      4.98       static_error_ps = 4.98, limit -30 to 30 ps
+crossing_below_fcwN_ps          159.89     160.25
+crossing_above_fcwN_ps          160.83     161.22
+misplaced_positions_fcwN        1          1
+period_estimate_fcwN_steps      30.000     29.000     16 and 30 span readings
+edge_placement_fcwN_ps          2.84       1.40
+wrap_errors                     0                     over 74 simulated positions, limit 0
+unsettled_bits                  0
+tdc_zero_delay_ps               -3.04                 tdc_span_offset_ps = -11.09
+cpu_minutes                     11.76                 both FCWs and the TDC measurement
+==============================  =========  =========  ==================================================
+
+The clock-path runs took about 1.5 CPU minutes for each sweep and 0.2 for each edge run, and the TDC
+measurement the rest. The full deck with the transistor TDC (16 phases, schematic, typical) had put the
+crossing at 137.8 to 143.8 ps at FCW 31, about 20 ps earlier than here. The two have not been compared
+conversion by conversion, so the cause of that gap (the ckv slew at the TDC pins, which differs between
+the tdc bench and this deck, is one candidate) is open, and until it is found the composed figures should
+not replace the full deck's.
+
+Not yet run: slow and fast, and the mismatch samples. Runs at slow and a second run at typical on a
+loaded machine were stopped by signoff's time-out before the TDC measurement had finished.
