@@ -45,7 +45,7 @@ MARGIN = 1e-12
 SHAPE = 50e-12
 GRID = 5e-12
 FINE = 0.5e-12
-FAR = 30e-12
+FAR = 60e-12
 BRACKET = 8e-12
 HALVINGS = 5
 COPY_START = 0.15e-9
@@ -53,10 +53,10 @@ COPY_GAP = 0.15e-9
 COPY_STEP = "20p"
 # A copy's latch closes as late after its start edge as in the line, but at most LATCH, which is far
 # longer than any arbiter takes to resolve outside a fraction of a picosecond around its threshold.
-# The far conversion resolves at once, so its latch closes after PREVIOUS_HOLD. The copy is read READ
-# after the second latch closes, and its lines stay high, since nothing after that can change the latch.
+# The copy is read READ after the second latch closes, and its lines stay high, since nothing after that
+# can change the latch. With the far conversion 30 ps off and its latch closed after 0.4 ns, a copy at
+# slow read the far conversion wrongly, so both are as long as for the second conversion.
 LATCH = 1e-9
-PREVIOUS_HOLD = 0.4e-9
 READ = 0.2e-9
 # A deck's CPU for each copy grows with its size, so the copies are split into decks of at most COPIES,
 # run DECKS at a time.
@@ -282,7 +282,7 @@ def recorded(table, found, vdd):
 def copy_deck(line, cases, name):
     """One copy per (stage, previous lead, lead) case. The returns of the far conversion follow the
     enable's close, so a request that falls late cannot be latched, as in the line."""
-    holds = [min(line["stages"][stage]["margin"], PREVIOUS_HOLD) for stage, before, lead in cases]
+    holds = [line["stages"][stage]["margin"] for stage, before, lead in cases]
     second = COPY_START + max(holds) + 2 * COPY_GAP + 2 * FAR + 2 * SHAPE
     end = second + max(line["stages"][stage]["margin"] for stage, before, lead in cases) + SHAPE + READ
     body = ["Vdd vdd 0 {vdd}", "Vss vss 0 0"]

@@ -95,15 +95,28 @@ Testbench
 
 ``benches/tdc.py`` drives fref, ckv (3.2 GHz), ``span`` and ``zero`` through kit buffers with 40 ps
 edges, loads every output with 3 fF and a kit buffer, and supplies the TDC from its own source. One line
-run holds three conversions 8.4 ns apart, a normal, a period and a zero conversion, with fref high for
-4.3 ns each, and every snapshot is read 6 ns after its fref.
+run holds three conversions, a normal, a period and a zero conversion, at a 5 ps maximum step. fref is
+high for 3.25 ns at typical, 4.6 ns at slow and 2.7 ns at fast, as in the phase bench, so that the last
+stage has decided before the latches close. After the period and zero conversions it is low for 1.6 ns,
+and after the normal conversion for another high time and 0.3 ns, so that both lines have returned low
+before the next one. The first conversion comes 2.5 ns into the run. The modes change 250 ps before the
+fref edge of the conversion they belong to.
+
+The logic can capture the snapshot from 0.3 ns after fref falls until the next conversion starts, so
+every output must stay within 10% of one rail over all of that window. Its level at the start of the
+window is the snapshot that is checked.
 
 The thresholds come from copies of the arbiters. Each copy replays its stage's recorded line edges from
 the normal conversion, with the stop edge moved, and closes its latch as late after its start edge as
-the line does, at most 1 ns. A copy holds two whole conversions: the first puts the stop
-edge 60 ps before or after the start edge, the second at the lead being searched. Five halvings of a
-16 ps bracket find each threshold to 0.5 ps, once after a conversion that read 1 at that stage and
-once after one that read 0. One of the two previous conversions is always the inverse of the reading
+the line does, at most 1 ns. A copy holds two conversions: the first puts the stop
+edge 30 ps before or after the start edge and closes the latch 0.4 ns later, and the second puts it at
+the lead being searched. The copy is read 0.2 ns after its second latch closes, with both lines still
+high. Each threshold is found to a 0.5 ps bracket, once after a conversion that read 1 at that stage and
+once after one that read 0. Two stages in the middle of the line, one on a rising and one on a falling
+node, get five halvings of a 16 ps bracket. Every other stage starts from a 4 ps bracket around their
+mean and needs three halvings. A stage whose flip lies outside its 4 ps bracket is searched again over
+the whole 16 ps (``stages_searched_again``). The copies run in decks of at most 36, three at a time,
+because a deck's CPU time for each copy grows with its size. One of the two previous conversions is always the inverse of the reading
 at the threshold, so ``history_ps`` is the largest difference between the two sets over all stages.
 The thresholds kept are the mean of the two. Because the lines carry one edge each and see the same
 loads whatever the arbiters decide, moving the stop edge by a time moves D by the same time.
@@ -111,15 +124,18 @@ loads whatever the arbiters decide, moving the stop edge by a time moves D by th
 Each whole conversion is then read against the thresholds, with D for the period and zero conversions
 taken from the lead of the stop line over the start line at the mux outputs. A snapshot that is not a
 clean thermometer, a first 1 at another stage than the thresholds give (either neighbour within 1 ps of
-a threshold), an output not within 10% of a rail or a code that is not positive fails the bench. It
+a threshold), an output that leaves its rail inside the capture window or a code that is not positive
+fails the bench. It
 prints ``step_ps`` (widest code over the range), ``range_ps`` (span of codes that are positive and
 under 20 ps), ``mean_step_ps``, ``history_ps``, the readings and expected codes of each mode,
 ``resolve_ns`` (last output settled after fref), ``power_mw`` and ``cpu_minutes``. The thresholds are
 also written to ``thresholds.txt`` in the run folder, one line a stage, in seconds of D.
 
-``power_mw`` is the TDC's own supply at a 100 MHz reference with ckv at 3.2 GHz: the idle power, taken
-over three ckv periods just before the second conversion, and the normal conversion's energy above it
-once every 10 ns. The idle power is mostly the two ckv launchers and their clock buffer, which run at
+``power_mw`` is the TDC's own supply at a 100 MHz reference with ckv at 3.2 GHz: the idle power
+(``idle_power_mw``), taken over the three ckv periods just before the first conversion, and the normal
+conversion's energy above it once every 10 ns. The run settles from its operating point for about a
+nanosecond, so the bench fails when the first and last of those three periods differ by more than 5%,
+and it also fails when either line returns after the next conversion has started. The idle power is mostly the two ckv launchers and their clock buffer, which run at
 3.2 GHz all the time.
 
 Results
