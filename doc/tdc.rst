@@ -109,8 +109,7 @@ window is the snapshot that is checked.
 The thresholds come from copies of the arbiters. Each copy replays its stage's recorded line edges from
 the normal conversion, with the stop edge moved, and closes its latch as late after its start edge as
 the line does, at most 1 ns. A copy holds two conversions: the first puts the stop
-edge 30 ps before or after the start edge and closes the latch 0.4 ns later, and the second puts it at
-the lead being searched. The copy is read 0.2 ns after its second latch closes, with both lines still
+edge 60 ps before or after the start edge, and the second puts it at the lead being searched. The copy is read 0.2 ns after its second latch closes, with both lines still
 high. Each threshold is found to a 0.5 ps bracket, once after a conversion that read 1 at that stage and
 once after one that read 0. Two stages in the middle of the line, one on a rising and one on a falling
 node, get five halvings of a 16 ps bracket. Every other stage starts from a 4 ps bracket around their
@@ -142,7 +141,8 @@ Results
 -------
 
 Schematic, from the signoff command bench ``tdc`` (``signoff sim signoff/ragvane.toml tdc --corner
-NAME``), one run a corner.
+NAME``), one run a corner. These figures come from the bench before its CPU was cut. The runs after it
+are listed under Known problems.
 
 ====================  =========  =========  =========  ==================================================
 Figure                typical    slow       fast       Notes
@@ -174,11 +174,56 @@ only outputs that changed. The start edge reaches the last arbiter 3.60 ns after
 Known problems
 --------------
 
-The bench takes 17 to 23 CPU minutes a corner against the 3 minutes of its budget. The line run alone
-(about 2500 MOSFETs over 24 ns) takes about ten of them and the arbiter copies (112 a halving, five
-halvings, in three decks that run at once) the rest. The
-line run cannot be much shorter while each conversion is read at 6 ns and both lines must fall before
-the next, and each halving needs every stage twice for the history.
+The bench takes about 10 CPU minutes a corner against the 3 minutes of its budget. The bench prints
+the CPU of its two parts (``line_cpu_minutes``, ``copies_cpu_minutes``). The CPU of one time point
+changed between runs with the load on the machine, so these figures are rough.
+
+======================  ==============================  ==============================
+Part                    before (typical)                after (typical)
+======================  ==============================  ==============================
+line run                6.2 min, 24.4 ns, 5834 points   6.4 min, 19.6 ns, 4704 points
+arbiter copies          about 5.5 min, 15 decks of 37   3.5 min, 5 decks of 4, 9 of 36
+whole bench             11.5 min                        10.0 min
+======================  ==============================  ==============================
+
+The before column is one run of the previous bench with the CPU of each part added. Its own copies
+figure read 1.9 min because the three decks' sums overwrote each other, so one of its decks was rerun
+alone (21.8 s). The after column is one run with the copies' far conversion at 30 ps and its latch
+closed after 0.4 ns. A slow run of that version failed, because a pilot copy's far conversion read the
+wrong way, so the far conversion went back to 60 ps and the line's latch margin. Typical was not run
+again after that change.
+
+The line run's time points come mostly from its 5 ps maximum step, but a 10 or 20 ps step moved the
+stop line's lead by 2 to 7 ps at the last stages against the 5 ps run, and took about as much CPU
+(2270 to 2821 points in about 5.4 min, with other runs on the machine). The line run therefore keeps
+its 5 ps step, and only its length was cut. With the 5 ps step and the new timing, the leads matched
+the old run to 0.01 ps. The copies, replaying the old line run, gave thresholds within 0.25 ps of the
+old ones, with no stage searched again.
+
+======================  =========  =========  =========
+Figure                  typical    slow       fast
+======================  =========  =========  =========
+step_ps                 10.94      15.19      7.92
+range_ps                579.1      799.0      422.3
+first_threshold_ps      -5.64      17.34      -11.61
+history_ps              0.0        1.0        0.0
+normal_code             10 (10)    6 (6)      14 (14)
+span_code               30 (30)    22 (22)    41 (41)
+zero_code               1 (1)      1 (1)      1 (1)
+resolve_ns              2.60       3.53       1.92
+latch_margin_ps         974        1410       1057
+power_mw                0.973      0.797      1.142
+idle_power_mw           0.418      0.318      0.497
+stages_searched_again   0          0          0
+line_cpu_minutes        6.43       6.17       7.12
+copies_cpu_minutes      3.51       3.86       3.40
+cpu_minutes             9.97       10.06      10.55
+======================  =========  =========  =========
+
+Typical and fast come from the version with the 30 ps far conversion and slow from the version after
+it. At typical the thresholds lie within 0.25 ps of the old run's. The power is 2% higher at typical
+and 3% higher at fast, but 9% lower at slow, which has not been traced. ``resolve_ns`` now counts up to
+the end of each capture window, and ``history_ps`` at slow is 1.0 ps against 0.5 ps before.
 
 The period conversion reads short. Taken as delays, the period conversion less the zero conversion
 gives 304.5 ps at typical, 306.7 ps at slow and 306.0 ps at fast against the ckv period of 312.5 ps,
