@@ -226,17 +226,17 @@ Every item that is not covered yet also stands in ``signoff/pending``.
      - The TDC cannot work at slow: its stop line carries the free-running ckv, whose low pulses vanish past stage 44, its samplers remember the previous conversion, and the stop line draws 4.6 mW.
      - serious
      - A vernier on single edges with matched launchers, mutex arbiters set before every conversion and latched, and the period from the TDC's own span and zero conversions.
-     - Not covered yet. A 56-stage single-edge TDC, its bench and the logic for it are built but not in the design (open item tdc_single_edge). The tdc rows stay pending on the old line.
+     - tdc bench at typical, slow and fast: widest code 10.94, 15.19 and 7.92 ps, history 0.0, 1.0 and 0.0 ps, every whole conversion right (CI check run; slow by hand). The crossings are not run on it yet (open item crossings_single_edge).
    * - 33
      - Most of the 18 ps average static error is the decode: the lock boundary half a code late for an even estimate, an edge between stages read as the later one, and a TDC zero that is the remainder of three large delays.
      - serious
      - The boundary nearest half a period for odd and even estimates, the edge read between its stages, and the zero from matched launchers.
-     - Not covered yet. Built in the single-edge logic (open item tdc_single_edge); static_phase stays pending.
+     - static_phase_corners: 4.3 ps at typical and 12.0 ps at fast, -30.7 ps at slow (open); static_phase has no figure yet, because the mismatch samples stop in the TDC measurement (open items phase_copy_mismatch and phase_composition_gap).
    * - 34
      - The phase bench's static error is a midpoint across skipped codes from the fine run alone, at FCW 31 only, with the period learnt from three snapshots at fast.
      - serious
      - Both runs' positions and the worse end of the bracket, FCW 32 as well, the period from at least 32 phases, and the loop bench's settled position beside it.
-     - The loop bench prints settled_position_ps. The phase bench on the single-edge TDC is built but not in the design (open item tdc_single_edge).
+     - The phase bench runs FCW 31 and 32, learns the period from 32 evenly spread phases and prints the worse end of the bracket (phase description). The loop bench prints settled_position_ps, but its settling run does not finish on the single-edge TDC yet (note on the settling run over its time-out).
    * - 35
      - The model's tracking cases start from a preset, which skips the K_DCO estimate, so the slow bandwidth is judged with the gain scales at 1.
      - serious
@@ -246,7 +246,7 @@ Every item that is not covered yet also stands in ``signoff/pending``.
      - The model's TDC keeps no state, and at slow it carries only the first 22 stages of the line.
      - serious
      - Thresholds measured on whole conversions in loop order, and no model figure where the line is not carried whole.
-     - Not covered yet. The model takes 56 measured thresholds in the single-edge branch (open item tdc_single_edge); open item model_slow_line stands.
+     - The model takes the 56 thresholds that the TDC measurement gives at the corner; model bench rows met at typical, slow and fast (drift 13.1, 15.5 and 10.1 ps).
    * - 37
      - Four relock and gap cases cannot fail: a -3 ps return never applied, the integrator not where the cases say, returns far from half a cycle, and no failure without the loss-timer suspension.
      - serious
@@ -301,14 +301,14 @@ Every item that is not covered yet also stands in ``signoff/pending``.
      - The largest fraction before a wrap misjudges the period by 20% low to 9% high.
      - serious
      - The period from the TDC's own span and zero conversions, skipping those within a quarter cycle of an edge.
-     - Not covered yet. Built in the single-edge logic with its logic bench cases and deliberate-bug patches (open item tdc_single_edge).
+     - Logic bench cases period31 and period32 at the three corners' steps and preset_span_off, with the deliberate-bug patches tests/cases/bug_no_skip.diff and bug_whole_steps.diff.
    * - 48
      - After a 10 us gap at FCW 31 the pipeline's stale sample hides eight whole cycles from the realignment.
      - serious
      - A valid bit through the pipeline, and the realignment waits for the first fresh normal conversion.
-     - Not covered yet. The single-edge logic waits for the first normal conversion after a gap; the pipeline is not built (open items tdc_single_edge and logic_timing).
+     - Not covered yet. The logic waits for the first normal conversion after a gap; the pipeline is not built (open item logic_timing).
    * - 49
      - Holding the oscillator phase in a period-conversion cycle kicks PHE a whole cycle at FCW 31.
      - serious
      - Hold PHE and do not step the filter in those cycles.
-     - Not covered yet. Built in the single-edge logic, with the logic bench case quiet31 and its deliberate-bug patch (open item tdc_single_edge).
+     - Logic bench case quiet31 and its deliberate-bug patch tests/cases/bug_no_hold.diff.

@@ -28,47 +28,27 @@ with Icarus Verilog.
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet) or from the model, as its run says, with the
-acquisition bank of 128 units of about 2.4 MHz and its well tied to the supply. The whole list of what is still
-open, with the reasons, is `signoff/pending`, which CI prints. The CI check run is the run of CI that
-`doc/cost.rst` describes, with its CPU table. It ended in SIGNOFF FAIL, because the loop bench at slow stopped at
-its start probe and the drift ramp at slow missed; the transistor decks' shunt, the probe's time-out and the drift
-row's open item came after it. At slow the settling run had ended before the bench stopped, and its figures were
-read from its waveforms by hand with the bench's own measurement.
+56-stage single-edge TDC and the acquisition bank of 128 units of about 2.4 MHz with its well tied. The CI check run
+is a run of CI on a clean clone of this landing before its last fix. In that run the TDC measurement failed at slow
+(the arbiter copies' far conversion was held too briefly), so the slow figures of the tdc and phase benches come from
+hand runs after the fix (`signoff sim`, one bench at one corner), and the slow model figures from a hand run of the
+model bench on the same TDC before the copy changes. The whole list of what is still open is `signoff/pending`.
 
 | Figure | Typical | Slow | Fast | Limit | Run |
 | --- | --- | --- | --- | --- | --- |
-| DCO lowest frequency, every bank large | 2.744 GHz | 2.682 GHz | 2.787 GHz | at most 3.08 GHz | dco bench, schematic (CI check run) |
-| DCO highest frequency, every bank small | 3.603 GHz | 3.583 GHz | 3.628 GHz | at least 3.22 GHz | dco bench, schematic |
-| Least overlap of adjacent PVT codes | 245.5 MHz | 237.8 MHz | 265.6 MHz | at least 0 | dco bench, schematic (small-signal fit at every code) |
-| Tank swing, differential peak | 0.89 to 1.10 V | 0.79 to 1.03 V | 0.86 to 1.05 V | 0.8 to 1.1 V (open at slow) | dco bench, schematic |
-| DCO supply pushing | -124 MHz/V | -158 MHz/V | -109 MHz/V | | dco bench, schematic |
-| TDC widest code and range | 19.1 ps over 644 ps | fails: the stop line loses the ckv edge | 9.0 ps over 400 ps | under 20 ps over more than 330 ps | tdc bench, schematic |
-| Loop bench, settling run (35 cycles): wander over the last 10 cycles, start error | 2.17 ps, 73.7 ps | 16.4 ps, 103.9 ps (read by hand, see below) | 3.02 ps, 66.2 ps | 20 ps, at least 50 ps | loop bench, oscillator and counter behavioural, the rest schematic (CI check run) |
-| Loop bench, settled PHE from the lock point, settled position | 0.53 steps, -2.7 ps | 1.52 steps, -33.2 ps | 0.63 steps, 5.3 ps | 1 step (own row, open) | loop bench, as above |
-| Loop bench, transistor run: count errors, analog power | 0, 15.2 mW | 0, 13.1 mW (loop bench run by hand after the shunt change) | 0, 16.9 mW | 0, 30 mW at typical | loop bench, schematic (CI check run) |
-| Model against the settling run (agreement_pct) | 44.8% | 99.4% (as above) | 30.7% | 20% (open) | loop bench with the model (CI check run) |
-| Bandwidth, peaking in tracking | 1.82 MHz, 0.63 dB | 1.98 MHz, 0.50 dB | 2.09 MHz, 0.96 dB | 1.4 to 2.6 MHz, under 2 dB | model bench, model with parameters from the schematic (CI check run; at slow the first 22 TDC stages are carried) |
-| Cold lock, relock after 10 us | 4.68 us, 1.06 us | 6.05 us, 0.90 us | 6.03 us, 0.99 us | 8 us, 1.5 us | model bench, model, as above |
-| Drift ramp in lock: largest phase error, restarts | 17.8 ps, 0 | 22.5 ps (open), 0 | 10.4 ps, 0 | 20 ps, 0 (own rows) | model bench, model, as above |
-| Integrated jitter in the model, 10 kHz to 50 MHz | 1.08 ps rms | 1.35 ps rms | 2.23 ps rms | 2.5 ps rms at slow | model bench, estimate from the device noise measured at the corner, as above |
-| Static phase error before trim, nominal devices | 21.5 ps | 16.1 ps | 16.4 ps | -30 to 30 ps | phase bench, schematic (CI check run) |
-| Static phase error under mismatch, mean and sigma of 10 samples | 18.3 ps, 7.0 ps (mean plus 3 sigma 39.4 ps) | | | within -30 to 30 ps (open) | phase bench, schematic (CI check run) |
-| Positions where count and fraction join a cycle off | 0 of 23 (and 0 in every sample) | 0 of 23 | 0 of 23 | 0 | phase bench, schematic, RTL decoder in Icarus |
-| Logic bench: failures, cases, bad target flagged, unknown outputs after reset | 0, 42, 1, 0 | | | 0, at least 8, 1, 0 | logic bench, RTL with real-number models (CI check run) |
-| Integrated jitter, 10 kHz to 50 MHz | | 0.90 ps rms | | 2.5 ps rms at slow | `make noise`, estimate from device noise (DCO schematic with the 32-unit bank and the well floating, loop from the model, TDC at 11 ps steps; not run again) |
+| TDC widest code and range | 10.94 ps over 579 ps | 15.19 ps over 799 ps | 7.92 ps over 422 ps | under 20 ps over more than 330 ps | tdc bench, schematic (CI check run; slow by hand) |
+| TDC history, power | 0.0 ps, 0.973 mW | 1.0 ps, 0.797 mW | 0.0 ps, 1.142 mW | under 1 mW at typical | tdc bench, as above |
+| Static phase error before trim, nominal devices (FCW 31, FCW 32) | -2.0 ps, 4.3 ps | -30.7 ps, -22.3 ps (open) | 12.0 ps, 7.5 ps | -30 to 30 ps | phase bench, clock path on transistors with TDC snapshots from its measured thresholds (CI check run; slow by hand) |
+| Positions where count and fraction join a cycle off | 0 | 0 | 0 | 0 | phase bench, as above |
+| Bandwidth, peaking in tracking | 1.79 MHz, 0.63 dB | 1.83 MHz, 0.62 dB | 1.97 MHz, 0.62 dB | 1.4 to 2.6 MHz, under 2 dB | model bench, model with parameters from the schematic (typical in the CI check run, slow and fast by hand on this TDC) |
+| Cold lock, relock after 10 us | 5.15 us, 1.11 us | 5.27 us, 1.18 us | 5.02 us, 1.10 us | 8 us, 1.5 us | model bench, as above |
+| Drift ramp in lock: largest phase error, restarts | 13.1 ps, 0 | 15.5 ps, 0 | 10.1 ps, 0 | 20 ps, 0 (own rows) | model bench, as above |
+| Integrated jitter in the model, 10 kHz to 50 MHz | 1.06 ps rms | 1.13 ps rms | 1.17 ps rms | 2.5 ps rms at slow | model bench, estimate from the device noise measured at the corner, as above |
 
-The loop bench runs two decks at every corner, because the whole transistor loop takes over the 30 minutes that a
-corner may take. `doc/loop.rst` describes them. The flow and the layout are not built yet, and the
-TDC still reads wrong at slow after four recorded attempts (`doc/tdc.rst`). Its replacement, a vernier on single
-edges with the logic, model and phase bench for it, is built but not in the design yet, because its benches do not
-fit CI's time (open item tdc_single_edge). At slow the model bench carries the
-first 22 stages of the line, which convert, and holds the rest stuck (`doc/model.rst`).
-
-The DCO, TDC and clock path benches have also been run once by hand at four crossings of the corners' ranges, with
-their own configuration `benches/crossings.toml`, which CI does not run. The frequency rows hold at all four and
-the clock path works at each. The tank swing falls below 0.8 V when cold on wcs resistors, the TDC stops at both
-slow crossings, and at the fast crossings it gives negative codes or a short range. The crossings description has
-the table, and `signoff/pending` lists each miss.
+The DCO figures are unchanged from the previous landing (doc/dco.rst). The loop bench does not finish on the
+single-edge TDC: its settling run exceeds its 40-minute time-out at every corner, so no loop figure is printed (note
+on the settling run over its time-out). The flow and the layout are
+not built yet.
 
 ## Using it
 
@@ -77,7 +57,7 @@ Two commands do all the set-up on a fresh machine (a Python environment in `buil
 
 | Command | What it runs |
 | --- | --- |
-| `make loop` | The main job: the closed loop at the typical corner (`signoff sim signoff/ragvane.toml loop --corner typical`). It exits 0 only when every loop row is met there, which waits for the open row model_agreement |
+| `make loop` | The main job: the closed loop at the typical corner (`signoff sim signoff/ragvane.toml loop --corner typical`). It exits 0 only when every loop row is met there, which waits for the settling run to fit its time-out on the single-edge TDC |
 | `make test` | The tests: measurement unit tests (pytest), the logic testbench in Icarus, then `signoff run signoff/ragvane.toml` whole, each bench run's CPU minutes and the list of open items |
 | `make dco`, `make tdc` | One bench at the typical corner |
 | `make phase` | The phase bench at the typical corner with nominal devices |
