@@ -101,8 +101,7 @@ def analog(blocks):
 def tdc_states():
     """.ic cards that hold every TDC decision latch at a stored 0, as the tdc bench's nodesets start them, and every
     launcher's qb high, as its last reset left it."""
-    levels = [f"v(xtdc.xarbiter{stage}.high)=0 v(xtdc.xarbiter{stage}.low)={{vdd}}" for stage in range(len(TDC))]
-    levels += [f"v(xtdc.xlaunch_{name}.qb)={{vdd}}" for name in ("ref", "twin", "first", "second")]
+    levels = tdcmeas.rest_state(stages=len(TDC))
     return "\n".join(".ic " + " ".join(levels[first:first + 20]) for first in range(0, len(levels), 20))
 
 

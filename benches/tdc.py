@@ -135,9 +135,7 @@ def line_vectors():
 def nodesets(prefix="xtdc.xarbiter", stages=STAGES, launchers=True):
     """Nodesets for the nodes that no source defines at time zero: the arbiters' latches, which would
     otherwise start at mid-rail, and the launchers' dynamic outputs, which hold only after a reset."""
-    nodes = [f"v({prefix}{stage}.high)=0 v({prefix}{stage}.low)={{vdd}}" for stage in range(stages)]
-    if launchers:
-        nodes += [f"v(xtdc.xlaunch_{name}.qb)={{vdd}}" for name in ("ref", "twin", "first", "second")]
+    nodes = tdcmeas.rest_state(prefix, stages, launchers)
     return "\n".join(".nodeset " + " ".join(nodes[part::8]) for part in range(8) if nodes[part::8])
 
 

@@ -72,6 +72,15 @@ def settled(times, values, start, end, low, high):
     return last
 
 
+def rest_state(prefix="xtdc.xarbiter", stages=56, launchers=True):
+    """Levels of the TDC's nodes that no source sets at time zero: every decision latch at a stored 0 and,
+    with launchers, every launcher's dynamic qb high, as its last reset leaves it."""
+    levels = [f"v({prefix}{stage}.high)=0 v({prefix}{stage}.low)={{vdd}}" for stage in range(stages)]
+    if launchers:
+        levels += [f"v(xtdc.xlaunch_{name}.qb)={{vdd}}" for name in ("ref", "twin", "first", "second")]
+    return levels
+
+
 def held_level(times, values, start, end, vdd):
     """1 or 0 for values that stay within 10% of vdd or of ground from start to end, at every point of the
     table and at both ends, and None for values that leave that rail or sit between."""
