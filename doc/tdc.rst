@@ -51,12 +51,18 @@ at a falling node through one, so its requests always rise, and the line sees th
 (0.3/0.5 um) at every stage.
 
 Each arbiter is a mutex (two cross-coupled NAND gates and the usual metastability filter) followed by a
-latch of four NAND gates. While the lines are low both requests are low and both halves of the mutex
-are high, so its state is the same before every conversion. The grant of the edge that arrives first
-writes the latch while ``en`` is high, and ``en`` follows fref. It must close before the lines fall,
+latch. While the lines are low both requests are low and both halves of the mutex are high, so its state
+is the same before every conversion. The latch is a pair of cross-coupled inverters with long, weak pmos
+devices, and each grant can pull one side of it low through a stack with ``en``, so a write needs only
+two nmos gates and each grant sees one gate. ``en`` follows fref. It must close before the lines fall,
 because a mutex grants the other request when the winner's request falls first. Both lines fall only
 after fref has fallen (the start line after the reset pulse, the stop line after the next ckv edge), so
-it does. The latch then holds the decision until the next conversion writes it.
+it does. The latch then holds the decision until a conversion decides the other way, so an output
+changes only when its reading changes.
+
+The first latch was four NAND gates (18 devices with the output inverter, against 10 now). A
+transparent latch of a clocked inverter was tried in between, which reset every output at each
+conversion and put the power over 1 mW (note "TDC transparent latch").
 
 Near balance the mutex takes a few hundred picoseconds to resolve, because its gates have little gain
 at the metastable point of about 0.55 V. A stage that has not resolved when ``en`` closes keeps its
@@ -141,103 +147,60 @@ Results
 -------
 
 Schematic, from the signoff command bench ``tdc`` (``signoff sim signoff/ragvane.toml tdc --corner
-NAME``), one run a corner. These figures come from the bench before its CPU was cut. The runs after it
-are listed under Known problems.
+NAME``), one hand run a corner with the keeper latch, while other benches ran on the machine.
 
-====================  =========  =========  =========  ==================================================
-Figure                typical    slow       fast       Notes
-====================  =========  =========  =========  ==================================================
-step_ps               11.19      15.43      8.36       widest code, limit 20 ps
-range_ps              579.6      799.2      422.8      span of codes positive and under 20 ps
-mean_step_ps          10.54      14.53      7.69
-narrowest_code_ps     9.90       14.03      7.03
-first_threshold_ps    -5.89      16.77      -11.86     threshold of stage 0
-last_threshold_ps     573.7      816.0      410.9      threshold of stage 55
-history_ps            0.0        0.5        0.0        largest threshold shift with the previous decision
-normal_code           10 (10)    6 (6)      14 (14)    read (expected), 94 ps after fref
-span_code             30 (30)    22 (22)    41 (41)    read (expected), ckv at 3.2 GHz
-zero_code             1 (1)      1 (1)      1 (1)      read (expected)
-span_delay_ps         301.41     328.55     297.88     period conversion as a delay D
-zero_delay_ps         -3.04      21.81      -8.08      zero conversion as a delay D
-resolve_ns            2.14       2.45       1.92       last output settled after fref
-latch_margin_ps       2023       1110       2656       ``en`` closing after the last start edge
-power_mw              0.954      0.873      1.105      100 MHz reference, ckv at 3.2 GHz
-cpu_minutes           23.1       17.2       22.0       ngspice and Python, one thread a run
-====================  =========  =========  =========  ==================================================
+======================  =========  =========  =========  ==================================================
+Figure                  typical    slow       fast       Notes
+======================  =========  =========  =========  ==================================================
+step_ps                 10.93      15.49      8.36       widest code, limit 20 ps
+range_ps                579.1      799.1      422.8      span of codes positive and under 20 ps
+mean_step_ps            10.53      14.53      7.69
+narrowest_code_ps       10.37      13.56      7.03
+first_threshold_ps      -5.61      17.34      -11.86     threshold of stage 0
+last_threshold_ps       573.5      816.4      411.0      threshold of stage 55
+history_ps              0.0        1.25       0.0        largest threshold shift with the previous decision
+normal_code             10 (10)    6 (6)      14 (14)    read (expected), about 93 ps after fref
+span_code               30 (30)    22 (22)    41 (41)    read (expected), ckv at 3.2 GHz
+zero_code               1 (1)      1 (1)      1 (1)      read (expected)
+span_delay_ps           301.41     328.59     297.88     period conversion as a delay D
+zero_delay_ps           -3.15      21.99      -8.16      zero conversion as a delay D
+resolve_ns              2.51       3.41       2.00       last output settled, up to the capture window's end
+latch_margin_ps         942        1364       1031       ``en`` closing after the last start edge
+power_mw                0.956      0.747      1.080      100 MHz reference, ckv at 3.2 GHz
+idle_power_mw           0.416      0.318      0.496
+stages_searched_again   0          1          0
+line_cpu_minutes        5.10       4.77       5.11
+copies_cpu_minutes      2.28       2.28       2.29
+cpu_minutes             7.40       7.08       7.43       ngspice and Python, one thread a run
+======================  =========  =========  =========  ==================================================
 
-The thresholds of each run are in its folder as ``thresholds.txt``. The codes lie between 9.9 and
-11.2 ps at typical, 14.0 and 15.4 ps at slow and 7.0 and 8.4 ps at fast, with no pattern between rising
-and falling nodes, and every whole conversion read where its thresholds put it. ``resolve_ns`` counts
-only outputs that changed. The start edge reaches the last arbiter 3.60 ns after fref at slow and
-1.86 ns at fast in the normal conversion (line runs of the same bench, read from their waveforms).
+The thresholds of each run are in its folder as ``thresholds.txt``. Every whole conversion read where its
+thresholds put it. Against the NAND latch the thresholds moved by under 0.5 ps at the first stage, the
+power fell by 2% at typical and by 5% to 7% at slow and fast, and the CPU fell from about 10 minutes a
+corner (line run 6.2 to 7.1 minutes, copies 3.4 to 3.9), because an arbiter now has 30 or 26 devices
+instead of 38 or 34.
 
 Known problems
 --------------
 
-The bench takes about 10 CPU minutes a corner against the 3 minutes of its budget. The bench prints
-the CPU of its two parts (``line_cpu_minutes``, ``copies_cpu_minutes``). The CPU of one time point
-changed between runs with the load on the machine, so these figures are rough.
-
-======================  ==============================  ==============================
-Part                    before (typical)                after (typical)
-======================  ==============================  ==============================
-line run                6.2 min, 24.4 ns, 5834 points   6.4 min, 19.6 ns, 4704 points
-arbiter copies          about 5.5 min, 15 decks of 37   3.5 min, 5 decks of 4, 9 of 36
-whole bench             11.5 min                        10.0 min
-======================  ==============================  ==============================
-
-The before column is one run of the previous bench with the CPU of each part added. Its own copies
-figure read 1.9 min because the three decks' sums overwrote each other, so one of its decks was rerun
-alone (21.8 s). The after column is one run with the copies' far conversion at 30 ps and its latch
-closed after 0.4 ns. A slow run of that version failed, because a pilot copy's far conversion read the
-wrong way, so the far conversion went back to 60 ps and the line's latch margin. Typical was not run
-again after that change.
-
-The line run's time points come mostly from its 5 ps maximum step, but a 10 or 20 ps step moved the
-stop line's lead by 2 to 7 ps at the last stages against the 5 ps run, and took about as much CPU
-(2270 to 2821 points in about 5.4 min, with other runs on the machine). The line run therefore keeps
-its 5 ps step, and only its length was cut. With the 5 ps step and the new timing, the leads matched
-the old run to 0.01 ps. The copies, replaying the old line run, gave thresholds within 0.25 ps of the
-old ones, with no stage searched again.
-
-======================  =========  =========  =========
-Figure                  typical    slow       fast
-======================  =========  =========  =========
-step_ps                 10.94      15.19      7.92
-range_ps                579.1      799.0      422.3
-first_threshold_ps      -5.64      17.34      -11.61
-history_ps              0.0        1.0        0.0
-normal_code             10 (10)    6 (6)      14 (14)
-span_code               30 (30)    22 (22)    41 (41)
-zero_code               1 (1)      1 (1)      1 (1)
-resolve_ns              2.60       3.53       1.92
-latch_margin_ps         974        1410       1057
-power_mw                0.973      0.797      1.142
-idle_power_mw           0.418      0.318      0.497
-stages_searched_again   0          0          0
-line_cpu_minutes        6.43       6.17       7.12
-copies_cpu_minutes      3.51       3.86       3.40
-cpu_minutes             9.97       10.06      10.55
-======================  =========  =========  =========
-
-Typical and fast come from the version with the 30 ps far conversion and slow from the version after
-it. At typical the thresholds lie within 0.25 ps of the old run's. The power is 2% higher at typical
-and 3% higher at fast, but 9% lower at slow, which has not been traced. ``resolve_ns`` now counts up to
-the end of each capture window, and ``history_ps`` at slow is 1.0 ps against 0.5 ps before.
+The bench takes about 7.4 CPU minutes a corner against the 3 minutes of its budget. The line run's time
+points come mostly from its 5 ps maximum step, but a 10 or 20 ps step moved the stop line's lead by 2 to
+7 ps at the last stages against the 5 ps run and took about as much CPU, so the line run keeps it. The
+copies run in decks of at most 36, because a deck's CPU for each copy grows with its size.
 
 The period conversion reads short. Taken as delays, the period conversion less the zero conversion
-gives 304.5 ps at typical, 306.7 ps at slow and 306.0 ps at fast against the ckv period of 312.5 ps,
+gives 304.6 ps at typical, 306.6 ps at slow and 306.0 ps at fast against the ckv period of 312.5 ps,
 2.0 to 2.6% short. The second launcher fires earlier after the edge that follows a capture than the
 first launcher does on the capture edge (note "TDC modes swapped in the first netlist"). The logic's
 period estimate inherits that error until it is traced.
 
-The normal conversion's zero moves with the corner. The first threshold is -5.9 ps at typical,
-16.8 ps at slow and -11.9 ps at fast, so the two launch paths differ by up to 29 ps over the corners
-instead of cancelling, and at slow a delay under 16.8 ps reads all ones. At typical the stop line leads
+The normal conversion's zero moves with the corner. The first threshold is -5.6 ps at typical,
+17.3 ps at slow and -11.9 ps at fast, so the two launch paths differ by up to 29 ps over the corners
+instead of cancelling, and at slow a delay under 17.3 ps reads all ones. At typical the stop line leads
 by 98.2 ps at the mux outputs for a delay of 93.5 ps. Part of it is the input buffers, which differ by
 about 7 ps for reasons not traced (note "TDC launchers with unequal loads"). The zero conversion does
 not see it, because both of its edges come from ckv.
 
-The power is 1.105 mW at fast, over the 1 mW meant for the block, and 0.954 mW at typical. About
+The power is 1.080 mW at fast, over the 1 mW meant for the block, and 0.956 mW at typical. About
 0.42 mW of the typical figure is the ckv launchers and their clock buffer, which run at 3.2 GHz whether
 or not a conversion is under way.
