@@ -75,11 +75,13 @@ source (``vdrivers``), which is left out of the power figure.
 
 The run uses trap integration, a maximum step of a fiftieth of a ckv cycle
 (6.45 ps at 3.1 GHz, a 25th in the settling deck) and
-``set num_threads=1``. ``.option rshunt=1e12`` gives
-the dynamic TSPC nodes a DC path for the operating point. The block benches
+``set num_threads=1``. A shunt from every node to ground gives the dynamic
+TSPC nodes a DC path for the operating point: ``rshunt=1e10`` (0.1 nS) in the
+transistor deck and ``rshunt=1e12`` in the settling deck. The block benches
 use 1e9, but in the loop that shunt pulled the DCO 16 MHz below the frequency
 that the tuning decks measure at the same codes (note on the shunt and the
-DCO frequency). Any XSPICE device
+DCO frequency), and with the acquisition well tied 1e12 left the transistor
+deck at slow without an operating point. Any XSPICE device
 makes ngspice lower ``trtol`` from 7 to 1, which our A devices (the logic and
 its bridges) do not need, so the deck sets ``xtrtol=7`` and the analog blocks
 are integrated as in the block benches. The run stops 7 ns after the last

@@ -143,6 +143,15 @@ nanosecond, so the bench fails when the first and last of those three periods di
 and it also fails when either line returns after the next conversion has started. The idle power is mostly the two ckv launchers and their clock buffer, which run at
 3.2 GHz all the time.
 
+Three deliberate-bug patches in ``tests/cases`` show the bench's own checks failing, each applied to a
+copy of the tree by ``tests/bench_fault.sh PATCH tdc typical``, which passes only when the bench fails with
+the message that ends the patch's header. It is run by hand, because each run takes a whole bench. With the
+keeper latch all three were caught at typical: ``bug_tdc_enable_late.diff`` (the latch enable follows the
+end of the start line, so the outputs change in the capture window and every whole conversion reads
+wrong), ``bug_tdc_idle_early.diff`` (the first conversion at 1.2 ns, where the idle power still moves from
+0.446 to 0.417 mW) and ``bug_tdc_short_return.diff`` (no extra low time after the normal conversion, where
+the lines return 1014 ps after the next fref).
+
 Results
 -------
 
