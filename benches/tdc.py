@@ -20,8 +20,18 @@ REFERENCE = 10e-9
 
 # fref stays high until the last stage has decided at the corner, as in the phase bench, and low for
 # long enough that ckr can fall and the modes can change. After the normal conversion it stays low until
-# both lines have returned, so that the conversion's energy is whole.
-HIGH = {"typical": 3.25e-9, "slow": 4.6e-9, "fast": 2.7e-9}
+# both lines have returned, so that the conversion's energy is whole. A crossing takes the high time of
+# the corner whose line speed it shares. A chain of start-line stages is within 4% of slow at slow_cold
+# and slow_bcs and equal to fast at fast_wcs, but at fast_hot_low it is only 8% faster than at typical.
+HIGH = {
+    "typical": 3.25e-9,
+    "slow": 4.6e-9,
+    "fast": 2.7e-9,
+    "slow_cold": 4.6e-9,
+    "slow_bcs": 4.6e-9,
+    "fast_hot_low": 3.25e-9,
+    "fast_wcs": 2.7e-9,
+}
 LOW = 1.6e-9
 RETURN = 0.3e-9
 MODE_LEAD = 0.25e-9
@@ -132,11 +142,16 @@ def line_vectors():
     return vectors + [f"v(q{index})" for index in range(STAGES)]
 
 
-def nodesets(prefix="xtdc.xarbiter", stages=STAGES, launchers=True):
-    """Nodesets for the nodes that no source defines at time zero: the arbiters' latches, which would
-    otherwise start at mid-rail, and the launchers' dynamic outputs, which hold only after a reset."""
+def initial_states(prefix="xtdc.xarbiter", stages=STAGES, launchers=True):
+    """.ic cards for the nodes that no source defines at time zero: the arbiters' latches, which would
+    otherwise start at mid-rail, and the launchers' dynamic outputs, which hold only after a reset.
+
+    Nodesets were not enough. At slow_cold gmin and source stepping and the transient op all failed with
+    them, because qb and the latches' stacks have only the leakage of off devices there. The decks hold
+    these nodes with .ic and add a 1 pS shunt on every node, as the loop decks do. The shunt alone
+    pulls qb to 0.38 V at slow_cold, which fires both lines at the operating point."""
     nodes = tdcmeas.rest_state(prefix, stages, launchers)
-    return "\n".join(".nodeset " + " ".join(nodes[part::8]) for part in range(8) if nodes[part::8])
+    return "\n".join(".ic " + " ".join(nodes[part::8]) for part in range(8) if nodes[part::8])
 
 
 def line_deck(high):
@@ -165,12 +180,12 @@ Xspan span ssource vdd vss sg13g2_buf_1
 Xzero zero zsource vdd vss sg13g2_buf_1
 
 Xtdc tdcvdd vss fref ckv span zero {pins} tdc
-{nodesets()}
+{initial_states()}
 
 * logic inputs
 {loads}
 
-.option method=trap
+.option method=trap rshunt=1e12
 .control
 set num_threads=1
 tran 1p {stop:.6e} 0 {MAX_STEP}
@@ -299,8 +314,8 @@ def copy_deck(line, cases, name):
         body.append(f"Vstop{number} stop{number} vss pwl({pwl(stops)})")
         body.append(f"Ven{number} en{number} vss pwl({pwl(enables)})")
     vectors = [f"v(q{number})" for number in range(len(cases))]
-    body.append(nodesets("xcopy", len(cases), launchers=False))
-    body += [".option method=trap", ".control", "set num_threads=1", f"tran 1p {end:.5e} 0 {COPY_STEP}",
+    body.append(initial_states("xcopy", len(cases), launchers=False))
+    body += [".option method=trap rshunt=1e12", ".control", "set num_threads=1", f"tran 1p {end:.5e} 0 {COPY_STEP}",
              spice.wrdata_commands(f"{name}.txt", vectors), ".endc"]
     return spice.deck(f"* tdc arbiter copies, {name}", "\n".join(body)), second - COPY_GAP / 2, end
 

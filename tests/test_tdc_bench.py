@@ -1,6 +1,7 @@
 """Tests of the tdc bench's line reading and threshold search (benches/tdc.py) on a small made-up line."""
 
 import importlib.util
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -114,6 +115,15 @@ def test_high_time_follows_the_corner(bench, monkeypatch):
     monkeypatch.setattr(bench.spice, "corner", lambda: {"corner": "unknown"})
     with pytest.raises(MeasureError, match="no fref high time"):
         bench.high_time()
+
+
+def test_every_corner_and_crossing_has_a_high_time(bench):
+    root = Path(__file__).resolve().parent.parent
+    names = set()
+    for config in ("signoff/ragvane.limits.toml", "benches/crossings.toml"):
+        with open(root / config, "rb") as stream:
+            names |= {corner["name"] for corner in tomllib.load(stream)["corner"]}
+    assert names == set(bench.HIGH)
 
 
 def test_conversions_give_delay_period_and_lead(bench, monkeypatch):

@@ -82,8 +82,8 @@ Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on
 | `spice/` | One block a file: coil, bias, dco_core, bank_pvt, bank_acq, bank_trk, buffer, tspc_dff, counter, retimer, tdc, and `dco.spice`, the level above the oscillator's leaf blocks |
 | `rtl/` | Loop logic, register block and the d_cosim wrapper |
 | `model/` | Real-number SystemVerilog models of the oscillator, counter, retimer and TDC, loop gain sizing, and the noise budget script |
-| `benches/` | signoff command benches (`dco`, `tdc`, `loop`, `phase`, `model`, `logic`, and `clockpath` for the crossings) and the phase bench's decode harness |
+| `benches/` | signoff command benches (`dco`, `tdc`, `loop`, `phase`, `model`, `logic`, and `clockpath` for the crossings), the crossings configuration `crossings.toml` run by hand, and the phase bench's decode harness |
 | `ragvane/` | Deck assembly, waveform measurement, DCO tuning, block measurements for the model, model runs, noise and the CPU table |
 | `tests/` | pytest tests of the measurement code, the Icarus logic testbench and its cases, test inputs in `tests/cases/` |
 | `doc/` | Block descriptions, logic, model, noise budget, loop gains, design review table, notes on design failures, plots |
-| `signoff/` | Configuration, locked limits, the crossings configuration run by hand, and the list of open items |
+| `signoff/` | Configuration, locked limits and the list of open items |
