@@ -291,7 +291,7 @@ Every item that is not covered yet also stands in ``signoff/pending``.
      - The DCO crossings were run on the 32-unit bank, and their configuration sat in ``signoff/``.
      - minor
      - Run the crossings again with the bank as designed, and keep their configuration out of ``signoff/``.
-     - The configuration is ``benches/crossings.toml``. The crossings have not been run again (open items crossing_*).
+     - The configuration is ``benches/crossings.toml``. dco, tdc and phase benches run at every crossing with the 128-unit bank, the well tied and the single-edge TDC (crossings description, hand runs); the swing and phase misses are open items crossing_*.
    * - 46
      - The gains sized for two cycles give up to 2.96 MHz at three cycles and 1.2 of nominal K_DCO.
      - serious
