@@ -365,78 +365,78 @@ DCO (dco bench)
    * - fmin_ghz
      - 2.7507
      - 2.7000
-     -
+     - 2.8020
      - 2.6927
      - at most 3.08
    * - fmax_ghz
      - 3.6503
      - 3.5716
-     -
+     - 3.7007
      - 3.5613
      - at least 3.22
    * - overlap_mhz
      - 197.72
      - 310.27
-     -
+     - 287.45
      - 219.59
      - at least 0
    * - fit_error_mhz
      - 12.14
      - 0.84
-     -
+     - 1.82
      - 2.96
      -
    * - swing_min_v
      - 0.575
      - 0.955
-     -
+     - 0.930
      - 0.704
      - at least 0.8
    * - swing_max_v
      - 0.910
      - 1.096
-     -
+     - 1.093
      - 0.899
      - at most 1.1
    * - core_current_ma
      - 2.84
      - 7.23
-     -
+     - 5.57
      - 3.80
      - about 5.5
    * - acq_mhz_per_unit
      - 2.009
      - 2.981
-     -
+     - 2.806
      - 2.211
      - about 2.4
    * - trk_khz_per_unit
      - 37.2
      - 70.3
-     -
+     - 60.2
      - 49.4
      - about 60
    * - pvt_lsb_mhz
      - 4.40
      - 3.00
-     -
+     - 3.40
      - 3.85
      - about 4
    * - pushing_mhz_per_v
      - -57
      - -214
-     -
+     - -240
      - -82
      -
    * - cpu_minutes
      - 9.71
      - 8.89
-     -
+     - 6.85
      - 9.99
      -
 
 The three range rows (dco_low, dco_high, pvt_overlap) hold at every
-crossing that ran, with at least 198 MHz of overlap. The swing falls below
+crossing, with at least 198 MHz of overlap. The swing falls below
 0.8 V at slow_cold (0.575 V) and fast_wcs (0.704 V), where the tail current
 is 2.84 and 3.80 mA against 4.8 to 5.2 mA at the three corners (see the note
 "DCO swing short when cold on high resistors"). Both are lower than on the
@@ -448,10 +448,10 @@ At slow_cold the units also shrink with the current. An acquisition unit
 is 2.01 MHz and a tracking unit 37.2 kHz, so a unit is worth 53.9 tracking
 LSB. Half of that is above the logic's carry limit of 26 LSB (see the logic
 description), so a carry at slow_cold lands beyond the opposite limit. At
-the other crossings a unit is worth 42.4 to 44.7 LSB. The fit error at
+the other crossings a unit is worth 42.4 to 46.6 LSB. The fit error at
 slow_cold is 12.1 MHz, well inside the overlap.
 
-At fast_hot_low the supply pushing is -214 MHz/V against -109 to -158 MHz/V
+At fast_hot_low and slow_bcs the supply pushing is -214 and -240 MHz/V against -109 to -158 MHz/V
 at the three corners, and the swing reaches 1.096 V, 4 mV under its limit.
 
 Clock path (clockpath bench)
