@@ -276,9 +276,9 @@ Run time
 
 A PSP MOSFET costs about 8 us per Newton iteration here, and the decks take
 about 4 iterations per time step, so device evaluation sets the run time.
-The TDC holds 986 of the whole loop's about 1,760 MOSFETs, and the settling
-deck keeps it on transistors, so the settling deck costs about 0.7 of the
-whole deck per step. Its savings come from the step count, as the note on
+The single-edge TDC holds 2080 of the settling deck's 2315 devices, and the
+settling deck keeps it on transistors, so the TDC sets nearly all of its
+cost per step. Its savings come from the step count, as the note on
 the settling run's time explains.
 
 Short profile runs at typical (the first 13.5 ns of each deck, fref at
@@ -342,192 +342,39 @@ after 13.5 ns.
 Results
 -------
 
-The present loop bench (35-cycle settling run, the DCO with 4 um bias channels
-and no tail capacitor, the logic with lock detect, K_DCO estimate and
-registers) ran in a check run of CI (``.ci/run`` on a clean clone, 8 cores,
-schematic, oscillator and counter behavioural in the settling run):
+The loop bench with the single-edge TDC and its keeper latch ran once by hand at typical (``signoff sim
+signoff/ragvane.toml loop --corner typical``, schematic, oscillator and counter behavioural in the settling run,
+other benches on the machine). Slow and fast were not run by hand, and in CI both runs are expected to exceed
+their 40-minute time-out (note on the settling run over its time-out).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Typical
-     - Slow
-     - Fast
-   * - wander over the last 10 cycles, start error
-     - 2.1 ps, 76.2 ps
-     - 21.0 ps, 116.8 ps
-     - 5.2 ps, 80.4 ps
-   * - settled PHE, phase slope
-     - 0.55 steps, -0.24 ps a cycle
-     - 360 steps (a count glitch, below)
-     - 2.78 steps, -0.58 ps a cycle
-   * - count errors, analog power (transistor run)
-     - 0, 15.19 mW
-     - 0, 13.01 mW
-     - 0, 16.83 mW
+   * - preset codes (PVT, acquisition, tracking), preset frequency
+     - 66, 64, 59, 3098.5 MHz
+   * - wander over the last 10 cycles, start error, phase slope
+     - 4.16 ps, 91.5 ps, +0.52 ps a cycle
+   * - settled PHE, TDC step in the run, settled position
+     - 0.60 steps, 10.58 ps, -20.4 ps
+   * - count errors of the settling and transistor runs
+     - 0, 0
+   * - analog power (transistor run): DCO, buffer, counter, retimer, TDC
+     - 11.45 mW: 6.16, 3.14, 0.55, 0.75, 0.85 mW
    * - correction of the transistor run
-     - +0.46 ps (too small to judge a sign)
-     - -14.5 ps, right sign
-     - +30.5 ps, right sign
+     - +7.4 ps, right sign
    * - agreement_pct (settling run, transistor run)
-     - 29.7%, 172%
-     - no figure (no TDC edges at slow)
-     - 26.5%, 82%
-   * - settling run: time per step, wall minutes
-     - 46.8 ms, 25.1
-     - not read
-     - 54.1 ms, 31.3
-   * - transistor run: time per step, wall minutes
-     - 65.8 ms, 20.6
-     - not read
-     - 69.4 ms, 21.9
+     - 23.2%, 180%
+   * - settling run: time per step, CPU and wall minutes
+     - 61.8 ms, 34.0, 34.5
+   * - transistor run: time per step, CPU and wall minutes
+     - 86.3 ms, 30.7, 31.2
+   * - whole bench, CPU minutes
+     - 88.4
 
-At slow the settling run had locked by cycle 26, and at cycle 30 the count
-wrapped and the early count sample read 16 for 0, which the logic took. The
-note on the count sample at the wrap gives the cause. The phase detector now
-passes on only the fraction of such a lone sample, and a rerun of the slow
-loop bench with it (``signoff sim signoff/ragvane.toml loop --corner slow``,
-the same deck otherwise) gave a wander of 0.86 ps from a start of 112.4 ps,
-settled PHE 1.53 steps (PHE holding +17/256 cycle), no count error, 13.01 mW,
-35.9 ms a step and 19.4 minutes for the settling run. Typical and fast were
-not rerun with the guard, which acts only on a sample that jumps whole
-cycles, and none did there.
-
-The table below is from the earlier bench (25-cycle settling run, the first
-DCO core and the first logic). All figures below are from the schematic (no
-extraction). The loop bench rows come from ``signoff sim signoff/ragvane.toml loop --corner CORNER``, one
-corner at a time on a machine that other simulations loaded to a load
-average of 8 to 13 on 8 cores, so the times are close to those under CI
-load. Time per step is ngspice's transient analysis time, which runs on the
-wall clock, over its accepted points. CPU minutes are the user and system
-time of the ngspice process.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Run
-     - Corner
-     - Cycles
-     - Blocks
-     - Time per step
-     - Wall, CPU minutes
-     - Figures
-   * - loop bench, settling run
-     - typical
-     - 25
-     - oscillator and counter behavioural, no bank drivers, the rest
-       schematic
-     - 35.9 ms (22,902 points)
-     - 13.8, 12.1
-     - wander 12.7 ps, start error 81.4 ps, slope +1.15 ps a cycle, settled
-       PHE 1.67 steps, TDC step 9.03 ps, no count error
-   * - loop bench, transistor run
-     - typical
-     - 10
-     - schematic
-     - 51.0 ms (18,320 points)
-     - 16.1, 14.1
-     - no count error, correction -3.4 ps of the right sign, 15.45 mW (DCO
-       6.38, buffer 3.14, counter 0.55, retimer 0.75, TDC 4.64)
-   * - loop bench, settling run
-     - slow
-     - 25
-     - oscillator and counter behavioural, no bank drivers, the rest
-       schematic
-     - 53.3 ms (23,071 points)
-     - 20.7, 14.3
-     - wander 11.7 ps, start error 87.3 ps, slope +1.08 ps a cycle, settled
-       PHE 2.46 steps, TDC step 14.3 ps, no count error
-   * - loop bench, transistor run
-     - slow
-     - 10
-     - schematic
-     - 68.0 ms (18,324 points)
-     - 22.4, 16.5
-     - no count error, correction -12.8 ps of the right sign, 13.0 mW (DCO
-       6.25, buffer 2.47, counter 0.48, retimer 0.65, TDC 3.16)
-   * - loop bench, settling run
-     - fast
-     - 25
-     - oscillator and counter behavioural, no bank drivers, the rest
-       schematic
-     - 50.7 ms (24,729 points)
-     - 21.1, 20.9
-     - wander 9.5 ps, start error 110.2 ps, slope +0.71 ps a cycle, settled
-       PHE 6.83 steps, TDC step 6.45 ps, no count error
-   * - loop bench, transistor run
-     - fast
-     - 10
-     - schematic
-     - 55.8 ms (18,328 points)
-     - 17.4, 17.4
-     - no count error, correction +42.8 ps of the right sign, 17.5 mW (DCO
-       6.87, buffer 3.83, counter 0.63, retimer 0.86, TDC 5.26)
-   * - ``make loop-full``, whole loop
-     - typical
-     - 25
-     - schematic
-     - 51.7 ms (39,615 points)
-     - 34.6, not printed
-     - over the first 24 cycles: wander 11.8 ps, start error 74.3 ps, PHE
-       +20/256 cycle (2.8 steps) at the end, no count error
-   * - first loop, settling run
-     - typical
-     - 35
-     - oscillator and counter behavioural, bank drivers, the rest schematic
-     - 44.5 ms (62,808 points)
-     - 46.9, not printed
-     - in CI, wander 5.3 ps and start error 80.4 ps
-   * - first loop, whole loop
-     - typical
-     - 35
-     - schematic
-     - 37.9 ms
-     - 36.9, not printed
-     - wander 12.4 ps, start error 130.6 ps, no count error, 15.4 mW
-
-The loop bench used 31.2 CPU minutes in all at typical, 36.5 at slow and
-44.4 at fast, with the tuning and clock-path runs and both start probes. Its
-two runs ran side by side, so the bench took about 24 minutes of wall time
-at typical.
-
-The whole-loop run stopped 3 ns after the last fref edge, before the falling
-ckr edge at which the bench reads the last count, so the bench stopped
-without printing. Its figures were read with the bench's own functions over
-the first 24 fref edges. Its run time is what matters here: 34.6 minutes
-for 25 cycles at typical, over the 30 minutes of a corner. A second
-whole-loop run at typical, beside the slow and fast loop benches and other
-jobs, had not finished after 40 minutes and was stopped by the bench's run
-limit. So the two runs stay at every corner.
-
-At typical the settling run's phase error rises from 90 ps to 175 ps within
-about 20 cycles and then comes back at about 0.5 ps a cycle. The logic's
-PHE passes zero near cycle 19 and sits at +12/256 cycle, one code past the
-lock point's two codes, for the last five cycles (its period estimate is 32
-steps, so a code is 8/256). The wander row is met, but ``settled`` is not:
-after 25 cycles the loop is still coming back from its overshoot. The whole
-transistor loop of 25 cycles shows the same shape, ending at +20/256. The
-overshoot is the one that the note on the TDC in the loop describes, a
-phase detector steeper near lock than the logic's period estimate implies.
-
-At slow the phase error rises from 90 ps to 179 ps by cycle 19 and then
-creeps up by about 0.3 ps a cycle. PHE holds -6/256 cycle from cycle 19 on,
-about half of one code (the period estimate there is about 23 steps, so a
-code is about 11/256), which is the hunt inside one code that a settled loop
-shows. The last ten PHE readings still include -28/256 at cycles 16 and 17,
-so ``settled`` reads 2.46 steps. At both corners the loop needs more than
-25 cycles from a start of 80 to 90 ps before its last ten PHE readings lie
-within one step of the lock point.
-
-At fast the first loop's fault is still there. PHE climbs to +35/256 cycle
-by cycle 20 and holds it to the end, about seven steps past the lock point,
-while the phase error sits near 201 ps and falls by about 0.5 ps a cycle.
-The wander (9.5 ps) meets its row, and ``settled`` (6.83 steps) does not.
-In the transistor run at fast the phase error moves by about 7 ps a cycle
-from the first cycle, before the logic has acted (the preset codes measured
-3098.3 MHz, 1.7 MHz under 3.1 GHz), so its correction of the right sign
-there says little about the loop.
+The settled position of -20.4 ps lies about 18 ps from the phase bench's -2.0 ps at FCW 31 (open item
+phase_composition_gap).
 
 Behavioural blocks
 ------------------

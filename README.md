@@ -28,11 +28,11 @@ with Icarus Verilog.
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet) or from the model, as its run says, with the
-56-stage single-edge TDC and the acquisition bank of 128 units of about 2.4 MHz with its well tied. The CI check run
-is a run of CI on a clean clone of this landing before its last fix. In that run the TDC measurement failed at slow
-(the arbiter copies' far conversion was held too briefly), so the slow figures of the tdc and phase benches come from
-hand runs after the fix (`signoff sim`, one bench at one corner), and the slow model figures from a hand run of the
-model bench on the same TDC before the copy changes. The whole list of what is still open is `signoff/pending`.
+56-stage single-edge TDC and the acquisition bank of 128 units of about 2.4 MHz with its well tied. The TDC figures
+come from hand runs of the tdc bench with the TDC's keeper latch (`signoff sim`, one bench at one corner). The phase
+and model figures come from the previous landing's CI check run and hand runs with the TDC's first latch of four
+NAND gates, whose thresholds lie within 0.5 ps of the present ones at the first stage; they were not run again.
+The whole list of what is still open is `signoff/pending`.
 
 | Figure | Typical | Slow | Fast | Limit | Run |
 | --- | --- | --- | --- | --- | --- |
@@ -45,9 +45,11 @@ model bench on the same TDC before the copy changes. The whole list of what is s
 | Drift ramp in lock: largest phase error, restarts | 13.1 ps, 0 | 15.5 ps, 0 | 10.1 ps, 0 | 20 ps, 0 (own rows) | model bench, as above |
 | Integrated jitter in the model, 10 kHz to 50 MHz | 1.06 ps rms | 1.13 ps rms | 1.17 ps rms | 2.5 ps rms at slow | model bench, estimate from the device noise measured at the corner, as above |
 
-The DCO figures are unchanged from the previous landing (doc/dco.rst). The loop bench does not finish on the
-single-edge TDC: its settling run exceeds its 40-minute time-out at every corner, so no loop figure is printed (note
-on the settling run over its time-out). The flow and the layout are
+The DCO figures are unchanged from the previous landing (doc/dco.rst). With the keeper latch the loop bench
+at typical finished by hand (settling run 34.0 CPU minutes, transistor run 30.7): wander 4.16 ps over the last ten
+cycles from a start 91.5 ps from lock, no count error, 11.45 mW, settled 0.60 TDC steps from the lock point, and
+the model's agreement 23.2% against 20%. Under CI's load both runs are expected to exceed their 40-minute
+time-out, so the loop rows stay open (note on the settling run over its time-out). The flow and the layout are
 not built yet.
 
 ## Using it
