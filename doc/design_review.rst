@@ -226,7 +226,7 @@ Every item that is not covered yet also stands in ``signoff/pending``.
      - The TDC cannot work at slow: its stop line carries the free-running ckv, whose low pulses vanish past stage 44, its samplers remember the previous conversion, and the stop line draws 4.6 mW.
      - serious
      - A vernier on single edges with matched launchers, mutex arbiters set before every conversion and latched, and the period from the TDC's own span and zero conversions.
-     - tdc bench at typical, slow and fast with the keeper latch: widest code 10.93, 15.49 and 8.36 ps, history 0.0, 1.25 and 0.0 ps, every whole conversion right, 0.956 mW at typical (hand runs, schematic; TDC description, Results). At the four crossings, run with the NAND latch before it, widest code 8.40 to 15.16 ps and range 426 to 791 ps, every whole conversion right (tdc bench at each crossing, hand runs, crossings description); the crossings are not run again with the keeper latch (open item crossings_single_edge).
+     - tdc bench at typical, slow and fast with the keeper latch: widest code 10.93, 15.24 and 8.18 ps, history 0.0, 1.0 and 0.0 ps, every whole conversion right, 0.997 mW at typical (hand runs, schematic; TDC description, Results). At the four crossings, run with the NAND latch before it, widest code 8.40 to 15.16 ps and range 426 to 791 ps, every whole conversion right (tdc bench at each crossing, hand runs, crossings description); the crossings are not run again with the keeper latch (open item crossings_single_edge).
    * - 33
      - Most of the 18 ps average static error is the decode: the lock boundary half a code late for an even estimate, an edge between stages read as the later one, and a TDC zero that is the remainder of three large delays.
      - serious

@@ -344,7 +344,9 @@ Results
 
 The loop bench with the single-edge TDC and its keeper latch ran once by hand at typical (``signoff sim
 signoff/ragvane.toml loop --corner typical``, schematic, oscillator and counter behavioural in the settling run,
-other benches on the machine). Slow and fast were not run by hand, and in CI both runs are expected to exceed
+other benches on the machine), with the TDC measurement holding the TDC's rest state by nodesets. It now
+holds it by ``.ic``, which moved the thresholds by about 3 ps at typical, and the loop was not run again.
+Slow and fast were not run by hand, and in CI both runs are expected to exceed
 their 40-minute time-out (note on the settling run over its time-out).
 
 .. list-table::

@@ -146,7 +146,8 @@ and it also fails when either line returns after the next conversion has started
 Three deliberate-bug patches in ``tests/cases`` show the bench's own checks failing, each applied to a
 copy of the tree by ``tests/bench_fault.sh PATCH tdc typical``, which passes only when the bench fails with
 the message that ends the patch's header. It is run by hand, because each run takes a whole bench. With the
-keeper latch all three were caught at typical: ``bug_tdc_enable_late.diff`` (the latch enable follows the
+keeper latch all three were caught at typical, in runs made while the rest state was still held by
+nodesets: ``bug_tdc_enable_late.diff`` (the latch enable follows the
 end of the start line, so the outputs change in the capture window and every whole conversion reads
 wrong), ``bug_tdc_idle_early.diff`` (the first conversion at 1.2 ns, where the idle power still moves from
 0.446 to 0.417 mW) and ``bug_tdc_short_return.diff`` (no extra low time after the normal conversion, where
@@ -156,60 +157,65 @@ Results
 -------
 
 Schematic, from the signoff command bench ``tdc`` (``signoff sim signoff/ragvane.toml tdc --corner
-NAME``), one hand run a corner with the keeper latch, while other benches ran on the machine.
+NAME``), one hand run a corner of the present tree, the three corners side by side on the machine.
 
 ======================  =========  =========  =========  ==================================================
 Figure                  typical    slow       fast       Notes
 ======================  =========  =========  =========  ==================================================
-step_ps                 10.93      15.49      8.36       widest code, limit 20 ps
-range_ps                579.1      799.1      422.8      span of codes positive and under 20 ps
-mean_step_ps            10.53      14.53      7.69
-narrowest_code_ps       10.37      13.56      7.03
-first_threshold_ps      -5.61      17.34      -11.86     threshold of stage 0
-last_threshold_ps       573.5      816.4      411.0      threshold of stage 55
-history_ps              0.0        1.25       0.0        largest threshold shift with the previous decision
-normal_code             10 (10)    6 (6)      14 (14)    read (expected), about 93 ps after fref
+step_ps                 10.93      15.24      8.18       widest code, limit 20 ps
+range_ps                579.2      798.8      422.4      span of codes positive and under 20 ps
+mean_step_ps            10.53      14.52      7.68
+narrowest_code_ps       10.36      13.83      7.16
+first_threshold_ps      -2.60      18.93      -5.84      threshold of stage 0
+last_threshold_ps       576.6      817.8      416.6      threshold of stage 55
+history_ps              0.0        1.0        0.0        largest threshold shift with the previous decision
+normal_code             10 (10)    6 (6)      13 (13)    read (expected), about 93 ps after fref
 span_code               30 (30)    22 (22)    41 (41)    read (expected), ckv at 3.2 GHz
 zero_code               1 (1)      1 (1)      1 (1)      read (expected)
-span_delay_ps           301.41     328.59     297.88     period conversion as a delay D
-zero_delay_ps           -3.15      21.99      -8.16      zero conversion as a delay D
+span_delay_ps           304.58     330.06     303.52     period conversion as a delay D
+zero_delay_ps           0.02       23.46      -2.53      zero conversion as a delay D
 resolve_ns              2.51       3.41       2.00       last output settled, up to the capture window's end
-latch_margin_ps         942        1364       1031       ``en`` closing after the last start edge
-power_mw                0.956      0.747      1.080      100 MHz reference, ckv at 3.2 GHz
-idle_power_mw           0.416      0.318      0.496
+latch_margin_ps         938        1363       1025       ``en`` closing after the last start edge
+power_mw                0.997      0.832      1.156      100 MHz reference, ckv at 3.2 GHz
+idle_power_mw           0.416      0.318      0.495
 stages_searched_again   0          1          0
-line_cpu_minutes        5.10       4.77       5.11
-copies_cpu_minutes      2.28       2.28       2.29
-cpu_minutes             7.40       7.08       7.43       ngspice and Python, one thread a run
+line_cpu_minutes        6.52       8.12       6.83
+copies_cpu_minutes      2.90       2.47       2.62
+cpu_minutes             9.44       10.63      9.47       ngspice and Python, one thread a run
 ======================  =========  =========  =========  ==================================================
 
 The thresholds of each run are in its folder as ``thresholds.txt``. Every whole conversion read where its
-thresholds put it. Against the NAND latch the thresholds moved by under 0.5 ps at the first stage, the
-power fell by 2% at typical and by 5% to 7% at slow and fast, and the CPU fell from about 10 minutes a
-corner (line run 6.2 to 7.1 minutes, copies 3.4 to 3.9), because an arbiter now has 30 or 26 devices
-instead of 38 or 34.
+thresholds put it.
+
+The keeper latch took an arbiter from 38 or 34 devices to 30 or 26. With the rest state held by nodesets, as
+before the crossings, the same runs two at a time gave 7.1 to 7.4 CPU minutes a corner against about 10 with
+the NAND latch, and 0.956 mW at typical. The rest state is now held by ``.ic`` with a 1 pS shunt, because at
+slow_cold stepping dropped the nodesets and the line run found no operating point (note "TDC line run without an
+operating point at slow_cold"). That moved the normal conversion's thresholds by about 3 ps against the period and zero
+conversions at typical and raised the power to 0.997 mW, which is not traced further. The CPU figures above
+were taken with all three corners running at once, and a time point then costs more.
 
 Known problems
 --------------
 
-The bench takes about 7.4 CPU minutes a corner against the 3 minutes of its budget. The line run's time
+The bench takes 7 to 11 CPU minutes a corner, with the load on the machine, against the 3 minutes of its budget. The line run's time
 points come mostly from its 5 ps maximum step, but a 10 or 20 ps step moved the stop line's lead by 2 to
 7 ps at the last stages against the 5 ps run and took about as much CPU, so the line run keeps it. The
 copies run in decks of at most 36, because a deck's CPU for each copy grows with its size.
 
 The period conversion reads short. Taken as delays, the period conversion less the zero conversion
-gives 304.6 ps at typical, 306.6 ps at slow and 306.0 ps at fast against the ckv period of 312.5 ps,
+gives 304.6 ps at typical, 306.6 ps at slow and 306.1 ps at fast against the ckv period of 312.5 ps,
 2.0 to 2.6% short. The second launcher fires earlier after the edge that follows a capture than the
 first launcher does on the capture edge (note "TDC modes swapped in the first netlist"). The logic's
 period estimate inherits that error until it is traced.
 
-The normal conversion's zero moves with the corner. The first threshold is -5.6 ps at typical,
-17.3 ps at slow and -11.9 ps at fast, so the two launch paths differ by up to 29 ps over the corners
-instead of cancelling, and at slow a delay under 17.3 ps reads all ones. At typical the stop line leads
+The normal conversion's zero moves with the corner. The first threshold is -2.6 ps at typical,
+18.9 ps at slow and -5.8 ps at fast, so the two launch paths differ by up to 25 ps over the corners
+instead of cancelling, and at slow a delay under 18.9 ps reads all ones. At typical the stop line leads
 by 98.2 ps at the mux outputs for a delay of 93.5 ps. Part of it is the input buffers, which differ by
 about 7 ps for reasons not traced (note "TDC launchers with unequal loads"). The zero conversion does
 not see it, because both of its edges come from ckv.
 
-The power is 1.080 mW at fast, over the 1 mW meant for the block, and 0.956 mW at typical. About
+The power is 1.156 mW at fast, over the 1 mW meant for the block, and 0.997 mW at typical. About
 0.42 mW of the typical figure is the ckv launchers and their clock buffer, which run at 3.2 GHz whether
 or not a conversion is under way.

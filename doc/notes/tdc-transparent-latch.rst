@@ -21,4 +21,5 @@ Fix
 The latch is now a keeper of two cross-coupled inverters with long pmos devices, written low on one side
 by whichever grant rises, through a stack with ``en``. It has the same 30 and 26 devices an arbiter, loads
 each grant with one gate, and holds its state until a conversion decides the other way, as the NAND latch
-did. The tdc bench gives 0.956 mW at typical with it (see the TDC description, Results).
+did. The tdc bench gave 0.956 mW at typical with it, with the rest state still held by nodesets (TDC
+description, Results).

@@ -31,13 +31,13 @@ Every figure below is from the schematic (no block is drawn yet) or from the mod
 56-stage single-edge TDC and the acquisition bank of 128 units of about 2.4 MHz with its well tied. The TDC figures
 come from hand runs of the tdc bench with the TDC's keeper latch (`signoff sim`, one bench at one corner). The phase
 and model figures come from the previous landing's CI check run and hand runs with the TDC's first latch of four
-NAND gates, whose thresholds lie within 0.5 ps of the present ones at the first stage; they were not run again.
+NAND gates, and a TDC measurement that held the rest state by nodesets; the present one holds it by `.ic`, which moved the thresholds by about 3 ps at typical, and they were not run again.
 The whole list of what is still open is `signoff/pending`.
 
 | Figure | Typical | Slow | Fast | Limit | Run |
 | --- | --- | --- | --- | --- | --- |
-| TDC widest code and range | 10.93 ps over 579 ps | 15.49 ps over 799 ps | 8.36 ps over 423 ps | under 20 ps over more than 330 ps | tdc bench, schematic, keeper latch (hand runs, `signoff sim`) |
-| TDC history, power | 0.0 ps, 0.956 mW | 1.25 ps, 0.747 mW | 0.0 ps, 1.080 mW | under 1 mW at typical | tdc bench, as above |
+| TDC widest code and range | 10.93 ps over 579 ps | 15.24 ps over 799 ps | 8.18 ps over 422 ps | under 20 ps over more than 330 ps | tdc bench, schematic, keeper latch (hand runs, `signoff sim`) |
+| TDC history, power | 0.0 ps, 0.997 mW | 1.0 ps, 0.832 mW | 0.0 ps, 1.156 mW | under 1 mW at typical | tdc bench, as above |
 | Static phase error before trim, nominal devices (FCW 31, FCW 32) | -2.0 ps, 4.3 ps | -30.7 ps, -22.3 ps (open) | 12.0 ps, 7.5 ps | -30 to 30 ps | phase bench, clock path on transistors with TDC snapshots from its measured thresholds (CI check run; slow by hand) |
 | Positions where count and fraction join a cycle off | 0 | 0 | 0 | 0 | phase bench, as above |
 | Bandwidth, peaking in tracking | 1.79 MHz, 0.63 dB | 1.83 MHz, 0.62 dB | 1.97 MHz, 0.62 dB | 1.4 to 2.6 MHz, under 2 dB | model bench, model with parameters from the schematic (typical in the CI check run, slow and fast by hand on this TDC) |
