@@ -231,7 +231,7 @@ Every item that is not covered yet also stands in ``signoff/pending``.
      - Most of the 18 ps average static error is the decode: the lock boundary half a code late for an even estimate, an edge between stages read as the later one, and a TDC zero that is the remainder of three large delays.
      - serious
      - The boundary nearest half a period for odd and even estimates, the edge read between its stages, and the zero from matched launchers.
-     - static_phase_corners: 4.3 ps at typical and 12.0 ps at fast, -30.7 ps at slow (open); static_phase has no figure yet, because the mismatch samples stop in the TDC measurement (open items phase_copy_mismatch and phase_composition_gap).
+     - static_phase_corners, worse of FCW 31 and 32: -4.9 ps at typical and 6.1 ps at fast, -32.5 ps at slow (open) (CI check run of this landing, keeper latch); static_phase has no figure yet, because all ten mismatch samples stop in the TDC measurement (open items phase_copy_mismatch and phase_composition_gap).
    * - 34
      - The phase bench's static error is a midpoint across skipped codes from the fine run alone, at FCW 31 only, with the period learnt from three snapshots at fast.
      - serious

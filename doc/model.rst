@@ -31,10 +31,10 @@ Every call into another block's measurement goes through
      - DCO transients with each fine bank at both ends, PVT code 64, in a
        second deck run beside the first
      - ``dco_acq_hz``, ``dco_trk_hz``
-   * - 64 TDC code edges, and each stage's skew and stuck level
-     - the tdc bench's line run and threshold bisection (``model_line`` in
-       ``benches/tdc.py``)
-     - ``tdc_edges``, ``tdc_shape``
+   * - 56 TDC thresholds
+     - the tdc bench's measurement (``measure()`` in ``benches/tdc.py``):
+       one line run of whole conversions and the arbiter copies
+     - ``tdc_edges``
    * - counter settling
      - clock-path runs (``ragvane/clockpath.py``)
      - ``counter_settle_ps``
@@ -64,72 +64,6 @@ The TDC step against supply is not measured per corner. The model scales the
 measured edges by the ratio that the plan review measured on the project's
 TDC at tt (10.17 ps at 1.20 V, 11.37 ps at 1.14 V and 9.25 ps at 1.26 V,
 Ragvane plan review, Review of the first loop, DR-26).
-
-The TDC line at slow
-~~~~~~~~~~~~~~~~~~~~
-
-At the slow corner the tdc bench fails, because its stop line loses the ckv
-edge before stop node 47 (see the TDC description). The line still converts
-over its first stages, so the model takes that part from the same line run
-and holds the rest of the stages stuck, as the line run shows them. The
-tdc bench's own rows stay open, since the line is not a 64-stage TDC there.
-
-``model_line`` reads four things from the line run. It follows one ckv edge
-down the stop line (``follow_edge``) to the stage where it is lost. It finds
-the first stage from which every later stage reads one level in all six
-conversions (``stuck_from``). It bisects the threshold of every stage before
-that, and it measures how much longer than half a period each stop node
-holds the level of ckv high (``high_skew``). On a line that sticks, it then
-keeps the stages only as far as the line run's six conversions agree with
-the thresholds within a code (see the note "Threshold search missed the slow
-line's flips"). On a line that does not stick, every stage is carried, so
-typical and fast keep the thresholds they had and gain only the skews.
-
-At slow this gives the following, from the model bench at slow (line run
-and sampler copies on the schematic). The stop delays, the skews past stage
-21 and the stuck stages were read with the same functions from the tdc
-bench's line run at slow, the same deck, outside any bench.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Property of the slow line
-     - Value
-   * - stages the ckv edge is followed through
-     - 46 (0 to 45), 42 ps a stop stage at first and 29 ps at the end
-   * - stop-node skew of ckv high
-     - 8.5 ps at stage 0, 21.8 ps at stage 20, 39.8 ps at stage 32, 131.6 ps
-       at stage 44
-   * - stages stuck in every conversion
-     - 35 to 63, all reading 1
-   * - stages carried in the model (``model_tdc_stages``)
-     - 22 (0 to 21)
-   * - codes of the carried stages
-     - 10.0 to 19.3 ps over stages 0 to 20 (14.5 ps on average), and 99.2 ps
-       from stage 20 to 21
-   * - mean step (``model_tdc_step_ps``)
-     - 18.55 ps
-
-A stage of the model reads ckv as high from its edge for half a period plus
-its skew, and a stuck stage reads its level whatever ckv does. The shape file
-(``+tdc_shape``) holds one line a stage, the skew in ps and the level, with
--1 for a stage that reads. The edges of the stuck stages go on at the mean
-step of the carried ones, so the ramp and supply cases, which scale the
-edges, keep the line in proportion. The TDC model judges its range on the
-last stage that reads (377 ps at slow, more than a period), and the
-testbench's window for ckr uses the same stage.
-
-Near lock this means the following. The logic uses rising edges only. At slow
-its period estimate settles at 17 steps, against 17.4 mean steps in a 3.1 GHz
-period, so the lock point sits at stage 8, where the codes are 11.9 and
-19.3 ps wide. The phase detector's gain follows those two codes rather than
-the mean step. Stages 22 to 34 read both levels in the line run but are
-stuck at 1 in the model, so whenever stage 21 reads 0 the model shows a
-rising edge at stage 22 that the line would show a few stages later. The
-stop-node skew is also not the whole story. The sampler copies of stages 0
-to 20 read high for only about 120 ps of each period in the scan, against
-the 165 to 178 ps for which their stop nodes hold ckv high. Because the
-logic uses rising edges only, the skews move only edges that it ignores.
 
 Figures
 -------
@@ -550,234 +484,74 @@ own Python 7.2.
 Results
 -------
 
-Every figure below comes from the model, with its parameters from the
-schematic blocks measured at the corner. The typical and fast columns are
-from ``signoff sim signoff/ragvane.toml model --corner typical`` and
-``--corner fast``. The fixed-code drift function is not on this tree, so the
-drift and supply rows at typical come from the same command run on a copy of
-the tree to which only that function was added (``drift`` and ``pushing`` in
-``ragvane/tuning.py``, as the dco bench's drift runs are being written). It
-measured the DCO at mid codes, with the coil's Q following temperature, at
-+35.8 MHz at -40 C and -23.9 MHz at 125 C against 27 C, and -172.9 MHz/V,
-so the ramp spans 80.4 MHz. Every other figure of that run equals the
-typical column. The jitter comes from an assumed oscillator noise,
-L(1 MHz) of -112 dBc/Hz with a 300 kHz flicker corner, given by a local
-stand-in for the noise function that is not part of the project, so it shows
-that the cases run and is no estimate of this design's jitter. The spurs
-come from the model without device noise.
+Every figure below comes from the model, with its parameters from the schematic blocks measured at the corner,
+in the CI check run of this landing (``.ci/run`` on a clean clone, 8 cores), with the single-edge TDC and its keeper
+latch. The jitter is an estimate from the device noise that ``oscillator_noise()`` measured at the corner.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Typical
+     - Slow
      - Fast
      - Limit
    * - ``bandwidth_mhz``
-     - 1.91
-     - 2.36
+     - 1.85
+     - 1.90
+     - 1.97
      - 1.4 to 2.6
    * - ``peaking_db``
-     - 0.80
-     - 0.28
+     - 0.58
+     - 0.70
+     - 0.65
      - under 2
    * - ``cold_lock_us``
-     - 4.66
-     - 5.81
+     - 5.22
+     - 5.30
+     - 5.02
      - 8
    * - ``relock_us``
-     - 0.82
-     - 0.86
+     - 1.12
+     - 1.09
+     - 1.13
      - 1.5
-   * - ``jitter_ps`` (assumed noise, nine alignments 0.710 to 0.715)
-     - 0.715
-     - 0.625
+   * - ``jitter_ps`` (estimate)
+     - 1.05
+     - 1.12
+     - 1.17
      - 2.5 at slow
    * - ``spur_dbc`` (quiet model)
-     - -146.1
-     - -147.8
+     - -144.7
+     - -140.0
+     - -149.9
      - -45 (stretch)
-   * - ``spur_half_dbc`` (quiet model, 50 MHz)
-     - -63.3
-     - -63.1
-     -
-   * - ``drift_phase_error_ps``
-     - 164.0 (fails)
-     - not run
-     - 20
-   * - ``drift_restarts``
-     - 16 (fails)
-     - not run
-     - 0
-   * - ``drift_static_shift_ps``
-     - 14.0
-     - not run
-     - counts against 30 (static phase)
-   * - ``supply_step_mv``
-     - 3.29 (4.22 gave 24.9 ps)
-     - not run
-     -
-   * - ``supply_slew_us``
-     - none held: a 5% ramp over 100 us gave 160.2 ps and a restart
-     - not run
-     -
-   * - ``model_tdc_step_ps`` (mean step of the measured line)
-     - 10.22
-     - 6.83 (one code of -1.0 ps)
-     -
-   * - ``model_trk_khz``, ``model_acq_khz``
-     - 59.0, 486.6
-     - 72.6, 574.9
-     -
+   * - ``drift_phase_error_ps``, ``drift_restarts``
+     - 13.1, 0
+     - 12.9, 0
+     - 10.0, 0
+     - 20, 0
+   * - ``cpu_minutes``
+     - 20.3
+     - 22.0
+     - 21.1
+     - 12 (budget)
 
-The closed-loop transfer at typical rises to +0.80 dB at 0.5 MHz and falls
-through -3 dB at 1.91 MHz, against 2.00 MHz and 1.21 dB from ``model/gains.py``
-with the nominal 60 kHz per LSB. The model has the corner's own gain
-(59.0 kHz per LSB, scaled by the K_DCO estimate) and the measured line's
-codes near the lock point, and ``model/gains.py`` has neither. In the drift ramp the acquisition bank ran from end to end and the
-search restarted 16 times, so the drift rows fail with today's banks, as the
-sizing above shows. With the first loop's drift numbers instead (span
-93.5 MHz) the same case gave 163.8 ps and 18 restarts, the first 34.8 us into
-the ramp, after 6.5 MHz of drift. The 5% supply ramp fails at any rate for the same reason:
-173 MHz/V over 60 mV is 10.4 MHz, more than the acquisition bank has left on
-the side that the search's residual has used. The supply step that holds,
-3.3 mV (0.57 MHz), is the DR-24 figure for the datasheet with today's banks.
-The TDC's non-positive code at fast lies between stages 58 and 59, far from
-the lock point near stage 23. An edge that falls there during acquisition
-reads as a one-stage bubble, which the decoder's vote removes.
+The bench takes 20 to 22 CPU minutes a corner against its budget of 12, of which about 9 to 10 are the TDC
+measurement (open item model_cpu).
 
-The bench took 12.6 CPU minutes at typical and 13.5 at fast, itself and its
-children, with other benches loading the machine, and 16.6 at typical with
-the drift function, whose runs and cases add about 4. The block
-measurements alone take more than the 8 minutes of the plan:
+Agreement
+~~~~~~~~~
 
-======================  =======  =====
-Part                    Typical  Fast
-======================  =======  =====
-clock-path runs         0.95     1.19
-DCO, two decks          1.67     2.01
-TDC line and bisection  6.46     6.65
-fixed-code drift runs   1.40
-model cases             3.6      3.6
-======================  =======  =====
-
-The TDC's threshold bisection (one line run and ten replay runs of 64
-sampler copies) is the cost to cut.
-
-Slow corner
-~~~~~~~~~~~
-
-With the slow line carried as described in "The TDC line at slow", the bench
-runs at slow. The figures below come from ``signoff sim signoff/ragvane.toml
-model --corner slow``, so from the model with its parameters measured on the
-schematic at slow. The jitter is an estimate from the device noise that
-``oscillator_noise()`` measured at slow. The bench took 13.8 CPU minutes, of
-which 6.1 went to the TDC line, the scan and the bisection.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Slow
-     - Limit
-   * - ``bandwidth_mhz``
-     - 2.57
-     - 1.4 to 2.6
-   * - ``peaking_db``
-     - 0.38
-     - under 2
-   * - ``cold_lock_us``
-     - 6.03
-     - 8
-   * - ``relock_us``
-     - 1.02
-     - 1.5
-   * - ``jitter_ps`` (estimate, nine alignments 1.417 to 1.433)
-     - 1.433
-     - 2.5
-   * - ``spur_dbc`` (quiet model)
-     - -134.0
-     - -45 (stretch)
-   * - ``drift_phase_error_ps``
-     - 162.0 (fails)
-     - 20
-   * - ``drift_restarts``
-     - 18 (fails)
-     - 0
-   * - ``supply_step_mv``
-     - 7.0
-     -
-   * - ``supply_slew_us``
-     - 8.3
-     -
-
-The bandwidth is 0.03 MHz inside its limit, so slow is the corner to watch
-when the loop gains or the line change. The jitter is higher than at the
-other corners, with a mean step of 18.6 ps against 10.2 ps at typical, and
-we have not split it into its parts. Two of the six cold starts at FCW 31
-end with the K_DCO estimate 10 to 12% low (the testbench's own check, FAIL in
-the bench's log), while the other four are within 8%. The cold-lock figure
-does not read that check, and we have not traced it further. The drift ramp
-fails because the acquisition bank runs from end to end (codes 0 to 32) over
-the 70.1 MHz drift, as at the other corners.
-
-The same bench at typical (``--corner typical``, 12.3 CPU minutes) carries all
-64 stages with the thresholds it had before, a mean step of 10.22 ps, and
-skews of 7.5 to 9.9 ps. Its figures equal those of the CI check run to the
-digits printed: 2.33 MHz and 0.64 dB, cold lock 4.66 us, relock 0.97 us,
-jitter 0.97 ps, and 164 ps with 14 restarts in the drift ramp. The skews
-move only falling edges, which the logic does not use, so no change was
-expected there. At fast (``--corner fast``) the bench likewise carries all 64
-stages (12.2 CPU minutes), with a mean step of 6.83 ps and skews of 3.7 to
-4.7 ps. It gives 2.58 MHz and 0.34 dB, cold lock 5.68 us, relock 0.79 us,
-jitter 0.91 ps, and 162 ps with 11 restarts, the CI check run's figures
-again.
-
-Agreement on the loop bench's runs
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The agreement was tried on the two runs of a loop bench at typical (preset
-PVT 56, acquisition 19, 3099.78 MHz), with the model's parameters from the
-typical block measurements above. Neither run is a transistor phase-step
-response of the kind that the row asks for, so neither figure is the row's:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Run
-     - Start
-     - Initial step
-     - Agreement
-   * - settling run (oscillator and counter behavioural), 25 cycles
-     - 0.28 cycle
-     - 81 ps
-     - 44.8%
-   * - transistor run, 11 cycles near lock
-     - 0.50 cycle
-     - 9 ps
-     - 183%
-
-In the settling run both trajectories follow each other for six cycles, and
-then the model locks 35 ps earlier after fref than the transistors (139
-against 174 ps). The model's period estimate is 31 steps, from the tdc
-bench's mean step of 10.2 ps, while the logic in the whole transistor loop
-estimated 40 steps (8.1 ps, see the note on the TDC in the loop), so the
-lock boundary and the phase detector's gain differ. Until the tdc bench's
-line and the TDC in the loop agree, the model cannot meet the 20% of the
-specification. In the transistor run the oscillator drifts 2.4 ps a cycle
-against the model's 0.85 ps, about 0.5 MHz below the frequency that the
-tuning run gave at the preset codes.
+The loop bench compares the model with its two runs from their own starts. In the one loop bench that finished
+on the single-edge TDC (keeper latch, typical, hand run, TDC measurement with nodesets), the model disagreed with
+the settling run by 23.2% of the step and with the transistor run by 180%, against the 20% of model_agreement.
+The transistor run starts within about 10 ps of lock, so a small absolute gap is a large share of its step. Slow
+and fast have no agreement figure on this TDC (note on the settling run over its time-out).
 
 What was not run
 ~~~~~~~~~~~~~~~~
 
-* The fixed-code drift function and the oscillator noise function are not on
-  this tree. Without them the bench prints no drift, supply or jitter
-  figure, and those rows fail as not measured. The drift and supply figures
-  above come from the copy with the drift function, and the jitter from an
-  assumed oscillator noise (L(1 MHz) of -112 dBc/Hz, flicker corner
-  300 kHz), so it is no estimate of this design's jitter.
-* The sizing cases at slow and fast, and the drift and supply cases at fast.
-* The loop bench, which computes the agreement, with the slow line carried.
-* The agreement has been run on one loop-bench settling run only (see
-  below). The loop bench does not call it yet.
+* The sizing cases (``model_sizing``), which no row reads, on the single-edge TDC.
+* The agreement at slow and fast, and the model's tracking cases from a K_DCO estimate instead of a preset
+  (open item model_cases_preset).

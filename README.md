@@ -28,22 +28,20 @@ with Icarus Verilog.
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet) or from the model, as its run says, with the
-56-stage single-edge TDC and the acquisition bank of 128 units of about 2.4 MHz with its well tied. The TDC figures
-come from hand runs of the tdc bench with the TDC's keeper latch (`signoff sim`, one bench at one corner). The phase
-and model figures come from the previous landing's CI check run and hand runs with the TDC's first latch of four
-NAND gates, and a TDC measurement that held the rest state by nodesets; the present one holds it by `.ic`, which moved the thresholds by about 3 ps at typical, and they were not run again.
-The whole list of what is still open is `signoff/pending`.
+56-stage single-edge TDC and the acquisition bank of 128 units of about 2.4 MHz with its well tied. The TDC, phase and model
+figures come from the CI check run of this landing (`.ci/run` on a clean clone, empty HOME, 8 cores), with the
+TDC's keeper latch. The whole list of what is still open is `signoff/pending`.
 
 | Figure | Typical | Slow | Fast | Limit | Run |
 | --- | --- | --- | --- | --- | --- |
-| TDC widest code and range | 10.93 ps over 579 ps | 15.24 ps over 799 ps | 8.18 ps over 422 ps | under 20 ps over more than 330 ps | tdc bench, schematic, keeper latch (hand runs, `signoff sim`) |
+| TDC widest code and range | 10.93 ps over 579 ps | 15.24 ps over 799 ps | 8.18 ps over 422 ps | under 20 ps over more than 330 ps | tdc bench, schematic (CI check run) |
 | TDC history, power | 0.0 ps, 0.997 mW | 1.0 ps, 0.832 mW | 0.0 ps, 1.156 mW | under 1 mW at typical | tdc bench, as above |
-| Static phase error before trim, nominal devices (FCW 31, FCW 32) | -2.0 ps, 4.3 ps | -30.7 ps, -22.3 ps (open) | 12.0 ps, 7.5 ps | -30 to 30 ps | phase bench, clock path on transistors with TDC snapshots from its measured thresholds (CI check run; slow by hand) |
+| Static phase error before trim, nominal devices (FCW 31, FCW 32) | -4.9 ps, 1.5 ps | -32.5 ps, -23.2 ps (open) | 6.1 ps, 1.8 ps | -30 to 30 ps | phase bench, clock path on transistors with TDC snapshots from its measured thresholds (CI check run) |
 | Positions where count and fraction join a cycle off | 0 | 0 | 0 | 0 | phase bench, as above |
-| Bandwidth, peaking in tracking | 1.79 MHz, 0.63 dB | 1.83 MHz, 0.62 dB | 1.97 MHz, 0.62 dB | 1.4 to 2.6 MHz, under 2 dB | model bench, model with parameters from the schematic (typical in the CI check run, slow and fast by hand on this TDC) |
-| Cold lock, relock after 10 us | 5.15 us, 1.11 us | 5.27 us, 1.18 us | 5.02 us, 1.10 us | 8 us, 1.5 us | model bench, as above |
-| Drift ramp in lock: largest phase error, restarts | 13.1 ps, 0 | 15.5 ps, 0 | 10.1 ps, 0 | 20 ps, 0 (own rows) | model bench, as above |
-| Integrated jitter in the model, 10 kHz to 50 MHz | 1.06 ps rms | 1.13 ps rms | 1.17 ps rms | 2.5 ps rms at slow | model bench, estimate from the device noise measured at the corner, as above |
+| Bandwidth, peaking in tracking | 1.85 MHz, 0.58 dB | 1.90 MHz, 0.70 dB | 1.97 MHz, 0.65 dB | 1.4 to 2.6 MHz, under 2 dB | model bench, model with parameters from the schematic (CI check run) |
+| Cold lock, relock after 10 us | 5.22 us, 1.12 us | 5.30 us, 1.09 us | 5.02 us, 1.13 us | 8 us, 1.5 us | model bench, as above |
+| Drift ramp in lock: largest phase error, restarts | 13.1 ps, 0 | 12.9 ps, 0 | 10.0 ps, 0 | 20 ps, 0 (own rows) | model bench, as above |
+| Integrated jitter in the model, 10 kHz to 50 MHz | 1.05 ps rms | 1.12 ps rms | 1.17 ps rms | 2.5 ps rms at slow | model bench, estimate from the device noise measured at the corner, as above |
 
 The DCO figures are unchanged from the previous landing (doc/dco.rst). With the keeper latch the loop bench
 at typical finished by hand (settling run 34.0 CPU minutes, transistor run 30.7): wander 4.16 ps over the last ten
