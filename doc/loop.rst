@@ -342,41 +342,48 @@ after 13.5 ns.
 Results
 -------
 
-The loop bench with the single-edge TDC and its keeper latch ran once by hand at typical (``signoff sim
-signoff/ragvane.toml loop --corner typical``, schematic, oscillator and counter behavioural in the settling run,
-other benches on the machine), with the TDC measurement holding the TDC's rest state by nodesets. It now
-holds it by ``.ic``, which moved the thresholds by about 3 ps at typical, and the loop was not run again.
-Slow and fast were not run by hand, and in CI both runs are expected to exceed
-their 40-minute time-out (note on the settling run over its time-out).
+The loop bench with the single-edge TDC and its keeper latch, in the CI check run of this landing (``.ci/run`` on
+a clean clone, 8 cores, schematic, oscillator and counter behavioural in the settling run). At fast the settling
+run had not finished after its 40-minute time-out, so the bench printed nothing there.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Typical
-   * - preset codes (PVT, acquisition, tracking), preset frequency
-     - 66, 64, 59, 3098.5 MHz
-   * - wander over the last 10 cycles, start error, phase slope
-     - 4.16 ps, 91.5 ps, +0.52 ps a cycle
+     - Slow
+   * - wander over the last 10 cycles, start error
+     - 4.16 ps, 91.5 ps
+     - 3.78 ps, 128.2 ps
    * - settled PHE, TDC step in the run, settled position
      - 0.60 steps, 10.58 ps, -20.4 ps
-   * - count errors of the settling and transistor runs
+     - 0.49 steps, 15.47 ps, -57.5 ps
+   * - count errors of the transistor and settling runs
      - 0, 0
-   * - analog power (transistor run): DCO, buffer, counter, retimer, TDC
-     - 11.45 mW: 6.16, 3.14, 0.55, 0.75, 0.85 mW
+     - 0, 1
+   * - analog power (transistor run), of it the TDC
+     - 11.45 mW, 0.85 mW
+     - 10.58 mW, 0.73 mW
    * - correction of the transistor run
      - +7.4 ps, right sign
+     - +40.6 ps, right sign
    * - agreement_pct (settling run, transistor run)
-     - 23.2%, 180%
-   * - settling run: time per step, CPU and wall minutes
-     - 61.8 ms, 34.0, 34.5
-   * - transistor run: time per step, CPU and wall minutes
-     - 86.3 ms, 30.7, 31.2
+     - 20.5%, 180%
+     - 44.9%, 248%
+   * - settling run: CPU and wall minutes
+     - 37.0, 39.0
+     - 33.9, 35.3
+   * - transistor run: CPU and wall minutes
+     - 30.7, 30.9
+     - 29.3, 29.4
    * - whole bench, CPU minutes
-     - 88.4
+     - 94.9
+     - 92.5
 
-The settled position of -20.4 ps lies about 18 ps from the phase bench's -2.0 ps at FCW 31 (open item
-phase_composition_gap).
+An earlier hand run at typical, with the TDC measurement holding the rest state by nodesets, gave the same lock
+figures and an agreement of 23.2%. The settled positions lie about 18 ps and 25 ps from the phase bench's -4.9 ps
+and -32.5 ps at typical and slow (open item phase_composition_gap). The slow settling run counted one error, which no row reads
+and which was not traced (the count sample at the wrap, open item count_margin, is the known candidate).
 
 Behavioural blocks
 ------------------

@@ -34,10 +34,9 @@ Attempts
 Fix
 ---
 
-Not fixed. CI runs every bench at every corner and the phase samples side by side on 8 cores, and a run
-there takes 1.5 to 2 times its time alone, so both
-loop runs are expected to exceed their 40-minute time-out there, and the fast corner, whose settling run took
-about 30% longer than typical's on the line TDC, is further out. The loop rows stay open in ``signoff/pending``.
-The next step is fewer stages with a larger step (about 42 stages with a 20% larger step still cover a period
-with the launcher's push-out at fast and keep the widest code under 20 ps at slow), which takes the TDC to about
-1600 devices but changes the logic's tdc_q width, the model and every bench.
+Not fixed. In the CI check run of this landing the settling run finished at typical 39.0 minutes into its
+40-minute time-out and at slow after 35.3 minutes, once most other benches had ended, and at fast it had not
+finished after 40 minutes. The loop rows stay open in ``signoff/pending`` until the run has margin. The next step
+is fewer stages with a larger step (about 42 stages with a 20% larger step still cover a period with the
+launcher's push-out at fast and keep the widest code under 20 ps at slow), which takes the TDC to about 1600
+devices but changes the logic's tdc_q width, the model and every bench.

@@ -43,12 +43,12 @@ TDC's keeper latch. The whole list of what is still open is `signoff/pending`.
 | Drift ramp in lock: largest phase error, restarts | 13.1 ps, 0 | 12.9 ps, 0 | 10.0 ps, 0 | 20 ps, 0 (own rows) | model bench, as above |
 | Integrated jitter in the model, 10 kHz to 50 MHz | 1.05 ps rms | 1.12 ps rms | 1.17 ps rms | 2.5 ps rms at slow | model bench, estimate from the device noise measured at the corner, as above |
 
-The DCO figures are unchanged from the previous landing (doc/dco.rst). With the keeper latch the loop bench
-at typical finished by hand (settling run 34.0 CPU minutes, transistor run 30.7): wander 4.16 ps over the last ten
-cycles from a start 91.5 ps from lock, no count error, 11.45 mW, settled 0.60 TDC steps from the lock point, and
-the model's agreement 23.2% against 20%. Under CI's load both runs are expected to exceed their 40-minute
-time-out, so the loop rows stay open (note on the settling run over its time-out). The flow and the layout are
-not built yet.
+The DCO figures are unchanged from the previous landing (doc/dco.rst). In the CI check run the loop bench
+finished at typical and slow: wander 4.16 and 3.78 ps over the last ten cycles from starts 91.5 and 128.2 ps from
+lock, no count error in the transistor runs, 11.45 mW at typical, settled 0.60 and 0.49 TDC steps from the lock
+point, and the model's agreement 20.5% and 44.9% against 20%. At fast its settling run exceeded its 40-minute
+time-out, and at typical it finished 39.0 minutes into it, so the loop rows stay open (note on the settling run
+over its time-out). The flow and the layout are not built yet.
 
 ## Using it
 
@@ -57,7 +57,7 @@ Two commands do all the set-up on a fresh machine (a Python environment in `buil
 
 | Command | What it runs |
 | --- | --- |
-| `make loop` | The main job: the closed loop at the typical corner (`signoff sim signoff/ragvane.toml loop --corner typical`). It exits 0 only when every loop row is met there, which waits for the settling run to fit its time-out on the single-edge TDC |
+| `make loop` | The main job: the closed loop at the typical corner (`signoff sim signoff/ragvane.toml loop --corner typical`). It exits 0 only when every loop row is met there, and the model's agreement (20.5% in the CI check run) still misses. It took about 95 CPU minutes at typical in the CI check run, where it ran about 55 minutes of wall time beside the other benches |
 | `make test` | The tests: measurement unit tests (pytest), the logic testbench in Icarus, then `signoff run signoff/ragvane.toml` whole, each bench run's CPU minutes and the list of open items |
 | `make dco`, `make tdc` | One bench at the typical corner |
 | `make phase` | The phase bench at the typical corner with nominal devices |
