@@ -176,32 +176,33 @@ The run folder also holds ``thresholds.txt`` (one threshold a line, in seconds o
 Results
 -------
 
-One run so far, from the schematic at typical with nominal devices
-(``signoff sim signoff/ragvane.toml phase --corner typical --samples 0``). In that run fref was high for
-1.25 ns and low for at least 1.25 ns. The bench now uses 1.1 and 1.5 ns to leave ckr more room at slow,
-and it has not run with those times yet.
+From the CI check run of this landing (``.ci/run`` on a clean clone, 8 cores), schematic, nominal devices, with the
+TDC's keeper latch.
 
-==============================  =========  =========  ==================================================
-Figure                          FCW 31     FCW 32     Notes
-==============================  =========  =========  ==================================================
-static_error_fcwN_ps            -1.39      4.98       static_error_ps = 4.98, limit -30 to 30 ps
-crossing_below_fcwN_ps          159.89     160.25
-crossing_above_fcwN_ps          160.83     161.22
-misplaced_positions_fcwN        1          1
-period_estimate_fcwN_steps      30.000     29.000     16 and 30 span readings
-edge_placement_fcwN_ps          2.84       1.40
-wrap_errors                     0                     over 74 simulated positions, limit 0
-unsettled_bits                  0
-tdc_zero_delay_ps               -3.04                 tdc_span_offset_ps = -11.09
-cpu_minutes                     11.76                 both FCWs and the TDC measurement
-==============================  =========  =========  ==================================================
+==============================  ===============  ===============  ===============
+Figure (FCW 31, FCW 32)         typical          slow             fast
+==============================  ===============  ===============  ===============
+static_error_fcwN_ps            -4.87, 1.48      -32.50, -23.24   6.14, 1.81
+crossing_below_fcwN_ps          156.46, 156.78   128.77, 132.99   166.52, 157.13
+crossing_above_fcwN_ps          157.42, 157.72   129.69, 133.95   167.47, 158.07
+misplaced_positions_fcwN        1, 1             3, 0             1, 0
+period_estimate_fcwN_steps      30, 29           22, 21           41, 40
+span_readings_fcwN              16, 30           16, 30           30, 17
+wrap_errors                     0                0                0
+unsettled_bits                  0                0                0
+tdc_zero_delay_ps               0.02             23.46            -2.53
+tdc_span_offset_ps              -7.92            17.57            -8.98
+cpu_minutes                     9.28             10.35            10.03
+==============================  ===============  ===============  ===============
+
+``static_error_ps`` is -4.87, -32.50 and 6.14 ps, so slow misses the -30 to 30 ps of static_phase_corners. All ten
+mismatch samples at typical stopped in the TDC measurement, an arbiter copy finding no flip within 8 ps of the
+line's lead (open item phase_copy_mismatch), so static_phase has no figure.
 
 The clock-path runs took about 1.5 CPU minutes for each sweep and 0.2 for each edge run, and the TDC
 measurement the rest. The full deck with the transistor TDC (16 phases, schematic, typical) had put the
-crossing at 137.8 to 143.8 ps at FCW 31, about 20 ps earlier than here. The two have not been compared
+crossing at 137.8 to 143.8 ps at FCW 31 with the NAND latch, about 13 to 20 ps earlier than here. The two have not been compared
 conversion by conversion, so the cause of that gap (the ckv slew at the TDC pins, which differs between
 the tdc bench and this deck, is one candidate) is open, and until it is found the composed figures should
 not replace the full deck's.
 
-Not yet run: slow and fast, and the mismatch samples. Runs at slow and a second run at typical on a
-loaded machine were stopped by signoff's time-out before the TDC measurement had finished.
