@@ -101,8 +101,7 @@ def analog(blocks):
 def tdc_states():
     """.ic cards that hold every TDC decision latch at a stored 0, as the tdc bench's .ic cards start them, and every
     launcher's qb high, as its last reset left it."""
-    levels = tdcmeas.rest_state(stages=len(TDC))
-    return "\n".join(".ic " + " ".join(levels[first:first + 20]) for first in range(0, len(levels), 20))
+    return tdcmeas.rest_cards(stages=len(TDC))
 
 
 def fitted(presets, counter_settle_ps):

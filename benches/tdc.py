@@ -79,6 +79,12 @@ DECKS = 3
 NARROW = 2e-12
 NARROW_HALVINGS = 3
 
+# The rest state is held by .ic (tdcmeas.rest_cards) with a 1 pS shunt on every node, as in the settling deck. At
+# slow_cold gmin and source stepping and the transient op all failed with nodesets, because qb and the latches'
+# stacks have only the leakage of off devices there, and the shunt alone pulls qb to 0.38 V, which fires both
+# lines at the operating point.
+OPTIONS = ".option method=trap rshunt=1e12"
+
 # ngspice CPU seconds by part
 SPENT = {"line": 0.0, "copies": 0.0}
 SPENT_LOCK = threading.Lock()
@@ -142,18 +148,6 @@ def line_vectors():
     return vectors + [f"v(q{index})" for index in range(STAGES)]
 
 
-def initial_states(prefix="xtdc.xarbiter", stages=STAGES, launchers=True):
-    """.ic cards for the nodes that no source defines at time zero: the arbiters' latches, which would
-    otherwise start at mid-rail, and the launchers' dynamic outputs, which hold only after a reset.
-
-    Nodesets were not enough. At slow_cold gmin and source stepping and the transient op all failed with
-    them, because qb and the latches' stacks have only the leakage of off devices there. The decks hold
-    these nodes with .ic and add a 1 pS shunt on every node, as the loop decks do. The shunt alone
-    pulls qb to 0.38 V at slow_cold, which fires both lines at the operating point."""
-    nodes = tdcmeas.rest_state(prefix, stages, launchers)
-    return "\n".join(".ic " + " ".join(nodes[part::8]) for part in range(8) if nodes[part::8])
-
-
 def line_deck(high):
     edges = schedule(high)
     vdd = spice.corner()["vdd"]
@@ -180,12 +174,12 @@ Xspan span ssource vdd vss sg13g2_buf_1
 Xzero zero zsource vdd vss sg13g2_buf_1
 
 Xtdc tdcvdd vss fref ckv span zero {pins} tdc
-{initial_states()}
+{tdcmeas.rest_cards(stages=STAGES)}
 
 * logic inputs
 {loads}
 
-.option method=trap rshunt=1e12
+{OPTIONS}
 .control
 set num_threads=1
 tran 1p {stop:.6e} 0 {MAX_STEP}
@@ -314,8 +308,8 @@ def copy_deck(line, cases, name):
         body.append(f"Vstop{number} stop{number} vss pwl({pwl(stops)})")
         body.append(f"Ven{number} en{number} vss pwl({pwl(enables)})")
     vectors = [f"v(q{number})" for number in range(len(cases))]
-    body.append(initial_states("xcopy", len(cases), launchers=False))
-    body += [".option method=trap rshunt=1e12", ".control", "set num_threads=1", f"tran 1p {end:.5e} 0 {COPY_STEP}",
+    body.append(tdcmeas.rest_cards("xcopy", len(cases), launchers=False))
+    body += [OPTIONS, ".control", "set num_threads=1", f"tran 1p {end:.5e} 0 {COPY_STEP}",
              spice.wrdata_commands(f"{name}.txt", vectors), ".endc"]
     return spice.deck(f"* tdc arbiter copies, {name}", "\n".join(body)), second - COPY_GAP / 2, end
 

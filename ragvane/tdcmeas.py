@@ -81,6 +81,13 @@ def rest_state(prefix="xtdc.xarbiter", stages=56, launchers=True):
     return levels
 
 
+def rest_cards(prefix="xtdc.xarbiter", stages=56, launchers=True, per_card=20):
+    """The rest state as .ic cards of per_card levels each. Stepping drops nodesets, so the decks hold these nodes
+    with .ic for the operating point."""
+    levels = rest_state(prefix, stages, launchers)
+    return "\n".join(".ic " + " ".join(levels[first:first + per_card]) for first in range(0, len(levels), per_card))
+
+
 def held_level(times, values, start, end, vdd):
     """1 or 0 for values that stay within 10% of vdd or of ground from start to end, at every point of the
     table and at both ends, and None for values that leave that rail or sit between."""
