@@ -281,9 +281,12 @@ settling deck keeps it on transistors, so the TDC sets nearly all of its
 cost per step. Its savings come from the step count, as the note on
 the settling run's time explains.
 
-Short profile runs at typical (the first 13.5 ns of each deck, fref at
+Short profile runs at typical on the earlier line TDC, which chose the
+settling deck's trtol and step (the first 13.5 ns of each deck, fref at
 10.1 ns, schematic, three decks at a time on a machine that other jobs also
-loaded):
+loaded). The same choice on the single-edge TDC is in the note on the
+settling run over its time-out.
+
 
 .. list-table::
    :header-rows: 1

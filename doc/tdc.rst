@@ -211,9 +211,9 @@ period estimate inherits that error until it is traced.
 
 The normal conversion's zero moves with the corner. The first threshold is -2.6 ps at typical,
 18.9 ps at slow and -5.8 ps at fast, so the two launch paths differ by up to 25 ps over the corners
-instead of cancelling, and at slow a delay under 18.9 ps reads all ones. At typical the stop line leads
-by 98.2 ps at the mux outputs for a delay of 93.5 ps. Part of it is the input buffers, which differ by
-about 7 ps for reasons not traced (note "TDC launchers with unequal loads"). The zero conversion does
+instead of cancelling, and at slow a delay under 18.9 ps reads all ones. Part of it is the input buffers,
+which differed by about 7 ps with the NAND latch for reasons not traced (note "TDC launchers with unequal
+loads"). The zero conversion does
 not see it, because both of its edges come from ckv.
 
 The power is 1.156 mW at fast, over the 1 mW meant for the block, and 0.997 mW at typical. About
