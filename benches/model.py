@@ -15,15 +15,24 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ragvane import blockfit, modelrun, spice, tdcmeas, waveform  # noqa: E402
+from ragvane import blockfit, launch, modelrun, spice, tdcmeas, waveform  # noqa: E402
 from ragvane.modelrun import Case, ModelError  # noqa: E402
 
 FCW = (31, 32)
 LOCK_PS = 20.0
 
-# cold starts: first rising ckv edge this share of a cycle after the first fref edge
-COLD_PHASES = (0.1, 0.4, 0.7)
-COLD_CYCLES = 1200
+# Cold starts: the first rising ckv edge this share of a cycle after the first fref edge, at each FCW. Reference
+# phase tones follow in tracking gear 2, one after the other, each read over its record after settling, and the
+# closed-loop transfer of each start gives its bandwidth and peaking.
+COLD_PHASES = [(index + 0.5) / 32 for index in range(32)]
+TONES_FROM = 900
+TONES_HZ = (0.5e6, 1.0e6, 1.5e6, 2.0e6, 2.5e6, 3.0e6, 3.5e6, 4.5e6, 6.0e6)
+TONE_SETTLE = 100
+TONE_RECORD = 200
+TONE_STEPS = 2.5
+
+# the specification's bandwidth, from which the worst start is the farthest
+BANDWIDTH_HZ = 2.0e6
 
 # relock after a 10 us gap, with the reference back at these places, and the integrator away from mid
 GAP_AT = 400
@@ -32,13 +41,6 @@ GAP_AFTER = 600
 GAP_RETURNS = (("half_late", {"gap_phase": 0.49}), ("half_early", {"gap_phase": -0.49}),
                ("edge", {"gap_edge_ps": 0.0}), ("edge_3ps", {"gap_edge_ps": 3.0}), ("edge_minus_3ps", {"gap_edge_ps": -3.0}))
 INTEGRATOR_LSB = (0.0, 15.0, -15.0)
-
-# closed-loop transfer: one reference phase tone per run, read over RECORD cycles after it starts
-TONES_HZ = (0.25e6, 0.5e6, 0.75e6, 1.0e6, 1.25e6, 1.5e6, 1.75e6, 2.0e6, 2.25e6, 2.5e6, 3.0e6, 3.5e6, 4.0e6, 5.0e6)
-TONE_FROM = 400
-TONE_SETTLE = 200
-TONE_RECORD = 800
-TONE_STEPS = 2.5
 
 # jitter: nine alignments of the TDC grid to the lock point, each a long seeded run
 ALIGNMENTS = 9
@@ -82,13 +84,34 @@ def parameters(blocks, noise):
 
 # Cases
 
-def cold_cases(base):
+def tone_windows():
+    """(frequency, first cycle of the tone, first and last cycle of its record) of each tone, and the last cycle.
+
+    A record holds two periods of the tone, and at least TONE_RECORD cycles."""
+    windows, cycle = [], TONES_FROM
+    for frequency in TONES_HZ:
+        record = max(TONE_RECORD, math.ceil(2 / (frequency * modelrun.TREF_S)))
+        windows.append((frequency, cycle, cycle + TONE_SETTLE, cycle + TONE_SETTLE + record))
+        cycle += TONE_SETTLE + record
+    return windows, cycle
+
+
+def write_tones(path):
+    windows, end = tone_windows()
+    Path(path).write_text("".join(f"{start} {frequency:.1f}\n" for frequency, start, _, _ in windows) + f"{end} 0\n")
+
+
+def cold_cases(base, amplitude_ps, folder):
+    tones = Path(folder) / "tones.txt"
+    write_tones(tones)
+    end = tone_windows()[1]
     cases = []
     for fcw in FCW:
-        for share in COLD_PHASES:
+        for index, share in enumerate(COLD_PHASES):
             edge = share * 1e12 / (fcw * modelrun.FREF_HZ)
-            cases.append(Case(f"cold{fcw}_{round(share * 100)}", base + [f"+fcw={fcw}", f"+first_edge_ps={edge:.3f}",
-                                                                         f"+cycles={COLD_CYCLES}", f"+lock_by={COLD_CYCLES}"]))
+            cases.append(Case(f"cold{fcw}_{index:02d}", base + [
+                f"+fcw={fcw}", f"+first_edge_ps={edge:.3f}", f"+ref_pm_ps={amplitude_ps:.3f}", f"+tones={tones}",
+                f"+cycles={end}", f"+lock_by={end}"]))
     return cases
 
 
@@ -104,13 +127,6 @@ def relock_cases(base, trk_hz):
                 "+fcw=31", "+preset=1", f"+gap_at={GAP_AT}", f"+gap_cycles={GAP_CYCLES}", f"+cycles={cycles}",
                 f"+lock_by={cycles}", f"+relock_by={GAP_AFTER}"]))
     return cases
-
-
-def tone_cases(base, amplitude_ps):
-    cycles = TONE_FROM + TONE_SETTLE + TONE_RECORD
-    return [Case(f"tone_{frequency / 1e3:.0f}k", base + [
-        "+fcw=31", "+preset=1", f"+ref_pm_ps={amplitude_ps:.3f}", f"+ref_pm_hz={frequency:.1f}",
-        f"+ref_pm_from={TONE_FROM}", f"+cycles={cycles}", f"+lock_by={cycles}"]) for frequency in TONES_HZ]
 
 
 def alignment_files(parameters, folder):
@@ -199,11 +215,13 @@ def held(results, names, start):
 
 
 def cold_lock_us(results, names):
+    """The slowest cold lock among the named cases, read before the tones start."""
     worst = 0.0
     for name in names:
         trace = results[name][1]
-        settled = modelrun.settle_cycle(trace["cycle"], trace["error_ps"], trace["mode"])
-        worst = max(worst, (settled if settled is not None else COLD_CYCLES + 1) * modelrun.TREF_S * 1e6)
+        before = trace["cycle"] < TONES_FROM
+        settled = modelrun.settle_cycle(trace["cycle"][before], trace["error_ps"][before], trace["mode"][before])
+        worst = max(worst, (settled if settled is not None else TONES_FROM) * modelrun.TREF_S * 1e6)
     return worst
 
 
@@ -219,17 +237,41 @@ def relock_us(results, names):
     return worst
 
 
-def transfer(results, amplitude_ps):
+def transfer(trace, amplitude_ps):
+    """|H| at each tone of one cold start, or None where the loop left tracking gear 2 during a record."""
     gains = []
-    for frequency in TONES_HZ:
-        trace = results[f"tone_{frequency / 1e3:.0f}k"][1]
-        cycles = trace["cycle"]
-        inside = (cycles >= TONE_FROM + TONE_SETTLE) & (cycles < TONE_FROM + TONE_SETTLE + TONE_RECORD)
-        reference = amplitude_ps * np.sin(2 * np.pi * frequency * (cycles[inside] - TONE_FROM) * modelrun.TREF_S)
+    cycles = trace["cycle"]
+    for frequency, start, first, last in tone_windows()[0]:
+        inside = (cycles >= first) & (cycles < last)
+        if np.count_nonzero(inside) != last - first or np.any(trace["mode"][inside] != 3):
+            return None
+        reference = amplitude_ps * np.sin(2 * np.pi * frequency * (cycles[inside] - start) * modelrun.TREF_S)
         lag = trace["edge_ps"][inside] + reference
         gains.append(abs(modelrun.tone(lag, frequency, modelrun.FREF_HZ) / modelrun.tone(reference, frequency,
                                                                                          modelrun.FREF_HZ)))
     return gains
+
+
+def tracking_figures(results, names, amplitude_ps):
+    """Bandwidth and peaking of each cold start, and the worst of them: the bandwidth farthest from the
+    specification's and the largest peaking. A start whose loop left tracking gear 2 under the tones, or whose
+    transfer does not fall through -3 dB inside the tones, counts with a bandwidth of 0 and a peaking of 99 dB."""
+    bandwidths, peakings = {}, {}
+    for name in names:
+        gains = transfer(results[name][1], amplitude_ps)
+        try:
+            if gains is None:
+                raise ModelError("the loop left tracking gear 2 under the tones")
+            corner, peaking = modelrun.bandwidth_and_peaking(TONES_HZ, gains)
+        except ModelError as error:
+            print(f"case {name}: {error}")
+            corner, peaking = 0.0, 99.0
+        bandwidths[name], peakings[name] = corner, peaking
+        print(f"case {name}: bandwidth {corner / 1e6:.3f} MHz, peaking {peaking:.2f} dB")
+    worst = max(names, key=lambda name: abs(bandwidths[name] - BANDWIDTH_HZ))
+    return {"bandwidth_mhz": bandwidths[worst] / 1e6, "peaking_db": max(peakings.values()),
+            "bandwidth_lowest_mhz": min(bandwidths.values()) / 1e6,
+            "bandwidth_highest_mhz": max(bandwidths.values()) / 1e6}
 
 
 def largest(low, high, holds, halvings=HALVINGS):
@@ -286,20 +328,20 @@ def model_figures(blocks, noise, drift, where, folder):
                "model_fmid_mhz": quiet.pvt_map_hz[modelrun.PVT_MID] / 1e6, "model_ckr_cycles": quiet.ckr_cycles,
                "model_counter_settle_ps": quiet.counter_settle_ps, "model_tdc_bad_codes": quiet.bad_codes(),
                "model_tdc_stages": len(quiet.edges_ps)}
+    figures |= launch.figures(blocks["launch"])
 
-    # cold lock, relock and the transfer, on the quiet model
-    cold, relock, tones = cold_cases(base), relock_cases(base, quiet.trk_hz), tone_cases(base, amplitude)
-    results = modelrun.run_all(folder, cold + relock + tones)
-    # a tone case leaves the testbench's own lock window on purpose, so only the others show its verdict
-    for case in cold + relock:
+    # cold starts with the tones, and relock, on the quiet model
+    cold, relock = cold_cases(base, amplitude, folder), relock_cases(base, quiet.trk_hz)
+    results = modelrun.run_all(folder, cold + relock)
+    # the tones leave the testbench's own lock window on purpose, so only the relock cases show its verdict
+    for case in relock:
         print(f"case {case.name}: {results[case.name][0]}")
     figures["cold_lock_us"] = cold_lock_us(results, [case.name for case in cold])
     figures["relock_us"] = relock_us(results, [case.name for case in relock])
-    gains = transfer(results, amplitude)
-    for frequency, gain in zip(TONES_HZ, gains):
-        print(f"transfer at {frequency / 1e6:.2f} MHz: {20 * math.log10(gain):+.2f} dB")
-    corner, peaking = modelrun.bandwidth_and_peaking(TONES_HZ, gains)
-    figures["bandwidth_mhz"], figures["peaking_db"] = corner / 1e6, peaking
+    figures |= tracking_figures(results, [case.name for case in cold], amplitude)
+    errors = [modelrun.estimate_errors(folder, case.name) for case in cold]
+    figures["kdco_trk_error_pct"] = max(abs(trk) for trk, _ in errors)
+    figures["kdco_acq_error_pct"] = max(abs(acq) for _, acq in errors)
 
     # jitter with device noise
     spur, half = [], []

@@ -35,6 +35,10 @@ Every call into another block's measurement goes through
      - the tdc bench's measurement (``measure()`` in ``benches/tdc.py``):
        one line run of whole conversions and the arbiter copies
      - ``tdc_edges``
+   * - the first launcher's lateness near a rising ckv edge
+     - ``ragvane/launch.py``: the TDC's front end with fref stepped through
+       the last 120 ps before an edge (see below)
+     - ``tdc_launch``, ``tdc_launch_period_ps``
    * - counter settling
      - clock-path runs (``ragvane/clockpath.py``)
      - ``counter_settle_ps``
@@ -60,6 +64,23 @@ read an edge up to 50 ps before fref, and it may hold a code that is not
 positive, which the model reads as a one-stage bubble and the bench counts
 (``model_tdc_bad_codes``).
 
+The thresholds hold for the lead at which the tdc bench takes its normal
+conversion, fref 0.3 of a period before a ckv edge. Closer to the edge the
+first launcher puts the stop edge out later, and just before the edge it
+launches on the following one. ``ragvane/launch.py`` measures this on the
+TDC's front end (input buffers, reset pulse, mode selection, launchers, muxes,
+head and the first four stages with their arbiters), with ckv from the ckv
+buffer on a 3.1 GHz tank sine, loaded by the clock-out pad, the counter, the
+retimer and the TDC as in the loop, and fref from a kit buffer fed with 50 ps
+edges. fref is placed 240 and 180 ps and then every 4 ps from 120 to 0 ps
+before a rising ckv edge, one conversion at a time after a first one that is
+not read. The table gives the stop line's lateness at each lead against its
+launch at the tdc bench's lead, and the model's normal conversion reads its
+delay plus the lateness at its own lead, interpolated between the measured
+ones. A lateness of more than half a period is a launch on or near the
+following edge, which moves with the period at FCW 32. The loop bench's
+agreement run takes no table, so its model launches cleanly at every lead.
+
 The TDC step against supply is not measured per corner. The model scales the
 measured edges by the ratio that the plan review measured on the project's
 TDC at tt (10.17 ps at 1.20 V, 11.37 ps at 1.14 V and 9.25 ps at 1.26 V,
@@ -79,19 +100,32 @@ logic's period estimate sets (the testbench's ``lock_error_ps``).
      - Definition
    * - ``bandwidth_mhz``
      - -3 dB frequency of the measured closed-loop transfer in tracking gear
-       2, FCW 31. One run per tone modulates the reference edges by 2.5 mean
-       TDC steps at 0.25 to 5 MHz. After 200 cycles the transfer is the
-       ratio of the output tone to the reference tone over 800 cycles, each
-       fitted by least squares with an offset and a slope. The -3 dB point is
-       interpolated in log frequency after the last tone above half power.
+       2, after a cold start, the worst of 64 starts: 32 start phases, the
+       first rising ckv edge (i + 0.5)/32 of a cycle after the first
+       reference edge, at FCW 31 and 32. From cycle 900 the reference edges
+       are modulated by 2.5 mean TDC steps at 0.5, 1, 1.5, 2, 2.5, 3, 3.5, 4.5
+       and 6 MHz, one tone after the other. Each tone settles for 100 cycles
+       and is read over two of its periods and at least 200 cycles. The
+       transfer is the ratio of the oscillator's lag to the reference tone,
+       each fitted by least squares with an offset and a slope, and the -3 dB
+       point is interpolated in log frequency after the last tone above half
+       power. The worst start is the one farthest from the specification's
+       2 MHz. A start that leaves gear 2 during a record, or whose transfer
+       does not fall through -3 dB within the tones, counts as 0 MHz and
+       99 dB. The bench also prints ``bandwidth_lowest_mhz`` and
+       ``bandwidth_highest_mhz``
    * - ``peaking_db``
-     - largest gain of the same transfer, 0 when none exceeds 1
+     - largest gain of the same transfers, 0 when none exceeds 1
+   * - ``kdco_trk_error_pct``
+     - largest error of the tracking K_DCO estimate against the model's
+       gain at the final codes over the same 64 cold starts, in percent
+       (``kdco_acq_error_pct`` for the acquisition bank). A start without a
+       valid estimate counts as infinite
    * - ``cold_lock_us``
      - worst time, from the first reference edge, after which the phase
-       error stays under 20 ps in tracking gear 2 to the end of a 12 us run.
-       Cold starts at FCW 31 and 32, with the first rising ckv edge 0.1, 0.4
-       and 0.7 of a cycle after the first reference edge. A run that never
-       settles counts as 12.01 us.
+       error stays under 20 ps in tracking gear 2 until the tones start at
+       cycle 900, over the same 64 cold starts. A run that has not settled by
+       then counts as 9 us.
    * - ``relock_us``
      - worst time from the reference's return after a 10 us gap (codes held)
        until the phase error stays under 20 ps in tracking. The reference
@@ -135,7 +169,11 @@ logic's period estimate sets (the testbench's ``lock_error_ps``).
        start phase, in percent of the transistor run's initial step (see
        Agreement)
 
-The bench also prints the model's parameters (``model_*``), the drift span
+The bench also prints three figures of the launch table:
+``launch_aperture_ps``, the largest lead at which the stop edge leaves more
+than 5 ps late, ``launch_next_edge_ps``, the largest at which it leaves more
+than half a period late, and ``launch_late_ps``, the largest lateness under
+half a period. It prints the model's parameters (``model_*``), the drift span
 and the acquisition codes seen in the ramp, and the CPU minutes of each block
 measurement and of the whole bench, itself and its children.
 

@@ -22,13 +22,16 @@ module tdc_model #(
   import oscillator_state::*;
 
   real    offset_ps, step_ps, line_ps, aperture_ps, bow_steps, width_rms;
-  string  edges_file, shape_file;
+  string  edges_file, shape_file, launch_file;
   real    threshold_ps [STAGES];
   real    unit_position [STAGES];
   real    measured_ps [STAGES];
   real    moved_ps [STAGES];
   integer stuck [STAGES];
   integer last_reading;
+  real    launch_lead_ps [$];
+  real    launch_late_ps [$];
+  real    launch_period_ps;
   real    rms_ps;
   integer noise_seed, width_seed;
   integer measured;
@@ -69,6 +72,10 @@ module tdc_model #(
     void'($value$plusargs("tdc_noise_seed=%d", noise_seed));
     shape_file = "";
     void'($value$plusargs("tdc_shape=%s", shape_file));
+    launch_file = "";
+    launch_period_ps = 0.0;
+    void'($value$plusargs("tdc_launch=%s", launch_file));
+    void'($value$plusargs("tdc_launch_period_ps=%f", launch_period_ps));
     tdc_q         = '0;
     last_delay_ps = 0.0;
     last_kind     = 0;
@@ -98,6 +105,7 @@ module tdc_model #(
       stuck[i]    = -1;
     end
     if (shape_file != "") read_shape();
+    if (launch_file != "") read_launch();
     last_reading = STAGES - 1;
     while (last_reading > 0 && stuck[last_reading] >= 0) last_reading--;
 
@@ -162,6 +170,52 @@ module tdc_model #(
     end
   endtask
 
+  // Launch lines are "lead_ps lateness_ps", leads falling: how much later than at the lead where the
+  // thresholds were measured the stop edge leaves when fref comes lead_ps before a rising ckv edge
+  task automatic read_launch();
+    integer file, got;
+    real lead, late;
+    file = $fopen(launch_file, "r");
+    if (file == 0) begin
+      assert_fail($sformatf("cannot open the launch table %s", launch_file));
+      $finish;
+    end
+    while (!$feof(file)) begin
+      got = $fscanf(file, "%f %f\n", lead, late);
+      if (got == -1) break;
+      if (got != 2 || lead != lead || late != late || lead < 0.0 ||
+          (launch_lead_ps.size() > 0 && lead >= launch_lead_ps[$])) begin
+        assert_fail($sformatf("the launch table %s is garbled at line %0d", launch_file, launch_lead_ps.size() + 1));
+        $finish;
+      end
+      launch_lead_ps.push_back(lead);
+      launch_late_ps.push_back(late);
+    end
+    $fclose(file);
+    if (launch_lead_ps.size() < 2 || !(launch_period_ps > 0.0)) begin
+      assert_fail($sformatf("the launch table %s needs two lines and its period", launch_file));
+      $finish;
+    end
+  endtask
+
+  // Lateness of the stop edge for fref to_edge_ps before the edge, interpolated and held past both ends.
+  // A lateness over half the table's period is a launch on or near the following edge, which moves with
+  // the period.
+  function automatic real launch_late(real to_edge_ps, real period_ps);
+    real late;
+    integer i;
+    if (launch_lead_ps.size() == 0) return 0.0;
+    if (to_edge_ps >= launch_lead_ps[0]) late = launch_late_ps[0];
+    else if (to_edge_ps <= launch_lead_ps[$]) late = launch_late_ps[$];
+    else begin
+      i = 1;
+      while (launch_lead_ps[i] > to_edge_ps) i++;
+      late = launch_late_ps[i] + (launch_late_ps[i - 1] - launch_late_ps[i]) * (to_edge_ps - launch_lead_ps[i]) /
+                                 (launch_lead_ps[i - 1] - launch_lead_ps[i]);
+    end
+    return late > launch_period_ps / 2 ? late + period_ps - launch_period_ps : late;
+  endfunction
+
   // A new uniform step, as when the supply moves
   task automatic set_step(real new_step_ps);
     step_ps = new_step_ps;
@@ -191,7 +245,8 @@ module tdc_model #(
     if (span && zero)
       assert_fail("span and zero conversions asked at once");
 
-    // A launch inside the aperture pushes the span's first edge out
+    // A launch inside the aperture pushes the span's first edge out, and a normal conversion's stop edge
+    // leaves as the launch table gives
     if (zero) begin
       d = line_ps;
       last_kind = 1;
@@ -202,7 +257,7 @@ module tdc_model #(
         assert_fail($sformatf("range %.0f ps is shorter than the period %.0f ps", threshold_ps[last_reading],
                               period_ps + line_ps));
     end else begin
-      d = to_edge + line_ps;
+      d = to_edge + line_ps + launch_late(to_edge, period_ps);
       last_kind = 0;
     end
     last_delay_ps = d;

@@ -6,7 +6,7 @@ import math
 import types
 from pathlib import Path
 
-from ragvane import clockpath, modelrun, spice, tuning, waveform
+from ragvane import clockpath, launch, modelrun, spice, tuning, waveform
 
 TDC_BENCH = spice.ROOT / "benches/tdc.py"
 
@@ -29,14 +29,26 @@ def dco(minutes=20):
             "acq_hz": acq, "trk_hz": trk, "swing": found["model_pvt"][0].swing}
 
 
+def _tdc_bench():
+    spec = importlib.util.spec_from_file_location("ragvane_tdc_bench", TDC_BENCH)
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
 def tdc():
     """The TDC at the corner as the tdc bench measures it: {'thresholds': seconds of fref-to-ckv delay, stage 0
     first, 'zero_delay' and 'span_offset': the delays at which the zero and span conversions read, the span's
     against one ckv period}. Every stage must have a threshold above the one before."""
-    spec = importlib.util.spec_from_file_location("ragvane_tdc_bench", TDC_BENCH)
-    bench = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(bench)
-    return bench.measure()
+    return _tdc_bench().measure()
+
+
+def launch_table():
+    """The first launcher's lateness near a ckv edge (ragvane/launch.py), against its launch at the lead of the tdc
+    bench's normal conversion, where the thresholds are measured."""
+    bench = _tdc_bench()
+    fraction = dict((mode, share) for mode, share in bench.CONVERSIONS)["normal"]
+    return launch.measure(fraction * bench.PERIOD)
 
 
 def clock_path():
@@ -113,9 +125,9 @@ def drift(corner_mid_hz=None):
 
 
 def measure_blocks():
-    """({'clock', 'dco', 'tdc'}: measurements, {name: CPU minutes}) at the calling bench's corner."""
+    """({'clock', 'dco', 'tdc', 'launch'}: measurements, {name: CPU minutes}) at the calling bench's corner."""
     blocks, cost = {}, {}
-    for name, function in (("clock", clock_path), ("dco", dco), ("tdc", tdc)):
+    for name, function in (("clock", clock_path), ("dco", dco), ("tdc", tdc), ("launch", launch_table)):
         began = spice.cpu_minutes()
         blocks[name] = function()
         cost[name] = spice.cpu_minutes() - began
@@ -130,4 +142,4 @@ def model_parameters(blocks, noise=None):
                                acq_hz=blocks["dco"]["acq_hz"], trk_hz=blocks["dco"]["trk_hz"],
                                edges_ps=[t * 1e12 for t in blocks["tdc"]["thresholds"]],
                                counter_settle_ps=clock["counter_settle_ps"], ckr_cycles=ckr_cycles,
-                               noise=noise or {})
+                               noise=noise or {}, launch=blocks.get("launch"))

@@ -1,6 +1,7 @@
 """Loop model runs: parameter files, the Icarus testbench around the logic, and figures read from its traces."""
 
 import math
+import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
@@ -46,6 +47,7 @@ class Parameters:
     measured_line: bool = False
     skews_ps: list = None
     levels: list = None
+    launch: dict = None
 
     def __post_init__(self):
         if len(self.pvt_map_hz) != PVT_CODES or not all(math.isfinite(f) and f > 0 for f in self.pvt_map_hz):
@@ -70,6 +72,12 @@ class Parameters:
                 raise ModelError("a TDC stage level is not None, 0 or 1")
             if self.levels[0] is not None:
                 raise ModelError("TDC stage 0 is stuck")
+        if self.launch is not None:
+            leads, late = self.launch.get("leads_ps", []), self.launch.get("lateness_ps", [])
+            if (len(leads) < 2 or len(leads) != len(late) or not all(math.isfinite(x) for x in leads + late)
+                    or any(b >= a for a, b in zip(leads, leads[1:])) or leads[-1] < 0
+                    or not self.launch.get("period_ps", 0) > 0):
+                raise ModelError("the launch table needs falling leads with one lateness each, and its period")
 
     def bad_codes(self):
         """Codes of the line that are not positive, which the model reads as bubbles."""
@@ -134,6 +142,11 @@ def write_files(parameters, folder, tag="model"):
         shape.write_text("".join(f"{skew:.4f} {-1 if level is None else int(level)}\n"
                                  for skew, level in zip(parameters.skews_ps, parameters.levels)))
         args.append(f"+tdc_shape={shape}")
+    if parameters.launch is not None:
+        table = folder / f"{tag}_tdc_launch.txt"
+        table.write_text("".join(f"{lead:.3f} {late:.3f}\n" for lead, late in zip(parameters.launch["leads_ps"],
+                                                                                 parameters.launch["lateness_ps"])))
+        args += [f"+tdc_launch={table}", f"+tdc_launch_period_ps={parameters.launch['period_ps']:.3f}"]
     noise = parameters.noise
     if noise:
         args += [f"+dco_noise_dbc_hz={noise['white_dbc_hz_at_1mhz']:.3f}",
@@ -184,6 +197,19 @@ def run(folder, case):
         raise ModelError(f"{case.name}: model assertion: {asserts[0]}")
     verdict = [line for line in log.splitlines() if line.startswith(("PASS ", "FAIL "))]
     return "; ".join(verdict), read_trace(trace), (read_subtrace(sub) if case.subtrace else None)
+
+
+def estimate_errors(folder, name):
+    """(tracking, acquisition) error of a case's K_DCO estimate in percent, from its log; inf for a case whose
+    estimate never became valid."""
+    path = Path(folder) / f"{name}.log"
+    if not path.is_file():
+        raise ModelError(f"{path.name} is missing")
+    found = re.search(rf"(?m)^ESTIMATE {re.escape(name)}: tracking ([-+0-9.]+)% acquisition ([-+0-9.]+)%$",
+                      path.read_text())
+    if not found:
+        return math.inf, math.inf
+    return float(found.group(1)), float(found.group(2))
 
 
 def run_all(folder, cases, workers=2):

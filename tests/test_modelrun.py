@@ -79,6 +79,40 @@ def test_parameters_reject_a_code_that_is_not_positive():
                             edges_ps=[10.0 * index for index in range(modelrun.STAGES)])
 
 
+def test_launch_table_file_and_its_period(tmp_path):
+    table = {"leads_ps": [240.0, 36.0, 20.0], "lateness_ps": [-6.1, 6.8, 280.6], "period_ps": 322.58}
+    parameters = modelrun.Parameters(**{**uniform_parameters().__dict__, "launch": table})
+    args = modelrun.write_files(parameters, tmp_path, "case")
+    assert f"+tdc_launch={tmp_path / 'case_tdc_launch.txt'}" in args and "+tdc_launch_period_ps=322.580" in args
+    lines = [line.split() for line in (tmp_path / "case_tdc_launch.txt").read_text().splitlines()]
+    assert lines == [["240.000", "-6.100"], ["36.000", "6.800"], ["20.000", "280.600"]]
+    # a clean launch passes no table
+    assert not any(arg.startswith("+tdc_launch") for arg in modelrun.write_files(uniform_parameters(), tmp_path))
+
+
+@pytest.mark.parametrize("table", [
+    {"leads_ps": [20.0, 36.0], "lateness_ps": [1.0, 2.0], "period_ps": 322.0},
+    {"leads_ps": [36.0, 20.0], "lateness_ps": [1.0], "period_ps": 322.0},
+    {"leads_ps": [36.0, 20.0], "lateness_ps": [1.0, math.nan], "period_ps": 322.0},
+    {"leads_ps": [36.0, -2.0], "lateness_ps": [1.0, 2.0], "period_ps": 322.0},
+    {"leads_ps": [36.0, 20.0], "lateness_ps": [1.0, 2.0]},
+    {"leads_ps": [36.0], "lateness_ps": [1.0], "period_ps": 322.0},
+])
+def test_a_garbled_launch_table_is_refused(table):
+    with pytest.raises(ModelError):
+        modelrun.Parameters(**{**uniform_parameters().__dict__, "launch": table})
+
+
+def test_estimate_errors_read_from_a_case_log(tmp_path):
+    (tmp_path / "cold31_05.log").write_text("x\nESTIMATE cold31_05: tracking -2.209% acquisition +0.017%\nPASS\n")
+    assert modelrun.estimate_errors(tmp_path, "cold31_05") == (-2.209, 0.017)
+    # another case's line, or none, is an estimate that never became valid
+    (tmp_path / "cold31_06.log").write_text("ESTIMATE cold31_05: tracking -2.209% acquisition +0.017%\n")
+    assert modelrun.estimate_errors(tmp_path, "cold31_06") == (math.inf, math.inf)
+    with pytest.raises(ModelError):
+        modelrun.estimate_errors(tmp_path, "cold31_07")
+
+
 def shaped(skews, levels):
     bits, _ = known_bank()
     return modelrun.Parameters(pvt_map_hz=modelrun.pvt_map(bits), acq_hz=0.5e6, trk_hz=60e3,

@@ -129,3 +129,54 @@ def test_a_missing_shape_or_short_edge_file_asserts_and_stops(testbench, tmp_pat
     done = subprocess.run(["vvp", "-n", str(testbench / "tb.vvp"), f"+tdc_edges={short}"], capture_output=True,
                           text=True, stdin=subprocess.DEVNULL)
     assert "end at stage 50" in done.stdout and "BITS" not in done.stdout
+
+
+# Launch table: the stop edge of a normal conversion leaves later near a ckv edge
+
+LAUNCH = "200 0\n40 10\n20 300\n0 310\n"
+
+
+def launched(folder, table, to_edge_ps, *extra):
+    """The zeros of the first (normal) conversion, with fref to_edge_ps before a rising ckv edge."""
+    path = folder / "launch.txt"
+    path.write_text(table)
+    first = 33 * PERIOD - to_edge_ps
+    bits, asserts = run(folder, shape_text([0.0] * STAGES, [-1] * STAGES), f"+first_ps={first:.4f}",
+                        f"+tdc_launch={path}", *extra)
+    return (bits[0].count("0") if bits else None), asserts
+
+
+def test_a_normal_conversion_leaves_as_late_as_the_table_gives(testbench):
+    # 32 ps before the edge the table gives 126 ps, so D = 158 ps and stages 0 to 8 read 0
+    zeros, asserts = launched(testbench, LAUNCH, 32.0, "+tdc_launch_period_ps=320")
+    assert not asserts and zeros == 9
+    # without the table D = 32 ps, and a doubled lateness puts D at 284 ps
+    assert launched(testbench, "200 0\n0 0\n", 32.0, "+tdc_launch_period_ps=320")[0] == 3
+    assert launched(testbench, "200 0\n40 20\n20 600\n0 620\n", 32.0, "+tdc_launch_period_ps=320")[0] == 15
+
+
+def test_a_launch_on_the_following_edge_moves_with_the_period(testbench):
+    # 10 ps before the edge the table gives 305 ps at its 320 ps period, 297.5 ps at 312.5 ps, so D = 307.5 ps
+    zeros, asserts = launched(testbench, LAUNCH, 10.0, "+tdc_launch_period_ps=320")
+    assert not asserts and zeros == 16
+    # at the table's own period D would be 315 ps, past stage 15's threshold
+    assert launched(testbench, LAUNCH, 10.0, "+tdc_launch_period_ps=312.5")[0] == 17
+
+
+@pytest.mark.parametrize("table, extra", [
+    ("200 0\n40 10\n60 300\n", "+tdc_launch_period_ps=320"),
+    ("200 0\n40 x\n", "+tdc_launch_period_ps=320"),
+    ("200 0\n", "+tdc_launch_period_ps=320"),
+    (LAUNCH, "+name=none"),
+    ("200 0\n-5 10\n", "+tdc_launch_period_ps=320"),
+])
+def test_a_garbled_launch_table_asserts_and_stops(testbench, table, extra):
+    zeros, asserts = launched(testbench, table, 30.0, extra)
+    assert asserts and zeros is None
+
+
+def test_a_missing_launch_table_asserts_and_stops(testbench):
+    done = subprocess.run(["vvp", "-n", str(testbench / "tb.vvp"), f"+tdc_edges={testbench / 'edges.txt'}",
+                           f"+tdc_launch={testbench / 'none.txt'}", "+tdc_launch_period_ps=320"], capture_output=True,
+                          text=True, stdin=subprocess.DEVNULL)
+    assert "cannot open the launch table" in done.stdout and "BITS" not in done.stdout

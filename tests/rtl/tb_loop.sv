@@ -57,8 +57,7 @@ module tb_loop;
   integer preset_trk_code = -1;
   real    gap_edge_ps = -1.0;
   real    ref_pm_ps = 0.0;
-  real    ref_pm_hz = 0.0;
-  integer ref_pm_from = 0;
+  string  tones_file = "";
   real    ref_jitter_ps = 0.0;
   integer ref_seed = 3;
   string  schedule_file = "";
@@ -298,7 +297,9 @@ module tb_loop;
       phase_first_set = 1'b1;
     end
     ideal = phase_first + fcw_word * (n - 1);
-    edge_ps = (ideal - ph) * 1.0e12 / freq_hz;
+    // The lag builds up to many cycles over a cold start, so it is timed on the ideal grid's period. Timed on the
+    // DCO's own period, the tracking code's moves would scale it by as much as a tone.
+    edge_ps = (ideal - ph) * 1.0e12 / (fcw_word * 1.0e8);
     if (trace != 0)
       $fwrite(trace, "%0d %0d %.4f %.4f %0d %.4f %.4f %0d %0d %0d %0d\n", n, mode, error_ps, edge_ps, $signed(phe),
               estimate_steps(), static_shift_ps(), 7'(~pvt_c), 128 - $countones(acq_c), 64 - $countones(trk_c), restarts);
@@ -361,6 +362,39 @@ module tb_loop;
       drift_hz = schedule_drift[schedule_next];
       tdc.scale_edges(schedule_scale[schedule_next]);
       schedule_next++;
+    end
+  endtask
+
+  // Reference phase tones: lines of the cycle from which a tone runs and its frequency in Hz, 0 for none.
+  // Each tone starts at zero phase, ref_pm_ps in amplitude.
+  integer tone_cycle [$];
+  real    tone_frequency [$];
+  integer tone_next = 0;
+  integer tone_from = 0;
+  real    tone_hz = 0.0;
+
+  task automatic read_tones();
+    integer file, got, c;
+    real f;
+    file = $fopen(tones_file, "r");
+    if (file == 0) begin
+      $display("ASSERT tb_loop: cannot open the tones %s", tones_file);
+      $finish;
+    end
+    while (!$feof(file)) begin
+      got = $fscanf(file, "%d %f\n", c, f);
+      if (got == -1) break;
+      if (got != 2 || f < 0.0 || (tone_cycle.size() > 0 && c <= tone_cycle[$])) begin
+        $display("ASSERT tb_loop: garbled line %0d in the tones %s", tone_cycle.size() + 1, tones_file);
+        $finish;
+      end
+      tone_cycle.push_back(c);
+      tone_frequency.push_back(f);
+    end
+    $fclose(file);
+    if (tone_cycle.size() == 0) begin
+      $display("ASSERT tb_loop: the tones %s are empty", tones_file);
+      $finish;
     end
   endtask
 
@@ -498,12 +532,12 @@ module tb_loop;
     void'($value$plusargs("preset_trk=%d", preset_trk_code));
     void'($value$plusargs("gap_edge_ps=%f", gap_edge_ps));
     void'($value$plusargs("ref_pm_ps=%f", ref_pm_ps));
-    void'($value$plusargs("ref_pm_hz=%f", ref_pm_hz));
-    void'($value$plusargs("ref_pm_from=%d", ref_pm_from));
+    void'($value$plusargs("tones=%s", tones_file));
     void'($value$plusargs("ref_jitter_ps=%f", ref_jitter_ps));
     void'($value$plusargs("ref_seed=%d", ref_seed));
     void'($value$plusargs("schedule=%s", schedule_file));
     open_traces();
+    if (tones_file != "") read_tones();
     void'($urandom(seed));
     bubbles_on = bubbles != 0;
     fcw = 6'(fcw_word);
@@ -589,8 +623,13 @@ module tb_loop;
 
     for (n = 1; n <= cycles; n++) begin
       t_f = n * TREF_PS;
-      if (ref_pm_ps != 0.0 && n >= ref_pm_from)
-        t_f += ref_pm_ps * $sin(2.0 * 3.14159265358979 * ref_pm_hz * (n - ref_pm_from) * TREF_PS * 1.0e-12);
+      while (tone_next < tone_cycle.size() && tone_cycle[tone_next] <= n) begin
+        tone_from = tone_cycle[tone_next];
+        tone_hz   = tone_frequency[tone_next];
+        tone_next++;
+      end
+      if (tone_hz != 0.0)
+        t_f += ref_pm_ps * $sin(2.0 * 3.14159265358979 * tone_hz * (n - tone_from) * TREF_PS * 1.0e-12);
       if (ref_jitter_ps > 0.0)
         t_f += ref_jitter_ps * $dist_normal(ref_seed, 0, 1000000) / 1.0e6;
       #(t_f - $realtime);
@@ -700,14 +739,15 @@ module tb_loop;
     kdco_text = "";
     if (dut.kdco_valid) begin
       real trk_est, acq_est, trk_true, acq_true, trk_error, acq_error, trk_effective, acq_effective;
-      trk_est  = dut.u_kdco.trk_delta / (64.0 * 64.0 * TREF_PS * 1.0e-12 * 256.0);
-      acq_est  = dut.u_kdco.acq_delta / (8.0 * 64.0 * TREF_PS * 1.0e-12 * 256.0);
+      trk_est  = 60.0e3 * 256.0 * dut.u_kdco.trk_delta / dut.u_kdco.TRK_NOMINAL;
+      acq_est  = 2.4e6 * 256.0 * dut.u_kdco.acq_delta / dut.u_kdco.ACQ_NOMINAL;
       trk_true = dco.trk_gain_hz();
       acq_true = dco.acq_gain_hz();
       trk_error = 100.0 * (trk_est / trk_true - 1.0);
       acq_error = 100.0 * (acq_est / acq_true - 1.0);
       trk_effective = 100.0 * (trk_true * dut.trk_scale / 256.0 / 60.0e3 - 1.0);
       acq_effective = 100.0 * (acq_true * dut.acq_scale / 256.0 / 2.4e6 - 1.0);
+      $display("ESTIMATE %s: tracking %+.3f%% acquisition %+.3f%%", name, trk_error, acq_error);
       kdco_text = $sformatf(", K_DCO tracking %.1f kHz against %.1f kHz (%+.1f%%, effective %+.1f%%), acquisition %.0f kHz against %.0f kHz (%+.1f%%, effective %+.1f%%), unit ratio %.3f",
                             trk_est / 1.0e3, trk_true / 1.0e3, trk_error, trk_effective,
                             acq_est / 1.0e3, acq_true / 1.0e3, acq_error, acq_effective, dut.unit_ratio / 65536.0);
@@ -763,6 +803,8 @@ module tb_loop;
     // Verdict
     if (model_errors() != 0)
       fail($sformatf("%0d model assertions failed", model_errors()));
+    if (!preset && !expect_cal_fail && !dut.kdco_valid)
+      fail("no valid K_DCO estimate after the cold start");
     if (expect_cal_fail) begin
       if (!cal_fail_seen) fail("calibration-failure flag never raised");
     end else begin
