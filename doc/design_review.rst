@@ -191,7 +191,7 @@ Every item that is not covered yet also stands in ``signoff/pending``.
      - A 32-cycle K_DCO estimate is off by up to 34% at slow.
      - serious
      - Three 64-cycle slope counts, within 10% at slow.
-     - Logic bench cases kdco_low, kdco_high, kdco_low_slow and kdco_high_slow print the estimate's error (within 2.1%), and the bandwidth row.
+     - Logic bench cases kdco_low, kdco_high, kdco_low_slow and kdco_high_slow print the estimate's error (within 1.1%), and the bandwidth row.
    * - 26
      - The TDC step moves about 10% for 5% of supply, so a held period estimate shifts the lock boundary 19 to 36 ps.
      - serious
@@ -241,7 +241,7 @@ Every item that is not covered yet also stands in ``signoff/pending``.
      - The model's tracking cases start from a preset, which skips the K_DCO estimate, so the slow bandwidth is judged with the gain scales at 1.
      - serious
      - The tracking cases start from the state that a cold start leaves.
-     - Not covered yet (open item model_cases_preset).
+     - The bandwidth and peaking rows take the worst of 64 cold starts a corner. The relock, jitter and spur cases still start from a preset (open item model_cases_preset).
    * - 36
      - The model's TDC keeps no state, and at slow it carries only the first 22 stages of the line.
      - serious
@@ -312,3 +312,8 @@ Every item that is not covered yet also stands in ``signoff/pending``.
      - serious
      - Hold PHE and do not step the filter in those cycles.
      - Logic bench case quiet31 and its deliberate-bug patch tests/cases/bug_no_hold.diff.
+   * - 50
+     - An estimate end inside the launcher's aperture moves the tracking K_DCO estimate up to 42%.
+     - serious
+     - Ends only in the cycle's second half, on their neighbours' line.
+     - Logic cases aperture* and guard* with bug patches; row kdco_estimate.

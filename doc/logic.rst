@@ -309,7 +309,7 @@ State        mode    What happens                               Leaves after
 start        0       banks at mid (or at the preset codes)      2 samples
 normalise    0       span and zero conversions, PVT sweep       8 span readings or 256 cycles
 search       0       binary PVT search, residual check          64 cycles
-K_DCO        0       three slope counts at fixed bank codes     205 cycles
+K_DCO        0       three slope counts at fixed bank codes     about 215 to 235 cycles
 acquire      1       acquisition gear on the acquisition bank   64 cycles (preset start: 8)
 track 1      2       tracking gear 1                            64 cycles (preset start: 14)
 track 2      3       tracking gear 2                            stays
@@ -393,44 +393,67 @@ K_DCO estimate
 --------------
 
 ``kdco_estimate`` measures both fine banks right after the search, at the
-final PVT code. It runs three segments of 68 samples. Each segment sets the
-banks on its first sample, waits four samples for the latency and the tank,
-and counts the change of PHE over the next 64 reference cycles:
+final PVT code. It runs three segments at fixed bank codes, and each one
+measures the slope of PHE between two of its samples:
 
-=========  ===========================  ==============================
-Segment    Banks                        Slope
-=========  ===========================  ==============================
-1          acquisition 68, tracking 32  S1 = residual + 4 acq units
-2          acquisition 60, tracking 32  S2 = residual - 4 acq units
-3          acquisition 64, tracking 64  S3 = residual + 32 trk LSB
-=========  ===========================  ==============================
+=========  ===========================  ==================================
+Segment    Banks                        Slope a sample
+=========  ===========================  ==================================
+1          acquisition 86, tracking 0   S1 = residual + 22 acq - 32 trk
+2          acquisition 42, tracking 0   S2 = residual - 22 acq - 32 trk
+3          acquisition 86, tracking 64  S3 = residual + 22 acq + 32 trk
+=========  ===========================  ==================================
 
-A slope is minus the change of PHE, in 1/256 cycle, so a faster DCO gives a
-larger one. ``S1 - S2`` is 8 acquisition units over 64 cycles (3146 at
-2.4 MHz) and ``2 S3 - S1 - S2`` is 64 tracking LSB over 64 cycles (629 at
+A slope is minus the change of PHE, normalised to 64 samples, in 1/256
+cycle, so a faster DCO gives a larger one. ``S1 - S2`` is 44 acquisition
+units (17,302 at 2.4 MHz) and ``S3 - S1`` is 64 tracking LSB (629 at
 60 kHz), with the residual frequency error taken out. Three sequential
-dividers then give the scale of each bank's gains, nominal over measured
-with 8 fractional bits and clamped to 0.5 to 2, and the unit ratio
-``8 (S1 - S2) / (2 S3 - S1 - S2)`` with 16 fractional bits. Four units
-either way keep each slope within the 16 cycles that PHE spans, with a PVT
-step of residual on top, at fast (2.1 MHz units). The acquisition
-scale is ready 32 clocks after segment 2, before acquisition starts, and the
-tracking scale and the ratio 32 clocks into acquisition. The filter uses
-each nominal gain times its trim and its bank's scale, so the product of
-gain and K_DCO stays at its nominal value. Until the first estimate, and after a preset
-start, every scale is 1.
+dividers give the scale of each bank's gains, nominal over measured with 8
+fractional bits and clamped to 0.5 to 2, and the unit ratio
+``64 (S1 - S2) / (44 (S3 - S1))`` with 16 fractional bits. The tracking LSB
+is measured 22 units (53 MHz) above the band's middle, where a tank
+capacitance moves the frequency 3 x 53 / 3150 = 5.0% more, so the tracking
+nominal is 5.0% larger to match. The acquisition scale is ready before
+acquisition starts, and the tracking scale and the ratio 32 clocks into it.
+The filter uses each nominal gain times its trim and its bank's scale, so
+the product of gain and K_DCO stays at its nominal value.
 
-PHE is quantised to one TDC step (6.4/256 cycle at P = 40), so each slope
-end carries up to a step of error against a tracking count of 629. The
-tracking count combines three slopes, and its worst case is several steps,
-but the ends fall on unrelated phases of the TDC grid. Over the bench's cold
-cases the tracking estimate lies within 3.1% of the model's gain, which
-leaves room against the 10% that the plan asks at slow. A sweep outside the
-bench, cold starts at FCW 31 with 11.5 ps steps, the first edge 0 to 330 ps
-after fref in 30 ps steps (seed equal to that delay) and the tracking gain
-at 0.8 and 1.2 of nominal (24 runs of ``tb_loop``), locked every time, with
-the tracking estimate between -4.0% and +3.7%. The estimate takes 205
-cycles of the cold-lock budget.
+Each segment needs two samples that the first launcher did not push out.
+With fref just before a rising ckv edge the stop edge leaves late, by up to
+most of a period, or on the following edge (see the TDC description), so a
+single reading near an edge can move a slope by most of a cycle against a
+tracking count of 2.5 cycles. The offsets of 22 acquisition units make the
+phase slip 0.4 to 0.6 cycle a sample, so each sample's neighbours lie far
+from its own place on the ckv cycle. A sample is taken as a segment end
+only when
+
+* its fraction lies between a half and a whole cycle, so fref sat well
+  away from the edge after it, and
+* its PHE lies on the line through the samples before and after it, within
+  1/8 cycle (the second difference).
+
+A reading pushed out by more than the tolerance and the quantisation,
+about 0.2 cycle, fails the second test, because its neighbours lie at least
+1/8 cycle away on the ckv cycle, clear of the few picoseconds in which the
+launcher goes from a clean launch to the following edge. A reading pushed
+out by less than that must have had fref at least 96 ps before its edge to
+read past half a cycle, and there the launcher leaves no later than at the
+tdc bench's lead at any corner, and at most 8.6 ps earlier (slow), which
+moves a slope by at most 1% of the tracking count. A segment takes its
+first end from its sixth sample on and its second end at least 64 samples
+after the first. The change between them is summed sample by sample, because
+the offsets move PHE by tens of cycles in a segment, and normalised to 64
+samples by a reciprocal of the length. The reasoning holds while the slip a
+sample stays at least 1/8 cycle from a whole cycle, which leaves the search
+a residual of up to about 26 MHz either way. The estimate checks the slip of
+each slope, and an end not found within 31 samples, or a slip too near a
+whole cycle, makes the estimate fail. The scales then keep their last
+values, ``valid`` drops, and the loop goes on to acquisition.
+
+Over the logic bench's cold cases the tracking estimate lies within 1.8% of
+the model's gain and the acquisition estimate within 0.2% (Results), and
+over the model bench's 64 cold starts a corner within 4.5% (Loop model).
+The estimate takes 215 to 235 cycles of the cold-lock budget.
 
 Lock detect
 -----------
@@ -761,33 +784,33 @@ with the true period as the line counts it in parentheses:
 ==========================  ===================================================  =====================================================
 Case                        Setting                                              Result
 ==========================  ===================================================  =====================================================
-cold31                      FCW 31, 8 ps step, mid code at 3.12 GHz              locked from cycle 490 (4.9 us), lock flag from 511,
+cold31                      FCW 31, 8 ps step, mid code at 3.12 GHz              locked from cycle 500 (5.0 us), lock flag from 506,
                                                                                  estimate 40.00 steps (line 40.06) at the search
-cold32                      FCW 32                                               locked from cycle 492, lock flag from 491
+cold32                      FCW 32                                               locked from cycle 501, lock flag from 533
 preset31                    preset codes, DCO 60 ps early, FCW 31                locked from cycle 31 (bound 35), lock flag from 88
 preset32                    preset codes, DCO 60 ps early, FCW 32                locked from cycle 31
 preset_slow                 11.5 ps step (P = 28), DCO 60 ps late                locked from cycle 31
 preset_fast                 6.1 ps step, FCW 32, DCO 60 ps early                 locked from cycle 31, estimate 51.00 steps
 preset_span_off             preset span reading 2 half steps long, FCW 31        locked from cycle 31, estimate 41.00 at the start,
                                                                                  within a quarter step of the readings from cycle 58
-steps28                     cold, 11.5 ps step                                   locked from cycle 492
-steps52                     cold, 6.1 ps step                                    locked from cycle 492, estimate 53.00 (line 52.54) at
+steps28                     cold, 11.5 ps step                                   locked from cycle 499
+steps52                     cold, 6.1 ps step                                    locked from cycle 501, estimate 53.00 (line 52.54) at
                                                                                  the search
-kdco_low                    cold, tracking K_DCO at 0.8                          locked from 493, estimate -2.7%, effective +2.6%
-kdco_high                   cold, tracking K_DCO at 1.2                          locked from 493, estimate -0.9%, effective +0.6%
-kdco_low_slow               K_DCO at 0.8, 11.5 ps step, first edge 60 ps         locked from 490, estimate -3.6%, effective +3.6%
-kdco_high_slow              K_DCO at 1.2, FCW 32, 11.5 ps, first edge 200 ps     locked from 493, estimate -1.2%, effective +1.1%
-band_low                    cold, mid code at 3.075 GHz                          locked from cycle 487
-band_high                   cold, mid code at 3.29 GHz, FCW 32                   locked from cycle 510
-bubbles                     cold, a one-stage bubble in most snapshots           locked from cycle 549
-fcw_change                  FCW 31 to 32 at cycle 900 (in tracking)              one restart, locked again from cycle 1316
-fcw_search                  FCW 31 to 32 at the first search sample              no second search, locked from cycle 494
-fcw_search29                the same at the 29th search sample                   locked from cycle 520
-fcw_search61                FCW 32 to 31 at the 61st search sample               locked from cycle 550
+kdco_low                    cold, tracking K_DCO at 0.8                          locked from 496, estimate +0.1%, effective -0.4%
+kdco_high                   cold, tracking K_DCO at 1.2                          locked from 500, estimate -0.1%, effective -0.3%
+kdco_low_slow               K_DCO at 0.8, 11.5 ps step, first edge 60 ps         locked from 498, estimate -0.3%, effective +0.3%
+kdco_high_slow              K_DCO at 1.2, FCW 32, 11.5 ps, first edge 200 ps     locked from 500, estimate +1.1%, effective -1.3%
+band_low                    cold, mid code at 3.075 GHz                          locked from cycle 494
+band_high                   cold, mid code at 3.29 GHz, FCW 32                   locked from cycle 522
+bubbles                     cold, a one-stage bubble in most snapshots           locked from cycle 500
+fcw_change                  FCW 31 to 32 at cycle 900 (in tracking)              one restart, locked again from cycle 1326
+fcw_search                  FCW 31 to 32 at the first search sample              no second search, locked from cycle 499
+fcw_search29                the same at the 29th search sample                   locked from cycle 531
+fcw_search61                FCW 32 to 31 at the 61st search sample               locked from cycle 562
 drift                       preset, +1 kHz per cycle, acq units 10% big          locked from cycle 31 to 3000, acquisition 64 to 63
-drift_cold                  cold, acq units 10% big, +1 kHz per cycle from       within one step from cycle 488 to 3600, acquisition
-                            cycle 600                                            65 to 66, unit ratio 37.4
-drift_cold_down             cold, FCW 32, acq units 10% small, -1 kHz per cycle  within one step from cycle 493 to 3600, acquisition
+drift_cold                  cold, acq units 10% big, +1 kHz per cycle from       within one step from cycle 502 to 3600, acquisition
+                            cycle 600                                            65 to 66, unit ratio 41.6
+drift_cold_down             cold, FCW 32, acq units 10% small, -1 kHz per cycle  within one step from cycle 500 to 3600, acquisition
                             from cycle 600                                       65 to 66, unit ratio 30.0
 bad_target                  mid code at 3.45 GHz, FCW 31                         ``cal_fail`` raised, search ended at code 0
 gap                         preset, 10 us gap, reference back 0.45 cycle off     flag rose 97 cycles after the gap, 20 ps reached in
@@ -802,16 +825,16 @@ loss_in_range               preset, +4 MHz step in lock                         
                                                                                  from cycle 540
 loss_at_end                 preset, +150 MHz step beyond the acquisition bank    acquisition bank at 0, one restart, locked again from
                                                                                  cycle 1370
-registers                   force, overrides, trim read-back, FCW from the       as expected, one restart, locked from cycle 1142
+registers                   force, overrides, trim read-back, FCW from the       as expected, one restart, locked from cycle 1150
                             register
-start_3100                  cold, DCO at 3.1002 GHz, first edge 250 ps after     estimate 40.00 (line 40.32), locked from cycle 503
+start_3100                  cold, DCO at 3.1002 GHz, first edge 250 ps after     estimate 40.00 (line 40.32), locked from cycle 512
                             fref
-start_3100_fast             the same with 6.1 ps steps                           estimate 53.00 (line 52.88), locked from cycle 501
+start_3100_fast             the same with 6.1 ps steps                           estimate 53.00 (line 52.88), locked from cycle 510
 supply_step                 preset, TDC step 8 to 8.94 ps at cycle 200           estimate 36.00 (line 36.08), static shift 9.0 ps
 supply_step_fast            cold, TDC step 6.1 to 6.82 ps at cycle 900           estimate 46.00 (line 45.82), static shift 6.4 ps
-edges_sawtooth              cold, thresholds from ``tests/cases``: 8 ps mean, 4  locked from cycle 488, estimate 38.50 (line 40.60) at
+edges_sawtooth              cold, thresholds from ``tests/cases``: 8 ps mean, 4  locked from cycle 500, estimate 38.50 (line 40.60) at
                             ps sawtooth every 8 stages, first at 14 ps           the search
-pvt_map                     cold, FCW 32, PVT map from ``tests/cases``           locked from cycle 491, tracking estimate -2.0%
+pvt_map                     cold, FCW 32, PVT map from ``tests/cases``           locked from cycle 499, tracking estimate -0.7%
 count_glitch                preset, bit 4 of both counts flipped at cycle 150    no loss, no restart, locked from cycle 31
 count_glitch32              the same at FCW 32, cycle 200                        no loss, no restart, locked from cycle 31
 period31_fast               cold, FCW 31, 7 ps, bow 0.25 step, widths 0.1 step   estimate 46.00 (line 45.97) at the search, 46.00
@@ -825,12 +848,24 @@ period_edge31               cold, 7 ps, DCO at 3.10002 GHz, fref 2 ps before an 
                             edge                                                 (45.86)
 quiet31                     preset, FCW 31, 400 cycles                           19 span conversions in lock, tracking code moved at
                                                                                  most 3 in one cycle
+aperture31                  cold, FCW 31, first edge 186.49 ps, launch table     locked from 499, estimate -0.5%, effective +0.4%
+                            at typical (``tests/cases/launch_typical.txt``)
+aperture32                  the same at FCW 32, first edge 112.3 ps              locked from 509, estimate -1.1%, effective +0.8%
+aperture32_late             FCW 32, first edge 288.1 ps                          locked from 495, estimate +0.8%, effective -0.9%
+aperture_search             FCW 31, first edge 55.44 ps                          locked from 540, estimate -1.8%, effective +1.5%
+aperture_slow               FCW 31, 14.5 ps step, first edge 95.77 ps, launch    locked from 563, estimate +0.9%, effective -1.1%
+                            table at slow (``tests/cases/launch_slow.txt``)
+aperture_slow_late          FCW 32, 14.5 ps step, first edge 4.88 ps             locked from 527, estimate -0.2%, effective -0.1%
+guard31                     FCW 31, first edge 267.14 ps, typical table          locked from 501, estimate +0.6%, effective -0.7%
+guard32                     FCW 32, first edge 24.41 ps, typical table           locked from 528, estimate +0.7%, effective -0.9%
+guard_slow                  FCW 32, 14.5 ps step, first edge 200.2 ps, slow      locked from 581, estimate -0.4%, effective +0.3%
+                            table
 reset                       cold inputs                                          805 checks, no unknown output
 reset_preset                preset inputs                                        805 checks, no unknown output
 ==========================  ===================================================  =====================================================
 
-The bench prints ``failures = 0``, ``cases = 51``, ``bad_target_flagged = 1``
-and ``unknown_outputs = 0``. Cold lock is 4.9 to 5.5 us against the
+The bench prints ``failures = 0``, ``cases = 60``, ``bad_target_flagged = 1``
+and ``unknown_outputs = 0``. Cold lock is 4.9 to 5.8 us against the
 specification's 8 us, and the search starts after 76 to 88 cycles, where
 the plan's cold-lock budget gives the normaliser 64. Over the
 six period cases at the corners' steps the estimate lies within 0.5 step of
@@ -839,10 +874,11 @@ the line's count at the search and at the end, and in period_edge31 within
 search is that of the mid PVT code (about 2.5% long), and the running mean
 brings it to the final frequency in tracking.
 
-Four deliberate bugs guard the period conversion. Each is kept as a patch
-in ``tests/cases`` that ``tests/rtl/test_case_faults.py`` applies to a copy
-of ``rtl/``, and the test requires each of its cases to pass on the design
-and to fail with the bug:
+Four deliberate bugs guard the period conversion and two the K_DCO
+estimate. Each is kept as a patch in ``tests/cases`` that
+``tests/rtl/test_case_faults.py`` applies to a copy of ``rtl/``, and the
+test requires each of its cases to pass on the design and to fail with the
+bug:
 
 =====================  ============================================  ==========================================
 Patch                  Bug                                           Cases that then fail
@@ -851,6 +887,10 @@ bug_whole_steps.diff   edge read in whole steps, not half steps      the six per
 bug_no_skip.diff       spans launched and used wherever fref sits    period_edge31 (47.50 steps at the search)
 bug_no_hold.diff       conversion cycles taken as normal samples     quiet31 (no lock in time)
 bug_no_refine.diff     no reading averaged in after a preset start   preset_span_off (41.00 steps at the end)
+bug_kdco_fixed_ends    the estimate before the aperture guard, with  the six aperture cases (tracking estimate
+.diff                  its ends at fixed samples                     -23.4% to +28.1%, or no valid estimate)
+bug_kdco_unguarded     any settled sample taken as an end            guard31, guard32 and guard_slow (tracking
+.diff                                                                estimate +15.5%, -21.1% and +16.0%)
 =====================  ============================================  ==========================================
 
 Timing

@@ -591,5 +591,5 @@ What was not run
 ~~~~~~~~~~~~~~~~
 
 * The sizing cases (``model_sizing``), which no row reads, on the single-edge TDC.
-* The agreement at slow and fast, and the model's tracking cases from a K_DCO estimate instead of a preset
-  (open item model_cases_preset).
+* The agreement at slow and fast, and the relock, jitter and spur cases from a K_DCO estimate instead of a
+  preset (open item model_cases_preset).

@@ -39,6 +39,35 @@ conversion the second launcher takes fref through a switch instead of the first 
 both fire on the same edge. The modes must be steady from before fref rises until the conversion has
 been captured.
 
+Near a ckv edge
+~~~~~~~~~~~~~~~
+
+The first launcher decides at a ckv edge whether fref has arrived. With fref just before the edge its
+input stage has not settled, so the stop edge leaves late, and closer still it leaves on the following
+edge, a period later. The start edge is not affected. ``ragvane/launch.py`` measures this on the TDC's
+front end (everything up to the fourth stage), with ckv from the ckv buffer on a tank sine, loaded as in
+the loop, and fref from a kit buffer, stepping fref by 4 ps through the last 120 ps before a rising edge.
+The lateness is counted against the launch at the tdc bench's lead (fref 0.3 of a period before the
+edge), where the thresholds are measured. The model bench runs it at every corner and gives the table to
+the model's TDC (Loop model, Parameters from the blocks).
+
+======================================  =========  =========  =========
+Figure (schematic, 3.1 GHz)             typical    slow       fast
+======================================  =========  =========  =========
+lead below which it is over 5 ps late   35.8 ps    84.0 ps    27.8 ps
+lead below which it is a period late    20.2 ps    63.9 ps    8.1 ps
+largest lateness short of that          47.8 ps    101.1 ps   45.8 ps
+lateness with fref 240 ps before        -6.7 ps    -8.6 ps    -2.6 ps
+======================================  =========  =========  =========
+
+A launch on the following edge reads a fraction just over one cycle. The phase detector joins a fraction
+over three quarters to the falling-edge count with one cycle added, and a clean fraction under a quarter
+to the same count, so both give the same phase, the late one a few picoseconds early. A launch that is
+pushed out part of a period reads as a phase error of up to most of a period. The
+K_DCO estimate therefore takes no segment end near an edge (Loop logic, K_DCO estimate). The first
+conversion after the operating point left 17 ps late at slow, so the measurement starts with a
+conversion that it does not read.
+
 Lines and arbiters
 ------------------
 

@@ -25,6 +25,7 @@ module phase_detector (
   input  logic [11:0]        zero,
   output logic [15:0]        recip,
   output logic [5:0]         lock_stage,
+  output logic [11:0]        frac,
   output logic signed [12:0] phe_raw,
   output logic signed [12:0] phe
 );
@@ -71,7 +72,6 @@ module phase_detector (
   // Fraction from fref to the next rising edge, 8 fractional bits
   logic signed [12:0] from_zero;
   logic signed [29:0] frac_product;
-  logic [11:0]        frac;
 
   assign from_zero    = 13'({position, 4'd0}) - 13'(zero_used);
   assign frac_product = 30'(from_zero) * $signed({14'd0, recip}) + 30'sd32768;

@@ -185,6 +185,7 @@ module ragvane_logic (
   logic        allow;
   logic [15:0] recip;
   logic [5:0]  lock_stage;
+  logic [11:0] frac;
 
   tdc_normalise u_normalise (
     .ckr         (ckr),
@@ -227,6 +228,7 @@ module ragvane_logic (
     .zero       (zero),
     .recip      (recip),
     .lock_stage (lock_stage),
+    .frac       (frac),
     .phe_raw    (phe_raw),
     .phe        (phe_loop)
   );
@@ -292,6 +294,7 @@ module ragvane_logic (
     .start      (kdco_start),
     .running    (kdco_running),
     .phe_raw    (phe_raw),
+    .frac       (frac),
     .estimating (estimating),
     .done       (kdco_done),
     .acq_code   (estimate_acq),

@@ -1,4 +1,4 @@
-"""Each period case of the logic bench fails against the deliberate bug that it guards."""
+"""Each period and K_DCO case of the logic bench fails against the deliberate bug that it guards."""
 
 import shutil
 import subprocess
@@ -18,7 +18,9 @@ GUARDS = [("bug_whole_steps.diff", name) for name in CORNERS] + [
     ("bug_no_skip.diff", "period_edge31"),
     ("bug_no_hold.diff", "quiet31"),
     ("bug_no_refine.diff", "preset_span_off"),
-]
+] + [("bug_kdco_fixed_ends.diff", name) for name in ["aperture31", "aperture32", "aperture32_late", "aperture_search",
+                                                      "aperture_slow", "aperture_slow_late"]] + [
+    ("bug_kdco_unguarded.diff", name) for name in ["guard31", "guard32", "guard_slow"]]
 
 
 def cases():
