@@ -51,16 +51,6 @@ def front_end(netlist, stages=STAGES):
     return "\n".join([head] + lines[:last + 1] + enable + [".ends tdc_front"])
 
 
-def _pwl(vdd, rises, high):
-    points = [(0.0, 0.0)]
-    for rise in rises:
-        points += [(rise - clockpath.FREF_EDGE / 2, 0.0), (rise + clockpath.FREF_EDGE / 2, vdd),
-                   (rise + high - clockpath.FREF_EDGE / 2, vdd), (rise + high + clockpath.FREF_EDGE / 2, 0.0)]
-    if any(b[0] <= a[0] for a, b in zip(points, points[1:])):
-        raise MeasurementError("fref pulses overlap")
-    return "\n+ ".join(f"{t:.6e} {v:.4f}" for t, v in points)
-
-
 def _body(front, vdd, rises, stop):
     half = clockpath.SWING / 2
     count = " ".join(clockpath.COUNT)
@@ -93,7 +83,7 @@ Xtdc vdd_tdc 0 fref ckv 0 0 {outputs} tdc_front
 {rest}
 
 * fref through a kit buffer
-Vfref fsource 0 pwl({_pwl(vdd, rises, FREF_HIGH)})
+Vfref fsource 0 pwl({clockpath._pwl(vdd, rises, FREF_HIGH)})
 Xfref fref fsource vdd 0 sg13g2_buf_1
 
 * logic inputs
