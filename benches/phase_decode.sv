@@ -84,6 +84,7 @@ module phase_decode;
     .zero       (zero),
     .recip      (),
     .lock_stage (),
+    .frac       (),
     .phe_raw    (phe_raw),
     .phe        (phe)
   );
