@@ -523,8 +523,9 @@ Results
 -------
 
 Every figure below comes from the model, with its parameters from the schematic blocks measured at the corner,
-in the CI check run of this landing (``.ci/run`` on a clean clone, 8 cores), with the single-edge TDC and its keeper
-latch. The jitter is an estimate from the device noise that ``oscillator_noise()`` measured at the corner.
+in the CI check run of this landing (``.ci/run`` on a clean clone, 8 cores), with the first launcher's lateness
+near a ckv edge in the model's TDC. The jitter is an estimate from the device noise that ``oscillator_noise()``
+measured at the corner.
 
 .. list-table::
    :header-rows: 1
@@ -534,49 +535,63 @@ latch. The jitter is an estimate from the device noise that ``oscillator_noise()
      - Slow
      - Fast
      - Limit
-   * - ``bandwidth_mhz``
-     - 1.85
-     - 1.90
-     - 1.97
+   * - ``bandwidth_mhz`` (worst of 64 cold starts)
+     - 1.86
+     - 2.13
+     - 1.92
      - 1.4 to 2.6
+   * - bandwidth over the 64 starts
+     - 1.86 to 2.03
+     - 1.90 to 2.13
+     - 1.92 to 2.05
+     -
    * - ``peaking_db``
-     - 0.58
-     - 0.70
-     - 0.65
+     - 0.74
+     - 0.71
+     - 0.75
      - under 2
+   * - ``kdco_trk_error_pct``, ``kdco_acq_error_pct``
+     - 2.24, 0.18
+     - 4.47, 0.17
+     - 2.18, 0.17
+     - 10 (tracking)
    * - ``cold_lock_us``
-     - 5.22
-     - 5.30
-     - 5.02
+     - 5.32
+     - 6.37
+     - 5.47
      - 8
    * - ``relock_us``
-     - 1.12
+     - 1.04
+     - 1.56 (open)
      - 1.09
-     - 1.13
      - 1.5
    * - ``jitter_ps`` (estimate)
      - 1.05
-     - 1.12
+     - 1.13
      - 1.17
      - 2.5 at slow
    * - ``spur_dbc`` (quiet model)
      - -144.7
-     - -140.0
-     - -149.9
+     - -140.1
+     - -149.7
      - -45 (stretch)
    * - ``drift_phase_error_ps``, ``drift_restarts``
-     - 13.1, 0
-     - 12.9, 0
-     - 10.0, 0
+     - 18.9, 0
+     - 19.3, 0
+     - 12.2, 0
      - 20, 0
    * - ``cpu_minutes``
-     - 20.3
-     - 22.0
-     - 21.1
+     - 34.0
+     - 35.7
+     - 35.0
      - 12 (budget)
 
-The bench takes 20 to 22 CPU minutes a corner against its budget of 12, of which about 9 to 10 are the TDC
-measurement (open item model_cpu).
+At the lock point fref sits about half a period before a ckv edge, where the launcher leaves 5 to 7 ps earlier
+than at the tdc bench's lead. The loop therefore settles that far off the lock boundary from which the phase
+error is taken, which raises the drift case's largest error and makes the relock at slow miss its row with the
+reference back on a ckv edge (open item, note on relock with the launcher's lateness at slow). The bench takes
+34 to 36 CPU minutes a corner against its budget of 12, of which about 9 to 11 are the TDC measurement and 4 the
+launch measurement (open item model_cpu).
 
 Agreement
 ~~~~~~~~~

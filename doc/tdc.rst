@@ -49,10 +49,11 @@ front end (everything up to the fourth stage), with ckv from the ckv buffer on a
 the loop, and fref from a kit buffer, stepping fref by 4 ps through the last 120 ps before a rising edge.
 The lateness is counted against the launch at the tdc bench's lead (fref 0.3 of a period before the
 edge), where the thresholds are measured. The model bench runs it at every corner and gives the table to
-the model's TDC (Loop model, Parameters from the blocks).
+the model's TDC (Loop model, Parameters from the blocks). The table below is from that measurement in this
+landing's CI check run.
 
 ======================================  =========  =========  =========
-Figure (schematic, 3.1 GHz)             typical    slow       fast
+Figure (schematic, 3.1 GHz, CI check)   typical    slow       fast
 ======================================  =========  =========  =========
 lead below which it is over 5 ps late   35.8 ps    84.0 ps    27.8 ps
 lead below which it is a period late    20.2 ps    63.9 ps    8.1 ps

@@ -38,10 +38,11 @@ TDC's keeper latch. The whole list of what is still open is `signoff/pending`.
 | TDC history, power | 0.0 ps, 0.997 mW | 1.0 ps, 0.832 mW | 0.0 ps, 1.156 mW | under 1 mW at typical | tdc bench, as above |
 | Static phase error before trim, nominal devices (FCW 31, FCW 32) | -4.9 ps, 1.5 ps | -32.5 ps, -23.2 ps (open) | 6.1 ps, 1.8 ps | -30 to 30 ps | phase bench, clock path on transistors with TDC snapshots from its measured thresholds (CI check run) |
 | Positions where count and fraction join a cycle off | 0 | 0 | 0 | 0 | phase bench, as above |
-| Bandwidth, peaking in tracking | 1.85 MHz, 0.58 dB | 1.90 MHz, 0.70 dB | 1.97 MHz, 0.65 dB | 1.4 to 2.6 MHz, under 2 dB | model bench, model with parameters from the schematic (CI check run) |
-| Cold lock, relock after 10 us | 5.22 us, 1.12 us | 5.30 us, 1.09 us | 5.02 us, 1.13 us | 8 us, 1.5 us | model bench, as above |
-| Drift ramp in lock: largest phase error, restarts | 13.1 ps, 0 | 12.9 ps, 0 | 10.0 ps, 0 | 20 ps, 0 (own rows) | model bench, as above |
-| Integrated jitter in the model, 10 kHz to 50 MHz | 1.05 ps rms | 1.12 ps rms | 1.17 ps rms | 2.5 ps rms at slow | model bench, estimate from the device noise measured at the corner, as above |
+| Bandwidth, peaking in tracking, worst of 64 cold starts | 1.86 MHz, 0.74 dB | 2.13 MHz, 0.71 dB | 1.92 MHz, 0.75 dB | 1.4 to 2.6 MHz, under 2 dB | model bench, cold starts at 32 phases and FCW 31 and 32, model with parameters from the schematic and the first launcher's lateness near a ckv edge (CI check run) |
+| Tracking K_DCO estimate, largest error | 2.2% | 4.5% | 2.2% | 10% (own row) | model bench, as above |
+| Cold lock, relock after 10 us | 5.32 us, 1.04 us | 6.37 us, 1.56 us (open) | 5.47 us, 1.09 us | 8 us, 1.5 us | model bench, as above |
+| Drift ramp in lock: largest phase error, restarts | 18.9 ps, 0 | 19.3 ps, 0 | 12.2 ps, 0 | 20 ps, 0 (own rows) | model bench, as above |
+| Integrated jitter in the model, 10 kHz to 50 MHz | 1.05 ps rms | 1.13 ps rms | 1.17 ps rms | 2.5 ps rms at slow | model bench, estimate from the device noise measured at the corner, as above |
 
 The DCO figures are unchanged from the previous landing (doc/dco.rst). In the CI check run the loop bench
 finished at typical and slow: wander 4.16 and 3.78 ps over the last ten cycles from starts 91.5 and 128.2 ps from
