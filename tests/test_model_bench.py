@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import model  # noqa: E402
 from ragvane import modelrun  # noqa: E402
+from ragvane.modelrun import ModelError  # noqa: E402
 
 
 def test_largest_value_that_holds():
@@ -138,3 +139,26 @@ def test_tracking_figures_take_the_largest_peaking_and_fail_a_broken_start():
     assert found["peaking_db"] == pytest.approx(20 * math.log10(1.3), rel=1e-2)
     broken = model.tracking_figures(results, ["a", "c"], 30.0)
     assert broken["bandwidth_mhz"] == 0.0 and broken["peaking_db"] == 99.0
+
+
+@pytest.fixture(scope="module")
+def testbench(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("tones")
+    modelrun.build(folder)
+    return folder
+
+
+@pytest.mark.parametrize("text", ["300 1e6\n200 2e6\n", "300 abc\n", "300 -1e6\n", ""])
+def test_garbled_or_empty_tones_stop_the_case(testbench, text):
+    (testbench / "tones.txt").write_text(text)
+    case = modelrun.Case("tones", ["+fcw=31", "+preset=1", "+cycles=50", "+lock_by=50",
+                                   f"+tones={testbench / 'tones.txt'}", "+ref_pm_ps=20"])
+    with pytest.raises(ModelError, match="tones"):
+        modelrun.run(testbench, case)
+
+
+def test_missing_tones_stop_the_case(testbench):
+    case = modelrun.Case("tones", ["+fcw=31", "+preset=1", "+cycles=50", "+lock_by=50",
+                                   f"+tones={testbench / 'none.txt'}", "+ref_pm_ps=20"])
+    with pytest.raises(ModelError, match="cannot open the tones"):
+        modelrun.run(testbench, case)
