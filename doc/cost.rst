@@ -4,7 +4,7 @@ CI cost
 CI runs ``make test`` on a clean clone: the pytest tests, the logic testbench
 in Icarus, and ``signoff run signoff/ragvane.toml``, which runs every bench
 that a row reads at every corner and sample, several runs at a time. The
-table below is from the CI check run of this landing on an 8-core machine with an
+table below is from the CI check run of an earlier landing on an 8-core machine with an
 empty home folder. It took 58 minutes of wall time in all, of which signoff
 took 3140 s, against a budget of 45 minutes, and it ended in SIGNOFF FAIL:
 the loop bench at slow stopped at its start probe, whose operating point was

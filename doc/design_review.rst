@@ -236,7 +236,7 @@ Every item that is not covered yet also stands in ``signoff/pending``.
      - The phase bench's static error is a midpoint across skipped codes from the fine run alone, at FCW 31 only, with the period learnt from three snapshots at fast.
      - serious
      - Both runs' positions and the worse end of the bracket, FCW 32 as well, the period from at least 32 phases, and the loop bench's settled position beside it.
-     - The phase bench runs FCW 31 and 32, learns the period from 32 evenly spread phases and prints the worse end of the bracket (phase description). The loop bench prints settled_position_ps: -20.4 ps at typical and -57.5 ps at slow against the phase bench's -4.9 and -32.5 ps (CI check run of this landing, keeper latch), gaps of the size of the open item phase_composition_gap. Fast has no settled position, because its settling run exceeded its time-out (note on the settling run over its time-out).
+     - The phase bench runs FCW 31 and 32, learns the period from 32 evenly spread phases and prints the worse end of the bracket (phase description). The loop bench prints settled_position_ps: -20.4 ps at typical and -57.5 ps at slow against the phase bench's -4.9 and -32.5 ps (previous landing's CI check run, keeper latch; in this landing's the settling runs passed their time-out), gaps of the size of the open item phase_composition_gap. Fast has no settled position, because its settling run exceeded its time-out (note on the settling run over its time-out).
    * - 35
      - The model's tracking cases start from a preset, which skips the K_DCO estimate, so the slow bandwidth is judged with the gain scales at 1.
      - serious

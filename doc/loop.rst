@@ -345,9 +345,11 @@ after 13.5 ns.
 Results
 -------
 
-The loop bench with the single-edge TDC and its keeper latch, in the CI check run of this landing (``.ci/run`` on
+The loop bench with the single-edge TDC and its keeper latch, in the previous landing's CI check run (``.ci/run`` on
 a clean clone, 8 cores, schematic, oscillator and counter behavioural in the settling run). At fast the settling
-run had not finished after its 40-minute time-out, so the bench printed nothing there.
+run had not finished after its 40-minute time-out, so the bench printed nothing there. In this landing's CI check
+run the settling run passed its time-out at all three corners, with the model bench loading the machine more, so
+the bench printed no figure.
 
 .. list-table::
    :header-rows: 1

@@ -581,16 +581,16 @@ measured at the corner.
      - 12.2, 0
      - 20, 0
    * - ``cpu_minutes``
-     - 34.0
-     - 35.7
-     - 35.0
+     - 32.0
+     - 33.7
+     - 33.4
      - 12 (budget)
 
 At the lock point fref sits about half a period before a ckv edge, where the launcher leaves 5 to 7 ps earlier
 than at the tdc bench's lead. The loop therefore settles that far off the lock boundary from which the phase
 error is taken, which raises the drift case's largest error and makes the relock at slow miss its row with the
 reference back on a ckv edge (open item, note on relock with the launcher's lateness at slow). The bench takes
-34 to 36 CPU minutes a corner against its budget of 12, of which about 9 to 11 are the TDC measurement and 4 the
+32 to 34 CPU minutes a corner against its budget of 12, of which about 9 to 10 are the TDC measurement and 4 the
 launch measurement (open item model_cpu).
 
 Agreement

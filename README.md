@@ -44,12 +44,13 @@ TDC's keeper latch. The whole list of what is still open is `signoff/pending`.
 | Drift ramp in lock: largest phase error, restarts | 18.9 ps, 0 | 19.3 ps, 0 | 12.2 ps, 0 | 20 ps, 0 (own rows) | model bench, as above |
 | Integrated jitter in the model, 10 kHz to 50 MHz | 1.05 ps rms | 1.13 ps rms | 1.17 ps rms | 2.5 ps rms at slow | model bench, estimate from the device noise measured at the corner, as above |
 
-The DCO figures are unchanged from the previous landing (doc/dco.rst). In the CI check run the loop bench
-finished at typical and slow: wander 4.16 and 3.78 ps over the last ten cycles from starts 91.5 and 128.2 ps from
-lock, no count error in the transistor runs, 11.45 mW at typical, settled 0.60 and 0.49 TDC steps from the lock
-point, and the model's agreement 20.5% and 44.9% against 20%. At fast its settling run exceeded its 40-minute
-time-out, and at typical it finished 39.0 minutes into it, so the loop rows stay open (note on the settling run
-over its time-out). The flow and the layout are not built yet.
+The DCO figures are unchanged from the previous landing (doc/dco.rst). In this landing's CI check run the loop
+bench gave no figure at any corner, because its settling run passed its 40-minute time-out at typical, slow and
+fast, with the model bench's launch measurement and 64 cold starts a corner now loading the machine beside it. In
+the previous landing's CI check run it finished at typical and slow: wander 4.16 and 3.78 ps over the last ten
+cycles from starts 91.5 and 128.2 ps from lock, no count error in the transistor runs, 11.45 mW at typical,
+settled 0.60 and 0.49 TDC steps from the lock point, and the model's agreement 20.5% and 44.9% against 20%. The
+loop rows stay open (note on the settling run over its time-out). The flow and the layout are not built yet.
 
 ## Using it
 
@@ -58,7 +59,7 @@ Two commands do all the set-up on a fresh machine (a Python environment in `buil
 
 | Command | What it runs |
 | --- | --- |
-| `make loop` | The main job: the closed loop at the typical corner (`signoff sim signoff/ragvane.toml loop --corner typical`). It exits 0 only when every loop row is met there, and the model's agreement (20.5% in the CI check run) still misses. It took about 95 CPU minutes at typical in the CI check run, where it ran about 55 minutes of wall time beside the other benches |
+| `make loop` | The main job: the closed loop at the typical corner (`signoff sim signoff/ragvane.toml loop --corner typical`). It exits 0 only when every loop row is met there, and the model's agreement (20.5% in the previous landing's CI check run) still misses. It took about 95 CPU minutes at typical in that run, where it ran about 55 minutes of wall time beside the other benches. In this landing's CI check run its settling run passed its 40-minute time-out |
 | `make test` | The tests: measurement unit tests (pytest), the logic testbench in Icarus, then `signoff run signoff/ragvane.toml` whole, each bench run's CPU minutes and the list of open items |
 | `make dco`, `make tdc` | One bench at the typical corner |
 | `make phase` | The phase bench at the typical corner with nominal devices |
