@@ -24,7 +24,7 @@ FIRST_FREF = 3.0e-9
 PROBE_STOP = 6.0e-9
 STEP = 4e-12
 
-VECTORS = ["ckv", "fref", "xtdc.stop0", "xtdc.start0"]
+VECTORS = ["ckv", "fref", "xtdc.stop0"]
 
 
 def front_end(netlist, stages=STAGES):
@@ -129,7 +129,7 @@ def plan(rising, fref_delay, leads, first=FIRST_FREF):
 
 
 def lateness(fref, rising, stop, leads_wanted):
-    """(lead, lateness) for each fref edge: how far before the next rising ckv edge fref lay, and how much later
+    """(leads, delays) for the fref edges: how far before the next rising ckv edge fref lay, and how much later
     than that edge the stop line rose. fref, rising and stop hold the edge times at the pins."""
     fref, rising, stop = (np.asarray(x, dtype=float) for x in (fref, rising, stop))
     if fref.size != len(leads_wanted):

@@ -47,7 +47,6 @@ module kdco_estimate #(
   output logic               valid
 );
 
-  localparam int ACQ_SPAN = 2 * ACQ_OFFSET;
   localparam logic signed [13:0] TOLERANCE = 14'(LINE_TOLERANCE);
   localparam logic [9:0] SCALE_ONE = 10'd256;
   localparam logic [9:0] SCALE_MIN = 10'd128;
