@@ -317,3 +317,8 @@ Every item that is not covered yet also stands in ``signoff/pending``.
      - serious
      - Ends only in the cycle's second half, on their neighbours' line.
      - Logic cases aperture* and guard* with bug patches; row kdco_estimate.
+   * - 51
+     - A target just outside the band goes unflagged: the search's four-cycle count wraps at 400 MHz.
+     - serious
+     - Sum four single-sample steps, each unambiguous within 1.6 GHz.
+     - Logic cases band_out* with bug patches, band_in*.

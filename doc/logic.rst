@@ -326,9 +326,10 @@ A trial code is issued on slot 0. Slots 1 and 2 are the loop latency, slots 3
 and 4 let the tank settle, and the phase is counted from slot 4 to slot 8,
 so four reference cycles at the new code. The change of PHE over those four
 cycles is the frequency error, and a falling PHE means the DCO runs fast, so
-the trial bit is cleared. Four cycles cover up to 16 cycles of slip, which is
-400 MHz, so the wrap of the count is never ambiguous. After bit 0 one more
-round measures the residual error at the final code. The search therefore
+the trial bit is cleared. The count adds the four steps of PHE from one
+sample to the next. Each step wraps at 16 cycles, so it reads right for a
+DCO within 1.6 GHz of the target, and the sum of four does not wrap. After
+bit 0 one more round measures the residual error at the final code. The search therefore
 takes 64 cycles, and it ends at the highest code that is not too fast, up to
 one PVT step (4 MHz) below the target, which the acquisition bank covers.
 
@@ -338,9 +339,16 @@ the nominal half span of 154 MHz (128 units of 2.4 MHz), because the unit shrink
 end of the band. With the whole half span as the limit, the logic bench's
 bad_target case (mid code at 3.45 GHz) stopped 127 MHz above the target and
 was not flagged, while the bank reached only 101 MHz of it.
-A target outside the PVT bank is flagged wherever the search stops. The loop
-still goes on through acquisition and tracking, and the flag stays until the
-next search.
+A target outside the oscillator's band is flagged wherever it lies within
+1.6 GHz of the oscillator. The search then stops at code 0 or 127, from
+which the acquisition bank reaches down 4.0 to 4.3% or up 6.6 to 6.9% of the
+frequency there, with the oscillator's own band at typical, slow and fast
+(``tests/cases/pvt_maps.py``): at least 130 and 191 MHz against a 3.1 GHz
+target, both beyond the limit. The fixed limit also flags some targets
+inside the band: from code 0 a residual between 123 MHz and the bank's reach
+(up to about 20 MHz of targets), and from code 127 one between 123 MHz and about
+200 MHz, where the loop locks (band_in32 cases). The loop still goes on
+through acquisition and tracking, and the flag stays until the next search.
 
 Preset start
 ~~~~~~~~~~~~
@@ -706,8 +714,11 @@ Model                        Behaviour                                       Par
 ===========================  ==============================================  ===============================================
 ``dco_model``                LC tank (1 nH) whose capacitance follows the    mid frequency (``dco_fmid_hz``), gains at mid
                              port-level bank bits, phase integrated          (``dco_pvt_hz``, ``dco_acq_hz``, ``dco_trk_hz``),
-                             piecewise, banks 150 ps after their controls    PVT code map file of 128 frequencies
-                                                                             (``dco_pvt_map``), driver delay
+                             piecewise, banks 150 ps after their controls    PVT code map file of 128 frequencies, lines
+                                                                             from ``#`` skipped (``dco_pvt_map``), driver
+                                                                             delay, one scale on every frequency and on
+                                                                             the tank's reach, as the coil's inductance
+                                                                             would move them (``dco_scale``)
 ``counter_model``            top bit of the count as a clock, from the       settling time (``counter_settle_ps``)
                              phase, for the reference monitor
 ``retimer_model``            ``r`` and ``f`` by the retimer's equations,     aperture (``retimer_aperture_ps``), ckr delay in
@@ -723,8 +734,9 @@ Model                        Behaviour                                       Par
 
 The models check their inputs and ranges and print an ``ASSERT`` line, which
 fails the case: unknown bank controls, acquisition and tracking controls that
-are no thermometer code, a frequency outside 2.6 to 3.8 GHz, a PVT map or
-code-edge file that is missing or short, a code edge that is not later than
+are no thermometer code, a frequency outside 2.6 to 3.8 GHz times the
+scale, a PVT map or code-edge file that is missing, short or garbled, a
+scale outside 0.5 to 2, a code edge that is not later than
 the one before, a TDC range shorter than a span conversion above 3 GHz, and
 a ckr that would rise after its own fall. The default first threshold lies
 half a step before the line offset, so the zero conversion reads the middle
@@ -812,7 +824,23 @@ drift_cold                  cold, acq units 10% big, +1 kHz per cycle from      
                             cycle 600                                            65 to 66, unit ratio 41.6
 drift_cold_down             cold, FCW 32, acq units 10% small, -1 kHz per cycle  within one step from cycle 500 to 3600, acquisition
                             from cycle 600                                       65 to 66, unit ratio 30.0
-bad_target                  mid code at 3.45 GHz, FCW 31                         ``cal_fail`` raised, search ended at code 0
+bad_target                  mid code at 3.45 GHz, FCW 31                         ``cal_fail`` raised, search ended at code 0, no lock
+band_out31                  the oscillator's band at typical, scaled so its      ``cal_fail`` raised, search ended at code 0, no lock
+                            bottom lies 1% above the FCW 31 target
+band_out31_far              the same, 4% above                                   ``cal_fail`` raised at code 0, no lock
+band_out32                  band at typical, its top 1% below the FCW 32 target  ``cal_fail`` raised at code 127, no lock
+band_out32_far              the same, 4% below                                   ``cal_fail`` raised at code 127, no lock
+band_out31_slow,            bottom 1% above 3.1 GHz and top 1% below 3.2 GHz     ``cal_fail`` raised at code 0 and 127, no lock
+band_out32_slow             with the band at slow, 11.5 ps step
+band_out31_fast,            the same with the band at fast, 6.1 ps step          ``cal_fail`` raised at code 0 and 127, no lock
+band_out32_fast
+band_in31                   band at typical, its bottom 1% below the FCW 31      locked from cycle 766, 6 losses on the way, tracking
+                            target                                               estimate +9.7% against the gain at acquisition 15
+band_in31_slow,             the same with the band at slow and fast              listed misses: locked, tracking estimate +10.1% and
+band_in31_fast                                                                   +12.3% against the gain where the loop settles
+band_in32, band_in32_slow,  band at typical, slow and fast, its top 1% above     listed misses: locked, but ``cal_fail`` raised
+band_in32_fast              the FCW 32 target                                    (residual 170 to 178 MHz), no valid K_DCO estimate,
+                                                                                 locked from cycle 803 at fast
 gap                         preset, 10 us gap, reference back 0.45 cycle off     flag rose 97 cycles after the gap, 20 ps reached in
                                                                                  23 cycles, no restart
 gap_negative                the same at FCW 32, 0.45 cycle the other way         flag rose after 85 cycles, 20 ps in 12 cycles
@@ -864,8 +892,9 @@ reset                       cold inputs                                         
 reset_preset                preset inputs                                        805 checks, no unknown output
 ==========================  ===================================================  =====================================================
 
-The bench prints ``failures = 0``, ``cases = 60``, ``bad_target_flagged = 1``
-and ``unknown_outputs = 0``. Cold lock is 4.9 to 5.8 us against the
+The bench prints ``failures = 0``, ``cases = 74`` (five of them listed
+misses, in ``tests/rtl/misses``), ``bad_target_flagged = 1`` and
+``unknown_outputs = 0``. Cold lock is 4.9 to 5.8 us (7.7 us in band_in31) against the
 specification's 8 us, and the search starts after 76 to 88 cycles, where
 the plan's cold-lock budget gives the normaliser 64. Over the
 six period cases at the corners' steps the estimate lies within 0.5 step of
@@ -874,8 +903,8 @@ the line's count at the search and at the end, and in period_edge31 within
 search is that of the mid PVT code (about 2.5% long), and the running mean
 brings it to the final frequency in tracking.
 
-Four deliberate bugs guard the period conversion and two the K_DCO
-estimate. Each is kept as a patch in ``tests/cases`` that
+Four deliberate bugs guard the period conversion, two the K_DCO
+estimate and two the PVT search and its flag. Each is kept as a patch in ``tests/cases`` that
 ``tests/rtl/test_case_faults.py`` applies to a copy of ``rtl/``, and the
 test requires each of its cases to pass on the design and to fail with the
 bug:
@@ -891,6 +920,11 @@ bug_kdco_fixed_ends    the estimate before the aperture guard, with  the six ape
 .diff                  its ends at fixed samples                     -23.4% to +28.1%, or no valid estimate)
 bug_kdco_unguarded     any settled sample taken as an end            guard31, guard32 and guard_slow (tracking
 .diff                                                                estimate +15.5%, -21.1% and +16.0%)
+bug_search_wrapped     the four-cycle count wrapped at 16 cycles,    band_out31, band_out31_far, band_out32,
+.diff                  as one difference of PHE                      band_out32_far, band_out31_slow,
+                                                                     band_out32_slow, band_out31_fast (no flag)
+bug_flag_one_sided     only a DCO still fast is flagged              band_out32, band_out32_far, band_out32_slow,
+.diff                                                                band_out32_fast (no flag)
 =====================  ============================================  ==========================================
 
 Timing

@@ -3,9 +3,11 @@
 // Each unit adds its capacitance at its large setting, and the phase is
 // integrated piecewise between code changes. The unit sizes come from the
 // bank gains at the mid code, or the PVT bank from a map of measured
-// frequencies, one per code, taken with the fine banks at mid. Every
-// parameter can be replaced at run time by the plusarg of the same name in
-// lower case with the dco_ prefix (+dco_trk_hz=58e3).
+// frequencies, one per code, taken with the fine banks at mid (a line of the
+// map that starts with # is a comment). Every parameter can be replaced at
+// run time by the plusarg of the same name in lower case with the dco_
+// prefix (+dco_trk_hz=58e3). +dco_scale moves every frequency, the tank's
+// reach with them, by one factor, as the coil's inductance would.
 `timescale 1ps/1fs
 
 module dco_model #(
@@ -34,7 +36,7 @@ module dco_model #(
 
   localparam real PI = 3.14159265358979;
 
-  real   fmid_hz, pvt_hz, acq_hz, trk_hz, l_henry, bank_delay_ps;
+  real   fmid_hz, pvt_hz, acq_hz, trk_hz, l_henry, bank_delay_ps, scale;
   string pvt_map;
   real   c_pvt [128];
   real   c_acq_unit, c_trk_unit;
@@ -116,6 +118,7 @@ module dco_model #(
   initial begin
     real c_mid, c_bank, f;
     integer map, got;
+    string line;
 
     fmid_hz       = FMID_HZ;
     pvt_hz        = PVT_HZ;
@@ -130,6 +133,12 @@ module dco_model #(
     void'($value$plusargs("dco_trk_hz=%f", trk_hz));
     void'($value$plusargs("dco_bank_delay_ps=%f", bank_delay_ps));
     void'($value$plusargs("dco_pvt_map=%s", pvt_map));
+    scale         = 1.0;
+    void'($value$plusargs("dco_scale=%f", scale));
+    if (scale < 0.5 || scale > 2.0) begin
+      assert_fail($sformatf("frequency scale %.4f outside 0.5 to 2", scale));
+      $finish;
+    end
     flicker_hz    = 0.0;
     noise_step_ps = 10000.0;
     noise_seed    = 1;
@@ -150,9 +159,12 @@ module dco_model #(
         $finish;
       end
       for (int code = 0; code < 128; code++) begin
-        got = $fscanf(map, "%f", f);
+        got = 0;
+        while (got == 0 && $fgets(line, map) != 0)
+          if (line.len() > 0 && line[0] != "#" && line[0] != "\n")
+            got = $sscanf(line, "%f", f) == 1 ? 1 : -1;
         if (got != 1) begin
-          assert_fail($sformatf("the PVT map %s ends at code %0d", pvt_map, code));
+          assert_fail($sformatf("the PVT map %s ends or has no number at code %0d", pvt_map, code));
           $finish;
         end
         c_pvt[code] = tank_c(f) - c_bank;
@@ -167,13 +179,16 @@ module dco_model #(
       end
     end
 
+    // The capacitances stay and the coil moves every frequency by the scale
+    l_henry = l_henry / (scale * scale);
+
     for (int code = 0; code < 128; code++)
-      if (hz_at(code, 64, 32, 0) < FMIN_HZ || hz_at(code, 64, 32, 0) > FMAX_HZ)
+      if (hz_at(code, 64, 32, 0) < FMIN_HZ * scale || hz_at(code, 64, 32, 0) > FMAX_HZ * scale)
         assert_fail($sformatf("PVT code %0d at %.1f MHz is outside the tank's reach", code, hz_at(code, 64, 32, 0) / 1.0e6));
 
     phase_base = 0.25;
     time_base  = 0.0;
-    freq_hz    = fmid_hz;
+    freq_hz    = fmid_hz * scale;
   end
 
   // Banks move one driver delay after their controls
@@ -232,7 +247,7 @@ module dco_model #(
   end
 
   always @(freq_hz)
-    if (check && (freq_hz < FMIN_HZ || freq_hz > FMAX_HZ))
+    if (check && (freq_hz < FMIN_HZ * scale || freq_hz > FMAX_HZ * scale))
       assert_fail($sformatf("frequency %.1f MHz outside the tank's reach", freq_hz / 1.0e6));
 
 endmodule

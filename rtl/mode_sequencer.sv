@@ -1,8 +1,9 @@
 // Tuning sequence: PVT search, acquisition, tracking in two gears
 //
 // A cold start waits for the period estimate, then finds the PVT code by a
-// binary search that counts phase over four cycles per bit, measures the
-// residual error at the final code and the DCO gains, drops whole cycles from
+// binary search that counts phase over four cycles per bit, sample by
+// sample so that the count never wraps, measures the residual error at the
+// final code and the DCO gains, drops whole cycles from
 // R_R and hands over to acquisition and then tracking. A preset start takes
 // its PVT and acquisition codes from the inputs and goes straight to a short
 // acquisition.
@@ -73,11 +74,13 @@ module mode_sequencer #(
   logic [5:0]  fcw_shadow;
   logic [5:0]  fcw_next;
   logic        cal_fail_next;
-  logic signed [12:0] start_phe;
+  logic signed [12:0] phe_last;
+  logic signed [12:0] phe_step;
+  logic signed [15:0] counted;
 
   logic [2:0]  slot;
   logic [3:0]  round;
-  logic signed [12:0] phase_change;
+  logic signed [15:0] phase_change;
   logic        too_fast;
   logic [2:0]  bit_index;
   logic [6:0]  decided;
@@ -92,9 +95,13 @@ module mode_sequencer #(
 
   assign slot      = cycles[2:0];
   assign round     = cycles[6:3];
-  assign phase_change     = phe_raw - start_phe;
   assign too_fast  = phase_change < 0;
   assign bit_index = 3'(6 - (round - 4'd1));
+
+  // Each sample's step of PHE wraps at 16 cycles, so it is right for any DCO
+  // within 1.6 GHz of the target, and the four steps add up without a wrap
+  assign phe_step     = phe_raw - phe_last;
+  assign phase_change = counted + 16'(phe_step);
   assign residual_high = phase_change > CAL_LIMIT || phase_change < -CAL_LIMIT;
 
   // A falling PHE means the DCO runs ahead of R_R, so the trial bit is cleared
@@ -243,7 +250,8 @@ module mode_sequencer #(
       pvt_q           <= 7'd64;
       fcw_shadow      <= 6'd32;
       cal_fail        <= 1'b0;
-      start_phe       <= '0;
+      phe_last        <= '0;
+      counted         <= '0;
     end else if (gap) begin
       realign_pending <= 1'b1;
     end else if (advance) begin
@@ -267,8 +275,11 @@ module mode_sequencer #(
       pvt_q      <= pvt_code;
       fcw_shadow <= fcw_next;
       cal_fail   <= cal_fail_next;
+      phe_last   <= phe_raw;
       if (state_next == SEARCH && slot == 3'(SLOT_START))
-        start_phe <= phe_raw;
+        counted <= '0;
+      else if (state == SEARCH)
+        counted <= phase_change;
     end
 
 endmodule

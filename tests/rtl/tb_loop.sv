@@ -807,6 +807,7 @@ module tb_loop;
       fail("no valid K_DCO estimate after the cold start");
     if (expect_cal_fail) begin
       if (!cal_fail_seen) fail("calibration-failure flag never raised");
+      if (lock_rose_ps >= 0.0) fail($sformatf("lock flag raised at %.0f ns with the target outside the band", lock_rose_ps / 1000.0));
     end else begin
       if (cal_fail_seen) fail("calibration-failure flag raised");
       if (settled_at < 0)
@@ -831,7 +832,8 @@ module tb_loop;
     end
 
     if (failures == 0 && expect_cal_fail)
-      $display("PASS %s: calibration-failure flag raised, final PVT code %0d", name, 7'(~pvt_c));
+      $display("PASS %s: calibration-failure flag raised, lock flag never raised, final PVT code %0d at %.1f MHz",
+               name, 7'(~pvt_c), freq_hz / 1.0e6);
     else if (failures == 0) begin
       gap_text = "";
       if (gap_at > 0)

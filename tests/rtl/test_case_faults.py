@@ -1,4 +1,4 @@
-"""Each period and K_DCO case of the logic bench fails against the deliberate bug that it guards."""
+"""Each period, K_DCO and band case of the logic bench fails against the deliberate bug that it guards."""
 
 import shutil
 import subprocess
@@ -20,7 +20,11 @@ GUARDS = [("bug_whole_steps.diff", name) for name in CORNERS] + [
     ("bug_no_refine.diff", "preset_span_off"),
 ] + [("bug_kdco_fixed_ends.diff", name) for name in ["aperture31", "aperture32", "aperture32_late", "aperture_search",
                                                       "aperture_slow", "aperture_slow_late"]] + [
-    ("bug_kdco_unguarded.diff", name) for name in ["guard31", "guard32", "guard_slow"]]
+    ("bug_kdco_unguarded.diff", name) for name in ["guard31", "guard32", "guard_slow"]] + [
+    ("bug_search_wrapped.diff", name) for name in ["band_out31", "band_out31_far", "band_out32", "band_out32_far",
+                                                    "band_out31_slow", "band_out32_slow", "band_out31_fast"]] + [
+    ("bug_flag_one_sided.diff", name) for name in ["band_out32", "band_out32_far", "band_out32_slow",
+                                                    "band_out32_fast"]]
 
 
 def cases():
