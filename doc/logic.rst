@@ -112,9 +112,9 @@ The schedule:
 * After that a span is due every 16 cycles and a zero 8 cycles after it.
   A due span waits for a cycle in which it may go.
 
-A span launched with fref inside the launcher's aperture can read up to
-30 ps long, so a span is only launched, and only used, where fref sits more
-than a quarter cycle from a ckv edge. The logic judges this from the normal
+A span launched with fref inside the launcher's aperture can read long, by
+up to most of a period, so a span is only launched, and only used, where
+fref sits more than a quarter cycle from a ckv edge. The logic judges this from the normal
 conversions around it. A span at cycle m is launched only when m-3, m-2 and
 m-1 are normal conversions, and when the position at m-2 plus twice the
 slip from m-3 to m-2, taken modulo the period, lies between 5/16 and 11/16
@@ -726,10 +726,13 @@ Model                        Behaviour                                       Par
                              three ckv cycles after path A resolves          (``ckr_fall_ps``)
 ``tdc_model``                56 stages, each reading 1 when the delay D      offset and step (``tdc_offset_ps``, -4 and 8 ps),
                              lies below its threshold. D is fref to the      bow in steps at mid-line (``tdc_bow``), spread
-                             next rising edge, one period (span, pushed      of code widths in steps (``tdc_width_rms``,
-                             out by up to 30 ps inside the aperture) or      ``tdc_width_seed``), or a file of at least 56
-                             nothing (zero), plus the line offset.           thresholds (``tdc_edges``); line offset
-                             Optional bubbles and noise                      (``tdc_line_ps``), aperture (``tdc_aperture_ps``)
+                             next rising edge, late as a launch table        of code widths in steps (``tdc_width_rms``,
+                             gives, one period (span, pushed out by up to    ``tdc_width_seed``), or a file of at least 56
+                             30 ps inside the aperture) or nothing (zero),   thresholds (``tdc_edges``); line offset
+                             plus the line offset. Optional bubbles and      (``tdc_line_ps``), aperture (``tdc_aperture_ps``),
+                             noise                                           launch table of leads and lateness and its
+                                                                             period (``tdc_launch``,
+                                                                             ``tdc_launch_period_ps``)
 ===========================  ==============================================  ===============================================
 
 The models check their inputs and ranges and print an ``ASSERT`` line, which

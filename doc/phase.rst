@@ -44,8 +44,8 @@ with the thresholds of the tdc bench, fref 93.5 ps before a ckv edge gives a fir
 Two things are not simulated in this composition. The launcher's push-out when fref falls within its
 aperture is not modelled, so at the positions next to a ckv edge the snapshot is that of a launcher that
 fires on the first edge after fref. The join there takes the count sample whose edge lies at least a
-quarter cycle from fref, so a push-out of up to 30 ps cannot by itself make a wrap, but the bench does not
-show that. Also the tdc bench drives ckv through a kit buffer, while here ckv comes from the ckv buffer,
+quarter cycle from fref. The push-out can reach most of a period, and the bench does not show how the
+join reads it. Also the tdc bench drives ckv through a kit buffer, while here ckv comes from the ckv buffer,
 and a difference of slew at the TDC pins would shift every threshold by the same small amount. Both
 benches take D at half the supply on the TDC's own pins.
 

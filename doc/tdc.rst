@@ -14,13 +14,14 @@ Launch
 ------
 
 A flip-flop clocked by ckv with fref on its input (the first launcher) puts the first rising ckv edge
-after fref on the stop line as a step. Its twin, the reference launcher, is clocked by fref with its
-input tied high and launches the start line. Both are the counter's TSPC flip-flop with a pmos that
-clears ``qb``, behind the same input buffers and with the same loads, so their clock-to-output delays
-cancel to their mismatch and the TDC's zero needs no trim. The first launcher returns low on the first
-ckv edge after fref falls, and a pulse of about six inverter delays after fref falls clears the
-reference launcher, so both lines are low well before the next fref. A second ckv launcher, fed from the
-first, launches the edge one period later for the period conversion.
+after fref on the stop line as a step. With fref inside its aperture, just before a ckv edge, the stop
+edge leaves late, by up to most of a period, or on the following edge (below). Its twin, the reference
+launcher, is clocked by fref with its input tied high and launches the start line. Both are the
+counter's TSPC flip-flop with a pmos that clears ``qb``, behind the same input buffers and with the same
+loads, so their clock-to-output delays cancel to their mismatch and the TDC's zero needs no trim. The
+first launcher returns low on the first ckv edge after fref falls, and a pulse of about six inverter
+delays after fref falls clears the reference launcher, so both lines are low well before the next fref.
+A second ckv launcher, fed from the first, launches the edge one period later for the period conversion.
 
 The lines are selected by two kit muxes (``sg13g2_mux2_1``), one a line, with the same select. Every
 launcher output drives one selected mux input, one idle mux input and one switch into a flip-flop
@@ -42,15 +43,14 @@ been captured.
 Near a ckv edge
 ~~~~~~~~~~~~~~~
 
-The first launcher decides at a ckv edge whether fref has arrived. With fref just before the edge its
-input stage has not settled, so the stop edge leaves late, and closer still it leaves on the following
-edge, a period later. The start edge is not affected. ``ragvane/launch.py`` measures this on the TDC's
-front end (everything up to the fourth stage), with ckv from the ckv buffer on a tank sine, loaded as in
-the loop, and fref from a kit buffer, stepping fref by 4 ps through the last 120 ps before a rising edge.
-The lateness is counted against the launch at the tdc bench's lead (fref 0.3 of a period before the
-edge), where the thresholds are measured. The model bench runs it at every corner and gives the table to
-the model's TDC (Loop model, Parameters from the blocks). The table below is from that measurement in this
-landing's CI check run.
+The first launcher decides at a ckv edge whether fref has arrived, and with fref just before the edge
+its input stage has not settled. The start edge is not affected. ``ragvane/launch.py`` measures this on
+the TDC's front end (everything up to the fourth stage), with ckv from the ckv buffer on a tank sine,
+loaded as in the loop, and fref from a kit buffer, stepping fref by 4 ps through the last 120 ps before
+a rising edge. The lateness is counted against the launch at the tdc bench's lead (fref 0.3 of a period
+before the edge), where the thresholds are measured. The model bench runs it at every corner and gives
+the table to the model's TDC (Loop model, Parameters from the blocks). The table below is from that
+measurement in this landing's CI check run.
 
 ======================================  =========  =========  =========
 Figure (schematic, 3.1 GHz, CI check)   typical    slow       fast
@@ -61,11 +61,13 @@ largest lateness short of that          47.8 ps    101.1 ps   45.8 ps
 lateness with fref 240 ps before        -6.7 ps    -8.6 ps    -2.6 ps
 ======================================  =========  =========  =========
 
-A launch on the following edge reads a fraction just over one cycle. The phase detector joins a fraction
-over three quarters to the falling-edge count with one cycle added, and a clean fraction under a quarter
-to the same count, so both give the same phase, the late one a few picoseconds early. A launch that is
-pushed out part of a period reads as a phase error of up to most of a period. The
-K_DCO estimate therefore takes no segment end near an edge (Loop logic, K_DCO estimate). The first
+Between the lead of the largest lateness and the 4 ps step nearer the edge, which leaves a period late,
+the lateness passes through every value in between, which the 4 ps steps do not resolve: the
+flip-flop takes ever longer to resolve as fref nears its balance point. A launch on the following edge reads a fraction just over one cycle. The phase detector
+joins a fraction over three quarters to the falling-edge count with one cycle added, and a clean
+fraction under a quarter to the same count, so both give the same phase, the late one a few picoseconds
+early. A launch that is pushed out part of a period reads as a phase error of up to most of a period.
+The K_DCO estimate therefore takes no segment end near an edge (Loop logic, K_DCO estimate). The first
 conversion after the operating point left 17 ps late at slow, so the measurement starts with a
 conversion that it does not read.
 
@@ -239,12 +241,11 @@ gives 304.6 ps at typical, 306.6 ps at slow and 306.1 ps at fast against the ckv
 first launcher does on the capture edge (note "TDC modes swapped in the first netlist"). The logic's
 period estimate inherits that error until it is traced.
 
-The normal conversion's zero moves with the corner. The first threshold is -2.6 ps at typical,
-18.9 ps at slow and -5.8 ps at fast, so the two launch paths differ by up to 25 ps over the corners
-instead of cancelling, and at slow a delay under 18.9 ps reads all ones. Part of it is the input buffers,
-which differed by about 7 ps with the NAND latch for reasons not traced (note "TDC launchers with unequal
-loads"). The zero conversion does
-not see it, because both of its edges come from ckv.
+The normal conversion's zero moves with the corner. The first threshold is -2.6 ps at typical, 18.9 ps
+at slow and -5.8 ps at fast, so the two launch paths differ by up to 25 ps over the corners instead of
+cancelling. Part of it is the input buffers, which differed by about 7 ps with the NAND latch for
+reasons not traced (note "TDC launchers with unequal loads"). The zero conversion does not see it,
+because both of its edges come from ckv.
 
 The power is 1.156 mW at fast, over the 1 mW meant for the block, and 0.997 mW at typical. About
 0.42 mW of the typical figure is the ckv launchers and their clock buffer, which run at 3.2 GHz whether
