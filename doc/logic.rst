@@ -114,17 +114,17 @@ The schedule:
 
 A span launched with fref inside the launcher's aperture can read long, by
 up to most of a period, so a span is only launched, and only used, where
-fref sits more than a quarter cycle from a ckv edge. The logic judges this from the normal
-conversions around it. A span at cycle m is launched only when m-3, m-2 and
-m-1 are normal conversions, and when the position at m-2 plus twice the
-slip from m-3 to m-2, taken modulo the period, lies between 5/16 and 11/16
-of a cycle after the zero. The conversion at m+1 is forced normal. The
-reading is used only when the slip from m-2 to m-1 places fref at m between
-a quarter and three quarters of a cycle, and the conversion at m+1 agrees
-with that slip to within an eighth of a cycle, so a DCO that slips half a
-cycle a reference cycle cannot alias. The very first span has no estimate to
-place fref with, so it is launched blind and judged by its own reading.
-After a preset start the preset readings place it.
+fref sits more than a quarter cycle from a ckv edge. The logic judges this
+from the normal conversions around it. A span at cycle m is launched only
+when m-3, m-2 and m-1 are normal conversions, and when the position at m-2
+plus twice the slip from m-3 to m-2, taken modulo the period, lies between
+5/16 and 11/16 of a cycle after the zero. The conversion at m+1 is forced
+normal. The reading is used only when the slip from m-2 to m-1 places fref
+at m between a quarter and three quarters of a cycle, and the conversion at
+m+1 agrees with that slip to within an eighth of a cycle, so a DCO that
+slips half a cycle a reference cycle cannot alias. The very first span has
+no estimate to place fref with, so it is launched blind and judged by its
+own reading. After a preset start the preset readings place it.
 
 A DCO close to a multiple of the reference hardly slips, and if fref sits
 near its edges no span is ever used. For example, a DCO at 3.10002 GHz

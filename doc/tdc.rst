@@ -61,15 +61,15 @@ largest lateness short of that          47.8 ps    101.1 ps   45.8 ps
 lateness with fref 240 ps before        -6.7 ps    -8.6 ps    -2.6 ps
 ======================================  =========  =========  =========
 
-Between the lead of the largest lateness and the 4 ps step nearer the edge, which leaves a period late,
-the lateness passes through every value in between, which the 4 ps steps do not resolve: the
-flip-flop takes ever longer to resolve as fref nears its balance point. A launch on the following edge reads a fraction just over one cycle. The phase detector
-joins a fraction over three quarters to the falling-edge count with one cycle added, and a clean
-fraction under a quarter to the same count, so both give the same phase, the late one a few picoseconds
-early. A launch that is pushed out part of a period reads as a phase error of up to most of a period.
-The K_DCO estimate therefore takes no segment end near an edge (Loop logic, K_DCO estimate). The first
-conversion after the operating point left 17 ps late at slow, so the measurement starts with a
-conversion that it does not read.
+Between the lead of the largest lateness and the next 4 ps step, a period late, the lateness passes
+through every value, in a span of fref too narrow for the steps to show: the flip-flop takes ever longer
+to resolve as fref nears its balance point. A launch on the following edge reads a fraction just over
+one cycle. The phase detector joins a fraction over three quarters to the falling-edge count with one
+cycle added, and a clean fraction under a quarter to the same count, so both give the same phase, the
+late one a few picoseconds early. A launch that is pushed out part of a period reads as a phase error of
+up to most of a period. The K_DCO estimate therefore takes no segment end near an edge (Loop logic,
+K_DCO estimate). The first conversion after the operating point left 17 ps late at slow, so the
+measurement starts with a conversion that it does not read.
 
 Lines and arbiters
 ------------------
